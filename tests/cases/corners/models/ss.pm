@@ -1,0 +1,1 @@
+* Placeholder model file for the corner table tests

@@ -1,0 +1,7 @@
+* Made-up netlist with a subcircuit opened inside another
+
+.subckt TINYINV VSS VDD A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
+.subckt TINYBUF VSS VDD A Y
+.ends
+.ends

@@ -1,0 +1,385 @@
+# NLDM Liberty writer
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+THRESHOLD_KEYS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+)
+TEMPLATE_NAME = "delay_template_ugrafit"
+SIGNIFICANT_DIGITS = 6
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+VERILOG_CONSTANT = re.compile(r"\d+'[bB][01]+")
+LIBERTY_EXPRESSION = re.compile(r"[A-Za-z0-9_ ()!*+^&|']+\Z")
+SDF_EXPRESSION = re.compile(r"[A-Za-z0-9_ ()=&|']+\Z")
+
+
+@dataclass
+class TimingGroup:
+    related_pin: str
+    timing_sense: str
+    tables: dict  # name -> [slew][load] array in ps
+    when: str | None = None
+    sdf_cond: str | None = None
+
+
+@dataclass
+class InputPin:
+    name: str
+    rise_capacitance: float  # fF
+    fall_capacitance: float  # fF
+
+
+@dataclass
+class OutputPin:
+    name: str
+    function: str
+    max_capacitance: float  # fF
+    timing: list[TimingGroup]
+
+
+@dataclass
+class CellView:
+    name: str
+    area: float  # um^2
+    inputs: list[InputPin]
+    outputs: list[OutputPin]
+    index_1: list[float]  # slew, ps
+    index_2: list[float]  # load, fF
+
+
+@dataclass
+class LibraryHeader:
+    name: str
+    corner: str
+    vdd: float
+    temperature: float
+    process: float
+    thresholds: dict
+    slew_derate: float
+    comment: str
+
+
+def format_number(value):
+    # Keep six significant digits in positional form
+    return np.format_float_positional(
+        float(value), precision=SIGNIFICANT_DIGITS, unique=False, fractional=False, trim="-"
+    )
+
+
+def format_list(values):
+    return ", ".join(format_number(v) for v in values)
+
+
+def operating_conditions_name(vdd, temperature):
+    voltage = format_number(vdd).replace(".", "P")
+    degrees = format_number(temperature).replace("-", "M").replace(".", "P")
+    return f"PVT_{voltage}V_{degrees}C"
+
+
+# Input checks
+
+def check_identifier(text, what):
+    if not isinstance(text, str) or not IDENTIFIER.match(text):
+        raise ValueError(f"{what} {text!r} is not a Liberty identifier")
+
+
+def check_quoted(text, what):
+    if not isinstance(text, str) or not text.strip():
+        raise ValueError(f"{what} is empty")
+    if any(c in text for c in '"\\\n\r'):
+        raise ValueError(f"{what} {text!r} holds a quote, backslash or line break")
+
+
+def check_expression(text, pattern, names, what):
+    check_quoted(text, what)
+    if not pattern.match(text):
+        raise ValueError(f"{what} {text!r} holds a character outside {pattern.pattern}")
+    unknown = sorted(set(NAME.findall(VERILOG_CONSTANT.sub(" ", text))) - set(names))
+    if unknown:
+        raise ValueError(f"{what} {text!r} names {unknown}, which are not inputs of the cell")
+
+
+def check_number(value, what, least=None, above=None):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{what} is {number}")
+    if least is not None and number < least:
+        raise ValueError(f"{what} {number} is below {least}")
+    if above is not None and number <= above:
+        raise ValueError(f"{what} {number} is not above {above}")
+    return number
+
+
+def as_array(values, what):
+    try:
+        return np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{what} is not a numeric array ({error})") from None
+
+
+def check_index(values, what):
+    index = as_array(values, what)
+    if index.ndim != 1 or index.size < 2:
+        raise ValueError(f"{what} needs at least two points, got {list(np.ravel(values))}")
+    if not np.all(np.isfinite(index)):
+        raise ValueError(f"{what} holds a NaN or infinite entry: {index.tolist()}")
+    if np.any(index < 0):
+        raise ValueError(f"{what} holds a negative entry: {index.tolist()}")
+    if np.any(np.diff(index) <= 0):
+        raise ValueError(f"{what} is not strictly increasing: {index.tolist()}")
+    return index
+
+
+def check_table(values, shape, what):
+    table = as_array(values, what)
+    if table.shape != shape:
+        raise ValueError(f"{what} has shape {table.shape}, the indices need {shape}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{what} holds a NaN or infinite entry")
+    if np.any(table < 0):
+        raise ValueError(f"{what} holds a negative entry, least {table.min()}")
+    return table
+
+
+def check_header(header):
+    check_identifier(header.name, "library name")
+    check_identifier(header.corner, f"library {header.name} corner")
+    check_number(header.vdd, f"library {header.name} vdd", above=0)
+    check_number(header.temperature, f"library {header.name} temperature")
+    check_number(header.process, f"library {header.name} process", above=0)
+    check_number(header.slew_derate, f"library {header.name} slew_derate", above=0)
+    check_quoted(header.comment, f"library {header.name} comment")
+
+    keys = set(header.thresholds)
+    if keys != set(THRESHOLD_KEYS):
+        missing = sorted(set(THRESHOLD_KEYS) - keys)
+        extra = sorted(keys - set(THRESHOLD_KEYS))
+        raise ValueError(f"library {header.name} thresholds: missing {missing}, unknown {extra}")
+    for key in THRESHOLD_KEYS:
+        value = check_number(header.thresholds[key], f"library {header.name} {key}", least=0)
+        if value > 100:
+            raise ValueError(f"library {header.name} {key} {value} is above 100")
+
+
+def check_group(group, cell, output, input_names, shape):
+    where = f"cell {cell.name} pin {output.name} arc from {group.related_pin!r}"
+    if group.related_pin not in input_names:
+        raise ValueError(f"{where}: related_pin is not an input of the cell")
+    if group.timing_sense not in TIMING_SENSES:
+        raise ValueError(f"{where}: timing_sense {group.timing_sense!r} is not one of {TIMING_SENSES}")
+    if (group.when is None) != (group.sdf_cond is None):
+        raise ValueError(f"{where}: when {group.when!r} and sdf_cond {group.sdf_cond!r} must come together")
+    if group.when is not None:
+        check_expression(group.when, LIBERTY_EXPRESSION, input_names, f"{where} when")
+
+        # Refuse ! and ~ in sdf_cond, since Icarus rejects such a COND as malformed
+        check_expression(group.sdf_cond, SDF_EXPRESSION, input_names, f"{where} sdf_cond")
+        where = f"{where} when {group.when}"
+
+    names = set(group.tables)
+    if names != set(TABLE_NAMES):
+        missing = sorted(set(TABLE_NAMES) - names)
+        extra = sorted(names - set(TABLE_NAMES))
+        raise ValueError(f"{where}: tables missing {missing}, unknown {extra}")
+    return {name: check_table(group.tables[name], shape, f"{where} {name}") for name in TABLE_NAMES}
+
+
+def check_cell(cell):
+    check_identifier(cell.name, "cell name")
+    check_number(cell.area, f"cell {cell.name} area", above=0)
+    index_1 = check_index(cell.index_1, f"cell {cell.name} index_1")
+    index_2 = check_index(cell.index_2, f"cell {cell.name} index_2")
+    shape = (index_1.size, index_2.size)
+
+    if not cell.inputs:
+        raise ValueError(f"cell {cell.name} has no input pin")
+    if not cell.outputs:
+        raise ValueError(f"cell {cell.name} has no output pin")
+    names = [pin.name for pin in cell.inputs] + [pin.name for pin in cell.outputs]
+    for name in names:
+        check_identifier(name, f"cell {cell.name} pin")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"cell {cell.name} repeats pin names {repeated}")
+    input_names = {pin.name for pin in cell.inputs}
+
+    for pin in cell.inputs:
+        check_number(pin.rise_capacitance, f"cell {cell.name} pin {pin.name} rise_capacitance", above=0)
+        check_number(pin.fall_capacitance, f"cell {cell.name} pin {pin.name} fall_capacitance", above=0)
+
+    tables = []
+    for output in cell.outputs:
+        where = f"cell {cell.name} pin {output.name}"
+        check_expression(output.function, LIBERTY_EXPRESSION, input_names, f"{where} function")
+        limit = check_number(output.max_capacitance, f"{where} max_capacitance", above=0)
+        if limit > index_2[-1]:
+            raise ValueError(f"{where} max_capacitance {limit} is above the largest load index {index_2[-1]}")
+        if not output.timing:
+            raise ValueError(f"{where} has no timing group")
+
+        # Refuse a repeated condition or a condition without its unconditional group
+        seen = set()
+        output_tables = []
+        for group in output.timing:
+            output_tables.append(check_group(group, cell, output, input_names, shape))
+            key = (group.related_pin, group.when)
+            if key in seen:
+                raise ValueError(f"{where} repeats the arc from {group.related_pin} when {group.when}")
+            seen.add(key)
+        for group in output.timing:
+            if group.when is not None and (group.related_pin, None) not in seen:
+                raise ValueError(f"{where} arc from {group.related_pin} has no unconditional group")
+        tables.append(output_tables)
+    return index_1, index_2, tables
+
+
+# Text
+
+def write_header(lines, header):
+    conditions = operating_conditions_name(header.vdd, header.temperature)
+    lines += [
+        f"library ({header.name}) {{",
+        f'  comment : "{header.comment}";',
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,ff);",
+        '  current_unit : "1mA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ps";',
+        '  voltage_unit : "1V";',
+        f"  voltage_map (VDD, {format_number(header.vdd)});",
+        "  voltage_map (VSS, 0);",
+    ]
+    for key in THRESHOLD_KEYS:
+        lines.append(f"  {key} : {format_number(header.thresholds[key])};")
+    lines += [
+        f"  slew_derate_from_library : {format_number(header.slew_derate)};",
+        f"  nom_process : {format_number(header.process)};",
+        f"  nom_temperature : {format_number(header.temperature)};",
+        f"  nom_voltage : {format_number(header.vdd)};",
+        f"  operating_conditions ({conditions}) {{",
+        f"    process : {format_number(header.process)};",
+        f"    temperature : {format_number(header.temperature)};",
+        f"    voltage : {format_number(header.vdd)};",
+        "  }",
+        f"  default_operating_conditions : {conditions};",
+    ]
+
+
+def write_template(lines, index_1, index_2):
+    lines += [
+        f"  lu_table_template ({TEMPLATE_NAME}) {{",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{format_list(index_1)}");',
+        f'    index_2 ("{format_list(index_2)}");',
+        "  }",
+    ]
+
+
+def write_table(lines, name, table, index_1, index_2):
+    rows = [f'"{format_list(row)}"' for row in table]
+    lines += [
+        f"        {name} ({TEMPLATE_NAME}) {{",
+        f'          index_1 ("{format_list(index_1)}");',
+        f'          index_2 ("{format_list(index_2)}");',
+        "          values ( \\",
+    ]
+    for i, row in enumerate(rows):
+        tail = ", \\" if i < len(rows) - 1 else " \\"
+        lines.append(f"            {row}{tail}")
+    lines += ["          );", "        }"]
+
+
+def write_cell(lines, cell, index_1, index_2, tables):
+    lines += [
+        f"  cell ({cell.name}) {{",
+        f"    area : {format_number(cell.area)};",
+        "    pg_pin (VDD) {",
+        "      voltage_name : VDD;",
+        "      pg_type : primary_power;",
+        "    }",
+        "    pg_pin (VSS) {",
+        "      voltage_name : VSS;",
+        "      pg_type : primary_ground;",
+        "    }",
+    ]
+
+    # Write input pins
+    for pin in cell.inputs:
+        mean = (float(pin.rise_capacitance) + float(pin.fall_capacitance)) / 2
+        lines += [
+            f"    pin ({pin.name}) {{",
+            "      direction : input;",
+            "      related_power_pin : VDD;",
+            "      related_ground_pin : VSS;",
+            f"      capacitance : {format_number(mean)};",
+            f"      rise_capacitance : {format_number(pin.rise_capacitance)};",
+            f"      fall_capacitance : {format_number(pin.fall_capacitance)};",
+            "    }",
+        ]
+
+    # Write output pins and their arcs
+    for output, output_tables in zip(cell.outputs, tables):
+        lines += [
+            f"    pin ({output.name}) {{",
+            "      direction : output;",
+            f'      function : "{output.function}";',
+            f"      max_capacitance : {format_number(output.max_capacitance)};",
+            "      related_power_pin : VDD;",
+            "      related_ground_pin : VSS;",
+        ]
+        for group, group_tables in zip(output.timing, output_tables):
+            lines += [
+                "      timing () {",
+                f'        related_pin : "{group.related_pin}";',
+                f"        timing_sense : {group.timing_sense};",
+                "        timing_type : combinational;",
+            ]
+            if group.when is not None:
+                lines += [
+                    f'        when : "{group.when}";',
+                    f'        sdf_cond : "{group.sdf_cond}";',
+                ]
+            for name in TABLE_NAMES:
+                write_table(lines, name, group_tables[name], index_1, index_2)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+
+
+def write_library(header: LibraryHeader, cell: CellView) -> str:
+    check_header(header)
+    index_1, index_2, tables = check_cell(cell)
+
+    lines = []
+    write_header(lines, header)
+    write_template(lines, index_1, index_2)
+    write_cell(lines, cell, index_1, index_2, tables)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write_file(path, header: LibraryHeader, cell: CellView) -> None:
+    text = write_library(header, cell)
+    target = Path(path)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)

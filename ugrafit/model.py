@@ -1,0 +1,170 @@
+# Compact delay and slew models
+
+import dataclasses
+import math
+
+import numpy as np
+from scipy.interpolate import RBFInterpolator
+from scipy.optimize import least_squares
+
+from .errors import FitError
+
+EVALUATIONS = 3000
+STARTS = ((1.0, 1.0), (0.5, 2.0), (2.0, 0.5), (1.0, 0.2), (1.0, 5.0))
+
+
+def allowed(values):
+    """The specification's bound B: 5% of the value or 2 ps, whichever is larger."""
+    return np.maximum(0.05 * np.abs(values), 2.0)
+
+
+@dataclasses.dataclass(frozen=True)
+class Domain:
+    slew_min: float
+    slew_max: float
+    load_min: float
+    load_max: float
+
+    def corners(self):
+        return [(s, c) for s in (self.slew_min, self.slew_max) for c in (self.load_min, self.load_max)]
+
+    def knee_bounds(self):
+        return self.slew_min / self.load_max, self.slew_max / self.load_min
+
+    def unit(self, slews, loads):
+        """Log slew and log load scaled to the unit square, for the residual correction."""
+        u = np.log(np.asarray(slews, float) / self.slew_min) / math.log(self.slew_max / self.slew_min)
+        v = np.log(np.asarray(loads, float) / self.load_min) / math.log(self.load_max / self.load_min)
+        return u, v
+
+
+# Forms
+
+def _trial(p, s, c):
+    d0, r, k, m, c0, n = p
+    return d0 + r * c + k * s + m * s * (c + c0) / (s + n * (c + c0))
+
+
+def _quadrature(p, s, c):
+    t0, r, k, m, n = p
+    step = t0 + r * c + m * s * c / (s + n * c)
+    return np.sqrt(step ** 2 + (k * s) ** 2)
+
+
+@dataclasses.dataclass(frozen=True)
+class Form:
+    name: str
+    parameters: tuple
+    function: object
+    slew_only: bool = False
+
+    def bounds(self, domain, kind):
+        low_n, high_n = domain.knee_bounds()
+        k_low = 0.0 if kind == "transition" else -2.0
+        table = {
+            "d0": (-200.0, 2000.0), "t0": (0.0, 2000.0), "r": (0.0, 200.0), "k": (k_low, 5.0),
+            "m": (0.0, 500.0), "c0": (0.0, 4 * domain.load_max), "n": (low_n, high_n),
+        }
+        low, high = zip(*(table[name] for name in self.parameters))
+        return np.array(low), np.array(high)
+
+    def guess(self, domain, corner_values, scale_r, scale_n):
+        (a, b), (c, d) = np.reshape(corner_values, (2, 2))
+        r = max((b - a) / (domain.load_max - domain.load_min), 1e-3) * scale_r
+        k = (c - a) / (domain.slew_max - domain.slew_min)
+        m = max((d - c) / (domain.load_max - domain.load_min) - r, 1e-3)
+        low_n, high_n = domain.knee_bounds()
+        n = math.sqrt(low_n * high_n) * scale_n
+        values = {"d0": a - r * domain.load_min, "t0": max(a - r * domain.load_min, 0.1), "r": r, "k": k, "m": m,
+                  "c0": 0.5 * domain.load_min + 0.1, "n": n}
+        if "t0" in self.parameters:
+            values["k"] = max(c / domain.slew_max, 1e-3)
+        return np.array([values[name] for name in self.parameters])
+
+
+FORMS = {
+    "trial": Form("trial", ("d0", "r", "k", "m", "c0", "n"), _trial),
+    "quadrature": Form("quadrature", ("t0", "r", "k", "m", "n"), _quadrature),
+}
+
+
+@dataclasses.dataclass
+class Fit:
+    form: str
+    kind: str
+    domain: Domain
+    parameters: dict
+    points: list            # [(slew, load, value)] the fit used
+    corrected: bool
+    cost: float
+
+    def physical(self, slews, loads):
+        p = np.array([self.parameters[name] for name in FORMS[self.form].parameters])
+        return FORMS[self.form].function(p, np.asarray(slews, float), np.asarray(loads, float))
+
+    def __call__(self, slews, loads):
+        slews, loads = np.broadcast_arrays(np.asarray(slews, float), np.asarray(loads, float))
+        values = self.physical(slews, loads)
+        if self.corrected:
+            values = values + self._correction()(np.column_stack(self.domain.unit(slews.ravel(), loads.ravel()))).reshape(slews.shape)
+        return values
+
+    def _correction(self):
+        if not hasattr(self, "_rbf"):
+            s, c, y = np.array(self.points, float).T
+            residual = y - self.physical(s, c)
+            self._rbf = RBFInterpolator(np.column_stack(self.domain.unit(s, c)), residual, kernel="thin_plate_spline", degree=1)
+        return self._rbf
+
+    def intrinsic(self):
+        """Intrinsic delay d0, drive resistance R and slew sensitivity k of the physical form."""
+        p = self.parameters
+        return {"d0": p.get("d0", p.get("t0")), "R": p["r"], "k": p["k"]}
+
+    def to_json(self):
+        return {"form": self.form, "kind": self.kind, "domain": dataclasses.asdict(self.domain), "parameters": self.parameters,
+                "points": [list(point) for point in self.points], "corrected": self.corrected, "cost": self.cost}
+
+    @classmethod
+    def from_json(cls, data):
+        return cls(data["form"], data["kind"], Domain(**data["domain"]), data["parameters"], [tuple(p) for p in data["points"]],
+                   data["corrected"], data["cost"])
+
+
+def fit(form_name, kind, domain, slews, loads, values, corrected=True):
+    """Weighted least-squares fit of one form, residuals scaled by the bound at each point."""
+    form = FORMS[form_name]
+    slews, loads, values = (np.asarray(x, float) for x in (slews, loads, values))
+    if len(values) < len(form.parameters) or not np.all(np.isfinite(values)):
+        raise FitError(f"{form_name} needs {len(form.parameters)} finite points, got {len(values)}")
+    corner_values = []
+    for s, c in domain.corners():
+        match = np.flatnonzero(np.isclose(slews, s) & np.isclose(loads, c))
+        if not len(match):
+            raise FitError(f"the fit points lack the domain corner ({s:g} ps, {c:g} fF)")
+        corner_values.append(values[match[0]])
+    low, high = form.bounds(domain, kind)
+    weight = allowed(values)
+
+    def residual(p):
+        return (form.function(p, slews, loads) - values) / weight
+
+    best, failures = None, []
+    for scale_r, scale_n in STARTS:
+        start = np.clip(form.guess(domain, corner_values, scale_r, scale_n), low + 1e-9 * (high - low), high - 1e-9 * (high - low))
+        result = least_squares(residual, start, bounds=(low, high), max_nfev=EVALUATIONS, x_scale="jac")
+        if result.status == 0:
+            failures.append("evaluation limit")
+            continue
+        at_bound = [name for name, x, lo, hi in zip(form.parameters, result.x, low, high)
+                    if math.isclose(x, lo, rel_tol=1e-6, abs_tol=1e-9) or math.isclose(x, hi, rel_tol=1e-6, abs_tol=1e-9)]
+        if at_bound:
+            failures.append("on a bound: " + ", ".join(at_bound))
+            continue
+        if best is None or result.cost < best.cost - 1e-12:
+            best = result
+    if best is None:
+        raise FitError(f"{form_name} fit of {kind} failed from every start: {'; '.join(sorted(set(failures)))}")
+    parameters = {name: float(x) for name, x in zip(form.parameters, best.x)}
+    points = list(zip(slews.tolist(), loads.tolist(), values.tolist()))
+    return Fit(form_name, kind, domain, parameters, points, corrected, float(best.cost))

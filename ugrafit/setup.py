@@ -1,0 +1,51 @@
+# Cell and corner set-up from the kit
+
+import dataclasses
+
+from . import kit, logic
+from .model import Domain
+from .spice.arcrun import ArcSpec
+
+LIGHTEST_LOAD = 0.36
+THRESHOLDS = tuple(f"{name}_{edge}" for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
+                                                   "slew_upper_threshold_pct") for edge in ("rise", "fall"))
+
+
+@dataclasses.dataclass
+class CellSetup:
+    cell: object
+    corner: object
+    header: object
+    area: float
+    subckt: object
+    arcs: list
+    specs: list
+    index_1: list
+    index_2: list
+
+    @property
+    def domain(self):
+        return Domain(self.index_1[0], self.index_1[-1], self.index_2[0], self.index_2[-1])
+
+
+def base_indices(header):
+    """The kit grid of the cell, its load index reaching down to the lightest load of the release."""
+    index_1 = sorted(set(header.index_1))
+    index_2 = sorted(set(header.index_2) | {LIGHTEST_LOAD})
+    return index_1, index_2
+
+
+def prepare(cell, corner):
+    header = kit.read_header(kit.liberty_path(cell, corner), cell.name)
+    area = kit.cell_area(kit.lef_path(cell), cell.name)
+    subckt = kit.extract_cell(kit.netlist_path(cell), cell.name)
+    arcs = logic.arcs(cell.function)
+    thresholds = tuple((name, float(header.thresholds[name])) for name in THRESHOLDS)
+    specs = []
+    for arc in arcs:
+        for state in arc.states:
+            specs.append(ArcSpec(cell.name, corner.name, str(corner.models), str(corner.osdi), corner.vdd, corner.temperature,
+                                 subckt.name, subckt.text, tuple(subckt.ports), arc.input, arc.output, tuple(state.levels),
+                                 state.sense, thresholds, float(header.slew_derate)))
+    index_1, index_2 = base_indices(header)
+    return CellSetup(cell, corner, header, area, subckt, arcs, specs, index_1, index_2)

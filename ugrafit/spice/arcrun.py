@@ -1,0 +1,258 @@
+# Arc runs in ngspice
+
+import dataclasses
+import hashlib
+import math
+import multiprocessing
+import os
+from pathlib import Path
+
+import numpy as np
+
+from .. import measure
+from ..errors import MeasureError, UgrafitError
+from .engine import Engine, SpiceError
+
+DECKS = Path(__file__).parent / "decks"
+RETRIES = 2
+STEP_REFINEMENTS = 2
+SPACING = 0.02
+SETTLED = 0.005
+EDGES = ("rise", "fall")
+
+
+class RunError(UgrafitError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class ArcSpec:
+    cell: str
+    corner: str
+    models: str
+    osdi: str
+    vdd: float
+    temperature: float
+    subckt_name: str
+    subckt_text: str
+    ports: tuple
+    input: str
+    output: str
+    levels: tuple
+    sense: str
+    thresholds: tuple
+    slew_derate: float
+
+    @property
+    def state(self):
+        return "".join(f"{pin}{level}" for pin, level in self.levels) or "-"
+
+    @property
+    def key(self):
+        return f"{self.cell}/{self.corner}/{self.input}/{self.state}"
+
+    def threshold(self, name):
+        return dict(self.thresholds)[name]
+
+
+@dataclasses.dataclass
+class PointResult:
+    slew: float
+    load: float
+    delay: dict
+    transition: dict
+    capacitance: dict
+    runs: int
+    settle: float = 0.0
+    smallest: float = 0.0
+
+    def figure(self, kind, edge):
+        return (self.delay if kind == "delay" else self.transition)[edge]
+
+
+def deck_template():
+    return (DECKS / "arc.sp").read_text()
+
+
+def deck_hash(extra=()):
+    digest = hashlib.sha256()
+    for path in sorted(DECKS.glob("*.sp")):
+        digest.update(path.read_bytes())
+    for text in extra:
+        digest.update(text.encode())
+    return digest.hexdigest()
+
+
+def ramp_times(spec, slew, window):
+    """PWL points of one rise and one fall of the switching input, in seconds."""
+    rise = slew * spec.slew_derate / ((spec.threshold("slew_upper_threshold_pct_rise") - spec.threshold("slew_lower_threshold_pct_rise")) / 100)
+    fall = slew * spec.slew_derate / ((spec.threshold("slew_upper_threshold_pct_fall") - spec.threshold("slew_lower_threshold_pct_fall")) / 100)
+    lead = 2.0
+    times = [0.0, lead, lead + rise, lead + rise + window, lead + rise + window + fall]
+    stop = times[-1] + window
+    return [time * 1e-12 for time in times], stop * 1e-12, max(rise, fall)
+
+
+def render(spec, subckt_path, slew, load):
+    sides = "\n".join(f"vside_{pin} {pin} 0 {level * spec.vdd:g}" for pin, level in spec.levels) or "* none"
+    nets = {"VDD": "vdd", "VSS": "vss"}
+    ports = " ".join(nets.get(port, port) for port in spec.ports)
+    times, _, _ = ramp_times(spec, slew, 100.0)
+    ramp = " ".join(f"{time:.6g} {level:g}" for time, level in zip(times, (0, 0, spec.vdd, spec.vdd, 0)))
+    return deck_template().format(cell=spec.subckt_name, input=spec.input, output=spec.output, state=spec.state, corner=spec.corner,
+                                  models=spec.models, subckt=subckt_path, temperature=spec.temperature, vdd=spec.vdd,
+                                  sides=sides, ramp=ramp, ports=ports, load=f"{load:.6g}")
+
+
+def output_direction(spec, input_edge):
+    rising = input_edge == "rise"
+    if spec.sense == "negative_unate":
+        rising = not rising
+    return "rise" if rising else "fall"
+
+
+class ArcRunner:
+    """Runs the points of one arc and side state in one libngspice instance."""
+
+    def __init__(self, folder, log=None):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.engine = Engine(log=log)
+        self.loaded = None
+        self.seen = {}
+
+    def load(self, spec, slew, load):
+        if self.loaded == spec.key:
+            return
+        self.engine.load_osdi(spec.osdi)
+        subckt = self.folder / f"{spec.subckt_name}.sp"
+        subckt.write_text(spec.subckt_text)
+        self.engine.load(render(spec, subckt, slew, load))
+        self.loaded = spec.key
+
+    def plan(self, spec, slew, load):
+        """Settling window and largest time step from the nearest point run before, or a first guess."""
+        ramp = ramp_times(spec, slew, 1.0)[2]
+        seen = self.seen.get(spec.key)
+        if not seen:
+            return 20.0 + 10.0 * (load + 1.0), 0.8 * SPACING * 2.0
+        distance = [abs(math.log(slew / s)) + abs(math.log((load + 1.0) / (c + 1.0))) for s, c, _, _ in seen]
+        s, c, settle, smallest = seen[int(np.argmin(distance))]
+        grow = max(1.0, (load + 5.0) / (c + 5.0)) * max(1.0, slew / s) ** 0.5
+        scale = min(1.0, (load + 1.0) / (c + 1.0)) * max(1.0, slew / s) ** 0.3
+        window = 20.0 + 1.5 * max(settle * grow - 0.5 * ramp, 0.0)
+        return window, 0.8 * SPACING * max(smallest * scale, 2.0)
+
+    def run(self, spec, slew, load):
+        self.load(spec, slew, load)
+        window, maximum = self.plan(spec, slew, load)
+        runs, retries, refinements = 0, 0, 0
+        while True:
+            times, stop, ramp = ramp_times(spec, slew, window)
+            levels = (0, 0, spec.vdd, spec.vdd, 0)
+            pwl = " ".join(f"{time:.9g} {level:g}" for time, level in zip(times, levels))
+            self.engine.command(f"alter @cload[capacitance] = {load * 1e-15:.9g}")
+            self.engine.command(f"alter @vin[pwl] = [ {pwl} ]")
+            self.check_readback(load, times, levels)
+            self.engine.tran(maximum * 1e-12, stop, maximum * 1e-12)
+            runs += 1
+            try:
+                result, needed = self.measure(spec, slew, load, times, stop, ramp)
+            except MeasureError as error:
+                if retries >= RETRIES:
+                    raise RunError(f"{spec.key} at {slew:g} ps, {load:g} fF: {error}") from error
+                retries += 1
+                window *= 2
+                continue
+            if needed < maximum:
+                if refinements >= STEP_REFINEMENTS:
+                    raise RunError(f"{spec.key} at {slew:g} ps, {load:g} fF: time points still too far apart at a crossing")
+                refinements += 1
+                maximum = 0.8 * needed
+                continue
+            result.runs = runs
+            self.seen.setdefault(spec.key, []).append((slew, load, result.settle, result.smallest))
+            return result
+
+    def check_readback(self, load, times, levels):
+        got = self.engine.value("@cload[capacitance]")
+        if not math.isclose(got, load * 1e-15, rel_tol=1e-6):
+            raise RunError(f"load read back as {got:g} F, not {load:g} fF")
+        pwl = self.engine.values("@vin[pwl]")
+        wanted = [value for pair in zip(times, levels) for value in pair]
+        if len(pwl) != len(wanted) or not np.allclose(pwl, wanted, rtol=1e-6, atol=1e-18):
+            raise RunError(f"input ramp read back as {pwl}, not {wanted}")
+
+    def measure(self, spec, slew, load, times, stop, ramp):
+        """(the point's figures, the largest time step that its crossings allow)."""
+        time = self.engine.vector("time")
+        vin = self.engine.vector(spec.input.lower())
+        vout = self.engine.vector(spec.output.lower())
+        current = self.engine.vector("vin#branch")
+        windows = {"rise": (times[1], times[3]), "fall": (times[3], min(stop, time[-1]))}
+        delay, transition, capacitance = {}, {}, {}
+        needed, settle = np.inf, 0.0
+
+        # check that the output has settled before each input edge
+        for at, rail in ((times[1], output_direction(spec, "rise") == "fall"), (times[3], output_direction(spec, "rise") == "rise")):
+            level = float(np.interp(at, time, vout))
+            if abs(level - rail * spec.vdd) > SETTLED * spec.vdd:
+                raise MeasureError(f"output at {level:.4g} V, not settled to {rail * spec.vdd:g} V, at {at * 1e12:.4g} ps")
+        for input_edge, (start, end) in windows.items():
+            edge = output_direction(spec, input_edge)
+            direction = 1 if edge == "rise" else -1
+            in_pct = spec.threshold(f"input_threshold_pct_{input_edge}")
+            out_pct = spec.threshold(f"output_threshold_pct_{edge}")
+            value = measure.delay(time, vin, vout, spec.vdd, in_pct, out_pct, 1 if input_edge == "rise" else -1, direction, start, end)
+            lower = spec.threshold(f"slew_lower_threshold_pct_{edge}")
+            upper = spec.threshold(f"slew_upper_threshold_pct_{edge}")
+            swing = measure.slew(time, vout, spec.vdd, lower, upper, direction, start, end, spec.slew_derate)
+
+            # check the time points around each output crossing
+            for pct, figure in ((out_pct, value), (lower, swing), (upper, swing)):
+                at = measure.crossing(time, vout, spec.vdd * pct / 100, direction, start, end, f"output {edge} at {pct:g}%")
+                index = min(max(int(np.searchsorted(time, at)), 1), len(time) - 1)
+                if time[index] - time[index - 1] > SPACING * max(abs(figure), 2e-12):
+                    needed = min(needed, SPACING * max(abs(figure), 2e-12) * 1e12)
+                settle = max(settle, at * 1e12 - (start * 1e12 + 0.5 * ramp))
+            delay[edge] = value * 1e12
+            transition[edge] = swing * 1e12
+            capacitance[input_edge] = measure.pin_capacitance(time, current, spec.vdd, start, end) * 1e15
+        smallest = min(min(abs(v) for v in delay.values()), min(transition.values()))
+        return PointResult(slew, load, delay, transition, capacitance, 0, settle, smallest), needed
+
+
+# Worker processes
+
+_runner = None
+
+
+def _start(root):
+    global _runner
+    os.environ["OMP_NUM_THREADS"] = "1"
+    identity = multiprocessing.current_process()._identity
+    number = identity[0] if identity else 0
+    folder = Path(root) / f"w{number}"
+    folder.mkdir(parents=True, exist_ok=True)
+    log = open(folder / "ngspice.log", "a", buffering=1)
+    _runner = ArcRunner(folder, log)
+
+
+def runner():
+    if _runner is None:
+        raise RunError("no ngspice worker has started in this process")
+    return _runner
+
+
+def pool(workers, root="build/work"):
+    os.environ["OMP_NUM_THREADS"] = "1"
+    context = multiprocessing.get_context("fork")
+    return context.Pool(workers, initializer=_start, initargs=(str(root),))
+
+
+def run_points(spec, points):
+    """Run a list of (slew, load) points of one arc and side state in this worker, in order."""
+    worker = runner()
+    start = worker.engine.runs
+    results = [worker.run(spec, slew, load) for slew, load in points]
+    return results, worker.engine.runs - start

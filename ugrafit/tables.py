@@ -1,0 +1,187 @@
+# NLDM table interpolation and index refinement
+
+import math
+
+import numpy as np
+
+from ugrafit.errors import TableError
+
+
+def _index(index, name):
+    try:
+        index = np.asarray(index, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError(f"{name} is not a list of numbers: {index!r}") from None
+    if index.ndim != 1:
+        raise TableError(f"{name} must be one-dimensional")
+    if len(index) < 2:
+        raise TableError(f"{name} holds {len(index)} point(s), interpolation needs at least 2")
+    if not np.all(np.isfinite(index)):
+        raise TableError(f"{name} holds NaN or infinite values: {index.tolist()}")
+    if np.any(np.diff(index) <= 0):
+        raise TableError(f"{name} is not strictly increasing: {index.tolist()}")
+    return index
+
+
+def _values(values, rows, columns):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError("table values are not a grid of numbers") from None
+    if values.shape != (rows, columns):
+        raise TableError(f"table values have shape {values.shape}, the indices give ({rows}, {columns})")
+    if not np.all(np.isfinite(values)):
+        raise TableError("table values hold NaN or infinite entries")
+    return values
+
+
+def _bilinear(index_1, index_2, values, x, y):
+    # Clamp the interval but not the fraction, so points off the grid
+    # extrapolate from the end interval as OpenSTA does
+    i = np.clip(np.searchsorted(index_1, x, side="right") - 1, 0, len(index_1) - 2)
+    j = np.clip(np.searchsorted(index_2, y, side="right") - 1, 0, len(index_2) - 2)
+    dx = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    dy = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return (
+        (1 - dx) * (1 - dy) * values[i, j]
+        + dx * (1 - dy) * values[i + 1, j]
+        + dx * dy * values[i + 1, j + 1]
+        + (1 - dx) * dy * values[i, j + 1]
+    )
+
+
+def interpolate(index_1, index_2, values, x, y):
+    """Bilinear value at slew x (ps) and load y (fF)."""
+    index_1 = _index(index_1, "index_1")
+    index_2 = _index(index_2, "index_2")
+    values = _values(values, len(index_1), len(index_2))
+    for name, point in (("slew", x), ("load", y)):
+        if not isinstance(point, (int, float, np.number)) or not math.isfinite(point):
+            raise TableError(f"{name} {point!r} is not a finite number")
+    return float(_bilinear(index_1, index_2, values, float(x), float(y)))
+
+
+def bound(value):
+    """Allowed error B in ps: 5% of the value or 2 ps, whichever is larger."""
+    if not isinstance(value, (int, float, np.number)) or not math.isfinite(value):
+        raise TableError(f"value {value!r} is not a finite number")
+    return max(0.05 * abs(float(value)), 2.0)
+
+
+def _bounds(values):
+    return np.maximum(0.05 * np.abs(values), 2.0)
+
+
+def midpoints(index):
+    """Linear midpoint of every interval of index."""
+    index = _index(index, "index")
+    return ((index[:-1] + index[1:]) / 2).tolist()
+
+
+def _round(value):
+    return float(f"{value:.4g}")
+
+
+def _surface(surface, number, slews, loads):
+    try:
+        result = np.asarray(surface(slews, loads), dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TableError(f"surface {number} gave no numbers: {error}") from None
+    shape = np.broadcast_shapes(np.shape(slews), np.shape(loads))
+    if result.shape != shape:
+        raise TableError(f"surface {number} gave shape {result.shape}, expected {shape}")
+    if not np.all(np.isfinite(result)):
+        raise TableError(f"surface {number} gave NaN or infinite values")
+    return result
+
+
+def _misses(index_1, index_2, surfaces, share):
+    slews = index_1[:, None]
+    loads = index_2[None, :]
+    mid_slews = ((index_1[:-1] + index_1[1:]) / 2)[:, None]
+    mid_loads = ((index_2[:-1] + index_2[1:]) / 2)[None, :]
+    worst = 0.0
+    split_1 = np.zeros(len(index_1) - 1, dtype=bool)
+    split_2 = np.zeros(len(index_2) - 1, dtype=bool)
+    centres = np.zeros((len(index_1) - 1, len(index_2) - 1), dtype=bool)
+
+    for number, surface in enumerate(surfaces):
+        table = _surface(surface, number, slews, loads)
+
+        # Compare slew midpoints, load midpoints and cell centres
+        ratios = []
+        for x, y in ((mid_slews, loads), (slews, mid_loads), (mid_slews, mid_loads)):
+            model = _surface(surface, number, x, y)
+            table_value = _bilinear(index_1, index_2, table, x, y)
+            ratios.append(np.abs(table_value - model) / _bounds(model))
+        along_slew, along_load, centre = ratios
+        worst = max(worst, *(float(ratio.max()) for ratio in ratios))
+        split_1 |= (along_slew > share).any(axis=1)
+        split_2 |= (along_load > share).any(axis=0)
+        centres |= centre > share
+
+    # Split both intervals of a missing centre only when no grid-line miss
+    # already splits one of them. A surface curved in slew alone also misses
+    # at the centre, and splitting its load axis there would add load points
+    # that no grid line asked for.
+    lone = centres & ~split_1[:, None] & ~split_2[None, :]
+    split_1 |= lone.any(axis=1)
+    split_2 |= lone.any(axis=0)
+    return worst, split_1, split_2
+
+
+def _insert(index, split, name):
+    added = [_round((index[k] + index[k + 1]) / 2) for k in np.flatnonzero(split)]
+    grown = np.sort(np.concatenate((index, added)))
+    if np.any(np.diff(grown) <= 0):
+        raise TableError(f"{name} midpoints rounded to 4 digits collide with their neighbours: {grown.tolist()}")
+    return grown
+
+
+def choose_indices(index_1, index_2, surfaces, share=0.2, most=15, rounds=None):
+    """Insert midpoints until bilinear interpolation of every surface is within share of B."""
+    index_1 = _index(index_1, "index_1")
+    index_2 = _index(index_2, "index_2")
+    surfaces = list(surfaces)
+    if not surfaces:
+        raise TableError("no surfaces to choose indices for")
+    share = float(share)
+    if not math.isfinite(share) or share <= 0:
+        raise TableError(f"share must be positive, got {share!r}")
+    if not isinstance(most, int) or most < 2:
+        raise TableError(f"most must be an integer of at least 2, got {most!r}")
+    for name, index in (("index_1", index_1), ("index_2", index_2)):
+        if len(index) > most:
+            raise TableError(f"{name} already holds {len(index)} points, more than {most}")
+
+    # Every round adds a point to an axis, so the axes' room bounds the rounds
+    limit = (most - len(index_1)) + (most - len(index_2))
+    if rounds is not None:
+        if not isinstance(rounds, int) or rounds < 0:
+            raise TableError(f"rounds must be a non-negative integer, got {rounds!r}")
+        limit = min(limit, rounds)
+
+    done = 0
+    while True:
+        worst, split_1, split_2 = _misses(index_1, index_2, surfaces, share)
+        if not split_1.any() and not split_2.any():
+            stopped = None
+            break
+
+        # Stop when an axis has no room for its midpoints
+        if len(index_1) + split_1.sum() > most:
+            stopped = "index_1"
+            break
+        if len(index_2) + split_2.sum() > most:
+            stopped = "index_2"
+            break
+        if done == limit:
+            stopped = "rounds"
+            break
+
+        index_1 = _insert(index_1, split_1, "index_1")
+        index_2 = _insert(index_2, split_2, "index_2")
+        done += 1
+
+    report = {"worst_share": worst, "rounds": done, "full": stopped is not None, "stopped": stopped}
+    return index_1.tolist(), index_2.tolist(), report
