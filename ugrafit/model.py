@@ -51,6 +51,24 @@ def _quadrature(p, s, c):
     return np.sqrt(step ** 2 + (k * s) ** 2)
 
 
+def _log(p, s, c):
+    d0, r, k, a, c0, n = p
+    tau = n * (c + c0)
+    return d0 + r * c + k * s + a * tau * np.log1p(s / tau)
+
+
+def _ramp(p, s, c):
+    d0, r, k, a, c0, n, b = p
+    tau = n * (c + c0)
+    return d0 + r * c + k * s + a * tau * ((1 + s / tau) ** b - 1)
+
+
+def _power(p, s, c):
+    t0, r, a, b, c0, q = p
+    ramp = a * s ** b * (c + c0) ** (1 - b)
+    return ((t0 + r * c) ** q + ramp ** q) ** (1 / q)
+
+
 @dataclasses.dataclass(frozen=True)
 class Form:
     name: str
@@ -64,6 +82,7 @@ class Form:
         table = {
             "d0": (-200.0, 2000.0), "t0": (0.0, 2000.0), "r": (0.0, 200.0), "k": (k_low, 5.0),
             "m": (0.0, 500.0), "c0": (0.0, 4 * domain.load_max), "n": (low_n, high_n),
+            "a": (0.0, 1000.0), "b": (0.05, 0.95), "q": (1.0, 10.0),
         }
         low, high = zip(*(table[name] for name in self.parameters))
         return np.array(low), np.array(high)
@@ -76,7 +95,10 @@ class Form:
         low_n, high_n = domain.knee_bounds()
         n = math.sqrt(low_n * high_n) * scale_n
         values = {"d0": a - r * domain.load_min, "t0": max(a - r * domain.load_min, 0.1), "r": r, "k": k, "m": m,
-                  "c0": 0.5 * domain.load_min + 0.1, "n": n}
+                  "c0": 0.5 * domain.load_min + 0.1, "n": n, "a": 1.0 * scale_r, "b": 0.6, "q": 3.0 * scale_n ** 0.3}
+        if self.name in ("log", "ramp"):
+            values["k"], values["a"], values["n"] = 0.02, 0.5 * scale_r, 2.0 * scale_n
+            values["c0"] = 1.0
         if "t0" in self.parameters:
             values["k"] = max(c / domain.slew_max, 1e-3)
         return np.array([values[name] for name in self.parameters])
@@ -85,6 +107,9 @@ class Form:
 FORMS = {
     "trial": Form("trial", ("d0", "r", "k", "m", "c0", "n"), _trial),
     "quadrature": Form("quadrature", ("t0", "r", "k", "m", "n"), _quadrature),
+    "log": Form("log", ("d0", "r", "k", "a", "c0", "n"), _log),
+    "power": Form("power", ("t0", "r", "a", "b", "c0", "q"), _power),
+    "ramp": Form("ramp", ("d0", "r", "k", "a", "c0", "n", "b"), _ramp),
 }
 
 
@@ -131,7 +156,7 @@ class Fit:
                    data["corrected"], data["cost"])
 
 
-def fit(form_name, kind, domain, slews, loads, values, corrected=True):
+def fit(form_name, kind, domain, slews, loads, values, corrected=True, strict=True):
     """Weighted least-squares fit of one form, residuals scaled by the bound at each point."""
     form = FORMS[form_name]
     slews, loads, values = (np.asarray(x, float) for x in (slews, loads, values))
@@ -158,7 +183,7 @@ def fit(form_name, kind, domain, slews, loads, values, corrected=True):
             continue
         at_bound = [name for name, x, lo, hi in zip(form.parameters, result.x, low, high)
                     if math.isclose(x, lo, rel_tol=1e-6, abs_tol=1e-9) or math.isclose(x, hi, rel_tol=1e-6, abs_tol=1e-9)]
-        if at_bound:
+        if at_bound and strict:
             failures.append("on a bound: " + ", ".join(at_bound))
             continue
         if best is None or result.cost < best.cost - 1e-12:

@@ -1,5 +1,6 @@
 # Form study on full-grid direct runs
 
+import dataclasses
 import itertools
 import json
 import math
@@ -24,25 +25,236 @@ def study_points(index_1, index_2):
     return grid, middle
 
 
-def collect(setups, workers, folder):
+def collect(setups, workers, folder, chunk=25):
     """Simulate every grid point and cell centre of every arc and side state directly."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     jobs = []
     for setup in setups:
         grid, middle = study_points(setup.index_1, setup.index_2)
+        points = sorted(grid + middle, key=lambda point: (point[1], point[0]))
         for spec in setup.specs:
-            jobs.append((spec, grid + middle, len(grid)))
+            for start in range(0, len(points), chunk):
+                jobs.append((spec, points[start:start + chunk]))
     with arcrun.pool(workers) as pool:
-        outcomes = pool.starmap(arcrun.run_points, [(spec, points) for spec, points, _ in jobs])
+        outcomes = pool.starmap(arcrun.run_points, jobs)
     data = {}
-    for (spec, points, grid_count), (results, runs) in zip(jobs, outcomes):
-        data[spec.key] = {"grid": grid_count, "runs": runs, "points": [
-            {"slew": r.slew, "load": r.load, "delay": r.delay, "transition": r.transition, "capacitance": r.capacitance} for r in results]}
-        print(f"collected {spec.key}: {len(results)} points, {runs} runs", flush=True)
+    for (spec, points), (results, runs) in zip(jobs, outcomes):
+        entry = data.setdefault(spec.key, {"runs": 0, "points": []})
+        entry["runs"] += runs
+        entry["points"] += [{"slew": r.slew, "load": r.load, "delay": r.delay, "transition": r.transition, "capacitance": r.capacitance}
+                            for r in results]
+    for key, entry in data.items():
+        print(f"collected {key}: {len(entry['points'])} points, {entry['runs']} runs", flush=True)
     for setup in setups:
         keys = [spec.key for spec in setup.specs]
         name = folder / f"{setup.cell.name}_{setup.corner.name}.json"
         name.write_text(json.dumps({"cell": setup.cell.name, "corner": setup.corner.name, "index_1": setup.index_1,
                                     "index_2": setup.index_2, "arcs": {key: data[key] for key in keys}}, indent=1))
     return data
+
+
+# Fit designs
+
+def levels(index, count):
+    """Grid points of an index nearest to count log-even positions, ends included."""
+    low, high = index[0], index[-1]
+    wanted = [low * (high / low) ** (i / (count - 1)) for i in range(count)]
+    chosen = []
+    for value in wanted:
+        nearest = min(index, key=lambda x: (abs(math.log(x / value)), x))
+        if nearest not in chosen:
+            chosen.append(nearest)
+    return chosen
+
+
+def between(index, low, high):
+    """The grid point nearest the log centre of (low, high), strictly inside it, or None."""
+    inside = [x for x in index if low < x < high]
+    if not inside:
+        return None
+    centre = math.sqrt(low * high)
+    return min(inside, key=lambda x: (abs(math.log(x / centre)), x))
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    name: str
+    slews: int
+    loads: int
+    checks: int
+
+    def points(self, index_1, index_2):
+        return [(s, c) for s in levels(index_1, self.slews) for c in levels(index_2, self.loads)]
+
+    def check_points(self, index_1, index_2):
+        """Interior points for refinement: the centres of the design's cells, inner diagonal first."""
+        slews, loads = levels(index_1, self.slews), levels(index_2, self.loads)
+        cells = [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+        cells.sort(key=lambda ij: (ij[0] != ij[1], abs(ij[0] - ij[1]), -ij[0]))
+        found = []
+        for i, j in cells:
+            s, c = between(index_1, slews[i], slews[i + 1]), between(index_2, loads[j], loads[j + 1])
+            if s is not None and c is not None:
+                found.append((s, c))
+        return found
+
+
+# Fit procedure shared with characterisation
+
+HALF = 0.5
+CAP = 16
+
+
+@dataclasses.dataclass(frozen=True)
+class Candidate:
+    delay_form: str
+    transition_form: str
+    corrected: bool
+    design: Design
+
+    @property
+    def name(self):
+        extra = " + residual" if self.corrected else ""
+        return f"delay {self.delay_form}, slew {self.transition_form}{extra}, {self.design.name}"
+
+    def form(self, kind):
+        return self.delay_form if kind == "delay" else self.transition_form
+
+
+def fit_figures(candidate, domain, results):
+    """Fit the four models (delay and slew, rise and fall) of one arc and side state."""
+    slews = [r["slew"] for r in results]
+    loads = [r["load"] for r in results]
+    fits = {}
+    for kind, edge in FIGURES:
+        values = [r[kind][edge] for r in results]
+        fits[kind, edge] = model.fit(candidate.form(kind), kind, domain, slews, loads, values, candidate.corrected)
+    return fits
+
+
+def worst_error(fits, result):
+    """Worst error of the four models at one direct run, in units of the bound."""
+    return max(abs(float(fits[kind, edge](result["slew"], result["load"])) - result[kind][edge]) / float(model.allowed(result[kind][edge]))
+               for kind, edge in FIGURES)
+
+
+def refine(candidate, domain, index_1, index_2, simulate):
+    """Fit points of the design, then interior checks; returns (fits, results used, runs, interior error)."""
+    design = candidate.design
+    results = simulate(design.points(index_1, index_2))
+    fits = fit_figures(candidate, domain, results)
+    interior = None
+    checks = [point for point in design.check_points(index_1, index_2) if point not in design.points(index_1, index_2)]
+    for number, point in enumerate(checks):
+        if len(results) >= CAP:
+            break
+        if number >= design.checks and (interior is None or interior <= HALF):
+            break
+        (result,) = simulate([point])
+        interior = worst_error(fits, result)
+        results.append(result)
+        fits = fit_figures(candidate, domain, results)
+    return fits, results, len(results), interior
+
+
+# Candidates and their evaluation
+
+DESIGNS = (Design("3x3", 3, 3, 0), Design("3x3 + 2 checks", 3, 3, 2), Design("4x3", 4, 3, 0), Design("3x4", 3, 4, 0),
+           Design("4x3 + 1 check", 4, 3, 1), Design("3x4 + 1 check", 3, 4, 1), Design("4x4", 4, 4, 0))
+CANDIDATES = tuple(Candidate(delay, transition, corrected, design) for design in DESIGNS
+                   for delay, transition in (("trial", "trial"), ("trial", "power"), ("log", "power")) for corrected in (False, True))
+ACCEPT = 0.6
+
+
+def load_data(folder, setups):
+    found = []
+    for setup in setups:
+        path = Path(folder) / f"{setup.cell.name}_{setup.corner.name}.json"
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing; run 'ugrafit study collect' first")
+        found.append(json.loads(path.read_text()))
+    return found
+
+
+def judge(candidate, data):
+    """Per arc: (key, runs, worst error in B over the unseen points, interior error, failure)."""
+    rows = []
+    domain = model.Domain(data["index_1"][0], data["index_1"][-1], data["index_2"][0], data["index_2"][-1])
+    for key, arc in data["arcs"].items():
+        table = {(round(p["slew"], 6), round(p["load"], 6)): p for p in arc["points"]}
+
+        def simulate(points):
+            return [table[round(s, 6), round(c, 6)] for s, c in points]
+
+        try:
+            fits, used, runs, interior = refine(candidate, domain, data["index_1"], data["index_2"], simulate)
+        except (FitError, KeyError) as error:
+            rows.append((key, None, math.inf, None, str(error)))
+            continue
+        seen = {(round(r["slew"], 6), round(r["load"], 6)) for r in used}
+        unseen = [p for point, p in table.items() if point not in seen]
+        worst = max(worst_error(fits, p) for p in unseen)
+        failure = "interior error above half the bound at the cap" if interior is not None and interior > HALF and runs >= CAP else ""
+        rows.append((key, runs, worst, interior, failure))
+    return rows
+
+
+def evaluate(setups, folder, report):
+    datasets = load_data(folder, setups)
+    summary = []
+    for candidate in CANDIDATES:
+        rows = [row for data in datasets for row in judge(candidate, data)]
+        failed = [row for row in rows if row[4]]
+        runs = [row[1] for row in rows if row[1] is not None]
+        worst = max(row[2] for row in rows)
+        worst_row = max(rows, key=lambda row: row[2])
+        summary.append((candidate, max(runs) if runs else None, sum(runs) / max(len(runs), 1), worst, worst_row[0], len(failed)))
+        print(f"{candidate.name:60s} runs {summary[-1][1]} (mean {summary[-1][2]:.1f}) worst {worst:.3f} B at {worst_row[0]}"
+              f"{f', {len(failed)} failed fits' if failed else ''}", flush=True)
+    passing = [row for row in summary if row[3] <= ACCEPT and not row[5]]
+    chosen = min(passing, key=lambda row: (row[2], row[3])) if passing else None
+    write_report(report, setups, summary, chosen)
+    return summary, chosen
+
+
+def git_commit():
+    import subprocess
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def write_report(path, setups, summary, chosen):
+    cells = sorted({setup.cell.name for setup in setups})
+    corners = sorted({setup.corner.name for setup in setups}, key=["tt", "ss", "ff"].index)
+    lines = [
+        "# Form study",
+        "",
+        f"Made by `python3 -m ugrafit study collect` and `python3 -m ugrafit study evaluate` at commit {git_commit()}, "
+        f"on {', '.join(cells)} at {', '.join(corners)}.",
+        "",
+        "Every grid point of each cell's index (the kit grid with its load index reaching down to 0.36 fF) and every cell centre "
+        "was simulated directly for every arc and side state. Each candidate fits its design points, runs its interior checks, "
+        "and is then compared with every direct run that it did not use. The error is in units of the bound B, the larger of 5% "
+        "and 2 ps, over delay and slew, rise and fall. A candidate is accepted at a worst error of "
+        f"{ACCEPT} B or less.",
+        "",
+        "| candidate | runs per arc and side state (most) | runs (mean) | worst error (B) | where | failed fits |",
+        "|---|---|---|---|---|---|",
+    ]
+    for candidate, most, mean, worst, where, failed in summary:
+        worst_text = "no fit" if math.isinf(worst) else f"{worst:.3f}"
+        lines.append(f"| {candidate.name} | {most} | {mean:.1f} | {worst_text} | {where} | {failed} |")
+    lines.append("")
+    if chosen:
+        lines.append(f"The chosen candidate is **{chosen[0].name}**, the one with the fewest runs whose worst error is within "
+                     f"{ACCEPT} B ({chosen[3]:.3f} B, at most {chosen[1]} runs).")
+    else:
+        lines.append(f"No candidate reached {ACCEPT} B.")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}", flush=True)

@@ -96,14 +96,15 @@ def _surface(surface, number, slews, loads):
 
 
 def _misses(index_1, index_2, surfaces, share):
+    """(worst ratio, per-interval worst ratio of each axis) of bilinear interpolation against the surfaces."""
     slews = index_1[:, None]
     loads = index_2[None, :]
     mid_slews = ((index_1[:-1] + index_1[1:]) / 2)[:, None]
     mid_loads = ((index_2[:-1] + index_2[1:]) / 2)[None, :]
     worst = 0.0
-    split_1 = np.zeros(len(index_1) - 1, dtype=bool)
-    split_2 = np.zeros(len(index_2) - 1, dtype=bool)
-    centres = np.zeros((len(index_1) - 1, len(index_2) - 1), dtype=bool)
+    score_1 = np.zeros(len(index_1) - 1)
+    score_2 = np.zeros(len(index_2) - 1)
+    centres = np.zeros((len(index_1) - 1, len(index_2) - 1))
 
     for number, surface in enumerate(surfaces):
         table = _surface(surface, number, slews, loads)
@@ -116,18 +117,18 @@ def _misses(index_1, index_2, surfaces, share):
             ratios.append(np.abs(table_value - model) / _bounds(model))
         along_slew, along_load, centre = ratios
         worst = max(worst, *(float(ratio.max()) for ratio in ratios))
-        split_1 |= (along_slew > share).any(axis=1)
-        split_2 |= (along_load > share).any(axis=0)
-        centres |= centre > share
+        score_1 = np.maximum(score_1, along_slew.max(axis=1))
+        score_2 = np.maximum(score_2, along_load.max(axis=0))
+        centres = np.maximum(centres, centre)
 
-    # Split both intervals of a missing centre only when no grid-line miss
-    # already splits one of them. A surface curved in slew alone also misses
-    # at the centre, and splitting its load axis there would add load points
-    # that no grid line asked for.
-    lone = centres & ~split_1[:, None] & ~split_2[None, :]
-    split_1 |= lone.any(axis=1)
-    split_2 |= lone.any(axis=0)
-    return worst, split_1, split_2
+    # Let a missing centre count for both of its intervals only when no grid-line miss
+    # already marks one of them. A surface curved in slew alone also misses at the
+    # centre, and splitting its load axis there would add load points that no grid line asked for.
+    lone = (centres > share) & (score_1[:, None] <= share) & (score_2[None, :] <= share)
+    lone_centres = np.where(lone, centres, 0.0)
+    score_1 = np.maximum(score_1, lone_centres.max(axis=1))
+    score_2 = np.maximum(score_2, lone_centres.max(axis=0))
+    return worst, score_1, score_2
 
 
 def _insert(index, split, name):
@@ -163,12 +164,20 @@ def choose_indices(index_1, index_2, surfaces, share=0.2, most=15, rounds=None):
 
     done = 0
     while True:
-        worst, split_1, split_2 = _misses(index_1, index_2, surfaces, share)
+        worst, score_1, score_2 = _misses(index_1, index_2, surfaces, share)
+        split_1 = np.zeros(len(score_1), dtype=bool)
+        split_2 = np.zeros(len(score_2), dtype=bool)
+
+        # Split only the worst interval of each axis in a round, so no point goes where it is not needed
+        if score_1.max() > share:
+            split_1[int(np.argmax(score_1))] = True
+        if score_2.max() > share:
+            split_2[int(np.argmax(score_2))] = True
         if not split_1.any() and not split_2.any():
             stopped = None
             break
 
-        # Stop when an axis has no room for its midpoints
+        # Stop when an axis has no room for its midpoint
         if len(index_1) + split_1.sum() > most:
             stopped = "index_1"
             break

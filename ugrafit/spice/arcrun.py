@@ -138,23 +138,43 @@ class ArcRunner:
             return 20.0 + 10.0 * (load + 1.0), 0.8 * SPACING * 2.0
         distance = [abs(math.log(slew / s)) + abs(math.log((load + 1.0) / (c + 1.0))) for s, c, _, _ in seen]
         s, c, settle, smallest = seen[int(np.argmin(distance))]
-        grow = max(1.0, (load + 5.0) / (c + 5.0)) * max(1.0, slew / s) ** 0.5
+        grow = max(0.25, (load + 5.0) / (c + 5.0)) * max(1.0, slew / s) ** 0.5
         scale = min(1.0, (load + 1.0) / (c + 1.0)) * max(1.0, slew / s) ** 0.3
-        window = 20.0 + 1.5 * max(settle * grow - 0.5 * ramp, 0.0)
+        window = 10.0 + 1.3 * max(settle * grow - 0.5 * ramp, 0.0)
         return window, 0.8 * SPACING * max(smallest * scale, 2.0)
+
+    def scout(self, spec, slew, load):
+        """A coarse first run of an arc, for the settling time and the size of its figures."""
+        window = 20.0 + 10.0 * (load + 1.0)
+        for attempt in range(RETRIES + 1):
+            times, stop, ramp = ramp_times(spec, slew, window)
+            self.transient(spec, load, times, stop, stop * 1e12 / 400)
+            try:
+                result, _ = self.measure(spec, slew, load, times, stop, ramp)
+            except MeasureError as error:
+                if attempt >= RETRIES:
+                    raise RunError(f"{spec.key} at {slew:g} ps, {load:g} fF: {error}") from error
+                window = 3 * window + 40.0
+                continue
+            self.seen.setdefault(spec.key, []).append((slew, load, result.settle, result.smallest))
+            return attempt + 1
+
+    def transient(self, spec, load, times, stop, maximum):
+        levels = (0, 0, spec.vdd, spec.vdd, 0)
+        pwl = " ".join(f"{time:.9g} {level:g}" for time, level in zip(times, levels))
+        self.engine.command(f"alter @cload[capacitance] = {load * 1e-15:.9g}")
+        self.engine.command(f"alter @vin[pwl] = [ {pwl} ]")
+        self.check_readback(load, times, levels)
+        self.engine.tran(maximum * 1e-12, stop, maximum * 1e-12)
 
     def run(self, spec, slew, load):
         self.load(spec, slew, load)
+        scouted = 0 if self.seen.get(spec.key) else self.scout(spec, slew, load)
         window, maximum = self.plan(spec, slew, load)
         runs, retries, refinements = 0, 0, 0
         while True:
             times, stop, ramp = ramp_times(spec, slew, window)
-            levels = (0, 0, spec.vdd, spec.vdd, 0)
-            pwl = " ".join(f"{time:.9g} {level:g}" for time, level in zip(times, levels))
-            self.engine.command(f"alter @cload[capacitance] = {load * 1e-15:.9g}")
-            self.engine.command(f"alter @vin[pwl] = [ {pwl} ]")
-            self.check_readback(load, times, levels)
-            self.engine.tran(maximum * 1e-12, stop, maximum * 1e-12)
+            self.transient(spec, load, times, stop, maximum)
             runs += 1
             try:
                 result, needed = self.measure(spec, slew, load, times, stop, ramp)
@@ -162,7 +182,7 @@ class ArcRunner:
                 if retries >= RETRIES:
                     raise RunError(f"{spec.key} at {slew:g} ps, {load:g} fF: {error}") from error
                 retries += 1
-                window *= 2
+                window = 3 * window + 40.0
                 continue
             if needed < maximum:
                 if refinements >= STEP_REFINEMENTS:
@@ -170,7 +190,7 @@ class ArcRunner:
                 refinements += 1
                 maximum = 0.8 * needed
                 continue
-            result.runs = runs
+            result.runs = runs + scouted
             self.seen.setdefault(spec.key, []).append((slew, load, result.settle, result.smallest))
             return result
 
@@ -214,7 +234,13 @@ class ArcRunner:
                 index = min(max(int(np.searchsorted(time, at)), 1), len(time) - 1)
                 if time[index] - time[index - 1] > SPACING * max(abs(figure), 2e-12):
                     needed = min(needed, SPACING * max(abs(figure), 2e-12) * 1e12)
-                settle = max(settle, at * 1e12 - (start * 1e12 + 0.5 * ramp))
+
+            # note when the output stays within its settling band for good
+            rail = spec.vdd if edge == "rise" else 0.0
+            inside = (time >= start) & (time <= end)
+            away = np.flatnonzero(inside & (np.abs(vout - rail) > SETTLED * spec.vdd))
+            last = time[min(away[-1] + 1, len(time) - 1)] if len(away) else start
+            settle = max(settle, last * 1e12 - (start * 1e12 + 0.5 * ramp))
             delay[edge] = value * 1e12
             transition[edge] = swing * 1e12
             capacitance[input_edge] = measure.pin_capacitance(time, current, spec.vdd, start, end) * 1e15

@@ -4,6 +4,7 @@ import ctypes
 import ctypes.util
 import os
 import re
+import time
 
 import numpy as np
 
@@ -51,6 +52,7 @@ class Engine:
         self.log = log
         self.exited = None
         self.runs = 0
+        self.seconds = 0.0
         self._callbacks = (
             SEND_CHAR(self._send_char),
             SEND_STAT(lambda text, ident, user: 0),
@@ -71,6 +73,8 @@ class Engine:
     def _send_char(self, text, ident, user):
         line = text.decode(errors="replace")
         line = re.sub(r"^(stdout|stderr) ?", "", line)
+        if line.lstrip().startswith("Reference value"):
+            return 0
         self.lines.append(line)
         if self.log:
             self.log.write(line + "\n")
@@ -153,8 +157,10 @@ class Engine:
 
     def tran(self, step, stop, maximum):
         self.command("destroy all")
+        started = time.process_time()
         output = self.command(f"tran {step:.6g} {stop:.6g} 0 {maximum:.6g}")
         self.runs += 1
+        self.seconds += time.process_time() - started
         if any(re.search(r"timestep too small|simulation\(s\) aborted|doAnalyses", line) for line in output):
             raise SpiceError("transient aborted: " + " | ".join(output[-3:]))
         return output

@@ -1,0 +1,77 @@
+# ngspice engine and arc runs
+
+import multiprocessing
+
+import pytest
+
+from ugrafit import catalogue, corners
+from ugrafit.errors import MeasureError
+from ugrafit.setup import prepare
+from ugrafit.spice import arcrun
+
+
+@pytest.fixture(scope="module")
+def spec():
+    cell = catalogue.load_catalogue()["NAND3xp33_ASAP7_75t_R"]
+    corner = corners.load_corners(names=["tt"])["tt"]
+    return prepare(cell, corner).specs[0]
+
+
+def run_in_fresh_process(spec, points, folder):
+    context = multiprocessing.get_context("fork")
+    with context.Pool(1, initializer=arcrun._start, initargs=(str(folder),)) as pool:
+        results, runs = pool.apply(arcrun.run_points, (spec, points))
+    return results
+
+
+def test_ramp_takes_slew_over_the_slew_thresholds(spec):
+    times, stop, ramp = arcrun.ramp_times(spec, 40.0, 100.0)
+    print("ramp points (ps):", [round(t * 1e12, 3) for t in times])
+    assert (times[2] - times[1]) * 1e12 == pytest.approx(40.0 / 0.8)
+    assert (times[4] - times[3]) * 1e12 == pytest.approx(40.0 / 0.8)
+    assert ramp == pytest.approx(50.0)
+
+
+def test_alter_after_other_point_equals_fresh_load(spec, tmp_path):
+    print("running (320 ps, 0.36 fF) then (5 ps, 23.04 fF) in one worker")
+    after = run_in_fresh_process(spec, [(320.0, 0.36), (5.0, 23.04)], tmp_path / "one")[1]
+    print("running (5 ps, 23.04 fF) in a fresh worker")
+    fresh = run_in_fresh_process(spec, [(5.0, 23.04)], tmp_path / "two")[0]
+    for kind in ("delay", "transition"):
+        for edge in ("rise", "fall"):
+            a, b = after.figure(kind, edge), fresh.figure(kind, edge)
+            print(f"{kind} {edge}: {a:.4f} ps after the other point, {b:.4f} ps fresh")
+            assert a == pytest.approx(b, rel=1e-3)
+
+
+def test_rise_and_fall_are_not_swapped(spec, tmp_path):
+    # NAND3xp33 pulls down through three stacked devices and up through one, so its fall is the slower edge at heavy load
+    result = run_in_fresh_process(spec, [(5.0, 23.04)], tmp_path / "edges")[0]
+    print("delay", result.delay, "transition", result.transition)
+    assert result.delay["fall"] > result.delay["rise"]
+
+
+class FakeEngine:
+    def __init__(self, load, pwl):
+        self.load, self.pwl = load, pwl
+
+    def value(self, expression):
+        return self.load
+
+    def values(self, expression):
+        return self.pwl
+
+
+def test_readback_mismatch_fails(spec):
+    runner = arcrun.ArcRunner.__new__(arcrun.ArcRunner)
+    times = [0.0, 2e-12, 52e-12, 152e-12, 202e-12]
+    levels = (0, 0, 0.7, 0.7, 0)
+    good = [value for pair in zip(times, levels) for value in pair]
+    runner.engine = FakeEngine(23.04e-15, good)
+    runner.check_readback(23.04, times, levels)
+    runner.engine = FakeEngine(0.36e-15, good)
+    with pytest.raises(arcrun.RunError, match="load read back"):
+        runner.check_readback(23.04, times, levels)
+    runner.engine = FakeEngine(23.04e-15, good[:-2] + [400e-12, 0.0])
+    with pytest.raises(arcrun.RunError, match="ramp read back"):
+        runner.check_readback(23.04, times, levels)

@@ -1,0 +1,293 @@
+# Characterisation of cells at corners
+
+import csv
+import dataclasses
+import hashlib
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import liberty, logic, model, study, tables
+from .errors import FitError, TableError
+from .spice import arcrun
+
+CANDIDATE = study.Candidate("log", "power", True, study.Design("4x4", 4, 4, 0))
+HELDOUT = 6
+SHARES = {"model": 0.6, "interpolation": 0.2, "deck": 0.1, "margin": 0.1}
+
+
+def result_row(result):
+    return {"slew": result.slew, "load": result.load, "delay": result.delay, "transition": result.transition,
+            "capacitance": result.capacitance}
+
+
+def simulate_here(spec, points):
+    """Run points in this worker, lightest load first, and return them in the order asked."""
+    worker = arcrun.runner()
+    order = sorted(range(len(points)), key=lambda at: (points[at][1], points[at][0]))
+    found = {}
+    for at in order:
+        found[at] = result_row(worker.run(spec, *points[at]))
+    return [found[at] for at in range(len(points))]
+
+
+def fit_arc(spec, candidate, index_1, index_2):
+    """Fit the models of one arc and side state; returns a plain record."""
+    worker = arcrun.runner()
+    start = worker.engine.runs
+    domain = model.Domain(index_1[0], index_1[-1], index_2[0], index_2[-1])
+    record = {"key": spec.key, "failure": "", "fits": {}, "points": [], "interior": None}
+    try:
+        fits, used, count, interior = study.refine(candidate, domain, index_1, index_2, lambda points: simulate_here(spec, points))
+        record["fits"] = {f"{kind}_{edge}": fit.to_json() for (kind, edge), fit in fits.items()}
+        record["points"] = used
+        record["interior"] = interior
+        if interior is not None and interior > study.HALF and count >= study.CAP:
+            record["failure"] = f"interior error {interior:.2f} B after {count} fit runs"
+    except (FitError, arcrun.RunError) as error:
+        record["failure"] = str(error)
+    record["runs"] = worker.engine.runs - start
+    return record
+
+
+def direct_arc(spec, points):
+    """Direct runs of one arc and side state at given points."""
+    worker = arcrun.runner()
+    start = worker.engine.runs
+    try:
+        rows = simulate_here(spec, points)
+        failure = ""
+    except arcrun.RunError as error:
+        rows, failure = [], str(error)
+    return {"key": spec.key, "rows": rows, "failure": failure, "runs": worker.engine.runs - start}
+
+
+# Held-out points
+
+def heldout_points(index_1, index_2, seed, key):
+    """Six points off the grid: two cell centres, one in the last interval of each axis, two drawn in log slew and log load."""
+    digest = int.from_bytes(hashlib.sha256(key.encode()).digest()[:4], "little")
+    draw = np.random.default_rng([seed, digest])
+    log_1, log_2 = np.log(index_1), np.log(index_2)
+
+    def off_grid(value, index):
+        return all(abs(value / x - 1) > 1e-3 for x in index)
+
+    def uniform(low, high, index):
+        for _ in range(100):
+            value = float(np.exp(draw.uniform(math.log(low), math.log(high))))
+            if off_grid(value, index):
+                return value
+        raise TableError(f"no off-grid point drawn in ({low:g}, {high:g})")
+
+    cells = [(i, j) for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
+    picked = draw.choice(len(cells), size=2, replace=False)
+    points = [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2) for i, j in (cells[p] for p in picked)]
+    points.append((uniform(index_1[-2], index_1[-1], index_1), uniform(index_2[0], index_2[-1], index_2)))
+    points.append((uniform(index_1[0], index_1[-1], index_1), uniform(index_2[-2], index_2[-1], index_2)))
+    while len(points) < HELDOUT:
+        points.append((uniform(index_1[0], index_1[-1], index_1), uniform(index_2[0], index_2[-1], index_2)))
+    return [(round(s, 4), round(c, 4)) for s, c in points]
+
+
+# Tables
+
+FIGURES = study.FIGURES
+TABLE_NAMES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
+               ("transition", "rise"): "rise_transition", ("transition", "fall"): "fall_transition"}
+
+
+def load_fits(record):
+    return {(kind, edge): model.Fit.from_json(record["fits"][f"{kind}_{edge}"]) for kind, edge in FIGURES}
+
+
+def worst_surface(fits_of_states, kind, edge):
+    def surface(slews, loads):
+        return np.max([fits[kind, edge](slews, loads) for fits in fits_of_states], axis=0)
+    return surface
+
+
+def table_of(surface, index_1, index_2):
+    slews, loads = np.meshgrid(np.asarray(index_1, float), np.asarray(index_2, float), indexing="ij")
+    return np.asarray(surface(slews, loads), float)
+
+
+@dataclasses.dataclass
+class ArcGroup:
+    arc: object
+    specs: list
+    fits: list
+
+
+def arc_groups(setup, records):
+    groups = []
+    by_key = {record["key"]: record for record in records}
+    for arc in setup.arcs:
+        specs = [spec for spec in setup.specs if spec.input == arc.input and spec.output == arc.output]
+        groups.append(ArcGroup(arc, specs, [load_fits(by_key[spec.key]) for spec in specs]))
+    return groups
+
+
+def surfaces_of(groups):
+    found = []
+    for group in groups:
+        for fits in group.fits:
+            found += [fits[figure] for figure in FIGURES]
+        if len(group.fits) > 1:
+            found += [worst_surface(group.fits, kind, edge) for kind, edge in FIGURES]
+    return found
+
+
+def cell_view(setup, groups, records, index_1, index_2):
+    by_key = {record["key"]: record for record in records}
+    inputs = []
+    for pin in logic.inputs_of(logic.parse_function(setup.cell.function)[1]):
+        rows = [row for spec in setup.specs if spec.input == pin for row in by_key[spec.key]["points"]]
+        rise = float(np.mean([row["capacitance"]["rise"] for row in rows]))
+        fall = float(np.mean([row["capacitance"]["fall"] for row in rows]))
+        inputs.append(liberty.InputPin(pin, round(rise, 6), round(fall, 6)))
+    output, expression = logic.parse_function(setup.cell.function)
+    timing = []
+    for group in groups:
+        tables_of = {TABLE_NAMES[kind, edge]: table_of(worst_surface(group.fits, kind, edge), index_1, index_2) for kind, edge in FIGURES}
+        timing.append(liberty.TimingGroup(group.arc.input, group.arc.timing_sense, tables_of))
+        if len(group.specs) > 1:
+            for spec, fits in zip(group.specs, group.fits):
+                tables_of = {TABLE_NAMES[figure]: table_of(fits[figure], index_1, index_2) for figure in FIGURES}
+                timing.append(liberty.TimingGroup(group.arc.input, spec.sense, tables_of,
+                                                  logic.when_text(spec.levels), logic.sdf_cond_text(spec.levels)))
+    pin = liberty.OutputPin(output, logic.liberty_function(expression), float(index_2[-1]), timing)
+    return liberty.CellView(setup.cell.name, setup.area, inputs, [pin], list(index_1), list(index_2))
+
+
+def library_header(setup, comment):
+    header = setup.header
+    return liberty.LibraryHeader(f"ugrafit_{setup.cell.name}_{setup.corner.name}", setup.corner.name, setup.corner.vdd,
+                                 setup.corner.temperature, header.nom_process, dict(header.thresholds), header.slew_derate, comment)
+
+
+# Held-out comparison
+
+def compare(setup, groups, heldout, index_1, index_2, views):
+    """Rows of the held-out report, one per arc, state, figure and point."""
+    rows = []
+    conditional = {}
+    unconditional = {}
+    for timing in views.outputs[0].timing:
+        target = conditional if timing.when else unconditional
+        target[timing.related_pin, timing.when] = timing.tables
+    for group in groups:
+        direct = [heldout[spec.key] for spec in group.specs]
+        points = [(row["slew"], row["load"]) for row in direct[0]]
+        for number, (slew, load) in enumerate(points):
+            for kind, edge in FIGURES:
+                values = [rows_of[number][kind][edge] for rows_of in direct]
+                models = [float(fits[kind, edge](slew, load)) for fits in group.fits]
+                states = [(spec, value, predicted) for spec, value, predicted in zip(group.specs, values, models)]
+                if len(group.specs) > 1:
+                    for spec, value, predicted in states:
+                        table = conditional[group.arc.input, logic.when_text(spec.levels)][TABLE_NAMES[kind, edge]]
+                        rows.append(row_of(setup, group, spec.state, kind, edge, slew, load, value, predicted,
+                                           tables.interpolate(index_1, index_2, table, slew, load)))
+                table = unconditional[group.arc.input, None][TABLE_NAMES[kind, edge]]
+                rows.append(row_of(setup, group, "worst" if len(group.specs) > 1 else group.specs[0].state, kind, edge, slew, load,
+                                   max(values), max(models), tables.interpolate(index_1, index_2, table, slew, load)))
+    return rows
+
+
+def row_of(setup, group, state, kind, edge, slew, load, direct, predicted, table):
+    bound = float(model.allowed(direct))
+    return {"cell": setup.cell.name, "corner": setup.corner.name, "arc": f"{group.arc.input}->{group.arc.output}", "state": state,
+            "figure": TABLE_NAMES[kind, edge], "slew_ps": slew, "load_ff": load, "direct_ps": round(direct, 4),
+            "model_ps": round(predicted, 4), "table_ps": round(table, 4), "bound_ps": round(bound, 4),
+            "model_error_b": round(abs(predicted - direct) / bound, 4), "table_error_b": round(abs(table - direct) / bound, 4)}
+
+
+# Driver
+
+def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
+    out = Path(out)
+    outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": []}
+    with arcrun.pool(workers, out / "work") as pool:
+        specs = [spec for setup in setups for spec in setup.specs]
+        log(f"fitting {len(specs)} arc and side-state pairs on {workers} workers")
+        records = pool.starmap(fit_arc, [(spec, candidate, setup.index_1, setup.index_2) for setup in setups for spec in setup.specs])
+        by_cell = {}
+        for setup in setups:
+            keys = {spec.key for spec in setup.specs}
+            by_cell[setup.cell.name, setup.corner.name] = [record for record in records if record["key"] in keys]
+
+        # choose indices
+        plans = {}
+        for setup in setups:
+            mine = by_cell[setup.cell.name, setup.corner.name]
+            failed = [record for record in mine if record["failure"]]
+            for record in mine:
+                log(f"fit {record['key']}: {len(record['points'])} fit points, {record['runs']} runs"
+                    + (f", interior {record['interior']:.2f} B" if record["interior"] is not None else "")
+                    + (f", FAILED: {record['failure']}" if record["failure"] else ""))
+            if failed:
+                outcome["absent"].append((setup, f"fit failed: {failed[0]['key']}: {failed[0]['failure']}"))
+                continue
+            groups = arc_groups(setup, mine)
+            index_1, index_2, found = tables.choose_indices(setup.index_1, setup.index_2, surfaces_of(groups))
+            log(f"indices {setup.cell.name} {setup.corner.name}: {len(index_1)} slews, {len(index_2)} loads, "
+                f"interpolation {found['worst_share']:.3f} B")
+            if found["full"]:
+                outcome["absent"].append((setup, f"interpolation misses {found['worst_share']:.2f} B with 15 points on an axis"))
+                continue
+            plans[setup.cell.name, setup.corner.name] = (groups, index_1, index_2, found)
+
+        # run the held-out points
+        jobs = []
+        for setup in setups:
+            if (setup.cell.name, setup.corner.name) not in plans:
+                continue
+            groups, index_1, index_2, _ = plans[setup.cell.name, setup.corner.name]
+            for group in groups:
+                points = heldout_points(index_1, index_2, seed, f"{setup.cell.name}/{setup.corner.name}/{group.arc.input}")
+                jobs += [(spec, points) for spec in group.specs]
+        log(f"held-out runs: {len(jobs)} arc and side-state pairs, {HELDOUT} points each")
+        direct = pool.starmap(direct_arc, jobs)
+    heldout = {entry["key"]: entry for entry in direct}
+
+    # judge and write
+    for setup in setups:
+        name = (setup.cell.name, setup.corner.name)
+        mine = by_cell[name]
+        outcome["runs"] += [{"cell": setup.cell.name, "corner": setup.corner.name, "key": record["key"], "fit_points": len(record["points"]),
+                             "fit_runs": record["runs"], "heldout_runs": heldout.get(record["key"], {}).get("runs", 0)} for record in mine]
+        if name not in plans:
+            continue
+        groups, index_1, index_2, found = plans[name]
+        failures = [heldout[spec.key]["failure"] for group in groups for spec in group.specs if heldout[spec.key]["failure"]]
+        if failures:
+            outcome["absent"].append((setup, f"held-out run failed: {failures[0]}"))
+            continue
+        comment = f"ugra-fit compact model; deck {arcrun.deck_hash()[:16]}"
+        view = cell_view(setup, groups, mine, index_1, index_2)
+        rows = compare(setup, groups, {spec.key: heldout[spec.key]["rows"] for group in groups for spec in group.specs}, index_1, index_2, view)
+        outcome["heldout"] += rows
+        worst = max(rows, key=lambda row: max(row["table_error_b"], row["model_error_b"]))
+        error = max(worst["table_error_b"], worst["model_error_b"])
+        log(f"held-out {setup.cell.name} {setup.corner.name}: worst {error:.3f} B ({worst['arc']} {worst['state']} {worst['figure']} "
+            f"at {worst['slew_ps']:g} ps, {worst['load_ff']:g} fF)")
+        if error > 1.0:
+            outcome["absent"].append((setup, f"held-out error {error:.2f} B at {worst['arc']} {worst['figure']} "
+                                             f"({worst['slew_ps']:g} ps, {worst['load_ff']:g} fF)"))
+            continue
+        path = out / "lib" / setup.corner.name / f"{setup.cell.name}.lib"
+        liberty.write_file(path, library_header(setup, comment), view)
+        models = {"cell": setup.cell.name, "corner": setup.corner.name, "index_1": index_1, "index_2": index_2,
+                  "interpolation_b": found["worst_share"],
+                  "arcs": [{"key": record["key"], "interior_b": record["interior"], "fit_points": record["points"], "fits": record["fits"]}
+                           for record in mine]}
+        model_path = out / "models" / setup.corner.name / f"{setup.cell.name}.json"
+        model_path.parent.mkdir(parents=True, exist_ok=True)
+        model_path.write_text(json.dumps(models, indent=1))
+        outcome["written"].append((setup, path, error))
+        outcome["models"] += [(setup, group) for group in groups]
+        log(f"wrote {path}")
+    return outcome

@@ -1,0 +1,82 @@
+# ugrafit command line
+
+import argparse
+import os
+import sys
+import time
+
+from . import catalogue, corners
+from .errors import UgrafitError
+
+
+def selection(args):
+    table = corners.load_corners(args.corner_table, names=args.corners)
+    cells = catalogue.select_cells(catalogue.load_catalogue(args.catalogue), args.cells)
+    return cells, table
+
+
+def command_study(args):
+    from . import setup, study
+    cells, table = selection(args)
+    setups = [setup.prepare(cell, corner) for cell in cells for corner in table.values()]
+    if args.action == "collect":
+        study.collect(setups, args.jobs, args.folder)
+    else:
+        study.evaluate(setups, args.folder, args.report)
+
+
+def command_characterize(args):
+    from . import characterize, report, setup
+    cells, table = selection(args)
+    setups = []
+    for corner in table.values():
+        for cell in cells:
+            print(f"reading the kit for {cell.name} at {corner.name}", flush=True)
+            setups.append(setup.prepare(cell, corner))
+    if args.direct:
+        from . import direct
+        outcome = direct.characterize(setups, args.jobs, args.out, log=lambda text: print(text, flush=True))
+    else:
+        outcome = characterize.characterize(setups, args.jobs, args.out, seed=args.seed, log=lambda text: print(text, flush=True))
+    report.write(outcome, args.out, argv=sys.argv, seed=args.seed, direct=args.direct)
+    if outcome["absent"]:
+        for item, reason in outcome["absent"]:
+            print(f"absent: {item.cell.name} at {item.corner.name}: {reason}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ugrafit")
+    parser.add_argument("--corner-table", default="corners.toml")
+    parser.add_argument("--catalogue", default="cells.toml")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--seed", type=int, default=1)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    study = commands.add_parser("study", help="simulate full grids and choose the model forms")
+    study.add_argument("action", choices=("collect", "evaluate"))
+    study.add_argument("--cells", nargs="+", default=["INVx8_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"])
+    study.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    study.add_argument("--folder", default="build/study")
+    study.add_argument("--report", default="reports/form_study.md")
+    study.set_defaults(run=command_study)
+
+    characterize = commands.add_parser("characterize", help="fit, check and write Liberty for cells at corners")
+    characterize.add_argument("--cells", nargs="+", required=True)
+    characterize.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
+    characterize.add_argument("--out", default="build")
+    characterize.add_argument("--direct", action="store_true", help="simulate every grid point and write the tables from those runs")
+    characterize.set_defaults(run=command_characterize)
+
+    args = parser.parse_args(argv)
+    started = time.time()
+    try:
+        args.run(args)
+    except UgrafitError as error:
+        print(f"ugrafit: error: {error}", file=sys.stderr)
+        return 1
+    print(f"ugrafit {args.command}: done in {time.time() - started:.1f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+# Characterisation reports
+
+import csv
+import json
+from pathlib import Path
+
+from .characterize import SHARES
+
+
+def write_csv(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        if not rows:
+            handle.write("")
+            return
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def model_rows(outcome):
+    rows = []
+    for setup, group in outcome["models"]:
+        for spec, fits in zip(group.specs, group.fits):
+            for edge in ("rise", "fall"):
+                found = fits["delay", edge].intrinsic()
+                rows.append({"cell": setup.cell.name, "corner": setup.corner.name, "arc": f"{spec.input}->{spec.output}", "state": spec.state,
+                             "sense": spec.sense, "output_edge": edge, "d0_ps": round(found["d0"], 3), "r_kohm": round(found["R"], 4),
+                             "k": round(found["k"], 4)})
+    return rows
+
+
+def heldout_summary(outcome):
+    worst = {}
+    for row in outcome["heldout"]:
+        key = (row["cell"], row["corner"], row["arc"])
+        model_error, table_error = worst.get(key, (0.0, 0.0))
+        worst[key] = (max(model_error, row["model_error_b"]), max(table_error, row["table_error_b"]))
+    return worst
+
+
+def write(outcome, out, argv, seed, direct=False):
+    folder = Path(out) / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    write_csv(folder / "heldout.csv", outcome["heldout"])
+    write_csv(folder / "models.csv", model_rows(outcome))
+    write_csv(folder / "runs.csv", outcome["runs"])
+    write_csv(folder / "absent.csv", [{"cell": setup.cell.name, "corner": setup.corner.name, "reason": reason}
+                                      for setup, reason in outcome["absent"]])
+
+    lines = ["# Characterisation", "", f"Command: `{' '.join(argv)}`, seed {seed}.", ""]
+    if direct:
+        lines += ["Full-grid direct mode: every table entry is a direct run.", ""]
+    lines += ["## Held-out points", "",
+              f"The bound B is 5% or 2 ps, whichever is larger. The model's share is {SHARES['model']} B, interpolation "
+              f"{SHARES['interpolation']} B (checked when the indices are chosen), the deck difference {SHARES['deck']} B "
+              f"and the margin {SHARES['margin']} B.", "",
+              "| cell | corner | arc | worst model error (B) | worst table error (B) |", "|---|---|---|---|---|"]
+    for (cell, corner, arc), (model_error, table_error) in sorted(heldout_summary(outcome).items()):
+        lines.append(f"| {cell} | {corner} | {arc} | {model_error:.3f} | {table_error:.3f} |")
+    lines += ["", "## Runs", "", "| cell | corner | arc and side state | fit points | fit runs | held-out runs |", "|---|---|---|---|---|---|"]
+    for row in outcome["runs"]:
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['key'].split('/', 2)[2]} | {row['fit_points']} | {row['fit_runs']} | {row['heldout_runs']} |")
+    lines += ["", "## Delay models", "", "| cell | corner | arc | state | output edge | d0 (ps) | R (kOhm) | k |", "|---|---|---|---|---|---|---|---|"]
+    for row in model_rows(outcome):
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {row['state']} | {row['output_edge']} | {row['d0_ps']} | {row['r_kohm']} | {row['k']} |")
+    if outcome["absent"]:
+        lines += ["", "## Absent", "", "| cell | corner | reason |", "|---|---|---|"]
+        lines += [f"| {setup.cell.name} | {setup.corner.name} | {reason} |" for setup, reason in outcome["absent"]]
+    (folder / "characterisation.md").write_text("\n".join(lines) + "\n")
+    (folder / "written.json").write_text(json.dumps([{"cell": setup.cell.name, "corner": setup.corner.name, "lib": str(path),
+                                                      "heldout_b": error} for setup, path, error in outcome["written"]], indent=1))
+    print(f"reports in {folder}", flush=True)
