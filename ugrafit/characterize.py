@@ -5,6 +5,7 @@ import dataclasses
 import hashlib
 import json
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ from .spice import arcrun
 
 CANDIDATE = study.Candidate("log", "power", True, study.Design("4x4", 4, 4, 0))
 HELDOUT = 6
+LIMIT_B = 1.0
 SHARES = {"model": 0.6, "interpolation": 0.2, "deck": 0.1, "margin": 0.1}
 
 
@@ -44,7 +46,7 @@ def fit_arc(spec, candidate, index_1, index_2):
         record["fits"] = {f"{kind}_{edge}": fit.to_json() for (kind, edge), fit in fits.items()}
         record["points"] = used
         record["interior"] = interior
-        if interior is not None and interior > study.HALF and count >= study.CAP:
+        if study.missed(interior):
             record["failure"] = f"interior error {interior:.2f} B after {count} fit runs"
     except (FitError, arcrun.RunError) as error:
         record["failure"] = str(error)
@@ -68,6 +70,9 @@ def direct_arc(spec, points):
 
 def heldout_points(index_1, index_2, seed, key):
     """Six points off the grid: two cell centres, one in the last interval of each axis, two drawn in log slew and log load."""
+    for name, index in (("index_1", index_1), ("index_2", index_2)):
+        if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+            raise TableError(f"{name} of {key} is not strictly increasing: {list(index)}")
     digest = int.from_bytes(hashlib.sha256(key.encode()).digest()[:4], "little")
     draw = np.random.default_rng([seed, digest])
     log_1, log_2 = np.log(index_1), np.log(index_2)
@@ -181,6 +186,9 @@ def compare(setup, groups, heldout, index_1, index_2, views):
     for group in groups:
         direct = [heldout[spec.key] for spec in group.specs]
         points = [(row["slew"], row["load"]) for row in direct[0]]
+        for spec, rows_of in zip(group.specs, direct):
+            if [(row["slew"], row["load"]) for row in rows_of] != points:
+                raise TableError(f"held-out runs of {spec.key} are not at the points of {group.specs[0].key}")
         for number, (slew, load) in enumerate(points):
             for kind, edge in FIGURES:
                 values = [rows_of[number][kind][edge] for rows_of in direct]
@@ -197,6 +205,18 @@ def compare(setup, groups, heldout, index_1, index_2, views):
     return rows
 
 
+def heldout_verdict(rows):
+    """(worst error in B of the model or the table over the rows, the row where it lies); no rows is an error."""
+    if not rows:
+        raise TableError("no held-out rows to judge")
+    for row in rows:
+        for name in ("model_error_b", "table_error_b"):
+            if not isinstance(row.get(name), (int, float)) or not math.isfinite(row[name]):
+                raise TableError(f"held-out row {row.get('cell')} {row.get('arc')} {row.get('figure')} has no {name}")
+    worst = max(rows, key=lambda row: max(row["table_error_b"], row["model_error_b"]))
+    return max(worst["table_error_b"], worst["model_error_b"]), worst
+
+
 def row_of(setup, group, state, kind, edge, slew, load, direct, predicted, table):
     bound = float(model.allowed(direct))
     return {"cell": setup.cell.name, "corner": setup.corner.name, "arc": f"{group.arc.input}->{group.arc.output}", "state": state,
@@ -207,9 +227,17 @@ def row_of(setup, group, state, kind, edge, slew, load, direct, predicted, table
 
 # Driver
 
+def clear(out):
+    """Empty the work, library, model and report folders, so no file of an earlier run is taken for this one."""
+    for name in ("work", "lib", "models", "reports"):
+        if (out / name).exists():
+            shutil.rmtree(out / name)
+
+
 def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
     out = Path(out)
     outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": []}
+    clear(out)
     with arcrun.pool(workers, out / "work") as pool:
         specs = [spec for setup in setups for spec in setup.specs]
         log(f"fitting {len(specs)} arc and side-state pairs on {workers} workers")
@@ -258,7 +286,8 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
         name = (setup.cell.name, setup.corner.name)
         mine = by_cell[name]
         outcome["runs"] += [{"cell": setup.cell.name, "corner": setup.corner.name, "key": record["key"], "fit_points": len(record["points"]),
-                             "fit_runs": record["runs"], "heldout_runs": heldout.get(record["key"], {}).get("runs", 0)} for record in mine]
+                             "fit_transients": record["runs"], "heldout_points": len(heldout.get(record["key"], {}).get("rows", [])),
+                             "heldout_transients": heldout.get(record["key"], {}).get("runs", 0)} for record in mine]
         if name not in plans:
             continue
         groups, index_1, index_2, found = plans[name]
@@ -270,11 +299,10 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
         view = cell_view(setup, groups, mine, index_1, index_2)
         rows = compare(setup, groups, {spec.key: heldout[spec.key]["rows"] for group in groups for spec in group.specs}, index_1, index_2, view)
         outcome["heldout"] += rows
-        worst = max(rows, key=lambda row: max(row["table_error_b"], row["model_error_b"]))
-        error = max(worst["table_error_b"], worst["model_error_b"])
+        error, worst = heldout_verdict(rows)
         log(f"held-out {setup.cell.name} {setup.corner.name}: worst {error:.3f} B ({worst['arc']} {worst['state']} {worst['figure']} "
             f"at {worst['slew_ps']:g} ps, {worst['load_ff']:g} fF)")
-        if error > 1.0:
+        if error > LIMIT_B:
             outcome["absent"].append((setup, f"held-out error {error:.2f} B at {worst['arc']} {worst['figure']} "
                                              f"({worst['slew_ps']:g} ps, {worst['load_ff']:g} fF)"))
             continue

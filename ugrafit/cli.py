@@ -28,6 +28,7 @@ def command_study(args):
 def command_characterize(args):
     from . import characterize, report, setup
     cells, table = selection(args)
+    args.out = args.out or ("build/direct" if args.direct else "build")
     setups = []
     for corner in table.values():
         for cell in cells:
@@ -42,6 +43,14 @@ def command_characterize(args):
     if outcome["absent"]:
         for item, reason in outcome["absent"]:
             print(f"absent: {item.cell.name} at {item.corner.name}: {reason}", flush=True)
+
+
+def command_deck_difference(args):
+    from . import deckdiff
+    folder = deckdiff.stage(args.direct_folder, "build/deck-difference")
+    rows = deckdiff.differences(deckdiff.run_arcs(folder))
+    steps = deckdiff.convergence(max(rows, key=lambda row: row[4]))
+    deckdiff.write_report(rows, args.report, "make deck-difference", steps)
 
 
 def main(argv=None):
@@ -63,9 +72,14 @@ def main(argv=None):
     characterize = commands.add_parser("characterize", help="fit, check and write Liberty for cells at corners")
     characterize.add_argument("--cells", nargs="+", required=True)
     characterize.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
-    characterize.add_argument("--out", default="build")
+    characterize.add_argument("--out", help="output folder (default build, or build/direct with --direct)")
     characterize.add_argument("--direct", action="store_true", help="simulate every grid point and write the tables from those runs")
     characterize.set_defaults(run=command_characterize)
+
+    difference = commands.add_parser("deck-difference", help="compare signoff's arcs check with the direct library's own runs")
+    difference.add_argument("--direct-folder", default="build/direct")
+    difference.add_argument("--report", default="reports/deck_difference.md")
+    difference.set_defaults(run=command_deck_difference)
 
     args = parser.parse_args(argv)
     started = time.time()

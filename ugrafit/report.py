@@ -48,7 +48,7 @@ def write(outcome, out, argv, seed, direct=False):
     write_csv(folder / "absent.csv", [{"cell": setup.cell.name, "corner": setup.corner.name, "reason": reason}
                                       for setup, reason in outcome["absent"]])
 
-    lines = ["# Characterisation", "", f"Command: `{' '.join(argv)}`, seed {seed}.", ""]
+    lines = ["# Characterisation", "", f"Command: `ugrafit {' '.join(argv[1:])}`, seed {seed}.", ""]
     if direct:
         lines += ["Full-grid direct mode: every table entry is a direct run.", ""]
     lines += ["## Held-out points", "",
@@ -58,9 +58,14 @@ def write(outcome, out, argv, seed, direct=False):
               "| cell | corner | arc | worst model error (B) | worst table error (B) |", "|---|---|---|---|---|"]
     for (cell, corner, arc), (model_error, table_error) in sorted(heldout_summary(outcome).items()):
         lines.append(f"| {cell} | {corner} | {arc} | {model_error:.3f} | {table_error:.3f} |")
-    lines += ["", "## Runs", "", "| cell | corner | arc and side state | fit points | fit runs | held-out runs |", "|---|---|---|---|---|---|"]
+    lines += ["", "## Runs", "",
+              "A point is one slew and load of one arc and side state. Each point takes a coarse scout transient, which sets "
+              "the window and time step, and one or more measured transients.", "",
+              "| cell | corner | arc and side state | fit points | fit transients | held-out points | held-out transients |",
+              "|---|---|---|---|---|---|---|"]
     for row in outcome["runs"]:
-        lines.append(f"| {row['cell']} | {row['corner']} | {row['key'].split('/', 2)[2]} | {row['fit_points']} | {row['fit_runs']} | {row['heldout_runs']} |")
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['key'].split('/', 2)[2]} | {row['fit_points']} | {row['fit_transients']} "
+                     f"| {row['heldout_points']} | {row['heldout_transients']} |")
     lines += ["", "## Delay models", "", "| cell | corner | arc | state | output edge | d0 (ps) | R (kOhm) | k |", "|---|---|---|---|---|---|---|---|"]
     for row in model_rows(outcome):
         lines.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {row['state']} | {row['output_edge']} | {row['d0_ps']} | {row['r_kohm']} | {row['k']} |")

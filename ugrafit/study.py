@@ -36,7 +36,7 @@ def collect(setups, workers, folder, chunk=25):
         for spec in setup.specs:
             for start in range(0, len(points), chunk):
                 jobs.append((spec, points[start:start + chunk]))
-    with arcrun.pool(workers) as pool:
+    with arcrun.pool(workers, folder / "work") as pool:
         outcomes = pool.starmap(arcrun.run_points, jobs)
     data = {}
     for (spec, points), (results, runs) in zip(jobs, outcomes):
@@ -139,6 +139,11 @@ def worst_error(fits, result):
                for kind, edge in FIGURES)
 
 
+def missed(interior):
+    """Whether refinement ended with its last interior check above half the bound, at the cap or out of check points."""
+    return interior is not None and interior > HALF
+
+
 def refine(candidate, domain, index_1, index_2, simulate):
     """Fit points of the design, then interior checks; returns (fits, results used, runs, interior error)."""
     design = candidate.design
@@ -195,7 +200,7 @@ def judge(candidate, data):
         seen = {(round(r["slew"], 6), round(r["load"], 6)) for r in used}
         unseen = [p for point, p in table.items() if point not in seen]
         worst = max(worst_error(fits, p) for p in unseen)
-        failure = "interior error above half the bound at the cap" if interior is not None and interior > HALF and runs >= CAP else ""
+        failure = "interior error above half the bound after the last check" if missed(interior) else ""
         rows.append((key, runs, worst, interior, failure))
     return rows
 

@@ -119,7 +119,6 @@ class ArcRunner:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.engine = Engine(log=log)
         self.loaded = None
-        self.seen = {}
 
     def load(self, spec, slew, load):
         if self.loaded == spec.key:
@@ -130,21 +129,12 @@ class ArcRunner:
         self.engine.load(render(spec, subckt, slew, load))
         self.loaded = spec.key
 
-    def plan(self, spec, slew, load):
-        """Settling window and largest time step from the nearest point run before, or a first guess."""
-        ramp = ramp_times(spec, slew, 1.0)[2]
-        seen = self.seen.get(spec.key)
-        if not seen:
-            return 20.0 + 10.0 * (load + 1.0), 0.8 * SPACING * 2.0
-        distance = [abs(math.log(slew / s)) + abs(math.log((load + 1.0) / (c + 1.0))) for s, c, _, _ in seen]
-        s, c, settle, smallest = seen[int(np.argmin(distance))]
-        grow = max(0.25, (load + 5.0) / (c + 5.0)) * max(1.0, slew / s) ** 0.5
-        scale = min(1.0, (load + 1.0) / (c + 1.0)) * max(1.0, slew / s) ** 0.3
-        window = 10.0 + 1.3 * max(settle * grow - 0.5 * ramp, 0.0)
-        return window, 0.8 * SPACING * max(smallest * scale, 2.0)
-
     def scout(self, spec, slew, load):
-        """A coarse first run of an arc, for the settling time and the size of its figures."""
+        """A coarse run of the point, for its settling time and the size of its figures.
+
+        Every point gets its own scout, so the window and time step of a run depend on the point alone
+        and not on the points run before it in the same worker.
+        """
         window = 20.0 + 10.0 * (load + 1.0)
         for attempt in range(RETRIES + 1):
             times, stop, ramp = ramp_times(spec, slew, window)
@@ -156,8 +146,8 @@ class ArcRunner:
                     raise RunError(f"{spec.key} at {slew:g} ps, {load:g} fF: {error}") from error
                 window = 3 * window + 40.0
                 continue
-            self.seen.setdefault(spec.key, []).append((slew, load, result.settle, result.smallest))
-            return attempt + 1
+            window = 10.0 + 1.3 * max(result.settle - 0.5 * ramp, 0.0)
+            return window, 0.8 * SPACING * max(result.smallest, 2.0), attempt + 1
 
     def transient(self, spec, load, times, stop, maximum):
         levels = (0, 0, spec.vdd, spec.vdd, 0)
@@ -169,8 +159,7 @@ class ArcRunner:
 
     def run(self, spec, slew, load):
         self.load(spec, slew, load)
-        scouted = 0 if self.seen.get(spec.key) else self.scout(spec, slew, load)
-        window, maximum = self.plan(spec, slew, load)
+        window, maximum, scouted = self.scout(spec, slew, load)
         runs, retries, refinements = 0, 0, 0
         while True:
             times, stop, ramp = ramp_times(spec, slew, window)
@@ -191,7 +180,6 @@ class ArcRunner:
                 maximum = 0.8 * needed
                 continue
             result.runs = runs + scouted
-            self.seen.setdefault(spec.key, []).append((slew, load, result.settle, result.smallest))
             return result
 
     def check_readback(self, load, times, levels):

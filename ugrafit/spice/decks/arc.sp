@@ -2,7 +2,7 @@
 .include "{models}"
 .include "{subckt}"
 .temp {temperature}
-.option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 noinit
+.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 noinit
 
 * supplies
 vsupply vdd 0 {vdd}

@@ -1,0 +1,36 @@
+# ugra-fit
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+SEED ?= 1
+CELLS ?= INVx8_ASAP7_75t_R NAND3xp33_ASAP7_75t_R
+CORNERS ?= tt ss ff
+UGRAFIT = $(PYTHON) -m ugrafit -j $(JOBS) --seed $(SEED)
+
+.PHONY: all characterize direct study test unit signoff deck-difference clean
+
+all: characterize
+
+characterize:
+	$(UGRAFIT) characterize --cells $(CELLS) --corners $(CORNERS)
+
+direct:
+	$(UGRAFIT) characterize --direct --cells $(CELLS) --corners $(CORNERS)
+
+study:
+	$(UGRAFIT) study collect
+	$(UGRAFIT) study evaluate
+
+test: characterize unit signoff
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	signoff run signoff/asap7.toml
+
+deck-difference: direct
+	$(PYTHON) -m ugrafit deck-difference
+
+clean:
+	rm -rf build

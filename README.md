@@ -1,0 +1,80 @@
+# ugra-fit
+
+ugra-fit characterises ASAP7 combinational cells from a few ngspice runs per arc. For every arc, side state and corner it fits a compact model of delay and output slew, checks the model against direct transistor-level runs at points that the fit did not use, and writes NLDM Liberty that OpenSTA and Yosys read. The tables are evaluated from the model, so every number in them comes from ugra-fit's own ngspice runs of the kit's transistor netlists.
+
+## Set-up
+
+You need these tools on the machine. They are not fetched by the project.
+
+| tool | used for |
+|---|---|
+| ngspice 45 with libngspice | every simulation, in-process through ctypes |
+| the ASAP7 kit in `$PDK_ROOT` (default /opt/pdk) | transistor netlists (.sp), device models and bsimcmg.osdi |
+| OpenROAD flow scripts in `$FLOW_HOME` (default /opt/orfs/flow) | the kit Liberty headers and the LEF cell areas |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty, in the tests |
+| `signoff` | the project's sign-off |
+| Python 3.11 with numpy and scipy, and pytest for the tests | ugra-fit itself |
+
+Two commands do all the work on a fresh machine:
+
+```
+make          # characterise every cell and corner built so far, and write the reports
+make test     # characterise, run the tests, then run signoff on what was just built
+```
+
+`make test` ends with `signoff run signoff/asap7.toml`. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failure is on the list of unmet items in signoff/pending, which CI prints at the end of its run.
+
+The statement of work names InSpice as one way to drive libngspice. ugra-fit uses ctypes directly, which needs no package beyond the standard library.
+
+## Outputs
+
+| output | path |
+|---|---|
+| Liberty, one library for each cell and corner | build/lib/CORNER/CELL.lib |
+| fitted compact models | build/models/CORNER/CELL.json |
+| held-out points, one row per arc, state, table and point | build/reports/heldout.csv |
+| intrinsic delay, drive resistance and slew sensitivity | build/reports/models.csv |
+| runs per arc and side state | build/reports/runs.csv |
+| cells left out, with the reason | build/reports/absent.csv |
+| summary of all of the above | build/reports/characterisation.md |
+
+## Corners and cells
+
+The corner table (corners.toml) is the only place where a corner is defined. It gives each corner's model file, OSDI file, supply and temperature. A corner that you ask for and the table lacks stops the run before any simulation, and so does a model file that does not exist.
+
+| corner | models | vdd (V) | temperature (C) |
+|---|---|---|---|
+| tt | 7nm_TT.pm | 0.70 | 25 |
+| ss | 7nm_SS.pm | 0.63 | 100 |
+| ff | 7nm_FF.pm | 0.77 | 0 |
+
+The cell catalogue (cells.toml) lists the six cell kinds of the first release with their functions and the kit Liberty family that holds their header. Each kind comes in the R, L and SL flavours. The thresholds, units and index grid of each cell are read from the kit Liberty header of its family, flavour and corner, and a header that lacks one of them, or has another unit, stops the run.
+
+## Method
+
+Each arc is an input and an output, and its side states are the levels of the other inputs under which the output follows the input. One run of the arc deck (ugrafit/spice/decks/arc.sp) ramps the input up and then down, so it measures both output edges at one input slew and one load. The ramp's full swing takes S/0.8, so that its 10 to 90% time is the index slew S, because the written Liberty declares no driver waveform.
+
+The delay of each edge is fitted with
+
+    d(S, C) = d0 + R C + k S + a tau ln(1 + S / tau),   tau = n (C + c0)
+
+where d0 is the intrinsic delay, R the drive resistance and k the slew sensitivity, which build/reports/models.csv gives for every arc and corner. The output slew is fitted with
+
+    t(S, C) = ((t0 + R C)^q + (a S^b (C + c0)^(1 - b))^q)^(1/q)
+
+Both forms carry a thin-plate-spline correction through their fit residuals, in log slew and log load. The forms and the fit design (4 slews by 4 loads, placed on the kit grid nearest to even steps in log slew and log load) were chosen by the form study (reports/form_study.md), which compared candidates against full-grid direct runs of INVx8 and NAND3xp33.
+
+The tables keep every point of the kit grid, and the load index reaches down to 0.36 fF. A midpoint is inserted into an axis where bilinear interpolation misses the model by more than 0.2 B at a midpoint or cell centre, up to 15 points on an axis.
+
+After the tables are fixed, six held-out points of each arc and side state (two cell centres, one in the last interval of each axis and two drawn with the seed) are simulated directly. Both the model and the written table are compared with them. The bound B is 5% of the value or 2 ps, whichever is larger, and a cell whose worst error at a corner is over B is left out of the library at that corner.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `python3 -m ugrafit characterize --cells CELL ... --corners tt ss ff` | the compact method |
+| `python3 -m ugrafit characterize --direct --cells CELL ...` | full-grid direct mode into build/direct, every table entry a run |
+| `python3 -m ugrafit study collect` and `study evaluate` | the form study |
+| `make deck-difference` | runs signoff's arcs check on the direct library and writes reports/deck_difference.md |
+
+`-j N` sets the number of worker processes (default: the number of cores), each with its own libngspice, run folder and one thread. `--seed N` changes the held-out draw.
