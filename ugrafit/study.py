@@ -260,6 +260,11 @@ def write_report(path, setups, summary, chosen):
                      f"{ACCEPT} B ({chosen[3]:.3f} B, at most {chosen[1]} runs).")
     else:
         lines.append(f"No candidate reached {ACCEPT} B.")
+    small = [row for row in summary if row[1] is not None and row[1] <= 12 and not row[5]]
+    if small and (not chosen or chosen[1] > 12):
+        best = min(small, key=lambda row: row[3])
+        lines += ["", f"No candidate of at most 12 runs reached {ACCEPT} B. The best of them, {best[0].name}, reached {best[3]:.3f} B "
+                  f"at {best[4]}, so the cap on fit runs per arc and side state is {CAP} for the chosen design."]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     print(f"wrote {path}", flush=True)

@@ -67,6 +67,10 @@ class Engine:
         self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self.lib.ngSpice_Init(*self._callbacks, None)
+
+        # ngspice starts two OpenMP threads for device loading whatever OMP_NUM_THREADS says, and
+        # two spinning threads per worker stall every worker once the workers fill the cores
+        self.command("set num_threads=1")
         self.osdi = None
         self.circuits = 0
 
