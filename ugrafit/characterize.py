@@ -66,6 +66,14 @@ def direct_arc(spec, points):
     return {"key": spec.key, "rows": rows, "failure": failure, "runs": worker.engine.runs - start}
 
 
+def fit_one(job):
+    return fit_arc(*job)
+
+
+def direct_one(job):
+    return direct_arc(*job)
+
+
 # Held-out points
 
 def heldout_points(index_1, index_2, seed, key):
@@ -241,7 +249,12 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
     with arcrun.pool(workers, out / "work") as pool:
         specs = [spec for setup in setups for spec in setup.specs]
         log(f"fitting {len(specs)} arc and side-state pairs on {workers} workers")
-        records = pool.starmap(fit_arc, [(spec, candidate, setup.index_1, setup.index_2) for setup in setups for spec in setup.specs])
+        jobs = [(spec, candidate, setup.index_1, setup.index_2) for setup in setups for spec in setup.specs]
+        records = []
+        for record in pool.imap(fit_one, jobs):
+            records.append(record)
+            log(f"fit {len(records)}/{len(jobs)} {record['key']}: {len(record['points'])} points, {record['runs']} transients"
+                + (f", FAILED: {record['failure']}" if record["failure"] else ""))
         by_cell = {}
         for setup in setups:
             keys = {spec.key for spec in setup.specs}
@@ -252,10 +265,6 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
         for setup in setups:
             mine = by_cell[setup.cell.name, setup.corner.name]
             failed = [record for record in mine if record["failure"]]
-            for record in mine:
-                log(f"fit {record['key']}: {len(record['points'])} fit points, {record['runs']} runs"
-                    + (f", interior {record['interior']:.2f} B" if record["interior"] is not None else "")
-                    + (f", FAILED: {record['failure']}" if record["failure"] else ""))
             if failed:
                 outcome["absent"].append((setup, f"fit failed: {failed[0]['key']}: {failed[0]['failure']}"))
                 continue
@@ -278,7 +287,11 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
                 points = heldout_points(index_1, index_2, seed, f"{setup.cell.name}/{setup.corner.name}/{group.arc.input}")
                 jobs += [(spec, points) for spec in group.specs]
         log(f"held-out runs: {len(jobs)} arc and side-state pairs, {HELDOUT} points each")
-        direct = pool.starmap(direct_arc, jobs)
+        direct = []
+        for entry in pool.imap(direct_one, jobs):
+            direct.append(entry)
+            log(f"held-out {len(direct)}/{len(jobs)} {entry['key']}: {len(entry['rows'])} points, {entry['runs']} transients"
+                + (f", FAILED: {entry['failure']}" if entry["failure"] else ""))
     heldout = {entry["key"]: entry for entry in direct}
 
     # judge and write

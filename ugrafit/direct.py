@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty, logic
-from .characterize import FIGURES, TABLE_NAMES, clear, direct_arc, library_header
+from .characterize import FIGURES, TABLE_NAMES, clear, direct_one, library_header
 from .spice import arcrun
 
 CHUNK = 16
@@ -36,8 +36,12 @@ def characterize(setups, workers, out, log=print):
             for start in range(0, len(points), CHUNK):
                 jobs.append((spec, points[start:start + CHUNK]))
     log(f"direct runs: {len(jobs)} jobs on {workers} workers")
+    results = []
     with arcrun.pool(workers, out / "work") as pool:
-        results = pool.starmap(direct_arc, jobs)
+        for entry in pool.imap(direct_one, jobs):
+            results.append(entry)
+            log(f"direct {len(results)}/{len(jobs)} {entry['key']}: {len(entry['rows'])} points, {entry['runs']} transients"
+                + (f", FAILED: {entry['failure']}" if entry["failure"] else ""))
     by_key = {}
     for (spec, _), entry in zip(jobs, results):
         merged = by_key.setdefault(spec.key, {"rows": [], "failure": "", "runs": 0})
