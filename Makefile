@@ -3,7 +3,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 SEED ?= 1
-CELLS ?= INVx8_ASAP7_75t_R NAND3xp33_ASAP7_75t_R
+CELLS ?= AOI22xp33_ASAP7_75t_R OAI21xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R INVx8_ASAP7_75t_R
 CORNERS ?= tt ss ff
 UGRAFIT = $(PYTHON) -m ugrafit -j $(JOBS) --seed $(SEED)
 

@@ -1,6 +1,7 @@
 # ngspice engine and arc runs
 
 import multiprocessing
+import os
 
 import pytest
 
@@ -75,3 +76,16 @@ def test_readback_mismatch_fails(spec):
     runner.engine = FakeEngine(23.04e-15, good[:-2] + [400e-12, 0.0])
     with pytest.raises(arcrun.RunError, match="ramp read back"):
         runner.check_readback(23.04, times, levels)
+
+
+def count_threads(spec, points):
+    arcrun.run_points(spec, points)
+    return len(os.listdir(f"/proc/{os.getpid()}/task"))
+
+
+def test_worker_runs_one_thread(spec, tmp_path):
+    context = multiprocessing.get_context("fork")
+    with context.Pool(1, initializer=arcrun._start, initargs=(str(tmp_path),)) as pool:
+        threads = pool.apply(count_threads, (spec, [(20.0, 1.44)]))
+    print(f"threads in the worker after a run: {threads}")
+    assert threads == 1

@@ -219,9 +219,11 @@ def test_cell_centre_miss_inserts_both_axes():
     def bump(slews, loads):
         return 100.0 + 50.0 * np.exp(-((slews - 15.0) ** 2) - ((loads - 1.5) * 10) ** 2)
 
+    # One point goes in a round, so the slew midpoint comes first and the load midpoint, seen from the new
+    # grid line through the centre, in the next round
     index_1, index_2, report = choose_indices([10.0, 20.0], [1.0, 2.0], [bump], most=3)
     assert index_1 == [10.0, 15.0, 20.0] and index_2 == [1.0, 1.5, 2.0]
-    assert report["rounds"] == 1 and report["full"]
+    assert report["rounds"] == 2 and report["full"]
 
 
 def test_inserted_points_rounded_to_4_digits():

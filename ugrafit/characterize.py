@@ -158,8 +158,8 @@ def cell_view(setup, groups, records, index_1, index_2):
     inputs = []
     for pin in logic.inputs_of(logic.parse_function(setup.cell.function)[1]):
         rows = [row for spec in setup.specs if spec.input == pin for row in by_key[spec.key]["points"]]
-        rise = float(np.mean([row["capacitance"]["rise"] for row in rows]))
-        fall = float(np.mean([row["capacitance"]["fall"] for row in rows]))
+        rise = float(np.median([row["capacitance"]["rise"] for row in rows]))
+        fall = float(np.median([row["capacitance"]["fall"] for row in rows]))
         inputs.append(liberty.InputPin(pin, round(rise, 6), round(fall, 6)))
     output, expression = logic.parse_function(setup.cell.function)
     timing = []
@@ -235,17 +235,23 @@ def row_of(setup, group, state, kind, edge, slew, load, direct, predicted, table
 
 # Driver
 
-def clear(out):
-    """Empty the work, library, model and report folders, so no file of an earlier run is taken for this one."""
-    for name in ("work", "lib", "models", "reports"):
+def clear(out, setups):
+    """Empty the work and report folders and remove the files of the cells and corners about to be written.
+
+    Nothing of an earlier run is taken for this one, and the libraries of other cells stay as they are.
+    """
+    for name in ("work", "reports"):
         if (out / name).exists():
             shutil.rmtree(out / name)
+    for setup in setups:
+        for path in (out / "lib" / setup.corner.name / f"{setup.cell.name}.lib", out / "models" / setup.corner.name / f"{setup.cell.name}.json"):
+            path.unlink(missing_ok=True)
 
 
 def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
     out = Path(out)
     outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": []}
-    clear(out)
+    clear(out, setups)
     with arcrun.pool(workers, out / "work") as pool:
         specs = [spec for setup in setups for spec in setup.specs]
         log(f"fitting {len(specs)} arc and side-state pairs on {workers} workers")
@@ -273,7 +279,9 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
             log(f"indices {setup.cell.name} {setup.corner.name}: {len(index_1)} slews, {len(index_2)} loads, "
                 f"interpolation {found['worst_share']:.3f} B")
             if found["full"]:
-                outcome["absent"].append((setup, f"interpolation misses {found['worst_share']:.2f} B with 15 points on an axis"))
+                kind, number, slew, load = found["where"]
+                outcome["absent"].append((setup, f"interpolation misses {found['worst_share']:.2f} B with 15 points on an axis, "
+                                                 f"at the {kind} ({slew:.4g} ps, {load:.4g} fF) of surface {number}"))
                 continue
             plans[setup.cell.name, setup.corner.name] = (groups, index_1, index_2, found)
 

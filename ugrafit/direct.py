@@ -28,7 +28,7 @@ def tables_of(rows, index_1, index_2):
 def characterize(setups, workers, out, log=print):
     out = Path(out)
     outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": []}
-    clear(out)
+    clear(out, setups)
     jobs = []
     for setup in setups:
         points = sorted(itertools.product(setup.index_1, setup.index_2), key=lambda point: (point[1], point[0]))
@@ -62,8 +62,8 @@ def characterize(setups, workers, out, log=print):
         inputs, timing = [], []
         for pin in logic.inputs_of(expression):
             rows = [row for spec in setup.specs if spec.input == pin for row in by_key[spec.key]["rows"]]
-            inputs.append(liberty.InputPin(pin, round(float(np.mean([row["capacitance"]["rise"] for row in rows])), 6),
-                                           round(float(np.mean([row["capacitance"]["fall"] for row in rows])), 6)))
+            inputs.append(liberty.InputPin(pin, round(float(np.median([row["capacitance"]["rise"] for row in rows])), 6),
+                                           round(float(np.median([row["capacitance"]["fall"] for row in rows])), 6)))
         for arc in setup.arcs:
             specs = [spec for spec in setup.specs if spec.input == arc.input and spec.output == arc.output]
             states = [tables_of(by_key[spec.key]["rows"], setup.index_1, setup.index_2) for spec in specs]

@@ -57,6 +57,11 @@ def _log(p, s, c):
     return d0 + r * c + k * s + a * tau * np.log1p(s / tau)
 
 
+def _stage(p, s, c):
+    d0, r, k, a, t = p
+    return d0 + r * c + k * s + a * t * np.log1p(s / t)
+
+
 def _ramp(p, s, c):
     d0, r, k, a, c0, n, b = p
     tau = n * (c + c0)
@@ -83,6 +88,7 @@ class Form:
             "d0": (-200.0, 2000.0), "t0": (0.0, 2000.0), "r": (0.0, 200.0), "k": (k_low, 5.0),
             "m": (0.0, 500.0), "c0": (0.0, 4 * domain.load_max), "n": (low_n, high_n),
             "a": (0.0, 1000.0), "b": (0.05, 0.95), "q": (1.0, 10.0),
+            "t": (domain.slew_min / 10, 10 * domain.slew_max),
         }
         low, high = zip(*(table[name] for name in self.parameters))
         return np.array(low), np.array(high)
@@ -96,7 +102,8 @@ class Form:
         n = math.sqrt(low_n * high_n) * scale_n
         values = {"d0": a - r * domain.load_min, "t0": max(a - r * domain.load_min, 0.1), "r": r, "k": k, "m": m,
                   "c0": 0.5 * domain.load_min + 0.1, "n": n, "a": 1.0 * scale_r, "b": 0.6, "q": 3.0 * scale_n ** 0.3}
-        if self.name in ("log", "ramp"):
+        values["t"] = math.sqrt(domain.slew_min * domain.slew_max) * scale_n
+        if self.name in ("log", "ramp", "stage"):
             values["k"], values["a"], values["n"] = 0.02, 0.5 * scale_r, 2.0 * scale_n
             values["c0"] = 1.0
         if "t0" in self.parameters:
@@ -110,6 +117,7 @@ FORMS = {
     "log": Form("log", ("d0", "r", "k", "a", "c0", "n"), _log),
     "power": Form("power", ("t0", "r", "a", "b", "c0", "q"), _power),
     "ramp": Form("ramp", ("d0", "r", "k", "a", "c0", "n", "b"), _ramp),
+    "stage": Form("stage", ("d0", "r", "k", "a", "t"), _stage),
 }
 
 
@@ -122,6 +130,7 @@ class Fit:
     points: list            # [(slew, load, value)] the fit used
     corrected: bool
     cost: float
+    fixed: tuple = ()       # parameters held at a bound
 
     def physical(self, slews, loads):
         p = np.array([self.parameters[name] for name in FORMS[self.form].parameters])
@@ -148,16 +157,58 @@ class Fit:
 
     def to_json(self):
         return {"form": self.form, "kind": self.kind, "domain": dataclasses.asdict(self.domain), "parameters": self.parameters,
-                "points": [list(point) for point in self.points], "corrected": self.corrected, "cost": self.cost}
+                "points": [list(point) for point in self.points], "corrected": self.corrected, "cost": self.cost,
+                "fixed": list(self.fixed)}
 
     @classmethod
     def from_json(cls, data):
         return cls(data["form"], data["kind"], Domain(**data["domain"]), data["parameters"], [tuple(p) for p in data["points"]],
-                   data["corrected"], data["cost"])
+                   data["corrected"], data["cost"], tuple(data.get("fixed", ())))
 
 
-def fit(form_name, kind, domain, slews, loads, values, corrected=True, strict=True):
-    """Weighted least-squares fit of one form, residuals scaled by the bound at each point."""
+def _solve(form, kind, domain, slews, loads, values, corner_values, fixed):
+    """(the best fit inside every bound, the best fit of all with the names it left on a bound, failures)."""
+    low, high = form.bounds(domain, kind)
+    names = form.parameters
+    free = [at for at, name in enumerate(names) if name not in fixed]
+    weight = allowed(values)
+
+    def full(x):
+        p = np.array([fixed.get(name, 0.0) for name in names], float)
+        p[free] = x
+        return p
+
+    def residual(x):
+        return (form.function(full(x), slews, loads) - values) / weight
+
+    clean, anything, failures = None, None, []
+    for scale_r, scale_n in STARTS:
+        guess = form.guess(domain, corner_values, scale_r, scale_n)[free]
+        start = np.clip(guess, low[free] + 1e-9 * (high[free] - low[free]), high[free] - 1e-9 * (high[free] - low[free]))
+        result = least_squares(residual, start, bounds=(low[free], high[free]), max_nfev=EVALUATIONS, x_scale="jac")
+        if result.status == 0:
+            failures.append("evaluation limit")
+            continue
+        at_bound = {names[at]: (lo if math.isclose(x, lo, rel_tol=1e-6, abs_tol=1e-9) else hi)
+                    for at, x, lo, hi in zip(free, result.x, low[free], high[free])
+                    if math.isclose(x, lo, rel_tol=1e-6, abs_tol=1e-9) or math.isclose(x, hi, rel_tol=1e-6, abs_tol=1e-9)}
+        if anything is None or result.cost < anything[0].cost - 1e-12:
+            anything = (result, at_bound)
+        if at_bound:
+            failures.append("on a bound: " + ", ".join(sorted(at_bound)))
+            continue
+        if clean is None or result.cost < clean.cost - 1e-12:
+            clean = result
+    return (None if clean is None else full(clean.x), clean), anything, failures
+
+
+def fit(form_name, kind, domain, slews, loads, values, corrected=True):
+    """Weighted least-squares fit of one form, residuals scaled by the bound at each point.
+
+    A parameter that ends on its bound means that the data hold the form's limit there. That parameter is
+    then fixed at the bound and the others are fitted again, once; the fit fails if one of them ends on a
+    bound too, or at the evaluation limit.
+    """
     form = FORMS[form_name]
     slews, loads, values = (np.asarray(x, float) for x in (slews, loads, values))
     if len(values) < len(form.parameters) or not np.all(np.isfinite(values)):
@@ -168,28 +219,15 @@ def fit(form_name, kind, domain, slews, loads, values, corrected=True, strict=Tr
         if not len(match):
             raise FitError(f"the fit points lack the domain corner ({s:g} ps, {c:g} fF)")
         corner_values.append(values[match[0]])
-    low, high = form.bounds(domain, kind)
-    weight = allowed(values)
 
-    def residual(p):
-        return (form.function(p, slews, loads) - values) / weight
-
-    best, failures = None, []
-    for scale_r, scale_n in STARTS:
-        start = np.clip(form.guess(domain, corner_values, scale_r, scale_n), low + 1e-9 * (high - low), high - 1e-9 * (high - low))
-        result = least_squares(residual, start, bounds=(low, high), max_nfev=EVALUATIONS, x_scale="jac")
-        if result.status == 0:
-            failures.append("evaluation limit")
-            continue
-        at_bound = [name for name, x, lo, hi in zip(form.parameters, result.x, low, high)
-                    if math.isclose(x, lo, rel_tol=1e-6, abs_tol=1e-9) or math.isclose(x, hi, rel_tol=1e-6, abs_tol=1e-9)]
-        if at_bound and strict:
-            failures.append("on a bound: " + ", ".join(at_bound))
-            continue
-        if best is None or result.cost < best.cost - 1e-12:
-            best = result
+    fixed = {}
+    (best, result), anything, failures = _solve(form, kind, domain, slews, loads, values, corner_values, fixed)
+    if best is None and anything is not None and anything[1]:
+        fixed = dict(anything[1])
+        (best, result), _, more = _solve(form, kind, domain, slews, loads, values, corner_values, fixed)
+        failures += [f"{text} with {', '.join(sorted(fixed))} fixed" for text in more]
     if best is None:
         raise FitError(f"{form_name} fit of {kind} failed from every start: {'; '.join(sorted(set(failures)))}")
-    parameters = {name: float(x) for name, x in zip(form.parameters, best.x)}
+    parameters = {name: float(x) for name, x in zip(form.parameters, best)}
     points = list(zip(slews.tolist(), loads.tolist(), values.tolist()))
-    return Fit(form_name, kind, domain, parameters, points, corrected, float(best.cost))
+    return Fit(form_name, kind, domain, parameters, points, corrected, float(result.cost), tuple(sorted(fixed)))

@@ -101,7 +101,7 @@ def _misses(index_1, index_2, surfaces, share):
     loads = index_2[None, :]
     mid_slews = ((index_1[:-1] + index_1[1:]) / 2)[:, None]
     mid_loads = ((index_2[:-1] + index_2[1:]) / 2)[None, :]
-    worst = 0.0
+    worst, where = 0.0, None
     score_1 = np.zeros(len(index_1) - 1)
     score_2 = np.zeros(len(index_2) - 1)
     centres = np.zeros((len(index_1) - 1, len(index_2) - 1))
@@ -116,7 +116,12 @@ def _misses(index_1, index_2, surfaces, share):
             table_value = _bilinear(index_1, index_2, table, x, y)
             ratios.append(np.abs(table_value - model) / _bounds(model))
         along_slew, along_load, centre = ratios
-        worst = max(worst, *(float(ratio.max()) for ratio in ratios))
+        for name, ratio, x, y in (("slew midpoint", along_slew, mid_slews, loads), ("load midpoint", along_load, slews, mid_loads),
+                                  ("cell centre", centre, mid_slews, mid_loads)):
+            at = np.unravel_index(int(np.argmax(ratio)), ratio.shape)
+            if float(ratio[at]) > worst:
+                worst = float(ratio[at])
+                where = (name, number, float(np.broadcast_to(x, ratio.shape)[at]), float(np.broadcast_to(y, ratio.shape)[at]))
         score_1 = np.maximum(score_1, along_slew.max(axis=1))
         score_2 = np.maximum(score_2, along_load.max(axis=0))
         centres = np.maximum(centres, centre)
@@ -128,7 +133,7 @@ def _misses(index_1, index_2, surfaces, share):
     lone_centres = np.where(lone, centres, 0.0)
     score_1 = np.maximum(score_1, lone_centres.max(axis=1))
     score_2 = np.maximum(score_2, lone_centres.max(axis=0))
-    return worst, score_1, score_2
+    return worst, score_1, score_2, where
 
 
 def _insert(index, split, name):
@@ -164,26 +169,23 @@ def choose_indices(index_1, index_2, surfaces, share=0.2, most=15, rounds=None):
 
     done = 0
     while True:
-        worst, score_1, score_2 = _misses(index_1, index_2, surfaces, share)
+        worst, score_1, score_2, where = _misses(index_1, index_2, surfaces, share)
         split_1 = np.zeros(len(score_1), dtype=bool)
         split_2 = np.zeros(len(score_2), dtype=bool)
 
-        # Split only the worst interval of each axis in a round, so no point goes where it is not needed
-        if score_1.max() > share:
-            split_1[int(np.argmax(score_1))] = True
-        if score_2.max() > share:
-            split_2[int(np.argmax(score_2))] = True
-        if not split_1.any() and not split_2.any():
+        # Split only the worst interval of the axes that still have room, so no point goes where it is not needed
+        if max(score_1.max(), score_2.max()) <= share:
             stopped = None
             break
-
-        # Stop when an axis has no room for its midpoint
-        if len(index_1) + split_1.sum() > most:
-            stopped = "index_1"
+        room_1 = len(index_1) < most and score_1.max() > share
+        room_2 = len(index_2) < most and score_2.max() > share
+        if not room_1 and not room_2:
+            stopped = "index_1" if score_1.max() > share else "index_2"
             break
-        if len(index_2) + split_2.sum() > most:
-            stopped = "index_2"
-            break
+        if room_1 and (not room_2 or score_1.max() >= score_2.max()):
+            split_1[int(np.argmax(score_1))] = True
+        else:
+            split_2[int(np.argmax(score_2))] = True
         if done == limit:
             stopped = "rounds"
             break
@@ -192,5 +194,5 @@ def choose_indices(index_1, index_2, surfaces, share=0.2, most=15, rounds=None):
         index_2 = _insert(index_2, split_2, "index_2")
         done += 1
 
-    report = {"worst_share": worst, "rounds": done, "full": stopped is not None, "stopped": stopped}
+    report = {"worst_share": worst, "rounds": done, "full": stopped is not None, "stopped": stopped, "where": where}
     return index_1.tolist(), index_2.tolist(), report

@@ -135,7 +135,7 @@ class ArcRunner:
         Every point gets its own scout, so the window and time step of a run depend on the point alone
         and not on the points run before it in the same worker.
         """
-        window = 20.0 + 10.0 * (load + 1.0)
+        window = 40.0 + 30.0 * (load + 1.0)
         for attempt in range(RETRIES + 1):
             times, stop, ramp = ramp_times(spec, slew, window)
             self.transient(spec, load, times, stop, stop * 1e12 / 400)
@@ -231,7 +231,9 @@ class ArcRunner:
             settle = max(settle, last * 1e12 - (start * 1e12 + 0.5 * ramp))
             delay[edge] = value * 1e12
             transition[edge] = swing * 1e12
-            capacitance[input_edge] = measure.pin_capacitance(time, current, spec.vdd, start, end) * 1e15
+            # charge over the input ramp alone, so the Miller charge that flows after the input has settled is left out
+            ramp_end = times[2] if input_edge == "rise" else times[4]
+            capacitance[input_edge] = measure.pin_capacitance(time, current, spec.vdd, start, ramp_end) * 1e15
         smallest = min(min(abs(v) for v in delay.values()), min(transition.values()))
         return PointResult(slew, load, delay, transition, capacitance, 0, settle, smallest), needed
 

@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan was reviewed before any design work, against the statement of work, by reading alone. Each
+finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
+whose part is not built yet names the step, which stands on signoff/pending until it is built. The
+second review of the plan added cases S1 to S3, and later work that changed the plan added C1 to C3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - O1
+     - XOR2xp5 A to Y has four arcs in OpenSTA but one SDF IOPATH value per output edge, so a check
+       against OpenSTA's per-edge delay fails on a correct file.
+     - high
+     - The Icarus check compares with the SDF's own values along the sensitised arcs, and the
+       read-back check lets a non_unate arc match either input edge.
+     - Not built yet (ugrafit:build:icarus-annotation, ugrafit:build:sdf-readback).
+   * - O2
+     - Icarus 13 ignores the SDF TIMESCALE, so a file off by 1000 annotates the same delays.
+     - high
+     - The read-back check in OpenSTA, which applies TIMESCALE, is the check that the fault entry
+       names. The header check holds TIMESCALE to the cell models' unit.
+     - Not built yet (ugrafit:build:sdf-readback, ugrafit:build:fault-sdf-timescale).
+   * - O3
+     - With one worst-case table per arc, OpenSTA charges XOR2xp5 its slowest side state while every
+       sensitising vector forces one state: 8 ps at tt and 12 ps at ss on one stage.
+     - high
+     - Every side state of an arc with more than one gets its own timing group with ``when`` and
+       ``sdf_cond``, beside the unconditional group. The path check will time each vector under
+       case analysis.
+     - Groups: ``characterize.cell_view``, read by signoff's liberty check. Path check not built yet
+       (ugrafit:build:timed-paths).
+   * - O4
+     - Without ``default_operating_conditions`` OpenSTA writes no VOLTAGE, PROCESS or TEMPERATURE
+       into the SDF.
+     - medium
+     - The Liberty header names its operating_conditions group as the default.
+     - tests/test_liberty.py (header). The SDF header check is not built yet (ugrafit:build:sdf-header-check).
+   * - O5
+     - INVx8's kit grid starts at 5.76 fF while every INVx8 in the small design drives under 3 fF,
+       so OpenSTA extrapolates.
+     - medium
+     - Every load index reaches down to 0.36 fF and the held-out domain is the whole written index.
+     - ``setup.base_indices``; held-out points of INVx8 below 5.76 fF in build/reports/heldout.csv.
+       The STA range check is not built yet (ugrafit:build:sdf).
+   * - L1
+     - The trial slew form has no finite fit on the 3 by 3 design of INVx8 and misses by 2.1 B.
+     - high
+     - Forms are chosen by the form study. Slew got its own form, every parameter has bounds, and a
+       fit that ends on a bound or at the evaluation limit fails.
+     - Form study (reports/form_study.md); tests/test_study.py.
+   * - L2
+     - ``alterparam`` after ``alter`` loses a change, so a point runs at the wrong slew or load.
+     - high
+     - The ramp and load change only with ``alter`` and are read back before every run.
+     - tests/test_engine.py: (5 ps, 23.04 fF) after (320 ps, 0.36 fF) equals a fresh load within 0.1%,
+       and a read-back mismatch fails.
+   * - L3
+     - A slew taken from the slowest-delay state steps by 46% where XOR2xp5's states swap at 320 ps.
+     - high
+     - The unconditional table is the pointwise worst of delay and of slew, taken separately, and the
+       held-out reference uses the same definition.
+     - ``characterize.worst_surface`` and ``compare``; tests/test_heldout.py; the XOR2xp5 case in
+       tests/test_build_outputs.py.
+   * - L4
+     - A cell left out at one corner stops mapping, SDF and path checks for its whole flavour and corner.
+     - high
+     - Superseded by S3.
+     - Not built yet (ugrafit:build:yosys-mapping).
+   * - L5
+     - The TIMESCALE fault was caught only by a header string check.
+     - high
+     - As O2.
+     - Not built yet (ugrafit:build:fault-sdf-timescale).
+   * - B1
+     - The trial slew form misses by 1.12 to 1.22 B even fitted to all 49 points.
+     - high
+     - As L1, with the study's acceptance at 0.6 B.
+     - Form study.
+   * - B2
+     - Leaving out a domain corner makes its prediction an extrapolation (26 to 48 B), so refinement
+       by leave-one-out never stops.
+     - high
+     - Refinement is judged at interior points only, and an arc whose last interior check is above
+       half the bound misses.
+     - tests/test_study.py (interior check points, a synthetic surface that misses and one that
+       does not).
+   * - B3
+     - The shares of the error added up past the bound.
+     - high
+     - The bound is shared out (model 0.6 B, interpolation 0.2 B at midpoints and cell centres, deck
+       difference 0.1 B, margin 0.1 B), with 6 held-out points per arc and side state, 2 at cell centres.
+     - build/reports/characterisation.md prints the shares; the deck difference is C2.
+   * - B4
+     - A 2 ps floor on 12 ps stages allows 17% on a path.
+     - medium
+     - Conditional groups, the extended load index and the 10% gate on the whole path.
+     - Not built yet (ugrafit:build:timed-paths).
+   * - B5
+     - The CI budget left out the faults, the paths and the tests.
+     - medium
+     - Every stage of .ci/run is timed and printed.
+     - .ci/run.
+   * - S1
+     - Yosys maps adder4 once per corner, so abc can build a carry from MAJIxp5 at ss and from
+       NAND3xp33 at ff, and no single netlist is timed at all three corners.
+     - high
+     - Map once per flavour with one named corner's libraries and use that netlist at every corner,
+       with its checksum recorded beside each SDF.
+     - Not built yet; the rule stands in the ugrafit:build:yosys-mapping row.
+   * - S2
+     - The read-back check accepts either input-edge delay of a non_unate IOPATH, so an SDF holding
+       the faster XOR2xp5 delay (16 ps where the slower is 20 ps) makes Icarus 20% early.
+     - high
+     - Each non_unate IOPATH must hold the larger input-edge delay as max and the smaller as min.
+     - Not built yet; the rule stands in the ugrafit:build:sdf-readback row.
+   * - S3
+     - One absent cell (XOR2xp5_R at ss) removes mapping, SDF and the path gate for the whole
+       flavour and corner.
+     - high
+     - Map each flavour with the cells written at all its corners, require only those kinds in the
+       netlist, and fail CI when they cannot implement the design.
+     - Not built yet; the rule stands in the ugrafit:build:yosys-mapping row.
+   * - C1
+     - No fit design of at most 12 runs met 0.6 B on the full-grid runs of INVx8 and NAND3xp33: the
+       best, 4 slews by 3 loads, reached 1.36 B at NAND3xp33 ss (320 ps, 0.72 fF).
+     - high
+     - The cap on fit runs is 16, for the 4 by 4 design that the study chose (0.56 B).
+     - Form study; tests/test_study.py on two committed cases of it.
+   * - C2
+     - The deck difference reached 0.19 B at grid points where signoff's arcs check ran the
+       full-grid direct library, over its 0.1 B share.
+     - medium
+     - None in ugra-fit's deck. Rerun with a largest step of 0.02 ps, 2 ps and 8 to 16 ps, the same
+       point moves from ugra-fit's value to signoff's, whose decks take steps of about a twentieth
+       of the transient. The margin share absorbs it.
+     - reports/deck_difference.md (``make deck-difference``).
+   * - C3
+     - ngspice starts two OpenMP threads for device loading whatever OMP_NUM_THREADS says. With two
+       workers on two cores each transient took about 13 s in place of under 1 s.
+     - high
+     - The engine sets ``num_threads`` to 1 before the first circuit.
+     - tests/test_engine.py (a worker runs one thread).

@@ -1,0 +1,187 @@
+library (ugrafit_TINYx1_tt) {
+  /* made-up cell for the bench tests, not a kit cell */
+  time_unit : "1ps";
+  cell (TINYx1) {
+    area : 0.1;
+    pin (A) {
+      direction : input;
+      capacitance : 0.5;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.5;
+    }
+    pin (Y) {
+      direction : output;
+      function : "(A ^ B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "4.4, 7.1, 17.9", \
+            "12.44, 16.76, 34.04", \
+            "44.6, 55.4, 98.6" \
+          );
+        }
+        rise_transition (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "3.1, 6.2, 21.5", \
+            "9.3, 12.8, 30.4", \
+            "35.7, 40.1, 66.9" \
+          );
+        }
+        cell_fall (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "6.4, 9.1, 19.9", \
+            "14.44, 18.76, 36.04", \
+            "46.6, 57.4, 100.6" \
+          );
+        }
+        fall_transition (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "4.6, 7.7, 23.0", \
+            "10.8, 14.3, 31.9", \
+            "37.2, 41.6, 68.4" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "(!B)";
+        sdf_cond : "B == 1'b0";
+        cell_rise (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "3.4, 6.1, 16.9", \
+            "11.44, 15.76, 33.04", \
+            "43.6, 54.4, 97.6" \
+          );
+        }
+        rise_transition (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "3.1, 6.2, 21.5", \
+            "9.3, 12.8, 30.4", \
+            "35.7, 40.1, 66.9" \
+          );
+        }
+        cell_fall (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "5.4, 8.1, 18.9", \
+            "13.44, 17.76, 35.04", \
+            "45.6, 56.4, 99.6" \
+          );
+        }
+        fall_transition (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "4.6, 7.7, 23.0", \
+            "10.8, 14.3, 31.9", \
+            "37.2, 41.6, 68.4" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "(B)";
+        sdf_cond : "B == 1'b1";
+        cell_rise (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "4.4, 7.1, 17.9", \
+            "12.44, 16.76, 34.04", \
+            "44.6, 55.4, 98.6" \
+          );
+        }
+        rise_transition (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "3.1, 6.2, 21.5", \
+            "9.3, 12.8, 30.4", \
+            "35.7, 40.1, 66.9" \
+          );
+        }
+        cell_fall (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "6.4, 9.1, 19.9", \
+            "14.44, 18.76, 36.04", \
+            "46.6, 57.4, 100.6" \
+          );
+        }
+        fall_transition (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "4.6, 7.7, 23.0", \
+            "10.8, 14.3, 31.9", \
+            "37.2, 41.6, 68.4" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "7.4, 10.1, 20.9", \
+            "15.44, 19.76, 37.04", \
+            "47.6, 58.4, 101.6" \
+          );
+        }
+        rise_transition (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "3.1, 6.2, 21.5", \
+            "9.3, 12.8, 30.4", \
+            "35.7, 40.1, 66.9" \
+          );
+        }
+        cell_fall (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "8.4, 11.1, 21.9", \
+            "16.44, 20.76, 38.04", \
+            "48.6, 59.4, 102.6" \
+          );
+        }
+        fall_transition (delay_template_ugrafit) {
+          index_1 ("5, 20, 80");
+          index_2 ("0.36, 1.44, 5.76");
+          values ( \
+            "4.6, 7.7, 23.0", \
+            "10.8, 14.3, 31.9", \
+            "37.2, 41.6, 68.4" \
+          );
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,17 @@
+* ugra-fit pin capacitance deck: {driver} driving {load}, corner {corner}
+.include "{models}"
+.include "{subckts}"
+.temp {temperature}
+.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 noinit
+
+* supplies
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* driver input, a ramp that falls and then rises
+vin a 0 pwl({ramp})
+xdriver {driver_ports} {driver}
+
+* load on the driver output
+{load_lines}
+.end

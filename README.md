@@ -66,7 +66,19 @@ Both forms carry a thin-plate-spline correction through their fit residuals, in 
 
 The tables keep every point of the kit grid, and the load index reaches down to 0.36 fF. A midpoint is inserted into an axis where bilinear interpolation misses the model by more than 0.2 B at a midpoint or cell centre, up to 15 points on an axis.
 
+An arc with more than one side state (AOI22xp33, OAI21xp5's B, XOR2xp5 and MAJIxp5) gets one timing group per state, with `when` and `sdf_cond`, beside its unconditional group. Each entry of the unconditional table is the worst of the states (and, for XOR2xp5's non_unate arcs, of both input edges), taken for delay and for slew separately. The `sdf_cond` is written as `B == 1'b1 && A2 == 1'b0`, the form that Icarus 13 parses.
+
+The pin capacitance is the charge that the input source delivers while its ramp moves, over vdd, for rise and fall separately, and the Liberty value is the median over the fit runs of the pin's arcs. Charge that flows after the ramp has ended (the rest of the Miller charge) is left out, because a driver's delay sees only the charge taken while it switches. tests/test_pin_capacitance.py holds the value to the delay change of an INVx1 driver when the pin is replaced by an equal capacitor, within 10%.
+
 After the tables are fixed, six held-out points of each arc and side state (two cell centres, one in the last interval of each axis and two drawn with the seed) are simulated directly. Both the model and the written table are compared with them. The bound B is 5% of the value or 2 ps, whichever is larger, and a cell whose worst error at a corner is over B is left out of the library at that corner.
+
+## Planted faults
+
+Each fault that the statement of work names is a `[[fault]]` entry in signoff/asap7.toml, and signoff plants it in a copy of the project.
+
+| fault | patch | caught by |
+|---|---|---|
+| the ss and ff model files swapped in the corner table | tests/faults/swap_ss_ff.patch, then NAND3xp33_ASAP7_75t_R is rebuilt at ss and ff | signoff's arcs check, whose runs load the SS models at ss |
 
 ## Commands
 
