@@ -72,6 +72,23 @@ The pin capacitance is the charge that the input source delivers while its ramp 
 
 After the tables are fixed, six held-out points of each arc and side state (two cell centres, one in the last interval of each axis and two drawn with the seed) are simulated directly. Both the model and the written table are compared with them. The bound B is 5% of the value or 2 ps, whichever is larger, and a cell whose worst error at a corner is over B is left out of the library at that corner.
 
+## Results
+
+The figures below come from `make characterize JOBS=7` and `signoff run signoff/asap7.toml`, run on the code of commit b72cffc. Each cell gives the worst held-out error of the model and of the written table, in units of B, over every arc, side state, edge and point of the cell at that corner.
+
+| cell | tt | ss | ff |
+|---|---|---|---|
+| AOI22xp33_ASAP7_75t_R | 0.25 / 0.26 | 0.36 / 0.30 | 0.26 / 0.26 |
+| OAI21xp5_ASAP7_75t_R | 0.26 / 0.35 | 0.28 / 0.23 | 0.30 / 0.34 |
+| XOR2xp5_ASAP7_75t_R | left out | left out | 0.29 / 0.33 |
+| MAJIxp5_ASAP7_75t_R | 0.34 / 0.37 | 0.32 / 0.23 | 0.36 / 0.40 |
+| NAND3xp33_ASAP7_75t_R | 0.28 / 0.42 | 0.33 / 0.27 | 0.25 / 0.34 |
+| INVx8_ASAP7_75t_R | 0.33 / 0.27 | 0.37 / 0.44 | 0.25 / 0.31 |
+
+XOR2xp5_ASAP7_75t_R is left out at tt and ss, because bilinear interpolation of its unconditional tables still misses the model by 0.21 B (tt) and 0.22 B (ss) with 15 points on an axis, over the 0.2 B share. Those tables are the worst of two side states that swap, so they bend along a line across the table. Both rows stand on signoff/pending.
+
+Every arc and side state took 16 fit points and 6 held-out points, 35 and 12 transients on average with the scouts and repeats (93 pairs). signoff's arcs check passed all 932 items on the written files, and the median error against the kit's tables was 2.7% at tt, 3.5% at ss and 2.2% at ff, against a bound of 25%.
+
 ## Planted faults
 
 Each fault that the statement of work names is a `[[fault]]` entry in signoff/asap7.toml, and signoff plants it in a copy of the project.
