@@ -7,7 +7,7 @@ CELLS ?= AOI22xp33_ASAP7_75t_R OAI21xp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R MAJIxp5_
 CORNERS ?= tt ss ff
 UGRAFIT = $(PYTHON) -m ugrafit -j $(JOBS) --seed $(SEED)
 
-.PHONY: all characterize direct study test unit signoff deck-difference clean
+.PHONY: all characterize direct study test unit signoff report bench deck-difference clean
 
 all: characterize
 
@@ -21,13 +21,19 @@ study:
 	$(UGRAFIT) study collect
 	$(UGRAFIT) study evaluate
 
-test: characterize unit signoff
+test: characterize unit signoff report
 
 unit:
 	$(PYTHON) -m pytest -v tests
 
 signoff:
 	signoff run signoff/asap7.toml
+
+report:
+	$(PYTHON) -m ugrafit.histograms --build build
+
+bench:
+	$(PYTHON) -m ugrafit.bench -j $(JOBS)
 
 deck-difference: direct
 	$(PYTHON) -m ugrafit deck-difference

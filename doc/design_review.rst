@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work, against the statement of work, by reading alone. Each
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
-second review of the plan added cases S1 to S3, and later work that changed the plan added C1 to C3.
+second review of the plan added cases S1 to S3, and later work that changed the plan added C1 to C5.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ second review of the plan added cases S1 to S3, and later work that changed the 
      - Not built yet; the rule stands in the ugrafit:build:yosys-mapping row.
    * - C1
      - No fit design of at most 12 runs met 0.6 B on the full-grid runs of INVx8 and NAND3xp33: the
-       best, 4 slews by 3 loads, reached 1.36 B at NAND3xp33 ss (320 ps, 0.72 fF).
+       best, 3 slews by 4 loads, reached 1.24 B on NAND3xp33's C to Y arc at ss.
      - high
      - The cap on fit runs is 16, for the 4 by 4 design that the study chose (0.56 B).
      - Form study; tests/test_study.py on two committed cases of it.
@@ -143,8 +143,25 @@ second review of the plan added cases S1 to S3, and later work that changed the 
        of the transient. The margin share absorbs it.
      - reports/deck_difference.md (``make deck-difference``).
    * - C3
+     - XOR2xp5's path through its inner stage takes the input slew before the load, so the delay form's
+       knee does not move with the load and its c0 ends on the upper bound, and the slew form's q ends
+       on its bound where the slew hardly depends on the input slew. The fit failed at every corner.
+     - high
+     - A parameter that ends on its bound is held there and the rest are fitted again, once. The fit
+       still fails if another parameter then ends on a bound.
+     - tests/test_model.py (a knee that ignores the load); XOR2xp5_ASAP7_75t_R written at ff with a
+       worst held-out error of 0.33 B.
+   * - C4
      - ngspice starts two OpenMP threads for device loading whatever OMP_NUM_THREADS says. With two
        workers on two cores each transient took about 13 s in place of under 1 s.
      - high
      - The engine sets ``num_threads`` to 1 before the first circuit.
      - tests/test_engine.py (a worker runs one thread).
+   * - C5
+     - XOR2xp5's unconditional tables are the worst of two side states that swap along a line across
+       the table, and bilinear interpolation still misses the model by 0.21 B at tt and 0.22 B at ss
+       with 15 points on an axis, over the 0.2 B share.
+     - medium
+     - None yet. The cell is left out at tt and ss and both rows stand on signoff/pending with the
+       measured figure.
+     - build/reports/absent.csv; tests/test_xor_swap.py at ff, where the cell is written.

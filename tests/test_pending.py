@@ -40,7 +40,7 @@ def test_committed_list_is_clean():
 
 
 def test_built_steps_are_the_three_named():
-    assert set(BUILT) == {"corner-table", "kit-header", "heldout-check", "design-review-table", "fault-swap-ss-ff"}
+    assert set(BUILT) == {"corner-table", "kit-header", "heldout-check", "design-review-table", "fault-swap-ss-ff", "histograms"}
 
 
 # Good list

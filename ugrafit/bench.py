@@ -150,7 +150,7 @@ def tokens_of(text, path):
 
 
 def parse_group(tokens, at, group, path):
-    """Statements of one group body up to its closing brace; returns the position after it."""
+    """Read one group body up to its closing brace and return the position after it."""
     while at < len(tokens):
         kind, text, line = tokens[at]
         if text == "}":
@@ -310,7 +310,7 @@ def direct_table(library, row, group):
 
 
 def direct_errors(rows, library_of):
-    """Error in B of the direct library's tables at every held-out row; library_of(cell, corner) gives read_liberty's tables."""
+    """Error in B of the direct library's tables at every held-out row, with library_of(cell, corner) giving read_liberty's tables."""
     found = []
     for row, group in zip(rows, groups_of(rows)):
         index_1, index_2, values = direct_table(library_of(row["cell"], row["corner"]), row, group)

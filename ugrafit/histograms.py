@@ -33,7 +33,7 @@ def reference_path(build, corner):
 # Input files
 
 def read_rows(path, text_columns, number_columns):
-    """Rows of a CSV file with the text columns filled and the number columns finite; any other row fails."""
+    """Rows of a CSV file with the text columns filled and the number columns finite, any other row failing."""
     path = Path(path)
     if not path.is_file():
         raise HistogramError(f"{path} does not exist")
@@ -106,7 +106,7 @@ def check_reference(path, rows, libraries):
     """Fail on a comparison older than a library of its corner or on other cells than the libraries hold."""
     newest = max(libraries, key=lambda library: library.stat().st_mtime)
     if Path(path).stat().st_mtime < newest.stat().st_mtime:
-        raise HistogramError(f"{path} is older than {newest}; run `signoff run signoff/asap7.toml --only reference` again")
+        raise HistogramError(f"{path} is older than {newest}. Run `signoff run signoff/asap7.toml --only reference` again")
     written = {library.stem for library in libraries}
     compared = {row["cell"] for row in rows}
     if written - compared:
@@ -145,7 +145,7 @@ def plotting():
     try:
         import matplotlib
     except ImportError:
-        raise HistogramError("matplotlib is not installed; install it with `pip install matplotlib`") from None
+        raise HistogramError("matplotlib is not installed. Install it with `pip install matplotlib`") from None
     matplotlib.use("Agg")
     import matplotlib.pyplot
     import matplotlib.ticker
@@ -219,7 +219,7 @@ def summary_text(collected, command):
 
 
 def run(build, command="python3 -m ugrafit.histograms", log=print):
-    """Draw every histogram of BUILD and write BUILD/reports/histograms.md; returns the files written."""
+    """Draw every histogram of BUILD and write BUILD/reports/histograms.md, returning the files written."""
     collected = collect(build)
     plotting()
     folder = Path(build) / "reports"

@@ -37,6 +37,8 @@ The statement of work names InSpice as one way to drive libngspice. ugra-fit use
 | runs per arc and side state | build/reports/runs.csv |
 | cells left out, with the reason | build/reports/absent.csv |
 | summary of all of the above | build/reports/characterisation.md |
+| held-out error histograms, model and table, one per corner | build/reports/heldout_CORNER.png |
+| error against the kit's tables, one per corner (`make report`, after signoff) | build/reports/reference_CORNER.png and histograms.md |
 
 ## Corners and cells
 
@@ -105,5 +107,7 @@ Each fault that the statement of work names is a `[[fault]]` entry in signoff/as
 | `python3 -m ugrafit characterize --direct --cells CELL ...` | full-grid direct mode into build/direct, every table entry a run |
 | `python3 -m ugrafit study collect` and `study evaluate` | the form study |
 | `make deck-difference` | runs signoff's arcs check on the direct library and writes reports/deck_difference.md |
+| `make report` | draws the histograms from build/reports/heldout.csv and signoff's reference tables (needs matplotlib) |
+| `make bench` | compact method against full-grid direct mode on the same cells, same machine, into reports/bench.md |
 
 `-j N` sets the number of worker processes (default: the number of cores), each with its own libngspice, run folder and one thread. `--seed N` changes the held-out draw.
