@@ -52,7 +52,7 @@ def test_good_list_is_clean():
 def test_good_list_reads_keys_and_reasons():
     rows = read_pending(CASES / "good.pending")
     assert rows[0] == ("asap7:liberty:XOR2xp5_ASAP7_75t_R/*/present", "held-out error 1.31 B at A->Y cell_fall (320 ps, 1.44 fF)")
-    assert rows[-1] == ("ugrafit:build:histograms", "not built yet")
+    assert rows[-1] == ("ugrafit:build:lvf-sigma", "not built yet")
     assert len(rows) == 5
 
 
