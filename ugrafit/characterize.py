@@ -13,6 +13,7 @@ import numpy as np
 from . import liberty, logic, model, study, tables
 from .errors import FitError, TableError
 from .spice import arcrun
+from .spice.engine import SpiceError
 
 CANDIDATE = study.Candidate("log", "power", True, study.Design("4x4", 4, 4, 0))
 HELDOUT = 6
@@ -48,7 +49,7 @@ def fit_arc(spec, candidate, index_1, index_2):
         record["interior"] = interior
         if study.missed(interior):
             record["failure"] = f"interior error {interior:.2f} B after {count} fit runs"
-    except (FitError, arcrun.RunError) as error:
+    except (FitError, arcrun.RunError, SpiceError) as error:
         record["failure"] = str(error)
     record["runs"] = worker.engine.runs - start
     return record
@@ -61,7 +62,7 @@ def direct_arc(spec, points):
     try:
         rows = simulate_here(spec, points)
         failure = ""
-    except arcrun.RunError as error:
+    except (arcrun.RunError, SpiceError) as error:
         rows, failure = [], str(error)
     return {"key": spec.key, "rows": rows, "failure": failure, "runs": worker.engine.runs - start}
 

@@ -155,7 +155,14 @@ class ArcRunner:
         self.engine.command(f"alter @cload[capacitance] = {load * 1e-15:.9g}")
         self.engine.command(f"alter @vin[pwl] = [ {pwl} ]")
         self.check_readback(load, times, levels)
-        self.engine.tran(maximum * 1e-12, stop, maximum * 1e-12)
+        try:
+            self.engine.tran(maximum * 1e-12, stop, maximum * 1e-12)
+        except SpiceError as error:
+            # ngspice can stall on its last step when the stop time falls a rounding error past a multiple of
+            # the largest step, so the run is made once more with the stop a little later
+            if "Timestep too small" not in str(error):
+                raise RunError(f"{spec.key}: {error}") from error
+            self.engine.tran(maximum * 1e-12, stop * 1.003 + maximum * 0.37e-12, maximum * 1e-12)
 
     def run(self, spec, slew, load):
         self.load(spec, slew, load)
@@ -216,8 +223,9 @@ class ArcRunner:
             upper = spec.threshold(f"slew_upper_threshold_pct_{edge}")
             swing = measure.slew(time, vout, spec.vdd, lower, upper, direction, start, end, spec.slew_derate)
 
-            # check the time points around each output crossing
-            for pct, figure in ((out_pct, value), (lower, swing), (upper, swing)):
+            # check the time points around each output crossing; a delay near zero is judged on the output
+            # edge's own length, since the interpolation error of a crossing scales with the edge and not the delay
+            for pct, figure in ((out_pct, max(abs(value), swing)), (lower, swing), (upper, swing)):
                 at = measure.crossing(time, vout, spec.vdd * pct / 100, direction, start, end, f"output {edge} at {pct:g}%")
                 index = min(max(int(np.searchsorted(time, at)), 1), len(time) - 1)
                 if time[index] - time[index - 1] > SPACING * max(abs(figure), 2e-12):
@@ -234,7 +242,7 @@ class ArcRunner:
             # charge over the input ramp alone, so the Miller charge that flows after the input has settled is left out
             ramp_end = times[2] if input_edge == "rise" else times[4]
             capacitance[input_edge] = measure.pin_capacitance(time, current, spec.vdd, start, ramp_end) * 1e15
-        smallest = min(min(abs(v) for v in delay.values()), min(transition.values()))
+        smallest = min(max(abs(delay[edge]), transition[edge]) for edge in EDGES)
         return PointResult(slew, load, delay, transition, capacitance, 0, settle, smallest), needed
 
 
