@@ -31,6 +31,7 @@ signoff:
 
 report:
 	$(PYTHON) -m ugrafit.histograms --build build
+	$(PYTHON) -m ugrafit.summary --build build
 
 bench:
 	$(PYTHON) -m ugrafit.bench -j $(JOBS)

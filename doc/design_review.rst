@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work, against the statement of work, by reading alone. Each
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
-second review of the plan added cases S1 to S3, and later work that changed the plan added C1 to C5.
+second review of the plan added cases S1 to S3, and later work that changed the plan added C1 to C7.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +165,19 @@ second review of the plan added cases S1 to S3, and later work that changed the 
      - None yet. The cell is left out at tt and ss and both rows stand on signoff/pending with the
        measured figure.
      - build/reports/absent.csv; tests/test_xor_swap.py at ff, where the cell is written.
+   * - C6
+     - At 320 ps into a light load an SLVT cell's delay can be near zero or negative, and 2% of the
+       delay then asks for time points a few femtoseconds apart: one AOI22xp33_ASAP7_75t_SL run took
+       25,707 time points.
+     - medium
+     - The delay crossing is held to 2% of the larger of the delay and the output slew, because the
+       error of a linear interpolation at a crossing scales with the output edge. The slew crossings
+       keep 2% of the slew.
+     - ``ArcRunner.measure``; the same run takes about 0.5 s with the rule.
+   * - C7
+     - ngspice stopped with "Timestep too small" on the last step of a transient whose stop time was
+       a rounding error past a multiple of the largest step, and the error ended the whole run.
+     - high
+     - The transient is run once more with the stop a little later, and an ngspice error now fails
+       only its own arc, which then stands on the list with the error.
+     - ``ArcRunner.transient``; ``characterize.fit_arc`` and ``direct_arc``.

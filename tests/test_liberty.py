@@ -251,9 +251,9 @@ def first_table(header, cell):
     return cell.outputs[0].timing[0].tables
 
 
-def set_entry(value):
+def set_entry(value, table="cell_fall"):
     def change(header, cell):
-        first_table(header, cell)["cell_fall"][2, 3] = value
+        first_table(header, cell)[table][2, 3] = value
     return change
 
 
@@ -336,7 +336,7 @@ REFUSED = [
     ("table ragged", ragged_table, "cell_fall is not a numeric array"),
     ("table NaN", set_entry(math.nan), "cell_fall holds a NaN"),
     ("table infinite", set_entry(math.inf), "cell_fall holds a NaN or infinite"),
-    ("table just negative", set_entry(-1e-9), "cell_fall holds a negative entry"),
+    ("transition just negative", set_entry(-1e-9, "fall_transition"), "fall_transition holds a negative entry"),
     ("table missing", drop_table, r"tables missing \['fall_transition'\]"),
     ("table unknown", add_table, r"unknown \['rise_power'\]"),
     ("sense short", set_group("timing_sense", "negative"), "timing_sense 'negative'"),
@@ -386,6 +386,8 @@ def test_refused(label, change, match):
 
 ACCEPTED = [
     ("table zero entry", set_entry(0.0)),
+    ("transition zero entry", set_entry(0.0, "fall_transition")),
+    ("delay negative entry", set_entry(-0.62)),
     ("max_capacitance at index", set_output("max_capacitance", INDEX_2[-1])),
     ("max_capacitance below index", set_output("max_capacitance", INDEX_2[-2])),
     ("threshold at 100", set_threshold("slew_upper_threshold_pct_rise", 100.0)),

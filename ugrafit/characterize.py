@@ -329,7 +329,11 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
                                              f"({worst['slew_ps']:g} ps, {worst['load_ff']:g} fF)"))
             continue
         path = out / "lib" / setup.corner.name / f"{setup.cell.name}.lib"
-        liberty.write_file(path, library_header(setup, comment), view)
+        try:
+            liberty.write_file(path, library_header(setup, comment), view)
+        except ValueError as error:
+            outcome["absent"].append((setup, f"Liberty refused: {error}"))
+            continue
         models = {"cell": setup.cell.name, "corner": setup.corner.name, "index_1": index_1, "index_2": index_2,
                   "interpolation_b": found["worst_share"],
                   "arcs": [{"key": record["key"], "interior_b": record["interior"], "fit_points": record["points"], "fits": record["fits"]}

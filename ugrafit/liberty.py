@@ -154,7 +154,9 @@ def check_table(values, shape, what):
         raise ValueError(f"{what} has shape {table.shape}, the indices need {shape}")
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{what} holds a NaN or infinite entry")
-    if np.any(table < 0):
+    # A delay may be negative (a slow input into a light load switches the output before the input's
+    # threshold), but a transition never is
+    if what.endswith("transition") and np.any(table < 0):
         raise ValueError(f"{what} holds a negative entry, least {table.min()}")
     return table
 
