@@ -93,12 +93,14 @@ def test_negative_error_fails(tmp_path):
         histograms.read_heldout(build / HELDOUT)
 
 
-def test_kit_value_of_zero_fails(tmp_path):
+def test_negative_kit_value_is_taken_by_its_magnitude(tmp_path):
+    # the kit's SLVT tables hold negative delays, and signoff divides by the magnitude
     build = build_tree(tmp_path)
-    text = (build / REFERENCE_TT).read_text().replace("18.0,20.0", "18.0,0")
+    text = (build / REFERENCE_TT).read_text().replace("18.0,20.0", "18.0,-20.0")
     (build / REFERENCE_TT).write_text(text)
-    with pytest.raises(HistogramError, match="line 3: kit_ps 0.0 is not positive"):
-        histograms.read_reference(build / REFERENCE_TT)
+    rows = histograms.read_reference(build / REFERENCE_TT)
+    row = [row for row in rows if row["line"] == 3][0]
+    assert row["error_pct"] == pytest.approx(190.0)
 
 
 def test_missing_heldout_fails(tmp_path):

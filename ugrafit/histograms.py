@@ -80,12 +80,14 @@ def read_heldout(path):
 
 
 def read_reference(path):
-    """Error in percent of every table entry against the kit's, |own - kit| / kit."""
+    """Error in percent of every table entry against the kit's, |own - kit| / |kit|, as signoff takes it.
+
+    The kit's SLVT tables hold negative delays (a slow input into a light load), so the magnitude is
+    taken, with signoff's floor of 1 fs.
+    """
     rows = read_rows(path, REFERENCE_TEXT, REFERENCE_NUMBERS)
     for row in rows:
-        if row["kit_ps"] <= 0:
-            raise HistogramError(f"{path} line {row['line']}: kit_ps {row['kit_ps']} is not positive")
-        row["error_pct"] = 100 * abs(row["own_ps"] - row["kit_ps"]) / row["kit_ps"]
+        row["error_pct"] = 100 * abs(row["own_ps"] - row["kit_ps"]) / max(abs(row["kit_ps"]), 1e-3)
     return rows
 
 
