@@ -76,20 +76,23 @@ After the tables are fixed, six held-out points of each arc and side state (two 
 
 ## Results
 
-The figures below come from `make characterize JOBS=7` and `signoff run signoff/asap7.toml`, run on the code of commit b72cffc. Each cell gives the worst held-out error of the model and of the written table, in units of B, over every arc, side state, edge and point of the cell at that corner.
+The first release holds 18 cells (six kinds in three flavours) at three corners. The figures below come from `make characterize JOBS=7`, `signoff run signoff/asap7.toml` and `make report`, run on the code of commit 8da7887; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists.
 
-| cell | tt | ss | ff |
-|---|---|---|---|
-| AOI22xp33_ASAP7_75t_R | 0.25 / 0.26 | 0.36 / 0.30 | 0.26 / 0.26 |
-| OAI21xp5_ASAP7_75t_R | 0.26 / 0.35 | 0.28 / 0.23 | 0.30 / 0.34 |
-| XOR2xp5_ASAP7_75t_R | left out | left out | 0.29 / 0.33 |
-| MAJIxp5_ASAP7_75t_R | 0.34 / 0.37 | 0.32 / 0.23 | 0.36 / 0.40 |
-| NAND3xp33_ASAP7_75t_R | 0.28 / 0.42 | 0.33 / 0.27 | 0.25 / 0.34 |
-| INVx8_ASAP7_75t_R | 0.33 / 0.27 | 0.37 / 0.44 | 0.25 / 0.31 |
+| flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state | left out |
+|---|---|---|---|---|---|---|
+| R | tt | 5 of 6 | 0.34 / 0.42 | 2.7 | 16 / 6 | XOR2xp5_ASAP7_75t_R |
+| R | ss | 5 of 6 | 0.37 / 0.44 | 3.5 | 16 / 6 | XOR2xp5_ASAP7_75t_R |
+| R | ff | 6 of 6 | 0.36 / 0.40 | 2.2 | 16 / 6 | none |
+| L | tt | 5 of 6 | 0.49 / 0.51 | 2.1 | 16 / 6 | XOR2xp5_ASAP7_75t_L |
+| L | ss | 5 of 6 | 0.36 / 0.48 | 2.6 | 16 / 6 | XOR2xp5_ASAP7_75t_L |
+| L | ff | 5 of 6 | 0.42 / 0.42 | 1.8 | 16 / 6 | XOR2xp5_ASAP7_75t_L |
+| SL | tt | 6 of 6 | 0.36 / 0.36 | 2.0 | 16 / 6 | none |
+| SL | ss | 5 of 6 | 0.38 / 0.39 | 2.6 | 16 / 6 | XOR2xp5_ASAP7_75t_SL |
+| SL | ff | 5 of 6 | 0.70 / 0.66 | 2.0 | 16 / 6 | XOR2xp5_ASAP7_75t_SL |
 
-XOR2xp5_ASAP7_75t_R is left out at tt and ss, because bilinear interpolation of its unconditional tables still misses the model by 0.21 B (tt) and 0.22 B (ss) with 15 points on an axis, over the 0.2 B share. Those tables are the worst of two side states that swap, so they bend along a line across the table. Both rows stand on signoff/pending.
+XOR2xp5 is left out at seven of its nine flavour-corners, because bilinear interpolation of its unconditional tables still misses the model by 0.20 to 0.24 B with 15 points on an axis, over the 0.2 B share. Those tables are the worst of two side states that swap, so they bend along a line across the table. Each miss stands on signoff/pending with its figure. Every other cell is written at every corner, and signoff's arcs check passed all 2746 of its items on the written files. At SL ff the model of INVx8_ASAP7_75t_SL reaches 0.70 B (fall transition at 318 ps and 15 fF), over the model's 0.6 B share and within B.
 
-Every arc and side state took 16 fit points and 6 held-out points, 35 and 12 transients on average with the scouts and repeats (93 pairs). signoff's arcs check passed all 932 items on the written files, and the median error against the kit's tables was 2.7% at tt, 3.5% at ss and 2.2% at ff, against a bound of 25%.
+Each arc and side state took 16 fit points and 6 held-out points. The benchmark (reports/bench.md) puts full-grid direct mode at 2.3 times the runs and 1.8 times the wall time of the compact method, fit and held-out runs together, on NAND3xp33 and INVx8 at tt.
 
 ## Planted faults
 

@@ -1,6 +1,6 @@
 # Summary
 
-Made by `python3 -m ugrafit.summary` at commit 719090a with uncommitted changes, from build/reports and signoff's reference tables.
+Made by `python3 -m ugrafit.summary` at commit 8da7887, from build/reports and signoff's reference tables.
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state | left out |
 |---|---|---|---|---|---|---|
