@@ -67,8 +67,8 @@ second review of the plan added cases S1 to S3, and later work that changed the 
      - high
      - The unconditional table is the pointwise worst of delay and of slew, taken separately, and the
        held-out reference uses the same definition.
-     - ``characterize.worst_surface`` and ``compare``; tests/test_heldout.py; the XOR2xp5 case in
-       tests/test_build_outputs.py.
+     - ``characterize.worst_surface`` and ``compare``; tests/test_heldout.py; the XOR2xp5 case at ff in
+       tests/test_xor_swap.py.
    * - L4
      - A cell left out at one corner stops mapping, SDF and path checks for its whole flavour and corner.
      - high

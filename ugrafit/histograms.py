@@ -184,7 +184,7 @@ def draw_reference(path, corner, rows):
     axes.hist(errors, bins=bin_edges(worst, 1.1 * REFERENCE_MEDIAN_PCT, 50), color="tab:blue", label="table entries")
     axes.axvline(median, color="black", linestyle="-", label=f"median {median:.2f}%")
     axes.axvline(REFERENCE_MEDIAN_PCT, color="tab:red", linestyle="--", label=f"median bound {REFERENCE_MEDIAN_PCT:g}%")
-    axes.set_xlabel("error against the kit's table, |own - kit| / kit (%)")
+    axes.set_xlabel("error against the kit's table, |own - kit| / |kit| (%)")
     axes.set_ylabel("table entries")
     axes.yaxis.set_major_locator(ticker.MaxNLocator(integer=True))
     axes.set_title(f"Error against the kit tables at {corner}: {len(errors)} entries, median {median:.2f}%, worst {worst:.2f}%")
