@@ -92,7 +92,7 @@ The first release holds 18 cells (six kinds in three flavours) at three corners.
 
 XOR2xp5 is left out at seven of its nine flavour-corners, because bilinear interpolation of its unconditional tables still misses the model by 0.20 to 0.24 B with 15 points on an axis, over the 0.2 B share. Those tables are the worst of two side states that swap, so they bend along a line across the table. Each miss stands on signoff/pending with its figure. Every other cell is written at every corner, and signoff's arcs check passed all 2746 of its items on the written files. At SL ff the model of INVx8_ASAP7_75t_SL reaches 0.70 B (fall transition at 318 ps and 15 fF), over the model's 0.6 B share and within B.
 
-Each arc and side state took 16 fit points and 6 held-out points. The benchmark (reports/bench.md) puts full-grid direct mode at 2.3 times the runs and 1.8 times the wall time of the compact method, fit and held-out runs together, on NAND3xp33 and INVx8 at tt.
+Each arc and side state took 16 fit points and 6 held-out points. The benchmark (reports/bench.md) puts full-grid direct mode at 2.3 times the runs and 1.7 times the wall time of the compact method, fit and held-out runs together, on NAND3xp33 and INVx8 at tt.
 
 ## Planted faults
 
