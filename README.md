@@ -19,10 +19,10 @@ Two commands do all the work on a fresh machine:
 
 ```
 make          # characterise every cell and corner built so far, and write the reports
-make test     # characterise, run the tests, then run signoff on what was just built
+make test     # characterise, run the tests, run signoff on what was just built, then draw the histograms
 ```
 
-`make test` ends with `signoff run signoff/asap7.toml`. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every failure is on the list of unmet items in signoff/pending, which CI prints at the end of its run.
+`make test` runs `signoff run signoff/asap7.toml` after the tests. Only a last line of `SIGNOFF PASS` in signoff's output means the library is signed off. `SIGNOFF OPEN` means that every failure is on the list of unmet items in signoff/pending, which CI prints at the end of its run.
 
 The statement of work names InSpice as one way to drive libngspice. ugra-fit uses ctypes directly, which needs no package beyond the standard library.
 
