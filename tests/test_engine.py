@@ -6,7 +6,6 @@ import os
 import pytest
 
 from ugrafit import catalogue, corners
-from ugrafit.errors import MeasureError
 from ugrafit.setup import prepare
 from ugrafit.spice import arcrun
 

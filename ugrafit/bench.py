@@ -5,7 +5,6 @@ import csv
 import math
 import os
 import re
-import statistics
 import subprocess
 import sys
 import time

@@ -1,6 +1,5 @@
 # Characterisation of cells at corners
 
-import csv
 import dataclasses
 import hashlib
 import json
@@ -84,7 +83,6 @@ def heldout_points(index_1, index_2, seed, key):
             raise TableError(f"{name} of {key} is not strictly increasing: {list(index)}")
     digest = int.from_bytes(hashlib.sha256(key.encode()).digest()[:4], "little")
     draw = np.random.default_rng([seed, digest])
-    log_1, log_2 = np.log(index_1), np.log(index_2)
 
     def off_grid(value, index):
         return all(abs(value / x - 1) > 1e-3 for x in index)

@@ -1,7 +1,6 @@
 # Deck difference against signoff's arcs check
 
 import json
-import math
 import shutil
 import subprocess
 from pathlib import Path

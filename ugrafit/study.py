@@ -6,8 +6,6 @@ import json
 import math
 from pathlib import Path
 
-import numpy as np
-
 from . import model
 from .errors import FitError
 from .spice import arcrun
