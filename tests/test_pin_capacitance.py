@@ -35,7 +35,6 @@ def delays_in_worker(loads, folder):
     levels = [spec.levels for spec in setup.specs if spec.input == PIN][0]
     from ugrafit.spice.engine import Engine
     engine = Engine()
-    engine.command("set num_threads=1")
     return [pincap.driver_delays(setup, PIN, levels, load, folder, engine) for load in loads]
 
 

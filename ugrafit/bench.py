@@ -13,6 +13,7 @@ from pathlib import Path
 
 from . import tables
 from .characterize import SHARES
+from .commit import describe
 from .errors import TableError, UgrafitError
 
 CELLS = ("NAND3xp33_ASAP7_75t_R", "INVx8_ASAP7_75t_R")
@@ -356,16 +357,6 @@ def library_reader(folder):
 
 # Report
 
-def commit_text():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise BenchError(f"git gave no commit: {error}") from None
-    return head + (" with uncommitted changes" if dirty else "")
-
-
 def per_pair(counts, name):
     least, most = counts[f"{name}_least"], counts[f"{name}_most"]
     if least == most:
@@ -488,7 +479,7 @@ def judge(compact_folder, direct_folder, compact_seconds, direct_seconds):
 def run(cells, corners, jobs, folder=FOLDER, report=REPORT, command="python3 -m ugrafit.bench", log=print):
     folder = Path(folder)
     load = os.getloadavg()[0]
-    commit = commit_text()
+    commit = describe()
     compact_seconds = characterize_step(cells, corners, jobs, folder / "compact", False, log)
     direct_seconds = characterize_step(cells, corners, jobs, folder / "direct", True, log)
     log("bench: reading runs, held-out rows and the direct libraries")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .errors import UgrafitError
 from .model import allowed
-from .study import git_commit
+from .commit import describe
 
 BUDGET_B = 0.1
 
@@ -106,7 +106,7 @@ def convergence(row, corner_table="corners.toml", catalogue_path="cells.toml"):
 def write_report(rows, path, command, steps=None):
     corners = sorted({row[0] for row in rows}, key=lambda corner: ["tt", "ss", "ff"].index(corner) if corner in ("tt", "ss", "ff") else 9)
     lines = ["# Deck difference", "",
-             f"Made by `{command}` at commit {git_commit()}.", "",
+             f"Made by `{command}` at commit {describe()}.", "",
              "The full-grid direct library (`ugrafit characterize --direct`) holds ugra-fit's own ngspice runs at every grid point. "
              "signoff's arcs check simulated it again at the grid points it chose, with its own decks. The difference between the two "
              f"at those points is the deck difference, whose share of the bound B is {BUDGET_B} B.", "",

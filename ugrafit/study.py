@@ -7,6 +7,7 @@ import math
 from pathlib import Path
 
 from . import model
+from .commit import describe
 from .errors import FitError
 from .spice import arcrun
 
@@ -221,23 +222,13 @@ def evaluate(setups, folder, report):
     return summary, chosen
 
 
-def git_commit():
-    import subprocess
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return head + (" with uncommitted changes" if dirty else "")
-
-
 def write_report(path, setups, summary, chosen):
     cells = sorted({setup.cell.name for setup in setups})
     corners = sorted({setup.corner.name for setup in setups}, key=["tt", "ss", "ff"].index)
     lines = [
         "# Form study",
         "",
-        f"Made by `python3 -m ugrafit study collect` and `python3 -m ugrafit study evaluate` at commit {git_commit()}, "
+        f"Made by `python3 -m ugrafit study collect` and `python3 -m ugrafit study evaluate` at commit {describe()}, "
         f"on {', '.join(cells)} at {', '.join(corners)}.",
         "",
         "Every grid point of each cell's index (the kit grid with its load index reaching down to 0.36 fF) and every cell centre "

@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from . import histograms
-from .study import git_commit
+from .commit import describe
+from .errors import UgrafitError
 
 CORNERS = ("tt", "ss", "ff")
 FLAVOURS = ("R", "L", "SL")
@@ -50,7 +51,7 @@ def summarise(build):
 
 
 def text(table, command):
-    lines = [f"Made by `{command}` at commit {git_commit()}, from build/reports and signoff's reference tables.", "",
+    lines = [f"Made by `{command}` at commit {describe()}, from build/reports and signoff's reference tables.", "",
              "| flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state | left out |",
              "|---|---|---|---|---|---|---|"]
     for flavour, corner, written, cells, left_out, model_error, table_error, median, fit, held in table:
@@ -64,7 +65,11 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--report", default="reports/summary.md")
     args = parser.parse_args(argv)
-    body = text(summarise(args.build), "python3 -m ugrafit.summary")
+    try:
+        body = text(summarise(args.build), "python3 -m ugrafit.summary")
+    except UgrafitError as error:
+        print(f"summary: error: {error}", file=sys.stderr)
+        return 1
     Path(args.report).write_text("# Summary\n\n" + body)
     print(body, end="")
     print(f"wrote {args.report}")

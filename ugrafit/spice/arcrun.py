@@ -155,14 +155,15 @@ class ArcRunner:
         self.engine.command(f"alter @cload[capacitance] = {load * 1e-15:.9g}")
         self.engine.command(f"alter @vin[pwl] = [ {pwl} ]")
         self.check_readback(load, times, levels)
-        try:
-            self.engine.tran(maximum * 1e-12, stop, maximum * 1e-12)
-        except SpiceError as error:
-            # ngspice can stall on its last step when the stop time falls a rounding error past a multiple of
-            # the largest step, so the run is made once more with the stop a little later
-            if "Timestep too small" not in str(error):
-                raise RunError(f"{spec.key}: {error}") from error
-            self.engine.tran(maximum * 1e-12, stop * 1.003 + maximum * 0.37e-12, maximum * 1e-12)
+        # ngspice can stall on its last step when the stop time falls a rounding error past a multiple of
+        # the largest step, so a stalled run is made once more with the stop a little later
+        for end in (stop, stop * 1.003 + maximum * 0.37e-12):
+            try:
+                self.engine.tran(maximum * 1e-12, end, maximum * 1e-12)
+                return
+            except SpiceError as error:
+                if "Timestep too small" not in str(error) or end != stop:
+                    raise RunError(f"{spec.key}: {error}") from error
 
     def run(self, spec, slew, load):
         self.load(spec, slew, load)
