@@ -3,37 +3,48 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 SEED ?= 1
-CELLS ?= AOI22xp33 OAI21xp5 XOR2xp5 MAJIxp5 NAND3xp33 INVx8
+CELLS ?= AOI22xp33 OAI21xp5 XOR2xp5 MAJIxp5 NAND3xp33 INVx8 NAND2xp33 NOR2xp33 INVx1 BUFx2 BUFx3
 CORNERS ?= tt ss ff
 UGRAFIT = $(PYTHON) -m ugrafit -j $(JOBS) --seed $(SEED)
+PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore
+STAGES = build/stage-times.txt
 
-.PHONY: all characterize direct study test unit signoff report bench deck-difference clean
+# Run a step and note its time in $(STAGES)
+timed = @mkdir -p build; begin=$$(date +%s); $(2); status=$$?; \
+	printf '%-16s %5d s\n' $(1) $$(( $$(date +%s) - begin )) >> $(STAGES); exit $$status
+
+.PHONY: all setup setup-test characterize direct study test unit signoff report bench deck-difference clean
 
 all: characterize
 
-characterize:
-	$(UGRAFIT) characterize --cells $(CELLS) --corners $(CORNERS)
+setup:
+	$(PIP) $$($(PYTHON) -m ugrafit.requirements)
 
-direct:
+setup-test:
+	$(PIP) $$($(PYTHON) -m ugrafit.requirements test plot)
+
+characterize: setup
+	$(call timed,characterise,$(UGRAFIT) characterize --cells $(CELLS) --corners $(CORNERS))
+
+direct: setup
 	$(UGRAFIT) characterize --direct --cells $(CELLS) --corners $(CORNERS)
 
-study:
+study: setup
 	$(UGRAFIT) study collect
 	$(UGRAFIT) study evaluate
 
-test: characterize unit signoff report
+test: setup-test characterize unit signoff report
 
-unit:
-	$(PYTHON) -m pytest -v tests
+unit: setup-test
+	$(call timed,tests,$(PYTHON) -m pytest -v tests)
 
 signoff:
-	signoff run signoff/asap7.toml
+	$(call timed,signoff,signoff run signoff/asap7.toml)
 
-report:
-	$(PYTHON) -m ugrafit.histograms --build build
-	$(PYTHON) -m ugrafit.summary --build build
+report: setup-test
+	$(call timed,report,$(PYTHON) -m ugrafit.histograms --build build && $(PYTHON) -m ugrafit.summary --build build)
 
-bench:
+bench: setup-test
 	$(PYTHON) -m ugrafit.bench -j $(JOBS)
 
 deck-difference: direct

@@ -88,3 +88,49 @@ def test_worker_runs_one_thread(spec, tmp_path):
         threads = pool.apply(count_threads, (spec, [(20.0, 1.44)]))
     print(f"threads in the worker after a run: {threads}")
     assert threads == 1
+
+
+
+STALL_TIMES = [0.0, 2e-12, 1.6177875e-11, 5.98909307e-11, 7.40688057e-11]
+
+
+def run_stalling_point(folder):
+    cell = catalogue.load_catalogue()["BUFx2_ASAP7_75t_R"]
+    spec = prepare(cell, corners.load_corners(names=["tt"])["tt"]).specs[0]
+    runner = arcrun.ArcRunner(folder)
+    runner.load(spec, 11.34, 1.0701)
+    runner.transient(spec, 1.0701, STALL_TIMES, 1.17782e-10, 0.29779)
+    steps = runner.engine.vector("time")
+    return float(steps[-1]), len(steps)
+
+
+def test_run_that_stalls_at_its_start_is_made_again_with_a_shorter_step(tmp_path):
+    # This largest step stalls ngspice at 14 fs with the same stop time and with one a little later
+    with multiprocessing.get_context("fork").Pool(1) as pool:
+        end, points = pool.apply(run_stalling_point, (str(tmp_path),))
+    print(f"BUFx2_ASAP7_75t_R at tt ran to {end * 1e12:.2f} ps in {points} points")
+    assert end == pytest.approx(1.17782e-10, rel=1e-6)
+
+
+class StallingEngine(FakeEngine):
+    def __init__(self):
+        super().__init__(1.0701e-15, [value for pair in zip(STALL_TIMES, (0, 0, 0.7, 0.7, 0)) for value in pair])
+        self.calls = []
+
+    def command(self, text):
+        pass
+
+    def tran(self, step, stop, maximum):
+        self.calls.append((step, stop))
+        raise arcrun.SpiceError("transient aborted: Timestep too small; time = 1.37263e-14")
+
+
+def test_run_that_stalls_on_every_try_fails(tmp_path):
+    runner = object.__new__(arcrun.ArcRunner)
+    runner.engine = StallingEngine()
+    spec = type("Spec", (), {"key": "BUFx2_ASAP7_75t_R/tt/A/-", "vdd": 0.7})()
+    with pytest.raises(arcrun.RunError, match="Timestep too small"):
+        runner.transient(spec, 1.0701, STALL_TIMES, 1.17782e-10, 0.29779)
+    print("tries (step, stop):", runner.engine.calls)
+    assert len(runner.engine.calls) == 3
+    assert runner.engine.calls[2][0] == pytest.approx(0.9 * runner.engine.calls[0][0])

@@ -70,6 +70,13 @@ def test_one_in_the_last_interval_of_each_axis():
         assert any(a != b for a in slew_last for b in load_last), (seed, key, points)
 
 
+def test_one_in_the_first_interval_of_both_axes():
+    for index_1, index_2, seed, key, points in all_points():
+        first = [p for p in points if index_1[0] < p[0] < index_1[1] and index_2[0] < p[1] < index_2[1]
+                 and not (near(p[0], centres(index_1)) and near(p[1], centres(index_2)))]
+        assert first, (seed, key, points)
+
+
 def test_no_point_on_a_grid_line():
     for index_1, index_2, seed, key, points in all_points():
         for slew, load in points:

@@ -17,6 +17,7 @@ from ugrafit.liberty import (
     TimingGroup,
     format_number,
     operating_conditions_name,
+    template_name,
     write_file,
     write_library,
 )
@@ -39,6 +40,7 @@ THRESHOLDS = {
     "slew_upper_threshold_pct_rise": 90.0,
     "slew_upper_threshold_pct_fall": 90.0,
 }
+TEMPLATE = template_name(INDEX_1, INDEX_2)
 CONDITIONS = {
     None: None,
     "(B * !C)": "B == 1'b1 && C == 1'b0",
@@ -125,7 +127,7 @@ def block_attribute(block, name):
 
 
 def block_table(block, name):
-    found = re.search(rf"{name} \(delay_template_ugrafit\) \{{(.*?)\n        \}}", block, re.S)
+    found = re.search(rf"{name} \({TEMPLATE}\) \{{(.*?)\n        \}}", block, re.S)
     assert found, f"table {name} missing"
     body = found.group(1)
     index_1 = [float(v) for v in re.search(r'index_1 \("([^"]*)"\)', body).group(1).split(",")]
@@ -162,7 +164,7 @@ def test_text_structure():
         "  nom_temperature : 25;",
         "  operating_conditions (PVT_0P7V_25C) {",
         "  default_operating_conditions : PVT_0P7V_25C;",
-        "  lu_table_template (delay_template_ugrafit) {",
+        f"  lu_table_template ({TEMPLATE}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
         '    index_1 ("5, 10, 20, 40, 80");',

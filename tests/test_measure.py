@@ -180,6 +180,44 @@ def test_slew_arguments_checked():
         slew(time, volts, VDD, 10, 100, +1, 0.0, 200 * PS, 1.0)
 
 
+# A bump that runs ahead of the edge, as XOR2xp5's output shows at a 2 ps input into 0.25 fF: it
+# crosses the first slew threshold and comes back before the edge itself
+
+def test_slew_starts_at_the_last_crossing_after_a_bump_rising():
+    stop = 100 * PS
+    time, volts = pulse([(0, 0.0), (4 * PS, 0.075), (10 * PS, -0.05), (14 * PS, 0.0), (54 * PS, VDD)], stop, points=10001)
+    # 10% of 0.7 V is reached at 14 + 40 * 0.07 / 0.7 ps on the edge, 90% at 14 + 36 ps
+    assert slew(time, volts, VDD, 10, 90, +1, 0.0, stop, 1.0) == pytest.approx(32 * PS, rel=1e-6)
+
+
+def test_slew_starts_at_the_last_crossing_after_a_bump_falling():
+    stop = 100 * PS
+    time, volts = pulse([(0, VDD), (4 * PS, VDD - 0.075), (10 * PS, VDD + 0.05), (14 * PS, VDD), (34 * PS, 0.0)], stop, points=10001)
+    assert slew(time, volts, VDD, 10, 90, -1, 0.0, stop, 1.0) == pytest.approx(16 * PS, rel=1e-6)
+
+
+def test_bump_just_short_of_the_threshold_leaves_the_slew_as_it_is():
+    stop = 100 * PS
+    edge = [(14 * PS, 0.0), (54 * PS, VDD)]
+    time, bumped = pulse([(0, 0.0), (4 * PS, 0.069), (10 * PS, -0.05)] + edge, stop, points=10001)
+    _, plain = pulse([(0, 0.0), (10 * PS, 0.0)] + edge, stop, points=10001)
+    assert slew(time, bumped, VDD, 10, 90, +1, 0.0, stop, 1.0) == pytest.approx(slew(time, plain, VDD, 10, 90, +1, 0.0, stop, 1.0), rel=1e-9)
+
+
+def test_edge_that_turns_back_through_the_last_threshold_fails():
+    stop = 100 * PS
+    time, volts = pulse([(0, 0.0), (20 * PS, VDD), (30 * PS, 0.5 * VDD), (40 * PS, VDD)], stop, points=10001)
+    with pytest.raises(MeasureError, match="upper slew threshold crosses"):
+        slew(time, volts, VDD, 10, 90, +1, 0.0, stop, 1.0)
+
+
+def test_window_that_opens_inside_the_edge_fails():
+    stop = 100 * PS
+    time, volts = ramp(10 * PS, 50 * PS, 0.0, VDD, stop)
+    with pytest.raises(MeasureError, match="lower slew threshold has no rising crossing of 0.07 V last"):
+        slew(time, volts, VDD, 10, 90, +1, 30 * PS, stop, 1.0)
+
+
 # Pin capacitance
 
 def test_triangle_charge_over_vdd():

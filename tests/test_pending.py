@@ -114,6 +114,8 @@ def test_nokit_corner_is_a_problem():
     ("ugrafit:build:sdf=now             not built yet", ("not a key",)),
     ("asap7:reference:INVx8_ASAP7_75t_R/tt   tool: signoff reads the wrong kit file", ("accuracy gate", "tool:")),
     ("asap7:arcs:INVx8_ASAP7_75t_R/ff   tool: signoff aborts", ("accuracy gate",)),
+    ("ugrafit:budget:fit-runs           over the budget", ("measured figure",)),
+    ("ugrafit:budget:heldout-runs       8 held-out runs", ("accuracy gate",)),
 ])
 def test_bad_row(tmp_path, row, words):
     problems = check_pending(written(tmp_path, f"# one row\n{row}\n"))
@@ -129,6 +131,7 @@ def test_bad_row(tmp_path, row, words):
     "ugrafit:build:timed-paths         not built yet",
     "ugrafit:build:sdf\tnot built yet: per-corner SDF",
     "asap7:logic:INVx8_ASAP7_75t_R/tt   tool: signoff reads the wrong kit file",
+    "ugrafit:budget:transients-per-point   2.2 transients a point, over the budget of 1",
 ])
 def test_good_row(tmp_path, row):
     assert check_pending(written(tmp_path, f"\n  # indented comment\n{row}\n")) == []

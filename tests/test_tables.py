@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ugrafit.errors import TableError
-from ugrafit.tables import bound, choose_indices, interpolate, midpoints
+from ugrafit.tables import Worst, _split_point, bound, choose_indices, crease, interpolate, midpoints
 
 SLEWS = [5.0, 20.0, 80.0]
 LOADS = [0.36, 1.44, 5.76]
@@ -162,7 +162,7 @@ def test_steep_surface_reports_full():
     slews = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
     index_1, index_2, report = choose_indices(slews, LOADS, [steep])
     assert report["full"] and report["stopped"] == "index_1"
-    assert len(index_1) <= 15
+    assert len(index_1) == 25
     assert report["worst_share"] > 0.2
     assert index_2 == LOADS
 
@@ -247,3 +247,77 @@ def test_garbled_surface_fails():
         choose_indices([20.0], LOADS, [linear])
     with pytest.raises(TableError, match="already holds 8 points"):
         choose_indices(list(range(1, 9)), LOADS, [linear], most=7)
+
+
+# Crease of a worst surface: two planes that cross at a slew of 200 ps on every load line, so the worst
+# of them bends there. Between 100 and 400 ps the bilinear value at the midpoint 250 ps is 180 ps
+# against 165 ps, a miss of 15 / 8.25 = 1.818 B, and a point on the crease leaves no miss at all.
+def early(slews, loads):
+    return 100.0 + 0.2 * slews + 0.0 * loads
+
+
+def late(slews, loads):
+    return 40.0 + 0.5 * slews + 0.0 * loads
+
+
+CREASE_MISS = 15.0 / 8.25
+
+
+def test_crease_miss_worked_out():
+    worst = Worst([early, late])
+    table = worst(np.array([[100.0], [400.0]]), np.array([[1.0, 2.0]]))
+    middle = interpolate([100.0, 400.0], [1.0, 2.0], table, 250.0, 1.5)
+    assert middle == pytest.approx(180.0)
+    assert float(worst(250.0, 1.5)) == pytest.approx(165.0)
+
+
+@pytest.mark.parametrize("states", [[early, late], [late, early]])
+def test_crease_just_past_the_share_takes_the_crease_point(states):
+    index_1, index_2, report = choose_indices([100.0, 400.0], [1.0, 2.0], [Worst(states)], share=CREASE_MISS * 0.99)
+    print("just past:", index_1, report)
+    assert index_1 == [100.0, 200.0, 400.0] and index_2 == [1.0, 2.0]
+    assert report["creases"] == {"index_1": [200.0], "index_2": []}
+    assert report["rounds"] == 1 and report["worst_share"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("states", [[early, late], [late, early]])
+def test_crease_just_within_the_share_inserts_nothing(states):
+    index_1, _, report = choose_indices([100.0, 400.0], [1.0, 2.0], [Worst(states)], share=CREASE_MISS * 1.01)
+    assert index_1 == [100.0, 400.0] and report["rounds"] == 0
+    assert report["worst_share"] == pytest.approx(CREASE_MISS)
+
+
+def test_same_miss_without_the_states_takes_the_midpoint():
+    plain = lambda slews, loads: np.maximum(early(slews, loads), late(slews, loads))  # noqa: E731
+    index_1, _, report = choose_indices([100.0, 400.0], [1.0, 2.0], [plain], share=CREASE_MISS * 0.99, rounds=1)
+    assert index_1 == [100.0, 250.0, 400.0]
+    assert report["creases"] == {"index_1": [], "index_2": []}
+
+
+def test_crease_along_the_load_axis():
+    heavy = lambda slews, loads: 10.0 + 30.0 * loads + 0.0 * slews  # noqa: E731
+    light = lambda slews, loads: 40.0 + 10.0 * loads + 0.0 * slews  # noqa: E731
+    index_1, index_2, report = choose_indices([5.0, 20.0], [0.5, 4.0], [Worst([heavy, light])], share=0.5)
+    assert index_1 == [5.0, 20.0] and index_2 == [0.5, 1.5, 4.0]
+    assert report["creases"] == {"index_1": [], "index_2": [1.5]}
+
+
+def test_crease_search_in_both_orders_and_without_a_change():
+    for states in ([early, late], [late, early]):
+        assert crease(Worst(states), 1, 100.0, 400.0, 1.0) == pytest.approx(200.0, rel=1e-9)
+    assert crease(Worst([early, late]), 1, 100.0, 150.0, 1.0) is None
+    assert crease(early, 1, 100.0, 400.0, 1.0) is None
+
+
+def test_crease_rounding_onto_an_end_takes_the_midpoint():
+    # The planes cross at 100.00001 ps, which rounds to 100, the end of the interval
+    close = lambda slews, loads: 70.0 + 0.5 * slews - 0.000003 + 0.0 * loads  # noqa: E731
+    worst = Worst([early, close])
+    assert crease(worst, 1, 100.0, 400.0, 1.0) == pytest.approx(100.00001, rel=1e-9)
+    assert _split_point(np.array([100.0, 400.0]), 0, [worst], (0, 1.0), 1) == (250.0, False)
+    assert _split_point(np.array([100.0, 400.0]), 0, [Worst([early, late])], (0, 1.0), 1) == (200.0, True)
+
+
+def test_worst_needs_two_states():
+    with pytest.raises(TableError, match="at least two states"):
+        Worst([early])

@@ -15,6 +15,7 @@ from . import tables
 from .characterize import SHARES
 from .commit import describe
 from .errors import TableError, UgrafitError
+from .setup import FASTEST_SLEW, LIGHTEST_LOAD
 
 CELLS = ("NAND3xp33_ASAP7_75t_R", "INVx8_ASAP7_75t_R")
 CORNERS = ("tt",)
@@ -392,8 +393,8 @@ def report_text(figures):
               f"against {compact['runs']['points']}), {figures['transients_ratio']:.2f} times its transients "
               f"({direct['runs']['transients']} against {compact['runs']['transients']}) and {figures['time_ratio']:.2f} times "
               f"its wall time. The compact method's counts include its held-out runs.", "",
-              "Direct mode keeps the kit grid, with the load index reaching down to 0.36 fF, while the compact method inserts "
-              f"midpoints where bilinear interpolation misses its model by more than {SHARES['interpolation']:g} B. The table sizes (slews by loads) are "
+              f"Direct mode keeps the kit grid, with the load index reaching down to {LIGHTEST_LOAD:g} fF and its slew index to {FASTEST_SLEW:g} ps, while the compact method inserts "
+              f"points where bilinear interpolation misses its model by more than {SHARES['interpolation']:g} B. The table sizes (slews by loads) are "
               "below. A direct library on the compact method's indices would take "
               f"{figures['refined_points']} points, {figures['refined_ratio']:.2f} times the compact method's.", "",
               "| cell | corner | compact tables | direct tables |", "|---|---|---|---|"]

@@ -14,9 +14,10 @@ from .errors import FitError, TableError
 from .spice import arcrun
 from .spice.engine import SpiceError
 
-CANDIDATE = study.Candidate("log", "power", True, study.Design("4x4", 4, 4, 0))
+CANDIDATE = study.Candidate("log", "power", True, study.Design("5x5, shifted slews", 5, 5, 0, study.SHIFT))
 HELDOUT = 6
 LIMIT_B = 1.0
+MOST = 25
 SHARES = {"model": 0.6, "interpolation": 0.2, "deck": 0.1, "margin": 0.1}
 
 
@@ -77,7 +78,8 @@ def direct_one(job):
 # Held-out points
 
 def heldout_points(index_1, index_2, seed, key):
-    """Six points off the grid: two cell centres, one in the last interval of each axis, two drawn in log slew and log load."""
+    """Six points off the grid: two cell centres, one in the last interval of each axis, one in the first interval of
+    both, and one drawn in log slew and log load."""
     for name, index in (("index_1", index_1), ("index_2", index_2)):
         if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
             raise TableError(f"{name} of {key} is not strictly increasing: {list(index)}")
@@ -99,6 +101,9 @@ def heldout_points(index_1, index_2, seed, key):
     points = [((index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2) for i, j in (cells[p] for p in picked)]
     points.append((uniform(index_1[-2], index_1[-1], index_1), uniform(index_2[0], index_2[-1], index_2)))
     points.append((uniform(index_1[0], index_1[-1], index_1), uniform(index_2[-2], index_2[-1], index_2)))
+
+    # Draw one point below the kit grid, in the first interval of both axes, where the index floors lie
+    points.append((uniform(index_1[0], index_1[1], index_1), uniform(index_2[0], index_2[1], index_2)))
     while len(points) < HELDOUT:
         points.append((uniform(index_1[0], index_1[-1], index_1), uniform(index_2[0], index_2[-1], index_2)))
     return [(round(s, 4), round(c, 4)) for s, c in points]
@@ -116,9 +121,9 @@ def load_fits(record):
 
 
 def worst_surface(fits_of_states, kind, edge):
-    def surface(slews, loads):
-        return np.max([fits[kind, edge](slews, loads) for fits in fits_of_states], axis=0)
-    return surface
+    if len(fits_of_states) == 1:
+        return fits_of_states[0][kind, edge]
+    return tables.Worst([fits[kind, edge] for fits in fits_of_states])
 
 
 def table_of(surface, index_1, index_2):
@@ -142,17 +147,43 @@ def arc_groups(setup, records):
     return groups
 
 
-def surfaces_of(groups):
-    found = []
+def state_surfaces(groups):
+    return [fits[figure] for group in groups for fits in group.fits for figure in FIGURES]
+
+
+def choose_cell_indices(index_1, index_2, groups, most=MOST):
+    """Indices of the cell, and of each arc whose unconditional tables need more points.
+
+    The cell's indices serve every side state's own tables. The unconditional tables of an arc with more than
+    one state are the pointwise worst of the states, which bends where the slowest state changes, so they
+    start from the cell's indices and may gain points of their own. Returns (index_1, index_2, {input:
+    (index_1, index_2)} of the arcs with their own indices, report).
+    """
+    cell_1, cell_2, found = tables.choose_indices(index_1, index_2, state_surfaces(groups), share=SHARES["interpolation"], most=most)
+    report = {"worst_share": found["worst_share"], "full": found["full"], "where": found["where"], "surface": "side states",
+              "creases": 0, "own": {}}
+    own = {}
     for group in groups:
-        for fits in group.fits:
-            found += [fits[figure] for figure in FIGURES]
-        if len(group.fits) > 1:
-            found += [worst_surface(group.fits, kind, edge) for kind, edge in FIGURES]
-    return found
+        if found["full"] or len(group.fits) < 2:
+            continue
+        worst = [worst_surface(group.fits, kind, edge) for kind, edge in FIGURES]
+        arc_1, arc_2, arc = tables.choose_indices(cell_1, cell_2, worst, share=SHARES["interpolation"], most=most)
+        report["creases"] += len(arc["creases"]["index_1"]) + len(arc["creases"]["index_2"])
+        if (arc_1, arc_2) != (cell_1, cell_2):
+            own[group.arc.input] = (arc_1, arc_2)
+            report["own"][group.arc.input] = (len(arc_1), len(arc_2))
+        if arc["worst_share"] > report["worst_share"]:
+            report.update(worst_share=arc["worst_share"], where=arc["where"], surface=f"worst of {group.arc.input}")
+        report["full"] = report["full"] or arc["full"]
+    return cell_1, cell_2, own, report
 
 
-def cell_view(setup, groups, records, index_1, index_2):
+def arc_indices(group, index_1, index_2, own):
+    """The indices of an arc's unconditional tables."""
+    return own.get(group.arc.input, (index_1, index_2))
+
+
+def cell_view(setup, groups, records, index_1, index_2, own=None):
     by_key = {record["key"]: record for record in records}
     inputs = []
     for pin in logic.inputs_of(logic.parse_function(setup.cell.function)[1]):
@@ -162,9 +193,15 @@ def cell_view(setup, groups, records, index_1, index_2):
         inputs.append(liberty.InputPin(pin, round(rise, 6), round(fall, 6)))
     output, expression = logic.parse_function(setup.cell.function)
     timing = []
+    own = own or {}
     for group in groups:
-        tables_of = {TABLE_NAMES[kind, edge]: table_of(worst_surface(group.fits, kind, edge), index_1, index_2) for kind, edge in FIGURES}
-        timing.append(liberty.TimingGroup(group.arc.input, group.arc.timing_sense, tables_of))
+        if group.arc.input in own:
+            arc_1, arc_2 = own[group.arc.input]
+            tables_of = {TABLE_NAMES[kind, edge]: table_of(worst_surface(group.fits, kind, edge), arc_1, arc_2) for kind, edge in FIGURES}
+            timing.append(liberty.TimingGroup(group.arc.input, group.arc.timing_sense, tables_of, index_1=list(arc_1), index_2=list(arc_2)))
+        else:
+            tables_of = {TABLE_NAMES[kind, edge]: table_of(worst_surface(group.fits, kind, edge), index_1, index_2) for kind, edge in FIGURES}
+            timing.append(liberty.TimingGroup(group.arc.input, group.arc.timing_sense, tables_of))
         if len(group.specs) > 1:
             for spec, fits in zip(group.specs, group.fits):
                 tables_of = {TABLE_NAMES[figure]: table_of(fits[figure], index_1, index_2) for figure in FIGURES}
@@ -189,7 +226,8 @@ def compare(setup, groups, heldout, index_1, index_2, views):
     unconditional = {}
     for timing in views.outputs[0].timing:
         target = conditional if timing.when else unconditional
-        target[timing.related_pin, timing.when] = timing.tables
+        own = (timing.index_1, timing.index_2) if timing.index_1 is not None else (index_1, index_2)
+        target[timing.related_pin, timing.when] = (own, timing.tables)
     for group in groups:
         direct = [heldout[spec.key] for spec in group.specs]
         points = [(row["slew"], row["load"]) for row in direct[0]]
@@ -203,12 +241,12 @@ def compare(setup, groups, heldout, index_1, index_2, views):
                 states = [(spec, value, predicted) for spec, value, predicted in zip(group.specs, values, models)]
                 if len(group.specs) > 1:
                     for spec, value, predicted in states:
-                        table = conditional[group.arc.input, logic.when_text(spec.levels)][TABLE_NAMES[kind, edge]]
+                        (own_1, own_2), found = conditional[group.arc.input, logic.when_text(spec.levels)]
                         rows.append(row_of(setup, group, spec.state, kind, edge, slew, load, value, predicted,
-                                           tables.interpolate(index_1, index_2, table, slew, load)))
-                table = unconditional[group.arc.input, None][TABLE_NAMES[kind, edge]]
+                                           tables.interpolate(own_1, own_2, found[TABLE_NAMES[kind, edge]], slew, load)))
+                (own_1, own_2), found = unconditional[group.arc.input, None]
                 rows.append(row_of(setup, group, "worst" if len(group.specs) > 1 else group.specs[0].state, kind, edge, slew, load,
-                                   max(values), max(models), tables.interpolate(index_1, index_2, table, slew, load)))
+                                   max(values), max(models), tables.interpolate(own_1, own_2, found[TABLE_NAMES[kind, edge]], slew, load)))
     return rows
 
 
@@ -232,6 +270,51 @@ def row_of(setup, group, state, kind, edge, slew, load, direct, predicted, table
             "model_error_b": round(abs(predicted - direct) / bound, 4), "table_error_b": round(abs(table - direct) / bound, 4)}
 
 
+# Index floors
+
+def floor_figures(written, corners):
+    """Per corner, the smallest pin capacitance and the smallest output slew into the first load point of the written views.
+
+    written is a list of (corner, cell view). Each figure is a dict with its value, where it lies and the index floor
+    it is held against. A corner that has no written cell cannot be judged and is an error.
+    """
+    found = {}
+    for corner in corners:
+        views = [view for name, view in written if name == corner]
+        if not views:
+            raise TableError(f"no cell is written at {corner}, so its index floors cannot be checked")
+        pins = [(min(pin.rise_capacitance, pin.fall_capacitance), view.name, pin.name) for view in views for pin in view.inputs]
+        slews = []
+        for view in views:
+            for output in view.outputs:
+                for timing in output.timing:
+                    for name in ("rise_transition", "fall_transition"):
+                        column = np.asarray(timing.tables[name], float)[:, 0]
+                        index_1 = timing.index_1 if timing.index_1 is not None else view.index_1
+                        at = int(np.argmin(column))
+                        slews.append((float(column[at]), view.name, f"{timing.related_pin}->{output.name}", name, float(index_1[at])))
+        pin = min(pins)
+        slew = min(slews)
+        found[corner] = {
+            "pin_capacitance": {"value": pin[0], "cell": pin[1], "where": f"pin {pin[2]}", "floor": min(view.index_2[0] for view in views)},
+            "output_slew": {"value": slew[0], "cell": slew[1], "where": f"{slew[2]} {slew[3]} at {slew[4]:g} ps into {min(view.index_2[0] for view in views):g} fF",
+                            "floor": min(view.index_1[0] for view in views)},
+        }
+    return found
+
+
+def floor_problems(figures):
+    """A line for every figure below the first index point that it is held against."""
+    problems = []
+    for corner, found in figures.items():
+        for name, what, unit in (("pin_capacitance", "pin capacitance", "fF"), ("output_slew", "output slew", "ps")):
+            figure = found[name]
+            if figure["value"] < figure["floor"]:
+                problems.append(f"{corner}: {what} {figure['value']:.4g} {unit} of {figure['cell']} {figure['where']} "
+                                f"is below the first index point {figure['floor']:g} {unit}")
+    return problems
+
+
 # Driver
 
 def clear(out, setups):
@@ -249,7 +332,8 @@ def clear(out, setups):
 
 def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
     out = Path(out)
-    outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": []}
+    outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": [], "floors": {}}
+    views = []
     clear(out, setups)
     with arcrun.pool(workers, out / "work") as pool:
         specs = [spec for setup in setups for spec in setup.specs]
@@ -274,24 +358,26 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
                 outcome["absent"].append((setup, f"fit failed: {failed[0]['key']}: {failed[0]['failure']}"))
                 continue
             groups = arc_groups(setup, mine)
-            index_1, index_2, found = tables.choose_indices(setup.index_1, setup.index_2, surfaces_of(groups))
-            log(f"indices {setup.cell.name} {setup.corner.name}: {len(index_1)} slews, {len(index_2)} loads, "
-                f"interpolation {found['worst_share']:.3f} B")
+            index_1, index_2, own, found = choose_cell_indices(setup.index_1, setup.index_2, groups)
+            sizes = "".join(f", {pin} unconditional {a} by {b}" for pin, (a, b) in found["own"].items())
+            log(f"indices {setup.cell.name} {setup.corner.name}: {len(index_1)} slews, {len(index_2)} loads{sizes}, "
+                f"{found['creases']} on a crease, interpolation {found['worst_share']:.3f} B")
             if found["full"]:
                 kind, number, slew, load = found["where"]
-                outcome["absent"].append((setup, f"interpolation misses {found['worst_share']:.2f} B with 15 points on an axis, "
-                                                 f"at the {kind} ({slew:.4g} ps, {load:.4g} fF) of surface {number}"))
+                outcome["absent"].append((setup, f"interpolation misses {found['worst_share']:.2f} B with {MOST} points on an axis, "
+                                                 f"at the {kind} ({slew:.4g} ps, {load:.4g} fF) of surface {number} of the {found['surface']}"))
                 continue
-            plans[setup.cell.name, setup.corner.name] = (groups, index_1, index_2, found)
+            plans[setup.cell.name, setup.corner.name] = (groups, index_1, index_2, own, found)
 
         # run the held-out points
         jobs = []
         for setup in setups:
             if (setup.cell.name, setup.corner.name) not in plans:
                 continue
-            groups, index_1, index_2, _ = plans[setup.cell.name, setup.corner.name]
+            groups, index_1, index_2, own, _ = plans[setup.cell.name, setup.corner.name]
             for group in groups:
-                points = heldout_points(index_1, index_2, seed, f"{setup.cell.name}/{setup.corner.name}/{group.arc.input}")
+                # Draw on the arc's unconditional indices, which hold every point of the cell's own
+                points = heldout_points(*arc_indices(group, index_1, index_2, own), seed, f"{setup.cell.name}/{setup.corner.name}/{group.arc.input}")
                 jobs += [(spec, points) for spec in group.specs]
         log(f"held-out runs: {len(jobs)} arc and side-state pairs, {HELDOUT} points each")
         direct = []
@@ -310,13 +396,13 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
                              "heldout_transients": heldout.get(record["key"], {}).get("runs", 0)} for record in mine]
         if name not in plans:
             continue
-        groups, index_1, index_2, found = plans[name]
+        groups, index_1, index_2, own, found = plans[name]
         failures = [heldout[spec.key]["failure"] for group in groups for spec in group.specs if heldout[spec.key]["failure"]]
         if failures:
             outcome["absent"].append((setup, f"held-out run failed: {failures[0]}"))
             continue
         comment = f"ugra-fit compact model; deck {arcrun.deck_hash()[:16]}"
-        view = cell_view(setup, groups, mine, index_1, index_2)
+        view = cell_view(setup, groups, mine, index_1, index_2, own)
         rows = compare(setup, groups, {spec.key: heldout[spec.key]["rows"] for group in groups for spec in group.specs}, index_1, index_2, view)
         outcome["heldout"] += rows
         error, worst = heldout_verdict(rows)
@@ -333,7 +419,8 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
             outcome["absent"].append((setup, f"Liberty refused: {error}"))
             continue
         models = {"cell": setup.cell.name, "corner": setup.corner.name, "index_1": index_1, "index_2": index_2,
-                  "interpolation_b": found["worst_share"],
+                  "own_indices": {pin: {"index_1": pair[0], "index_2": pair[1]} for pin, pair in own.items()},
+                  "interpolation_b": found["worst_share"], "crease_points": found["creases"],
                   "arcs": [{"key": record["key"], "interior_b": record["interior"], "fit_points": record["points"], "fits": record["fits"]}
                            for record in mine]}
         model_path = out / "models" / setup.corner.name / f"{setup.cell.name}.json"
@@ -341,5 +428,17 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
         model_path.write_text(json.dumps(models, indent=1))
         outcome["written"].append((setup, path, error))
         outcome["models"] += [(setup, group) for group in groups]
+        views.append((setup.corner.name, view))
         log(f"wrote {path}")
+
+    # Check the index floors
+    corners = list(dict.fromkeys(setup.corner.name for setup in setups))
+    try:
+        outcome["floors"] = floor_figures(views, corners)
+    except TableError as error:
+        outcome["floor_error"] = str(error)
+    for corner, found in outcome["floors"].items():
+        pin, slew = found["pin_capacitance"], found["output_slew"]
+        log(f"floors {corner}: least pin capacitance {pin['value']:.4g} fF ({pin['cell']} {pin['where']}, floor {pin['floor']:g} fF), "
+            f"least output slew {slew['value']:.4g} ps ({slew['cell']} {slew['where']}, floor {slew['floor']:g} ps)")
     return outcome

@@ -8,6 +8,10 @@ import time
 from . import catalogue, corners
 from .errors import UgrafitError
 
+# The study's cells: the first study's two, and the kinds that missed on the extended indices
+STUDY_CELLS = ["INVx8_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_L",
+               "BUFx2_ASAP7_75t_L", "BUFx3_ASAP7_75t_SL"]
+
 
 def selection(args):
     table = corners.load_corners(args.corner_table, names=args.corners)
@@ -22,7 +26,7 @@ def command_study(args):
     if args.action == "collect":
         study.collect(setups, args.jobs, args.folder)
     else:
-        study.evaluate(setups, args.folder, args.report)
+        study.evaluate(setups, args.folder, args.report, args.jobs)
 
 
 def command_characterize(args):
@@ -44,6 +48,13 @@ def command_characterize(args):
         for item, reason in outcome["absent"]:
             print(f"absent: {item.cell.name} at {item.corner.name}: {reason}", flush=True)
 
+    # Fail on a figure below the index floors, since the tables would then be used below their grid
+    problems = characterize.floor_problems(outcome.get("floors", {}))
+    if outcome.get("floor_error"):
+        problems.append(outcome["floor_error"])
+    if problems:
+        raise UgrafitError("index floors: " + "; ".join(problems))
+
 
 def command_deck_difference(args):
     from . import deckdiff
@@ -63,7 +74,7 @@ def main(argv=None):
 
     study = commands.add_parser("study", help="simulate full grids and choose the model forms")
     study.add_argument("action", choices=("collect", "evaluate"))
-    study.add_argument("--cells", nargs="+", default=["INVx8_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"])
+    study.add_argument("--cells", nargs="+", default=STUDY_CELLS)
     study.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     study.add_argument("--folder", default="build/study")
     study.add_argument("--report", default="reports/form_study.md")

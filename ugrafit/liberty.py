@@ -1,5 +1,6 @@
 # NLDM Liberty writer
 
+import hashlib
 import math
 import re
 from dataclasses import dataclass
@@ -19,7 +20,6 @@ THRESHOLD_KEYS = (
     "slew_upper_threshold_pct_rise",
     "slew_upper_threshold_pct_fall",
 )
-TEMPLATE_NAME = "delay_template_ugrafit"
 SIGNIFICANT_DIGITS = 6
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -35,6 +35,8 @@ class TimingGroup:
     tables: dict  # name -> [slew][load] array in ps
     when: str | None = None
     sdf_cond: str | None = None
+    index_1: list | None = None  # own indices, where the group needs more points than its cell
+    index_2: list | None = None
 
 
 @dataclass
@@ -83,6 +85,12 @@ def format_number(value):
 
 def format_list(values):
     return ", ".join(format_number(v) for v in values)
+
+
+def template_name(index_1, index_2):
+    """A template's name from its indices, so that equal indices share a name in any library."""
+    digest = hashlib.sha256(f"{format_list(index_1)};{format_list(index_2)}".encode()).hexdigest()[:8]
+    return f"delay_template_{len(index_1)}x{len(index_2)}_{digest}"
 
 
 def operating_conditions_name(vdd, temperature):
@@ -181,7 +189,7 @@ def check_header(header):
             raise ValueError(f"library {header.name} {key} {value} is above 100")
 
 
-def check_group(group, cell, output, input_names, shape):
+def check_group(group, cell, output, input_names, indices):
     where = f"cell {cell.name} pin {output.name} arc from {group.related_pin!r}"
     if group.related_pin not in input_names:
         raise ValueError(f"{where}: related_pin is not an input of the cell")
@@ -196,12 +204,20 @@ def check_group(group, cell, output, input_names, shape):
         check_expression(group.sdf_cond, SDF_EXPRESSION, input_names, f"{where} sdf_cond")
         where = f"{where} when {group.when}"
 
+    # Take the group's own indices where it has them
+    if (group.index_1 is None) != (group.index_2 is None):
+        raise ValueError(f"{where}: own index_1 and index_2 must come together")
+    if group.index_1 is not None:
+        indices = (check_index(group.index_1, f"{where} index_1"), check_index(group.index_2, f"{where} index_2"))
+    shape = (indices[0].size, indices[1].size)
+
     names = set(group.tables)
     if names != set(TABLE_NAMES):
         missing = sorted(set(TABLE_NAMES) - names)
         extra = sorted(names - set(TABLE_NAMES))
         raise ValueError(f"{where}: tables missing {missing}, unknown {extra}")
-    return {name: check_table(group.tables[name], shape, f"{where} {name}") for name in TABLE_NAMES}
+    tables = {name: check_table(group.tables[name], shape, f"{where} {name}") for name in TABLE_NAMES}
+    return indices, tables
 
 
 def check_cell(cell):
@@ -209,7 +225,6 @@ def check_cell(cell):
     check_number(cell.area, f"cell {cell.name} area", above=0)
     index_1 = check_index(cell.index_1, f"cell {cell.name} index_1")
     index_2 = check_index(cell.index_2, f"cell {cell.name} index_2")
-    shape = (index_1.size, index_2.size)
 
     if not cell.inputs:
         raise ValueError(f"cell {cell.name} has no input pin")
@@ -232,8 +247,9 @@ def check_cell(cell):
         where = f"cell {cell.name} pin {output.name}"
         check_expression(output.function, LIBERTY_EXPRESSION, input_names, f"{where} function")
         limit = check_number(output.max_capacitance, f"{where} max_capacitance", above=0)
-        if limit > index_2[-1]:
-            raise ValueError(f"{where} max_capacitance {limit} is above the largest load index {index_2[-1]}")
+        largest = min([index_2[-1]] + [float(group.index_2[-1]) for group in output.timing if group.index_2 is not None])
+        if limit > largest:
+            raise ValueError(f"{where} max_capacitance {limit} is above the largest load index {largest}")
         if not output.timing:
             raise ValueError(f"{where} has no timing group")
 
@@ -241,7 +257,7 @@ def check_cell(cell):
         seen = set()
         output_tables = []
         for group in output.timing:
-            output_tables.append(check_group(group, cell, output, input_names, shape))
+            output_tables.append(check_group(group, cell, output, input_names, (index_1, index_2)))
             key = (group.related_pin, group.when)
             if key in seen:
                 raise ValueError(f"{where} repeats the arc from {group.related_pin} when {group.when}")
@@ -250,7 +266,7 @@ def check_cell(cell):
             if group.when is not None and (group.related_pin, None) not in seen:
                 raise ValueError(f"{where} arc from {group.related_pin} has no unconditional group")
         tables.append(output_tables)
-    return index_1, index_2, tables
+    return tables
 
 
 # Text
@@ -288,7 +304,7 @@ def write_header(lines, header):
 
 def write_template(lines, index_1, index_2):
     lines += [
-        f"  lu_table_template ({TEMPLATE_NAME}) {{",
+        f"  lu_table_template ({template_name(index_1, index_2)}) {{",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
         f'    index_1 ("{format_list(index_1)}");',
@@ -300,7 +316,7 @@ def write_template(lines, index_1, index_2):
 def write_table(lines, name, table, index_1, index_2):
     rows = [f'"{format_list(row)}"' for row in table]
     lines += [
-        f"        {name} ({TEMPLATE_NAME}) {{",
+        f"        {name} ({template_name(index_1, index_2)}) {{",
         f'          index_1 ("{format_list(index_1)}");',
         f'          index_2 ("{format_list(index_2)}");',
         "          values ( \\",
@@ -311,7 +327,7 @@ def write_table(lines, name, table, index_1, index_2):
     lines += ["          );", "        }"]
 
 
-def write_cell(lines, cell, index_1, index_2, tables):
+def write_cell(lines, cell, tables):
     lines += [
         f"  cell ({cell.name}) {{",
         f"    area : {format_number(cell.area)};",
@@ -349,7 +365,7 @@ def write_cell(lines, cell, index_1, index_2, tables):
             "      related_power_pin : VDD;",
             "      related_ground_pin : VSS;",
         ]
-        for group, group_tables in zip(output.timing, output_tables):
+        for group, ((index_1, index_2), group_tables) in zip(output.timing, output_tables):
             lines += [
                 "      timing () {",
                 f'        related_pin : "{group.related_pin}";',
@@ -368,19 +384,37 @@ def write_cell(lines, cell, index_1, index_2, tables):
     lines.append("  }")
 
 
-def write_library(header: LibraryHeader, cell: CellView) -> str:
+def write_library(header: LibraryHeader, cells) -> str:
+    """One library of one cell or of a list of cells, with a template for every distinct pair of indices."""
     check_header(header)
-    index_1, index_2, tables = check_cell(cell)
+    cells = [cells] if isinstance(cells, CellView) else list(cells)
+    if not cells:
+        raise ValueError(f"library {header.name} has no cell")
+    names = [cell.name for cell in cells]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"library {header.name} repeats cells {repeated}")
+    checked = [check_cell(cell) for cell in cells]
+
+    # Collect one template for each distinct pair of indices, because ABC's Liberty reader stops on a
+    # table whose index is longer than its template's
+    templates = {}
+    for tables in checked:
+        for output_tables in tables:
+            for (index_1, index_2), _ in output_tables:
+                templates.setdefault(template_name(index_1, index_2), (index_1, index_2))
 
     lines = []
     write_header(lines, header)
-    write_template(lines, index_1, index_2)
-    write_cell(lines, cell, index_1, index_2, tables)
+    for index_1, index_2 in templates.values():
+        write_template(lines, index_1, index_2)
+    for cell, tables in zip(cells, checked):
+        write_cell(lines, cell, tables)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def write_file(path, header: LibraryHeader, cell: CellView) -> None:
+def write_file(path, header: LibraryHeader, cell) -> None:
     text = write_library(header, cell)
     target = Path(path)
     target.parent.mkdir(parents=True, exist_ok=True)

@@ -133,18 +133,38 @@ def delay(time, vin, vout, vdd, in_level_pct, out_level_pct, in_direction, out_d
 
 def slew(time, vout, vdd, lower_pct, upper_pct, direction, start, end, derate):
     """Output transition time in s, divided by the slew derate."""
+    derate = _positive(derate, "slew derate")
+    t_first, t_last = slew_crossings(time, vout, vdd, lower_pct, upper_pct, direction, start, end)
+    return (t_last - t_first) / derate
+
+
+def slew_crossings(time, vout, vdd, lower_pct, upper_pct, direction, start, end):
+    """(time the edge starts, time it ends) between the slew thresholds, in s."""
     vdd = _positive(vdd, "vdd")
     lower_pct = _percent(lower_pct, "lower slew threshold")
     upper_pct = _percent(upper_pct, "upper slew threshold")
     if not lower_pct < upper_pct:
         raise MeasureError(f"lower slew threshold {lower_pct} % is not below the upper {upper_pct} %")
-    derate = _positive(derate, "slew derate")
     direction = _direction(direction)
 
-    t_lower = crossing(time, vout, vdd * lower_pct / 100, direction, start, end, "output lower slew threshold")
-    t_upper = crossing(time, vout, vdd * upper_pct / 100, direction, start, end, "output upper slew threshold")
-    span = t_upper - t_lower if direction > 0 else t_lower - t_upper
-    return span / derate
+    # Take the threshold that the edge reaches last as it must be, once. The one it reaches first may also be
+    # crossed by a bump that runs ahead of the edge (a fast input couples into a lightly loaded output), so
+    # the edge starts at its last crossing before the other threshold.
+    names = {"lower": ("output lower slew threshold", vdd * lower_pct / 100), "upper": ("output upper slew threshold", vdd * upper_pct / 100)}
+    first, last = ("lower", "upper") if direction > 0 else ("upper", "lower")
+    t_last = crossing(time, vout, names[last][1], direction, start, end, names[last][0])
+    t_first = last_crossing_before(time, vout, names[first][1], direction, start, t_last, names[first][0])
+    return t_first, t_last
+
+
+def last_crossing_before(time, volts, level, direction, start, end, what):
+    """Time of the last crossing of level in [start, end], which must be in direction."""
+    direction = _direction(direction)
+    found = crossings(time, volts, level, start, end)
+    start, end = _window(np.asarray(time, dtype=float), start, end)
+    if not found or found[-1][1] != direction:
+        raise MeasureError(f"{what} has no {_edge(direction)} crossing of {float(level):.4g} V last in {_span(start, end)}")
+    return found[-1][0]
 
 
 def pin_capacitance(time, current, vdd, start, end):

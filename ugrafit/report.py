@@ -30,6 +30,17 @@ def model_rows(outcome):
     return rows
 
 
+def floor_rows(outcome):
+    rows = []
+    for corner, found in outcome.get("floors", {}).items():
+        for name, unit in (("pin_capacitance", "fF"), ("output_slew", "ps")):
+            figure = found[name]
+            rows.append({"corner": corner, "figure": name, "least": round(figure["value"], 5), "unit": unit, "cell": figure["cell"],
+                         "where": figure["where"], "first_index_point": figure["floor"],
+                         "below": "yes" if figure["value"] < figure["floor"] else "no"})
+    return rows
+
+
 def heldout_summary(outcome):
     worst = {}
     for row in outcome["heldout"]:
@@ -47,6 +58,9 @@ def write(outcome, out, argv, seed, direct=False):
     write_csv(folder / "runs.csv", outcome["runs"])
     write_csv(folder / "absent.csv", [{"cell": setup.cell.name, "corner": setup.corner.name, "reason": reason}
                                       for setup, reason in outcome["absent"]])
+    floors = floor_rows(outcome)
+    if not direct:
+        write_csv(folder / "floors.csv", floors)
 
     lines = ["# Characterisation", "", f"Command: `ugrafit {' '.join(argv[1:])}`, seed {seed}.", ""]
     if direct:
@@ -58,6 +72,15 @@ def write(outcome, out, argv, seed, direct=False):
               "| cell | corner | arc | worst model error (B) | worst table error (B) |", "|---|---|---|---|---|"]
     for (cell, corner, arc), (model_error, table_error) in sorted(heldout_summary(outcome).items()):
         lines.append(f"| {cell} | {corner} | {arc} | {model_error:.3f} | {table_error:.3f} |")
+    if floors:
+        lines += ["", "## Index floors", "",
+                  "The smallest pin capacitance and the smallest output slew into the first load point that the written library "
+                  "holds, against the first load and slew points of the indices. A figure below its point fails the run.", "",
+                  "| corner | figure | least | cell | where | first index point | below |", "|---|---|---|---|---|---|---|"]
+        lines += [f"| {row['corner']} | {row['figure'].replace('_', ' ')} | {row['least']:g} {row['unit']} | {row['cell']} | {row['where']} "
+                  f"| {row['first_index_point']:g} {row['unit']} | {row['below']} |" for row in floors]
+    if outcome.get("floor_error"):
+        lines += ["", f"Index floors not checked: {outcome['floor_error']}."]
     lines += ["", "## Runs", "",
               "A point is one slew and load of one arc and side state. Each point takes a coarse scout transient, which sets "
               "the window and time step, and one or more measured transients.", "",

@@ -6,7 +6,10 @@ from . import kit, logic
 from .model import Domain
 from .spice.arcrun import ArcSpec
 
-LIGHTEST_LOAD = 0.36
+# Index floors below the kit grid: the kit's own NAND2xp33 pin takes 0.33 fF, and an INVx8
+# driving 1 fF at ff gives an output slew near 3 ps
+LIGHTEST_LOAD = 0.2
+FASTEST_SLEW = 1.0
 THRESHOLDS = tuple(f"{name}_{edge}" for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
                                                    "slew_upper_threshold_pct") for edge in ("rise", "fall"))
 
@@ -29,8 +32,8 @@ class CellSetup:
 
 
 def base_indices(header):
-    """The kit grid of the cell, its load index reaching down to the lightest load of the release."""
-    index_1 = sorted(set(header.index_1))
+    """The kit grid of the cell, both indices reaching down to the floors of the release."""
+    index_1 = sorted(set(header.index_1) | {FASTEST_SLEW})
     index_2 = sorted(set(header.index_2) | {LIGHTEST_LOAD})
     return index_1, index_2
 

@@ -4,10 +4,12 @@ import dataclasses
 import itertools
 import json
 import math
+import multiprocessing
 from pathlib import Path
 
 from . import model
 from .commit import describe
+from .setup import FASTEST_SLEW, LIGHTEST_LOAD
 from .errors import FitError
 from .spice import arcrun
 
@@ -55,16 +57,25 @@ def collect(setups, workers, folder, chunk=25):
 
 # Fit designs
 
-def levels(index, count):
-    """Grid points of an index nearest to count log-even positions, ends included."""
-    low, high = index[0], index[-1]
-    wanted = [low * (high / low) ** (i / (count - 1)) for i in range(count)]
-    chosen = []
-    for value in wanted:
-        nearest = min(index, key=lambda x: (abs(math.log(x / value)), x))
-        if nearest not in chosen:
-            chosen.append(nearest)
-    return chosen
+def levels(index, count, shift=0.0):
+    """count grid points of an index, ends included, whose largest step in log(x + shift) is the least.
+
+    Ties go to the set with the least sum of squared steps, then to the lower points. The index floors sit
+    far below the kit grid (0.2 fF against INVx8's first 5.76 fF), so a rule that took the grid point
+    nearest each log-even position would crowd the points at the light end and leave a gap at the heavy one.
+    """
+    index = sorted(index)
+    if count >= len(index):
+        return list(index)
+    logs = [math.log(x + shift) for x in index]
+    best = None
+    for inner in itertools.combinations(range(1, len(index) - 1), count - 2):
+        chosen = (0,) + inner + (len(index) - 1,)
+        steps = [logs[b] - logs[a] for a, b in zip(chosen, chosen[1:])]
+        score = (round(max(steps), 9), round(sum(step * step for step in steps), 9), chosen)
+        if best is None or score < best:
+            best = score
+    return [index[at] for at in best[2]]
 
 
 def between(index, low, high):
@@ -82,13 +93,14 @@ class Design:
     slews: int
     loads: int
     checks: int
+    slew_shift: float = 0.0  # ps; the slews are spread in log(S + slew_shift)
 
     def points(self, index_1, index_2):
-        return [(s, c) for s in levels(index_1, self.slews) for c in levels(index_2, self.loads)]
+        return [(s, c) for s in levels(index_1, self.slews, self.slew_shift) for c in levels(index_2, self.loads)]
 
     def check_points(self, index_1, index_2):
         """Interior points for refinement: the centres of the design's cells, inner diagonal first."""
-        slews, loads = levels(index_1, self.slews), levels(index_2, self.loads)
+        slews, loads = levels(index_1, self.slews, self.slew_shift), levels(index_2, self.loads)
         cells = [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
         cells.sort(key=lambda ij: (ij[0] != ij[1], abs(ij[0] - ij[1]), -ij[0]))
         found = []
@@ -102,7 +114,7 @@ class Design:
 # Fit procedure shared with characterisation
 
 HALF = 0.5
-CAP = 16
+CAP = 25
 
 
 @dataclasses.dataclass(frozen=True)
@@ -164,10 +176,14 @@ def refine(candidate, domain, index_1, index_2, simulate):
 
 # Candidates and their evaluation
 
-DESIGNS = (Design("3x3", 3, 3, 0), Design("3x3 + 2 checks", 3, 3, 2), Design("4x3", 4, 3, 0), Design("3x4", 3, 4, 0),
-           Design("4x3 + 1 check", 4, 3, 1), Design("3x4 + 1 check", 3, 4, 1), Design("4x4", 4, 4, 0))
-CANDIDATES = tuple(Candidate(delay, transition, corrected, design) for design in DESIGNS
-                   for delay, transition in (("trial", "trial"), ("trial", "power"), ("log", "power")) for corrected in (False, True))
+# The slew index reaches down to 1 ps, where delay hardly depends on the input slew, so the shifted designs
+# spread their slews in log(S + 10 ps) and keep more of them where the input ramp outlasts the output
+SHIFT = 10.0
+DESIGNS = (Design("4x4", 4, 4, 0), Design("4x4 + 2 checks", 4, 4, 2), Design("5x4", 5, 4, 0), Design("4x5", 4, 5, 0),
+           Design("5x5", 5, 5, 0), Design("4x4, shifted slews", 4, 4, 0, SHIFT), Design("5x4, shifted slews", 5, 4, 0, SHIFT),
+           Design("4x5, shifted slews", 4, 5, 0, SHIFT), Design("5x5, shifted slews", 5, 5, 0, SHIFT))
+CANDIDATES = tuple(Candidate(delay, transition, True, design) for design in DESIGNS
+                   for delay, transition in (("log", "power"), ("trial", "power"), ("ramp", "power")))
 ACCEPT = 0.6
 
 
@@ -204,11 +220,16 @@ def judge(candidate, data):
     return rows
 
 
-def evaluate(setups, folder, report):
+def judge_all(candidate, datasets):
+    return [row for data in datasets for row in judge(candidate, data)]
+
+
+def evaluate(setups, folder, report, workers=1):
     datasets = load_data(folder, setups)
     summary = []
-    for candidate in CANDIDATES:
-        rows = [row for data in datasets for row in judge(candidate, data)]
+    with multiprocessing.get_context("fork").Pool(workers) as pool:
+        outcomes = pool.starmap(judge_all, [(candidate, datasets) for candidate in CANDIDATES])
+    for candidate, rows in zip(CANDIDATES, outcomes):
         failed = [row for row in rows if row[4]]
         runs = [row[1] for row in rows if row[1] is not None]
         worst = max(row[2] for row in rows)
@@ -231,7 +252,8 @@ def write_report(path, setups, summary, chosen):
         f"Made by `python3 -m ugrafit study collect` and `python3 -m ugrafit study evaluate` at commit {describe()}, "
         f"on {', '.join(cells)} at {', '.join(corners)}.",
         "",
-        "Every grid point of each cell's index (the kit grid with its load index reaching down to 0.36 fF) and every cell centre "
+        f"Every grid point of each cell's index (the kit grid with its load index reaching down to {LIGHTEST_LOAD:g} fF and its slew index "
+        f"to {FASTEST_SLEW:g} ps) and every cell centre "
         "was simulated directly for every arc and side state. Each candidate fits its design points, runs its interior checks, "
         "and is then compared with every direct run that it did not use. The error is in units of the bound B, the larger of 5% "
         "and 2 ps, over delay and slew, rise and fall. A candidate is accepted at a worst error of "
@@ -246,14 +268,16 @@ def write_report(path, setups, summary, chosen):
     lines.append("")
     if chosen:
         lines.append(f"The chosen candidate is **{chosen[0].name}**, the one with the fewest runs whose worst error is within "
-                     f"{ACCEPT} B ({chosen[3]:.3f} B, at most {chosen[1]} runs).")
+                     f"{ACCEPT} B ({chosen[3]:.3f} B, at most {chosen[1]} runs). Candidates that tie keep the order of the table, "
+                     "whose first delay form is the one the first study chose.")
     else:
         lines.append(f"No candidate reached {ACCEPT} B.")
-    small = [row for row in summary if row[1] is not None and row[1] <= 12 and not row[5]]
-    if small and (not chosen or chosen[1] > 12):
-        best = min(small, key=lambda row: row[3])
-        lines += ["", f"No candidate of at most 12 runs reached {ACCEPT} B. The best of them, {best[0].name}, reached {best[3]:.3f} B "
-                  f"at {best[4]}, so the cap on fit runs per arc and side state is {CAP} for the chosen design."]
+    if chosen:
+        fewer = [row for row in summary if row[1] is not None and row[1] < chosen[1] and not row[5]]
+        if fewer:
+            best = min(fewer, key=lambda row: row[3])
+            lines += ["", f"No candidate of fewer runs reached {ACCEPT} B. The best of them, {best[0].name}, reached {best[3]:.3f} B "
+                      f"at {best[4]}, so the cap on fit runs per arc and side state is {CAP} for the chosen design."]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     print(f"wrote {path}", flush=True)

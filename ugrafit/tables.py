@@ -82,6 +82,50 @@ def _round(value):
     return float(f"{value:.4g}")
 
 
+class Worst:
+    """Pointwise worst of the surfaces of several side states, which keeps the states for the crease search."""
+
+    def __init__(self, states):
+        self.states = list(states)
+        if len(self.states) < 2:
+            raise TableError(f"a worst surface needs at least two states, got {len(self.states)}")
+
+    def __call__(self, slews, loads):
+        return np.max([state(slews, loads) for state in self.states], axis=0)
+
+    def leader(self, slews, loads):
+        return np.argmax([np.asarray(state(slews, loads), dtype=float) for state in self.states], axis=0)
+
+
+BISECTIONS = 60
+
+
+def crease(surface, axis, low, high, line):
+    """Where the leading state of a worst surface changes between low and high on one grid line, or None.
+
+    axis 1 moves the slew with the load held at line, axis 2 the load with the slew held at line. The search
+    bisects in the log of the moving figure, so it needs no model of the states beyond their values.
+    """
+    if not isinstance(surface, Worst):
+        return None
+
+    def leader(value):
+        slew, load = (value, line) if axis == 1 else (line, value)
+        return int(surface.leader(np.array(slew, float), np.array(load, float)))
+
+    first, last = leader(low), leader(high)
+    if first == last:
+        return None
+    below, above = math.log(low), math.log(high)
+    for _ in range(BISECTIONS):
+        middle = (below + above) / 2
+        if leader(math.exp(middle)) == first:
+            below = middle
+        else:
+            above = middle
+    return math.exp((below + above) / 2)
+
+
 def _surface(surface, number, slews, loads):
     try:
         result = np.asarray(surface(slews, loads), dtype=float)
@@ -96,7 +140,12 @@ def _surface(surface, number, slews, loads):
 
 
 def _misses(index_1, index_2, surfaces, share):
-    """(worst ratio, per-interval worst ratio of each axis) of bilinear interpolation against the surfaces."""
+    """Worst ratio of bilinear interpolation against the surfaces, with the per-interval worst of each axis.
+
+    Returns (worst ratio, scores of index_1 intervals, scores of index_2 intervals, where the worst lies,
+    lines of index_1 intervals, lines of index_2 intervals). A line is (surface number, the other axis'
+    value) at which an interval's score was found, for the crease search.
+    """
     slews = index_1[:, None]
     loads = index_2[None, :]
     mid_slews = ((index_1[:-1] + index_1[1:]) / 2)[:, None]
@@ -104,7 +153,10 @@ def _misses(index_1, index_2, surfaces, share):
     worst, where = 0.0, None
     score_1 = np.zeros(len(index_1) - 1)
     score_2 = np.zeros(len(index_2) - 1)
+    lines_1 = [None] * (len(index_1) - 1)
+    lines_2 = [None] * (len(index_2) - 1)
     centres = np.zeros((len(index_1) - 1, len(index_2) - 1))
+    centre_of = np.zeros((len(index_1) - 1, len(index_2) - 1), dtype=int)
 
     for number, surface in enumerate(surfaces):
         table = _surface(surface, number, slews, loads)
@@ -122,8 +174,17 @@ def _misses(index_1, index_2, surfaces, share):
             if float(ratio[at]) > worst:
                 worst = float(ratio[at])
                 where = (name, number, float(np.broadcast_to(x, ratio.shape)[at]), float(np.broadcast_to(y, ratio.shape)[at]))
-        score_1 = np.maximum(score_1, along_slew.max(axis=1))
-        score_2 = np.maximum(score_2, along_load.max(axis=0))
+        for k in range(len(score_1)):
+            column = int(np.argmax(along_slew[k]))
+            if along_slew[k, column] > score_1[k]:
+                score_1[k] = along_slew[k, column]
+                lines_1[k] = (number, float(index_2[column]))
+        for k in range(len(score_2)):
+            row = int(np.argmax(along_load[:, k]))
+            if along_load[row, k] > score_2[k]:
+                score_2[k] = along_load[row, k]
+                lines_2[k] = (number, float(index_1[row]))
+        centre_of = np.where(centre > centres, number, centre_of)
         centres = np.maximum(centres, centre)
 
     # Let a missing centre count for both of its intervals only when no grid-line miss
@@ -131,21 +192,50 @@ def _misses(index_1, index_2, surfaces, share):
     # centre, and splitting its load axis there would add load points that no grid line asked for.
     lone = (centres > share) & (score_1[:, None] <= share) & (score_2[None, :] <= share)
     lone_centres = np.where(lone, centres, 0.0)
-    score_1 = np.maximum(score_1, lone_centres.max(axis=1))
-    score_2 = np.maximum(score_2, lone_centres.max(axis=0))
-    return worst, score_1, score_2, where
+    for i, j in zip(*np.nonzero(lone)):
+        if lone_centres[i, j] > score_1[i]:
+            score_1[i] = lone_centres[i, j]
+            lines_1[i] = (int(centre_of[i, j]), float((index_2[j] + index_2[j + 1]) / 2))
+        if lone_centres[i, j] > score_2[j]:
+            score_2[j] = lone_centres[i, j]
+            lines_2[j] = (int(centre_of[i, j]), float((index_1[i] + index_1[i + 1]) / 2))
+    return worst, score_1, score_2, where, lines_1, lines_2
 
 
-def _insert(index, split, name):
-    added = [_round((index[k] + index[k + 1]) / 2) for k in np.flatnonzero(split)]
-    grown = np.sort(np.concatenate((index, added)))
+def _split_point(index, k, surfaces, line, axis):
+    """(the value inserted into interval k, whether it lies on a crease).
+
+    The point goes on the crease of a worst surface where the leading state changes inside the interval,
+    because the worst of two states bends there and midpoints close in on a bend only slowly. It falls back
+    to the midpoint when the interval holds no crease, or when the crease rounds onto an end of the interval.
+    """
+    low, high = float(index[k]), float(index[k + 1])
+    middle = _round((low + high) / 2)
+    if line is None:
+        return middle, False
+    number, other = line
+    found = crease(surfaces[number], axis, low, high, other)
+    if found is None:
+        return middle, False
+    value = _round(found)
+    if not low < value < high or min(value - low, high - value) < 1e-3 * (high - low):
+        return middle, False
+    return value, True
+
+
+def _insert(index, value, name):
+    grown = np.sort(np.concatenate((index, [value])))
     if np.any(np.diff(grown) <= 0):
         raise TableError(f"{name} midpoints rounded to 4 digits collide with their neighbours: {grown.tolist()}")
     return grown
 
 
-def choose_indices(index_1, index_2, surfaces, share=0.2, most=15, rounds=None):
-    """Insert midpoints until bilinear interpolation of every surface is within share of B."""
+def choose_indices(index_1, index_2, surfaces, share=0.2, most=25, rounds=None):
+    """Insert points until bilinear interpolation of every surface is within share of B.
+
+    Each round splits the worst interval of one axis, at a crease of a worst surface where there is one
+    and at the midpoint otherwise.
+    """
     index_1 = _index(index_1, "index_1")
     index_2 = _index(index_2, "index_2")
     surfaces = list(surfaces)
@@ -168,10 +258,9 @@ def choose_indices(index_1, index_2, surfaces, share=0.2, most=15, rounds=None):
         limit = min(limit, rounds)
 
     done = 0
+    creases = {"index_1": [], "index_2": []}
     while True:
-        worst, score_1, score_2, where = _misses(index_1, index_2, surfaces, share)
-        split_1 = np.zeros(len(score_1), dtype=bool)
-        split_2 = np.zeros(len(score_2), dtype=bool)
+        worst, score_1, score_2, where, lines_1, lines_2 = _misses(index_1, index_2, surfaces, share)
 
         # Split only the worst interval of the axes that still have room, so no point goes where it is not needed
         if max(score_1.max(), score_2.max()) <= share:
@@ -182,17 +271,24 @@ def choose_indices(index_1, index_2, surfaces, share=0.2, most=15, rounds=None):
         if not room_1 and not room_2:
             stopped = "index_1" if score_1.max() > share else "index_2"
             break
-        if room_1 and (not room_2 or score_1.max() >= score_2.max()):
-            split_1[int(np.argmax(score_1))] = True
-        else:
-            split_2[int(np.argmax(score_2))] = True
         if done == limit:
             stopped = "rounds"
             break
 
-        index_1 = _insert(index_1, split_1, "index_1")
-        index_2 = _insert(index_2, split_2, "index_2")
+        if room_1 and (not room_2 or score_1.max() >= score_2.max()):
+            k = int(np.argmax(score_1))
+            value, on_crease = _split_point(index_1, k, surfaces, lines_1[k], 1)
+            index_1 = _insert(index_1, value, "index_1")
+            name = "index_1"
+        else:
+            k = int(np.argmax(score_2))
+            value, on_crease = _split_point(index_2, k, surfaces, lines_2[k], 2)
+            index_2 = _insert(index_2, value, "index_2")
+            name = "index_2"
+        if on_crease:
+            creases[name].append(value)
         done += 1
 
-    report = {"worst_share": worst, "rounds": done, "full": stopped is not None, "stopped": stopped, "where": where}
+    report = {"worst_share": worst, "rounds": done, "full": stopped is not None, "stopped": stopped, "where": where,
+              "creases": creases}
     return index_1.tolist(), index_2.tolist(), report

@@ -156,13 +156,16 @@ class ArcRunner:
         self.engine.command(f"alter @vin[pwl] = [ {pwl} ]")
         self.check_readback(load, times, levels)
         # ngspice can stall on its last step when the stop time falls a rounding error past a multiple of
-        # the largest step, so a stalled run is made once more with the stop a little later
-        for end in (stop, stop * 1.003 + maximum * 0.37e-12):
+        # the largest step, so a stalled run is made once more with the stop a little later. Some largest
+        # steps also stall it within the first 20 fs (BUFx2_ASAP7_75t_R at tt with 0.29779 ps), so the last
+        # try takes a step 10% smaller, which the spacing rule allows as well.
+        tries = ((stop, maximum), (stop * 1.003 + maximum * 0.37e-12, maximum), (stop, 0.9 * maximum))
+        for number, (end, step) in enumerate(tries):
             try:
-                self.engine.tran(maximum * 1e-12, end, maximum * 1e-12)
+                self.engine.tran(step * 1e-12, end, step * 1e-12)
                 return
             except SpiceError as error:
-                if "Timestep too small" not in str(error) or end != stop:
+                if "Timestep too small" not in str(error) or number == len(tries) - 1:
                     raise RunError(f"{spec.key}: {error}") from error
 
     def run(self, spec, slew, load):
@@ -226,8 +229,9 @@ class ArcRunner:
 
             # check the time points around each output crossing; a delay near zero is judged on the output
             # edge's own length, since the interpolation error of a crossing scales with the edge and not the delay
-            for pct, figure in ((out_pct, max(abs(value), swing)), (lower, swing), (upper, swing)):
-                at = measure.crossing(time, vout, spec.vdd * pct / 100, direction, start, end, f"output {edge} at {pct:g}%")
+            at_out = measure.crossing(time, vout, spec.vdd * out_pct / 100, direction, start, end, f"output {edge} at {out_pct:g}%")
+            ends = measure.slew_crossings(time, vout, spec.vdd, lower, upper, direction, start, end)
+            for at, figure in ((at_out, max(abs(value), swing)), (ends[0], swing), (ends[1], swing)):
                 index = min(max(int(np.searchsorted(time, at)), 1), len(time) - 1)
                 if time[index] - time[index - 1] > SPACING * max(abs(figure), 2e-12):
                     needed = min(needed, SPACING * max(abs(figure), 2e-12) * 1e12)
