@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, against the statement of work, by reading alone. Each
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
-second review of the plan added cases S1 to S3, and later work that changed the plan added C1 to C7.
+second review of the plan added cases S1 to S3, the review of the design flow added D1 to D5, and later
+work that changed the plan added C1 to C11.
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +48,7 @@ second review of the plan added cases S1 to S3, and later work that changed the 
      - INVx8's kit grid starts at 5.76 fF while every INVx8 in the small design drives under 3 fF,
        so OpenSTA extrapolates.
      - medium
-     - Every load index reaches down to 0.36 fF and the held-out domain is the whole written index.
+     - Every load index reaches down to 0.2 fF (D3) and the held-out domain is the whole written index.
      - ``setup.base_indices``; held-out points of INVx8 below 5.76 fF in build/reports/heldout.csv.
        The STA range check is not built yet (ugrafit:build:sdf).
    * - L1
@@ -159,12 +160,15 @@ second review of the plan added cases S1 to S3, and later work that changed the 
      - tests/test_engine.py (a worker runs one thread).
    * - C5
      - XOR2xp5's unconditional tables are the worst of two side states that swap along a line across
-       the table, and bilinear interpolation still misses the model by 0.21 B at tt and 0.22 B at ss
-       with 15 points on an axis, over the 0.2 B share.
+       the table, and bilinear interpolation still missed the model by 0.20 B at (320 ps, 1.98 fF) at R tt
+       and by up to 0.24 B elsewhere with 15 points on an axis, over the 0.2 B share.
      - medium
-     - None yet. The cell is left out at tt and ss and both rows stand on signoff/pending with the
-       measured figure.
-     - build/reports/absent.csv; tests/test_xor_swap.py at ff, where the cell is written.
+     - Up to 25 points on an axis. A point that splits an interval where the leading state changes is
+       placed on the crease, where the two states' surfaces cross on the grid line of the worst miss.
+       Only the unconditional groups of multi-state arcs take such points, in their own indices.
+     - tests/test_crease.py (the R tt fits at (320 ps, 1.98 fF): 0.2026 B with midpoints and 15
+       points, within the share with crease points); tests/test_tables.py (a crease just past and just
+       within the share, states in both orders, both axes).
    * - C6
      - At 320 ps into a light load an SLVT cell's delay can be near zero or negative, and 2% of the
        delay then asks for time points a few femtoseconds apart: one AOI22xp33_ASAP7_75t_SL run took
@@ -181,3 +185,77 @@ second review of the plan added cases S1 to S3, and later work that changed the 
      - The transient is run once more with the stop a little later, and an ngspice error now fails
        only its own arc, which then stands on the list with the error.
      - ``ArcRunner.transient``; ``characterize.fit_arc`` and ``direct_arc``.
+   * - C8
+     - On the extended indices (0.2 fF and 1 ps) the 4 by 4 design missed on held-out points by up to
+       1.74 B (MAJIxp5_ASAP7_75t_R at ss, C to Y at 260 ps and 0.28 fF), and the fits of XOR2xp5's B
+       to Y slew ended on a bound at L and SL ss, because four slews from 1 to 320 ps leave a step of
+       8 between the two slowest.
+     - high
+     - The form study was run again on the extended indices. Its design takes 5 slews by 5 loads, the
+       slews spread in log(S + 10 ps), so the cap on fit runs is 25.
+     - reports/form_study.md; tests/test_study.py.
+   * - C9
+     - A 1 or 2 ps input couples into a lightly loaded output ahead of its edge: XOR2xp5's B to Y output
+       rose to 78 mV and fell to -49 mV before its edge at 2 ps and 0.25 fF, so the 10% threshold was
+       crossed three times and the fit failed.
+     - high
+     - The output slew ends at the one crossing of the threshold that the edge reaches last, and starts
+       at the last crossing of the other threshold before it. The 50% crossing must still be single.
+     - tests/test_measure.py (a bump ahead of a rising and of a falling edge, one just short of the
+       threshold, an edge that turns back).
+   * - C10
+     - ngspice stopped with "Timestep too small" at 14 fs into a transient of BUFx2_ASAP7_75t_R at tt
+       for one largest step (0.29779 ps), and again with the stop a little later.
+     - medium
+     - A third try takes a largest step 10% smaller, which the spacing rule allows as well.
+     - tests/test_engine.py (the stalling point runs to its end, and a run that stalls on every try
+       fails its arc).
+   * - C11
+     - With the 5 by 5 design, the median of the pin charge over every fit run moved to slower inputs,
+       and NAND3xp33_ASAP7_75t_R pin A's fall capacitance (0.410 fF) loaded an INVx1 driver 11% more
+       than the pin does. Taken at slews up to 20 ps alone, INVx8's value (3.11 fF at R ss) fell more than
+       1.35 times below signoff's charge over the swing (4.20 fF), which counts the whole Miller charge.
+     - medium
+     - The capacitance is taken at the fit point nearest 20 ps and 2 fF, the design's input transition
+       and a typical net. A probe that solved ``pincap.driver_delays`` for the capacitor of equal delay
+       (not committed) gave INVx8_ASAP7_75t_R an effective capacitance of 3.3 fF at tt with 1 fF on its
+       output, 1.37 times below signoff's figure, so the written 4.04 fF is 22% above it there; no test
+       holds INVx8 to the driver.
+     - tests/test_pin_capacitance.py (NAND3xp33 pin A); tests/test_pin_capacitance_rule.py; signoff's
+       arcs check (capacitance within a factor of 1.35).
+   * - D1
+     - OpenSTA writes the last arc of a non_unate IOPATH, not the larger: 32.15 ps at tt on the sum bit
+       where A rise to Y rise takes 33.63 ps.
+     - high
+     - Each such entry is raised to the larger of its two input-edge delays after write_sdf.
+     - Not built yet (ugrafit:build:sdf-readback).
+   * - D2
+     - ABC stops on the assertion ``Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)`` when a table's own
+       index is longer than its template's, while OpenSTA reads the file without a warning.
+     - high
+     - One lu_table_template for every distinct pair of indices, named by the indices, in every file
+       that the writer makes.
+     - tests/test_own_indices.py (Yosys and ABC map with two templates, and stop on the assertion when
+       the longer tables name the shorter template).
+   * - D3
+     - The kit's NAND2xp33 pin takes 0.33 fF and INVx8 at ff drives a slew near 3 ps, below the first
+       load and slew points, so OpenSTA would look tables up below their grid.
+     - high
+     - Both indices reach below the kit grid, and a run fails when a written pin capacitance or output
+       slew into the first load lies below the first point. With ugra-fit's own figures (0.22 fF and
+       1.17 ps at their least) the floors are 0.2 fF and 1 ps.
+     - tests/test_floors.py; build/reports/floors.csv; one held-out point of every arc in the first
+       interval of both axes (tests/test_heldout.py). The STA range check is not built yet
+       (ugrafit:build:sdf).
+   * - D4
+     - OpenSTA keeps the unconditional group enabled beside the ``when`` groups unless
+       ``sta_cond_default_arcs_enabled`` is 0, so case analysis still takes the worst state.
+     - high
+     - The per-vector sessions of the path check set it to 0.
+     - Not built yet (ugrafit:build:timed-paths).
+   * - D5
+     - With one buffer and one two-input gate, one listed miss of a mapping cell would stop its
+       flavour's mapping.
+     - medium
+     - The mapping cells come in pairs: NAND2xp33 and NOR2xp33, BUFx2 and BUFx3, INVx1 beside INVx8.
+     - cells.toml. The mapping with each cell left out is not built yet (ugrafit:build:yosys-mapping).

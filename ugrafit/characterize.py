@@ -18,6 +18,8 @@ CANDIDATE = study.Candidate("log", "power", True, study.Design("5x5, shifted sle
 HELDOUT = 6
 LIMIT_B = 1.0
 MOST = 25
+PIN_SLEW = 20.0
+PIN_LOAD = 2.0
 SHARES = {"model": 0.6, "interpolation": 0.2, "deck": 0.1, "margin": 0.1}
 
 
@@ -183,13 +185,33 @@ def arc_indices(group, index_1, index_2, own):
     return own.get(group.arc.input, (index_1, index_2))
 
 
+def nearest(values, target):
+    return min(values, key=lambda value: (abs(math.log(value / target)), value))
+
+
+def pin_capacitance(rows, what):
+    """(rise, fall) pin capacitance in fF: the median over the pin's runs at the fit point nearest PIN_SLEW and PIN_LOAD.
+
+    The charge that the input ramp delivers takes in the Miller charge of the output edge only where the
+    output switches while the ramp still moves, so it grows with the input slew and falls with the load
+    (NAND3xp33 pin A at tt: 0.29 fF at 1 ps and 0.51 fF at 320 ps into 0.2 fF). The value is taken where
+    the design works: the input slew of its constraints and the load of a typical net.
+    """
+    if not rows:
+        raise TableError(f"{what}: no run to take the pin capacitance from")
+    slew = nearest({row["slew"] for row in rows}, PIN_SLEW)
+    load = nearest({row["load"] for row in rows if row["slew"] == slew}, PIN_LOAD)
+    chosen = [row for row in rows if row["slew"] == slew and row["load"] == load]
+    return (float(np.median([row["capacitance"]["rise"] for row in chosen])),
+            float(np.median([row["capacitance"]["fall"] for row in chosen])))
+
+
 def cell_view(setup, groups, records, index_1, index_2, own=None):
     by_key = {record["key"]: record for record in records}
     inputs = []
     for pin in logic.inputs_of(logic.parse_function(setup.cell.function)[1]):
         rows = [row for spec in setup.specs if spec.input == pin for row in by_key[spec.key]["points"]]
-        rise = float(np.median([row["capacitance"]["rise"] for row in rows]))
-        fall = float(np.median([row["capacitance"]["fall"] for row in rows]))
+        rise, fall = pin_capacitance(rows, f"{setup.cell.name} pin {pin}")
         inputs.append(liberty.InputPin(pin, round(rise, 6), round(fall, 6)))
     output, expression = logic.parse_function(setup.cell.function)
     timing = []

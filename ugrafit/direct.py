@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty, logic
-from .characterize import FIGURES, TABLE_NAMES, clear, direct_one, library_header
+from .characterize import FIGURES, TABLE_NAMES, clear, direct_one, library_header, pin_capacitance
 from .spice import arcrun
 
 CHUNK = 16
@@ -62,8 +62,8 @@ def characterize(setups, workers, out, log=print):
         inputs, timing = [], []
         for pin in logic.inputs_of(expression):
             rows = [row for spec in setup.specs if spec.input == pin for row in by_key[spec.key]["rows"]]
-            inputs.append(liberty.InputPin(pin, round(float(np.median([row["capacitance"]["rise"] for row in rows])), 6),
-                                           round(float(np.median([row["capacitance"]["fall"] for row in rows])), 6)))
+            rise, fall = pin_capacitance(rows, f"{setup.cell.name} pin {pin}")
+            inputs.append(liberty.InputPin(pin, round(rise, 6), round(fall, 6)))
         for arc in setup.arcs:
             specs = [spec for spec in setup.specs if spec.input == arc.input and spec.output == arc.output]
             states = [tables_of(by_key[spec.key]["rows"], setup.index_1, setup.index_2) for spec in specs]

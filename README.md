@@ -18,9 +18,11 @@ You need these tools on the machine. They are not fetched by the project.
 Two commands do all the work on a fresh machine:
 
 ```
-make          # characterise every cell and corner built so far, and write the reports
-make test     # characterise, run the tests, run signoff on what was just built, then draw the histograms
+make          # install the Python packages, characterise every cell and corner, and write the reports
+make test     # the same, then run the tests and signoff on what was just built, and draw the histograms
 ```
+
+`make` first installs the packages that pyproject.toml names (numpy and scipy) with pip, and `make test` adds the test and plot extras (pytest and matplotlib). Each step of `make test` adds its time to build/stage-times.txt, which .ci/run prints at the end of its run.
 
 `make test` runs `signoff run signoff/asap7.toml` after the tests. Only a last line of `SIGNOFF PASS` in signoff's output means the library is signed off. `SIGNOFF OPEN` means that every failure is on the list of unmet items in signoff/pending, which CI prints at the end of its run.
 
@@ -36,6 +38,7 @@ The statement of work names InSpice as one way to drive libngspice. ugra-fit use
 | intrinsic delay, drive resistance and slew sensitivity | build/reports/models.csv |
 | runs per arc and side state | build/reports/runs.csv |
 | cells left out, with the reason | build/reports/absent.csv |
+| smallest pin capacitance and output slew against the index floors, per corner | build/reports/floors.csv |
 | summary of all of the above | build/reports/characterisation.md |
 | held-out error histograms, model and table, one per corner | build/reports/heldout_CORNER.png |
 | error against the kit's tables, one per corner (`make report`, after signoff) | build/reports/reference_CORNER.png and histograms.md |
@@ -50,11 +53,13 @@ The corner table (corners.toml) is the only place where a corner is defined. It 
 | ss | 7nm_SS.pm | 0.63 | 100 |
 | ff | 7nm_FF.pm | 0.77 | 0 |
 
-The cell catalogue (cells.toml) lists the six cell kinds of the first release with their functions and the kit Liberty family that holds their header. Each kind comes in the R, L and SL flavours. The thresholds, units and index grid of each cell are read from the kit Liberty header of its family, flavour and corner, and a header that lacks one of them, or has another unit, stops the run.
+The cell catalogue (cells.toml) lists the six cell kinds of the first release (AOI22xp33, OAI21xp5, XOR2xp5, MAJIxp5, NAND3xp33 and INVx8) and five mapping cells (NAND2xp33, NOR2xp33, INVx1, BUFx2 and BUFx3), with their functions and the kit Liberty family that holds their header. Yosys cannot map a design with the six kinds alone, because ABC needs a buffer and a two-input gate. The mapping cells come in pairs (two buffers, two two-input gates, and INVx1 beside INVx8), so that one of them left out at a corner does not stop its flavour's mapping. Each kind comes in the R, L and SL flavours, which makes 33 cells. The thresholds, units and index grid of each cell are read from the kit Liberty header of its family, flavour and corner, and a header that lacks one of them, or has another unit, stops the run.
 
 ## Method
 
 Each arc is an input and an output, and its side states are the levels of the other inputs under which the output follows the input. One run of the arc deck (ugrafit/spice/decks/arc.sp) ramps the input up and then down, so it measures both output edges at one input slew and one load. The ramp's full swing takes S/0.8, so that its 10 to 90% time is the index slew S, because the written Liberty declares no driver waveform.
+
+The delay is taken from the input's 50% crossing to the output's, and each must cross exactly once. The output slew ends at the one crossing of the threshold that the edge reaches last, and starts at the last crossing of the other threshold before it. A fast input couples into a lightly loaded output ahead of the edge: XOR2xp5's B to Y output rises to 78 mV and falls back to -49 mV before its edge at a 2 ps input into 0.25 fF at tt, so its 10% threshold is crossed three times.
 
 The delay of each edge is fitted with
 
@@ -64,15 +69,19 @@ where d0 is the intrinsic delay, R the drive resistance and k the slew sensitivi
 
     t(S, C) = ((t0 + R C)^q + (a S^b (C + c0)^(1 - b))^q)^(1/q)
 
-Both forms carry a thin-plate-spline correction through their fit residuals, in log slew and log load. The forms and the fit design (4 slews by 4 loads, placed on the kit grid nearest to even steps in log slew and log load) were chosen by the form study (reports/form_study.md), which compared candidates against full-grid direct runs of INVx8 and NAND3xp33.
+Both forms carry a thin-plate-spline correction through their fit residuals, in log slew and log load. The forms and the fit design were chosen by the form study (reports/form_study.md), which compares candidates against full-grid direct runs. The design takes 5 slews by 5 loads on the grid points of the cell's index. The loads are the set whose largest step in log load is the least, and the slews the set whose largest step in log(S + 10 ps) is the least, which gives 1, 20, 80, 160 and 320 ps. Below about 10 ps the delay hardly depends on the input slew, so the design keeps its slews where the input ramp outlasts the output edge.
 
-The tables keep every point of the kit grid, and the load index reaches down to 0.36 fF. A midpoint is inserted into an axis where bilinear interpolation misses the model by more than 0.2 B at a midpoint or cell centre, up to 15 points on an axis.
+The tables keep every point of the kit grid, and both indices reach below it, to 0.2 fF and 1 ps, because no table may be used below its first point in a design. The kit's own NAND2xp33 pin B takes about 0.23 fF here at ss, and INVx8_ASAP7_75t_SL at ff drives a slew near 1.2 ps into the lightest load. A run fails when the written library holds a pin capacitance, or an output slew into the first load point, below the first index point (build/reports/floors.csv).
+
+A point is inserted into an axis where bilinear interpolation misses the model by more than 0.2 B at a midpoint or cell centre, up to 25 points on an axis. Each side state's tables and every single-state arc share the cell's indices. The unconditional tables of an arc with more than one side state are the worst of the states, which bends where the slowest state changes (XOR2xp5 most of all). They start from the cell's indices and take their own points where they need more, placed on the crease, at the slew or load where the two states' surfaces cross on the grid line of the worst miss, rather than at the midpoint. Such a timing group carries its own index_1 and index_2, and every distinct pair of indices in a file gets its own lu_table_template, because ABC's Liberty reader stops on an assertion when a table's index is longer than its template's.
 
 An arc with more than one side state (AOI22xp33, OAI21xp5's B, XOR2xp5 and MAJIxp5) gets one timing group per state, with `when` and `sdf_cond`, beside its unconditional group. Each entry of the unconditional table is the worst of the states (and, for XOR2xp5's non_unate arcs, of both input edges), taken for delay and for slew separately. The `sdf_cond` is written as `B == 1'b1 && A2 == 1'b0`, the form that Icarus 13 parses.
 
-The pin capacitance is the charge that the input source delivers while its ramp moves, over vdd, for rise and fall separately, and the Liberty value is the median over the fit runs of the pin's arcs. Charge that flows after the ramp has ended (the rest of the Miller charge) is left out, because a driver's delay sees only the charge taken while it switches. tests/test_pin_capacitance.py holds the value to the delay change of an INVx1 driver when the pin is replaced by an equal capacitor, within 10%.
+The pin capacitance is the charge that the input source delivers while its ramp moves, over vdd, for rise and fall separately. That charge takes in the Miller charge of the output edge only where the output switches while the ramp still moves, so it grows with the input slew and falls with the load (NAND3xp33_ASAP7_75t_R pin A at tt takes 0.29 fF at 1 ps and 0.51 fF at 320 ps into 0.2 fF). The Liberty value is therefore taken where the design works: at the fit point nearest 20 ps (the input transition of the design's constraints) and 2 fF (a typical net), as the median over the pin's side states. tests/test_pin_capacitance.py holds the value to the delay change of an INVx1 driver when the pin is replaced by an equal capacitor, within 10%.
 
-After the tables are fixed, six held-out points of each arc and side state (two cell centres, one in the last interval of each axis and two drawn with the seed) are simulated directly. Both the model and the written table are compared with them. The bound B is 5% of the value or 2 ps, whichever is larger, and a cell whose worst error at a corner is over B is left out of the library at that corner.
+signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. For the inverters that figure lies about 1.3 times above the written value (INVx1_ASAP7_75t_R at ss: 0.433 fF written against 0.573 fF, in the run of the results below), so the margin to signoff's factor is small for these cells.
+
+After the tables are fixed, six held-out points of each arc and side state (two cell centres, one in the last interval of each axis, one in the first interval of both axes and one drawn with the seed) are simulated directly, on the indices of the arc's unconditional tables. Both the model and the written table are compared with them. The bound B is 5% of the value or 2 ps, whichever is larger, and a cell whose worst error at a corner is over B is left out of the library at that corner.
 
 ## Results
 
