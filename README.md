@@ -85,23 +85,23 @@ After the tables are fixed, six held-out points of each arc and side state (two 
 
 ## Results
 
-The first release holds 18 cells (six kinds in three flavours) at three corners. The figures below come from `make characterize JOBS=7`, `signoff run signoff/asap7.toml` and `make report`, run on the code of commit 8da7887; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists.
+The library holds all 33 cells (eleven kinds in three flavours) at three corners. The figures below come from `make characterize JOBS=8`, `signoff run signoff/asap7.toml` and `make report`, run on the code of commit 4f1a299; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check passed all 3663 of its items on the written files, and its whole run ended in SIGNOFF PASS.
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state | left out |
 |---|---|---|---|---|---|---|
-| R | tt | 5 of 6 | 0.34 / 0.42 | 2.7 | 16 / 6 | XOR2xp5_ASAP7_75t_R |
-| R | ss | 5 of 6 | 0.37 / 0.44 | 3.5 | 16 / 6 | XOR2xp5_ASAP7_75t_R |
-| R | ff | 6 of 6 | 0.36 / 0.40 | 2.2 | 16 / 6 | none |
-| L | tt | 5 of 6 | 0.49 / 0.51 | 2.1 | 16 / 6 | XOR2xp5_ASAP7_75t_L |
-| L | ss | 5 of 6 | 0.36 / 0.48 | 2.6 | 16 / 6 | XOR2xp5_ASAP7_75t_L |
-| L | ff | 5 of 6 | 0.42 / 0.42 | 1.8 | 16 / 6 | XOR2xp5_ASAP7_75t_L |
-| SL | tt | 6 of 6 | 0.36 / 0.36 | 2.0 | 16 / 6 | none |
-| SL | ss | 5 of 6 | 0.38 / 0.39 | 2.6 | 16 / 6 | XOR2xp5_ASAP7_75t_SL |
-| SL | ff | 5 of 6 | 0.70 / 0.66 | 2.0 | 16 / 6 | XOR2xp5_ASAP7_75t_SL |
+| R | tt | 11 of 11 | 0.31 / 0.39 | 2.7 | 25 / 6 | none |
+| R | ss | 11 of 11 | 0.34 / 0.35 | 3.5 | 25 / 6 | none |
+| R | ff | 11 of 11 | 0.33 / 0.40 | 2.2 | 25 / 6 | none |
+| L | tt | 11 of 11 | 0.34 / 0.35 | 2.0 | 25 / 6 | none |
+| L | ss | 11 of 11 | 0.44 / 0.47 | 2.6 | 25 / 6 | none |
+| L | ff | 11 of 11 | 0.45 / 0.44 | 1.8 | 25 / 6 | none |
+| SL | tt | 11 of 11 | 0.36 / 0.36 | 2.0 | 25 / 6 | none |
+| SL | ss | 11 of 11 | 0.33 / 0.40 | 2.5 | 25 / 6 | none |
+| SL | ff | 11 of 11 | 0.37 / 0.36 | 1.8 | 25 / 6 | none |
 
-XOR2xp5 is left out at seven of its nine flavour-corners, because bilinear interpolation of its unconditional tables still misses the model by 0.20 to 0.24 B with 15 points on an axis, over the 0.2 B share. Those tables are the worst of two side states that swap, so they bend along a line across the table. Each miss stands on signoff/pending with its figure. Every other cell is written at every corner, and signoff's arcs check passed all 2746 of its items on the written files. At SL ff the model of INVx8_ASAP7_75t_SL reaches 0.70 B (fall transition at 318 ps and 15 fF), over the model's 0.6 B share and within B.
+XOR2xp5 is written at all nine flavour-corners. Its unconditional tables carry their own indices, between 13 by 12 and 17 by 15 points (slews by loads), with 127 inserted points on a crease over the nine. The two buffers, the first positive-unate cells with two stages, reach at most 0.20 B (BUFx2) and 0.25 B (BUFx3).
 
-Each arc and side state took 16 fit points and 6 held-out points. The benchmark (reports/bench.md) puts full-grid direct mode at 2.3 times the runs and 1.7 times the wall time of the compact method, fit and held-out runs together, on NAND3xp33 and INVx8 at tt.
+Each arc and side state took 25 fit points and 6 held-out points, 53.8 fit transients and 13.0 held-out transients on average (build/reports/runs.csv of the same run). The smallest pin capacitance is 0.225 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.165 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
 
 ## Planted faults
 
