@@ -13,9 +13,9 @@ STAGES = build/stage-times.txt
 timed = @mkdir -p build; begin=$$(date +%s); $(2); status=$$?; \
 	printf '%-16s %5d s\n' $(1) $$(( $$(date +%s) - begin )) >> $(STAGES); exit $$status
 
-.PHONY: all setup setup-test characterize direct study test unit signoff report bench deck-difference clean
+.PHONY: all setup setup-test characterize design direct study test unit check-manifest signoff report bench deck-difference clean
 
-all: characterize
+all: characterize design
 
 setup:
 	$(PIP) $$($(PYTHON) -m ugrafit.requirements)
@@ -26,6 +26,9 @@ setup-test:
 characterize: setup
 	$(call timed,characterise,$(UGRAFIT) characterize --cells $(CELLS) --corners $(CORNERS))
 
+design: setup
+	$(call timed,design,$(UGRAFIT) design)
+
 direct: setup
 	$(UGRAFIT) characterize --direct --cells $(CELLS) --corners $(CORNERS)
 
@@ -33,10 +36,13 @@ study: setup
 	$(UGRAFIT) study collect
 	$(UGRAFIT) study evaluate
 
-test: setup-test characterize unit signoff report
+test: setup-test characterize design unit check-manifest signoff report
 
 unit: setup-test
 	$(call timed,tests,$(PYTHON) -m pytest -v tests)
+
+check-manifest:
+	$(call timed,manifest,$(PYTHON) -m ugrafit.flow.manifest check build/manifest.json)
 
 signoff:
 	$(call timed,signoff,signoff run signoff/asap7.toml)

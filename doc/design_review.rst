@@ -5,7 +5,7 @@ The plan was reviewed before any design work, against the statement of work, by 
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
 second review of the plan added cases S1 to S3, the review of the design flow added D1 to D5, and later
-work that changed the plan added C1 to C11.
+work that changed the plan added C1 to C12.
 
 .. list-table::
    :header-rows: 1
@@ -20,15 +20,18 @@ work that changed the plan added C1 to C11.
      - XOR2xp5 A to Y has four arcs in OpenSTA but one SDF IOPATH value per output edge, so a check
        against OpenSTA's per-edge delay fails on a correct file.
      - high
-     - The Icarus check compares with the SDF's own values along the sensitised arcs, and the
-       read-back check lets a non_unate arc match either input edge.
-     - Not built yet (ugrafit:build:icarus-annotation, ugrafit:build:sdf-readback).
+     - The Icarus check compares with the SDF's own values along the sensitised arcs. The read-back
+       check requires the larger input edge (D1).
+     - Read-back: tests/test_design_flow.py. The Icarus check is not built yet
+       (ugrafit:build:icarus-annotation).
    * - O2
      - Icarus 13 ignores the SDF TIMESCALE, so a file off by 1000 annotates the same delays.
      - high
      - The read-back check in OpenSTA, which applies TIMESCALE, is the check that the fault entry
        names. The header check holds TIMESCALE to the cell models' unit.
-     - Not built yet (ugrafit:build:sdf-readback, ugrafit:build:fault-sdf-timescale).
+     - tests/test_sta.py (a file whose TIMESCALE is off by 1000 fails on values); signoff's fault
+       ``sdf_timescale``, caught by ``ugrafit readback`` on values. The header check against the cell
+       models' unit waits for the models (ugrafit:build:icarus-annotation).
    * - O3
      - With one worst-case table per arc, OpenSTA charges XOR2xp5 its slowest side state while every
        sensitising vector forces one state: 8 ps at tt and 12 ps at ss on one stage.
@@ -43,14 +46,15 @@ work that changed the plan added C1 to C11.
        into the SDF.
      - medium
      - The Liberty header names its operating_conditions group as the default.
-     - tests/test_liberty.py (header). The SDF header check is not built yet (ugrafit:build:sdf-header-check).
+     - tests/test_liberty.py (header); tests/test_sdf.py; the header check on every delay file of
+       ``ugrafit design``.
    * - O5
      - INVx8's kit grid starts at 5.76 fF while every INVx8 in the small design drives under 3 fF,
        so OpenSTA extrapolates.
      - medium
      - Every load index reaches down to 0.2 fF (D3) and the held-out domain is the whole written index.
-     - ``setup.base_indices``; held-out points of INVx8 below 5.76 fF in build/reports/heldout.csv.
-       The STA range check is not built yet (ugrafit:build:sdf).
+     - ``setup.base_indices``; held-out points of INVx8 below 5.76 fF in build/reports/heldout.csv;
+       the range check of ``ugrafit design`` and tests/test_sta.py (a lookup just past each end).
    * - L1
      - The trial slew form has no finite fit on the 3 by 3 design of INVx8 and misses by 2.1 B.
      - high
@@ -74,12 +78,12 @@ work that changed the plan added C1 to C11.
      - A cell left out at one corner stops mapping, SDF and path checks for its whole flavour and corner.
      - high
      - Superseded by S3.
-     - Not built yet (ugrafit:build:yosys-mapping).
+     - As S3.
    * - L5
      - The TIMESCALE fault was caught only by a header string check.
      - high
      - As O2.
-     - Not built yet (ugrafit:build:fault-sdf-timescale).
+     - signoff's fault ``sdf_timescale``, whose ``says`` is the read-back's value message.
    * - B1
      - The trial slew form misses by 1.12 to 1.22 B even fitted to all 49 points.
      - high
@@ -115,20 +119,20 @@ work that changed the plan added C1 to C11.
      - high
      - Map once per flavour with one named corner's libraries and use that netlist at every corner,
        with its checksum recorded beside each SDF.
-     - Not built yet; the rule stands in the ugrafit:build:yosys-mapping row.
+     - ``flow.design.mapping_step``; the netlist's sha256 beside every delay file and in the manifest.
    * - S2
      - The read-back check accepts either input-edge delay of a non_unate IOPATH, so an SDF holding
        the faster XOR2xp5 delay (16 ps where the slower is 20 ps) makes Icarus 20% early.
      - high
-     - Each non_unate IOPATH must hold the larger input-edge delay as max and the smaller as min.
-     - Not built yet; the rule stands in the ugrafit:build:sdf-readback row.
+     - Each unconditional non_unate IOPATH holds the larger input-edge delay (D1).
+     - tests/test_design_flow.py (unequal input slews in both orders, a file holding the smaller fails).
    * - S3
      - One absent cell (XOR2xp5_R at ss) removes mapping, SDF and the path gate for the whole
        flavour and corner.
      - high
      - Map each flavour with the cells written at all its corners, require only those kinds in the
        netlist, and fail CI when they cannot implement the design.
-     - Not built yet; the rule stands in the ugrafit:build:yosys-mapping row.
+     - tests/test_mapping.py (a library that cannot implement the adder fails); ``ugrafit design``.
    * - C1
      - No fit design of at most 12 runs met 0.6 B on the full-grid runs of INVx8 and NAND3xp33: the
        best, 3 slews by 4 loads, reached 1.24 B on NAND3xp33's C to Y arc at ss.
@@ -223,12 +227,22 @@ work that changed the plan added C1 to C11.
        holds INVx8 to the driver.
      - tests/test_pin_capacitance.py (NAND3xp33 pin A); tests/test_pin_capacitance_rule.py; signoff's
        arcs check (capacitance within a factor of 1.35).
+   * - C12
+     - OpenSTA writes a cell's COND entries ahead of its unconditional IOPATH, and its own reader then
+       lets that later entry override every conditional arc of the same pins: after read_sdf, XOR2xp5's
+       B = 1 arc carried the unconditional 28.85 ps in place of its own 20.39 ps.
+     - high
+     - After write_sdf each unconditional entry is moved ahead of the COND entries of its pins, and the
+       read-back check compares every conditional arc with the writing session.
+     - tests/test_sta.py; the read-back of every delay file in ``ugrafit design``.
    * - D1
      - OpenSTA writes the last arc of a non_unate IOPATH, not the larger: 32.15 ps at tt on the sum bit
        where A rise to Y rise takes 33.63 ps.
      - high
-     - Each such entry is raised to the larger of its two input-edge delays after write_sdf.
-     - Not built yet (ugrafit:build:sdf-readback).
+     - Each such entry is raised to the larger of its two input-edge delays after write_sdf, and every
+       raised entry is listed in build/reports/raised.csv and the manifest.
+     - tests/test_design_flow.py (by hand at OpenSTA's slews for both input edges, unequal input slews in
+       both orders, a file holding the smaller fails); tests/test_sta.py.
    * - D2
      - ABC stops on the assertion ``Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)`` when a table's own
        index is longer than its template's, while OpenSTA reads the file without a warning.
@@ -245,8 +259,7 @@ work that changed the plan added C1 to C11.
        slew into the first load lies below the first point. With ugra-fit's own figures (0.22 fF and
        1.17 ps at their least) the floors are 0.2 fF and 1 ps.
      - tests/test_floors.py; build/reports/floors.csv; one held-out point of every arc in the first
-       interval of both axes (tests/test_heldout.py). The STA range check is not built yet
-       (ugrafit:build:sdf).
+       interval of both axes (tests/test_heldout.py); the range check of ``ugrafit design``.
    * - D4
      - OpenSTA keeps the unconditional group enabled beside the ``when`` groups unless
        ``sta_cond_default_arcs_enabled`` is 0, so case analysis still takes the worst state.
@@ -258,4 +271,4 @@ work that changed the plan added C1 to C11.
        flavour's mapping.
      - medium
      - The mapping cells come in pairs: NAND2xp33 and NOR2xp33, BUFx2 and BUFx3, INVx1 beside INVx8.
-     - cells.toml. The mapping with each cell left out is not built yet (ugrafit:build:yosys-mapping).
+     - tests/test_mapping.py (the adder maps with each mapping cell left out in turn).

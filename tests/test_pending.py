@@ -39,8 +39,9 @@ def test_committed_list_is_clean():
     assert check_pending(COMMITTED) == []
 
 
-def test_built_steps_are_the_three_named():
-    assert set(BUILT) == {"corner-table", "kit-header", "heldout-check", "design-review-table", "fault-swap-ss-ff", "histograms"}
+def test_built_steps_are_the_ones_named():
+    assert set(BUILT) == {"corner-table", "kit-header", "heldout-check", "design-review-table", "fault-swap-ss-ff", "histograms",
+                          "yosys-mapping", "sdf", "sdf-readback", "sdf-header-check", "manifest", "fault-sdf-timescale"}
 
 
 # Good list
@@ -100,7 +101,7 @@ def test_nokit_corner_is_a_problem():
 # Rows written here
 
 @pytest.mark.parametrize("row, words", [
-    ("ugrafit:build:sdf                 partly built", ("not built yet",)),
+    ("ugrafit:build:spef                partly built", ("not built yet",)),
     ("ugrafit:build:heldout-check       not built yet", ("built",)),
     ("ugrafit:build:corner-table        not built yet", ("built",)),
     ("ugrafit:build:timed-paths         worst path 12% off", ("accuracy gate",)),
@@ -129,7 +130,7 @@ def test_bad_row(tmp_path, row, words):
     "asap7:liberty:INVx8_ASAP7_75t_SL/ff/present   fit failed at 320 ps",
     "asap7:liberty:AOI22xp33_ASAP7_75t_L/*/present   not built yet",
     "ugrafit:build:timed-paths         not built yet",
-    "ugrafit:build:sdf\tnot built yet: per-corner SDF",
+    "ugrafit:build:spef\tnot built yet: per-corner SPEF",
     "asap7:logic:INVx8_ASAP7_75t_R/tt   tool: signoff reads the wrong kit file",
     "ugrafit:budget:transients-per-point   2.2 transients a point, over the budget of 1",
 ])
@@ -138,9 +139,9 @@ def test_good_row(tmp_path, row):
 
 
 def test_repeated_key_is_a_problem(tmp_path):
-    row = "ugrafit:build:sdf    not built yet\n"
+    row = "ugrafit:build:spef    not built yet\n"
     problems = check_pending(written(tmp_path, row + row))
-    assert problems == [f"{tmp_path / 'pending'} line 2: ugrafit:build:sdf repeats line 1"]
+    assert problems == [f"{tmp_path / 'pending'} line 2: ugrafit:build:spef repeats line 1"]
 
 
 def test_comments_only_is_clean(tmp_path):

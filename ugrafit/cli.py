@@ -64,6 +64,30 @@ def command_deck_difference(args):
     deckdiff.write_report(rows, args.report, "make deck-difference", steps)
 
 
+def command_design(args):
+    from .flow import design
+    results, mapped, table = design.run(args.build, args.flavours, args.corner_table, log=lambda text: print(text, flush=True))
+    design.write_report(results, mapped, args.build)
+    design.write_manifest(args.build, results, table, sys.argv, args.seed)
+    problems = [problem for result in results for problem in result["problems"]]
+    print(f"design flow: {len(results)} delay files, {sum(result['iopaths'] for result in results)} IOPATH entries checked, "
+          f"{sum(len(result['raised']) for result in results)} raised, {len(problems)} problems", flush=True)
+    if problems:
+        raise UgrafitError(f"design flow: {len(problems)} problems, the first: {problems[0]}")
+
+
+def command_readback(args):
+    from .flow import design
+    cells = design.mapping.written_cells(f"{args.build}/lib", args.flavour, design.CORNERS)
+    netlist = design.Path(args.build) / "design" / args.flavour / f"{design.TOP}.v"
+    entries, problems = design.readback_step(design.Path(args.build), args.flavour, args.corner, cells, netlist)
+    for problem in problems:
+        print(problem, flush=True)
+    print(f"read-back {args.flavour} {args.corner}: {len(entries)} IOPATH entries, {len(problems)} problems", flush=True)
+    if problems:
+        raise UgrafitError(f"read-back of {args.flavour} {args.corner} failed: {problems[0]}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ugrafit")
     parser.add_argument("--corner-table", default="corners.toml")
@@ -91,6 +115,17 @@ def main(argv=None):
     difference.add_argument("--direct-folder", default="build/direct")
     difference.add_argument("--report", default="reports/deck_difference.md")
     difference.set_defaults(run=command_deck_difference)
+
+    flow = commands.add_parser("design", help="map the small design, time it at every corner and check its delay files")
+    flow.add_argument("--build", default="build")
+    flow.add_argument("--flavours", nargs="+", default=["R", "L", "SL"])
+    flow.set_defaults(run=command_design)
+
+    readback = commands.add_parser("readback", help="read one delay file back into OpenSTA and check its values")
+    readback.add_argument("--build", default="build")
+    readback.add_argument("--flavour", required=True)
+    readback.add_argument("--corner", required=True)
+    readback.set_defaults(run=command_readback)
 
     args = parser.parse_args(argv)
     started = time.time()

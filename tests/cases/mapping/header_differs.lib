@@ -1,0 +1,75 @@
+library (made_up_bufx3) {
+  comment : "made-up buffer with the header of a 100 C corner";
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 90;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_temperature : 100;
+  nom_voltage : 0.7;
+  operating_conditions (PVT_0P7V_100C) {
+    process : 1;
+    temperature : 100;
+    voltage : 0.7;
+  }
+  default_operating_conditions : PVT_0P7V_100C;
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 50");
+    index_2 ("0.5, 5");
+  }
+  cell (MADEUP_BUFx3) {
+    area : 0.073;
+    pin (A) {
+      direction : input;
+      capacitance : 0.55;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      max_capacitance : 5;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2x2) {
+          values ( \
+            "13, 25", \
+            "25, 37" \
+          );
+        }
+        rise_transition (delay_2x2) {
+          values ( \
+            "6, 40", \
+            "20, 48" \
+          );
+        }
+        cell_fall (delay_2x2) {
+          values ( \
+            "13, 25", \
+            "25, 37" \
+          );
+        }
+        fall_transition (delay_2x2) {
+          values ( \
+            "5, 35", \
+            "18, 42" \
+          );
+        }
+      }
+    }
+  }
+}
