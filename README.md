@@ -11,15 +11,15 @@ You need these tools on the machine. They are not fetched by the project.
 | ngspice 45 with libngspice | every simulation, in-process through ctypes |
 | the ASAP7 kit in `$PDK_ROOT` (default /opt/pdk) | transistor netlists (.sp), device models and bsimcmg.osdi |
 | OpenROAD flow scripts in `$FLOW_HOME` (default /opt/orfs/flow) | the kit Liberty headers and the LEF cell areas |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty, in the tests |
+| OpenSTA (`sta`) and Yosys | the design flow, and reading the written Liberty in the tests |
 | `signoff` | the project's sign-off |
 | Python 3.11 with numpy and scipy, and pytest for the tests | ugra-fit itself |
 
 Two commands do all the work on a fresh machine:
 
 ```
-make          # install the Python packages, characterise every cell and corner, and write the reports
-make test     # the same, then run the tests and signoff on what was just built, and draw the histograms
+make          # install the Python packages, characterise every cell and corner, run the design flow, write the reports
+make test     # the same, then run the tests, check the manifest, run signoff on what was just built, draw the histograms
 ```
 
 `make` first installs the packages that pyproject.toml names (numpy and scipy) with pip, and `make test` adds the test and plot extras (pytest and matplotlib). Each step of `make test` adds its time to build/stage-times.txt, which .ci/run prints at the end of its run.
@@ -103,6 +103,62 @@ XOR2xp5 is written at all nine flavour-corners. Its unconditional tables carry t
 
 Each arc and side state took 25 fit points and 6 held-out points, 53.8 fit transients and 13.0 held-out transients on average (build/reports/runs.csv of the same run). The smallest pin capacitance is 0.225 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.165 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
 
+## Design flow
+
+`make` runs the design flow after the characterisation (`python3 -m ugrafit design`). It maps the small design once for each flavour, times that one netlist at every corner with OpenSTA, writes a delay file for each flavour and corner, and checks each file in its header and on its values.
+
+| input | path |
+|---|---|
+| the small design, a 4-bit adder with carry in, a greater-than output and allset = !(a[3] & b[3] & cin) | designs/adder4.v |
+| its constraints: a virtual clock, input and output delays, a 20 ps input transition and 2 fF on every output | designs/adder4.sdc |
+| the Yosys mapping script | flow/map.tcl |
+| the OpenSTA timing and read-back scripts | flow/sta.tcl, flow/readback.tcl |
+
+| output | path |
+|---|---|
+| mapping library, the written cells of one flavour and corner in one file | build/design/lib/ugrafit_FLAVOUR_CORNER.lib |
+| mapped netlist, one for each flavour | build/design/FLAVOUR/adder4.v |
+| delay file, with the netlist's sha256 beside it | build/design/FLAVOUR/CORNER/adder4.sdf and adder4.sdf.netlist.sha256 |
+| setup (max) and hold (min) reports, 200 paths at most | build/design/FLAVOUR/CORNER/adder4_setup.rpt, adder4_hold.rpt |
+| raised IOPATH entries, and the flow summary | build/reports/raised.csv, build/reports/design.md |
+| manifest | build/manifest.json |
+
+Each flavour is mapped with the tt mapping library of its cells that are written at all three corners, so that no corner's netlist holds a cell that another corner lacks. The mapping library is written outside build/lib, so that signoff never reads a cell twice. The step fails when Yosys or ABC stops, when the netlist holds a cell outside the library, a constant driver, an undriven or doubly driven net, or when Yosys warns. Such a failure fails CI, because an absent cell may shrink the set of cells but never removes a flavour from the flow.
+
+OpenSTA then reads the written per-cell Liberty files of the flavour and corner (not the mapping library), the netlist and the constraints, and writes the delay file with `write_sdf -divider / -no_timestamp -digits 4`. Two edits follow, and both are listed in the log.
+
+1. OpenSTA writes an unconditional non_unate IOPATH (XOR2xp5's A to Y) from whichever input edge it lists last. Each such entry is raised to the larger of its two input-edge delays of the writing session, and every raised entry goes to build/reports/raised.csv and the manifest.
+2. OpenSTA writes a cell's COND entries ahead of its unconditional IOPATH, and its own reader then lets that later entry override every conditional arc of the same pins. The unconditional entry is moved ahead of its COND entries, so that each COND entry sets its own arcs.
+
+The checks of each delay file are the following. Any problem fails the step.
+
+| check | fails when |
+|---|---|
+| range | a slew or load that OpenSTA looks up lies outside the table's index at either end (report_dcalc), or report_check_types -max_slew -max_capacitance finds a violation |
+| header | SDFVERSION is missing, DESIGN is not adder4, DIVIDER is not `/`, TIMESCALE differs from the Liberty time_unit, VOLTAGE, PROCESS or TEMPERATURE differ from the corner, a CELL instance is not in the netlist or an instance of the netlist has no CELL (reference document on SDF, sections 3.1 and 3.5) |
+| netlist checksum | the sha256 beside the file differs from the netlist's |
+| read-back | a fresh OpenSTA session warns when it reads the file, leaves a cell arc without an annotation, or annotates an arc with a delay that differs from the file's value converted by its TIMESCALE, or from the writing session's delay for that arc and edge (the larger input edge for an unconditional non_unate entry), by more than the file's rounding |
+
+The manifest (reference document on three-corner delay files, section 5.3) records the command line and seed, the commit, the deck hash (the deck templates and the rewritten subcircuits of every written cell), the corner table as it was read, the versions of ngspice, OpenSTA, Yosys and Icarus, the size and sha256 of every file that the characterisation and the flow wrote, every delay file with its flavour, corner, netlist, netlist checksum and Liberty files, and every raised entry. `make test` reads it back with `python3 -m ugrafit.flow.manifest check build/manifest.json`, which fails on a missing or changed file.
+
+### Flow results
+
+The three netlists are the same 30 cells: AOI22xp33 2, INVx1 5, MAJIxp5 4, NAND2xp33 1, NAND3xp33 1, NOR2xp33 6, OAI21xp5 2 and XOR2xp5 9. INVx8 and the buffers are written in every flavour, so ABC takes none of them. The figures below come from `python3 -m ugrafit design` run on the code of commit 74e4360, on the library of the results above (build/reports/design.md). Every check passed on all nine delay files, 1404 IOPATH entries in all.
+
+| flavour | corner | IOPATH entries checked | raised | worst setup path (ps) |
+|---|---|---|---|---|
+| R | tt | 156 | 8 | 119.03 to sum[3] |
+| R | ss | 156 | 8 | 180.09 to sum[3] |
+| R | ff | 156 | 8 | 85.68 to sum[3] |
+| L | tt | 156 | 8 | 93.39 to sum[3] |
+| L | ss | 156 | 8 | 134.47 to sum[3] |
+| L | ff | 156 | 8 | 70.54 to sum[3] |
+| SL | tt | 156 | 8 | 77.61 to sum[3] |
+| SL | ss | 156 | 8 | 107.73 to sum[3] |
+| SL | ff | 156 | 8 | 60.89 to sum[3] |
+
+Each raised entry is an unconditional XOR2xp5 IOPATH whose rise value OpenSTA had written from the faster input edge.
+
 ## Planted faults
 
 Each fault that the statement of work names is a `[[fault]]` entry in signoff/asap7.toml, and signoff plants it in a copy of the project.
@@ -110,6 +166,7 @@ Each fault that the statement of work names is a `[[fault]]` entry in signoff/as
 | fault | patch | caught by |
 |---|---|---|
 | the ss and ff model files swapped in the corner table | tests/faults/swap_ss_ff.patch, then NAND3xp33_ASAP7_75t_R is rebuilt at ss and ff | signoff's arcs check, whose runs load the SS models at ss |
+| the delay file's TIMESCALE off by 1000 | tests/faults/sdf_timescale.py rewrites (TIMESCALE 1ps) as (TIMESCALE 1ns) in build/design/R/tt/adder4.sdf, leaving every number as it is | `python3 -m ugrafit readback --flavour R --corner tt`, on values ("value mismatch"), because OpenSTA applies TIMESCALE |
 
 ## Commands
 
@@ -117,6 +174,9 @@ Each fault that the statement of work names is a `[[fault]]` entry in signoff/as
 |---|---|
 | `python3 -m ugrafit characterize --cells CELL ... --corners tt ss ff` | the compact method |
 | `python3 -m ugrafit characterize --direct --cells CELL ...` | full-grid direct mode into build/direct, every table entry a run |
+| `python3 -m ugrafit design` | the design flow on the written library, with the manifest |
+| `python3 -m ugrafit readback --flavour R --corner tt` | the read-back check of one delay file alone |
+| `python3 -m ugrafit.flow.manifest check build/manifest.json` | reads the manifest back against the files |
 | `python3 -m ugrafit study collect` and `study evaluate` | the form study |
 | `make deck-difference` | runs signoff's arcs check on the direct library and writes reports/deck_difference.md |
 | `make report` | draws the histograms from build/reports/heldout.csv and signoff's reference tables (needs matplotlib) |
