@@ -22,16 +22,17 @@ work that changed the plan added C1 to C12.
      - high
      - The Icarus check compares with the SDF's own values along the sensitised arcs. The read-back
        check requires the larger input edge (D1).
-     - Read-back: tests/test_design_flow.py. The Icarus check is not built yet
-       (ugrafit:build:icarus-annotation).
+     - Read-back: tests/test_design_flow.py. Icarus: tests/test_icarus.py (a delay just past 0.5 ps and
+       1% in both directions, the XOR2xp5 case with COND entries in both orders); the back-annotation of
+       every delay file in ``ugrafit design``.
    * - O2
      - Icarus 13 ignores the SDF TIMESCALE, so a file off by 1000 annotates the same delays.
      - high
      - The read-back check in OpenSTA, which applies TIMESCALE, is the check that the fault entry
        names. The header check holds TIMESCALE to the cell models' unit.
      - tests/test_sta.py (a file whose TIMESCALE is off by 1000 fails on values); signoff's fault
-       ``sdf_timescale``, caught by ``ugrafit readback`` on values. The header check against the cell
-       models' unit waits for the models (ugrafit:build:icarus-annotation).
+       ``sdf_timescale``, caught by ``ugrafit readback`` on values; the header check holds TIMESCALE to
+       the cell models' unit (tests/test_sdf.py).
    * - O3
      - With one worst-case table per arc, OpenSTA charges XOR2xp5 its slowest side state while every
        sensitising vector forces one state: 8 ps at tt and 12 ps at ss on one stage.

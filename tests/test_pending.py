@@ -41,7 +41,8 @@ def test_committed_list_is_clean():
 
 def test_built_steps_are_the_ones_named():
     assert set(BUILT) == {"corner-table", "kit-header", "heldout-check", "design-review-table", "fault-swap-ss-ff", "histograms",
-                          "yosys-mapping", "sdf", "sdf-readback", "sdf-header-check", "manifest", "fault-sdf-timescale"}
+                          "yosys-mapping", "sdf", "sdf-readback", "sdf-header-check", "manifest", "fault-sdf-timescale",
+                          "icarus-annotation"}
 
 
 # Good list

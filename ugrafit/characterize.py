@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import liberty, logic, model, study, tables
+from . import liberty, logic, model, study, tables, verilog
 from .errors import FitError, TableError
 from .spice import arcrun
 from .spice.engine import SpiceError
@@ -348,7 +348,8 @@ def clear(out, setups):
         if (out / name).exists():
             shutil.rmtree(out / name)
     for setup in setups:
-        for path in (out / "lib" / setup.corner.name / f"{setup.cell.name}.lib", out / "models" / setup.corner.name / f"{setup.cell.name}.json"):
+        for path in (out / "lib" / setup.corner.name / f"{setup.cell.name}.lib", out / "models" / setup.corner.name / f"{setup.cell.name}.json",
+                     out / "verilog" / f"{setup.cell.name}.v"):
             path.unlink(missing_ok=True)
 
 
@@ -451,6 +452,16 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
         outcome["written"].append((setup, path, error))
         outcome["models"] += [(setup, group) for group in groups]
         views.append((setup.corner.name, view))
+        log(f"wrote {path}")
+
+    # Write one Verilog model of each written cell, its delays from the tt tables where the cell has them
+    chosen = {}
+    for corner, view in views:
+        if view.name not in chosen or corner == "tt":
+            chosen[view.name] = view
+    functions = {setup.cell.name: setup.cell.function for setup in setups}
+    for name, view in chosen.items():
+        path = verilog.write_model(out / "verilog" / f"{name}.v", name, functions[name], view)
         log(f"wrote {path}")
 
     # Check the index floors

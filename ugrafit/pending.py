@@ -9,7 +9,7 @@ from .corners import read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ("corner-table", "kit-header", "heldout-check", "design-review-table", "fault-swap-ss-ff", "histograms", "yosys-mapping",
-         "sdf", "sdf-readback", "sdf-header-check", "manifest", "fault-sdf-timescale")
+         "sdf", "sdf-readback", "sdf-header-check", "manifest", "fault-sdf-timescale", "icarus-annotation")
 GATE_WORDS = ("arcs", "reference", "median", "heldout", "held-out", "paths")
 NOT_BUILT = "not built yet"
 TOOL = "tool:"

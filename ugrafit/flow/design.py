@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .. import corners as corner_table
 from ..errors import UgrafitError
-from . import mapping, sdf, sta
+from . import icarus, mapping, sdf, sta
 from .netlist import read_netlist
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -84,17 +84,22 @@ def timing_step(build, flavour, corner, cells, netlist, log=print):
     delay_file.write_text(sta.unconditional_first(delay_file.read_text()))
     sdf.write_checksum(delay_file, netlist)
 
-    # Check the header
+    # Check the header against the Liberty time unit and the cell models' own
     module = read_netlist(netlist, TOP)
-    unit = time_unit_ps(libraries[0])
-    problems += sdf.check_header(delay_file, TOP, DIVIDER, unit, unit, corner_figures(libraries[0], corner), module.instance_names())
+    models = sorted({build / "verilog" / f"{instance.cell}.v" for instance in module.instances})
+    problems += sdf.check_header(delay_file, TOP, DIVIDER, time_unit_ps(libraries[0]), icarus.model_unit_ps(models),
+                                 corner_figures(libraries[0], corner), module.instance_names())
     problems += sdf.check_checksum(delay_file, netlist)
 
-    # Read it back
+    # Read it back, then annotate it in Icarus
     entries, more = readback_step(build, flavour, corner.name, cells, netlist)
     problems += more
+    rows, more = icarus.check(build, flavour, corner.name, log=log)
+    problems += more
+    worst = max((abs(row.difference_ps) for row in rows), default=float("nan"))
     return {"flavour": flavour, "corner": corner.name, "sdf": delay_file, "netlist": netlist, "liberty": libraries,
-            "iopaths": len(entries), "raised": raised, "problems": problems, "setup": worst_path(out / f"{TOP}_setup.rpt")}
+            "iopaths": len(entries), "raised": raised, "problems": problems, "setup": worst_path(out / f"{TOP}_setup.rpt"),
+            "icarus": (len({row.vector for row in rows}), len(rows), worst)}
 
 
 def readback_step(build, flavour, corner, cells, netlist):
@@ -138,8 +143,10 @@ def run(build="build", flavours=FLAVOURS, corner_file=ROOT / "corners.toml", log
             result = timing_step(build, flavour, table[name], cells, netlist, log)
             results.append(result)
             endpoint, arrival, slack = result["setup"]
+            vectors, transitions, worst = result["icarus"]
             log(f"timed {flavour} {name}: {result['iopaths']} IOPATH entries, {len(result['raised'])} raised, worst setup path "
-                f"{arrival:.2f} ps to {endpoint}, {len(result['problems'])} problems")
+                f"{arrival:.2f} ps to {endpoint}, Icarus {transitions} transitions of {vectors} vectors within {worst:.4f} ps, "
+                f"{len(result['problems'])} problems")
             for problem in result["problems"]:
                 log(f"  {problem}")
     return results, mapped, table
@@ -157,12 +164,13 @@ def write_report(results, mapped, build):
     lines = ["# Design flow", "", "| flavour | cells in the netlist |", "|---|---|"]
     for flavour, (_, _, counts) in mapped.items():
         lines.append(f"| {flavour} | {', '.join(f'{kind} {count}' for kind, count in sorted(counts.items()))} |")
-    lines += ["", "| flavour | corner | IOPATH entries checked | raised | worst setup path (ps) | endpoint | problems |",
-              "|---|---|---|---|---|---|---|"]
+    lines += ["", "| flavour | corner | IOPATH entries checked | raised | worst setup path (ps) | endpoint | Icarus vectors | "
+              "Icarus transitions compared | worst Icarus difference (ps) | problems |", "|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         endpoint, arrival, _ = result["setup"]
+        vectors, transitions, worst = result["icarus"]
         lines.append(f"| {result['flavour']} | {result['corner']} | {result['iopaths']} | {len(result['raised'])} | {arrival:.2f} | "
-                     f"{endpoint} | {len(result['problems'])} |")
+                     f"{endpoint} | {vectors} | {transitions} | {worst:.4f} | {len(result['problems'])} |")
     (folder / "design.md").write_text("\n".join(lines) + "\n")
 
 
@@ -182,8 +190,9 @@ def write_manifest(build, results, table, command, seed):
     build = Path(build)
     reports = ("heldout.csv", "models.csv", "runs.csv", "absent.csv", "floors.csv", "characterisation.md", "written.json",
                "design.md", "raised.csv")
-    files = sorted([path for pattern in ("lib/*/*.lib", "models/*/*.json", "design/lib/*.lib", "design/*/*.v", "design/*/*/*.sdf",
-                                         "design/*/*/*.sha256", "design/*/*/*.rpt") for path in build.glob(pattern)]
+    files = sorted([path for pattern in ("lib/*/*.lib", "models/*/*.json", "verilog/*.v", "design/lib/*.lib", "design/*/*.v",
+                                         "design/*/*/*.sdf", "design/*/*/*.sha256", "design/*/*/*.rpt", "design/*/*/icarus_delays.csv")
+                   for path in build.glob(pattern)]
                    + [build / "reports" / name for name in reports])
     entries = [{"flavour": result["flavour"], "corner": result["corner"], "sdf": result["sdf"], "netlist": result["netlist"],
                 "netlist_sha256": digest(result["netlist"]), "liberty": result["liberty"]} for result in results]

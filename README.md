@@ -12,6 +12,7 @@ You need these tools on the machine. They are not fetched by the project.
 | the ASAP7 kit in `$PDK_ROOT` (default /opt/pdk) | transistor netlists (.sp), device models and bsimcmg.osdi |
 | OpenROAD flow scripts in `$FLOW_HOME` (default /opt/orfs/flow) | the kit Liberty headers and the LEF cell areas |
 | OpenSTA (`sta`) and Yosys | the design flow, and reading the written Liberty in the tests |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the back-annotation check |
 | `signoff` | the project's sign-off |
 | Python 3.11 with numpy and scipy, and pytest for the tests | ugra-fit itself |
 
@@ -120,6 +121,8 @@ Each arc and side state took 25 fit points and 6 held-out points, 53.8 fit trans
 | mapped netlist, one for each flavour | build/design/FLAVOUR/adder4.v |
 | delay file, with the netlist's sha256 beside it | build/design/FLAVOUR/CORNER/adder4.sdf and adder4.sdf.netlist.sha256 |
 | setup (max) and hold (min) reports, 200 paths at most | build/design/FLAVOUR/CORNER/adder4_setup.rpt, adder4_hold.rpt |
+| Verilog cell models | build/verilog/CELL.v |
+| the compared Icarus transitions | build/design/FLAVOUR/CORNER/icarus_delays.csv |
 | raised IOPATH entries, and the flow summary | build/reports/raised.csv, build/reports/design.md |
 | manifest | build/manifest.json |
 
@@ -135,9 +138,18 @@ The checks of each delay file are the following. Any problem fails the step.
 | check | fails when |
 |---|---|
 | range | a slew or load that OpenSTA looks up lies outside the table's index at either end (report_dcalc), or report_check_types -max_slew -max_capacitance finds a violation |
-| header | SDFVERSION is missing, DESIGN is not adder4, DIVIDER is not `/`, TIMESCALE differs from the Liberty time_unit, VOLTAGE, PROCESS or TEMPERATURE differ from the corner, a CELL instance is not in the netlist or an instance of the netlist has no CELL (reference document on SDF, sections 3.1 and 3.5) |
+| header | SDFVERSION is missing, DESIGN is not adder4, DIVIDER is not `/`, TIMESCALE differs from the Liberty time_unit or the models' `timescale unit, VOLTAGE, PROCESS or TEMPERATURE differ from the corner, a CELL instance is not in the netlist or an instance of the netlist has no CELL (reference document on SDF, sections 3.1 and 3.5) |
 | netlist checksum | the sha256 beside the file differs from the netlist's |
+| back-annotation | Icarus prints an SDF message outside the expected patterns, or a transition that the delay file's values do not give within 0.5 ps or 1% |
 | read-back | a fresh OpenSTA session warns when it reads the file, leaves a cell arc without an annotation, or annotates an arc with a delay that differs from the file's value converted by its TIMESCALE, or from the writing session's delay for that arc and edge (the larger input edge for an unconditional non_unate entry), by more than the file's rounding |
+
+### Back-annotation in Icarus
+
+Every written cell also has a Verilog model, build/verilog/CELL.v, with `timescale 1ps/1fs, its function as gate primitives and one parallel path (A => Y) for each input. Its rise and fall delays are the values of the unconditional tables at the middle point of their indices, from the tt tables where the cell is written at tt, so that they lie within the tables' range. The precision is 1 fs because Icarus rounds every annotated delay to the precision. signoff/asap7.toml names the models in [library] verilog, so signoff's logic check runs them against the transistors and its liberty check holds their delays to the tables.
+
+For each flavour and corner the netlist, the models of its cells and a testbench made from flow/testbench.v.tmpl are compiled with `iverilog -T max -gspecify -ginterconnect` and annotated with `$sdf_annotate` from the delivered delay file. The testbench toggles one input at a time, 36 vectors in all, which switch every instance both ways, and prints the time of every output transition from its input edge in fs. vvp runs with -sdf-verbose, and every SDF message it prints must match one of the expected patterns of ugrafit/flow/icarus.py, each with its reason. The check evaluates the same vectors over the netlist with the delay file's values and fails unless every printed transition agrees with an expected one within 0.5 ps or 1%, whichever is larger.
+
+Icarus 13 parses every COND IOPATH, warns "COND not supported" and applies none of them. It annotates the unconditional IOPATH whether that entry stands before or after the COND entries, and without an unconditional entry the model keeps its own specify delays. On one XOR2xp5_ASAP7_75t_R with made-up values (tests/cases/icarus), A to Y took the unconditional 20 and 30 ps where the COND entries held 40 to 70 ps. The check therefore sums the unconditional values along each path. Icarus also ignores TIMESCALE and applies every number in the models' unit, so the header check holds TIMESCALE to the models' `timescale unit as well as to the Liberty time_unit.
 
 The manifest (reference document on three-corner delay files, section 5.3) records the command line and seed, the commit, the deck hash (the deck templates and the rewritten subcircuits of every written cell), the corner table as it was read, the versions of ngspice, OpenSTA, Yosys and Icarus, the size and sha256 of every file that the characterisation and the flow wrote, every delay file with its flavour, corner, netlist, netlist checksum and Liberty files, and every raised entry. `make test` reads it back with `python3 -m ugrafit.flow.manifest check build/manifest.json`, which fails on a missing or changed file.
 
