@@ -5,7 +5,7 @@ The plan was reviewed before any design work, against the statement of work, by 
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
 second review of the plan added cases S1 to S3, the review of the design flow added D1 to D5, and later
-work that changed the plan added C1 to C12.
+work that changed the plan added C1 to C14.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,9 @@ work that changed the plan added C1 to C12.
      - Every side state of an arc with more than one gets its own timing group with ``when`` and
        ``sdf_cond``, beside the unconditional group. The path check will time each vector under
        case analysis.
-     - Groups: ``characterize.cell_view``, read by signoff's liberty check. Path check not built yet
-       (ugrafit:build:timed-paths).
+     - Groups: ``characterize.cell_view``, read by signoff's liberty check. tests/test_paths.py (the
+       sum-bit path through XOR2xp5, whose unconditional delay is larger than the conditional one); the
+       path check of ``ugrafit design`` (build/reports/paths.md).
    * - O4
      - Without ``default_operating_conditions`` OpenSTA writes no VOLTAGE, PROCESS or TEMPERATURE
        into the SDF.
@@ -108,7 +109,8 @@ work that changed the plan added C1 to C12.
      - A 2 ps floor on 12 ps stages allows 17% on a path.
      - medium
      - Conditional groups, the extended load index and the 10% gate on the whole path.
-     - Not built yet (ugrafit:build:timed-paths).
+     - The path check of ``ugrafit design``: worst error -5.50% at R ss over 126 vectors; tests/test_paths.py
+       (a path just past and just within 10% in both directions).
    * - B5
      - The CI budget left out the faults, the paths and the tests.
      - medium
@@ -236,6 +238,22 @@ work that changed the plan added C1 to C12.
      - After write_sdf each unconditional entry is moved ahead of the COND entries of its pins, and the
        read-back check compares every conditional arc with the writing session.
      - tests/test_sta.py; the read-back of every delay file in ``ugrafit design``.
+   * - C13
+     - With ``sta_cond_default_arcs_enabled`` at 0, OpenSTA 3.1.0 also disables OAI21xp5's A1 and A2
+       arcs, which have no ``when`` group because each has one side state, and finds no path through
+       them (every path to cout).
+     - medium
+     - Those vectors are timed with the variable at 1, under the same check of the arcs of every stage,
+       and the report marks them.
+     - tests/test_paths.py; the column default arcs of build/reports/paths.csv.
+   * - C14
+     - The unconditional delay of a timed path lay below ngspice on 74 of 126 vectors, down to -4.96%
+       (R ss, to cout), although every stage takes its worst side state: a stage driven by a real gate
+       runs slower than its table, which a straight ramp of the same 10 to 90% slew made.
+     - medium
+     - None in this work. The conditional delays stay within the 10% bound (worst -5.50%). The property
+       stands on signoff/pending as ugrafit:unmet:unconditional-pessimism with its figure.
+     - tests/test_paths.py keeps the worst R tt path as a listed miss (strict, so a pass would show).
    * - D1
      - OpenSTA writes the last arc of a non_unate IOPATH, not the larger: 32.15 ps at tt on the sum bit
        where A rise to Y rise takes 33.63 ps.
@@ -265,8 +283,11 @@ work that changed the plan added C1 to C12.
      - OpenSTA keeps the unconditional group enabled beside the ``when`` groups unless
        ``sta_cond_default_arcs_enabled`` is 0, so case analysis still takes the worst state.
      - high
-     - The per-vector sessions of the path check set it to 0.
-     - Not built yet (ugrafit:build:timed-paths).
+     - The per-vector sessions of the path check set it to 0, and the check reads report_edges of every
+       stage and fails unless the stage was timed through the one ``when`` group of its side state. With
+       every side input set by case analysis, OpenSTA 3.1.0 disabled the unconditional group whatever the
+       variable said, so the finding shows only where a side input is left unset.
+     - tests/test_paths.py (a stage timed through the unconditional arc fails).
    * - D5
      - With one buffer and one two-input gate, one listed miss of a mapping cell would stop its
        flavour's mapping.

@@ -42,7 +42,7 @@ def test_committed_list_is_clean():
 def test_built_steps_are_the_ones_named():
     assert set(BUILT) == {"corner-table", "kit-header", "heldout-check", "design-review-table", "fault-swap-ss-ff", "histograms",
                           "yosys-mapping", "sdf", "sdf-readback", "sdf-header-check", "manifest", "fault-sdf-timescale",
-                          "icarus-annotation"}
+                          "icarus-annotation", "timed-paths"}
 
 
 # Good list
@@ -118,6 +118,8 @@ def test_nokit_corner_is_a_problem():
     ("asap7:arcs:INVx8_ASAP7_75t_R/ff   tool: signoff aborts", ("accuracy gate",)),
     ("ugrafit:budget:fit-runs           over the budget", ("measured figure",)),
     ("ugrafit:budget:heldout-runs       8 held-out runs", ("accuracy gate",)),
+    ("ugrafit:unmet:unconditional-pessimism   below ngspice", ("measured figure",)),
+    ("ugrafit:unmet:paths-pessimism     -4.96% at R ss", ("accuracy gate",)),
 ])
 def test_bad_row(tmp_path, row, words):
     problems = check_pending(written(tmp_path, f"# one row\n{row}\n"))
@@ -130,10 +132,11 @@ def test_bad_row(tmp_path, row, words):
 @pytest.mark.parametrize("row", [
     "asap7:liberty:INVx8_ASAP7_75t_SL/ff/present   fit failed at 320 ps",
     "asap7:liberty:AOI22xp33_ASAP7_75t_L/*/present   not built yet",
-    "ugrafit:build:timed-paths         not built yet",
+    "ugrafit:build:spef                not built yet",
     "ugrafit:build:spef\tnot built yet: per-corner SPEF",
     "asap7:logic:INVx8_ASAP7_75t_R/tt   tool: signoff reads the wrong kit file",
     "ugrafit:budget:transients-per-point   2.2 transients a point, over the budget of 1",
+    "ugrafit:unmet:unconditional-pessimism   the unconditional delay lies up to 4.96% below ngspice",
 ])
 def test_good_row(tmp_path, row):
     assert check_pending(written(tmp_path, f"\n  # indented comment\n{row}\n")) == []

@@ -66,10 +66,18 @@ def command_deck_difference(args):
 
 def command_design(args):
     from .flow import design
-    results, mapped, table = design.run(args.build, args.flavours, args.corner_table, log=lambda text: print(text, flush=True))
+    from .flow import paths
+    log = lambda text: print(text, flush=True)  # noqa: E731
+    results, mapped, table = design.run(args.build, args.flavours, args.corner_table, log=log)
     design.write_report(results, mapped, args.build)
-    design.write_manifest(args.build, results, table, sys.argv, args.seed)
     problems = [problem for result in results for problem in result["problems"]]
+
+    # Time whole paths in ngspice, then list every file written
+    rows, more = paths.run(args.build, workers=args.jobs, log=log)
+    problems += more
+    for miss in paths.pessimism_misses(rows):
+        print(f"listed miss: {miss}", flush=True)
+    design.write_manifest(args.build, results, table, sys.argv, args.seed)
     print(f"design flow: {len(results)} delay files, {sum(result['iopaths'] for result in results)} IOPATH entries checked, "
           f"{sum(len(result['raised']) for result in results)} raised, {len(problems)} problems", flush=True)
     if problems:

@@ -9,14 +9,14 @@ from .corners import read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ("corner-table", "kit-header", "heldout-check", "design-review-table", "fault-swap-ss-ff", "histograms", "yosys-mapping",
-         "sdf", "sdf-readback", "sdf-header-check", "manifest", "fault-sdf-timescale", "icarus-annotation")
+         "sdf", "sdf-readback", "sdf-header-check", "manifest", "fault-sdf-timescale", "icarus-annotation", "timed-paths")
 GATE_WORDS = ("arcs", "reference", "median", "heldout", "held-out", "paths")
 NOT_BUILT = "not built yet"
 TOOL = "tool:"
 KEY = re.compile(r"[A-Za-z0-9_:./*-]+")
 PRESENT = re.compile(r"asap7:liberty:([^/]+)/([^/]+)/present")
 STEP = re.compile(r"ugrafit:build:([a-z0-9]+(?:-[a-z0-9]+)*)")
-BUDGET = re.compile(r"ugrafit:budget:([a-z0-9]+(?:-[a-z0-9]+)*)")
+BUDGET = re.compile(r"ugrafit:(?:budget|unmet):([a-z0-9]+(?:-[a-z0-9]+)*)")
 FIGURE = re.compile(r"\d")
 
 
@@ -91,10 +91,10 @@ def _problem(key, reason, cells, corners):
             return f"{key}: step {match.group(1)} is built and must leave the list"
         return None
 
-    # Budget of the plan not met yet, with its measured figure
+    # Budget or property of the plan not met yet, with its measured figure
     if BUDGET.fullmatch(key) and not _gate(key):
         if not FIGURE.search(reason):
-            return f"{key}: a budget row must give its measured figure, not {reason!r}"
+            return f"{key}: a budget or unmet row must give its measured figure, not {reason!r}"
         return None
 
     if _gate(key):
@@ -102,7 +102,7 @@ def _problem(key, reason, cells, corners):
                 f"stays out of its library and stands as asap7:liberty:CELL/CORNER/present")
     if match:
         return f"{key}: a step on the list must give the reason '{NOT_BUILT}', not {reason!r}"
-    return f"{key}: not a form the list allows (a cell's present row, a step {NOT_BUILT}, a budget with its figure, or a '{TOOL}' reason)"
+    return f"{key}: not a form the list allows (a cell's present row, a step {NOT_BUILT}, a budget or unmet property with its figure, or a '{TOOL}' reason)"
 
 
 def check_pending(path, cells=ROOT / "cells.toml", corners=ROOT / "corners.toml"):

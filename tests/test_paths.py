@@ -1,0 +1,560 @@
+# Timed paths: sensitisation, OpenSTA arcs and the comparison with ngspice
+
+import dataclasses
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from test_build_outputs import bilinear, liberty_table, numbers, one, read_liberty
+from ugrafit import catalogue, corners, setup
+from ugrafit.errors import MeasureError, UgrafitError
+from ugrafit.flow import paths
+from ugrafit.spice import arcrun
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = Path(os.environ.get("UGRAFIT_BUILD", ROOT / "build"))
+CASES = ROOT / "tests" / "cases" / "paths"
+CATALOGUE = catalogue.load_catalogue(ROOT / "cells.toml")
+VDD = 0.7
+FIGURES = {**{f"{kind}_threshold_pct_{edge}": 50.0 for kind in ("input", "output") for edge in ("rise", "fall")},
+           **{f"slew_lower_threshold_pct_{edge}": 10.0 for edge in ("rise", "fall")},
+           **{f"slew_upper_threshold_pct_{edge}": 90.0 for edge in ("rise", "fall")}, "slew_derate_from_library": 1.0}
+
+
+def needed(path):
+    if not path.exists():
+        pytest.fail(f"{path} is missing; run 'make' (ugrafit characterize and ugrafit design) before these tests", pytrace=False)
+    return path
+
+
+def tiny():
+    return paths.Design(CASES / "tiny.v", "tiny", CATALOGUE)
+
+
+def tiny_path():
+    found = paths.read_paths(CASES / "tiny_setup.rpt")
+    return next(timed for timed in found if timed.end == "y")
+
+
+def tiny_vector(levels=(("b", 1), ("c", 1))):
+    design, timed = tiny(), tiny_path()
+    return paths.Vector("a", tuple(levels), paths.sensitisation(design, timed, levels))
+
+
+# Comparison with made-up figures
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_error_just_within_and_just_past_the_bound(sign):
+    simulated = 100.0
+    for conditional, failing in ((simulated * (1 + sign * 0.0999), False), (simulated * (1 + sign * 0.1001), True)):
+        error, _, problems = paths.compare(conditional, 130.0, simulated)
+        print(f"conditional {conditional:.2f} ps against ngspice {simulated:.2f} ps: {error:+.3f}%, {problems}")
+        assert bool(problems) == failing
+        assert error == pytest.approx(100 * (conditional - simulated) / simulated)
+    assert "+10.01%" in problems[0] or "-10.01%" in problems[0]
+
+
+def test_pessimism_below_ngspice_is_a_listed_miss():
+    _, pessimism, problems = paths.compare(100.0, 99.9, 100.0)
+    print(f"unconditional 99.9 ps against ngspice 100 ps: {pessimism:+.2f}%, {problems}")
+    assert pessimism == pytest.approx(-0.1)
+    assert problems == []
+    rows = [{"flavour": "R", "corner": "tt", "path": 1, "start": "a[0]", "end": "cout", "vector": "b=0", "status": "compared",
+             "sta_unconditional_ps": f"{unconditional:.4f}", "ngspice_ps": "100.0000", "pessimism_pct": f"{unconditional - 100.0:.3f}"}
+            for unconditional in (99.9, 100.0)]
+    for ordered in (rows, rows[::-1]):
+        misses = paths.pessimism_misses(ordered)
+        assert len(misses) == 1 and "unconditional 99.90 ps below ngspice 100.00 ps (-0.10%)" in misses[0]
+
+
+@pytest.mark.parametrize("values, worst", [((-3.0, 5.0), 5.0), ((5.0, -3.0), 5.0), ((-7.0, 5.0), -7.0), ((5.0, -7.0), -7.0)])
+def test_worst_error_of_unequal_rows(values, worst):
+    rows = [{"status": "compared", "error_pct": f"{value:.3f}"} for value in values]
+    rows.append({"status": "failed", "error_pct": ""})
+    picked = paths.worst_row(rows)
+    print(f"errors {values}: worst {picked['error_pct']}")
+    assert float(picked["error_pct"]) == worst
+
+
+@pytest.mark.parametrize("figures", [(float("nan"), 100.0, 100.0), (None, 100.0, 100.0), (100.0, "100", 100.0),
+                                     (100.0, 100.0, 0.0), (100.0, 100.0, -5.0), (100.0, 100.0, float("inf"))])
+def test_garbled_figures_fail(figures):
+    with pytest.raises(paths.PathError):
+        paths.compare(*figures)
+
+
+@pytest.mark.parametrize("answer", [{"name": "run", "error": "transient aborted"}, {"name": "run", "results": []},
+                                    {"name": "run", "results": [{"delay": float("nan"), "stages": []}]},
+                                    {"name": "run", "results": [{"delay": -3.0, "stages": []}]},
+                                    {"name": "run", "results": [{"stages": []}]}, "garbled", {"results": []}])
+def test_missing_or_garbled_ngspice_result_fails(answer):
+    with pytest.raises(paths.PathError):
+        paths.spice_delay(answer, 0)
+    assert paths.spice_delay({"name": "run", "results": [{"delay": 50.5, "stages": [10.0]}]}, 0) == (50.5, [10.0])
+
+
+# Waveform measurement by hand
+
+def ramp(time, middle, slew, rising):
+    """A linear edge whose 10 to 90% time is slew, crossing 50% at middle."""
+    fraction = np.clip((time - middle) / (slew / 0.8) + 0.5, 0.0, 1.0)
+    return VDD * (fraction if rising else 1 - fraction)
+
+
+def tiny_job():
+    job = {"name": "tiny", "vdd": VDD, "swing": (25.0, 25.0), "figures": FIGURES,
+           "low": [("n_a", 0), ("n_n1", 1), ("n_n2", 0), ("n_y", 1)], "high": [("n_a", 1), ("n_n1", 0), ("n_n2", 1), ("n_y", 0)],
+           "sides": [("n_b", 1), ("n_c", 1)],
+           "requests": [{"edge": "rise", "points": [("n_a", "rise", "input"), ("n_n1", "fall", "output"), ("n_n1", "fall", "input"),
+                                                    ("n_n2", "rise", "output"), ("n_n2", "rise", "input"), ("n_y", "fall", "output"),
+                                                    ("n_y", "fall", "output")]}]}
+    return job
+
+
+def tiny_waves(window=100.0):
+    """Waveforms of the tiny path: stages of 10, 25 and 15.5 ps after the input's 50% crossing at 22.5 ps."""
+    time = np.arange(0.0, 2 * window + 60.0 + 0.05, 0.1)
+    turn = paths.LEAD + 25.0 + window
+    waves = {"time": time * 1e-12}
+    points, _ = paths.ramp_points(tiny_job(), window)
+    waves["n_a"] = np.interp(time * 1e-12, [moment for moment, _ in points], [level for _, level in points])
+    for name, at, rising in (("n_n1", 10.0, False), ("n_n2", 35.0, True), ("n_y", 50.5, False)):
+        up = ramp(time, paths.LEAD + 12.5 + at, 20.0, rising)
+        down = ramp(time, turn + 12.5 + at, 20.0, not rising)
+        waves[name] = np.minimum(up, down) if rising else np.maximum(up, down)
+    waves["n_b"] = np.full_like(time, VDD)
+    waves["n_c"] = np.full_like(time, VDD)
+    return waves
+
+
+def test_measured_delays_equal_the_hand_calculation():
+    (result,) = paths.measure_run(tiny_job(), tiny_waves(), 100.0)
+    print(f"path {result['delay']:.6f} ps, stages {[round(value, 6) for value in result['stages']]}")
+    assert result["delay"] == pytest.approx(50.5, abs=1e-6)
+    assert result["stages"] == pytest.approx([10.0, 25.0, 15.5], abs=1e-6)
+
+
+def test_swapped_output_edge_fails():
+    job = tiny_job()
+    job["requests"][0]["points"][-1] = ("n_y", "rise", "output")
+    with pytest.raises(MeasureError):
+        paths.measure_run(job, tiny_waves(), 100.0)
+
+
+def test_output_that_never_switches_fails():
+    waves = tiny_waves()
+    waves["n_y"] = np.full_like(waves["n_y"], VDD)
+    with pytest.raises(MeasureError):
+        paths.measure_run(tiny_job(), waves, 100.0)
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "nan", "no time", "time backwards", "side moves", "ends early"])
+def test_missing_or_garbled_waveform_fails(damage):
+    waves = tiny_waves()
+    if damage == "missing":
+        del waves["n_y"]
+    elif damage == "short":
+        waves["n_y"] = waves["n_y"][:-10]
+    elif damage == "nan":
+        waves["n_y"][500] = np.nan
+    elif damage == "no time":
+        del waves["time"]
+    elif damage == "time backwards":
+        waves["time"][300] = waves["time"][299]
+    elif damage == "side moves":
+        waves["n_b"][700:720] = 0.5
+    else:
+        for name in list(waves):
+            waves[name] = waves[name][:-200]
+    with pytest.raises(paths.PathError):
+        paths.measure_run(tiny_job(), waves, 100.0)
+
+
+# Sensitisation on a small netlist
+
+def test_one_vector_sensitises_the_tiny_path():
+    design, timed = tiny(), tiny_path()
+    found = paths.sensitising_vectors(design, timed)
+    print([(vector.text, vector.states) for vector in found])
+    assert [vector.text for vector in found] == ["b=1 c=1"]
+    assert found[0].states == ((), (("B", 1),), (("B", 1),))
+
+
+@pytest.mark.parametrize("levels, reason", [((("b", 0), ("c", 1)), "not rise"), ((("b", 1), ("c", 0)), "goes 1 to 1")])
+def test_vector_that_does_not_sensitise_fails(levels, reason):
+    with pytest.raises(paths.PathError, match=reason):
+        paths.sensitisation(tiny(), tiny_path(), levels)
+
+
+def test_side_input_that_follows_the_toggled_input_fails():
+    design = tiny()
+    timed = next(timed for timed in paths.read_paths(CASES / "tiny_setup.rpt") if timed.end == "z")
+    assert paths.sensitising_vectors(design, timed) == []
+    with pytest.raises(paths.PathError, match="follows the toggled input"):
+        paths.sensitisation(design, timed, (("b", 1), ("c", 1)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vector_with_more_worst_states_comes_first(order):
+    states = [((), (("B", 0),), ()), ((), (("B", 1),), ())]
+    vectors = [paths.Vector("a", (("b", index),), state, worst) for index, (state, worst) in enumerate(zip(states, (0, 1)))][::order]
+    picked = paths.choose_vectors(vectors + [paths.Vector("a", (("b", 5),), states[1], 1)], 4)
+    print([(vector.text, vector.worst) for vector in picked])
+    assert [vector.worst for vector in picked] == [1, 0]
+    assert picked[0].text == "b=1"
+
+
+def test_unknown_cell_or_missing_netlist_fails(tmp_path):
+    text = (CASES / "tiny.v").read_text().replace("INVx1_ASAP7_75t_R", "INVx9_ASAP7_75t_R")
+    (tmp_path / "bad.v").write_text(text)
+    with pytest.raises(paths.PathError, match="not in the cell catalogue"):
+        paths.Design(tmp_path / "bad.v", "tiny", CATALOGUE)
+    with pytest.raises(paths.PathError, match="does not exist"):
+        paths.Design(tmp_path / "none.v", "tiny", CATALOGUE)
+
+
+# Reports of OpenSTA
+
+def test_report_paths_are_read_longest_first(tmp_path):
+    found = paths.read_paths(CASES / "tiny_setup.rpt")
+    timed = found[0]
+    print(f"{timed.name}: {timed.delay} ps through {timed.through}")
+    assert [item.end for item in found] == ["y", "z"]
+    assert timed.delay == pytest.approx(50.5)
+    assert [stage.delay for stage in timed.stages] == [10.0, 25.0, 15.5]
+    assert [(stage.slew, stage.load) for stage in timed.stages] == [(20.0, 0.9), (12.0, 0.6), (30.0, 2.0)]
+    blocks = (CASES / "tiny_setup.rpt").read_text().split("\n\n\n")
+    (tmp_path / "swapped.rpt").write_text("\n\n\n".join(reversed(blocks[:2])))
+    assert [item.end for item in paths.read_paths(tmp_path / "swapped.rpt")] == ["y", "z"]
+
+
+@pytest.mark.parametrize("damage", ["unparsed", "no arrival", "empty", "missing", "other cell"])
+def test_garbled_report_fails(tmp_path, damage):
+    text = (CASES / "tiny_setup.rpt").read_text()
+    target = tmp_path / "report.rpt"
+    if damage == "unparsed":
+        text = text.replace("0.6000   30.0000   25.0000   40.0000 ^ u2/Y", "0.6000   30.0000   25.0000   ^^ u2/Y")
+    elif damage == "no arrival":
+        text = text.replace("data arrival time", "arrival")
+    elif damage == "empty":
+        text = ""
+    elif damage == "other cell":
+        text = text.replace("^ u2/Y (XOR2xp5_ASAP7_75t_R)", "^ u3/Y (XOR2xp5_ASAP7_75t_R)")
+    if damage != "missing":
+        target.write_text(text)
+    with pytest.raises(paths.PathError):
+        paths.read_paths(target)
+
+
+def test_stage_timed_through_its_when_group_passes():
+    design, timed, vector = tiny(), tiny_path(), tiny_vector()
+    groups = paths.read_groups((CASES / "edges_when.rpt").read_text(), "edges_when.rpt")
+    assert paths.when_problems(design, timed, vector, timed, groups) == []
+
+
+def test_stage_timed_through_the_unconditional_group_fails():
+    design, timed, vector = tiny(), tiny_path(), tiny_vector()
+    groups = paths.read_groups((CASES / "edges_default.rpt").read_text(), "edges_default.rpt")
+    problems = paths.when_problems(design, timed, vector, timed, groups)
+    print(problems)
+    assert problems and "u2 A->Y" in problems[0] and "unconditional" in problems[0]
+
+    # the `when` group disabled too, so the unconditional group alone times the stage
+    text = (CASES / "edges_default.rpt").read_text().replace("  Condition: B\n", "  Disabled by constant\n  Condition: B\n")
+    problems = paths.when_problems(design, timed, vector, timed, paths.read_groups(text, "edited"))
+    print(problems)
+    assert problems and "timed through the unconditional group" in problems[0]
+
+
+def test_stage_timed_through_another_state_or_delay_fails():
+    design, timed = tiny(), tiny_path()
+    groups = paths.read_groups((CASES / "edges_when.rpt").read_text(), "edges_when.rpt")
+    other = paths.Vector("a", (("b", 1), ("c", 1)), ((), (("B", 0),), (("B", 1),)))
+    assert "where the vector sets" in paths.when_problems(design, timed, other, timed, groups)[0]
+    stages = (timed.stages[0], dataclasses.replace(timed.stages[1], delay=26.0), timed.stages[2])
+    slower = dataclasses.replace(timed, stages=stages, delay=timed.delay + 1)
+    assert "is not the enabled group's" in paths.when_problems(design, timed, tiny_vector(), slower, groups)[0]
+
+
+def test_single_state_stage_disabled_as_a_cond_default_arc():
+    design, timed, vector = tiny(), tiny_path(), tiny_vector()
+    groups = paths.read_groups((CASES / "edges_blocked.rpt").read_text(), "edges_blocked.rpt")
+    assert [stage.instance for stage in paths.blocked_defaults(design, timed, groups)] == ["u3"]
+    problems = paths.when_problems(design, timed, vector, None, groups)
+    print(problems)
+    assert "u3 A->Y (cond_default)" in problems[0]
+
+
+@pytest.mark.parametrize("line", ["  ^ -> v 23.0000", "  Condition: B+C", "B -> Y sequential", "  ^ -> v x:y"])
+def test_garbled_edge_report_fails(line):
+    text = (CASES / "edges_when.rpt").read_text().replace("  ^ -> v 23.0000:23.0000", line)
+    with pytest.raises(paths.PathError):
+        paths.read_groups(text, "edited")
+
+
+# Reports
+
+def made_up_rows():
+    rows = []
+    cases = (("sum[3]", "MAJIxp5_ASAP7_75t_R XOR2xp5_ASAP7_75t_R", -2.0, 1.0), ("sum[2]", "XOR2xp5_ASAP7_75t_R", 3.0, 12.0),
+             ("cout", "OAI21xp5_ASAP7_75t_R", -1.0, -0.5))
+    for order, (end, cells, error, pessimism) in enumerate(cases):
+        conditional = 100.0 * (1 + error / 100)
+        rows.append({"flavour": "R", "corner": "tt", "path": order + 1, "start": "a", "start_edge": "rise", "end": end, "end_edge": "fall",
+                     "through": "u1/A^Yv", "cells": cells, "vector": "b=1", "states": "u1:B", "status": "compared",
+                     "sta_conditional_ps": f"{conditional:.4f}", "sta_unconditional_ps": f"{100.0 * (1 + pessimism / 100):.4f}",
+                     "ngspice_ps": "100.0000", "error_pct": f"{error:.3f}", "pessimism_pct": f"{pessimism:.3f}", "cond_default_arcs": 0,
+                     "sta_stages_ps": "", "ngspice_stages_ps": "", "ngspice_s": "3.00", "order": order})
+    return rows
+
+
+def test_summary_names_what_ran_and_what_did_not(tmp_path):
+    rows = made_up_rows()
+    paths.write_summary(tmp_path, rows, ["R tt path 3: made up"], [("R", "tt", 5, 4, 12.0)], 12.0, 2,
+                        {"R": {"MAJIxp5", "XOR2xp5", "OAI21xp5", "INVx1"}})
+    text = (tmp_path / "paths.md").read_text()
+    print(text)
+    assert "| R | tt | 5 | 4 | 3 | 0 | +3.00 | -0.50 | 1 | 12 |" in text
+    assert "These flavours and corners were not run: R ss, R ff, L tt, L ss, L ff, SL tt, SL ss, SL ff." in text
+    assert "no compared path passes through INVx1" in text
+    assert "| R | tt | a rise to sum[2] fall | b=1 | 103.0000 | 112.0000 | 100.0000 | 3.000 | 12.000 |" in text
+    assert (tmp_path / "paths.png").stat().st_size > 0 and len((tmp_path / "paths.csv").read_text().splitlines()) == 4
+
+
+def test_histogram_without_a_compared_path_fails(tmp_path):
+    rows = [{**row, "status": "failed"} for row in made_up_rows()]
+    with pytest.raises(paths.PathError):
+        paths.draw_histogram(tmp_path / "paths.png", rows)
+
+
+# Constraints and the deck
+
+def test_constraints_of_every_port():
+    transition, load = paths.read_constraints(CASES / "tiny.sdc", ["a", "b", "c"], ["y", "z"])
+    assert transition == {"a": 20.0, "b": 20.0, "c": 30.0}
+    assert load == {"y": 2.0, "z": 2.0}
+
+
+@pytest.mark.parametrize("edit", [("set_input_transition 20", "set_input_transition -rise 20"),
+                                  ("set_load 2 [all_outputs]", "set_load -pin_load 2 [all_outputs]"),
+                                  ("set_load 2 [all_outputs]", "set_load 2 [get_ports {y}]"),
+                                  ("set_load 2 [all_outputs]", "set_driving_cell -lib_cell INVx1_ASAP7_75t_R [all_inputs]"),
+                                  ("set_load 2 [all_outputs]", "set_load two [all_outputs]"),
+                                  ("set_load 2 [all_outputs]", "set_load 2 [all_outputs"),
+                                  ("[get_ports {c}]", "[get_ports {d}]"), (None, None)])
+def test_unreadable_constraint_fails(tmp_path, edit):
+    target = tmp_path / "tiny.sdc"
+    if edit[0] is not None:
+        target.write_text((CASES / "tiny.sdc").read_text().replace(*edit))
+    with pytest.raises(paths.PathError):
+        paths.read_constraints(target, ["a", "b", "c"], ["y", "z"])
+
+
+def test_deck_ramp_and_sources(tmp_path):
+    job = {"design": "adder4", "flavour": "R", "corner": "tt", "toggled": "a", "vector": "b=1 c=0", "models": "/models.pm", "temperature": 25.0,
+           "vdd": VDD, "steady": [("n_b", 1), ("n_c", 0)], "instances": ["xu1 vss vdd n_a n_n1 INVx1_ASAP7_75t_R"],
+           "loads": ["cload_n_y n_y 0 2f"], "swing": (paths.full_swing(20.0, FIGURES, "rise"), paths.full_swing(20.0, FIGURES, "fall"))}
+    deck = paths.render_deck(job, tmp_path / "cells.sp", 100.0)
+    print(deck)
+    assert deck.splitlines()[0].startswith("* ugra-fit path deck: adder4 R at tt, a toggled")
+    assert "vsteady_n_b n_b 0 0.7" in deck and "vsteady_n_c n_c 0 0" in deck
+    assert "xu1 vss vdd n_a n_n1 INVx1_ASAP7_75t_R" in deck and "cload_n_y n_y 0 2f" in deck
+    values = [float(value) for value in re.search(r"vin n_a 0 pwl\((.*)\)", deck).group(1).split()]
+    times, levels = np.array(values[0::2]) * 1e12, np.array(values[1::2])
+    rising = np.interp([0.1 * VDD, 0.9 * VDD], levels[1:3], times[1:3])
+    falling = np.interp([0.1 * VDD, 0.9 * VDD], levels[3:5][::-1], times[3:5][::-1])
+    print(f"rise 10-90% {rising[1] - rising[0]:.4f} ps, fall 90-10% {falling[0] - falling[1]:.4f} ps")
+    assert rising[1] - rising[0] == pytest.approx(20.0)
+    assert falling[0] - falling[1] == pytest.approx(20.0)
+    assert times[3] - times[2] == pytest.approx(100.0)
+
+
+def test_unknown_corner_or_flavour_fails(tmp_path):
+    with pytest.raises(UgrafitError, match="nokit"):
+        paths.prepare(BUILD, "R", "nokit")
+    with pytest.raises(paths.PathError, match="does not exist"):
+        paths.prepare(tmp_path, "R", "tt")
+
+
+# The adder of the build
+
+@pytest.fixture(scope="module")
+def adder(tmp_path_factory):
+    for name in ("lib/tt", "design/R/adder4.v", "design/R/tt/adder4_setup.rpt"):
+        needed(BUILD / name)
+    context = paths.prepare(BUILD, "R", "tt")
+    folder = tmp_path_factory.mktemp("sessions")
+    reported, groups = paths.base_session(context, folder)
+    return context, reported, groups, folder
+
+
+def sum_bit_case(context, reported, groups):
+    """The longest path to a sum bit through an XOR2xp5 whose `when` group on its edges is faster than its unconditional group.
+
+    The side state of an XOR2xp5 follows from its edges, while its unconditional table holds the slower state of
+    the same output edge.
+    """
+    for timed in paths.ordered_paths(reported):
+        last = timed.stages[-1]
+        if not timed.end.startswith("sum") or not last.cell.startswith("XOR2xp5"):
+            continue
+        edge = (last.input_edge, last.output_edge)
+        delays = {group["condition"] is None: group["edges"][edge][1] for group in paths.stage_groups(groups, last) if edge in group["edges"]}
+        found = paths.sensitising_vectors(context.design, timed, paths.worst_states(groups, timed))
+        if found and delays[True] - delays[False] > 1.0:
+            return timed, paths.choose_vectors(found, 1)[0]
+    pytest.fail("no sum-bit path through an XOR2xp5 has a `when` group faster than its unconditional group")
+
+
+def test_sum_bit_path_unconditional_above_conditional(adder):
+    context, reported, groups, folder = adder
+    timed, vector = sum_bit_case(context, reported, groups)
+    conditional, edges = paths.vector_session(context, timed, vector, folder, "sum_bit")
+    problems = paths.when_problems(context.design, timed, vector, conditional, edges)
+    print(f"{timed.name} through {timed.through} with {vector.text}: conditional {conditional.delay:.4f} ps, "
+          f"unconditional {timed.delay:.4f} ps, {problems}")
+    assert problems == []
+    assert timed.delay - conditional.delay > 1.0
+
+    # Second opinion: the XOR2xp5 stage from its `when` table by hand at the slew and load OpenSTA reports
+    stage = conditional.stages[-1]
+    library = BUILD / "lib" / "tt" / f"{stage.cell}.lib"
+    cell = one(read_liberty(library).find("library")[0].find("cell", stage.cell), stage.cell)
+    pin = one(cell.find("pin", stage.output), stage.output)
+    wanted = "(" + " * ".join(name if level else f"!{name}" for name, level in vector.states[-1]) + ")"
+    timing = one([group for group in pin.find("timing") if group.simple.get("related_pin") == stage.input
+                  and group.simple.get("when") == wanted], f"when {wanted}")
+    table = one(timing.find(f"cell_{stage.output_edge}"), "delay table")
+    by_hand = bilinear(numbers(table.complex["index_1"][0]), numbers(table.complex["index_2"][0]),
+                       [numbers(row) for row in table.complex["values"]], stage.slew, stage.load)
+    print(f"{stage.instance} when {wanted}: {stage.slew} ps, {stage.load} fF, by hand {by_hand:.4f} ps, OpenSTA {stage.delay:.4f} ps")
+    assert by_hand == pytest.approx(stage.delay, abs=0.002)
+
+
+def test_default_arcs_change_nothing_once_every_side_input_is_set(adder):
+    context, reported, groups, folder = adder
+    timed, vector = sum_bit_case(context, reported, groups)
+    found = {}
+    for default in (False, True):
+        conditional, edges = paths.vector_session(context, timed, vector, folder, f"set_{default}", cond_default=default)
+        found[default] = (conditional.delay, paths.when_problems(context.design, timed, vector, conditional, edges))
+        print(f"default arcs {'enabled' if default else 'disabled'}: {found[default]}")
+    assert found[False] == found[True] and found[False][1] == []
+
+
+def opened(context, timed, vector, stage):
+    """The vector without the inputs that set the side inputs of one stage, so OpenSTA cannot tell its side state."""
+    instance = timed.stages[stage].instance
+    nets = [context.design.instances[instance][1][pin] for pin, _ in vector.states[stage]]
+    levels = dict(vector.levels)
+    cone = sorted(port for port in levels
+                  if any(context.design.values({**levels, port: None, vector.toggled: 0})[net] is None for net in nets))
+    return cone, paths.Vector(vector.toggled, tuple(item for item in vector.levels if item[0] not in cone), vector.states)
+
+
+@pytest.mark.parametrize("stage, default", [(-1, True), (0, False), (0, True)])
+def test_stage_with_its_side_state_open_fails(adder, stage, default):
+    context, reported, groups, folder = adder
+    timed, vector = sum_bit_case(context, reported, groups)
+    cone, open_vector = opened(context, timed, vector, stage)
+    conditional, edges = paths.vector_session(context, timed, open_vector, folder, f"open_{stage}_{default}", cond_default=default)
+    problems = paths.when_problems(context.design, timed, vector, conditional, edges)
+    print(f"{cone} left open, default arcs {'enabled' if default else 'disabled'}: "
+          f"{conditional.delay if conditional else None} ps, {problems}")
+    assert any(problem.startswith(timed.stages[stage].instance + " ") for problem in problems)
+
+
+def test_adder_vector_that_does_not_sensitise_fails(adder):
+    context, reported, _, _ = adder
+    timed = reported[0]
+    good = paths.sensitising_vectors(context.design, timed)[0]
+    print(f"{timed.name} through {timed.through}: {good.text} sensitises it")
+    first = timed.stages[0]
+    side, level = good.states[0][0]
+    net = context.design.instances[first.instance][1][side]
+    flipped = tuple((port, 1 - value if port == net else value) for port, value in good.levels)
+    with pytest.raises(paths.PathError):
+        paths.sensitisation(context.design, timed, flipped)
+
+
+def test_path_total_is_the_sum_of_its_stages():
+    report = needed(BUILD / "design" / "R" / "tt" / "adder4_setup.rpt")
+    block = report.read_text().split("Startpoint: ")[1]
+    delays, times = [], []
+    for line in block.splitlines():
+        found = re.match(r"^\s*(?:-?[\d.]+\s+)*?(-?[\d.]+)\s+(-?[\d.]+) [\^v] \S+ \((?!in\))", line)
+        if found:
+            delays.append(float(found.group(1)))
+            times.append(float(found.group(2)))
+        if "data arrival time" in line:
+            break
+    start = float(re.search(r"^\s*\S+\s+\S+\s+(\S+)\s+(\S+) [\^v] \S+ \(in\)", block, re.M).group(2))
+    timed = paths.read_paths(report)[0]
+    print(f"{timed.name}: stages {delays}, sum {sum(delays):.4f} ps, path {times[-1] - start:.4f} ps, read {timed.delay:.4f} ps")
+    assert sum(delays) == pytest.approx(times[-1] - start, abs=0.5e-4 * len(delays) + 1e-9)
+    assert sum(delays) == pytest.approx(timed.delay, abs=0.5e-4 * len(delays) + 1e-9)
+
+
+def test_stage_delay_by_hand_from_its_table():
+    report = needed(BUILD / "design" / "R" / "tt" / "adder4_setup.rpt")
+    stage = paths.read_paths(report)[0].stages[-1]
+    library = needed(BUILD / "lib" / "tt" / f"{stage.cell}.lib")
+    by_hand = bilinear(*liberty_table(library, stage.cell, f"{stage.input}->{stage.output}", f"cell_{stage.output_edge}"),
+                       stage.slew, stage.load)
+    print(f"{stage.instance} {stage.cell} {stage.input}->{stage.output} {stage.output_edge}: {stage.slew} ps, {stage.load} fF, "
+          f"by hand {by_hand:.4f} ps, OpenSTA {stage.delay:.4f} ps")
+    assert by_hand == pytest.approx(stage.delay, abs=0.002)
+
+
+# One whole-netlist run
+
+@pytest.fixture(scope="module")
+def worst_run(tmp_path_factory):
+    needed(BUILD / "design" / "R" / "adder4.v")
+    folder = tmp_path_factory.mktemp("paths")
+    pool = arcrun.pool(1, folder / "work")
+    try:
+        rows, problems = paths.check(BUILD, "R", "tt", paths=1, vectors=1, workers=1, out=folder, pool=pool)
+        row = one([row for row in rows if row["status"] == "compared"], "compared row")
+        stage = paths.read_paths(folder / "paths" / "path1_vector1.rpt")[0].stages[0]
+        cell = CATALOGUE[stage.cell]
+        states = dict(item.split(":") for item in row["states"].split())
+        levels = {term.lstrip("!"): 0 if term.startswith("!") else 1 for term in states.get(stage.instance, "").split("*") if term}
+        spec = next(spec for spec in setup.prepare(cell, corners.load_corners(ROOT / "corners.toml", ["tt"])["tt"]).specs
+                    if spec.input == stage.input and dict(spec.levels) == levels)
+        (result,), _ = pool.apply(arcrun.run_points, (spec, [(stage.slew, stage.load)]))
+    finally:
+        pool.close()
+        pool.join()
+    return row, problems, stage, result
+
+
+def test_worst_path_within_the_bound(worst_run):
+    row, problems, _, _ = worst_run
+    print(f"{row['start']} {row['start_edge']} to {row['end']} {row['end_edge']} with {row['vector']}: OpenSTA "
+          f"{row['sta_conditional_ps']} ps, unconditional {row['sta_unconditional_ps']} ps, ngspice {row['ngspice_ps']} ps, "
+          f"error {row['error_pct']}%")
+    assert abs(float(row["error_pct"])) <= paths.LIMIT_PCT
+
+
+# The unconditional delay lies below ngspice on most compared vectors (least -4.96% at R ss in the run of the
+# user guide), because a stage inside the netlist runs slower than its ramp-made table; the case stays in as a
+# listed miss, on signoff/pending as ugrafit:unmet:unconditional-pessimism, and strict, so that a pass shows.
+@pytest.mark.xfail(strict=True, reason="listed miss: unconditional delay below ngspice on the worst R tt path")
+def test_worst_path_pessimism_not_negative(worst_run):
+    row, problems, _, _ = worst_run
+    print(f"pessimism {row['pessimism_pct']}%, problems {problems}")
+    assert float(row["pessimism_pct"]) >= 0
+    assert problems == []
+
+
+def test_first_stage_against_an_arc_run(worst_run):
+    row, _, stage, result = worst_run
+    in_path = float(row["ngspice_stages_ps"].split()[0])
+    alone = result.delay[stage.output_edge]
+    print(f"{stage.instance} {stage.cell} {stage.input}->{stage.output} {stage.output_edge}: in the netlist {in_path:.2f} ps, "
+          f"alone at {stage.slew} ps and {stage.load} fF {alone:.2f} ps")
+    assert in_path == pytest.approx(alone, rel=0.05)
