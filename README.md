@@ -194,56 +194,6 @@ The three netlists are the same 30 cells: AOI22xp33 2, INVx1 5, MAJIxp5 4, NAND2
 
 Each raised entry is an unconditional XOR2xp5 IOPATH whose rise value OpenSTA had written from the faster input edge.
 
-### Back-annotation in Icarus
-
-Every written cell also has a Verilog model, build/verilog/CELL.v, with `timescale 1ps/1fs, its function as gate primitives and one parallel path (A => Y) for each input. Its rise and fall delays are the values of the unconditional tables at the middle point of their indices, from the tt tables where the cell is written at tt, so that they lie within the tables' range. The precision is 1 fs because Icarus rounds every annotated delay to the precision. signoff/asap7.toml names the models in [library] verilog, so signoff's logic check runs them against the transistors and its liberty check holds their delays to the tables.
-
-For each flavour and corner the netlist, the models of its cells and a testbench made from flow/testbench.v.tmpl are compiled with `iverilog -T max -gspecify -ginterconnect` and annotated with `$sdf_annotate` from the delivered delay file. The testbench toggles one input at a time, 36 vectors in all, which switch every instance both ways, and prints the time of every output transition from its input edge in fs. vvp runs with -sdf-verbose, and every SDF message it prints must match one of the expected patterns of ugrafit/flow/icarus.py, each with its reason. The check evaluates the same vectors over the netlist with the delay file's values and fails unless every printed transition agrees with an expected one within 0.5 ps or 1%, whichever is larger.
-
-Icarus 13 parses every COND IOPATH, warns "COND not supported" and applies none of them. It annotates the unconditional IOPATH whether that entry stands before or after the COND entries, and without an unconditional entry the model keeps its own specify delays. On one XOR2xp5_ASAP7_75t_R with made-up values (tests/cases/icarus), A to Y took the unconditional 20 and 30 ps where the COND entries held 40 to 70 ps. The check therefore sums the unconditional values along each path. Icarus also ignores TIMESCALE and applies every number in the models' unit, so the header check holds TIMESCALE to the models' `timescale unit as well as to the Liberty time_unit.
-
-### Timed paths
-
-The path check (ugrafit/flow/paths.py) times whole paths of each netlist in ngspice, at transistor level: every instance is its cell's .sp subcircuit rewritten for the OSDI model, every primary input is held at its level except the one that toggles, with a straight ramp whose 10 to 90% time is the constraints' 20 ps, and every output carries the constraints' 2 fF (deck template ugrafit/spice/decks/path.sp). It takes the longest path first, then the longest to each other output, 5 paths at each flavour and corner, and for each path up to 4 input vectors that toggle its output through exactly its arcs and edges with every side input steady, preferring those that put the most stages in the side state of their unconditional table.
-
-OpenSTA times each vector under case analysis of its steady inputs, with `sta_cond_default_arcs_enabled` at 0, and the check reads report_edges of every stage to require that the stage was timed through the one `when` group of its side state. That delay, from the input's 50% to the output's 50%, must lie within 10% of ngspice on every path. OpenSTA 3.1.0 with the variable at 0 also disables OAI21xp5's A1 and A2 arcs, which have no `when` group because they have one side state, and then finds no path through them. The vectors whose path passes there are timed with the variable at 1, under the same check of the arcs, and the report marks them. Beside each vector the report gives the unconditional delay, timed without case analysis.
-
-The figures below come from `python3 -m ugrafit -j 6 design` run on the code of commit c77289b, on the library of the results above (build/reports/paths.md, whose histogram is build/reports/paths.png). Every flavour and corner ran 5 paths, of which 4 were sensitised (the path to gt is not, because a side input of its last stage follows the toggled input), with 14 vectors compared, 90 whole-netlist transients in all of about 4 s each.
-
-| flavour | corner | worst error (%) | least pessimism of the unconditional delay (%) |
-|---|---|---|---|
-| R | tt | -3.77 | -3.14 |
-| R | ss | -5.50 | -4.96 |
-| R | ff | -2.34 | -1.85 |
-| L | tt | -2.97 | -2.62 |
-| L | ss | -4.26 | -4.00 |
-| L | ff | -1.98 | -1.66 |
-| SL | tt | -2.58 | -2.34 |
-| SL | ss | -3.50 | -3.36 |
-| SL | ff | +2.49 | -2.15 |
-
-On the sum-bit paths through an XOR2xp5 the unconditional delay lies 10 to 15% above ngspice and the conditional one within 2.4% (R tt, b[0] falling to sum[2]: 81.25 ps conditional, 93.12 ps unconditional, 83.23 ps in ngspice). The unconditional delay is not pessimistic everywhere, though. On 74 of the 126 compared vectors it lies below ngspice, down to -4.96% (R ss, to cout), because a stage driven by a real gate inside the netlist runs slower than its table, which was made with a straight ramp of the same 10 to 90% slew. A probe during this work (not committed) found OAI21xp5 A2 to Y falling at R tt at 28.60 ps in the netlist, 25.64 ps in its table and 25.60 ps in a run of the cell alone at OpenSTA's slew and load. This stands on signoff/pending as ugrafit:unmet:unconditional-pessimism, and tests/test_paths.py keeps the worst R tt path as a listed miss.
-
-The manifest (reference document on three-corner delay files, section 5.3) records the command line and seed, the commit, the deck hash (the deck templates and the rewritten subcircuits of every written cell), the corner table as it was read, the versions of ngspice, OpenSTA, Yosys and Icarus, the size and sha256 of every file that the characterisation and the flow wrote, every delay file with its flavour, corner, netlist, netlist checksum and Liberty files, and every raised entry. `make test` reads it back with `python3 -m ugrafit.flow.manifest check build/manifest.json`, which fails on a missing or changed file.
-
-### Flow results
-
-The three netlists are the same 30 cells: AOI22xp33 2, INVx1 5, MAJIxp5 4, NAND2xp33 1, NAND3xp33 1, NOR2xp33 6, OAI21xp5 2 and XOR2xp5 9. INVx8 and the buffers are written in every flavour, so ABC takes none of them. The figures below come from `python3 -m ugrafit design` run on the code of commit 74e4360, on the library of the results above (build/reports/design.md). Every check passed on all nine delay files, 1404 IOPATH entries in all.
-
-| flavour | corner | IOPATH entries checked | raised | worst setup path (ps) |
-|---|---|---|---|---|
-| R | tt | 156 | 8 | 119.03 to sum[3] |
-| R | ss | 156 | 8 | 180.09 to sum[3] |
-| R | ff | 156 | 8 | 85.68 to sum[3] |
-| L | tt | 156 | 8 | 93.39 to sum[3] |
-| L | ss | 156 | 8 | 134.47 to sum[3] |
-| L | ff | 156 | 8 | 70.54 to sum[3] |
-| SL | tt | 156 | 8 | 77.61 to sum[3] |
-| SL | ss | 156 | 8 | 107.73 to sum[3] |
-| SL | ff | 156 | 8 | 60.89 to sum[3] |
-
-Each raised entry is an unconditional XOR2xp5 IOPATH whose rise value OpenSTA had written from the faster input edge.
-
 ## Planted faults
 
 Each fault that the statement of work names is a `[[fault]]` entry in signoff/asap7.toml, and signoff plants it in a copy of the project.
