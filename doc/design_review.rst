@@ -140,7 +140,8 @@ work that changed the plan added C1 to C14.
      - No fit design of at most 12 runs met 0.6 B on the full-grid runs of INVx8 and NAND3xp33: the
        best, 3 slews by 4 loads, reached 1.24 B on NAND3xp33's C to Y arc at ss.
      - high
-     - The cap on fit runs is 16, for the 4 by 4 design that the study chose (0.56 B).
+     - The cap on fit runs was 16, for the 4 by 4 design that the study chose (0.56 B). C8 raised it to
+       25 on the extended indices.
      - Form study; tests/test_study.py on two committed cases of it.
    * - C2
      - The deck difference reached 0.19 B at grid points where signoff's arcs check ran the
