@@ -217,13 +217,10 @@ def cell_view(setup, groups, records, index_1, index_2, own=None):
     timing = []
     own = own or {}
     for group in groups:
-        if group.arc.input in own:
-            arc_1, arc_2 = own[group.arc.input]
-            tables_of = {TABLE_NAMES[kind, edge]: table_of(worst_surface(group.fits, kind, edge), arc_1, arc_2) for kind, edge in FIGURES}
-            timing.append(liberty.TimingGroup(group.arc.input, group.arc.timing_sense, tables_of, index_1=list(arc_1), index_2=list(arc_2)))
-        else:
-            tables_of = {TABLE_NAMES[kind, edge]: table_of(worst_surface(group.fits, kind, edge), index_1, index_2) for kind, edge in FIGURES}
-            timing.append(liberty.TimingGroup(group.arc.input, group.arc.timing_sense, tables_of))
+        arc_1, arc_2 = arc_indices(group, index_1, index_2, own)
+        tables_of = {TABLE_NAMES[kind, edge]: table_of(worst_surface(group.fits, kind, edge), arc_1, arc_2) for kind, edge in FIGURES}
+        extra = {"index_1": list(arc_1), "index_2": list(arc_2)} if group.arc.input in own else {}
+        timing.append(liberty.TimingGroup(group.arc.input, group.arc.timing_sense, tables_of, **extra))
         if len(group.specs) > 1:
             for spec, fits in zip(group.specs, group.fits):
                 tables_of = {TABLE_NAMES[figure]: table_of(fits[figure], index_1, index_2) for figure in FIGURES}
@@ -315,11 +312,11 @@ def floor_figures(written, corners):
                         index_1 = timing.index_1 if timing.index_1 is not None else view.index_1
                         at = int(np.argmin(column))
                         slews.append((float(column[at]), view.name, f"{timing.related_pin}->{output.name}", name, float(index_1[at])))
-        pin = min(pins)
-        slew = min(slews)
+        pin, slew = min(pins), min(slews)
+        load_floor = min(view.index_2[0] for view in views)
         found[corner] = {
-            "pin_capacitance": {"value": pin[0], "cell": pin[1], "where": f"pin {pin[2]}", "floor": min(view.index_2[0] for view in views)},
-            "output_slew": {"value": slew[0], "cell": slew[1], "where": f"{slew[2]} {slew[3]} at {slew[4]:g} ps into {min(view.index_2[0] for view in views):g} fF",
+            "pin_capacitance": {"value": pin[0], "cell": pin[1], "where": f"pin {pin[2]}", "floor": load_floor},
+            "output_slew": {"value": slew[0], "cell": slew[1], "where": f"{slew[2]} {slew[3]} at {slew[4]:g} ps into {load_floor:g} fF",
                             "floor": min(view.index_1[0] for view in views)},
         }
     return found

@@ -86,9 +86,7 @@ def command_design(args):
 
 def command_readback(args):
     from .flow import design
-    cells = design.mapping.written_cells(f"{args.build}/lib", args.flavour, design.CORNERS)
-    netlist = design.Path(args.build) / "design" / args.flavour / f"{design.TOP}.v"
-    entries, problems = design.readback_step(design.Path(args.build), args.flavour, args.corner, cells, netlist)
+    entries, problems = design.readback(args.build, args.flavour, args.corner)
     for problem in problems:
         print(problem, flush=True)
     print(f"read-back {args.flavour} {args.corner}: {len(entries)} IOPATH entries, {len(problems)} problems", flush=True)

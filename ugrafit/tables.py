@@ -226,7 +226,7 @@ def _split_point(index, k, surfaces, line, axis):
 def _insert(index, value, name):
     grown = np.sort(np.concatenate((index, [value])))
     if np.any(np.diff(grown) <= 0):
-        raise TableError(f"{name} midpoints rounded to 4 digits collide with their neighbours: {grown.tolist()}")
+        raise TableError(f"{name} points rounded to 4 digits collide with their neighbours: {grown.tolist()}")
     return grown
 
 

@@ -119,6 +119,13 @@ def readback_step(build, flavour, corner, cells, netlist):
     return entries, problems
 
 
+def readback(build, flavour, corner):
+    """The read-back check alone, on the delay file and netlist that the flow wrote earlier."""
+    build = Path(build)
+    cells = mapping.written_cells(build / "lib", flavour, CORNERS)
+    return readback_step(build, flavour, corner, cells, build / "design" / flavour / f"{TOP}.v")
+
+
 def worst_path(path):
     """(endpoint, data arrival time in ps, slack in ps) of the first path of a report_checks report."""
     text = Path(path).read_text()

@@ -41,8 +41,9 @@ def run_sta(script, environment, log, limit=600):
     Path(log).write_text(output)
     complaints = [line.strip() for line in output.splitlines() if COMPLAINT.match(line)]
     if result.returncode != 0 or complaints:
-        shown = "; ".join(complaints[:5]) or output.strip().splitlines()[-1:] or ["no output"]
-        raise StaError(f"sta {Path(script).name} failed (status {result.returncode}): {shown if isinstance(shown, str) else shown[0]} (log {log})")
+        lines = output.strip().splitlines()
+        shown = "; ".join(complaints[:5]) or (lines[-1] if lines else "no output")
+        raise StaError(f"sta {Path(script).name} failed (status {result.returncode}): {shown} (log {log})")
     return output
 
 
