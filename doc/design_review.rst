@@ -194,8 +194,8 @@ work that changed the plan added C1 to C14.
        only its own arc, which then stands on the list with the error.
      - ``ArcRunner.transient``; ``characterize.fit_arc`` and ``direct_arc``.
    * - C8
-     - On the extended indices (0.2 fF and 1 ps) the 4 by 4 design missed on held-out points by up to
-       1.74 B (MAJIxp5_ASAP7_75t_R at ss, C to Y at 260 ps and 0.28 fF), and the fits of XOR2xp5's B
+     - In a run of ``make characterize`` with the 4 by 4 design on the extended indices (0.2 fF and 1 ps),
+       before the second study, held-out points missed by up to 1.74 B (MAJIxp5_ASAP7_75t_R at ss, C to Y at 260 ps and 0.28 fF), and the fits of XOR2xp5's B
        to Y slew ended on a bound at L and SL ss, because four slews from 1 to 320 ps leave a step of
        8 between the two slowest.
      - high
@@ -203,9 +203,9 @@ work that changed the plan added C1 to C14.
        slews spread in log(S + 10 ps), so the cap on fit runs is 25.
      - reports/form_study.md; tests/test_study.py.
    * - C9
-     - A 1 or 2 ps input couples into a lightly loaded output ahead of its edge: XOR2xp5's B to Y output
-       rose to 78 mV and fell to -49 mV before its edge at 2 ps and 0.25 fF, so the 10% threshold was
-       crossed three times and the fit failed.
+     - A 1 or 2 ps input couples into a lightly loaded output ahead of its edge. In a probe of the arc deck
+       (not committed) XOR2xp5_ASAP7_75t_R's B to Y output at tt rose to 78 mV and fell to -49 mV before
+       its edge at 2 ps and 0.25 fF, so the 10% threshold was crossed three times and the fit failed.
      - high
      - The output slew ends at the one crossing of the threshold that the edge reaches last, and starts
        at the last crossing of the other threshold before it. The 50% crossing must still be single.
@@ -219,10 +219,11 @@ work that changed the plan added C1 to C14.
      - tests/test_engine.py (the stalling point runs to its end, and a run that stalls on every try
        fails its arc).
    * - C11
-     - With the 5 by 5 design, the median of the pin charge over every fit run moved to slower inputs,
-       and NAND3xp33_ASAP7_75t_R pin A's fall capacitance (0.410 fF) loaded an INVx1 driver 11% more
-       than the pin does. Taken at slews up to 20 ps alone, INVx8's value (3.11 fF at R ss) fell more than
-       1.35 times below signoff's charge over the swing (4.20 fF), which counts the whole Miller charge.
+     - In the runs of ``make characterize`` and signoff that led to commit 4f1a299: with the 5 by 5 design,
+       the median of the pin charge over every fit run moved to slower inputs, and NAND3xp33_ASAP7_75t_R
+       pin A's fall capacitance (0.410 fF) loaded an INVx1 driver 11% more than the pin does. Taken at
+       slews up to 20 ps alone, INVx8's value (3.11 fF at R ss) fell more than 1.35 times below signoff's
+       charge over the swing (4.20 fF), which counts the whole Miller charge.
      - medium
      - The capacitance is taken at the fit point nearest 20 ps and 2 fF, the design's input transition
        and a typical net. A probe that solved ``pincap.driver_delays`` for the capacitor of equal delay
@@ -233,8 +234,9 @@ work that changed the plan added C1 to C14.
        arcs check (capacitance within a factor of 1.35).
    * - C12
      - OpenSTA writes a cell's COND entries ahead of its unconditional IOPATH, and its own reader then
-       lets that later entry override every conditional arc of the same pins: after read_sdf, XOR2xp5's
-       B = 1 arc carried the unconditional 28.85 ps in place of its own 20.39 ps.
+       lets that later entry override every conditional arc of the same pins: in an OpenSTA session on
+       the R tt netlist before the flow was committed, XOR2xp5's B = 1 arc carried the unconditional
+       28.85 ps after read_sdf in place of its own 20.39 ps.
      - high
      - After write_sdf each unconditional entry is moved ahead of the COND entries of its pins, and the
        read-back check compares every conditional arc with the writing session.

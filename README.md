@@ -60,7 +60,7 @@ The cell catalogue (cells.toml) lists the six cell kinds of the first release (A
 
 Each arc is an input and an output, and its side states are the levels of the other inputs under which the output follows the input. One run of the arc deck (ugrafit/spice/decks/arc.sp) ramps the input up and then down, so it measures both output edges at one input slew and one load. The ramp's full swing takes S/0.8, so that its 10 to 90% time is the index slew S, because the written Liberty declares no driver waveform.
 
-The delay is taken from the input's 50% crossing to the output's, and each must cross exactly once. The output slew ends at the one crossing of the threshold that the edge reaches last, and starts at the last crossing of the other threshold before it. A fast input couples into a lightly loaded output ahead of the edge: XOR2xp5's B to Y output rises to 78 mV and falls back to -49 mV before its edge at a 2 ps input into 0.25 fF at tt, so its 10% threshold is crossed three times.
+The delay is taken from the input's 50% crossing to the output's, and each must cross exactly once. The output slew ends at the one crossing of the threshold that the edge reaches last, and starts at the last crossing of the other threshold before it. A fast input couples into a lightly loaded output ahead of the edge: in a probe of the arc deck (not committed), XOR2xp5_ASAP7_75t_R's B to Y output rose to 78 mV and fell back to -49 mV before its edge at a 2 ps input into 0.25 fF at tt, so its 10% threshold was crossed three times.
 
 The delay of each edge is fitted with
 
@@ -72,7 +72,7 @@ where d0 is the intrinsic delay, R the drive resistance and k the slew sensitivi
 
 Both forms carry a thin-plate-spline correction through their fit residuals, in log slew and log load. The forms and the fit design were chosen by the form study (reports/form_study.md), which compares candidates against full-grid direct runs. The design takes 5 slews by 5 loads on the grid points of the cell's index. The loads are the set whose largest step in log load is the least, and the slews the set whose largest step in log(S + 10 ps) is the least, which gives 1, 20, 80, 160 and 320 ps. Below about 10 ps the delay hardly depends on the input slew, so the design keeps its slews where the input ramp outlasts the output edge.
 
-The tables keep every point of the kit grid, and both indices reach below it, to 0.2 fF and 1 ps, because no table may be used below its first point in a design. The kit's own NAND2xp33 pin B takes about 0.23 fF here at ss, and INVx8_ASAP7_75t_SL at ff drives a slew near 1.2 ps into the lightest load. A run fails when the written library holds a pin capacitance, or an output slew into the first load point, below the first index point (build/reports/floors.csv).
+The tables keep every point of the kit grid, and both indices reach below it, to 0.2 fF and 1 ps, because no table may be used below its first point in a design. They were first set at 0.25 fF and 2 ps, where a trial characterisation of four cells (not kept) found NAND2xp33_ASAP7_75t_R's pin B at 0.245 fF at tt and INVx8_ASAP7_75t_SL driving 1.3 to 1.4 ps into the lightest load, so both moved lower. A run fails when the written library holds a pin capacitance, or an output slew into the first load point, below the first index point (build/reports/floors.csv).
 
 A point is inserted into an axis where bilinear interpolation misses the model by more than 0.2 B at a midpoint or cell centre, up to 25 points on an axis. Each side state's tables and every single-state arc share the cell's indices. The unconditional tables of an arc with more than one side state are the worst of the states, which bends where the slowest state changes (XOR2xp5 most of all). They start from the cell's indices and take their own points where they need more, placed on the crease, at the slew or load where the two states' surfaces cross on the grid line of the worst miss, rather than at the midpoint. Such a timing group carries its own index_1 and index_2, and every distinct pair of indices in a file gets its own lu_table_template, because ABC's Liberty reader stops on an assertion when a table's index is longer than its template's.
 
