@@ -134,3 +134,31 @@ def test_run_that_stalls_on_every_try_fails(tmp_path):
     print("tries (step, stop):", runner.engine.calls)
     assert len(runner.engine.calls) == 3
     assert runner.engine.calls[2][0] == pytest.approx(0.9 * runner.engine.calls[0][0])
+
+
+def run_with_guesses(spec, point, factors):
+    worker = arcrun.runner()
+    first = worker.run(spec, *point)
+    exact = arcrun.Guess(first.least_slew, first.settle)
+    found = [("exact", worker.run(spec, *point, exact))]
+    for name, (slew_factor, settle_factor) in factors.items():
+        guess = arcrun.Guess(exact.least_slew * slew_factor, exact.settle * settle_factor)
+        found.append((name, worker.run(spec, *point, guess)))
+    return [(name, result.runs, result.delay, result.transition) for name, result in found]
+
+
+def test_guess_off_by_two_is_run_again_to_the_same_value(spec, tmp_path):
+    # Twice the slew gives a step twice too coarse at the slew thresholds; half the settling time leaves the output
+    # unsettled before the next input edge. Both are measured again, and the value is that of an exact guess.
+    factors = {"slew twice too large": (2.0, 1.0), "settling half too short": (1.0, 0.5)}
+    with multiprocessing.get_context("fork").Pool(1, initializer=arcrun._start, initargs=(str(tmp_path),)) as pool:
+        found = pool.apply(run_with_guesses, (spec, (80.0, 5.76), factors))
+    (_, exact_runs, exact_delay, exact_slew), *others = found
+    print(f"exact guess: {exact_runs} transient, delay {exact_delay}, slew {exact_slew}")
+    assert exact_runs == 1
+    for name, runs, delay, transition in others:
+        print(f"{name}: {runs} transients, delay {delay}, slew {transition}")
+        assert runs == 2
+        for edge in ("rise", "fall"):
+            assert delay[edge] == pytest.approx(exact_delay[edge], rel=1e-3)
+            assert transition[edge] == pytest.approx(exact_slew[edge], rel=1e-3)

@@ -39,7 +39,7 @@ def tables_of(text, pin):
 
 def state_fits(models, pin):
     arcs = [arc for arc in models["arcs"] if arc["key"].split("/")[2] == pin]
-    return [{name: model.Fit.from_json(data) for name, data in arc["fits"].items()} for arc in arcs]
+    return [{name: model.from_json(data) for name, data in arc["fits"].items()} for arc in arcs]
 
 
 FIT_NAMES = {"cell_rise": "delay_rise", "cell_fall": "delay_fall", "rise_transition": "transition_rise", "fall_transition": "transition_fall"}

@@ -1,4 +1,4 @@
-# Run-count benchmark of the compact method against full-grid direct mode
+# Run-count benchmark of the compact method against direct mode
 
 import argparse
 import csv
@@ -12,17 +12,20 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import tables
-from .characterize import SHARES
 from .commit import describe
 from .errors import TableError, UgrafitError
 from .setup import FASTEST_SLEW, LIGHTEST_LOAD
 
-CELLS = ("NAND3xp33_ASAP7_75t_R", "INVx8_ASAP7_75t_R")
-CORNERS = ("tt",)
+CELLS = ("INVx8_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "AOI22xp33_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R")
+CORNERS = ("tt", "ss", "ff")
 FOLDER = Path("build/bench")
 REPORT = Path("reports/bench.md")
+METHODS = {"compact": "compact", "direct": "direct on the kit grid", "direct-indices": "direct on the compact indices"}
+DIRECT = ("direct", "direct-indices")
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 RUN_COLUMNS = ("cell", "corner", "key", "fit_points", "fit_transients", "heldout_points", "heldout_transients")
+COUNTED = RUN_COLUMNS[3:]
+MAPPED = "mapped_from"
 HELDOUT_TEXT = ("cell", "corner", "arc", "state", "figure")
 HELDOUT_NUMBERS = ("slew_ps", "load_ff", "direct_ps", "model_error_b", "table_error_b")
 TOKEN = re.compile(r'(?P<space>\s+)|(?P<comment>/\*.*?\*/)|(?P<continuation>\\\r?\n)|(?P<string>"[^"\n]*")'
@@ -35,19 +38,20 @@ class BenchError(UgrafitError):
 
 # CSV input
 
-def read_csv(path, columns):
-    """Rows of a CSV file as (line, row), with every named column present and filled."""
+def read_csv(path, columns, blank=()):
+    """Rows of a CSV file as (line, row), with every named column present, those of columns filled and those of blank
+    possibly empty."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} does not exist")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        missing = [name for name in columns if name not in (reader.fieldnames or [])]
+        missing = [name for name in (*columns, *blank) if name not in (reader.fieldnames or [])]
         if missing:
             raise BenchError(f"{path} lacks the columns {missing}")
         rows = []
         for row in reader:
-            if None in row or any(row[name] in (None, "") for name in columns):
+            if None in row or any(row[name] in (None, "") for name in columns) or any(row[name] is None for name in blank):
                 raise BenchError(f"{path} line {reader.line_num}: a field is empty or the row has extra fields")
             rows.append((reader.line_num, row))
     if not rows:
@@ -75,9 +79,9 @@ def finite_number(path, line, row, name):
 def read_runs(path):
     """Runs of each arc and side state from a runs.csv."""
     rows = []
-    for line, row in read_csv(path, RUN_COLUMNS):
-        counted = {name: whole_number(path, line, row, name) for name in RUN_COLUMNS[3:]}
-        rows.append({"cell": row["cell"], "corner": row["corner"], "key": row["key"], **counted})
+    for line, row in read_csv(path, RUN_COLUMNS, blank=(MAPPED,)):
+        counted = {name: whole_number(path, line, row, name) for name in COUNTED}
+        rows.append({"cell": row["cell"], "corner": row["corner"], "key": row["key"], MAPPED: row[MAPPED].strip(), **counted})
     keys = [row["key"] for row in rows]
     repeated = sorted({key for key in keys if keys.count(key) > 1})
     if repeated:
@@ -102,25 +106,36 @@ def read_heldout(path):
 
 # Run counts
 
+def ratio(numerator, denominator, what):
+    if denominator <= 0:
+        raise BenchError(f"{what}: the divisor is {denominator}, no ratio")
+    return numerator / denominator
+
+
 def count_runs(rows):
     """Totals and per-pair figures of the rows of one runs.csv."""
     if not rows:
         raise BenchError("no runs to count")
-    found = {"pairs": len(rows)}
-    for name in RUN_COLUMNS[3:]:
+    found = {"pairs": len(rows), "mapped": sum(1 for row in rows if row[MAPPED])}
+    for name in COUNTED:
         values = [row[name] for row in rows]
         found[name] = sum(values)
         found[f"{name}_least"] = min(values)
         found[f"{name}_most"] = max(values)
     found["points"] = found["fit_points"] + found["heldout_points"]
     found["transients"] = found["fit_transients"] + found["heldout_transients"]
+    found["per_point"] = ratio(found["transients"], found["points"], "transients per point")
     return found
 
 
-def ratio(numerator, denominator, what):
-    if denominator <= 0:
-        raise BenchError(f"{what}: the compact method's figure is {denominator}, no ratio")
-    return numerator / denominator
+def ratios(direct, compact):
+    """A direct run's points, transients and wall time over the compact method's."""
+    mine, theirs = direct["runs"], compact["runs"]
+    return {"points_fit": ratio(mine["points"], theirs["fit_points"], "points over the compact fit points"),
+            "points_all": ratio(mine["points"], theirs["points"], "points over the compact fit and held-out points"),
+            "transients_fit": ratio(mine["transients"], theirs["fit_transients"], "transients over the compact fit transients"),
+            "transients_all": ratio(mine["transients"], theirs["transients"], "transients over the compact fit and held-out transients"),
+            "seconds": ratio(direct["seconds"], compact["seconds"], "wall time over the compact wall time")}
 
 
 # Liberty reader
@@ -331,19 +346,56 @@ def worst(rows, name):
     return max(rows, key=lambda row: row[name])
 
 
+# Table sizes
+
+def indices_of(library, cell, corner):
+    """(cell indices, {arc: own unconditional indices}) of one cell's tables, each indices a (slews, loads) pair.
+
+    The cell's indices are those of its conditional tables, or of every table where it has no conditional one. An
+    unconditional table on other indices has them as its own.
+    """
+    groups = {}
+    for (name, related, output, when), found in library.items():
+        if name != cell:
+            continue
+        pairs = {(tuple(index_1), tuple(index_2)) for index_1, index_2, _ in found.values()}
+        if len(pairs) != 1:
+            raise BenchError(f"the tables of {cell} at {corner} from {related} to {output} when {when} have {len(pairs)} "
+                             "pairs of indices, not one")
+        groups[related, output, when] = pairs.pop()
+    if not groups:
+        raise BenchError(f"the library of {cell} at {corner} holds no timing group of {cell}")
+    conditional = {pair for (_, _, when), pair in groups.items() if when is not None}
+    shared = conditional or set(groups.values())
+    if len(shared) != 1:
+        which = "conditional tables" if conditional else "tables"
+        raise BenchError(f"the {which} of {cell} at {corner} have {len(shared)} pairs of indices, not one")
+    indices = shared.pop()
+    outputs = {output for _, output, _ in groups}
+    own = {}
+    for (related, output, when), pair in groups.items():
+        if when is None and pair != indices:
+            own[related if len(outputs) == 1 else f"{related}->{output}"] = pair
+    return indices, own
+
+
 def table_sizes(runs, library_of, absent):
-    """(slews, loads) of the tables of every cell and corner in runs that was written."""
+    """indices_of for every cell and corner in runs that was written."""
     left_out = {(cell, corner) for cell, corner, _ in absent}
     found = {}
     for row in runs:
         key = (row["cell"], row["corner"])
-        if key in found or key in left_out:
-            continue
-        sizes = {(len(index_1), len(index_2)) for group in library_of(*key).values() for index_1, index_2, _ in group.values()}
-        if len(sizes) != 1:
-            raise BenchError(f"the tables of {row['cell']} at {row['corner']} have the sizes {sorted(sizes)}, not one")
-        found[key] = sizes.pop()
+        if key not in found and key not in left_out:
+            found[key] = indices_of(library_of(*key), *key)
     return found
+
+
+def size_text(sizes):
+    (index_1, index_2), own = sizes
+    text = f"{len(index_1)} by {len(index_2)}"
+    for arc, (own_1, own_2) in sorted(own.items()):
+        text += f"; {arc} unconditional {len(own_1)} by {len(own_2)}"
+    return text
 
 
 def library_reader(folder):
@@ -369,60 +421,93 @@ def where(row):
     return f"{row['cell']} {row['arc']} {row['state']} {row['figure']} at {row['slew_ps']:g} ps, {row['load_ff']:g} fF"
 
 
+def method_line(name, found):
+    counts = found["runs"]
+    model = f"{found['model']['model_error_b']:.3f}" if "model" in found else "no model"
+    return (f"| {METHODS[name]} | {counts['pairs']} | {counts['mapped']} | {per_pair(counts, 'fit_points')} | {counts['fit_points']}, "
+            f"{counts['heldout_points']} | {counts['fit_transients']}, {counts['heldout_transients']} | {counts['per_point']:.3f} "
+            f"| {found['seconds']:.1f} | {model} | {found['table']['table_error_b']:.3f} |")
+
+
+def group_lines(methods, group):
+    if not [row for row in methods["compact"]["rows"] if row["group"] == group]:
+        return [f"| all | {group} | 0 | | | no arc of these cells has more than one side state |"]
+    lines = []
+    for name, found in methods.items():
+        mine = [row for row in found["rows"] if row["group"] == group]
+        if not mine:
+            lines.append(f"| {METHODS[name]} | {group} | 0 | | | every cell with values in this group is absent from this run |")
+            continue
+        model = f"{worst(mine, 'model_error_b')['model_error_b']:.3f}" if name == "compact" else "no model"
+        table_worst = worst(mine, "table_error_b")
+        lines.append(f"| {METHODS[name]} | {group} | {len(mine)} | {model} | {table_worst['table_error_b']:.3f} | {where(table_worst)} |")
+    return lines
+
+
 def report_text(figures):
-    compact, direct = figures["compact"], figures["direct"]
+    methods = figures["methods"]
+    compact = methods["compact"]
     lines = ["# Run-count benchmark", "",
              f"Made by `{figures['command']}` at commit {figures['commit']}, on {', '.join(figures['cells'])} at "
-             f"{', '.join(figures['corners'])} with {figures['jobs']} workers, both methods in the same run on the same machine. "
-             f"The one-minute load average was {figures['load']:.1f} on {figures['cores']} cores when the run started.", "",
-             "A point is one slew and load of one arc and side state, and each point takes a scout transient and one or more "
-             "measured transients. The wall time is that of the whole `ugrafit characterize` step, kit reading and Liberty "
-             "writing included. The errors are taken at the compact method's held-out points against its direct runs there "
-             "(direct_ps of its heldout.csv), in units of B, the larger of 5% and 2 ps.", "",
-             "| method | arc and side-state pairs | fit points per pair | held-out points per pair | transients (fit, held-out) "
-             "| wall time (s) | worst model error (B) | worst table error (B) |",
-             "|---|---|---|---|---|---|---|---|"]
-    for name, counts, model_text, table_text in (
-            ("compact", compact["runs"], f"{compact['model']['model_error_b']:.3f}", f"{compact['table']['table_error_b']:.3f}"),
-            ("direct (full grid)", direct["runs"], "no model", f"{direct['table']['error_b']:.3f}")):
-        seconds = compact["seconds"] if name == "compact" else direct["seconds"]
-        lines.append(f"| {name} | {counts['pairs']} | {per_pair(counts, 'fit_points')} | {per_pair(counts, 'heldout_points')} "
-                     f"| {counts['fit_transients']}, {counts['heldout_transients']} | {seconds:.1f} | {model_text} | {table_text} |")
-    lines += ["",
-              f"Direct mode takes {figures['points_ratio']:.2f} times the points of the compact method ({direct['runs']['points']} "
-              f"against {compact['runs']['points']}), {figures['transients_ratio']:.2f} times its transients "
-              f"({direct['runs']['transients']} against {compact['runs']['transients']}) and {figures['time_ratio']:.2f} times "
-              f"its wall time. The compact method's counts include its held-out runs.", "",
-              f"Direct mode keeps the kit grid, with the load index reaching down to {LIGHTEST_LOAD:g} fF and its slew index to {FASTEST_SLEW:g} ps, while the compact method inserts "
-              f"points where bilinear interpolation misses its model by more than {SHARES['interpolation']:g} B. The table sizes (slews by loads) are "
-              "below. A direct library on the compact method's indices would take "
-              f"{figures['refined_points']} points, {figures['refined_ratio']:.2f} times the compact method's.", "",
-              "| cell | corner | compact tables | direct tables |", "|---|---|---|---|"]
-    for cell, corner in sorted(set(compact["sizes"]) | set(direct["sizes"])):
-        texts = [f"{sizes[cell, corner][0]} by {sizes[cell, corner][1]}" if (cell, corner) in sizes else "not written"
-                 for sizes in (compact["sizes"], direct["sizes"])]
-        lines.append(f"| {cell} | {corner} | {texts[0]} | {texts[1]} |")
-    lines += ["",
-              "## Errors by group", "",
+             f"{', '.join(figures['corners'])} with {figures['jobs']} workers. The three runs were made one after another in the "
+             f"same bench run on the same machine. The one-minute load average was {figures['load']:.1f} on {figures['cores']} "
+             "cores when the bench started.", "",
+             "A point is one slew and load of one arc and side state. Every point takes one transient, whose window and time step "
+             "are guessed from the points of the same pair that ran before it. A point whose output has not settled in the window, "
+             "or whose time step is too coarse at a crossing, is run again, and every such rerun is counted among the transients. "
+             "The compact method fits a model to each pair. A pair at ss or ff, or of a later side state of its arc, is first "
+             "mapped from the model of the same pair at tt or of the arc's first side state, and is fitted on its own only where "
+             "that map misses. The mapped pairs are those whose map held. Held-out points are then run to check the tables. "
+             "Direct mode runs every point of the tables that it writes, either on the kit grid, with the "
+             f"load index reaching down to {LIGHTEST_LOAD:g} fF and the slew index down to {FASTEST_SLEW:g} ps, or on the indices "
+             "that the compact method chose (`--indices`), where the unconditional tables of an arc can have longer indices "
+             "of their own.", "",
+             "The wall time is that of the whole `ugrafit characterize` step, kit reading and Liberty writing included. Every "
+             "method runs each arc and side-state pair as one job, so no more workers are busy than there are pairs to run. The "
+             "errors are taken at the compact method's held-out points against its direct runs there (direct_ps of its "
+             "heldout.csv), in units of B, the larger of 5% and 2 ps.", "",
+             "| method | arc and side-state pairs | mapped pairs | fit points per pair | points (fit, held-out) "
+             "| transients (fit, held-out) | transients per point | wall time (s) | worst model error (B) | worst table error (B) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    lines += [method_line(name, found) for name, found in methods.items()]
+
+    lines += ["", "## Ratios", "",
+              "Each ratio is a direct run's figure divided by the compact method's. The compact method's held-out runs are part "
+              "of its cost, so points and transients are divided both by its fit figure alone and by its fit and held-out "
+              "figures together.", "",
+              f"| ratio | {METHODS['direct']} | {METHODS['direct-indices']} |", "|---|---|---|"]
+    for key, text in (("points_fit", "points over the compact fit points"),
+                      ("points_all", "points over the compact fit and held-out points"),
+                      ("transients_fit", "transients over the compact fit transients"),
+                      ("transients_all", "transients over the compact fit and held-out transients"),
+                      ("seconds", "wall time over the compact wall time")):
+        lines.append(f"| {text} | {figures['ratios']['direct'][key]:.2f} | {figures['ratios']['direct-indices'][key]:.2f} |")
+
+    lines += ["", "## Table sizes", "",
+              "Sizes are slews by loads. The first size is that of the cell's indices, which every conditional (`when`) table "
+              "uses. An arc named after it has unconditional tables on longer indices of its own.", "",
+              "| cell | corner | " + " | ".join(METHODS.values()) + " |", "|---|---|" + "---|" * len(METHODS)]
+    for cell, corner in sorted(set().union(*(found["sizes"] for found in methods.values()))):
+        texts = [size_text(found["sizes"][cell, corner]) if (cell, corner) in found["sizes"] else "not written" for found in methods.values()]
+        lines.append(f"| {cell} | {corner} | " + " | ".join(texts) + " |")
+
+    lines += ["", "## Errors by group", "",
               "The unconditional group holds the worst rows of multi-state arcs and every row of single-state arcs. The "
               "conditional group holds the rows of one side state of a multi-state arc, judged against the `when` group of "
               "that state.", "",
               "| method | group | values | worst model error (B) | worst table error (B) | where the table error is worst |",
               "|---|---|---|---|---|---|"]
     for group in ("unconditional", "conditional"):
-        mine = [row for row in compact["rows"] if row["group"] == group]
-        theirs = [row for row in direct["rows"] if row["group"] == group]
-        if not mine:
-            lines.append(f"| both | {group} | 0 | | | no arc of these cells has more than one side state |")
-            continue
-        table_worst = worst(mine, "table_error_b")
-        lines.append(f"| compact | {group} | {len(mine)} | {worst(mine, 'model_error_b')['model_error_b']:.3f} "
-                     f"| {table_worst['table_error_b']:.3f} | {where(table_worst)} |")
-        direct_worst = worst(theirs, "error_b")
-        lines.append(f"| direct (full grid) | {group} | {len(theirs)} | no model | {direct_worst['error_b']:.3f} | {where(direct_worst)} |")
-    for name, absent in (("compact", compact["absent"]), ("direct (full grid)", direct["absent"])):
-        if absent:
-            lines += ["", f"The {name} run left out {', '.join(f'{cell} at {corner} ({reason})' for cell, corner, reason in absent)}."]
+        lines += group_lines(methods, group)
+
+    absent = [(name, found) for name, found in methods.items() if found["absent"]]
+    if absent:
+        lines += ["", "## Absent cells", ""]
+        for name, found in absent:
+            text = ", ".join(f"{cell} at {corner} ({reason})" for cell, corner, reason in found["absent"])
+            lines.append(f"The {METHODS[name]} run left out {text}.")
+            if found.get("unjudged"):
+                lines[-1] += f" Its tables are not judged at the {found['unjudged']} held-out values of those cells."
     return "\n".join(lines) + "\n"
 
 
@@ -437,9 +522,17 @@ def read_absent(path):
     return [(row["cell"], row["corner"], row["reason"]) for _, row in read_csv(path, ("cell", "corner", "reason"))]
 
 
-def characterize_step(cells, corners, jobs, out, direct, log):
+def step_arguments(name, folder):
+    if name == "compact":
+        return []
+    if name == "direct":
+        return ["--direct"]
+    return ["--direct", "--indices", str(Path(folder) / "compact")]
+
+
+def characterize_step(cells, corners, jobs, folder, name, log):
     command = [sys.executable, "-m", "ugrafit", "-j", str(jobs), "characterize", "--cells", *cells, "--corners", *corners,
-               "--out", str(out)] + (["--direct"] if direct else [])
+               "--out", str(Path(folder) / name), *step_arguments(name, folder)]
     text = " ".join(["python3", *command[1:]])
     log(f"bench: running {text}")
     started = time.perf_counter()
@@ -447,44 +540,41 @@ def characterize_step(cells, corners, jobs, out, direct, log):
     seconds = time.perf_counter() - started
     if finished.returncode != 0:
         raise BenchError(f"{text} ended with status {finished.returncode}")
-    log(f"bench: {'direct mode' if direct else 'compact method'} took {seconds:.1f} s")
+    log(f"bench: {METHODS[name]} took {seconds:.1f} s")
     return seconds
 
 
-def judge(compact_folder, direct_folder, compact_seconds, direct_seconds):
-    """Figures of both methods from their written reports and libraries."""
-    compact_folder, direct_folder = Path(compact_folder), Path(direct_folder)
-    heldout = read_heldout(compact_folder / "reports" / "heldout.csv")
-    compact_rows = [{**row, "group": group} for row, group in zip(heldout, groups_of(heldout))]
-    direct_rows = direct_errors(heldout, library_reader(direct_folder))
-    compact_runs = read_runs(compact_folder / "reports" / "runs.csv")
-    direct_runs = read_runs(direct_folder / "reports" / "runs.csv")
-    compact = {"runs": count_runs(compact_runs), "seconds": compact_seconds, "rows": compact_rows,
-               "model": worst(compact_rows, "model_error_b"), "table": worst(compact_rows, "table_error_b"),
-               "absent": read_absent(compact_folder / "reports" / "absent.csv")}
-    direct = {"runs": count_runs(direct_runs), "seconds": direct_seconds, "rows": direct_rows, "table": worst(direct_rows, "error_b"),
-              "absent": read_absent(direct_folder / "reports" / "absent.csv")}
-    compact["sizes"] = table_sizes(compact_runs, library_reader(compact_folder), compact["absent"])
-    direct["sizes"] = table_sizes(direct_runs, library_reader(direct_folder), direct["absent"])
-
-    # Count the runs that a direct library on the compact method's own indices would take
-    refined = sum(compact["sizes"][row["cell"], row["corner"]][0] * compact["sizes"][row["cell"], row["corner"]][1]
-                  for row in compact_runs if (row["cell"], row["corner"]) in compact["sizes"])
-    return {"compact": compact, "direct": direct, "refined_points": refined,
-            "refined_ratio": ratio(refined, compact["runs"]["points"], "points"),
-            "points_ratio": ratio(direct["runs"]["points"], compact["runs"]["points"], "points"),
-            "transients_ratio": ratio(direct["runs"]["transients"], compact["runs"]["transients"], "transients"),
-            "time_ratio": ratio(direct_seconds, compact_seconds, "wall time")}
+def judge(folder, seconds):
+    """Figures of every method from the reports and libraries written under folder, with seconds the wall time of each."""
+    folder = Path(folder)
+    heldout = read_heldout(folder / "compact" / "reports" / "heldout.csv")
+    methods = {}
+    for name in METHODS:
+        reports = folder / name / "reports"
+        runs = read_runs(reports / "runs.csv")
+        found = {"runs": count_runs(runs), "seconds": seconds[name], "absent": read_absent(reports / "absent.csv")}
+        found["sizes"] = table_sizes(runs, library_reader(folder / name), found["absent"])
+        if name == "compact":
+            found["rows"] = [{**row, "group": group} for row, group in zip(heldout, groups_of(heldout))]
+            found["model"] = worst(found["rows"], "model_error_b")
+        else:
+            # Judge a direct run only on the cells that it wrote, and say how many values that leaves out
+            left_out = {(cell, corner) for cell, corner, _ in found["absent"]}
+            rows = [row for row in heldout if (row["cell"], row["corner"]) not in left_out]
+            found["unjudged"] = len(heldout) - len(rows)
+            found["rows"] = [{**row, "table_error_b": row["error_b"]} for row in direct_errors(rows, library_reader(folder / name))]
+        found["table"] = worst(found["rows"], "table_error_b")
+        methods[name] = found
+    return {"methods": methods, "ratios": {name: ratios(methods[name], methods["compact"]) for name in DIRECT}}
 
 
 def run(cells, corners, jobs, folder=FOLDER, report=REPORT, command="python3 -m ugrafit.bench", log=print):
     folder = Path(folder)
     load = os.getloadavg()[0]
     commit = describe()
-    compact_seconds = characterize_step(cells, corners, jobs, folder / "compact", False, log)
-    direct_seconds = characterize_step(cells, corners, jobs, folder / "direct", True, log)
-    log("bench: reading runs, held-out rows and the direct libraries")
-    figures = judge(folder / "compact", folder / "direct", compact_seconds, direct_seconds)
+    seconds = {name: characterize_step(cells, corners, jobs, folder, name, log) for name in METHODS}
+    log("bench: reading runs, held-out rows and libraries")
+    figures = judge(folder, seconds)
     figures.update({"command": command, "commit": commit, "cells": list(cells), "corners": list(corners), "jobs": jobs,
                     "load": load, "cores": os.cpu_count()})
     report = Path(report)
@@ -499,21 +589,23 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--cells", nargs="+", default=list(CELLS))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--folder", default=str(FOLDER), help="folder of the three characterisation runs")
     parser.add_argument("--report", default=str(REPORT))
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error(f"-j {args.jobs} is not a number of workers")
     words = sys.argv[1:] if argv is None else list(argv)
     try:
-        figures = run(args.cells, args.corners, args.jobs, report=args.report, command=" ".join(["python3 -m ugrafit.bench", *words]))
+        figures = run(args.cells, args.corners, args.jobs, folder=args.folder, report=args.report,
+                      command=" ".join(["python3 -m ugrafit.bench", *words]))
     except UgrafitError as error:
         print(f"ugrafit.bench: error: {error}", file=sys.stderr)
         return 1
-    compact, direct = figures["compact"], figures["direct"]
-    print(f"bench: compact {compact['runs']['points']} points, {compact['runs']['transients']} transients, {compact['seconds']:.1f} s, "
-          f"worst model {compact['model']['model_error_b']:.3f} B, table {compact['table']['table_error_b']:.3f} B")
-    print(f"bench: direct {direct['runs']['points']} points, {direct['runs']['transients']} transients, {direct['seconds']:.1f} s, "
-          f"worst table {direct['table']['error_b']:.3f} B")
+    for name, found in figures["methods"].items():
+        counts = found["runs"]
+        model = f", worst model {found['model']['model_error_b']:.3f} B" if "model" in found else ""
+        print(f"bench: {METHODS[name]} {counts['points']} points, {counts['transients']} transients, {found['seconds']:.1f} s{model}, "
+              f"worst table {found['table']['table_error_b']:.3f} B")
     return 0
 
 

@@ -9,12 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import liberty, logic, model, study, tables, verilog
+from . import liberty, logic, model, predict, study, tables, verilog
 from .errors import FitError, TableError
 from .spice import arcrun
 from .spice.engine import SpiceError
 
 CANDIDATE = study.Candidate("log", "power", True, study.Design("5x5, shifted slews", 5, 5, 0, study.SHIFT))
+SHARING = study.Sharing("states and corners, 3x3 + 1 check", True, True, 3, 3, 1, CANDIDATE)
 HELDOUT = 6
 LIMIT_B = 1.0
 MOST = 25
@@ -25,31 +26,49 @@ SHARES = {"model": 0.6, "interpolation": 0.2, "deck": 0.1, "margin": 0.1}
 
 def result_row(result):
     return {"slew": result.slew, "load": result.load, "delay": result.delay, "transition": result.transition,
-            "capacitance": result.capacitance}
+            "capacitance": result.capacitance, "least_slew": round(result.least_slew, 4), "settle": round(result.settle, 4)}
 
 
-def simulate_here(spec, points):
-    """Run points in this worker, lightest load first, and return them in the order asked."""
-    worker = arcrun.runner()
-    order = sorted(range(len(points)), key=lambda at: (points[at][1], points[at][0]))
-    found = {}
-    for at in order:
-        found[at] = result_row(worker.run(spec, *points[at]))
-    return [found[at] for at in range(len(points))]
+class Simulator:
+    """Runs points of one arc and side state in this worker, each guided by the runs before it."""
+
+    def __init__(self, spec, prior=(), known=()):
+        self.spec = spec
+        self.predictor = predict.Predictor(prior)
+        for row in known:
+            self.predictor.add(row)
+
+    def __call__(self, points):
+        worker = arcrun.runner()
+        found = {}
+        for point in predict.order(points):
+            row = result_row(worker.run(self.spec, *point, self.predictor.guess(*point)))
+            self.predictor.add(row)
+            found[point] = row
+        return [found[point] for point in points]
 
 
-def fit_arc(spec, candidate, index_1, index_2):
-    """Fit the models of one arc and side state; returns a plain record."""
+def simulate_here(spec, points, prior=(), known=()):
+    """Run points in this worker and return them in the order asked."""
+    return Simulator(spec, prior, known)(points)
+
+
+def fit_arc(spec, sharing, index_1, index_2, prior=None):
+    """Fit the models of one arc and side state, mapping the prior pair's record where one is given; returns a plain record."""
     worker = arcrun.runner()
     start = worker.engine.runs
     domain = model.Domain(index_1[0], index_1[-1], index_2[0], index_2[-1])
-    record = {"key": spec.key, "failure": "", "fits": {}, "points": [], "interior": None}
+    record = {"key": spec.key, "failure": "", "fits": {}, "points": [], "interior": None, "prior": prior["key"] if prior else "",
+              "mapped": False}
     try:
-        fits, used, count, interior = study.refine(candidate, domain, index_1, index_2, lambda points: simulate_here(spec, points))
+        prior_fits = load_fits(prior) if prior else None
+        simulate = Simulator(spec, prior["points"] if prior else ())
+        fits, used, count, interior, mapped = study.refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate)
         record["fits"] = {f"{kind}_{edge}": fit.to_json() for (kind, edge), fit in fits.items()}
         record["points"] = used
         record["interior"] = interior
-        if study.missed(interior):
+        record["mapped"] = mapped
+        if study.missed(interior) and not mapped:
             record["failure"] = f"interior error {interior:.2f} B after {count} fit runs"
     except (FitError, arcrun.RunError, SpiceError) as error:
         record["failure"] = str(error)
@@ -57,12 +76,12 @@ def fit_arc(spec, candidate, index_1, index_2):
     return record
 
 
-def direct_arc(spec, points):
-    """Direct runs of one arc and side state at given points."""
+def direct_arc(spec, points, known=()):
+    """Direct runs of one arc and side state at given points, guided by the known runs of the same pair."""
     worker = arcrun.runner()
     start = worker.engine.runs
     try:
-        rows = simulate_here(spec, points)
+        rows = simulate_here(spec, points, known=known)
         failure = ""
     except (arcrun.RunError, SpiceError) as error:
         rows, failure = [], str(error)
@@ -119,7 +138,7 @@ TABLE_NAMES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
 
 
 def load_fits(record):
-    return {(kind, edge): model.Fit.from_json(record["fits"][f"{kind}_{edge}"]) for kind, edge in FIGURES}
+    return {(kind, edge): model.from_json(record["fits"][f"{kind}_{edge}"]) for kind, edge in FIGURES}
 
 
 def worst_surface(fits_of_states, kind, edge):
@@ -350,7 +369,29 @@ def clear(out, setups):
             path.unlink(missing_ok=True)
 
 
-def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
+def fit_waves(pool, setups, sharing, log):
+    """Fit every pair, each pair once the pair that it maps has been fitted; records in the order of the specs."""
+    jobs = {spec.key: (spec, setup.index_1, setup.index_2) for setup in setups for spec in setup.specs}
+    keys = list(jobs)
+    priors = {key: sharing.prior_of(key, keys) for key in keys}
+    records, waiting = {}, list(keys)
+    while waiting:
+        ready = [key for key in waiting if priors[key] is None or priors[key] in records]
+        wave = []
+        for key in ready:
+            prior = records.get(priors[key])
+            spec, index_1, index_2 = jobs[key]
+            wave.append((spec, sharing, index_1, index_2, prior if prior and not prior["failure"] else None))
+        for record in pool.imap(fit_one, wave):
+            records[record["key"]] = record
+            how = f"mapped from {record['prior']}" if record["mapped"] else "own design"
+            log(f"fit {len(records)}/{len(keys)} {record['key']}: {len(record['points'])} points, {record['runs']} transients, {how}"
+                + (f", FAILED: {record['failure']}" if record["failure"] else ""))
+        waiting = [key for key in waiting if key not in records]
+    return [records[key] for key in keys]
+
+
+def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print):
     out = Path(out)
     outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": [], "floors": {}}
     views = []
@@ -358,12 +399,7 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
     with arcrun.pool(workers, out / "work") as pool:
         specs = [spec for setup in setups for spec in setup.specs]
         log(f"fitting {len(specs)} arc and side-state pairs on {workers} workers")
-        jobs = [(spec, candidate, setup.index_1, setup.index_2) for setup in setups for spec in setup.specs]
-        records = []
-        for record in pool.imap(fit_one, jobs):
-            records.append(record)
-            log(f"fit {len(records)}/{len(jobs)} {record['key']}: {len(record['points'])} points, {record['runs']} transients"
-                + (f", FAILED: {record['failure']}" if record["failure"] else ""))
+        records = fit_waves(pool, setups, sharing, log)
         by_cell = {}
         for setup in setups:
             keys = {spec.key for spec in setup.specs}
@@ -389,7 +425,8 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
                 continue
             plans[setup.cell.name, setup.corner.name] = (groups, index_1, index_2, own, found)
 
-        # run the held-out points
+        # run the held-out points, each guided by its pair's fit runs
+        known = {record["key"]: record["points"] for record in records}
         jobs = []
         for setup in setups:
             if (setup.cell.name, setup.corner.name) not in plans:
@@ -398,7 +435,7 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
             for group in groups:
                 # Draw on the arc's unconditional indices, which hold every point of the cell's own
                 points = heldout_points(*arc_indices(group, index_1, index_2, own), seed, f"{setup.cell.name}/{setup.corner.name}/{group.arc.input}")
-                jobs += [(spec, points) for spec in group.specs]
+                jobs += [(spec, points, known[spec.key]) for spec in group.specs]
         log(f"held-out runs: {len(jobs)} arc and side-state pairs, {HELDOUT} points each")
         direct = []
         for entry in pool.imap(direct_one, jobs):
@@ -412,7 +449,8 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
         name = (setup.cell.name, setup.corner.name)
         mine = by_cell[name]
         outcome["runs"] += [{"cell": setup.cell.name, "corner": setup.corner.name, "key": record["key"], "fit_points": len(record["points"]),
-                             "fit_transients": record["runs"], "heldout_points": len(heldout.get(record["key"], {}).get("rows", [])),
+                             "fit_transients": record["runs"], "mapped_from": record["prior"] if record["mapped"] else "",
+                             "heldout_points": len(heldout.get(record["key"], {}).get("rows", [])),
                              "heldout_transients": heldout.get(record["key"], {}).get("runs", 0)} for record in mine]
         if name not in plans:
             continue
@@ -441,7 +479,8 @@ def characterize(setups, workers, out, seed=1, candidate=CANDIDATE, log=print):
         models = {"cell": setup.cell.name, "corner": setup.corner.name, "index_1": index_1, "index_2": index_2,
                   "own_indices": {pin: {"index_1": pair[0], "index_2": pair[1]} for pin, pair in own.items()},
                   "interpolation_b": found["worst_share"], "crease_points": found["creases"],
-                  "arcs": [{"key": record["key"], "interior_b": record["interior"], "fit_points": record["points"], "fits": record["fits"]}
+                  "arcs": [{"key": record["key"], "interior_b": record["interior"], "mapped_from": record["prior"] if record["mapped"] else "",
+                            "fit_points": record["points"], "fits": record["fits"]}
                            for record in mine]}
         model_path = out / "models" / setup.corner.name / f"{setup.cell.name}.json"
         model_path.parent.mkdir(parents=True, exist_ok=True)

@@ -11,6 +11,8 @@ from .errors import UgrafitError
 # The study's cells: the first study's two, and the kinds that missed on the extended indices
 STUDY_CELLS = ["INVx8_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_L",
                "BUFx2_ASAP7_75t_L", "BUFx3_ASAP7_75t_SL"]
+# The shared-fit study's cells: single-state, multi-state and non-unate arcs
+SHARING_CELLS = ["INVx8_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "AOI22xp33_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R"]
 
 
 def selection(args):
@@ -21,16 +23,21 @@ def selection(args):
 
 def command_study(args):
     from . import setup, study
+    args.cells = args.cells or (SHARING_CELLS if args.action == "share" else STUDY_CELLS)
     cells, table = selection(args)
     setups = [setup.prepare(cell, corner) for cell in cells for corner in table.values()]
     if args.action == "collect":
         study.collect(setups, args.jobs, args.folder)
+    elif args.action == "share":
+        study.evaluate_shared(setups, args.folder, args.report or "reports/sharing_study.md", args.jobs)
     else:
-        study.evaluate(setups, args.folder, args.report, args.jobs)
+        study.evaluate(setups, args.folder, args.report or "reports/form_study.md", args.jobs)
 
 
 def command_characterize(args):
     from . import characterize, report, setup
+    if args.indices and not args.direct:
+        raise UgrafitError("--indices takes the indices of a compact build for direct mode, so it needs --direct")
     cells, table = selection(args)
     args.out = args.out or ("build/direct" if args.direct else "build")
     setups = []
@@ -40,10 +47,10 @@ def command_characterize(args):
             setups.append(setup.prepare(cell, corner))
     if args.direct:
         from . import direct
-        outcome = direct.characterize(setups, args.jobs, args.out, log=lambda text: print(text, flush=True))
+        outcome = direct.characterize(setups, args.jobs, args.out, indices=args.indices, log=lambda text: print(text, flush=True))
     else:
         outcome = characterize.characterize(setups, args.jobs, args.out, seed=args.seed, log=lambda text: print(text, flush=True))
-    report.write(outcome, args.out, argv=sys.argv, seed=args.seed, direct=args.direct)
+    report.write(outcome, args.out, argv=sys.argv, seed=args.seed, direct=args.direct, indices=args.indices)
     if outcome["absent"]:
         for item, reason in outcome["absent"]:
             print(f"absent: {item.cell.name} at {item.corner.name}: {reason}", flush=True)
@@ -103,11 +110,11 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     study = commands.add_parser("study", help="simulate full grids and choose the model forms")
-    study.add_argument("action", choices=("collect", "evaluate"))
-    study.add_argument("--cells", nargs="+", default=STUDY_CELLS)
+    study.add_argument("action", choices=("collect", "evaluate", "share"))
+    study.add_argument("--cells", nargs="+", help="cells to study (default: the study's own list for the action)")
     study.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     study.add_argument("--folder", default="build/study")
-    study.add_argument("--report", default="reports/form_study.md")
+    study.add_argument("--report", help="report to write (default reports/form_study.md, or reports/sharing_study.md for share)")
     study.set_defaults(run=command_study)
 
     characterize = commands.add_parser("characterize", help="fit, check and write Liberty for cells at corners")
@@ -115,6 +122,8 @@ def main(argv=None):
     characterize.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     characterize.add_argument("--out", help="output folder (default build, or build/direct with --direct)")
     characterize.add_argument("--direct", action="store_true", help="simulate every grid point and write the tables from those runs")
+    characterize.add_argument("--indices", help="with --direct, take each cell's indices from the models of this compact build "
+                                                "in place of the kit grid")
     characterize.set_defaults(run=command_characterize)
 
     difference = commands.add_parser("deck-difference", help="compare signoff's arcs check with the direct library's own runs")

@@ -1,20 +1,75 @@
-# Full-grid direct characterisation
+# Direct characterisation on a grid
 
 import itertools
 import json
+import math
 from pathlib import Path
 
 import numpy as np
 
 from . import liberty, logic
 from .characterize import FIGURES, TABLE_NAMES, clear, direct_one, library_header, pin_capacitance
+from .errors import UgrafitError
 from .spice import arcrun
 
-CHUNK = 16
+
+class IndicesError(UgrafitError):
+    pass
+
+
+def checked_index(values, what):
+    """An index as floats: at least two positive, finite and strictly increasing numbers."""
+    if not isinstance(values, list) or len(values) < 2:
+        raise IndicesError(f"{what} is not a list of at least two points")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise IndicesError(f"{what} holds {value!r}, not a positive number")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise IndicesError(f"{what} is not strictly increasing: {values}")
+    return [float(value) for value in values]
+
+
+def read_indices(folder, setup):
+    """(index_1, index_2, {input: (index_1, index_2)}) of a cell and corner from the models file of a compact build."""
+    path = Path(folder) / "models" / setup.corner.name / f"{setup.cell.name}.json"
+    if not path.is_file():
+        raise IndicesError(f"no models file {path}")
+    try:
+        models = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise IndicesError(f"models file {path} is unreadable: {error}") from None
+    if not isinstance(models, dict):
+        raise IndicesError(f"models file {path} does not hold an object")
+    if (models.get("cell"), models.get("corner")) != (setup.cell.name, setup.corner.name):
+        raise IndicesError(f"models file {path} is of {models.get('cell')} at {models.get('corner')}")
+    index_1 = checked_index(models.get("index_1"), f"{path} index_1")
+    index_2 = checked_index(models.get("index_2"), f"{path} index_2")
+    own_indices = models.get("own_indices")
+    if not isinstance(own_indices, dict):
+        raise IndicesError(f"models file {path} has no own_indices object")
+    inputs = {arc.input for arc in setup.arcs}
+    own = {}
+    for pin, pair in own_indices.items():
+        if pin not in inputs:
+            raise IndicesError(f"{path} gives own indices to {pin}, which drives no arc of the cell")
+        if not isinstance(pair, dict):
+            raise IndicesError(f"{path} own indices of {pin} are not an object")
+        own[pin] = (checked_index(pair.get("index_1"), f"{path} own index_1 of {pin}"),
+                    checked_index(pair.get("index_2"), f"{path} own index_2 of {pin}"))
+    return index_1, index_2, own
+
+
+def grid_points(*indices):
+    """Every (slew, load) of the given (index_1, index_2) pairs, each once, lightest load first."""
+    found = {}
+    for index_1, index_2 in indices:
+        for slew, load in itertools.product(index_1, index_2):
+            found.setdefault((round(slew, 6), round(load, 6)), (slew, load))
+    return sorted(found.values(), key=lambda point: (point[1], point[0]))
 
 
 def tables_of(rows, index_1, index_2):
-    """Tables of one arc and side state from its runs at every grid point."""
+    """Tables of one arc and side state from its runs at every point of the indices."""
     found = {(round(row["slew"], 6), round(row["load"], 6)): row for row in rows}
     tables = {}
     for kind, edge in FIGURES:
@@ -25,62 +80,97 @@ def tables_of(rows, index_1, index_2):
     return tables
 
 
-def characterize(setups, workers, out, log=print):
+def cell_view(setup, rows_of, index_1, index_2, own):
+    """The Liberty view of a cell from the runs of its pairs: the side states on the cell's indices and the
+    unconditional table of each arc on its own indices where it has them."""
+    output, expression = logic.parse_function(setup.cell.function)
+    inputs = []
+    for pin in logic.inputs_of(expression):
+        rows = [row for spec in setup.specs if spec.input == pin for row in rows_of[spec.key]]
+        rise, fall = pin_capacitance(rows, f"{setup.cell.name} pin {pin}")
+        inputs.append(liberty.InputPin(pin, round(rise, 6), round(fall, 6)))
+    timing = []
+    for arc in setup.arcs:
+        specs = [spec for spec in setup.specs if spec.input == arc.input and spec.output == arc.output]
+        arc_1, arc_2 = own.get(arc.input, (index_1, index_2))
+        states = [tables_of(rows_of[spec.key], arc_1, arc_2) for spec in specs]
+        worst = {name: np.max([state[name] for state in states], axis=0) for name in states[0]}
+        extra = {"index_1": list(arc_1), "index_2": list(arc_2)} if arc.input in own else {}
+        timing.append(liberty.TimingGroup(arc.input, arc.timing_sense, worst, **extra))
+        if len(specs) > 1:
+            for spec in specs:
+                timing.append(liberty.TimingGroup(arc.input, spec.sense, tables_of(rows_of[spec.key], index_1, index_2),
+                                                  logic.when_text(spec.levels), logic.sdf_cond_text(spec.levels)))
+    pin = liberty.OutputPin(output, logic.liberty_function(expression), float(index_2[-1]), timing)
+    return liberty.CellView(setup.cell.name, setup.area, inputs, [pin], list(index_1), list(index_2))
+
+
+def characterize(setups, workers, out, indices=None, log=print):
     out = Path(out)
     outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": []}
     clear(out, setups)
+
+    # Take the indices of each cell and corner
+    plans = {}
+    for setup in setups:
+        name = (setup.cell.name, setup.corner.name)
+        if indices is None:
+            plans[name] = (setup.index_1, setup.index_2, {})
+            continue
+        try:
+            plans[name] = read_indices(indices, setup)
+        except IndicesError as error:
+            outcome["absent"].append((setup, str(error)))
+            log(f"absent {setup.cell.name} {setup.corner.name}: {error}")
+            continue
+        index_1, index_2, own = plans[name]
+        sizes = "".join(f", {pin} unconditional {len(pair[0])} by {len(pair[1])}" for pin, pair in own.items())
+        log(f"indices {setup.cell.name} {setup.corner.name}: {len(index_1)} slews, {len(index_2)} loads{sizes}")
+
+    # Run every pair at every point of its tables, largest pairs first
     jobs = []
     for setup in setups:
-        points = sorted(itertools.product(setup.index_1, setup.index_2), key=lambda point: (point[1], point[0]))
+        if (setup.cell.name, setup.corner.name) not in plans:
+            continue
+        index_1, index_2, own = plans[setup.cell.name, setup.corner.name]
         for spec in setup.specs:
-            for start in range(0, len(points), CHUNK):
-                jobs.append((spec, points[start:start + CHUNK]))
-    log(f"direct runs: {len(jobs)} jobs on {workers} workers")
-    results = []
-    with arcrun.pool(workers, out / "work") as pool:
-        for entry in pool.imap(direct_one, jobs):
-            results.append(entry)
-            log(f"direct {len(results)}/{len(jobs)} {entry['key']}: {len(entry['rows'])} points, {entry['runs']} transients"
-                + (f", FAILED: {entry['failure']}" if entry["failure"] else ""))
+            pairs = [(index_1, index_2)] + ([own[spec.input]] if spec.input in own else [])
+            jobs.append((spec, grid_points(*pairs)))
+    jobs.sort(key=lambda job: -len(job[1]))
+    log(f"direct runs: {len(jobs)} arc and side-state pairs, {sum(len(points) for _, points in jobs)} points on {workers} workers")
     by_key = {}
-    for (spec, _), entry in zip(jobs, results):
-        merged = by_key.setdefault(spec.key, {"rows": [], "failure": "", "runs": 0})
-        merged["rows"] += entry["rows"]
-        merged["runs"] += entry["runs"]
-        merged["failure"] = merged["failure"] or entry["failure"]
+    if jobs:
+        with arcrun.pool(workers, out / "work") as pool:
+            for entry in pool.imap_unordered(direct_one, jobs):
+                by_key[entry["key"]] = entry
+                log(f"direct {len(by_key)}/{len(jobs)} {entry['key']}: {len(entry['rows'])} points, {entry['runs']} transients"
+                    + (f", FAILED: {entry['failure']}" if entry["failure"] else ""))
 
+    # Write each cell whose pairs all ran
     for setup in setups:
-        failures = [by_key[spec.key]["failure"] for spec in setup.specs if by_key[spec.key]["failure"]]
+        name = (setup.cell.name, setup.corner.name)
+        if name not in plans:
+            continue
         outcome["runs"] += [{"cell": setup.cell.name, "corner": setup.corner.name, "key": spec.key,
                              "fit_points": len(by_key[spec.key]["rows"]), "fit_transients": by_key[spec.key]["runs"],
-                             "heldout_points": 0, "heldout_transients": 0}
+                             "mapped_from": "", "heldout_points": 0, "heldout_transients": 0}
                             for spec in setup.specs]
+        failures = [by_key[spec.key]["failure"] for spec in setup.specs if by_key[spec.key]["failure"]]
         if failures:
             outcome["absent"].append((setup, f"direct run failed: {failures[0]}"))
             continue
-        output, expression = logic.parse_function(setup.cell.function)
-        inputs, timing = [], []
-        for pin in logic.inputs_of(expression):
-            rows = [row for spec in setup.specs if spec.input == pin for row in by_key[spec.key]["rows"]]
-            rise, fall = pin_capacitance(rows, f"{setup.cell.name} pin {pin}")
-            inputs.append(liberty.InputPin(pin, round(rise, 6), round(fall, 6)))
-        for arc in setup.arcs:
-            specs = [spec for spec in setup.specs if spec.input == arc.input and spec.output == arc.output]
-            states = [tables_of(by_key[spec.key]["rows"], setup.index_1, setup.index_2) for spec in specs]
-            worst = {name: np.max([state[name] for state in states], axis=0) for name in states[0]}
-            timing.append(liberty.TimingGroup(arc.input, arc.timing_sense, worst))
-            if len(specs) > 1:
-                for spec, state in zip(specs, states):
-                    timing.append(liberty.TimingGroup(arc.input, spec.sense, state, logic.when_text(spec.levels),
-                                                      logic.sdf_cond_text(spec.levels)))
-        view = liberty.CellView(setup.cell.name, setup.area, inputs,
-                                [liberty.OutputPin(output, logic.liberty_function(expression), float(setup.index_2[-1]), timing)],
-                                list(setup.index_1), list(setup.index_2))
+        rows_of = {spec.key: by_key[spec.key]["rows"] for spec in setup.specs}
+        view = cell_view(setup, rows_of, *plans[name])
+        grid = "the kit grid" if indices is None else f"the indices of {indices}"
         path = out / "lib" / setup.corner.name / f"{setup.cell.name}.lib"
-        liberty.write_file(path, library_header(setup, f"ugra-fit full-grid direct runs; deck {arcrun.deck_hash()[:16]}"), view)
+        try:
+            liberty.write_file(path, library_header(setup, f"ugra-fit direct runs on {grid}; deck {arcrun.deck_hash()[:16]}"), view)
+        except ValueError as error:
+            outcome["absent"].append((setup, f"Liberty refused: {error}"))
+            continue
         runs_path = out / "runs" / setup.corner.name / f"{setup.cell.name}.json"
         runs_path.parent.mkdir(parents=True, exist_ok=True)
-        runs_path.write_text(json.dumps({spec.key: by_key[spec.key]["rows"] for spec in setup.specs}))
+        runs_path.write_text(json.dumps(rows_of))
         outcome["written"].append((setup, path, 0.0))
         log(f"wrote {path}")
     return outcome

@@ -231,3 +231,84 @@ def fit(form_name, kind, domain, slews, loads, values, corrected=True):
     parameters = {name: float(x) for name, x in zip(form.parameters, best)}
     points = list(zip(slews.tolist(), loads.tolist(), values.tolist()))
     return Fit(form_name, kind, domain, parameters, points, corrected, float(result.cost), tuple(sorted(fixed)))
+
+
+# Fits that take their shape from a prior pair
+
+# d(S, C) = a + kappa * prior(S / tau, C) + r * C + q * S: the prior pair's surface, its time axis stretched by tau along
+# the input slew and by kappa in value, with its own intrinsic delay, drive and slew slope on top
+MAPPED = ("a", "kappa", "tau", "r", "q")
+MAPPED_BOUNDS = {"a": (-500.0, 500.0), "kappa": (0.1, 10.0), "tau": (0.2, 5.0), "r": (-100.0, 100.0), "q": (-5.0, 5.0)}
+TAU_STARTS = (1.0, 0.67, 1.5)
+
+
+@dataclasses.dataclass
+class Mapped:
+    kind: str
+    domain: Domain
+    prior: object           # Fit or Mapped
+    parameters: dict
+    points: list            # [(slew, load, value)] the fit used
+    corrected: bool
+    cost: float
+    form: str = "mapped"
+
+    def physical(self, slews, loads):
+        p = self.parameters
+        slews, loads = np.asarray(slews, float), np.asarray(loads, float)
+        return p["a"] + p["kappa"] * self.prior(slews / p["tau"], loads) + p["r"] * loads + p["q"] * slews
+
+    __call__ = Fit.__call__
+    _correction = Fit._correction
+
+    def intrinsic(self):
+        """Intrinsic delay, drive resistance and slew sensitivity of the mapped physical form."""
+        p, prior = self.parameters, self.prior.intrinsic()
+        return {"d0": p["a"] + p["kappa"] * prior["d0"], "R": p["kappa"] * prior["R"] + p["r"],
+                "k": p["kappa"] * prior["k"] / p["tau"] + p["q"]}
+
+    def to_json(self):
+        return {"form": "mapped", "kind": self.kind, "domain": dataclasses.asdict(self.domain), "prior": self.prior.to_json(),
+                "parameters": self.parameters, "points": [list(point) for point in self.points], "corrected": self.corrected,
+                "cost": self.cost}
+
+
+def from_json(data):
+    """A Fit or a Mapped fit from its record."""
+    if data.get("form") == "mapped":
+        return Mapped(data["kind"], Domain(**data["domain"]), from_json(data["prior"]), data["parameters"],
+                      [tuple(p) for p in data["points"]], data["corrected"], data["cost"])
+    return Fit.from_json(data)
+
+
+def fit_mapped(prior, kind, domain, slews, loads, values, corrected=True):
+    """Weighted least-squares fit of the map of a prior surface; fails on a bound or at the evaluation limit."""
+    slews, loads, values = (np.asarray(x, float) for x in (slews, loads, values))
+    if len(values) < len(MAPPED) or not np.all(np.isfinite(values)):
+        raise FitError(f"a mapped fit needs {len(MAPPED)} finite points, got {len(values)}")
+    weight = allowed(values)
+    low = np.array([MAPPED_BOUNDS[name][0] for name in MAPPED])
+    high = np.array([MAPPED_BOUNDS[name][1] for name in MAPPED])
+
+    def residual(x):
+        a, kappa, tau, r, q = x
+        return (a + kappa * prior(slews / tau, loads) + r * loads + q * slews - values) / weight
+
+    best, failures = None, []
+    for tau in TAU_STARTS:
+        result = least_squares(residual, [0.0, 1.0, tau, 0.0, 0.0], bounds=(low, high), max_nfev=EVALUATIONS, x_scale="jac")
+        if result.status == 0:
+            failures.append("evaluation limit")
+            continue
+        on = [name for name, x, lo, hi in zip(MAPPED, result.x, low, high)
+              if math.isclose(x, lo, rel_tol=1e-6, abs_tol=1e-9) or math.isclose(x, hi, rel_tol=1e-6, abs_tol=1e-9)]
+        if on:
+            failures.append("on a bound: " + ", ".join(on))
+            continue
+        if best is None or result.cost < best.cost - 1e-12:
+            best = result
+    if best is None:
+        raise FitError(f"mapped fit of {kind} failed from every start: {'; '.join(sorted(set(failures)))}")
+    parameters = {name: float(x) for name, x in zip(MAPPED, best.x)}
+    points = list(zip(slews.tolist(), loads.tolist(), values.tolist()))
+    return Mapped(kind, domain, prior, parameters, points, corrected, float(best.cost))

@@ -50,7 +50,7 @@ def heldout_summary(outcome):
     return worst
 
 
-def write(outcome, out, argv, seed, direct=False):
+def write(outcome, out, argv, seed, direct=False, indices=None):
     folder = Path(out) / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     write_csv(folder / "heldout.csv", outcome["heldout"])
@@ -64,7 +64,8 @@ def write(outcome, out, argv, seed, direct=False):
 
     lines = ["# Characterisation", "", f"Command: `ugrafit {' '.join(argv[1:])}`, seed {seed}.", ""]
     if direct:
-        lines += ["Full-grid direct mode: every table entry is a direct run.", ""]
+        grid = f"the indices of the compact build in {indices}" if indices else "the kit grid with the index floors"
+        lines += [f"Full-grid direct mode on {grid}: every table entry is a direct run.", ""]
     lines += ["## Held-out points", "",
               f"The bound B is 5% or 2 ps, whichever is larger. The model's share is {SHARES['model']} B, interpolation "
               f"{SHARES['interpolation']} B (checked when the indices are chosen), the deck difference {SHARES['deck']} B "
@@ -82,13 +83,14 @@ def write(outcome, out, argv, seed, direct=False):
     if outcome.get("floor_error"):
         lines += ["", f"Index floors not checked: {outcome['floor_error']}."]
     lines += ["", "## Runs", "",
-              "A point is one slew and load of one arc and side state. Each point takes a coarse scout transient, which sets "
-              "the window and time step, and one or more measured transients.", "",
-              "| cell | corner | arc and side state | fit points | fit transients | held-out points | held-out transients |",
-              "|---|---|---|---|---|---|---|"]
+              "A point is one slew and load of one arc and side state, and takes one transient whose window and time step are "
+              "guessed from the runs before it. A transient that its guess does not serve is run again, and every run is "
+              "counted. A pair mapped from a prior pair names it.", "",
+              "| cell | corner | arc and side state | fit points | fit transients | mapped from | held-out points | held-out transients |",
+              "|---|---|---|---|---|---|---|---|"]
     for row in outcome["runs"]:
         lines.append(f"| {row['cell']} | {row['corner']} | {row['key'].split('/', 2)[2]} | {row['fit_points']} | {row['fit_transients']} "
-                     f"| {row['heldout_points']} | {row['heldout_transients']} |")
+                     f"| {row.get('mapped_from') or ''} | {row['heldout_points']} | {row['heldout_transients']} |")
     lines += ["", "## Delay models", "", "| cell | corner | arc | state | output edge | d0 (ps) | R (kOhm) | k |", "|---|---|---|---|---|---|---|---|"]
     for row in model_rows(outcome):
         lines.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {row['state']} | {row['output_edge']} | {row['d0_ps']} | {row['r_kohm']} | {row['k']} |")

@@ -281,3 +281,213 @@ def write_report(path, setups, summary, chosen):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     print(f"wrote {path}", flush=True)
+
+
+# Shared fits: pairs that take their shape from a prior pair
+
+def pick(values, count):
+    """count of the values, ends included, evenly by position."""
+    if count >= len(values):
+        return list(values)
+    return [values[round(at * (len(values) - 1) / (count - 1))] for at in range(count)]
+
+
+@dataclasses.dataclass(frozen=True)
+class Sharing:
+    """Which pairs take a prior, and the design of the mapped fit.
+
+    With states, every side state of an arc after its first maps the first state at the same corner; with corners,
+    every pair at ss and ff maps the same pair at tt. The mapped design takes slews by loads of the base design's
+    levels, so that a mapped fit that misses its interior checks goes on to the base design and keeps its runs.
+    """
+    name: str
+    states: bool
+    corners: bool
+    slews: int
+    loads: int
+    checks: int
+    base: Candidate
+
+    def points(self, index_1, index_2):
+        design = self.base.design
+        slews = pick(levels(index_1, design.slews, design.slew_shift), self.slews)
+        loads = pick(levels(index_2, design.loads), self.loads)
+        return [(s, c) for s in slews for c in loads]
+
+    def check_points(self, index_1, index_2):
+        """Base design points between the mapped design's levels, on the diagonal first."""
+        mapped = set(self.points(index_1, index_2))
+        design = self.base.design
+        slews, loads = levels(index_1, design.slews, design.slew_shift), levels(index_2, design.loads)
+        inner = [(i, j) for i in range(1, len(slews) - 1) for j in range(1, len(loads) - 1) if (slews[i], loads[j]) not in mapped]
+        inner.sort(key=lambda ij: (abs(ij[0] - ij[1]), ij))
+        return [(slews[i], loads[j]) for i, j in inner]
+
+    def prior_of(self, key, keys):
+        """The key of the pair that this pair maps, or None. Keys read CELL/CORNER/PIN/STATE."""
+        cell, corner, pin, state = key.split("/")
+        if self.corners and corner != "tt" and f"{cell}/tt/{pin}/{state}" in keys:
+            return f"{cell}/tt/{pin}/{state}"
+        if self.states:
+            first = next((other for other in keys if other.split("/")[:3] == [cell, corner, pin]), None)
+            return None if first == key else first
+        return None
+
+
+def fit_mapped_figures(prior_fits, domain, results, corrected=True):
+    slews = [r["slew"] for r in results]
+    loads = [r["load"] for r in results]
+    return {(kind, edge): model.fit_mapped(prior_fits[kind, edge], kind, domain, slews, loads, [r[kind][edge] for r in results], corrected)
+            for kind, edge in FIGURES}
+
+
+def refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate):
+    """A mapped fit where a prior is given and it passes its interior checks, else the base design's own fit.
+
+    Returns (fits, results used, runs, interior error, whether the fit is mapped).
+    """
+    if prior_fits is None:
+        return (*refine(sharing.base, domain, index_1, index_2, simulate), False)
+    results = simulate(sharing.points(index_1, index_2))
+    interior = None
+    try:
+        fits = fit_mapped_figures(prior_fits, domain, results)
+        for point in sharing.check_points(index_1, index_2)[:sharing.checks]:
+            (result,) = simulate([point])
+            interior = worst_error(fits, result)
+            results.append(result)
+            if interior > HALF:
+                break
+            fits = fit_mapped_figures(prior_fits, domain, results)
+        else:
+            return fits, results, len(results), interior, True
+    except FitError:
+        pass
+
+    # The map misses: run the rest of the base design and fit it on its own
+    known = {(r["slew"], r["load"]) for r in results}
+    results += simulate([point for point in sharing.base.design.points(index_1, index_2) if point not in known])
+    fits = fit_figures(sharing.base, domain, results)
+    return fits, results, len(results), None, False
+
+
+def judge_shared(sharing, datasets):
+    """Per pair of every cell and corner given: (key, runs, worst error in B over the unseen points, interior, failure, mapped)."""
+    tables, domains, indices = {}, {}, {}
+    for data in datasets:
+        for key, arc in data["arcs"].items():
+            tables[key] = {(round(p["slew"], 6), round(p["load"], 6)): p for p in arc["points"]}
+            domains[key] = model.Domain(data["index_1"][0], data["index_1"][-1], data["index_2"][0], data["index_2"][-1])
+            indices[key] = (data["index_1"], data["index_2"])
+    keys = list(tables)
+    fitted, rows = {}, []
+    waiting = list(keys)
+    while waiting:
+        ready = [key for key in waiting if sharing.prior_of(key, keys) is None or sharing.prior_of(key, keys) in fitted]
+        if not ready:
+            raise FitError(f"no pair of {waiting} can start")
+        for key in ready:
+            waiting.remove(key)
+            table = tables[key]
+
+            def simulate(points, table=table):
+                return [table[round(s, 6), round(c, 6)] for s, c in points]
+
+            prior = sharing.prior_of(key, keys)
+            try:
+                fits, used, runs, interior, mapped = refine_shared(sharing, fitted.get(prior), domains[key], *indices[key], simulate)
+            except (FitError, KeyError) as error:
+                fitted[key] = None
+                rows.append((key, None, math.inf, None, str(error), False))
+                continue
+            fitted[key] = fits
+            seen = {(round(r["slew"], 6), round(r["load"], 6)) for r in used}
+            worst = max(worst_error(fits, p) for point, p in table.items() if point not in seen)
+            rows.append((key, runs, worst, interior, "interior error above half the bound" if missed(interior) and not mapped else "", mapped))
+    return rows
+
+
+def sharings(base):
+    """The shared-fit candidates of the second study, the base design's own fit first."""
+    found = [Sharing("own design for every pair", False, False, 3, 3, 0, base)]
+    for states, corners in ((False, True), (True, False), (True, True)):
+        what = " and ".join(name for name, on in (("states", states), ("corners", corners)) if on)
+        for slews, loads, checks in ((3, 3, 0), (3, 3, 1), (3, 3, 2), (2, 3, 0), (2, 3, 1), (3, 2, 0), (3, 2, 1)):
+            found.append(Sharing(f"{what}, {slews}x{loads} + {checks} check{'s' if checks != 1 else ''}", states, corners, slews, loads,
+                                 checks, base))
+    return found
+
+
+def judge_sharing(sharing, groups):
+    return [row for datasets in groups for row in judge_shared(sharing, datasets)]
+
+
+def evaluate_shared(setups, folder, report, workers=1, base=None):
+    """Judge every shared-fit candidate on the full-grid data of the cells, all their corners together."""
+    from .characterize import CANDIDATE
+    base = base or CANDIDATE
+    datasets = load_data(folder, setups)
+    groups = {}
+    for data in datasets:
+        groups.setdefault(data["cell"], []).append(data)
+    candidates = sharings(base)
+    with multiprocessing.get_context("fork").Pool(workers) as pool:
+        outcomes = pool.starmap(judge_sharing, [(candidate, list(groups.values())) for candidate in candidates])
+    summary = []
+    for candidate, rows in zip(candidates, outcomes):
+        runs = [row[1] for row in rows if row[1] is not None]
+        worst_row = max(rows, key=lambda row: row[2])
+        failed = [row for row in rows if row[4]]
+        entry = {"candidate": candidate, "pairs": len(rows), "mean": sum(runs) / max(len(runs), 1), "most": max(runs, default=None),
+                 "worst": worst_row[2], "where": worst_row[0], "mapped": sum(1 for row in rows if row[5]), "failed": len(failed)}
+        summary.append(entry)
+        print(f"{candidate.name:40s} fit points {entry['mean']:.1f} per pair, worst {entry['worst']:.3f} B at {entry['where']}, "
+              f"{entry['mapped']}/{entry['pairs']} mapped{f', {len(failed)} failed' if failed else ''}", flush=True)
+    passing = [entry for entry in summary if entry["worst"] <= ACCEPT and not entry["failed"]]
+    chosen = min(passing, key=lambda entry: (entry["mean"], entry["worst"])) if passing else None
+    write_shared_report(report, setups, summary, chosen, base)
+    return summary, chosen
+
+
+def write_shared_report(path, setups, summary, chosen, base):
+    cells = sorted({setup.cell.name for setup in setups})
+    corners = sorted({setup.corner.name for setup in setups}, key=["tt", "ss", "ff"].index)
+    lines = [
+        "# Shared-fit study",
+        "",
+        f"Made by `python3 -m ugrafit study collect` and `python3 -m ugrafit study share` at commit {describe()}, on "
+        f"{', '.join(cells)} at {', '.join(corners)}.",
+        "",
+        f"The data are the full-grid direct runs of the form study: every grid point of each cell's index and every cell centre, "
+        f"for every arc and side state. A pair fitted on its own takes the base design ({base.name}). A mapped pair takes the "
+        "surface of a prior pair and fits a + kappa * prior(S / tau, C) + r * C + q * S to its own points, with a thin-plate "
+        "residual through them. Its points are a subset of the base design's levels, and its interior checks are base design "
+        "points between them. A check that misses by more than half the bound sends the pair on to the rest of the base "
+        "design and its own fit, and the runs already made are kept. With states, every side state of an arc after its first "
+        "maps the first state at the same corner. With corners, every pair at ss and ff maps the same pair at tt.",
+        "",
+        "Each candidate is judged against every direct run that it did not use, in units of the bound B (the larger of 5% and "
+        f"2 ps), over delay and slew, rise and fall. A candidate is accepted at a worst error of {ACCEPT} B or less, and the "
+        "accepted one with the fewest fit points per pair is chosen.",
+        "",
+        "| candidate | fit points per pair (mean) | most | mapped pairs | worst error (B) | where |",
+        "|---|---|---|---|---|---|",
+    ]
+    for entry in summary:
+        worst = "no fit" if math.isinf(entry["worst"]) else f"{entry['worst']:.3f}"
+        lines.append(f"| {entry['candidate'].name} | {entry['mean']:.1f} | {entry['most']} | {entry['mapped']} of {entry['pairs']} "
+                     f"| {worst} | {entry['where']} |")
+    lines.append("")
+    if chosen:
+        lines.append(f"The chosen candidate is **{chosen['candidate'].name}**: {chosen['mean']:.1f} fit points per pair on these cells "
+                     f"against {summary[0]['mean']:.1f} for the own design, with a worst error of {chosen['worst']:.3f} B.")
+        fewer = [entry for entry in summary if entry["mean"] < chosen["mean"] and not entry["failed"]]
+        if fewer:
+            best = min(fewer, key=lambda entry: entry["worst"])
+            lines += ["", f"No candidate of fewer fit points reached {ACCEPT} B. The best of them, {best['candidate'].name}, reached "
+                      f"{best['worst']:.3f} B at {best['where']}."]
+    else:
+        lines.append(f"No candidate reached {ACCEPT} B.")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    print(f"wrote {path}", flush=True)

@@ -64,10 +64,26 @@ class PointResult:
     capacitance: dict
     runs: int
     settle: float = 0.0
-    smallest: float = 0.0
+    least_slew: float = 0.0
 
     def figure(self, kind, edge):
         return (self.delay if kind == "delay" else self.transition)[edge]
+
+
+@dataclasses.dataclass(frozen=True)
+class Guess:
+    """What a point is expected to need, in ps: the lesser output slew of its two edges, which the spacing rule binds
+    at the slew thresholds, and the time from the middle of an input edge to the output settled within its band."""
+    least_slew: float
+    settle: float
+
+    def window(self, ramp):
+        """Time after the end of each input edge."""
+        return 10.0 + 1.3 * max(self.settle - 0.5 * ramp, 0.0)
+
+    def step(self):
+        """Largest time step, 80% of what the spacing rule allows for the expected figures."""
+        return 0.8 * SPACING * max(self.least_slew, 2.0)
 
 
 def deck_template():
@@ -129,26 +145,6 @@ class ArcRunner:
         self.engine.load(render(spec, subckt, slew, load))
         self.loaded = spec.key
 
-    def scout(self, spec, slew, load):
-        """A coarse run of the point, for its settling time and the size of its figures.
-
-        Every point gets its own scout, so the window and time step of a run depend on the point alone
-        and not on the points run before it in the same worker.
-        """
-        window = 40.0 + 30.0 * (load + 1.0)
-        for attempt in range(RETRIES + 1):
-            times, stop, ramp = ramp_times(spec, slew, window)
-            self.transient(spec, load, times, stop, stop * 1e12 / 400)
-            try:
-                result, _ = self.measure(spec, slew, load, times, stop, ramp)
-            except MeasureError as error:
-                if attempt >= RETRIES:
-                    raise RunError(f"{spec.key} at {slew:g} ps, {load:g} fF: {error}") from error
-                window = 3 * window + 40.0
-                continue
-            window = 10.0 + 1.3 * max(result.settle - 0.5 * ramp, 0.0)
-            return window, 0.8 * SPACING * max(result.smallest, 2.0), attempt + 1
-
     def transient(self, spec, load, times, stop, maximum):
         levels = (0, 0, spec.vdd, spec.vdd, 0)
         pwl = " ".join(f"{time:.9g} {level:g}" for time, level in zip(times, levels))
@@ -168,13 +164,26 @@ class ArcRunner:
                 if "Timestep too small" not in str(error) or number == len(tries) - 1:
                     raise RunError(f"{spec.key}: {error}") from error
 
-    def run(self, spec, slew, load):
+    def run(self, spec, slew, load, guess=None):
+        """Measure one point in one transient where the guess holds, and again where it does not.
+
+        The window after each input edge and the largest time step come from the guess. A point without one
+        starts from a generous window and a coarse step. A run whose output has not settled or crossed within
+        the window is made again with a longer one, and a run whose time points lie further apart at a crossing
+        than the spacing rule allows is made again with the step that the measured figures ask for, the same
+        step that a correct guess gives. Every transient is counted in the result.
+        """
         self.load(spec, slew, load)
-        window, maximum, scouted = self.scout(spec, slew, load)
+        _, _, ramp = ramp_times(spec, slew, 0.0)
+        if guess is None:
+            window, maximum = 40.0 + 30.0 * (load + 1.0), None
+        else:
+            window, maximum = guess.window(ramp), guess.step()
         runs, retries, refinements = 0, 0, 0
         while True:
             times, stop, ramp = ramp_times(spec, slew, window)
-            self.transient(spec, load, times, stop, maximum)
+            step = maximum if maximum is not None else stop * 1e12 / 400
+            self.transient(spec, load, times, stop, step)
             runs += 1
             try:
                 result, needed = self.measure(spec, slew, load, times, stop, ramp)
@@ -184,13 +193,13 @@ class ArcRunner:
                 retries += 1
                 window = 3 * window + 40.0
                 continue
-            if needed < maximum:
+            if needed < step:
                 if refinements >= STEP_REFINEMENTS:
                     raise RunError(f"{spec.key} at {slew:g} ps, {load:g} fF: time points still too far apart at a crossing")
                 refinements += 1
-                maximum = 0.8 * needed
+                maximum = min(Guess(result.least_slew, result.settle).step(), 0.8 * needed)
                 continue
-            result.runs = runs + scouted
+            result.runs = runs
             return result
 
     def check_readback(self, load, times, levels):
@@ -247,8 +256,7 @@ class ArcRunner:
             # charge over the input ramp alone, so the Miller charge that flows after the input has settled is left out
             ramp_end = times[2] if input_edge == "rise" else times[4]
             capacitance[input_edge] = measure.pin_capacitance(time, current, spec.vdd, start, ramp_end) * 1e15
-        smallest = min(max(abs(delay[edge]), transition[edge]) for edge in EDGES)
-        return PointResult(slew, load, delay, transition, capacitance, 0, settle, smallest), needed
+        return PointResult(slew, load, delay, transition, capacitance, 0, settle, min(transition.values())), needed
 
 
 # Worker processes

@@ -1,0 +1,105 @@
+# Guesses of a point's window and time step
+
+import math
+
+import pytest
+
+from ugrafit import predict
+from ugrafit.spice import arcrun
+
+
+def row(slew, load, least_slew, settle):
+    return {"slew": slew, "load": load, "least_slew": least_slew, "settle": settle}
+
+
+def plane_rows(scale=1.0):
+    # least slew 2 + 0.5 S + 3 C and settle 10 + S + 6 C, on a 3 by 3 grid
+    return [row(s, c, scale * (2 + 0.5 * s + 3 * c), scale * (10 + s + 6 * c)) for s in (1.0, 40.0, 320.0) for c in (0.2, 4.0, 40.0)]
+
+
+def test_order_runs_the_domain_corners_first_and_each_point_once():
+    points = [(20.0, 1.0), (1.0, 0.2), (320.0, 40.0), (1.0, 40.0), (320.0, 0.2), (20.0, 0.2), (1.0, 0.2)]
+    found = predict.order(points)
+    print("order:", found)
+    assert found[:4] == [(1.0, 0.2), (1.0, 40.0), (320.0, 0.2), (320.0, 40.0)]
+    assert found[4:] == [(20.0, 0.2), (20.0, 1.0)]
+    assert predict.order([(20.0, 0.72)]) == [(20.0, 0.72)]
+
+
+def test_estimate_off_the_grid_against_the_plane_by_hand():
+    # At (30 ps, 2 fF) the plane gives 2 + 15 + 6 = 23 ps and 10 + 30 + 12 = 52 ps
+    rows = plane_rows()
+    least = predict.estimate(rows, "least_slew", 30.0, 2.0)
+    settle = predict.estimate(rows, "settle", 30.0, 2.0)
+    print(f"least slew {least:.4f} ps (hand 23), settle {settle:.4f} ps (hand 52)")
+    assert least == pytest.approx(23.0, rel=1e-9)
+    assert settle == pytest.approx(52.0, rel=1e-9)
+
+
+def test_estimate_in_the_last_interval_of_both_axes():
+    # 2 + 100 + 90 = 192 ps at (200 ps, 30 fF)
+    value = predict.estimate(plane_rows(), "least_slew", 200.0, 30.0)
+    print(f"last interval: {value:.4f} ps (hand 192)")
+    assert value == pytest.approx(192.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_estimate_passes_through_the_nearest_row_in_either_order(reverse):
+    # A row off the plane pulls the estimate next to it by its own ratio, whichever order the rows come in
+    rows = plane_rows() + [row(38.0, 4.2, 40.0, 80.0)]
+    if reverse:
+        rows = rows[::-1]
+    at_row = predict.estimate(rows, "least_slew", 38.0, 4.2)
+    print(f"rows {'reversed' if reverse else 'as made'}: {at_row:.4f} ps at the odd row (its value 40)")
+    assert at_row == pytest.approx(40.0, rel=1e-9)
+
+
+def test_estimate_needs_both_axes():
+    rows = [row(s, 0.2, 5.0 + s, 20.0 + s) for s in (1.0, 40.0, 320.0)]
+    assert predict.estimate(rows, "least_slew", 20.0, 1.0) is None
+    assert predict.estimate([], "settle", 20.0, 1.0) is None
+
+
+def test_predictor_without_runs_gives_no_guess():
+    assert predict.Predictor().guess(20.0, 1.0) is None
+
+
+def test_prior_alone_is_made_safe_for_the_spread_of_the_corners():
+    guess = predict.Predictor(plane_rows()).guess(30.0, 2.0)
+    print("prior alone:", guess)
+    assert guess.least_slew == pytest.approx(23.0 / predict.SPREAD)
+    assert guess.settle == pytest.approx(52.0 * predict.SPREAD)
+
+
+def test_prior_is_scaled_by_the_pairs_own_runs():
+    # This pair runs 1.5 times slower than its prior, as ss does against tt
+    predictor = predict.Predictor(plane_rows())
+    predictor.add(row(1.0, 0.2, 1.5 * 3.1, 1.5 * 12.2))
+    guess = predictor.guess(30.0, 2.0)
+    print("prior scaled by one own run:", guess)
+    assert guess.least_slew == pytest.approx(1.5 * 23.0)
+    assert guess.settle == pytest.approx(1.5 * 52.0)
+
+
+def test_own_runs_take_over_once_they_span_both_axes():
+    predictor = predict.Predictor(plane_rows(scale=10.0))
+    for entry in plane_rows():
+        predictor.add(entry)
+    guess = predictor.guess(30.0, 2.0)
+    assert (guess.least_slew, guess.settle) == pytest.approx((23.0, 52.0))
+
+
+def test_prior_rows_without_the_figures_are_left_out():
+    guess = predict.Predictor([{"slew": 1.0, "load": 0.2}]).guess(20.0, 1.0)
+    assert guess is None
+
+
+def test_guess_window_and_step_by_hand():
+    guess = arcrun.Guess(least_slew=25.0, settle=100.0)
+    # 10 + 1.3 * (100 - 40 / 2) = 114 ps after a 40 ps ramp, and 0.8 * 2% of 25 ps = 0.4 ps
+    assert guess.window(40.0) == pytest.approx(114.0)
+    assert guess.step() == pytest.approx(0.4)
+    # A ramp longer than twice the settling time leaves 10 ps, and a slew under 2 ps is held at 2 ps
+    assert arcrun.Guess(1.0, 10.0).window(40.0) == pytest.approx(10.0)
+    assert arcrun.Guess(1.0, 10.0).step() == pytest.approx(0.032)
+    assert not math.isclose(arcrun.Guess(2.1, 10.0).step(), 0.032)

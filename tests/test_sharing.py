@@ -1,0 +1,178 @@
+# Shared fits: mapped pairs, their priors and the fallback to the own design
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ugrafit import characterize, model, study
+from ugrafit.errors import FitError
+
+CASES = Path(__file__).parent / "cases" / "study"
+INDEX_1 = [1.0, 5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+INDEX_2 = [0.2, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]
+DOMAIN = model.Domain(1.0, 320.0, 0.2, 23.04)
+
+
+def prior_surface(slews, loads):
+    slews, loads = np.asarray(slews, float), np.asarray(loads, float)
+    return 4.0 + 6.0 * loads + 0.05 * slews + 0.3 * slews * loads / (slews + 8.0 * loads)
+
+
+class Prior:
+    """A stand-in for a fitted prior pair, with its own intrinsic figures."""
+
+    def __call__(self, slews, loads):
+        return prior_surface(slews, loads)
+
+    def intrinsic(self):
+        return {"d0": 4.0, "R": 6.0, "k": 0.05}
+
+    def to_json(self):
+        return {"form": "stand-in"}
+
+
+def mapped_truth(slews, loads, a=3.0, kappa=1.6, tau=1.4, r=0.5, q=0.02):
+    slews, loads = np.asarray(slews, float), np.asarray(loads, float)
+    return a + kappa * prior_surface(slews / tau, loads) + r * loads + q * slews
+
+
+# Keys and designs
+
+def test_prior_of_each_pair():
+    keys = ["X/tt/A/B0", "X/tt/A/B1", "X/ss/A/B0", "X/ss/A/B1", "X/tt/B/A0"]
+    both = study.Sharing("both", True, True, 3, 3, 1, characterize.CANDIDATE)
+    assert [both.prior_of(key, keys) for key in keys] == [None, "X/tt/A/B0", "X/tt/A/B0", "X/tt/A/B1", None]
+    states = study.Sharing("states", True, False, 3, 3, 1, characterize.CANDIDATE)
+    assert [states.prior_of(key, keys) for key in keys] == [None, "X/tt/A/B0", None, "X/ss/A/B0", None]
+    corners = study.Sharing("corners", False, True, 3, 3, 1, characterize.CANDIDATE)
+    assert [corners.prior_of(key, keys) for key in keys] == [None, None, "X/tt/A/B0", "X/tt/A/B1", None]
+
+    # Without tt in the run, an ss pair takes the first state of its own corner
+    alone = ["X/ss/A/B0", "X/ss/A/B1"]
+    assert [both.prior_of(key, alone) for key in alone] == [None, "X/ss/A/B0"]
+
+
+def test_pick_keeps_the_ends_and_spreads_by_position():
+    assert study.pick([1, 2, 3, 4, 5], 3) == [1, 3, 5]
+    assert study.pick([1, 2, 3, 4, 5], 2) == [1, 5]
+    assert study.pick([1, 2, 3], 5) == [1, 2, 3]
+
+
+def test_mapped_design_and_checks_lie_on_the_base_design():
+    sharing = characterize.SHARING
+    base = set(sharing.base.design.points(INDEX_1, INDEX_2))
+    mapped = sharing.points(INDEX_1, INDEX_2)
+    checks = sharing.check_points(INDEX_1, INDEX_2)
+    print("mapped design:", mapped)
+    print("checks:", checks)
+    assert len(mapped) == 9 and set(mapped) <= base
+    assert {(1.0, 0.2), (1.0, 23.04), (320.0, 0.2), (320.0, 23.04)} <= set(mapped)
+    assert checks and set(checks) <= base and not set(checks) & set(mapped)
+
+
+# Mapped fit
+
+def test_mapped_fit_recovers_a_known_map_and_its_figures_by_hand():
+    points = characterize.SHARING.points(INDEX_1, INDEX_2)
+    slews, loads = np.array(points).T
+    fit = model.fit_mapped(Prior(), "delay", DOMAIN, slews, loads, mapped_truth(slews, loads))
+    print("parameters:", fit.parameters)
+    for name, value in {"a": 3.0, "kappa": 1.6, "tau": 1.4, "r": 0.5, "q": 0.02}.items():
+        assert fit.parameters[name] == pytest.approx(value, rel=1e-3, abs=1e-4)
+
+    # Off the design in both axes and in the last interval
+    for slew, load in ((30.0, 2.0), (250.0, 18.0)):
+        assert float(fit(slew, load)) == pytest.approx(float(mapped_truth(slew, load)), rel=1e-4)
+
+    # d0 = 3 + 1.6 * 4, R = 1.6 * 6 + 0.5, k = 1.6 * 0.05 / 1.4 + 0.02
+    found = fit.intrinsic()
+    print("intrinsic:", found)
+    assert found["d0"] == pytest.approx(9.4, rel=1e-3)
+    assert found["R"] == pytest.approx(10.1, rel=1e-3)
+    assert found["k"] == pytest.approx(0.0771429, rel=1e-3)
+
+
+def test_mapped_fit_round_trips_through_its_record():
+    points = characterize.SHARING.points(INDEX_1, INDEX_2)
+    slews, loads = np.array(points).T
+    base = model.fit("log", "delay", DOMAIN, slews, loads, prior_surface(slews, loads))
+    fit = model.fit_mapped(base, "delay", DOMAIN, slews, loads, mapped_truth(slews, loads))
+    again = model.from_json(json.loads(json.dumps(fit.to_json())))
+    assert isinstance(again, model.Mapped) and isinstance(again.prior, model.Fit)
+    assert float(again(30.0, 2.0)) == pytest.approx(float(fit(30.0, 2.0)), rel=1e-12)
+
+
+def test_mapped_fit_that_needs_a_bound_fails():
+    # Twenty times the prior needs kappa far past its bound of 10
+    points = characterize.SHARING.points(INDEX_1, INDEX_2)
+    slews, loads = np.array(points).T
+    with pytest.raises(FitError, match="on a bound"):
+        model.fit_mapped(Prior(), "delay", DOMAIN, slews, loads, 20.0 * prior_surface(slews, loads) + 0.5 * loads ** 2)
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 3.0], [1.0, math.nan, 3.0, 4.0, 5.0, 6.0]])
+def test_mapped_fit_refuses_too_few_or_garbled_points(values):
+    slews = np.linspace(1, 320, len(values))
+    loads = np.linspace(0.2, 23, len(values))
+    with pytest.raises(FitError):
+        model.fit_mapped(Prior(), "delay", DOMAIN, slews, loads, values)
+
+
+# Refinement with a prior
+
+def rows_of(surface, points, log):
+    log.extend(points)
+    return [{"slew": s, "load": c, "delay": {"rise": float(surface(s, c)), "fall": 1.1 * float(surface(s, c))},
+             "transition": {"rise": 1.5 * float(surface(s, c)), "fall": 1.7 * float(surface(s, c))}} for s, c in points]
+
+
+def prior_fits():
+    return {(kind, edge): (lambda scale: (lambda slews, loads: scale * prior_surface(slews, loads)))(scale)
+            for (kind, edge), scale in zip(study.FIGURES, (1.0, 1.1, 1.5, 1.7))}
+
+
+def bumped(size):
+    # A bump at the first check point of the mapped design, size in units of the bound there
+    check = characterize.SHARING.check_points(INDEX_1, INDEX_2)[0]
+    centre = float(mapped_truth(*check))
+
+    def surface(slews, loads):
+        near = np.isclose(slews, check[0]) & np.isclose(loads, check[1])
+        return mapped_truth(slews, loads) + np.where(near, size * max(0.05 * centre * 1.7, 2.0) / 1.7, 0.0)
+    return surface
+
+
+@pytest.mark.parametrize("size, mapped", [(0.0, True), (0.45, True), (0.55, False)])
+def test_a_map_that_misses_its_check_goes_on_to_the_own_design(size, mapped):
+    asked = []
+    fits, used, runs, interior, was_mapped = study.refine_shared(characterize.SHARING, prior_fits(), DOMAIN, INDEX_1, INDEX_2,
+                                                                  lambda points: rows_of(bumped(size), points, asked))
+    print(f"bump {size} B: {runs} runs, mapped {was_mapped}, interior {interior}")
+    assert was_mapped == mapped
+    assert len(asked) == len(set(asked)) == runs
+    assert runs == (10 if mapped else 25)
+    if not mapped:
+        assert set(characterize.SHARING.base.design.points(INDEX_1, INDEX_2)) <= set(asked)
+
+
+def test_no_prior_takes_the_own_design():
+    asked = []
+    *_, runs, _, was_mapped = study.refine_shared(characterize.SHARING, None, DOMAIN, INDEX_1, INDEX_2,
+                                                   lambda points: rows_of(mapped_truth, points, asked))
+    assert (runs, was_mapped) == (25, False)
+
+
+# Study case
+
+def test_chosen_sharing_meets_its_share_on_the_study_case():
+    data = json.loads((CASES / "XOR2xp5_ASAP7_75t_R_A.json").read_text())
+    rows = study.judge_shared(characterize.SHARING, list(data["corners"].values()))
+    for key, runs, worst, interior, failure, mapped in rows:
+        print(f"{key}: {runs} fit points, {'mapped' if mapped else 'own design'}, worst {worst:.3f} B over the points it did not use")
+        assert not failure
+        assert worst <= study.ACCEPT
+    assert sum(mapped for *_, mapped in rows) >= 4
+    assert sum(runs for _, runs, *_ in rows) / len(rows) < 25
