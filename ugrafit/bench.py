@@ -11,7 +11,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import tables
+from . import staging, tables
 from .commit import describe
 from .errors import TableError, UgrafitError
 from .setup import FASTEST_SLEW, LIGHTEST_LOAD
@@ -536,10 +536,17 @@ def characterize_step(cells, corners, jobs, folder, name, log):
     text = " ".join(["python3", *command[1:]])
     log(f"bench: running {text}")
     started = time.perf_counter()
-    finished = subprocess.run(command)
+    child = subprocess.Popen(command)
+    try:
+        status = child.wait()
+    except staging.Stopped as stop:
+        # Pass the stop on, so that the step ends its own workers and leaves its folder as it was
+        child.send_signal(stop.number)
+        child.wait()
+        raise
     seconds = time.perf_counter() - started
-    if finished.returncode != 0:
-        raise BenchError(f"{text} ended with status {finished.returncode}")
+    if status != 0:
+        raise BenchError(f"{text} ended with status {status}")
     log(f"bench: {METHODS[name]} took {seconds:.1f} s")
     return seconds
 
@@ -579,7 +586,9 @@ def run(cells, corners, jobs, folder=FOLDER, report=REPORT, command="python3 -m 
                     "load": load, "cores": os.cpu_count()})
     report = Path(report)
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(report_text(figures))
+    part = report.with_name(report.name + ".part")
+    part.write_text(report_text(figures))
+    os.replace(part, report)
     log(f"bench: wrote {report}")
     return figures
 
@@ -595,11 +604,17 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error(f"-j {args.jobs} is not a number of workers")
     words = sys.argv[1:] if argv is None else list(argv)
+    staging.GUARD.install()
     try:
         figures = run(args.cells, args.corners, args.jobs, folder=args.folder, report=args.report,
                       command=" ".join(["python3 -m ugrafit.bench", *words]))
+    except staging.Stopped as stop:
+        print(f"ugrafit.bench: stopped by {stop}; {args.report} is left as it was, and each finished step's folder holds "
+              "its whole run", flush=True)
+        return stop.status
     except UgrafitError as error:
         print(f"ugrafit.bench: error: {error}", file=sys.stderr)
+        print(f"ugrafit.bench: {args.report} is left as it was", flush=True)
         return 1
     for name, found in figures["methods"].items():
         counts = found["runs"]

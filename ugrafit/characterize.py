@@ -4,7 +4,6 @@ import dataclasses
 import hashlib
 import json
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -355,20 +354,6 @@ def floor_problems(figures):
 
 # Driver
 
-def clear(out, setups):
-    """Empty the work and report folders and remove the files of the cells and corners about to be written.
-
-    Nothing of an earlier run is taken for this one, and the libraries of other cells stay as they are.
-    """
-    for name in ("work", "reports"):
-        if (out / name).exists():
-            shutil.rmtree(out / name)
-    for setup in setups:
-        for path in (out / "lib" / setup.corner.name / f"{setup.cell.name}.lib", out / "models" / setup.corner.name / f"{setup.cell.name}.json",
-                     out / "verilog" / f"{setup.cell.name}.v"):
-            path.unlink(missing_ok=True)
-
-
 def fit_waves(pool, setups, sharing, log):
     """Fit every pair, each pair once the pair that it maps has been fitted; records in the order of the specs."""
     jobs = {spec.key: (spec, setup.index_1, setup.index_2) for setup in setups for spec in setup.specs}
@@ -395,7 +380,6 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print):
     out = Path(out)
     outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": [], "floors": {}}
     views = []
-    clear(out, setups)
     with arcrun.pool(workers, out / "work") as pool:
         specs = [spec for setup in setups for spec in setup.specs]
         log(f"fitting {len(specs)} arc and side-state pairs on {workers} workers")

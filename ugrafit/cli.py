@@ -5,7 +5,7 @@ import os
 import sys
 import time
 
-from . import catalogue, corners
+from . import catalogue, corners, staging
 from .errors import UgrafitError
 
 # The study's cells: the first study's two, and the kinds that missed on the extended indices
@@ -40,17 +40,21 @@ def command_characterize(args):
         raise UgrafitError("--indices takes the indices of a compact build for direct mode, so it needs --direct")
     cells, table = selection(args)
     args.out = args.out or ("build/direct" if args.direct else "build")
+    args.kept = "lib, models, verilog and reports"
     setups = []
     for corner in table.values():
         for cell in cells:
             print(f"reading the kit for {cell.name} at {corner.name}", flush=True)
             setups.append(setup.prepare(cell, corner))
+
+    # Write everything into a staging folder, and put it in place only once the run has passed its own checks
+    stage = staging.fresh(args.out)
     if args.direct:
         from . import direct
-        outcome = direct.characterize(setups, args.jobs, args.out, indices=args.indices, log=lambda text: print(text, flush=True))
+        outcome = direct.characterize(setups, args.jobs, stage, indices=args.indices, log=lambda text: print(text, flush=True))
     else:
-        outcome = characterize.characterize(setups, args.jobs, args.out, seed=args.seed, log=lambda text: print(text, flush=True))
-    report.write(outcome, args.out, argv=sys.argv, seed=args.seed, direct=args.direct, indices=args.indices)
+        outcome = characterize.characterize(setups, args.jobs, stage, seed=args.seed, log=lambda text: print(text, flush=True))
+    report.write(outcome, stage, argv=sys.argv, seed=args.seed, direct=args.direct, indices=args.indices)
     if outcome["absent"]:
         for item, reason in outcome["absent"]:
             print(f"absent: {item.cell.name} at {item.corner.name}: {reason}", flush=True)
@@ -61,6 +65,9 @@ def command_characterize(args):
         problems.append(outcome["floor_error"])
     if problems:
         raise UgrafitError("index floors: " + "; ".join(problems))
+    staging.publish(stage, args.out, [(item.cell.name, item.corner.name) for item in setups],
+                    log=lambda text: print(text, flush=True))
+    args.kept = ""
 
 
 def command_deck_difference(args):
@@ -75,20 +82,25 @@ def command_design(args):
     from .flow import design
     from .flow import paths
     log = lambda text: print(text, flush=True)  # noqa: E731
-    results, mapped, table = design.run(args.build, args.flavours, args.corner_table, log=log)
-    design.write_report(results, mapped, args.build)
-    problems = [problem for result in results for problem in result["problems"]]
 
-    # Time whole paths in ngspice, then list every file written
-    rows, more = paths.run(args.build, workers=args.jobs, log=log)
-    problems += more
-    for miss in paths.pessimism_misses(rows):
-        print(f"listed miss: {miss}", flush=True)
-    design.write_manifest(args.build, results, table, sys.argv, args.seed)
-    print(f"design flow: {len(results)} delay files, {sum(result['iopaths'] for result in results)} IOPATH entries checked, "
-          f"{sum(len(result['raised']) for result in results)} raised, {len(problems)} problems", flush=True)
-    if problems:
-        raise UgrafitError(f"design flow: {len(problems)} problems, the first: {problems[0]}")
+    # Write in place with the earlier outputs set aside, and put them back unless the flow ends without a problem
+    with staging.kept(args.build, design.OUTPUTS, log=log):
+        args.kept = ", ".join(design.OUTPUTS)
+        results, mapped, table = design.run(args.build, args.flavours, args.corner_table, log=log)
+        design.write_report(results, mapped, args.build)
+        problems = [problem for result in results for problem in result["problems"]]
+
+        # Time whole paths in ngspice, then list every file written
+        rows, more = paths.run(args.build, workers=args.jobs, log=log)
+        problems += more
+        for miss in paths.pessimism_misses(rows):
+            print(f"listed miss: {miss}", flush=True)
+        design.write_manifest(args.build, results, table, sys.argv, args.seed)
+        print(f"design flow: {len(results)} delay files, {sum(result['iopaths'] for result in results)} IOPATH entries checked, "
+              f"{sum(len(result['raised']) for result in results)} raised, {len(problems)} problems", flush=True)
+        if problems:
+            raise UgrafitError(f"design flow: {len(problems)} problems, the first: {problems[0]}")
+    args.kept = ""
 
 
 def command_readback(args):
@@ -144,13 +156,27 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     started = time.time()
+    staging.GUARD.install()
     try:
         args.run(args)
+    except staging.Stopped as stop:
+        print(f"ugrafit {args.command}: stopped by {stop}; {left_as_it_was(args)}", flush=True)
+        return stop.status
     except UgrafitError as error:
         print(f"ugrafit: error: {error}", file=sys.stderr)
+        print(f"ugrafit {args.command}: {left_as_it_was(args)}", flush=True)
         return 1
     print(f"ugrafit {args.command}: done in {time.time() - started:.1f} s", flush=True)
     return 0
+
+
+def left_as_it_was(args):
+    """One line on what a run that did not end normally left in place."""
+    kept = getattr(args, "kept", "")
+    if not kept:
+        return "nothing of an earlier run was to be replaced"
+    folder = getattr(args, "out", None) or getattr(args, "build", "build")
+    return f"{kept} in {folder} are left as they were"
 
 
 if __name__ == "__main__":

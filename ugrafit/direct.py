@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty, logic
-from .characterize import FIGURES, TABLE_NAMES, clear, direct_one, library_header, pin_capacitance
+from .characterize import FIGURES, TABLE_NAMES, direct_one, library_header, pin_capacitance
 from .errors import UgrafitError
 from .spice import arcrun
 
@@ -108,7 +108,6 @@ def cell_view(setup, rows_of, index_1, index_2, own):
 def characterize(setups, workers, out, indices=None, log=print):
     out = Path(out)
     outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": []}
-    clear(out, setups)
 
     # Take the indices of each cell and corner
     plans = {}

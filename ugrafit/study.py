@@ -7,7 +7,7 @@ import math
 import multiprocessing
 from pathlib import Path
 
-from . import model
+from . import model, staging
 from .commit import describe
 from .setup import FASTEST_SLEW, LIGHTEST_LOAD
 from .errors import FitError
@@ -227,7 +227,7 @@ def judge_all(candidate, datasets):
 def evaluate(setups, folder, report, workers=1):
     datasets = load_data(folder, setups)
     summary = []
-    with multiprocessing.get_context("fork").Pool(workers) as pool:
+    with multiprocessing.get_context("fork").Pool(workers, initializer=staging.worker_signals) as pool:
         outcomes = pool.starmap(judge_all, [(candidate, datasets) for candidate in CANDIDATES])
     for candidate, rows in zip(CANDIDATES, outcomes):
         failed = [row for row in rows if row[4]]
@@ -431,7 +431,7 @@ def evaluate_shared(setups, folder, report, workers=1, base=None):
     for data in datasets:
         groups.setdefault(data["cell"], []).append(data)
     candidates = sharings(base)
-    with multiprocessing.get_context("fork").Pool(workers) as pool:
+    with multiprocessing.get_context("fork").Pool(workers, initializer=staging.worker_signals) as pool:
         outcomes = pool.starmap(judge_sharing, [(candidate, list(groups.values())) for candidate in candidates])
     summary = []
     for candidate, rows in zip(candidates, outcomes):

@@ -16,6 +16,8 @@ CONSTRAINTS = ROOT / "designs" / "adder4.sdc"
 FLAVOURS = ("R", "L", "SL")
 CORNERS = ("tt", "ss", "ff")
 MAPPING_CORNER = "tt"
+OUTPUTS = ("design", "manifest.json", "reports/design.md", "reports/raised.csv", "reports/paths.csv", "reports/paths.md",
+           "reports/paths.png")
 DIVIDER = "/"
 
 

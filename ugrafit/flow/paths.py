@@ -1115,10 +1115,14 @@ def simulate(jobs, workers, pool, work, log, label):
                      f"{answer['seconds']:.1f} s ({answer['cpu']:.1f} s in tran), {answer['points']} time points, "
                      f"{answer['attempts']} attempts")
             log(f"paths {label}: run {number} of {len(jobs)} ({answer['name']}) {state}")
-    finally:
+    except BaseException:
         if own:
-            pool.close()
+            pool.terminate()
             pool.join()
+        raise
+    if own:
+        pool.close()
+        pool.join()
     return answers
 
 
@@ -1219,6 +1223,7 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
     started = time.perf_counter()
     rows, problems, timings = [], [], []
     work.mkdir(parents=True, exist_ok=True)
+    # End the workers at once on an error or a stop, rather than letting them run the queue out
     pool = arcrun.pool(workers, work)
     try:
         for flavour, corner, paths, vectors in scope:
@@ -1227,9 +1232,12 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
             timings.append((flavour, corner, paths, vectors, time.perf_counter() - begun))
             rows += found
             problems += more
-    finally:
-        pool.close()
+    except BaseException:
+        pool.terminate()
         pool.join()
+        raise
+    pool.close()
+    pool.join()
     seconds = time.perf_counter() - started
     reports.mkdir(parents=True, exist_ok=True)
     kinds = {flavour: netlist_kinds(build, flavour) for flavour in sorted({entry[0] for entry in scope})}

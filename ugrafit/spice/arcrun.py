@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import measure
+from .. import measure, staging
 from ..errors import MeasureError, UgrafitError
 from .engine import Engine, SpiceError
 
@@ -266,6 +266,7 @@ _runner = None
 
 def _start(root):
     global _runner
+    staging.worker_signals()
     os.environ["OMP_NUM_THREADS"] = "1"
     identity = multiprocessing.current_process()._identity
     number = identity[0] if identity else 0

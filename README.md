@@ -44,6 +44,16 @@ The statement of work names InSpice as one way to drive libngspice. ugra-fit use
 | held-out error histograms, model and table, one per corner | build/reports/heldout_CORNER.png |
 | error against the kit's tables, one per corner (`make report`, after signoff) | build/reports/reference_CORNER.png and histograms.md |
 
+### Stopped and failed runs
+
+A characterisation run writes its Liberty files, models, Verilog models and reports into build/staging/characterize, and puts them in place only when it ends normally and its index floors hold. It then replaces the files of exactly the cells and corners it was asked for. A cell and corner that the run leaves out loses its earlier Liberty and model files at that moment, and absent.csv gives the reason, so an earlier library never stands in for a cell that now misses. A cell's Verilog model goes once no corner of the cell has a Liberty file. The run's reports replace build/reports.
+
+A run that fails, or that you stop with Ctrl-C (SIGINT) or SIGTERM, leaves build/lib, build/models, build/verilog and build/reports exactly as they were, and says so in its last line:
+
+    ugrafit characterize: stopped by SIGTERM; lib, models, verilog and reports in build are left as they were
+
+A stop terminates the worker pool and waits for every worker to end, and the command exits with 128 plus the signal number (143 for SIGTERM, 130 for SIGINT). Its partial output stays in build/staging until the next run. `ugrafit design` sets build/design, build/manifest.json and its reports aside while it runs, puts them back when it fails or is stopped, and leaves its own partial outputs in build/staging/failed. `make bench` passes a stop on to the characterisation step it is running, and writes reports/bench.md only at its end.
+
 ## Corners and cells
 
 The corner table (corners.toml) is the only place where a corner is defined. It gives each corner's model file, OSDI file, supply and temperature. A corner that you ask for and the table lacks stops the run before any simulation, and so does a model file that does not exist.
