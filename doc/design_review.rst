@@ -5,7 +5,7 @@ The plan was reviewed before any design work, against the statement of work, by 
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
 second review of the plan added cases S1 to S3, the review of the design flow added D1 to D5, and later
-work that changed the plan added C1 to C14.
+work that changed the plan added C1 to C16.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +257,30 @@ work that changed the plan added C1 to C14.
      - None in this work. The conditional delays stay within the 10% bound (worst -5.50%). The property
        stands on signoff/pending as ugrafit:unmet:unconditional-pessimism with its figure.
      - tests/test_paths.py keeps the worst R tt path as a listed miss (strict, so a pass would show).
+   * - C15
+     - Each point took a coarse scout transient before its measured one, 2.15 transients a point and
+       66.7 a pair with the held-out runs. A probe before this change (not committed) that guessed the
+       window and step from the lighter-load neighbour cut the transients of 25 NAND3xp33 points from 50
+       to 34 but raised their wall time from 3.4 to 5.0 s, because the guessed step was finer than the
+       scout's. The first guesses here took the lesser of max(delay, slew) over the edges as the figure
+       of the step, while the spacing rule binds at the slew thresholds, so many points ran twice.
+     - medium
+     - One transient a point, its window and step guessed from the pair's own runs or its prior's, the
+       step from the lesser output slew. A run that its guess does not serve is made again and counted.
+       The four domain corners run first.
+     - tests/test_engine.py (a guess off by a factor of 2 in slew and in settling time is run again to
+       within 0.1% of an exact guess); tests/test_predict.py; runs.csv of every run.
+   * - C16
+     - With every pair fitted on its own 5 by 5 design, the transients per pair could not come down to
+       half of the 47.1 of the first release: 25 fit points and 6 held-out points at one transient each
+       already make 31.
+     - high
+     - Side states after an arc's first, and ss and ff, map a prior pair's surface on 3 by 3 points and one
+       check, and fall back to the own design where the check misses by more than half the bound (the
+       shared-fit study). The fit-run budget of 12 is still not met on average (13.8 in the study), so
+       it stays on signoff/pending with its figure.
+     - reports/sharing_study.md; tests/test_sharing.py (a known map recovered, a check just past half
+       the bound falls back, the chosen candidate on a committed XOR2xp5 case).
    * - D1
      - OpenSTA writes the last arc of a non_unate IOPATH, not the larger: 32.15 ps at tt on the sum bit
        where A rise to Y rise takes 33.63 ps.

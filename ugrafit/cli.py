@@ -23,7 +23,8 @@ def selection(args):
 
 def command_study(args):
     from . import setup, study
-    args.cells = args.cells or (SHARING_CELLS if args.action == "share" else STUDY_CELLS)
+    defaults = {"collect": list(dict.fromkeys(STUDY_CELLS + SHARING_CELLS)), "share": SHARING_CELLS, "evaluate": STUDY_CELLS}
+    args.cells = args.cells or defaults[args.action]
     cells, table = selection(args)
     setups = [setup.prepare(cell, corner) for cell in cells for corner in table.values()]
     if args.action == "collect":

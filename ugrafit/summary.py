@@ -52,11 +52,11 @@ def summarise(build):
 
 def text(table, command):
     lines = [f"Made by `{command}` at commit {describe()}, from build/reports and signoff's reference tables.", "",
-             "| flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state | left out |",
+             "| flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state (mean) | left out |",
              "|---|---|---|---|---|---|---|"]
     for flavour, corner, written, cells, left_out, model_error, table_error, median, fit, held in table:
         lines.append(f"| {flavour} | {corner} | {written} of {cells} | {model_error:.2f} / {table_error:.2f} | {median:.1f} | "
-                     f"{fit:g} / {held:g} | {', '.join(left_out) or 'none'} |")
+                     f"{fit:.1f} / {held:.1f} | {', '.join(left_out) or 'none'} |")
     return "\n".join(lines) + "\n"
 
 

@@ -72,6 +72,14 @@ where d0 is the intrinsic delay, R the drive resistance and k the slew sensitivi
 
 Both forms carry a thin-plate-spline correction through their fit residuals, in log slew and log load. The forms and the fit design were chosen by the form study (reports/form_study.md), which compares candidates against full-grid direct runs. The design takes 5 slews by 5 loads on the grid points of the cell's index. The loads are the set whose largest step in log load is the least, and the slews the set whose largest step in log(S + 10 ps) is the least, which gives 1, 20, 80, 160 and 320 ps. Below about 10 ps the delay hardly depends on the input slew, so the design keeps its slews where the input ramp outlasts the output edge.
 
+Most pairs of arc and side state do not take the whole design, because they share a shape with a pair fitted before them. Every side state of an arc after its first maps the first state at the same corner, and every pair at ss and ff maps the same pair at tt (when tt is in the run). A mapped pair fits
+
+    f(S, C) = a + kappa p(S / tau, C) + r C + q S
+
+to each of its four figures, where p is the prior pair's fitted surface for the same figure, again with a thin-plate-spline correction through the residuals. It takes 3 slews by 3 loads of the design's own levels (the first, middle and last), and one more design point between them as a check. Where the map misses the check by more than half the bound, the pair runs the rest of the design and is fitted on its own, keeping the runs already made. The shared-fit study (reports/sharing_study.md) chose this on the full-grid runs of INVx8, NAND3xp33, AOI22xp33 and XOR2xp5 (R) at three corners: 13.8 fit points per pair against 25, with a worst error of 0.566 B at the points that no fit used. The d0, R and k of a mapped pair in models.csv are those of its mapped form (for delay, a + kappa d0', kappa R' + r and kappa k' / tau + q).
+
+Each point takes one transient. Its window after each input edge and its largest time step are guessed from the points already run for the pair: a plane in slew and load through the six nearest, scaled to pass through the nearest. Until the pair's own points span both axes, the guess comes from the prior pair's runs, scaled by the pair's own runs so far, or widened by a factor of 2 both ways before the first. The four domain corners run first, so that the later points lie inside what is known. A run whose output has not settled or crossed within its window is made again with a longer window, and a run whose time points around a crossing lie further apart than 2% of the output slew (of the larger of delay and slew at the 50% crossing) is made again with the step that its measured slews ask for. Every run is counted. The first points of a pair without a prior have no guess, so they start with a generous window and a coarse step, and most of them are run again. Held-out points are guessed from the pair's fit runs.
+
 The tables keep every point of the kit grid, and both indices reach below it, to 0.2 fF and 1 ps, because no table may be used below its first point in a design. They were first set at 0.25 fF and 2 ps, where a trial characterisation of four cells (not kept) found NAND2xp33_ASAP7_75t_R's pin B at 0.245 fF at tt and INVx8_ASAP7_75t_SL driving 1.3 to 1.4 ps into the lightest load, so both moved lower. A run fails when the written library holds a pin capacitance, or an output slew into the first load point, below the first index point (build/reports/floors.csv).
 
 A point is inserted into an axis where bilinear interpolation misses the model by more than 0.2 B at a midpoint or cell centre, up to 25 points on an axis. Each side state's tables and every single-state arc share the cell's indices. The unconditional tables of an arc with more than one side state are the worst of the states, which bends where the slowest state changes (XOR2xp5 most of all). They start from the cell's indices and take their own points where they need more, placed on the crease, at the slew or load where the two states' surfaces cross on the grid line of the worst miss, rather than at the midpoint. Such a timing group carries its own index_1 and index_2, and every distinct pair of indices in a file gets its own lu_table_template, because ABC's Liberty reader stops on an assertion when a table's index is longer than its template's.
@@ -86,23 +94,35 @@ After the tables are fixed, six held-out points of each arc and side state (two 
 
 ## Results
 
-The library holds all 33 cells (eleven kinds in three flavours) at three corners. The figures below come from `make characterize JOBS=8`, `signoff run signoff/asap7.toml` and `make report`, run on the code of commit 4f1a299; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check passed all 3663 of its items on the written files, and its whole run ended in SIGNOFF PASS.
+The library holds all 33 cells (eleven kinds in three flavours) at three corners. The figures below come from `make characterize design JOBS=4`, `make signoff` and `make report`, run on the code of commit 94f9074; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check passed all 3663 of its items on the written files, and its whole run ended in SIGNOFF PASS.
 
-| flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state | left out |
+| flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state (mean) | left out |
 |---|---|---|---|---|---|---|
-| R | tt | 11 of 11 | 0.31 / 0.39 | 2.7 | 25 / 6 | none |
-| R | ss | 11 of 11 | 0.34 / 0.35 | 3.5 | 25 / 6 | none |
-| R | ff | 11 of 11 | 0.33 / 0.40 | 2.2 | 25 / 6 | none |
-| L | tt | 11 of 11 | 0.34 / 0.35 | 2.0 | 25 / 6 | none |
-| L | ss | 11 of 11 | 0.44 / 0.47 | 2.6 | 25 / 6 | none |
-| L | ff | 11 of 11 | 0.45 / 0.44 | 1.8 | 25 / 6 | none |
-| SL | tt | 11 of 11 | 0.36 / 0.36 | 2.0 | 25 / 6 | none |
-| SL | ss | 11 of 11 | 0.33 / 0.40 | 2.5 | 25 / 6 | none |
-| SL | ff | 11 of 11 | 0.37 / 0.36 | 1.8 | 25 / 6 | none |
+| R | tt | 11 of 11 | 0.33 / 0.39 | 2.7 | 20.3 / 6.0 | none |
+| R | ss | 11 of 11 | 0.36 / 0.38 | 3.5 | 11.6 / 6.0 | none |
+| R | ff | 11 of 11 | 0.56 / 0.54 | 2.1 | 10.4 / 6.0 | none |
+| L | tt | 11 of 11 | 0.34 / 0.35 | 2.1 | 20.3 / 6.0 | none |
+| L | ss | 11 of 11 | 0.44 / 0.47 | 2.7 | 10.4 / 6.0 | none |
+| L | ff | 11 of 11 | 0.49 / 0.48 | 1.7 | 10.0 / 6.0 | none |
+| SL | tt | 11 of 11 | 0.36 / 0.35 | 2.1 | 19.9 / 6.0 | none |
+| SL | ss | 11 of 11 | 0.52 / 0.51 | 2.6 | 10.4 / 6.0 | none |
+| SL | ff | 11 of 11 | 0.59 / 0.52 | 2.0 | 10.8 / 6.0 | none |
 
-XOR2xp5 is written at all nine flavour-corners. Its unconditional tables carry their own indices, between 13 by 12 and 17 by 15 points (slews by loads), with 127 inserted points on a crease over the nine. The two buffers, the first positive-unate cells with two stages, reach at most 0.20 B (BUFx2) and 0.25 B (BUFx3).
+The worst held-out error of the run is 0.59 B (OAI21xp5_ASAP7_75t_SL at ff, A1 to Y fall transition at 60 ps and 3.6 fF), within the model's 0.6 B share. XOR2xp5 is written at all nine flavour-corners. Its unconditional tables carry their own indices, between 12 by 12 and 23 by 15 points (slews by loads), with 128 inserted points on a crease over the nine. The two buffers reach at most 0.37 B (BUFx2) and 0.26 B (BUFx3).
 
-Each arc and side state took 25 fit points and 6 held-out points, 53.8 fit transients and 13.0 held-out transients on average (build/reports/runs.csv of the same run). The smallest pin capacitance is 0.225 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.165 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
+Of the 342 pairs of arc and side state, 256 were mapped from a prior pair with 10 fit points, and 86 took the whole design of 25: the 69 first states at tt and 17 mapped pairs whose check missed. That makes 13.8 fit points and 6 held-out points a pair on average, and 15.0 fit transients and 6.0 held-out transients, 21.0 a pair against 66.7 for the previous method (build/reports/runs.csv of the same run). The smallest pin capacitance is 0.229 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.165 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
+
+## Budgets
+
+| figure | budget | measured | run |
+|---|---|---|---|
+| fit runs per arc and side state | at most 12 | 13.8 on average (10 mapped, 25 on the own design), on signoff/pending | runs.csv of the run above |
+| held-out runs per arc and side state | 6 | 6 | the same |
+| transients per point | 1 | 1.06 with every rerun counted (1.086 fit, 1.000 held-out), on signoff/pending | the same |
+| transients per pair, fit and held-out | at most half of 47.1 | 21.0 | the same |
+| direct mode on the kit grid against the compact method, transients | at least 4 times | see reports/bench.md | `make bench` |
+| characterisation of the 342 pairs | 26 minutes on 2 cores | 500 s on 2 cores, 1.46 s a pair (1176 s and 3.44 s a pair before) | `python3 -m ugrafit -j 2 characterize` of every cell at three corners, pinned to 2 cores, on the code of commit 94f9074 (its report text aside) |
+| CI (.ci/run) | at most 45 minutes on 2 cores | see the stage times that CI prints | |
 
 ## Design flow
 
@@ -209,12 +229,14 @@ Each fault that the statement of work names is a `[[fault]]` entry in signoff/as
 |---|---|
 | `python3 -m ugrafit characterize --cells CELL ... --corners tt ss ff` | the compact method |
 | `python3 -m ugrafit characterize --direct --cells CELL ...` | full-grid direct mode into build/direct, every table entry a run |
+| `python3 -m ugrafit characterize --direct --indices FOLDER --cells CELL ...` | direct mode on the indices of the compact build in FOLDER |
 | `python3 -m ugrafit design` | the design flow on the written library, with the manifest |
 | `python3 -m ugrafit readback --flavour R --corner tt` | the read-back check of one delay file alone |
 | `python3 -m ugrafit.flow.manifest check build/manifest.json` | reads the manifest back against the files |
 | `python3 -m ugrafit study collect` and `study evaluate` | the form study |
+| `python3 -m ugrafit study share` | the shared-fit study, on the data of `study collect` |
 | `make deck-difference` | runs signoff's arcs check on the direct library and writes reports/deck_difference.md |
 | `make report` | draws the histograms from build/reports/heldout.csv and signoff's reference tables (needs matplotlib) |
-| `make bench` | compact method against full-grid direct mode on the same cells, same machine, into reports/bench.md |
+| `make bench` | the compact method, direct mode on the kit grid and direct mode on the compact indices, on INVx8, NAND3xp33, AOI22xp33 and XOR2xp5 (R) at three corners in one run, into reports/bench.md |
 
 `-j N` sets the number of worker processes (default: the number of cores), each with its own libngspice, run folder and one thread. `--seed N` changes the held-out draw.
