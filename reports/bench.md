@@ -1,22 +1,47 @@
 # Run-count benchmark
 
-Made by `python3 -m ugrafit.bench -j 2` at commit 76fe312, on NAND3xp33_ASAP7_75t_R, INVx8_ASAP7_75t_R at tt with 2 workers, both methods in the same run on the same machine. The one-minute load average was 1.4 on 8 cores when the run started.
+Made by `python3 -m ugrafit.bench -j 2` at commit 94f9074, on INVx8_ASAP7_75t_R, NAND3xp33_ASAP7_75t_R, AOI22xp33_ASAP7_75t_R, XOR2xp5_ASAP7_75t_R at tt, ss, ff with 2 workers. The three runs were made one after another in the same bench run on the same machine. The one-minute load average was 1.0 on 8 cores when the bench started.
 
-A point is one slew and load of one arc and side state, and each point takes a scout transient and one or more measured transients. The wall time is that of the whole `ugrafit characterize` step, kit reading and Liberty writing included. The errors are taken at the compact method's held-out points against its direct runs there (direct_ps of its heldout.csv), in units of B, the larger of 5% and 2 ps.
+A point is one slew and load of one arc and side state. Every point takes one transient, whose window and time step are guessed from the points of the same pair that ran before it. A point whose output has not settled in the window, or whose time step is too coarse at a crossing, is run again, and every such rerun is counted among the transients. The compact method fits a model to each pair. A pair at ss or ff, or of a later side state of its arc, is first mapped from the model of the same pair at tt or of the arc's first side state, and is fitted on its own only where that map misses. The mapped pairs are those whose map held. Held-out points are then run to check the tables. Direct mode runs every point of the tables that it writes, either on the kit grid, with the load index reaching down to 0.2 fF and the slew index down to 1 ps, or on the indices that the compact method chose (`--indices`), where the unconditional tables of an arc can have longer indices of their own.
 
-| method | arc and side-state pairs | fit points per pair | held-out points per pair | transients (fit, held-out) | wall time (s) | worst model error (B) | worst table error (B) |
-|---|---|---|---|---|---|---|---|
-| compact | 4 | 16 | 6 | 139, 52 | 25.2 | 0.333 | 0.416 |
-| direct (full grid) | 4 | 50.8 mean, 49 to 56 | 0 | 442, 0 | 42.5 | no model | 0.459 |
+The wall time is that of the whole `ugrafit characterize` step, kit reading and Liberty writing included. Every method runs each arc and side-state pair as one job, so no more workers are busy than there are pairs to run. The errors are taken at the compact method's held-out points against its direct runs there (direct_ps of its heldout.csv), in units of B, the larger of 5% and 2 ps.
 
-Direct mode takes 2.31 times the points of the compact method (203 against 88), 2.31 times its transients (442 against 191) and 1.69 times its wall time. The compact method's counts include its held-out runs.
+| method | arc and side-state pairs | mapped pairs | fit points per pair | points (fit, held-out) | transients (fit, held-out) | transients per point | wall time (s) | worst model error (B) | worst table error (B) |
+|---|---|---|---|---|---|---|---|---|---|
+| compact | 60 | 45 | 13.8 mean, 10 to 25 | 825, 360 | 896, 360 | 1.060 | 121.2 | 0.360 | 0.360 |
+| direct on the kit grid | 60 | 0 | 64 | 3840, 0 | 4145, 0 | 1.079 | 282.2 | no model | 0.566 |
+| direct on the compact indices | 60 | 0 | 174.2 mean, 132 to 256 | 10454, 0 | 11348, 0 | 1.086 | 907.5 | no model | 0.172 |
 
-Direct mode keeps the kit grid, with the load index reaching down to 0.36 fF, while the compact method inserts midpoints where bilinear interpolation misses its model by more than 0.2 B. The table sizes (slews by loads) are below. A direct library on the compact method's indices would take 559 points, 6.35 times the compact method's.
+## Ratios
 
-| cell | corner | compact tables | direct tables |
-|---|---|---|---|
-| INVx8_ASAP7_75t_R | tt | 11 by 14 | 7 by 8 |
-| NAND3xp33_ASAP7_75t_R | tt | 15 by 9 | 7 by 7 |
+Each ratio is a direct run's figure divided by the compact method's. The compact method's held-out runs are part of its cost, so points and transients are divided both by its fit figure alone and by its fit and held-out figures together.
+
+| ratio | direct on the kit grid | direct on the compact indices |
+|---|---|---|
+| points over the compact fit points | 4.65 | 12.67 |
+| points over the compact fit and held-out points | 3.24 | 8.82 |
+| transients over the compact fit transients | 4.63 | 12.67 |
+| transients over the compact fit and held-out transients | 3.30 | 9.04 |
+| wall time over the compact wall time | 2.33 | 7.49 |
+
+## Table sizes
+
+Sizes are slews by loads. The first size is that of the cell's indices, which every conditional (`when`) table uses. An arc named after it has unconditional tables on longer indices of its own.
+
+| cell | corner | compact | direct on the kit grid | direct on the compact indices |
+|---|---|---|---|---|
+| AOI22xp33_ASAP7_75t_R | ff | 15 by 11 | 8 by 8 | 15 by 11 |
+| AOI22xp33_ASAP7_75t_R | ss | 16 by 11 | 8 by 8 | 16 by 11 |
+| AOI22xp33_ASAP7_75t_R | tt | 12 by 11 | 8 by 8 | 12 by 11 |
+| INVx8_ASAP7_75t_R | ff | 13 by 14 | 8 by 8 | 13 by 14 |
+| INVx8_ASAP7_75t_R | ss | 15 by 14 | 8 by 8 | 15 by 14 |
+| INVx8_ASAP7_75t_R | tt | 12 by 15 | 8 by 8 | 12 by 15 |
+| NAND3xp33_ASAP7_75t_R | ff | 12 by 11 | 8 by 8 | 12 by 11 |
+| NAND3xp33_ASAP7_75t_R | ss | 12 by 11 | 8 by 8 | 12 by 11 |
+| NAND3xp33_ASAP7_75t_R | tt | 18 by 11 | 8 by 8 | 18 by 11 |
+| XOR2xp5_ASAP7_75t_R | ff | 11 by 11; A unconditional 14 by 17; B unconditional 14 by 15 | 8 by 8 | 11 by 11; A unconditional 14 by 17; B unconditional 14 by 15 |
+| XOR2xp5_ASAP7_75t_R | ss | 14 by 10; A unconditional 15 by 16; B unconditional 16 by 16 | 8 by 8 | 14 by 10; A unconditional 15 by 16; B unconditional 16 by 16 |
+| XOR2xp5_ASAP7_75t_R | tt | 14 by 10; A unconditional 14 by 15; B unconditional 16 by 16 | 8 by 8 | 14 by 10; A unconditional 14 by 15; B unconditional 16 by 16 |
 
 ## Errors by group
 
@@ -24,6 +49,9 @@ The unconditional group holds the worst rows of multi-state arcs and every row o
 
 | method | group | values | worst model error (B) | worst table error (B) | where the table error is worst |
 |---|---|---|---|---|---|
-| compact | unconditional | 96 | 0.333 | 0.416 | NAND3xp33_ASAP7_75t_R B->Y A1C1 cell_rise at 272.697 ps, 7.9726 fF |
-| direct (full grid) | unconditional | 96 | no model | 0.459 | NAND3xp33_ASAP7_75t_R C->Y A1B1 cell_rise at 113.136 ps, 2.1939 fF |
-| both | conditional | 0 | | | no arc of these cells has more than one side state |
+| compact | unconditional | 720 | 0.318 | 0.347 | NAND3xp33_ASAP7_75t_R A->Y B1C1 fall_transition at 50 ps, 2.52 fF |
+| direct on the kit grid | unconditional | 720 | no model | 0.566 | XOR2xp5_ASAP7_75t_R B->Y worst cell_fall at 19.2919 ps, 4.7959 fF |
+| direct on the compact indices | unconditional | 720 | no model | 0.172 | NAND3xp33_ASAP7_75t_R C->Y A1B1 cell_fall at 281.813 ps, 1.0769 fF |
+| compact | conditional | 1152 | 0.360 | 0.360 | AOI22xp33_ASAP7_75t_R B1->Y A11A20B21 rise_transition at 50 ps, 0.28 fF |
+| direct on the kit grid | conditional | 1152 | no model | 0.514 | XOR2xp5_ASAP7_75t_R B->Y A1 cell_fall at 109.243 ps, 4.3345 fF |
+| direct on the compact indices | conditional | 1152 | no model | 0.147 | AOI22xp33_ASAP7_75t_R A2->Y A11B10B20 cell_rise at 300 ps, 17.28 fF |
