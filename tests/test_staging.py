@@ -1,5 +1,6 @@
 # Staged outputs and stopped runs
 
+import json
 import os
 import signal
 import subprocess
@@ -29,8 +30,9 @@ def earlier_build(out):
 
 
 def snapshot(out):
+    # Leave out the staging folder and the workers' run folders, which hold no output
     return {str(path.relative_to(out)): path.read_bytes() for path in sorted(out.rglob("*"))
-            if path.is_file() and staging.STAGING not in path.relative_to(out).parts}
+            if path.is_file() and not {staging.STAGING, "work"} & set(path.relative_to(out).parts)}
 
 
 def stage_of(out, files):
@@ -192,6 +194,11 @@ def test_finished_run_replaces_only_its_cells_and_corners(tmp_path):
     assert {name for name in changed if not name.startswith("reports/")} == mine
     assert "library (ugrafit_" in after[f"lib/tt/{CELL}.lib"].decode()
     assert not (tmp_path / "staging").exists()
+
+    # The report names the file where it stands, not where it was staged
+    written = json.loads((tmp_path / "reports" / "written.json").read_text())
+    assert [Path(entry["lib"]) for entry in written] == [tmp_path / "lib" / "tt" / f"{CELL}.lib"]
+    assert list((tmp_path / "work").glob("w*/ngspice.log"))
 
 
 def test_run_whose_cell_now_misses_removes_its_files_and_lists_it(tmp_path):

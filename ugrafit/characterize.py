@@ -376,11 +376,11 @@ def fit_waves(pool, setups, sharing, log):
     return [records[key] for key in keys]
 
 
-def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print):
+def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=None):
     out = Path(out)
     outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": [], "floors": {}}
     views = []
-    with arcrun.pool(workers, out / "work") as pool:
+    with arcrun.pool(workers, work or out / "work") as pool:
         specs = [spec for setup in setups for spec in setup.specs]
         log(f"fitting {len(specs)} arc and side-state pairs on {workers} workers")
         records = fit_waves(pool, setups, sharing, log)

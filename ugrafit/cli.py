@@ -50,12 +50,14 @@ def command_characterize(args):
 
     # Write everything into a staging folder, and put it in place only once the run has passed its own checks
     stage = staging.fresh(args.out)
+    work = staging.scratch(args.out)
+    log = lambda text: print(text, flush=True)  # noqa: E731
     if args.direct:
         from . import direct
-        outcome = direct.characterize(setups, args.jobs, stage, indices=args.indices, log=lambda text: print(text, flush=True))
+        outcome = direct.characterize(setups, args.jobs, stage, indices=args.indices, log=log, work=work)
     else:
-        outcome = characterize.characterize(setups, args.jobs, stage, seed=args.seed, log=lambda text: print(text, flush=True))
-    report.write(outcome, stage, argv=sys.argv, seed=args.seed, direct=args.direct, indices=args.indices)
+        outcome = characterize.characterize(setups, args.jobs, stage, seed=args.seed, log=log, work=work)
+    report.write(outcome, stage, argv=sys.argv, seed=args.seed, direct=args.direct, indices=args.indices, final=args.out)
     if outcome["absent"]:
         for item, reason in outcome["absent"]:
             print(f"absent: {item.cell.name} at {item.corner.name}: {reason}", flush=True)

@@ -105,7 +105,7 @@ def cell_view(setup, rows_of, index_1, index_2, own):
     return liberty.CellView(setup.cell.name, setup.area, inputs, [pin], list(index_1), list(index_2))
 
 
-def characterize(setups, workers, out, indices=None, log=print):
+def characterize(setups, workers, out, indices=None, log=print, work=None):
     out = Path(out)
     outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": []}
 
@@ -139,7 +139,7 @@ def characterize(setups, workers, out, indices=None, log=print):
     log(f"direct runs: {len(jobs)} arc and side-state pairs, {sum(len(points) for _, points in jobs)} points on {workers} workers")
     by_key = {}
     if jobs:
-        with arcrun.pool(workers, out / "work") as pool:
+        with arcrun.pool(workers, work or out / "work") as pool:
             for entry in pool.imap_unordered(direct_one, jobs):
                 by_key[entry["key"]] = entry
                 log(f"direct {len(by_key)}/{len(jobs)} {entry['key']}: {len(entry['rows'])} points, {entry['runs']} transients"

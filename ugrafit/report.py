@@ -50,7 +50,8 @@ def heldout_summary(outcome):
     return worst
 
 
-def write(outcome, out, argv, seed, direct=False, indices=None):
+def write(outcome, out, argv, seed, direct=False, indices=None, final=None):
+    """Write the reports of a run into OUT/reports; a run staged in OUT names its files where they will stand, under FINAL."""
     folder = Path(out) / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     write_csv(folder / "heldout.csv", outcome["heldout"])
@@ -98,6 +99,7 @@ def write(outcome, out, argv, seed, direct=False, indices=None):
         lines += ["", "## Absent", "", "| cell | corner | reason |", "|---|---|---|"]
         lines += [f"| {setup.cell.name} | {setup.corner.name} | {reason} |" for setup, reason in outcome["absent"]]
     (folder / "characterisation.md").write_text("\n".join(lines) + "\n")
-    (folder / "written.json").write_text(json.dumps([{"cell": setup.cell.name, "corner": setup.corner.name, "lib": str(path),
+    placed = (lambda path: Path(final) / Path(path).relative_to(out)) if final is not None else Path
+    (folder / "written.json").write_text(json.dumps([{"cell": setup.cell.name, "corner": setup.corner.name, "lib": str(placed(path)),
                                                       "heldout_b": error} for setup, path, error in outcome["written"]], indent=1))
     print(f"reports in {folder}", flush=True)

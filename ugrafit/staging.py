@@ -80,6 +80,15 @@ def fresh(out, name="characterize"):
     return folder
 
 
+def scratch(out):
+    """The emptied run folders of the workers, OUT/work, which hold no output of a run and are kept for its logs."""
+    folder = Path(out) / "work"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
 def _drop(folder):
     """Remove a staging folder, and the staging root once it is empty."""
     shutil.rmtree(folder)
