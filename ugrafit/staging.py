@@ -138,7 +138,7 @@ def publish(stage, out, asked, log=print):
                 shutil.rmtree(out / "reports")
             _move(stage / "reports", out / "reports")
         _drop(stage)
-    log(f"replaced {len(replaced)} files and removed {len(removed)} of the {len(asked)} cells and corners asked for")
+    log(f"put {len(replaced)} files in place and removed {len(removed)}, for the {len(asked)} cells and corners asked for")
     return replaced, removed
 
 
