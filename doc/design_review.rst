@@ -5,7 +5,7 @@ The plan was reviewed before any design work, against the statement of work, by 
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
 second review of the plan added cases S1 to S3, the review of the design flow added D1 to D5, and later
-work that changed the plan added C1 to C16.
+work that changed the plan added C1 to C17.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,8 @@ work that changed the plan added C1 to C16.
        runs slower than its table, which a straight ramp of the same 10 to 90% slew made.
      - medium
      - None in this work. The conditional delays stay within the 10% bound (worst -5.50%). The property
-       stands on signoff/pending as ugrafit:unmet:unconditional-pessimism with its figure.
+       stands on signoff/pending as ugrafit:unmet:unconditional-pessimism with its figure. With the
+       library of the one-transient method (.ci/run at 9da4336) it is 64 of 126 vectors, down to -4.71%.
      - tests/test_paths.py keeps the worst R tt path as a listed miss (strict, so a pass would show).
    * - C15
      - Each point took a coarse scout transient before its measured one, 2.15 transients a point and
@@ -281,6 +282,18 @@ work that changed the plan added C1 to C16.
        it stays on signoff/pending with its figure.
      - reports/sharing_study.md; tests/test_sharing.py (a known map recovered, a check just past half
        the bound falls back, the chosen candidate on a committed XOR2xp5 case).
+   * - C17
+     - In a trial on a complete build at tt, a characterisation run sent SIGTERM after its ninth fit line
+       had already removed the Liberty and model files of its cells (build/lib/tt fell from 16 to 10
+       files) and build/reports, died with a BrokenPipeError, and left one worker running under init.
+     - high
+     - The run writes into build/staging/characterize and puts the files of its cells and corners in place
+       only at a normal end. SIGINT and SIGTERM become a stop in the main process, which terminates and
+       joins the pool; the workers take SIGTERM at once and leave SIGINT to it. The design flow sets its
+       earlier outputs aside and puts them back on a failure or stop; the bench passes a stop on to its
+       step.
+     - tests/test_staging.py (SIGTERM after the first progress line and after the first fit line, SIGINT,
+       no process left in the run's group, a finished run and a run whose cell now misses).
    * - D1
      - OpenSTA writes the last arc of a non_unate IOPATH, not the larger: 32.15 ps at tt on the sum bit
        where A rise to Y rise takes 33.63 ps.

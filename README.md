@@ -131,8 +131,8 @@ Of the 342 pairs of arc and side state, 256 were mapped from a prior pair with 1
 | transients per point | 1 | 1.06 with every rerun counted (1.086 fit, 1.000 held-out), on signoff/pending | the same |
 | transients per pair, fit and held-out | at most half of 47.1 | 21.0 | the same |
 | direct mode on the kit grid against the compact method, transients | at least 4 times | 4.63 times the compact fit transients, 3.30 times its fit and held-out transients together (the second on signoff/pending) | `make bench JOBS=2` on 2 pinned cores at commit 94f9074, reports/bench.md |
-| characterisation of the 342 pairs | 26 minutes on 2 cores | 500 s on 2 cores, 1.46 s a pair (1176 s and 3.44 s a pair before) | `python3 -m ugrafit -j 2 characterize` of every cell at three corners, pinned to 2 cores, on the code of commit 94f9074 (its report text aside) |
-| CI (.ci/run) | at most 45 minutes on 2 cores | see the stage times that CI prints | |
+| characterisation of the 342 pairs | 26 minutes on 2 cores | 534 s, 1.56 s a pair (1176 s and 3.44 s a pair before this method) | .ci/run on a clean clone of commit 9da4336, pinned to 2 cores |
+| CI (.ci/run) | at most 45 minutes on 2 cores | 971 s: characterise 534 s, design 185 s, tests 61 s, signoff 178 s, report 9 s | the same |
 
 ## Design flow
 
