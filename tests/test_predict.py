@@ -103,3 +103,14 @@ def test_guess_window_and_step_by_hand():
     assert arcrun.Guess(1.0, 10.0).window(40.0) == pytest.approx(10.0)
     assert arcrun.Guess(1.0, 10.0).step() == pytest.approx(0.032)
     assert not math.isclose(arcrun.Guess(2.1, 10.0).step(), 0.032)
+
+
+def test_prior_that_gives_zero_at_an_own_run_falls_back_to_the_spread():
+    # Every prior settle is 0, so no ratio can be taken from the pair's own run; the guess is widened instead
+    prior = [dict(entry, settle=0.0) for entry in plane_rows()]
+    predictor = predict.Predictor(prior)
+    predictor.add(row(1.0, 0.2, 4.0, 15.0))
+    guess = predictor.guess(30.0, 2.0)
+    print("prior of zero settling:", guess)
+    assert guess.least_slew == pytest.approx(23.0 / predict.SPREAD)
+    assert guess.settle == 0.0

@@ -59,6 +59,13 @@ def test_publish_replaces_exactly_the_asked_cells_and_corners(tmp_path):
     assert not stage.exists()
 
 
+def test_publish_puts_direct_modes_run_files_in_place(tmp_path):
+    earlier_build(tmp_path)
+    stage = stage_of(tmp_path, {f"lib/tt/{CELL}.lib": "new\n", f"runs/tt/{CELL}.json": "{}\n", "reports/absent.csv": ""})
+    staging.publish(stage, tmp_path, [(CELL, "tt")], log=print)
+    assert (tmp_path / "runs" / "tt" / f"{CELL}.json").read_text() == "{}\n"
+
+
 def test_publish_removes_a_cell_that_now_misses(tmp_path):
     earlier_build(tmp_path)
     stage = stage_of(tmp_path, {"reports/absent.csv": f"cell,corner,reason\n{CELL},tt,fit failed\n"})

@@ -69,8 +69,11 @@ class Predictor:
             return None
 
         # Scale the prior by what this pair's runs show so far, or make it safe for the spread of the corners
-        if self.own:
-            scale = {name: float(np.median([row[name] / estimate(self.prior, name, row["slew"], row["load"]) for row in self.own]))
-                     for name in FIGURES}
+        scale = {}
+        for name in FIGURES:
+            expected = [(row[name], estimate(self.prior, name, row["slew"], row["load"])) for row in self.own]
+            ratios = [found / value for found, value in expected if value]
+            scale[name] = float(np.median(ratios)) if ratios else None
+        if all(value is not None for value in scale.values()):
             return Guess(prior["least_slew"] * scale["least_slew"], prior["settle"] * scale["settle"])
         return Guess(prior["least_slew"] / SPREAD, prior["settle"] * SPREAD)

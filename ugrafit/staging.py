@@ -104,7 +104,8 @@ def _move(source, target):
 def publish(stage, out, asked, log=print):
     """Put the staged files of the asked (cell, corner) pairs in place of the earlier ones.
 
-    A pair with no staged Liberty file was left out by this run, so its earlier Liberty and model files are removed,
+    A pair with no staged Liberty file was left out by this run, so its earlier Liberty, model and (direct mode) run files
+    are removed,
     and a cell's Verilog model goes once no corner of the cell has a Liberty file. The reports of the run replace
     the reports folder. Returns (replaced, removed) as lists of paths.
     """
@@ -115,7 +116,7 @@ def publish(stage, out, asked, log=print):
     cells = list(dict.fromkeys(cell for cell, _ in asked))
     with GUARD.hold():
         for cell, corner in asked:
-            for folder, suffix in (("lib", ".lib"), ("models", ".json")):
+            for folder, suffix in (("lib", ".lib"), ("models", ".json"), ("runs", ".json")):
                 source = stage / folder / corner / f"{cell}{suffix}"
                 target = out / folder / corner / f"{cell}{suffix}"
                 if source.exists():
@@ -133,10 +134,9 @@ def publish(stage, out, asked, log=print):
             elif target.exists() and not list((out / "lib").glob(f"*/{cell}.lib")):
                 target.unlink()
                 removed.append(target)
-        if (stage / "reports").exists():
-            if (out / "reports").exists():
-                shutil.rmtree(out / "reports")
-            _move(stage / "reports", out / "reports")
+        if (out / "reports").exists():
+            shutil.rmtree(out / "reports")
+        _move(stage / "reports", out / "reports")
         _drop(stage)
     log(f"put {len(replaced)} files in place and removed {len(removed)}, for the {len(asked)} cells and corners asked for")
     return replaced, removed
@@ -152,10 +152,12 @@ def kept(out, names, log=print):
     """
     out = Path(out)
     aside = fresh(out, "earlier")
-    for name in names:
-        if (out / name).exists():
-            _move(out / name, aside / name)
     try:
+        # Set aside inside the try, so that a stop while moving still brings back what was moved
+        with GUARD.hold():
+            for name in names:
+                if (out / name).exists():
+                    _move(out / name, aside / name)
         yield
     except BaseException:
         with GUARD.hold():
