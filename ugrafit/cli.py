@@ -68,8 +68,7 @@ def command_characterize(args):
         problems.append(outcome["floor_error"])
     if problems:
         raise UgrafitError("index floors: " + "; ".join(problems))
-    staging.publish(stage, args.out, [(item.cell.name, item.corner.name) for item in setups],
-                    log=lambda text: print(text, flush=True))
+    staging.publish(stage, args.out, [(item.cell.name, item.corner.name) for item in setups], log=log)
     args.kept = ""
 
 
