@@ -110,6 +110,8 @@ def test_nokit_corner_is_a_problem():
     ("asap7:median:INVx8_ASAP7_75t_R    not built yet", ("accuracy gate",)),
     ("ugrafit:held-out:INVx8_ASAP7_75t_R  tool", ("accuracy gate",)),
     ("asap7:liberty:INVx8/*/present     not built yet", ("catalogue",)),
+    ("asap7:liberty:DFFHQNx1_nokit/*/present   not built yet", ("catalogue", "signoff limits")),
+    ("asap7:liberty:DFFHQNx1_ASAP7_75t_R/tt/present   held-out error 1.2 B", ("not in the catalogue yet",)),
     ("asap7:liberty:INVx8_ASAP7_75t_R/TT/present   not built yet", ("corner TT",)),
     ("misc:notes                        not built yet", ("not a form",)),
     ("ugrafit:build:sdf                 tool:", ("names no fault",)),
@@ -132,6 +134,8 @@ def test_bad_row(tmp_path, row, words):
 @pytest.mark.parametrize("row", [
     "asap7:liberty:INVx8_ASAP7_75t_SL/ff/present   fit failed at 320 ps",
     "asap7:liberty:AOI22xp33_ASAP7_75t_L/*/present   not built yet",
+    "asap7:liberty:DFFHQNx1_ASAP7_75t_R/*/present   not built yet",
+    "asap7:liberty:ICGx1_ASAP7_75t_SL/ss/present   not built yet",
     "ugrafit:build:spef                not built yet",
     "ugrafit:build:spef\tnot built yet: per-corner SPEF",
     "asap7:logic:INVx8_ASAP7_75t_R/tt   tool: signoff reads the wrong kit file",
@@ -175,3 +179,25 @@ def test_missing_catalogue_raises(tmp_path):
         check_pending(CASES / "good.pending", cells=tmp_path / "cells.toml")
     with pytest.raises(ConfigError, match="does not exist"):
         check_pending(CASES / "good.pending", corners=tmp_path / "corners.toml")
+
+
+def test_missing_limits_file_raises(tmp_path):
+    with pytest.raises(ValueError, match="does not exist"):
+        check_pending(CASES / "good.pending", limits=tmp_path / "asap7.limits.toml")
+
+
+def test_limits_file_without_cells_raises(tmp_path):
+    limits = tmp_path / "asap7.limits.toml"
+    limits.write_text('kind = "models"\n[library]\ncells = []\n')
+    with pytest.raises(ValueError, match="no list of cell names"):
+        check_pending(CASES / "good.pending", limits=limits)
+    limits.write_text('[library\ncells = ["INVx8_ASAP7_75t_R"]\n')
+    with pytest.raises(ValueError, match="does not read"):
+        check_pending(CASES / "good.pending", limits=limits)
+
+
+def test_cell_of_the_limits_file_not_in_a_made_up_one(tmp_path):
+    limits = tmp_path / "asap7.limits.toml"
+    limits.write_text('[library]\ncells = ["INVx8_ASAP7_75t_R"]\n')
+    problems = check_pending(written(tmp_path, "asap7:liberty:DFFHQNx1_ASAP7_75t_R/*/present   not built yet\n"), limits=limits)
+    assert len(problems) == 1 and "DFFHQNx1_ASAP7_75t_R is not a cell" in problems[0], problems

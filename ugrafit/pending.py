@@ -2,12 +2,14 @@
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from .catalogue import load_catalogue
 from .corners import read_table
 
 ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "asap7.limits.toml"
 BUILT = ("corner-table", "kit-header", "heldout-check", "design-review-table", "fault-swap-ss-ff", "histograms", "yosys-mapping",
          "sdf", "sdf-readback", "sdf-header-check", "manifest", "fault-sdf-timescale", "icarus-annotation", "timed-paths")
 GATE_WORDS = ("arcs", "reference", "median", "heldout", "held-out", "paths")
@@ -55,12 +57,27 @@ def _names(cells, corners):
     return set(catalogue), set(table)
 
 
+def signoff_cells(path):
+    """Cells that the signoff limits file lists in [library] cells."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise ValueError(f"signoff limits file {path} does not exist") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"signoff limits file {path} does not read: {error}") from None
+    cells = data.get("library", {}).get("cells")
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise ValueError(f"signoff limits file {path} has no list of cell names in [library] cells")
+    return set(cells)
+
+
 def _gate(key):
     lowered = key.lower()
     return lowered.startswith("asap7:") or any(word in lowered for word in GATE_WORDS)
 
 
-def _problem(key, reason, cells, corners):
+def _problem(key, reason, cells, corners, planned=frozenset()):
     """What is wrong with one row, or None."""
     if not reason:
         return f"{key} has no reason"
@@ -78,8 +95,11 @@ def _problem(key, reason, cells, corners):
     match = PRESENT.fullmatch(key)
     if match:
         cell, corner = match.groups()
-        if cell not in cells:
-            return f"{key}: cell {cell} is not a cell of the catalogue"
+        if cell in planned and cell not in cells:
+            if not reason.startswith(NOT_BUILT):
+                return f"{key}: cell {cell} is not in the catalogue yet, so its reason must be '{NOT_BUILT}', not {reason!r}"
+        elif cell not in cells:
+            return f"{key}: cell {cell} is not a cell of the catalogue or of the signoff limits file"
         if corner != "*" and corner not in corners:
             return f"{key}: corner {corner} is not a corner of the corner table"
         return None
@@ -105,13 +125,14 @@ def _problem(key, reason, cells, corners):
     return f"{key}: not a form the list allows (a cell's present row, a step {NOT_BUILT}, a budget or unmet property with its figure, or a '{TOOL}' reason)"
 
 
-def check_pending(path, cells=ROOT / "cells.toml", corners=ROOT / "corners.toml"):
+def check_pending(path, cells=ROOT / "cells.toml", corners=ROOT / "corners.toml", limits=LIMITS):
     """Problems of the pending list, each naming its line; an empty list means clean."""
     cell_names, corner_names = _names(cells, corners)
+    planned = signoff_cells(limits)
     problems = []
     seen = {}
     for number, key, reason in _lines(path):
-        found = _problem(key, reason, cell_names, corner_names)
+        found = _problem(key, reason, cell_names, corner_names, planned)
         if found:
             problems.append(f"{path} line {number}: {found}")
         if key in seen:
