@@ -22,6 +22,13 @@ def selection(args):
 
 
 def command_study(args):
+    if args.action == "waveform":
+        from . import waveform
+        table = corners.load_corners(args.corner_table, names=args.corners)
+        scope = [(flavour, corner) for flavour in args.flavours for corner in table]
+        waveform.study(args.build, os.path.join(args.folder, "waveform"), args.report or "reports/waveform_study.md",
+                       os.path.join(args.build, "reports", "waveform_study.csv"), scope, args.jobs, args.edge)
+        return
     from . import setup, study
     defaults = {"collect": list(dict.fromkeys(STUDY_CELLS + SHARING_CELLS)), "share": SHARING_CELLS, "evaluate": STUDY_CELLS}
     args.cells = args.cells or defaults[args.action]
@@ -124,11 +131,15 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     study = commands.add_parser("study", help="simulate full grids and choose the model forms")
-    study.add_argument("action", choices=("collect", "evaluate", "share"))
+    study.add_argument("action", choices=("collect", "evaluate", "share", "waveform"))
     study.add_argument("--cells", nargs="+", help="cells to study (default: the study's own list for the action)")
     study.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     study.add_argument("--folder", default="build/study")
-    study.add_argument("--report", help="report to write (default reports/form_study.md, or reports/sharing_study.md for share)")
+    study.add_argument("--report", help="report to write (default reports/form_study.md, reports/sharing_study.md for share, "
+                       "reports/waveform_study.md for waveform)")
+    study.add_argument("--flavours", nargs="+", default=["R", "L", "SL"], help="flavours of the waveform study")
+    study.add_argument("--build", default="build", help="build whose library and path check the waveform study reads")
+    study.add_argument("--edge", help="file to write the waveform study's median edge to (ugrafit/spice/decks/edge.csv)")
     study.set_defaults(run=command_study)
 
     characterize = commands.add_parser("characterize", help="fit, check and write Liberty for cells at corners")
