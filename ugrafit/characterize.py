@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import liberty, logic, model, predict, study, tables, verilog
+from . import edge, liberty, logic, model, predict, study, tables, verilog
+from .setup import base_indices
 from .errors import FitError, TableError
 from .spice import arcrun
 from .spice.engine import SpiceError
@@ -174,10 +175,10 @@ def state_surfaces(groups):
 def choose_cell_indices(index_1, index_2, groups, most=MOST):
     """Indices of the cell, and of each arc whose unconditional tables need more points.
 
-    The cell's indices serve every side state's own tables. The unconditional tables of an arc with more than
-    one state are the pointwise worst of the states, which bends where the slowest state changes, so they
-    start from the cell's indices and may gain points of their own. Returns (index_1, index_2, {input:
-    (index_1, index_2)} of the arcs with their own indices, report).
+    The cell's indices are chosen for every side state's surfaces. The unconditional tables of an arc with more
+    than one state are the pointwise worst of the states, which bends where the slowest state changes, so they
+    start from the cell's indices and may gain points of their own, which the arc's state tables then share.
+    Returns (index_1, index_2, {input: (index_1, index_2)} of the arcs with their own indices, report).
     """
     cell_1, cell_2, found = tables.choose_indices(index_1, index_2, state_surfaces(groups), share=SHARES["interpolation"], most=most)
     report = {"worst_share": found["worst_share"], "full": found["full"], "where": found["where"], "surface": "side states",
@@ -199,7 +200,7 @@ def choose_cell_indices(index_1, index_2, groups, most=MOST):
 
 
 def arc_indices(group, index_1, index_2, own):
-    """The indices of an arc's unconditional tables."""
+    """The indices of every table of an arc, its side states' and its unconditional ones."""
     return own.get(group.arc.input, (index_1, index_2))
 
 
@@ -239,19 +240,24 @@ def cell_view(setup, groups, records, index_1, index_2, own=None):
         tables_of = {TABLE_NAMES[kind, edge]: table_of(worst_surface(group.fits, kind, edge), arc_1, arc_2) for kind, edge in FIGURES}
         extra = {"index_1": list(arc_1), "index_2": list(arc_2)} if group.arc.input in own else {}
         timing.append(liberty.TimingGroup(group.arc.input, group.arc.timing_sense, tables_of, **extra))
+
+        # Write each state on the indices of the unconditional tables. On the cell's coarser indices a state
+        # interpolates above the worst of the states between the points that only the arc's own indices hold.
         if len(group.specs) > 1:
             for spec, fits in zip(group.specs, group.fits):
-                tables_of = {TABLE_NAMES[figure]: table_of(fits[figure], index_1, index_2) for figure in FIGURES}
-                timing.append(liberty.TimingGroup(group.arc.input, spec.sense, tables_of,
-                                                  logic.when_text(spec.levels), logic.sdf_cond_text(spec.levels)))
+                tables_of = {TABLE_NAMES[figure]: table_of(fits[figure], arc_1, arc_2) for figure in FIGURES}
+                timing.append(liberty.TimingGroup(group.arc.input, spec.sense, tables_of, logic.when_text(spec.levels),
+                                                  logic.sdf_cond_text(spec.levels), **extra))
     pin = liberty.OutputPin(output, logic.liberty_function(expression), float(index_2[-1]), timing)
     return liberty.CellView(setup.cell.name, setup.area, inputs, [pin], list(index_1), list(index_2))
 
 
 def library_header(setup, comment):
     header = setup.header
+    # Declare the input edge of every run at the slews of the kit grid, the same in every file so that they merge
     return liberty.LibraryHeader(f"ugrafit_{setup.cell.name}_{setup.corner.name}", setup.corner.name, setup.corner.vdd,
-                                 setup.corner.temperature, header.nom_process, dict(header.thresholds), header.slew_derate, comment)
+                                 setup.corner.temperature, header.nom_process, dict(header.thresholds), header.slew_derate, comment,
+                                 edge.load_edge(), tuple(base_indices(header)[0]))
 
 
 # Held-out comparison
