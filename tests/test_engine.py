@@ -5,7 +5,9 @@ import os
 
 import pytest
 
-from ugrafit import catalogue, corners
+import numpy as np
+
+from ugrafit import catalogue, corners, edge
 from ugrafit.setup import prepare
 from ugrafit.spice import arcrun
 
@@ -24,12 +26,28 @@ def run_in_fresh_process(spec, points, folder):
     return results
 
 
-def test_ramp_takes_slew_over_the_slew_thresholds(spec):
-    times, stop, ramp = arcrun.ramp_times(spec, 40.0, 100.0)
-    print("ramp points (ps):", [round(t * 1e12, 3) for t in times])
-    assert (times[2] - times[1]) * 1e12 == pytest.approx(40.0 / 0.8)
-    assert (times[4] - times[3]) * 1e12 == pytest.approx(40.0 / 0.8)
-    assert ramp == pytest.approx(50.0)
+def test_input_edges_take_slew_over_the_slew_thresholds(spec):
+    wave = arcrun.ramp_times(spec, 40.0, 100.0)
+    print("edge points (ps, V):", [(round(t * 1e12, 3), round(v, 4)) for t, v in zip(wave.times, wave.levels)])
+    times = np.array(wave.times) * 1e12
+    levels = np.array(wave.levels)
+    rising = slice(0, len(times) // 2 + 1)
+    falling = slice(len(times) // 2 + 1, None)
+    low, high = 0.1 * spec.vdd, 0.9 * spec.vdd
+    rise = np.interp(high, levels[rising], times[rising]) - np.interp(low, levels[rising], times[rising])
+    fall = np.interp(-low, -levels[falling], times[falling]) - np.interp(-high, -levels[falling], times[falling])
+    print(f"10 to 90% rise {rise:.4f} ps, 90 to 10% fall {fall:.4f} ps")
+    assert rise == pytest.approx(40.0) and fall == pytest.approx(40.0)
+    assert wave.fall_start - wave.rise_end == pytest.approx(100e-12) and wave.stop - wave.fall_end == pytest.approx(100e-12)
+    assert levels[0] == 0 and levels[-1] == 0 and max(levels) == pytest.approx(spec.vdd)
+
+
+def test_straight_ramp_takes_a_quarter_more_than_its_slew(spec):
+    wave = arcrun.ramp_times(spec, 40.0, 100.0, shape=edge.RAMP)
+    print("ramp points (ps):", [round(t * 1e12, 3) for t in wave.times])
+    assert (wave.times[2] - wave.times[1]) * 1e12 == pytest.approx(40.0 / 0.8)
+    assert (wave.times[4] - wave.times[3]) * 1e12 == pytest.approx(40.0 / 0.8)
+    assert wave.span == pytest.approx(50.0)
 
 
 def test_alter_after_other_point_equals_fresh_load(spec, tmp_path):
@@ -92,6 +110,8 @@ def test_worker_runs_one_thread(spec, tmp_path):
 
 
 STALL_TIMES = [0.0, 2e-12, 1.6177875e-11, 5.98909307e-11, 7.40688057e-11]
+STALL_WAVE = arcrun.InputWave(tuple(STALL_TIMES), (0, 0, 0.7, 0.7, 0), 2e-12, 1.6177875e-11, 5.98909307e-11, 7.40688057e-11,
+                              1.17782e-10, 14.18)
 
 
 def run_stalling_point(folder):
@@ -99,7 +119,7 @@ def run_stalling_point(folder):
     spec = prepare(cell, corners.load_corners(names=["tt"])["tt"]).specs[0]
     runner = arcrun.ArcRunner(folder)
     runner.load(spec, 11.34, 1.0701)
-    runner.transient(spec, 1.0701, STALL_TIMES, 1.17782e-10, 0.29779)
+    runner.transient(spec, 1.0701, STALL_WAVE, 0.29779)
     steps = runner.engine.vector("time")
     return float(steps[-1]), len(steps)
 
@@ -130,7 +150,7 @@ def test_run_that_stalls_on_every_try_fails(tmp_path):
     runner.engine = StallingEngine()
     spec = type("Spec", (), {"key": "BUFx2_ASAP7_75t_R/tt/A/-", "vdd": 0.7})()
     with pytest.raises(arcrun.RunError, match="Timestep too small"):
-        runner.transient(spec, 1.0701, STALL_TIMES, 1.17782e-10, 0.29779)
+        runner.transient(spec, 1.0701, STALL_WAVE, 0.29779)
     print("tries (step, stop):", runner.engine.calls)
     assert len(runner.engine.calls) == 3
     assert runner.engine.calls[2][0] == pytest.approx(0.9 * runner.engine.calls[0][0])
@@ -162,3 +182,14 @@ def test_guess_off_by_two_is_run_again_to_the_same_value(spec, tmp_path):
         for edge in ("rise", "fall"):
             assert delay[edge] == pytest.approx(exact_delay[edge], rel=1e-3)
             assert transition[edge] == pytest.approx(exact_slew[edge], rel=1e-3)
+
+
+def test_wrapped_print_is_read_to_its_last_line():
+    from ugrafit.spice.engine import Engine
+    engine = object.__new__(Engine)
+    engine.command = lambda text: ["@vin[pwl] = (  0.000000e+00\t0.000000e+00\t2.000000e-12\t0.000000e+00\t1.327040e-11",
+                                   "1.400000e-02\t3.017600e-11\t3.500000e-02",
+                                   "1.217104e-09\t0.000000e+00\t)"]
+    values = engine.values("@vin[pwl]")
+    print(f"{len(values)} values, the last two {values[-2:]}")
+    assert len(values) == 10 and values[-2:] == [1.217104e-09, 0.0]

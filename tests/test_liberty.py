@@ -158,6 +158,7 @@ def test_text_structure():
         '  pulling_resistance_unit : "1kohm";',
         "  voltage_map (VDD, 0.7);",
         "  voltage_map (VSS, 0);",
+        "  default_max_transition : 80;",
         "  slew_derate_from_library : 1;",
         "  nom_process : 1;",
         "  nom_voltage : 0.7;",
@@ -180,6 +181,11 @@ def test_text_structure():
         assert f"  {key} : {format_number(value)};\n" in text
     for word in ("driver_waveform", "internal_power", "leakage_power (", "cell_leakage_power", "power_lut"):
         assert word not in text
+
+    # Check every input pin carries the last slew index as its limit
+    for name in ("A", "B", "C"):
+        assert "      max_transition : 80;\n" in text.split(f"    pin ({name}) {{")[1].split("    }")[0], name
+    assert text.count("max_transition : 80;") == 4
 
     # Check the capacitance is the mean of rise and fall
     pin_c = text.split("    pin (C) {")[1].split("    }")[0]
@@ -245,6 +251,26 @@ def test_format_number(value, text):
 )
 def test_operating_conditions_name(vdd, temperature, name):
     assert operating_conditions_name(vdd, temperature) == name
+
+
+# Slew limit
+
+def test_slew_limit_is_the_shortest_slew_index():
+    cell = made_up_cell()
+    short = [5.0, 10.0, 20.0, 40.0, 60.0]
+    group = cell.outputs[0].timing[3]
+    group.index_1, group.index_2 = short, list(INDEX_2)
+    text = write_library(made_up_header(), cell)
+    limits = re.findall(r"^\s*(default_max_transition|max_transition) : (\S+);$", text, re.M)
+    print(limits)
+    assert limits == [("default_max_transition", "60")] + [("max_transition", "60")] * 3
+
+    # Check a library of two cells holds the smaller limit in its header and each cell's own on its pins
+    cell.name = "MADEUP_OAI21_SHORT"
+    text = write_library(made_up_header(), [made_up_cell(), cell])
+    limits = re.findall(r"^\s*(default_max_transition|max_transition) : (\S+);$", text, re.M)
+    print(limits)
+    assert limits == [("default_max_transition", "60")] + [("max_transition", "80")] * 3 + [("max_transition", "60")] * 3
 
 
 # Refused inputs
@@ -556,6 +582,34 @@ def test_opensta_reports_grid_value(tmp_path):
         np.testing.assert_allclose(reported, wanted, rtol=0, atol=1e-3)
 
 
+def slew_violations(tmp_path, slew):
+    """The max_slew violators that OpenSTA reports with slew on input a of the one-instance design."""
+    path = written_library(tmp_path)
+    code, output = run_sta(
+        tmp_path,
+        [
+            f"read_liberty {path}",
+            f"read_verilog {NETLIST}",
+            f"link_design {TOP}",
+            f"set_input_transition {slew} [get_ports a]",
+            f"set_load {INDEX_2[0]} [get_ports y]",
+            "report_check_types -max_slew -violators -digits 4",
+            "puts \"checked\"",
+        ],
+    )
+    assert code == 0 and complaints(output) == [], output
+    assert output.rstrip().endswith("checked"), output
+    print(f"input slew {slew} ps:\n{output}")
+    return re.findall(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\(VIOLATED\)$", output, re.M)
+
+
+def test_opensta_flags_a_slew_just_past_the_limit(tmp_path):
+    limit = INDEX_1[-1]
+    assert slew_violations(tmp_path, limit - 0.01) == []
+    found = slew_violations(tmp_path, limit + 0.01)
+    assert [(pin, float(allowed), float(slew)) for pin, allowed, slew, _ in found] == [("u1/A", limit, limit + 0.01)], found
+
+
 def test_yosys_reads_without_warning(tmp_path):
     path = written_library(tmp_path)
     code, output = run_yosys(path)
@@ -569,3 +623,50 @@ def test_yosys_error_is_caught(tmp_path):
     code, output = run_yosys(path)
     assert code != 0
     assert complaints(output), output
+
+
+# Input edge of the runs
+
+def edge_library(tmp_path):
+    from ugrafit import edge
+    header = made_up_header()
+    header.driver_waveform = edge.load_edge()
+    header.driver_slews = (1.0, 20.0, 320.0)
+    path = tmp_path / f"{CELL}_edge.lib"
+    write_file(path, header, made_up_cell())
+    return path, header.driver_waveform
+
+
+def test_driver_waveform_takes_each_slew_between_the_thresholds(tmp_path):
+    path, shape = edge_library(tmp_path)
+    text = path.read_text()
+    block = text[text.index("normalized_driver_waveform (driver_waveform_template)"):]
+    block = block[:block.index("\n  }")]
+    rows = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]+)"', block[block.index("values"):])]
+    assert len(rows) == 3
+    shares = [float(value) for value in re.search(r'index_2 \("([^"]+)"\)', block).group(1).split(",")]
+    for slew, row in zip((1.0, 20.0, 320.0), rows):
+        span = np.interp(0.9, shares, row) - np.interp(0.1, shares, row)
+        print(f"driver waveform at {slew:g} ps: 10 to 90% in {span:.4f} ps, whole edge {row[-1]:.3f} ps")
+        assert span == pytest.approx(slew, rel=1e-4)
+    assert shares[0] == 0 and shares[-1] == 1 and len(shares) == len(shape.shares)
+
+
+def test_driver_waveform_reads_without_warning(tmp_path):
+    path, _ = edge_library(tmp_path)
+    code, output = run_sta(tmp_path, [f"read_liberty {path}", f"report_lib_cell {LIBRARY}/{CELL}"])
+    assert code == 0 and complaints(output) == [], output
+    code, output = run_yosys(path)
+    print(output)
+    assert code == 0 and complaints(output) == [], output
+
+
+def test_driver_waveform_without_slews_fails(tmp_path):
+    from ugrafit import edge
+    header = made_up_header()
+    header.driver_waveform = edge.load_edge()
+    with pytest.raises(ValueError, match="driver slews needs at least two points"):
+        write_file(tmp_path / "x.lib", header, made_up_cell())
+    header.driver_slews = (20.0, 5.0)
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        write_file(tmp_path / "x.lib", header, made_up_cell())

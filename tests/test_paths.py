@@ -1,4 +1,4 @@
-# Timed paths: sensitisation, OpenSTA arcs and the comparison with ngspice
+# Timed paths: selection, sensitisation, OpenSTA arcs and the comparison with ngspice
 
 import dataclasses
 import os
@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from test_build_outputs import bilinear, liberty_table, numbers, one, read_liberty
-from ugrafit import catalogue, corners, setup
+from ugrafit import catalogue, corners, edge, setup
 from ugrafit.errors import MeasureError, UgrafitError
 from ugrafit.flow import paths
 from ugrafit.spice import arcrun
@@ -105,7 +105,7 @@ def ramp(time, middle, slew, rising):
 
 
 def tiny_job():
-    job = {"name": "tiny", "vdd": VDD, "swing": (25.0, 25.0), "figures": FIGURES,
+    job = {"name": "tiny", "vdd": VDD, "transition": 20.0, "edge": (edge.RAMP.times, edge.RAMP.shares), "figures": FIGURES,
            "low": [("n_a", 0), ("n_n1", 1), ("n_n2", 0), ("n_y", 1)], "high": [("n_a", 1), ("n_n1", 0), ("n_n2", 1), ("n_y", 0)],
            "sides": [("n_b", 1), ("n_c", 1)],
            "requests": [{"edge": "rise", "points": [("n_a", "rise", "input"), ("n_n1", "fall", "output"), ("n_n1", "fall", "input"),
@@ -216,7 +216,160 @@ def test_unknown_cell_or_missing_netlist_fails(tmp_path):
         paths.Design(tmp_path / "none.v", "tiny", CATALOGUE)
 
 
+# Path selection on made-up paths
+
+def made_up_path(end, kinds, delay, start="a"):
+    """A path through one made-up instance of each kind, named after its end and delay so that every path is distinct."""
+    stages = tuple(paths.Stage(f"{end}_{delay:g}_{number}", f"{kind}_ASAP7_75t_R", "A", "Y", "rise", "fall", delay / len(kinds), 20.0, 1.0)
+                   for number, kind in enumerate(kinds))
+    return paths.TimedPath(start, "rise", end, "fall", stages, delay, 0.0)
+
+
+def picked_names(picked):
+    return [(timed.end, timed.delay, reason) for timed, reason in picked]
+
+
+def test_selection_covers_every_kind_that_a_path_reaches():
+    found = [made_up_path("s3", ["XOR2xp5"], 120.0), made_up_path("s2", ["INVx1", "XOR2xp5"], 90.0),
+             made_up_path("s1", ["NOR2xp33"], 80.0), made_up_path("gt", ["INVx1", "NOR2xp33", "AOI22xp33"], 50.0),
+             made_up_path("allset", ["NAND3xp33"], 20.0), made_up_path("s0", ["XOR2xp5"], 70.0)]
+    kinds = {"XOR2xp5", "INVx1", "NOR2xp33", "AOI22xp33", "NAND3xp33"}
+    sensitised = {timed.key for timed in found}
+
+    # Four paths cover the five kinds only if the NOR2xp33 path to s1 is passed over for the one to gt
+    picked, passed, uncovered = paths.cover_paths(found, sensitised, 4, kinds)
+    print(picked_names(picked), uncovered)
+    assert picked_names(picked) == [("s3", 120.0, "longest"), ("s2", 90.0, "adds INVx1"), ("gt", 50.0, "adds AOI22xp33, NOR2xp33"),
+                                    ("allset", 20.0, "adds NAND3xp33")]
+    assert passed == [] and uncovered == {}
+
+    # Take the path to s1 once the budget leaves room for it, and spend the rest on the other outputs
+    picked, _, uncovered = paths.cover_paths(found, sensitised, 6, kinds)
+    print(picked_names(picked))
+    assert picked_names(picked) == [("s3", 120.0, "longest"), ("s2", 90.0, "adds INVx1"), ("s1", 80.0, "adds NOR2xp33"),
+                                    ("gt", 50.0, "adds AOI22xp33"), ("allset", 20.0, "adds NAND3xp33"), ("s0", 70.0, "longest to s0")]
+    assert uncovered == {}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longer_of_two_paths_through_a_new_kind_is_taken(order):
+    found = [made_up_path("s3", ["XOR2xp5"], 120.0), made_up_path("gt", ["AOI22xp33"], 40.0), made_up_path("gt", ["AOI22xp33"], 60.0)]
+    picked, _, _ = paths.cover_paths(found[::order], {timed.key for timed in found}, 2, {"XOR2xp5", "AOI22xp33"})
+    print(f"order {order}: {picked_names(picked)}")
+    assert picked_names(picked) == [("s3", 120.0, "longest"), ("gt", 60.0, "adds AOI22xp33")]
+
+
+@pytest.mark.parametrize("budget", [0, 1, 2])
+def test_selection_stops_at_the_budget(budget):
+    found = [made_up_path(f"s{number}", [kind], 100.0 - 10 * number)
+             for number, kind in enumerate(["XOR2xp5", "INVx1", "NOR2xp33", "NAND3xp33"])]
+    kinds = {"XOR2xp5", "INVx1", "NOR2xp33", "NAND3xp33"}
+    picked, _, uncovered = paths.cover_paths(found, {timed.key for timed in found}, budget, kinds)
+    print(f"budget {budget}: {picked_names(picked)}, {uncovered}")
+    assert len(picked) == budget
+    assert set(uncovered) == kinds - {kind for timed, _ in picked for kind in paths.path_kinds(timed)}
+    assert all(reason == f"none of its sensitised paths fits in the budget of {budget}" for reason in uncovered.values())
+
+
+def test_kind_that_no_sensitised_path_reaches_is_named(tmp_path):
+    found = [made_up_path("s3", ["XOR2xp5"], 120.0), made_up_path("cout", ["NAND2xp33", "OAI21xp5"], 50.0),
+             made_up_path("cout", ["OAI21xp5"], 40.0)]
+    kinds = {"XOR2xp5", "NAND2xp33", "OAI21xp5", "AOI22xp33"}
+    picked, passed, uncovered = paths.cover_paths(found, {found[0].key, found[2].key}, 5, kinds)
+    print(picked_names(picked), [timed.name for timed in passed], uncovered)
+    assert picked_names(picked) == [("s3", 120.0, "longest"), ("cout", 40.0, "adds OAI21xp5")]
+    assert passed == [found[1]]
+    assert uncovered == {"NAND2xp33": "none of its 1 reported paths is sensitised", "AOI22xp33": "no reported path passes through it"}
+
+    # Name both kinds in the summary
+    coverage = {("R", "tt"): (["OAI21xp5", "XOR2xp5"], uncovered)}
+    paths.write_summary(tmp_path, made_up_rows(), [], [("R", "tt", 5, 4, 12.0)], 12.0, 2, coverage)
+    text = (tmp_path / "paths.md").read_text()
+    assert "| R | tt | OAI21xp5, XOR2xp5 | AOI22xp33 (no reported path passes through it); " \
+           "NAND2xp33 (none of its 1 reported paths is sensitised) |" in text
+    assert "| 2 of 4 |" in text
+
+
+def test_dropped_path_gives_way_to_the_next_through_its_kind():
+    found = [made_up_path("s3", ["XOR2xp5"], 120.0), made_up_path("gt", ["AOI22xp33"], 60.0), made_up_path("gt", ["AOI22xp33"], 40.0)]
+    kinds, sensitised = {"XOR2xp5", "AOI22xp33"}, {timed.key for timed in found}
+    picked, passed, uncovered = paths.cover_paths(found, sensitised, 5, kinds, {found[1].key})
+    print(picked_names(picked), uncovered)
+    assert picked_names(picked) == [("s3", 120.0, "longest"), ("gt", 40.0, "adds AOI22xp33")] and passed == []
+
+    # Name the kind once every sensitised path through it is dropped
+    picked, passed, uncovered = paths.cover_paths(found, sensitised, 5, kinds, {found[1].key, found[2].key})
+    print(picked_names(picked), uncovered)
+    assert picked_names(picked) == [("s3", 120.0, "longest")] and passed == []
+    assert uncovered == {"AOI22xp33": "a side input moved in ngspice on each of its 2 sensitised paths"}
+
+
+@pytest.mark.parametrize("reason, node, dropped", [("adds XOR2xp5", "n_b", True), ("adds XOR2xp5", "n_c", True),
+                                                   ("longest", "n_b", False), ("adds XOR2xp5", "n_n1", False)])
+def test_side_input_that_moves_drops_only_a_path_taken_for_its_kinds(reason, node, dropped):
+    design, timed, vector = tiny(), tiny_path(), tiny_vector()
+    message = f"tiny a b=1 c=1: side input {node} moves 85 mV from its level"
+    answers = {"tiny a b=1 c=1": {"name": "tiny a b=1 c=1", "error": message}}
+    found = paths.moving_sides(design, [(timed, [vector], 1, 1, reason)], [(timed, vector)],
+                               [{"name": "tiny a b=1 c=1", "owners": [0]}], answers)
+    print(f"{reason}, {node} moves: {found}")
+    assert found == ([(timed, message)] if dropped else [])
+
+
+@dataclasses.dataclass
+class DesignOnly:
+    design: object
+
+
+def test_tiny_selection_passes_over_the_unsensitised_path():
+    design, found = tiny(), paths.read_paths(CASES / "tiny_setup.rpt")
+    groups = paths.read_groups((CASES / "edges_when.rpt").read_text(), "edges_when.rpt")
+    groups["u4/A", "u4/Y"] = [{"condition": None, "disabled": None, "edges": {("rise", "fall"): (12.0, 12.0, True)}}]
+    lines = []
+    chosen, unsensitised, uncovered = paths.select_paths(DesignOnly(design), found, groups, 5, 4, lines.append, "tiny")
+    print("\n".join(lines))
+    assert [(timed.end, reason) for timed, *_, reason in chosen] == [("y", "longest")]
+    assert [timed.end for timed in unsensitised] == ["z"] and uncovered == {}
+
+
 # Reports of OpenSTA
+
+def every_tiny_path():
+    """A made-up path for every path of tiny.v, with the cell of each instance."""
+    design = tiny()
+    found = []
+    for start, stages, end in sorted(design.pin_paths()):
+        cells = [design.instances[instance][0] for instance, _ in stages]
+        found.append(paths.TimedPath(start, "rise", end, "fall", tuple(
+            paths.Stage(instance, cell, pin, "Y", "rise", "fall", 10.0, 20.0, 1.0) for (instance, pin), cell in zip(stages, cells)),
+            10.0 * len(stages), 0.0))
+    return design, found
+
+
+def test_report_of_every_netlist_path_passes():
+    design, found = every_tiny_path()
+    print("\n".join(f"{timed.name} through {timed.through}" for timed in found))
+    assert len(found) == 6
+    paths.check_report(design, found, "made up")
+
+
+@pytest.mark.parametrize("damage", ["short", "lacks a path", "other instance", "other cell"])
+def test_report_that_misses_or_garbles_a_path_fails(damage):
+    design, found = every_tiny_path()
+    if damage == "short":
+        found = paths.read_paths(CASES / "tiny_setup.rpt")
+    elif damage == "lacks a path":
+        found = found[1:]
+    else:
+        first = found[0].stages[0]
+        changed = {"instance": "u9"} if damage == "other instance" else {"cell": "INVx2_ASAP7_75t_R"}
+        stage = dataclasses.replace(first, **changed)
+        found = [dataclasses.replace(found[0], stages=(stage,) + found[0].stages[1:])] + found[1:]
+    with pytest.raises(paths.PathError) as error:
+        paths.check_report(design, found, "made up")
+    print(f"{damage}: {error.value}")
+    assert ("is not reported" if damage in ("short", "lacks a path") else "the netlist lacks") in str(error.value)
+
 
 def test_report_paths_are_read_longest_first(tmp_path):
     found = paths.read_paths(CASES / "tiny_setup.rpt")
@@ -313,13 +466,13 @@ def made_up_rows():
 
 def test_summary_names_what_ran_and_what_did_not(tmp_path):
     rows = made_up_rows()
-    paths.write_summary(tmp_path, rows, ["R tt path 3: made up"], [("R", "tt", 5, 4, 12.0)], 12.0, 2,
-                        {"R": {"MAJIxp5", "XOR2xp5", "OAI21xp5", "INVx1"}})
+    coverage = {("R", "tt"): (["MAJIxp5", "OAI21xp5", "XOR2xp5"], {"INVx1": "none of its 2 reported paths is sensitised"})}
+    paths.write_summary(tmp_path, rows, ["R tt path 3: made up"], [("R", "tt", 5, 4, 12.0)], 12.0, 2, coverage)
     text = (tmp_path / "paths.md").read_text()
     print(text)
-    assert "| R | tt | 5 | 4 | 3 | 0 | +3.00 | -0.50 | 1 | 12 |" in text
+    assert "| R | tt | 5 | 4 | 3 | 0 | 3 of 4 | +3.00 | -0.50 | 1 | 12 |" in text
     assert "These flavours and corners were not run: R ss, R ff, L tt, L ss, L ff, SL tt, SL ss, SL ff." in text
-    assert "no compared path passes through INVx1" in text
+    assert "| R | tt | MAJIxp5, OAI21xp5, XOR2xp5 | INVx1 (none of its 2 reported paths is sensitised) |" in text
     assert "| R | tt | a rise to sum[2] fall | b=1 | 103.0000 | 112.0000 | 100.0000 | 3.000 | 12.000 |" in text
     assert (tmp_path / "paths.png").stat().st_size > 0 and len((tmp_path / "paths.csv").read_text().splitlines()) == 4
 
@@ -356,7 +509,7 @@ def test_unreadable_constraint_fails(tmp_path, edit):
 def test_deck_ramp_and_sources(tmp_path):
     job = {"design": "adder4", "flavour": "R", "corner": "tt", "toggled": "a", "vector": "b=1 c=0", "models": "/models.pm", "temperature": 25.0,
            "vdd": VDD, "steady": [("n_b", 1), ("n_c", 0)], "instances": ["xu1 vss vdd n_a n_n1 INVx1_ASAP7_75t_R"],
-           "loads": ["cload_n_y n_y 0 2f"], "swing": (paths.full_swing(20.0, FIGURES, "rise"), paths.full_swing(20.0, FIGURES, "fall"))}
+           "loads": ["cload_n_y n_y 0 2f"], "transition": 20.0, "edge": (edge.RAMP.times, edge.RAMP.shares), "figures": FIGURES}
     deck = paths.render_deck(job, tmp_path / "cells.sp", 100.0)
     print(deck)
     assert deck.splitlines()[0].startswith("* ugra-fit path deck: adder4 R at tt, a toggled")
@@ -370,6 +523,19 @@ def test_deck_ramp_and_sources(tmp_path):
     assert rising[1] - rising[0] == pytest.approx(20.0)
     assert falling[0] - falling[1] == pytest.approx(20.0)
     assert times[3] - times[2] == pytest.approx(100.0)
+
+
+def test_deck_edge_is_the_library_edge():
+    shape = edge.load_edge()
+    job = {"vdd": VDD, "transition": 20.0, "edge": (shape.times, shape.shares), "figures": FIGURES}
+    points, (start, turn, stop) = paths.ramp_points(job, 100.0)
+    times, levels = np.array([moment for moment, _ in points]) * 1e12, np.array([level for _, level in points])
+    half = len(times) // 2 + 1
+    rise = np.interp([0.1 * VDD, 0.5 * VDD, 0.9 * VDD], levels[:half], times[:half])
+    print(f"library edge: 10% at {rise[0]:.3f} ps, 50% at {rise[1]:.3f} ps, 90% at {rise[2]:.3f} ps")
+    assert rise[2] - rise[0] == pytest.approx(20.0)
+    assert (rise[1] - rise[0]) / 20.0 == pytest.approx(shape.time_at(0.5) - shape.time_at(0.1))
+    assert start == paths.LEAD and times[-1] == pytest.approx(stop - 100.0)
 
 
 def test_unknown_corner_or_flavour_fails(tmp_path):
@@ -391,13 +557,27 @@ def adder(tmp_path_factory):
     return context, reported, groups, folder
 
 
+def test_adder_selection_covers_every_kind_but_nand2(adder):
+    context, reported, groups, _ = adder
+    paths.check_report(context.design, reported, "adder R tt")
+    lines = []
+    chosen, _, uncovered = paths.select_paths(context, reported, groups, paths.PATHS, paths.VECTORS, lines.append, "R tt")
+    print("\n".join(lines))
+    covered = {kind for timed, *_ in chosen for kind in paths.path_kinds(timed)}
+    assert len(chosen) == paths.PATHS and chosen[0][0] == reported[0]
+    assert covered == {paths.kind_of(cell) for cell in context.design.cells} - {"NAND2xp33"}
+
+    # The one NAND2xp33 feeds OAI21xp5 B, whose side input A1 follows both inputs of the NAND2xp33
+    assert list(uncovered) == ["NAND2xp33"] and uncovered["NAND2xp33"].startswith("none of its")
+
+
 def sum_bit_case(context, reported, groups):
     """The longest path to a sum bit through an XOR2xp5 whose `when` group on its edges is faster than its unconditional group.
 
     The side state of an XOR2xp5 follows from its edges, while its unconditional table holds the slower state of
     the same output edge.
     """
-    for timed in paths.ordered_paths(reported):
+    for timed in reported:
         last = timed.stages[-1]
         if not timed.end.startswith("sum") or not last.cell.startswith("XOR2xp5"):
             continue
@@ -517,7 +697,7 @@ def worst_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("paths")
     pool = arcrun.pool(1, folder / "work")
     try:
-        rows, problems = paths.check(BUILD, "R", "tt", paths=1, vectors=1, workers=1, out=folder, pool=pool)
+        rows, problems, _ = paths.check(BUILD, "R", "tt", paths=1, vectors=1, workers=1, out=folder, pool=pool)
         row = one([row for row in rows if row["status"] == "compared"], "compared row")
         stage = paths.read_paths(folder / "paths" / "path1_vector1.rpt")[0].stages[0]
         cell = CATALOGUE[stage.cell]

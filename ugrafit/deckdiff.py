@@ -86,12 +86,12 @@ def convergence(row, corner_table="corners.toml", catalogue_path="cells.toml"):
     runner.load(spec, slew, load)
     found = []
     for step in STEPS:
-        ramp = ramp_times(spec, slew, 1.0)[2]
-        times, stop, _ = ramp_times(spec, slew, 3 * ramp + 40 * (load + 5.0))
-        runner.transient(spec, load, times, stop, step)
+        ramp = ramp_times(spec, slew, 1.0).span
+        wave = ramp_times(spec, slew, 3 * ramp + 40 * (load + 5.0))
+        runner.transient(spec, load, wave, step)
         time, vout = runner.engine.vector("time"), runner.engine.vector(spec.output.lower())
         input_edge = "rise" if output_direction(spec, "rise") == edge else "fall"
-        start, end = (times[1], times[3]) if input_edge == "rise" else (times[3], stop)
+        start, end = (wave.rise_start, wave.fall_start) if input_edge == "rise" else (wave.fall_start, wave.stop)
         direction = 1 if edge == "rise" else -1
         if kind == "slew":
             value = measure.slew(time, vout, spec.vdd, 10, 90, direction, start, end, spec.slew_derate)

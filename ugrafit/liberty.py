@@ -74,6 +74,8 @@ class LibraryHeader:
     thresholds: dict
     slew_derate: float
     comment: str
+    driver_waveform: object = None  # the input edge of the runs, an edge.Edge; None for a straight ramp
+    driver_slews: tuple = ()  # ps, the input transitions of the normalized_driver_waveform
 
 
 def format_number(value):
@@ -187,6 +189,8 @@ def check_header(header):
         value = check_number(header.thresholds[key], f"library {header.name} {key}", least=0)
         if value > 100:
             raise ValueError(f"library {header.name} {key} {value} is above 100")
+    if header.driver_waveform is not None and not (hasattr(header.driver_waveform, "times") and hasattr(header.driver_waveform, "scale")):
+        raise ValueError(f"library {header.name} driver waveform {header.driver_waveform!r} is not an edge")
 
 
 def check_group(group, cell, output, input_names, indices):
@@ -269,9 +273,14 @@ def check_cell(cell):
     return tables
 
 
+def slew_limit(tables):
+    """The last slew index point that every table of a checked cell reaches, in ps."""
+    return min(float(index_1[-1]) for output_tables in tables for (index_1, _), _ in output_tables)
+
+
 # Text
 
-def write_header(lines, header):
+def write_header(lines, header, max_transition):
     conditions = operating_conditions_name(header.vdd, header.temperature)
     lines += [
         f"library ({header.name}) {{",
@@ -285,6 +294,7 @@ def write_header(lines, header):
         '  voltage_unit : "1V";',
         f"  voltage_map (VDD, {format_number(header.vdd)});",
         "  voltage_map (VSS, 0);",
+        f"  default_max_transition : {format_number(max_transition)};",
     ]
     for key in THRESHOLD_KEYS:
         lines.append(f"  {key} : {format_number(header.thresholds[key])};")
@@ -300,6 +310,28 @@ def write_header(lines, header):
         "  }",
         f"  default_operating_conditions : {conditions};",
     ]
+
+
+def write_driver_waveform(lines, header, slews):
+    """The input edge of every run, as the library's default normalized_driver_waveform at each slew of the indices."""
+    shape = header.driver_waveform
+    lower, upper = header.thresholds["slew_lower_threshold_pct_rise"], header.thresholds["slew_upper_threshold_pct_rise"]
+    rows = [[time * shape.scale(slew, lower, upper, header.slew_derate) for time in shape.times] for slew in slews]
+    lines += [
+        "  lu_table_template (driver_waveform_template) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : normalized_voltage;",
+        f'    index_1 ("{format_list(slews)}");',
+        f'    index_2 ("{format_list(shape.shares)}");',
+        "  }",
+        "  normalized_driver_waveform (driver_waveform_template) {",
+        f'    index_1 ("{format_list(slews)}");',
+        f'    index_2 ("{format_list(shape.shares)}");',
+        "    values ( \\",
+    ]
+    for number, row in enumerate(rows):
+        lines.append(f'      "{format_list(row)}"' + (", \\" if number < len(rows) - 1 else " \\"))
+    lines += ["    );", "  }"]
 
 
 def write_template(lines, index_1, index_2):
@@ -327,7 +359,7 @@ def write_table(lines, name, table, index_1, index_2):
     lines += ["          );", "        }"]
 
 
-def write_cell(lines, cell, tables):
+def write_cell(lines, cell, tables, max_transition):
     lines += [
         f"  cell ({cell.name}) {{",
         f"    area : {format_number(cell.area)};",
@@ -349,6 +381,7 @@ def write_cell(lines, cell, tables):
             "      direction : input;",
             "      related_power_pin : VDD;",
             "      related_ground_pin : VSS;",
+            f"      max_transition : {format_number(max_transition)};",
             f"      capacitance : {format_number(mean)};",
             f"      rise_capacitance : {format_number(pin.rise_capacitance)};",
             f"      fall_capacitance : {format_number(pin.fall_capacitance)};",
@@ -396,6 +429,9 @@ def write_library(header: LibraryHeader, cells) -> str:
         raise ValueError(f"library {header.name} repeats cells {repeated}")
     checked = [check_cell(cell) for cell in cells]
 
+    # Limit every input slew to the end of the slew index, so that OpenSTA's slew check flags a lookup past the tables
+    limits = [slew_limit(tables) for tables in checked]
+
     # Collect one template for each distinct pair of indices, because ABC's Liberty reader stops on a
     # table whose index is longer than its template's
     templates = {}
@@ -405,11 +441,14 @@ def write_library(header: LibraryHeader, cells) -> str:
                 templates.setdefault(template_name(index_1, index_2), (index_1, index_2))
 
     lines = []
-    write_header(lines, header)
+    write_header(lines, header, min(limits))
+    if header.driver_waveform is not None:
+        write_driver_waveform(lines, header, [check_number(slew, f"library {header.name} driver slew", above=0)
+                                              for slew in check_index(header.driver_slews, f"library {header.name} driver slews")])
     for index_1, index_2 in templates.values():
         write_template(lines, index_1, index_2)
-    for cell, tables in zip(cells, checked):
-        write_cell(lines, cell, tables)
+    for cell, tables, limit in zip(cells, checked, limits):
+        write_cell(lines, cell, tables, limit)
     lines.append("}")
     return "\n".join(lines) + "\n"
 

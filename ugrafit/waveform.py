@@ -23,10 +23,10 @@ CORNERS = ("tt", "ss", "ff")
 
 # The four runs of a stage alone
 CASES = {
-    "table": "a ramp at OpenSTA's slew into OpenSTA's load",
-    "slew": "a ramp at the in-circuit 10 to 90% time into OpenSTA's load",
+    "table": "the library's edge at OpenSTA's slew into OpenSTA's load",
+    "slew": "the library's edge at the in-circuit 10 to 90% time into OpenSTA's load",
     "edge": "the recorded in-circuit input edge into OpenSTA's load",
-    "pins": "a ramp at OpenSTA's slew into the driven pins of the netlist",
+    "pins": "the library's edge at OpenSTA's slew into the driven pins of the netlist",
 }
 PARTS = ("model", "slew", "shape", "edge", "load", "rest")
 
@@ -53,10 +53,10 @@ def number(value, what):
 def split(sta_delay, circuit_delay, runs):
     """Parts of a stage's gap (in-circuit delay less OpenSTA's), in ps, from its runs alone {case: delay}.
 
-    model: the lone ramp run against OpenSTA's table at the same slew and load
+    model: the lone run on the library's edge against OpenSTA's table at the same slew and load
     slew: the in-circuit input's 10 to 90% time in place of OpenSTA's slew
-    shape: the recorded input edge in place of a ramp of the same 10 to 90% time
-    edge: slew and shape together, the recorded edge in place of the table's ramp
+    shape: the recorded input edge in place of the library's edge of the same 10 to 90% time
+    edge: slew and shape together, the recorded edge in place of the table's
     load: the driven pins in place of the capacitor of their summed Liberty capacitance
     rest: what the four runs leave of the gap (side inputs driven by gates, both changes at once)
     """
@@ -97,9 +97,12 @@ def recorded_edge(moments, volts, start, end):
 
 
 def ramp(first, last, slew, figures, edge):
-    """PWL of a straight ramp from first to last volts whose 10 to 90% time is slew (ps)."""
-    swing = paths.full_swing(slew, figures, edge)
-    return [(0.0, first), (LEAD * 1e-12, first), ((LEAD + swing) * 1e-12, last)]
+    """PWL of the library's input edge from first to last volts whose slew-threshold time is slew (ps)."""
+    lower, upper = figures[f"slew_lower_threshold_pct_{edge}"], figures[f"slew_upper_threshold_pct_{edge}"]
+    if last < first:
+        lower, upper = 100 - upper, 100 - lower
+    points = input_edge.load_edge().points(LEAD, slew, first, last, lower, upper, figures["slew_derate_from_library"])
+    return [(0.0, first)] + [(moment * 1e-12, level) for moment, level in points]
 
 
 def pwl_text(points):
@@ -149,6 +152,14 @@ def median_edge(edges):
     shares = [0.0, *SHARES, 1.0]
     ten_ninety = times[shares.index(0.9)] - times[shares.index(0.1)]
     return [time / ten_ninety for time in times], shares
+
+
+def edge_text():
+    shape = input_edge.load_edge()
+    if shape == input_edge.RAMP:
+        return "a straight ramp"
+    half = shape.time_at(0.5) - shape.time_at(0.1)
+    return f"from 10% to 50% of the swing in {half:.3f} of its 10 to 90% time (a straight ramp takes 0.5)"
 
 
 # Liberty pin capacitance
@@ -466,10 +477,11 @@ def write_report(path, records, rows, scope, workers, seconds, median):
              "output 50%) and in OpenSTA under the vector's case analysis. Each stage that runs slower in the netlist is then run "
              "alone four times, with its side inputs held at their levels:", "",
              "| run | input | load |", "|---|---|---|",
-             "| table | a ramp at OpenSTA's slew | a capacitor of OpenSTA's load |",
-             "| slew | a ramp at the in-circuit 10 to 90% time | a capacitor of OpenSTA's load |",
+             "| table | the library's input edge at OpenSTA's slew | a capacitor of OpenSTA's load |",
+             "| slew | the library's input edge at the in-circuit 10 to 90% time | a capacitor of OpenSTA's load |",
              "| edge | the input edge recorded in the netlist | a capacitor of OpenSTA's load |",
-             "| pins | a ramp at OpenSTA's slew | the driven cells of the netlist, each on its summed Liberty load |", "",
+             "| pins | the library's input edge at OpenSTA's slew | the driven cells of the netlist, each on its summed Liberty load |",
+             "", f"The library's input edge is the one of ugrafit/spice/decks/edge.csv as the run found it: {edge_text()}.", "",
              "The gap (in-circuit less OpenSTA) is split into the model part (table run less OpenSTA), the edge part (edge run less "
              "table run, which is the slew part plus the shape part), the load part (pins run less table run) and the rest.", ""]
     lines += ["| flavour | corner | stages | slower in circuit | worst gap (ps) | mean gap (ps) | mean model (ps) | mean edge (ps) | "

@@ -8,11 +8,13 @@ import math
 import re
 import sys
 import time
+import types
 from pathlib import Path
 
 import numpy as np
 
 from .. import catalogue as cell_catalogue
+from .. import edge as input_edge
 from .. import corners as corner_table
 from .. import kit, measure
 from ..errors import MeasureError, UgrafitError
@@ -42,9 +44,9 @@ SCOPE = tuple((flavour, corner, PATHS, VECTORS) for flavour in FLAVOURS for corn
 
 # Counts that bound the search
 FREE_INPUTS = 16
-CANDIDATES = 4
 REPORTED_PATHS = 20000
 RETRIES = 2
+RESELECTIONS = 2
 
 # Transient set-up (ps)
 LEAD = 10.0
@@ -189,12 +191,6 @@ def library_figures(paths, vdd):
     return figures
 
 
-def full_swing(transition, figures, edge):
-    """Time of the whole input ramp whose lower to upper slew threshold time is the transition."""
-    span = (figures[f"slew_upper_threshold_pct_{edge}"] - figures[f"slew_lower_threshold_pct_{edge}"]) / 100
-    return transition * figures["slew_derate_from_library"] / span
-
-
 # Logic of the netlist
 
 def level_of(expr, values):
@@ -266,6 +262,7 @@ class Design:
         if undriven:
             raise PathError(f"{netlist}: net {', '.join(undriven)} has no driver")
         self.order = self.sort()
+        self.known = {}
 
     def net(self, name):
         seen = set()
@@ -292,10 +289,15 @@ class Design:
         return order
 
     def values(self, levels):
-        """Level of every net (0, 1 or None) for {input: level}, where None is an unknown input."""
+        """Level of every net (0, 1 or None) for {input: level}, where None is an unknown input, as a read-only mapping."""
         missing = [port for port in self.inputs if port not in levels]
         if missing:
             raise PathError(f"no level given for input {', '.join(missing)}")
+
+        # Keep every evaluation, because the path search asks for the same input levels once per path
+        key = tuple(levels[port] for port in self.inputs)
+        if key in self.known:
+            return self.known[key]
         nets = {port: levels[port] for port in self.inputs}
         for name in self.order:
             cell, pins = self.instances[name]
@@ -303,7 +305,30 @@ class Design:
             nets[pins[kind.output]] = level_of(kind.expr, {pin: nets[pins[pin]] for pin in kind.inputs})
         for port in self.outputs:
             nets[port] = nets[self.net(port)]
-        return nets
+        self.known[key] = types.MappingProxyType(nets)
+        return self.known[key]
+
+    def pin_paths(self):
+        """Every path of the netlist from an input port through one or more cells to an output port.
+
+        Each path is (start, ((instance, input pin), ...), end).
+        """
+        readers, ends = {}, {}
+        for name in self.order:
+            cell, pins = self.instances[name]
+            for pin in self.cells[cell].inputs:
+                readers.setdefault(pins[pin], []).append((name, pin))
+        for port in self.outputs:
+            ends.setdefault(self.net(port), []).append(port)
+        found, pending = set(), [(port, port, ()) for port in self.inputs]
+        while pending:
+            start, net, stages = pending.pop()
+            if stages:
+                found.update((start, stages, port) for port in ends.get(net, []))
+            for name, pin in readers.get(net, []):
+                cell, pins = self.instances[name]
+                pending.append((start, pins[self.cells[cell].output], stages + ((name, pin),)))
+        return found
 
     def states_of(self, cell, pin):
         return self.cells[cell].states[pin]
@@ -417,14 +442,105 @@ def read_paths(path):
     return sorted(found.values(), key=lambda timed: (-timed.delay, timed.key))
 
 
-def ordered_paths(paths):
-    """The longest path, then the longest to each other endpoint in turn, then the rest, longest first."""
-    ordered, ends = [], set()
-    for timed in paths:
-        if timed.end not in ends:
-            ordered.append(timed)
-            ends.add(timed.end)
-    return ordered + [timed for timed in paths if timed not in ordered]
+def check_report(design, reported, where):
+    """Fail unless the reported paths are exactly the netlist's paths, each through the cells the netlist gives."""
+    problems = []
+    for timed in reported:
+        for stage in timed.stages:
+            cell, pins = design.instances.get(stage.instance, (None, None))
+            if cell != stage.cell or stage.output != design.cells[cell].output:
+                problems.append(f"{timed.name} passes {stage.instance}/{stage.output} of {stage.cell}, which the netlist lacks")
+    known = {(timed.start, tuple((stage.instance, stage.input) for stage in timed.stages), timed.end) for timed in reported}
+    netlist = design.pin_paths()
+    problems += [f"{start} to {end} through {' '.join(f'{instance}/{pin}' for instance, pin in stages)} is not reported"
+                 for start, stages, end in sorted(netlist - known)]
+    problems += [f"{start} to {end} through {' '.join(f'{instance}/{pin}' for instance, pin in stages)} is not a path of the netlist"
+                 for start, stages, end in sorted(known - netlist)]
+    if problems:
+        raise PathError(f"{where} does not hold the {len(netlist)} paths of {design.path}: {problems[0]}"
+                        + (f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""))
+
+
+def kind_of(cell):
+    return cell.split("_ASAP7")[0]
+
+
+def path_kinds(timed):
+    return frozenset(kind_of(stage.cell) for stage in timed.stages)
+
+
+def cover_paths(reported, sensitised, count, kinds, excluded=()):
+    """The paths to compare with the reason each was taken, the unsensitised paths passed over, and the uncovered kinds.
+
+    The longest sensitised path is taken first, then the longest that adds a kind not yet covered, then the longest
+    to each output not yet reached, then the longest of the rest, up to count paths. Excluded paths are never taken.
+    """
+    ordered = sorted((timed for timed in reported if timed.key not in excluded), key=lambda timed: (-timed.delay, timed.key))
+    usable = [timed for timed in ordered if timed.key in sensitised]
+    picked, passed, most = [], [], {}
+
+    def coverable(covered, slots):
+        """The most kinds that slots more sensitised paths can bring the covered kinds to."""
+        key = (covered, slots)
+        if key not in most:
+            options = {path_kinds(timed) - covered for timed in usable} - {frozenset()}
+            options = [option for option in options if not any(option < other for other in options)]
+            most[key] = max([len(covered)] + [coverable(covered | option, slots - 1) for option in options if slots])
+        return most[key]
+
+    def take(wanted, reason, allowed=lambda timed: True):
+        taken = {timed.key for timed, _ in picked}
+        for timed in ordered:
+            if timed.key in taken or not wanted(timed):
+                continue
+            if timed.key not in sensitised:
+                if timed not in passed:
+                    passed.append(timed)
+                continue
+            if allowed(timed):
+                picked.append((timed, reason(timed)))
+                return True
+        return False
+
+    # Take the longest path
+    if count < 1 or not take(lambda timed: True, lambda timed: "longest"):
+        covered = frozenset()
+    else:
+        covered = path_kinds(picked[0][0])
+
+    # Add kinds, passing over a path that would leave fewer kinds coverable in the paths that remain
+    while len(picked) < count:
+        goal = coverable(covered, count - len(picked))
+        if goal == len(covered):
+            break
+        if not take(lambda timed: path_kinds(timed) - covered, lambda timed: "adds " + ", ".join(sorted(path_kinds(timed) - covered)),
+                    lambda timed: coverable(covered | path_kinds(timed), count - len(picked) - 1) == goal):
+            break
+        covered |= path_kinds(picked[-1][0])
+
+    # Reach the other outputs, then fill the budget
+    while len(picked) < count:
+        reached = {timed.end for timed, _ in picked}
+        if not take(lambda timed: timed.end not in reached, lambda timed: f"longest to {timed.end}"):
+            break
+    while len(picked) < count and take(lambda timed: True, lambda timed: "next longest"):
+        pass
+
+    # Give the reason for every kind left out
+    covered = frozenset().union(*(path_kinds(timed) for timed, _ in picked))
+    uncovered = {}
+    for kind in sorted(set(kinds) - covered):
+        through = [timed for timed in reported if kind in path_kinds(timed)]
+        dropped = [timed for timed in through if timed.key in excluded]
+        if not through:
+            uncovered[kind] = "no reported path passes through it"
+        elif not any(timed.key in sensitised for timed in through):
+            uncovered[kind] = f"none of its {len(through)} reported paths is sensitised"
+        elif not any(timed.key in sensitised and timed.key not in excluded for timed in through):
+            uncovered[kind] = f"a side input moved in ngspice on each of its {len(dropped)} sensitised paths"
+        else:
+            uncovered[kind] = f"none of its sensitised paths fits in the budget of {count}"
+    return picked, passed, uncovered
 
 
 # Edge reports, with the arcs that case analysis disables
@@ -704,13 +820,19 @@ def deck_template():
 
 
 def ramp_points(job, window):
-    """PWL (time s, level V) points of the toggled input, and the edge times (rise start, fall start, stop) in ps."""
-    rise, fall = job["swing"]
-    start, turn = LEAD, LEAD + rise + window
-    stop = turn + fall + window
-    times = (0.0, start, start + rise, turn, turn + fall)
-    levels = (0.0, 0.0, job["vdd"], job["vdd"], 0.0)
-    return [(moment * 1e-12, level) for moment, level in zip(times, levels)], (start, turn, stop)
+    """PWL (time s, level V) points of the toggled input, the library's input edge at the constraints' transition, and the
+    edge times (rise start, fall start, stop) in ps."""
+    shape = input_edge.Edge(*job["edge"])
+    figures, vdd = job["figures"], job["vdd"]
+    derate = figures["slew_derate_from_library"]
+    rise = shape.points(LEAD, job["transition"], 0.0, vdd, figures["slew_lower_threshold_pct_rise"],
+                        figures["slew_upper_threshold_pct_rise"], derate)
+    turn = rise[-1][0] + window
+    fall = shape.points(turn, job["transition"], vdd, 0.0, 100 - figures["slew_upper_threshold_pct_fall"],
+                        100 - figures["slew_lower_threshold_pct_fall"], derate)
+    stop = fall[-1][0] + window
+    points = [(0.0, 0.0)] + rise + fall
+    return [(moment * 1e-12, level) for moment, level in points], (LEAD, turn, stop)
 
 
 def render_deck(job, subckts, window):
@@ -942,6 +1064,7 @@ def plan_runs(context, selected, subckts, instances, longest):
     """
     jobs = {}
     design = context.design
+    shape = input_edge.load_edge()
     for number, (timed, vector) in enumerate(selected):
         key = (vector.toggled, vector.levels)
         if key not in jobs:
@@ -956,7 +1079,7 @@ def plan_runs(context, selected, subckts, instances, longest):
                 "toggled": vector.toggled, "vector": vector.text, "steady": [(node(port), level) for port, level in vector.levels],
                 "subckts": subckts, "instances": instances,
                 "loads": [f"cload_{node(port)} {node(design.net(port))} 0 {context.load[port]:g}f" for port in design.outputs],
-                "swing": (full_swing(transition, context.figures, "rise"), full_swing(transition, context.figures, "fall")),
+                "transition": transition, "edge": (shape.times, shape.shares),
                 "figures": context.figures, "step": STEP, "window": math.ceil(WINDOW_SCALE * longest[vector.toggled] + WINDOW_EXTRA),
                 "low": [(node(net), low[net]) for net in nets], "high": [(node(net), high[net]) for net in nets],
                 "sides": [], "requests": [], "nodes": [node(net) for net in nets], "owners": []}
@@ -975,25 +1098,29 @@ def plan_runs(context, selected, subckts, instances, longest):
     return list(jobs.values())
 
 
-def select_paths(context, ordered, groups, paths, vectors, log, label):
-    """(path, chosen vectors) of the longest sensitised paths, and the paths that no vector sensitises."""
-    chosen, unsensitised = [], []
-    for timed in ordered[:CANDIDATES * paths]:
-        if len(chosen) == paths:
-            break
-        found = sensitising_vectors(context.design, timed, worst_states(groups, timed))
-        if not found:
-            unsensitised.append(timed)
-            log(f"paths {label}: {timed.name} through {timed.through} is not sensitised by any vector")
-            continue
-        estimates = {vector.states: estimate(groups, timed, vector.states) for vector in found}
-        picked = choose_vectors(found, vectors, estimates)
-        chosen.append((timed, picked, len(found), len(estimates)))
+def select_paths(context, reported, groups, paths, vectors, log, label, excluded=()):
+    """(path, chosen vectors, vectors found, side states, reason) of the selected paths, the unsensitised paths passed
+    over, and {kind: reason} of the netlist's kinds that no selected path passes through."""
+    found = {timed.key: sensitising_vectors(context.design, timed, worst_states(groups, timed)) for timed in reported}
+    kinds = {kind_of(cell) for cell in context.design.cells}
+    picked, unsensitised, uncovered = cover_paths(reported, {key for key, vectors in found.items() if vectors}, paths, kinds,
+                                                  excluded)
+    log(f"paths {label}: {sum(1 for vectors in found.values() if vectors)} of {len(reported)} paths sensitised")
+    for timed in unsensitised:
+        log(f"paths {label}: {timed.name} through {timed.through} is not sensitised by any vector")
+
+    chosen = []
+    for timed, reason in picked:
+        estimates = {vector.states: estimate(groups, timed, vector.states) for vector in found[timed.key]}
+        chosen_vectors = choose_vectors(found[timed.key], vectors, estimates)
+        chosen.append((timed, chosen_vectors, len(found[timed.key]), len(estimates), reason))
         multi = sum(1 for stage in timed.stages if context.design.states_of(stage.cell, stage.input) > 1)
-        log(f"paths {label}: path {len(chosen)} {timed.name} ({timed.delay:.2f} ps) through {timed.through}: {len(found)} vectors "
-            f"with {len(estimates)} side states, {len(picked)} chosen, the first with {picked[0].worst} of {multi} multi-state "
-            f"stages in their worst state")
-    return chosen, unsensitised
+        log(f"paths {label}: path {len(chosen)} {timed.name} ({timed.delay:.2f} ps, {reason}) through {timed.through}: "
+            f"{len(found[timed.key])} vectors with {len(estimates)} side states, {len(chosen_vectors)} chosen, the first with "
+            f"{chosen_vectors[0].worst} of {multi} multi-state stages in their worst state")
+    for kind, reason in uncovered.items():
+        log(f"paths {label}: no selected path passes through {kind}, because {reason}")
+    return chosen, unsensitised, uncovered
 
 
 def time_vector(context, timed, vector, folder, name, log, label):
@@ -1016,8 +1143,44 @@ def time_vector(context, timed, vector, folder, name, log, label):
     return conditional, found, setting
 
 
+def time_paths(context, chosen, sessions, log, label):
+    """Every vector of the chosen paths timed in its own OpenSTA session: [(path, vector)] and [(path number, timing)]."""
+    selected, timings = [], []
+    for path_number, (timed, picked, *_) in enumerate(chosen, 1):
+        for vector_number, vector in enumerate(picked, 1):
+            timings.append((path_number, *time_vector(context, timed, vector, sessions, f"path{path_number}_vector{vector_number}",
+                                                      log, label)))
+            selected.append((timed, vector))
+    return selected, timings
+
+
+def job_key(job):
+    return repr((job["name"], job["requests"], job["sides"], job["window"], job["step"]))
+
+
+def moving_sides(design, chosen, selected, jobs, answers):
+    """(path, ngspice message) of each path taken for its kinds whose vector has a side input that moves in ngspice."""
+    for_kinds = {timed.key for timed, *_, reason in chosen if reason.startswith("adds ")}
+    found = {}
+    for job in jobs:
+        message = answers.get(job["name"], {}).get("error", "")
+        moved = re.search(r"side input (\S+) moves", message)
+        if not moved:
+            continue
+        for owner in job["owners"]:
+            timed, vector = selected[owner]
+            sides = {node(design.instances[stage.instance][1][pin]) for stage, state in zip(timed.stages, vector.states)
+                     for pin, _ in state}
+            if timed.key in for_kinds and moved.group(1) in sides:
+                found.setdefault(timed.key, (timed, message))
+    return list(found.values())
+
+
 def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=None, pool=None, work=None, log=print):
-    """Time the longest paths of one flavour and corner in OpenSTA per sensitising vector and in ngspice: (rows, problems)."""
+    """Time the selected paths of one flavour and corner in OpenSTA per sensitising vector and in ngspice.
+
+    Returns (rows, problems, coverage), where coverage is (the kinds on compared paths, {kind: reason} of the others).
+    """
     out = Path(out if out is not None else Path(build) / "design" / flavour / corner)
     out.mkdir(parents=True, exist_ok=True)
     label = f"{flavour} {corner}"
@@ -1026,31 +1189,38 @@ def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=N
     sessions = out / "paths"
     log(f"paths {label}: reading every path of {context.netlist} in OpenSTA")
     reported, groups = base_session(context, sessions)
-    ordered = ordered_paths(reported)
-    log(f"paths {label}: {len(reported)} distinct paths, the longest {ordered[0].delay:.2f} ps ({ordered[0].name})")
+    check_report(context.design, reported, sessions / "paths.rpt")
+    log(f"paths {label}: {len(reported)} distinct paths, every path of the netlist among them, the longest "
+        f"{reported[0].delay:.2f} ps ({reported[0].name})")
 
-    # Sensitise the longest paths
-    chosen, unsensitised = select_paths(context, ordered, groups, paths, vectors, log, label)
-    problems = []
-    if len(chosen) < paths:
-        problems.append(f"{label}: {len(chosen)} sensitised paths among the {min(len(ordered), CANDIDATES * paths)} longest, "
-                        f"fewer than {paths}")
-
-    # Time each vector in its own OpenSTA session
-    selected, timings = [], []
-    for path_number, (timed, picked, _, _) in enumerate(chosen, 1):
-        for vector_number, vector in enumerate(picked, 1):
-            timings.append((path_number, *time_vector(context, timed, vector, sessions, f"path{path_number}_vector{vector_number}",
-                                                      log, label)))
-            selected.append((timed, vector))
-
-    # Simulate each toggled input and vector once
     subckts, ports = subcircuits(context)
+    instances = instance_lines(context, ports)
     longest = {}
     for timed in reported:
         longest[timed.start] = max(longest.get(timed.start, 0.0), timed.delay)
-    jobs = plan_runs(context, selected, subckts, instance_lines(context, ports), longest)
-    answers = simulate(jobs, workers, pool, Path(work) if work else Path(build) / "work" / "paths", log, label)
+    work = Path(work) if work else Path(build) / "work" / "paths"
+
+    # Select the paths, time each vector in OpenSTA and simulate each toggled input and vector once. A path taken for
+    # its kinds can be sensitised in logic and still have a side input that glitches past the steadiness band in
+    # ngspice (a[1] rise to gt at SL ff), so such a path is dropped and the paths are selected again.
+    excluded, answered = {}, {}
+    for attempt in range(RESELECTIONS + 1):
+        chosen, unsensitised, uncovered = select_paths(context, reported, groups, paths, vectors, log, label, excluded)
+        selected, timings = time_paths(context, chosen, sessions, log, label)
+        jobs = plan_runs(context, selected, subckts, instances, longest)
+        fresh = [job for job in jobs if job_key(job) not in answered]
+        made = simulate(fresh, workers, pool, work, log, label)
+        answered.update({job_key(job): made[job["name"]] for job in fresh if job["name"] in made})
+        answers = {job["name"]: answered[job_key(job)] for job in jobs if job_key(job) in answered}
+        moved = moving_sides(context.design, chosen, selected, jobs, answers)
+        if not moved or attempt == RESELECTIONS:
+            break
+        for timed, message in moved:
+            log(f"paths {label}: {timed.name} through {timed.through} is dropped, since {message}; selecting again")
+            excluded[timed.key] = (timed, message)
+    problems = []
+    if len(chosen) < paths:
+        problems.append(f"{label}: {len(chosen)} sensitised paths among the {len(reported)} reported, fewer than {paths}")
 
     # Compare
     rows = []
@@ -1079,14 +1249,30 @@ def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=N
             problems += [f"{named}: {problem}" for problem in more]
     for number, timed in enumerate(unsensitised):
         rows.append({**row_of(flavour, corner, "", timed, None, None), "status": "not sensitised", "order": len(selected) + number})
+    for number, (timed, _) in enumerate(excluded.values()):
+        rows.append({**row_of(flavour, corner, "", timed, None, None), "status": "side input moves",
+                     "order": len(selected) + len(unsensitised) + number})
     rows.sort(key=lambda row: row["order"])
 
+    # Name the kinds on compared paths, and why each other kind is on none
+    covered = sorted({kind_of(cell) for row in rows if row["status"] == "compared" for cell in row["cells"].split()})
+    missing = {kind: uncovered.get(kind, "no vector of its selected paths was compared")
+               for kind in sorted({kind_of(cell) for cell in context.design.cells} - set(covered))}
+    coverage = (covered, missing)
+
     seconds = time.perf_counter() - started
-    write_reports(out, label, rows, problems, seconds, answers, chosen)
+    write_reports(out, label, rows, problems, seconds, list(answered.values()), chosen, coverage, list(excluded.values()))
     worst = worst_row(rows)
     log(f"paths {label}: {sum(1 for row in rows if row['status'] == 'compared')} compared, worst error "
-        f"{float(worst['error_pct']) if worst else float('nan'):+.2f}%, {len(problems)} problems, {seconds:.1f} s")
-    return rows, problems
+        f"{float(worst['error_pct']) if worst else float('nan'):+.2f}%, {len(problems)} problems, {seconds:.1f} s; "
+        f"{coverage_text(coverage)}")
+    return rows, problems, coverage
+
+
+def coverage_text(coverage):
+    covered, missing = coverage
+    text = f"kinds on compared paths {len(covered)} of {len(covered) + len(missing)} ({', '.join(covered) or 'none'})"
+    return text + "".join(f"; {kind} on none, since {reason}" for kind, reason in missing.items())
 
 
 def row_of(flavour, corner, number, timed, vector, conditional):
@@ -1152,17 +1338,27 @@ def row_lines(rows, with_place=False):
     return lines
 
 
-def write_reports(out, label, rows, problems, seconds, answers, chosen):
+def kinds_lines(coverage):
+    covered, missing = coverage
+    lines = [f"The compared paths pass through {', '.join(covered) or 'no cell'}."]
+    lines += [f"No compared path passes through {kind}, because {reason}." for kind, reason in missing.items()]
+    return lines
+
+
+def write_reports(out, label, rows, problems, seconds, answers, chosen, coverage, dropped=()):
     write_csv(out / "paths.csv", rows)
-    runs = sorted(answer["seconds"] for answer in answers.values() if "error" not in answer)
+    runs = sorted(answer["seconds"] for answer in answers if "error" not in answer)
     lines = [f"# Timed paths of {label}", "",
              f"The check took {seconds:.1f} s with {len(answers)} whole-netlist runs"
              + (f" of {runs[0]:.1f} to {runs[-1]:.1f} s each." if runs else "."), "",
-             "| path | delay without case analysis (ps) | sensitising vectors | distinct side states | vectors run |",
-             "|---|---|---|---|---|"]
-    for number, (timed, picked, found, states) in enumerate(chosen, 1):
-        lines.append(f"| {number} {timed.name} | {timed.delay:.4f} | {found} | {states} | {len(picked)} |")
-    lines += [""] + row_lines(rows) + ["", "Problems:" if problems else "No problems."] + [f"- {problem}" for problem in problems]
+             "| path | taken as | delay without case analysis (ps) | sensitising vectors | distinct side states | vectors run |",
+             "|---|---|---|---|---|---|"]
+    for number, (timed, picked, found, states, reason) in enumerate(chosen, 1):
+        lines.append(f"| {number} {timed.name} | {reason} | {timed.delay:.4f} | {found} | {states} | {len(picked)} |")
+    lines += [""] + [f"{timed.name} through {timed.through} was taken for its kinds and dropped, since {message}."
+                     for timed, message in dropped]
+    lines += kinds_lines(coverage) + [""] + row_lines(rows)
+    lines += ["", "Problems:" if problems else "No problems."] + [f"- {problem}" for problem in problems]
     (out / "paths.md").write_text("\n".join(lines) + "\n")
 
 
@@ -1209,11 +1405,6 @@ def sum_bit_row(rows):
     return max(found, key=lambda row: (float(row["sta_unconditional_ps"]) - float(row["sta_conditional_ps"]), -row["order"]))
 
 
-def netlist_kinds(build, flavour):
-    module = read_netlist(Path(build) / "design" / flavour / f"{TOP}.v", TOP)
-    return {instance.cell.split("_ASAP7")[0] for instance in module.instances}
-
-
 def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None, log=print):
     """The path check over the scope, each flavour and corner in OUT/FLAVOUR/CORNER, the summary in REPORTS: (rows, problems)."""
     build = Path(build)
@@ -1221,14 +1412,15 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
     reports = Path(reports) if reports is not None else build / "reports"
     work = Path(work) if work is not None else build / "work" / "paths"
     started = time.perf_counter()
-    rows, problems, timings = [], [], []
+    rows, problems, timings, coverage = [], [], [], {}
     work.mkdir(parents=True, exist_ok=True)
     # End the workers at once on an error or a stop, rather than letting them run the queue out
     pool = arcrun.pool(workers, work)
     try:
         for flavour, corner, paths, vectors in scope:
             begun = time.perf_counter()
-            found, more = check(build, flavour, corner, paths, vectors, workers, out / flavour / corner, pool=pool, log=log)
+            found, more, coverage[flavour, corner] = check(build, flavour, corner, paths, vectors, workers, out / flavour / corner,
+                                                           pool=pool, log=log)
             timings.append((flavour, corner, paths, vectors, time.perf_counter() - begun))
             rows += found
             problems += more
@@ -1240,13 +1432,12 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
     pool.join()
     seconds = time.perf_counter() - started
     reports.mkdir(parents=True, exist_ok=True)
-    kinds = {flavour: netlist_kinds(build, flavour) for flavour in sorted({entry[0] for entry in scope})}
-    write_summary(reports, rows, problems, timings, seconds, workers, kinds)
+    write_summary(reports, rows, problems, timings, seconds, workers, coverage)
     log(f"paths: {len(rows)} rows, {len(problems)} problems in {seconds:.1f} s; wrote {reports / 'paths.md'}")
     return rows, problems
 
 
-def write_summary(reports, rows, problems, timings, seconds, workers, kinds):
+def write_summary(reports, rows, problems, timings, seconds, workers, coverage):
     write_csv(reports / "paths.csv", rows)
     draw_histogram(reports / "paths.png", rows)
     runs = sorted({(row["flavour"], row["corner"], row["start"], row["vector"]): float(row["ngspice_s"])
@@ -1255,8 +1446,8 @@ def write_summary(reports, rows, problems, timings, seconds, workers, kinds):
     if runs:
         lines += [f"The check ran {len(runs)} whole-netlist transients in {seconds:.0f} s with {workers} workers. One transient took "
                   f"{runs[len(runs) // 2]:.1f} s (median, {runs[0]:.1f} to {runs[-1]:.1f} s).", ""]
-    lines += ["| flavour | corner | paths asked | vectors per path at most | vectors compared | not sensitised | worst error (%) | "
-              "least pessimism (%) | problems | time (s) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["| flavour | corner | paths asked | vectors per path at most | vectors compared | not sensitised | kinds covered | "
+              "worst error (%) | least pessimism (%) | problems | time (s) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     sums = []
     for flavour, corner, paths, vectors, taken in timings:
         mine = [row for row in rows if row["flavour"] == flavour and row["corner"] == corner]
@@ -1267,8 +1458,9 @@ def write_summary(reports, rows, problems, timings, seconds, workers, kinds):
         unsensitised = sum(1 for row in mine if row["status"] == "not sensitised")
         worst_text = f"{float(worst['error_pct']):+.2f}" if worst else "-"
         least_text = f"{least:+.2f}" if least is not None else "-"
-        lines.append(f"| {flavour} | {corner} | {paths} | {vectors} | {len(compared)} | {unsensitised} | {worst_text} | {least_text} | "
-                     f"{count} | {taken:.0f} |")
+        covered, missing = coverage[flavour, corner]
+        lines.append(f"| {flavour} | {corner} | {paths} | {vectors} | {len(compared)} | {unsensitised} | "
+                     f"{len(covered)} of {len(covered) + len(missing)} | {worst_text} | {least_text} | {count} | {taken:.0f} |")
         found = sum_bit_row(mine)
         if found:
             sums.append(f"| {flavour} | {corner} | {found['start']} {found['start_edge']} to {found['end']} {found['end_edge']} | "
@@ -1277,11 +1469,11 @@ def write_summary(reports, rows, problems, timings, seconds, workers, kinds):
     ran = {(flavour, corner) for flavour, corner, *_ in timings}
     skipped = [f"{flavour} {corner}" for flavour in FLAVOURS for corner in CORNERS if (flavour, corner) not in ran]
     lines += ["", f"These flavours and corners were not run: {', '.join(skipped)}." if skipped else "Every flavour and corner was run.", ""]
-    for flavour, found in kinds.items():
-        reached = {cell.split("_ASAP7")[0] for row in rows if row["flavour"] == flavour and row["status"] == "compared"
-                   for cell in row["cells"].split()}
-        lines.append(f"The compared paths of {flavour} pass through {', '.join(sorted(reached)) or 'no cell'}"
-                     + (f", and no compared path passes through {', '.join(sorted(found - reached))}." if found - reached else "."))
+    lines += ["| flavour | corner | kinds on compared paths | kinds on no compared path |", "|---|---|---|---|"]
+    for flavour, corner, *_ in timings:
+        covered, missing = coverage[flavour, corner]
+        lines.append(f"| {flavour} | {corner} | {', '.join(covered) or 'none'} | "
+                     f"{'; '.join(f'{kind} ({reason})' for kind, reason in missing.items()) or 'none'} |")
     lines += ["", f"The error is (OpenSTA - ngspice) / ngspice of the path delay from the input's 50% to the output's 50%. OpenSTA times "
               "each vector under case analysis of its steady inputs with `sta_cond_default_arcs_enabled` at 0, or at 1 where the "
               "column default arcs says so, and every multi-state stage must be timed through its one `when` group. The error must "
@@ -1293,7 +1485,9 @@ def write_summary(reports, rows, problems, timings, seconds, workers, kinds):
                   "conditional delay is shown below for each flavour and corner.", "",
                   "| flavour | corner | path | vector | conditional (ps) | unconditional (ps) | ngspice (ps) | error (%) | pessimism (%) |",
                   "|---|---|---|---|---|---|---|---|---|"] + sums + [""]
-    lines += row_lines(rows, with_place=True)
+    lines += ["The vectors run are listed below. The longer paths that were passed over because no vector sensitises them are "
+              "listed in each flavour and corner's own report (design/FLAVOUR/CORNER/paths.md) and in paths.csv.", ""]
+    lines += row_lines([row for row in rows if row["status"] != "not sensitised"], with_place=True)
     lines += ["", "Problems:" if problems else "No problems."] + [f"- {problem}" for problem in problems]
     (reports / "paths.md").write_text("\n".join(lines) + "\n")
 

@@ -332,7 +332,7 @@ def value_problems(entries, written, annotated, timescale):
             if abs(read[1] - in_file) > ROUNDING * timescale + 1e-9:
                 problems.append(f"{name} {label} {source}->{target}: OpenSTA annotated {read[1]:.4f} ps where the file holds "
                                 f"{in_file:.4f} ps")
-            if abs(read[1] - wanted) > 2 * ROUNDING:
+            if abs(read[1] - wanted) > 2 * ROUNDING + 1e-9:
                 kind = "the larger of its input edges" if len(larger) < len(before["edges"]) else "the writing session's delay"
                 problems.append(f"value mismatch: {name} {label} {source}->{target}: annotated {read[1]:.4f} ps, "
                                 f"{kind} {wanted:.4f} ps")

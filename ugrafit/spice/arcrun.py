@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import measure, staging
+from .. import edge, measure, staging
 from ..errors import MeasureError, UgrafitError
 from .engine import Engine, SpiceError
 
@@ -92,29 +92,48 @@ def deck_template():
 
 def deck_hash(extra=()):
     digest = hashlib.sha256()
-    for path in sorted(DECKS.glob("*.sp")):
+    for path in sorted([*DECKS.glob("*.sp"), edge.EDGE_FILE]):
         digest.update(path.read_bytes())
     for text in extra:
         digest.update(text.encode())
     return digest.hexdigest()
 
 
-def ramp_times(spec, slew, window):
-    """PWL points of one rise and one fall of the switching input, in seconds."""
-    rise = slew * spec.slew_derate / ((spec.threshold("slew_upper_threshold_pct_rise") - spec.threshold("slew_lower_threshold_pct_rise")) / 100)
-    fall = slew * spec.slew_derate / ((spec.threshold("slew_upper_threshold_pct_fall") - spec.threshold("slew_lower_threshold_pct_fall")) / 100)
+@dataclasses.dataclass(frozen=True)
+class InputWave:
+    """PWL of one rise and one fall of the switching input, times in s, and the marks that the measurement uses."""
+
+    times: tuple
+    levels: tuple
+    rise_start: float
+    rise_end: float
+    fall_start: float
+    fall_end: float
+    stop: float
+    span: float  # ps, the longer of the two edges
+
+
+def ramp_times(spec, slew, window, shape=None):
+    """The input of one run: a rise and a fall of the library's input edge at slew, each followed by window ps."""
+    shape = shape or edge.load_edge()
     lead = 2.0
-    times = [0.0, lead, lead + rise, lead + rise + window, lead + rise + window + fall]
-    stop = times[-1] + window
-    return [time * 1e-12 for time in times], stop * 1e-12, max(rise, fall)
+    rise = shape.points(lead, slew, 0.0, spec.vdd, spec.threshold("slew_lower_threshold_pct_rise"),
+                        spec.threshold("slew_upper_threshold_pct_rise"), spec.slew_derate)
+    turn = rise[-1][0] + window
+    fall = shape.points(turn, slew, spec.vdd, 0.0, 100 - spec.threshold("slew_upper_threshold_pct_fall"),
+                        100 - spec.threshold("slew_lower_threshold_pct_fall"), spec.slew_derate)
+    points = [(0.0, 0.0)] + rise + fall
+    stop = fall[-1][0] + window
+    return InputWave(tuple(time * 1e-12 for time, _ in points), tuple(level for _, level in points), lead * 1e-12, rise[-1][0] * 1e-12,
+                     turn * 1e-12, fall[-1][0] * 1e-12, stop * 1e-12, max(rise[-1][0] - lead, fall[-1][0] - turn))
 
 
 def render(spec, subckt_path, slew, load):
     sides = "\n".join(f"vside_{pin} {pin} 0 {level * spec.vdd:g}" for pin, level in spec.levels) or "* none"
     nets = {"VDD": "vdd", "VSS": "vss"}
     ports = " ".join(nets.get(port, port) for port in spec.ports)
-    times, _, _ = ramp_times(spec, slew, 100.0)
-    ramp = " ".join(f"{time:.6g} {level:g}" for time, level in zip(times, (0, 0, spec.vdd, spec.vdd, 0)))
+    wave = ramp_times(spec, slew, 100.0)
+    ramp = " ".join(f"{time:.6g} {level:g}" for time, level in zip(wave.times, wave.levels))
     return deck_template().format(cell=spec.subckt_name, input=spec.input, output=spec.output, state=spec.state, corner=spec.corner,
                                   models=spec.models, subckt=subckt_path, temperature=spec.temperature, vdd=spec.vdd,
                                   sides=sides, ramp=ramp, ports=ports, load=f"{load:.6g}")
@@ -145,12 +164,12 @@ class ArcRunner:
         self.engine.load(render(spec, subckt, slew, load))
         self.loaded = spec.key
 
-    def transient(self, spec, load, times, stop, maximum):
-        levels = (0, 0, spec.vdd, spec.vdd, 0)
-        pwl = " ".join(f"{time:.9g} {level:g}" for time, level in zip(times, levels))
+    def transient(self, spec, load, wave, maximum):
+        pwl = " ".join(f"{time:.9g} {level:.9g}" for time, level in zip(wave.times, wave.levels))
         self.engine.command(f"alter @cload[capacitance] = {load * 1e-15:.9g}")
         self.engine.command(f"alter @vin[pwl] = [ {pwl} ]")
-        self.check_readback(load, times, levels)
+        self.check_readback(load, wave.times, wave.levels)
+        stop = wave.stop
         # ngspice can stall on its last step when the stop time falls a rounding error past a multiple of
         # the largest step, so a stalled run is made once more with the stop a little later. Some largest
         # steps also stall it within the first 20 fs (BUFx2_ASAP7_75t_R at tt with 0.29779 ps), so the last
@@ -174,19 +193,19 @@ class ArcRunner:
         step that a correct guess gives. Every transient is counted in the result.
         """
         self.load(spec, slew, load)
-        _, _, ramp = ramp_times(spec, slew, 0.0)
+        ramp = ramp_times(spec, slew, 0.0).span
         if guess is None:
             window, maximum = 40.0 + 30.0 * (load + 1.0), None
         else:
             window, maximum = guess.window(ramp), guess.step()
         runs, retries, refinements = 0, 0, 0
         while True:
-            times, stop, ramp = ramp_times(spec, slew, window)
-            step = maximum if maximum is not None else stop * 1e12 / 400
-            self.transient(spec, load, times, stop, step)
+            wave = ramp_times(spec, slew, window)
+            step = maximum if maximum is not None else wave.stop * 1e12 / 400
+            self.transient(spec, load, wave, step)
             runs += 1
             try:
-                result, needed = self.measure(spec, slew, load, times, stop, ramp)
+                result, needed = self.measure(spec, slew, load, wave)
             except MeasureError as error:
                 if retries >= RETRIES:
                     raise RunError(f"{spec.key} at {slew:g} ps, {load:g} fF: {error}") from error
@@ -211,18 +230,18 @@ class ArcRunner:
         if len(pwl) != len(wanted) or not np.allclose(pwl, wanted, rtol=1e-6, atol=1e-18):
             raise RunError(f"input ramp read back as {pwl}, not {wanted}")
 
-    def measure(self, spec, slew, load, times, stop, ramp):
+    def measure(self, spec, slew, load, wave):
         """(the point's figures, the largest time step that its crossings allow)."""
         time = self.engine.vector("time")
         vin = self.engine.vector(spec.input.lower())
         vout = self.engine.vector(spec.output.lower())
         current = self.engine.vector("vin#branch")
-        windows = {"rise": (times[1], times[3]), "fall": (times[3], min(stop, time[-1]))}
+        windows = {"rise": (wave.rise_start, wave.fall_start), "fall": (wave.fall_start, min(wave.stop, time[-1]))}
         delay, transition, capacitance = {}, {}, {}
         needed, settle = np.inf, 0.0
 
         # check that the output has settled before each input edge
-        for at, rail in ((times[1], output_direction(spec, "rise") == "fall"), (times[3], output_direction(spec, "rise") == "rise")):
+        for at, rail in ((wave.rise_start, output_direction(spec, "rise") == "fall"), (wave.fall_start, output_direction(spec, "rise") == "rise")):
             level = float(np.interp(at, time, vout))
             if abs(level - rail * spec.vdd) > SETTLED * spec.vdd:
                 raise MeasureError(f"output at {level:.4g} V, not settled to {rail * spec.vdd:g} V, at {at * 1e12:.4g} ps")
@@ -250,12 +269,12 @@ class ArcRunner:
             inside = (time >= start) & (time <= end)
             away = np.flatnonzero(inside & (np.abs(vout - rail) > SETTLED * spec.vdd))
             last = time[min(away[-1] + 1, len(time) - 1)] if len(away) else start
-            settle = max(settle, last * 1e12 - (start * 1e12 + 0.5 * ramp))
+            settle = max(settle, last * 1e12 - (start * 1e12 + 0.5 * wave.span))
             delay[edge] = value * 1e12
             transition[edge] = swing * 1e12
-            # charge over the input ramp alone, so the Miller charge that flows after the input has settled is left out
-            ramp_end = times[2] if input_edge == "rise" else times[4]
-            capacitance[input_edge] = measure.pin_capacitance(time, current, spec.vdd, start, ramp_end) * 1e15
+            # charge over the input edge alone, so the Miller charge that flows after the input has settled is left out
+            edge_end = wave.rise_end if input_edge == "rise" else wave.fall_end
+            capacitance[input_edge] = measure.pin_capacitance(time, current, spec.vdd, start, edge_end) * 1e15
         return PointResult(slew, load, delay, transition, capacitance, 0, settle, min(transition.values())), needed
 
 

@@ -144,8 +144,9 @@ class Engine:
             match = re.match(r"\s*\S+\s*=\s*\(?\s*(.*?)\)?\s*$", line)
             if match and not numbers and "=" in line:
                 numbers += [float(token) for token in match.group(1).replace(",", " ").split()]
-            elif numbers and re.match(r"^[\s0-9eE+\-.,]+$", line):
-                numbers += [float(token) for token in line.replace(",", " ").split()]
+            elif numbers and re.match(r"^[\s0-9eE+\-.,]+\)?\s*$", line):
+                # A long list wraps over several lines, the last closed by its parenthesis
+                numbers += [float(token) for token in line.replace(",", " ").replace(")", " ").split()]
         if not numbers:
             raise SpiceError(f"print {expression} gave no values: {output}")
         return numbers
