@@ -216,11 +216,14 @@ def test_read_liberty_groups():
 
 def test_read_liberty_keeps_own_indices():
     library = bench.read_liberty(CASES / "direct-indices" / "lib" / "tt" / "TINYx1.lib")
-    own_1, own_2, _ = library["TINYx1", "A", "Y", None]["cell_rise"]
-    cell_1, cell_2, _ = library["TINYx1", "A", "Y", "(B)"]["cell_rise"]
-    print(f"A unconditional {own_1} by {own_2}, A when B {cell_1} by {cell_2}")
-    assert (own_1, own_2) == ([5.0, 20.0, 50.0, 80.0], [0.36, 1.44, 3.0, 5.76])
-    assert (cell_1, cell_2) == ([5.0, 20.0, 50.0, 80.0], LOADS)
+    own = ([5.0, 20.0, 50.0, 80.0], [0.36, 1.44, 3.0, 5.76])
+    for when in (None, "(B)", "(!B)"):
+        index_1, index_2, _ = library["TINYx1", "A", "Y", when]["cell_rise"]
+        print(f"A when {when}: {index_1} by {index_2}")
+        assert (index_1, index_2) == own
+    index_1, index_2, _ = library["TINYx1", "B", "Y", None]["cell_rise"]
+    print(f"B: {index_1} by {index_2}")
+    assert (index_1, index_2) == ([5.0, 20.0, 50.0, 80.0], LOADS)
 
 
 def test_unclosed_liberty_fails():
@@ -261,7 +264,7 @@ def test_table_sizes_skip_an_absent_cell():
     reader = bench.library_reader(CASES / "compact")
     found = bench.table_sizes(runs, reader, [])
     print(f"compact sizes: {bench.size_text(found['TINYx1', 'tt'])}")
-    assert bench.size_text(found["TINYx1", "tt"]) == "4 by 3; A unconditional 4 by 4"
+    assert bench.size_text(found["TINYx1", "tt"]) == "A 4 by 4; B 4 by 3"
     assert bench.table_sizes(runs, reader, [("TINYx1", "tt", "held-out error 1.20 B")]) == {}
 
 
@@ -272,40 +275,64 @@ def test_table_sizes_of_a_library_without_own_indices():
 
 
 @pytest.mark.parametrize("order", ["unconditional first", "conditional first"])
-def test_cell_indices_from_the_conditional_tables_in_both_orders(order):
+def test_each_arc_has_its_own_indices_in_both_orders(order):
     cell, own, other = ([1.0, 5.0], [0.2, 1.0]), ([1.0, 3.0, 5.0], [0.2, 0.5, 1.0]), ([1.0, 2.0, 5.0], [0.2, 1.0])
-    entries = [(("TINYx1", "A", "Y", None), group(*own)), (("TINYx1", "A", "Y", "(B)"), group(*cell)),
-               (("TINYx1", "A", "Y", "(!B)"), group(*cell)), (("TINYx1", "B", "Y", None), group(*cell)),
-               (("TINYx1", "C", "Y", None), group(*other))]
+    entries = [(("TINYx1", "A", "Y", None), group(*own)), (("TINYx1", "A", "Y", "(B)"), group(*own)),
+               (("TINYx1", "A", "Y", "(!B)"), group(*own)), (("TINYx1", "B", "Y", None), group(*cell)),
+               (("TINYx1", "C", "Y", None), group(*other)), (("TINYx1", "D", "Y", None), group(*cell))]
     if order == "conditional first":
         entries = entries[1:] + entries[:1]
-    indices, own_indices = bench.indices_of(dict(entries), "TINYx1", "tt")
-    text = bench.size_text((indices, own_indices))
+    indices = bench.indices_of(dict(entries), "TINYx1", "tt")
+    text = bench.size_text(indices)
     print(f"{order}: {text}")
-    assert indices == (tuple(cell[0]), tuple(cell[1]))
-    assert text == "2 by 2; A unconditional 3 by 3; C unconditional 3 by 2"
+    assert indices == {"A": (tuple(own[0]), tuple(own[1])), "B": (tuple(cell[0]), tuple(cell[1])),
+                       "C": (tuple(other[0]), tuple(other[1])), "D": (tuple(cell[0]), tuple(cell[1]))}
+    assert text == "A 3 by 3; B, D 2 by 2; C 3 by 2"
 
 
-def test_cell_without_conditional_tables_needs_one_pair_of_indices():
-    print("one pair of indices for every table is read, a second pair fails")
+def test_arcs_on_one_pair_of_indices_give_one_size():
+    print("two arcs on one pair of indices give one size, on two pairs a size each")
     same = {("TINYx1", "A", "Y", None): group([1.0, 5.0], [0.2, 1.0]), ("TINYx1", "B", "Y", None): group([1.0, 5.0], [0.2, 1.0])}
     assert bench.size_text(bench.indices_of(same, "TINYx1", "tt")) == "2 by 2"
     differ = {**same, ("TINYx1", "B", "Y", None): group([1.0, 3.0, 5.0], [0.2, 1.0])}
-    with pytest.raises(BenchError, match="the tables of TINYx1 at tt have 2 pairs of indices"):
-        bench.indices_of(differ, "TINYx1", "tt")
+    assert bench.size_text(bench.indices_of(differ, "TINYx1", "tt")) == "A 2 by 2; B 3 by 2"
 
 
-def test_conditional_tables_on_two_pairs_of_indices_fail():
-    library = {("TINYx1", "A", "Y", None): group([1.0, 5.0], [0.2, 1.0]), ("TINYx1", "A", "Y", "(B)"): group([1.0, 5.0], [0.2, 1.0]),
-               ("TINYx1", "A", "Y", "(!B)"): group([1.0, 3.0, 5.0], [0.2, 1.0])}
-    with pytest.raises(BenchError, match="the conditional tables of TINYx1 at tt have 2 pairs of indices"):
+def test_arcs_of_two_outputs_are_named_with_their_output():
+    library = {("TINYx1", "A", "Y", None): group([1.0, 5.0], [0.2, 1.0]),
+               ("TINYx1", "A", "Z", None): group([1.0, 3.0, 5.0], [0.2, 1.0])}
+    text = bench.size_text(bench.indices_of(library, "TINYx1", "tt"))
+    print(f"two outputs: {text}")
+    assert text == "A->Y 2 by 2; A->Z 3 by 2"
+
+
+def test_two_arcs_on_different_indices_from_a_library():
+    library = bench.read_liberty(CASES / "compact" / "lib" / "tt" / "TINYx1.lib")
+    indices = bench.indices_of(library, "TINYx1", "tt")
+    print(f"compact library: {bench.size_text(indices)}")
+    assert indices == {"A": ((5.0, 20.0, 50.0, 80.0), (0.36, 1.44, 3.0, 5.76)), "B": ((5.0, 20.0, 50.0, 80.0), tuple(LOADS))}
+
+
+@pytest.mark.parametrize("when", ["(B)", "(!B)"])
+def test_conditional_table_off_its_arc_indices_fails(when):
+    library = {("TINYx1", "A", "Y", state): group([1.0, 3.0, 5.0], [0.2, 1.0]) for state in (None, "(B)", "(!B)")}
+    library["TINYx1", "A", "Y", when] = group([1.0, 5.0], [0.2, 1.0])
+    print(f"A when {when} on the cell's indices, its other tables on their own")
+    with pytest.raises(BenchError, match="the tables of TINYx1 at tt from A to Y have 2 pairs of indices"):
+        bench.indices_of(library, "TINYx1", "tt")
+
+
+def test_library_of_the_earlier_layout_fails():
+    library = bench.read_liberty(CASES / "when_on_cell_indices.lib")
+    print("A when tables on the cell's indices, A unconditional on its own")
+    with pytest.raises(BenchError, match="the tables of TINYx1 at tt from A to Y have 2 pairs of indices"):
         bench.indices_of(library, "TINYx1", "tt")
 
 
 def test_one_group_on_two_pairs_of_indices_fails():
     mixed = group([1.0, 5.0], [0.2, 1.0])
     mixed["cell_fall"] = table([1.0, 3.0, 5.0], [0.2, 1.0])
-    with pytest.raises(BenchError, match="from A to Y when None have 2 pairs of indices"):
+    with pytest.raises(BenchError, match="from A to Y have 2 pairs of indices"):
         bench.indices_of({("TINYx1", "A", "Y", None): mixed}, "TINYx1", "tt")
 
 
@@ -345,11 +372,12 @@ def test_direct_error_on_own_indices():
     assert worst_row["direct_table_ps"] == pytest.approx(61.0, rel=1e-12)
     assert worst_row["error_b"] == pytest.approx(1.0 / 3.0, rel=1e-12)
 
-    # The (!B) table stays on the cell's indices, where 3 fF lies between 1.44 and 5.76 fF on the 50 ps row
+    # The (!B) table has the same indices, so (50 ps, 3 fF) is an entry of it as well
     state_row = found[0]
-    expected = 35.08 + (65.32 - 35.08) * (3.0 - 1.44) / (5.76 - 1.44)
-    print(f"(!B) table at (50 ps, 3 fF): {state_row['direct_table_ps']:.4f} ps, by formula {expected:.4f} ps")
-    assert state_row["direct_table_ps"] == pytest.approx(expected, rel=1e-12)
+    print(f"(!B) table at (50 ps, 3 fF): {state_row['direct_table_ps']:.4f} ps, the entry is 60 ps")
+    assert state_row["group"] == "conditional"
+    assert state_row["direct_table_ps"] == pytest.approx(60.0, rel=1e-12)
+    assert state_row["error_b"] == pytest.approx(10.0 / 2.5, rel=1e-12)
 
 
 def test_direct_error_uses_two_ps_below_forty():
@@ -402,7 +430,7 @@ def test_judge_and_report():
     assert "| transients over the compact fit transients | 0.50 | 0.74 |" in text
     assert "| transients over the compact fit and held-out transients | 0.38 | 0.57 |" in text
     assert "| wall time over the compact wall time | 2.50 | 2.00 |" in text
-    assert "| TINYx1 | tt | 4 by 3; A unconditional 4 by 4 | 3 by 3 | 4 by 3; A unconditional 4 by 4 |" in text
+    assert "| TINYx1 | tt | A 4 by 4; B 4 by 3 | 3 by 3 | A 4 by 4; B 4 by 3 |" in text
     assert "| direct on the kit grid | conditional | 2 | no model |" in text
     assert "scout" not in text
     assert "## Absent cells" not in text

@@ -7,11 +7,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from ugrafit import bench, catalogue, corners, direct
+from ugrafit import bench, catalogue, corners, direct, logic
 from ugrafit.direct import IndicesError
 from ugrafit.setup import prepare
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "direct"
 CELL, OTHER = "XOR2xp5_ASAP7_75t_R", "INVx8_ASAP7_75t_R"
 INDEX_1 = [1.0, 10.0, 80.0, 320.0]
 INDEX_2 = [0.2, 1.44, 23.04]
@@ -44,9 +45,13 @@ def write_models(folder, **changes):
 
 
 def value(spec, kind, edge, slew, load):
-    """A made-up figure; the side state at level 0 is the slower at small slews and the one at level 1 at large slews."""
+    """A made-up figure; the side state at level 0 is the slower at small slews and the one at level 1 at large slews.
+
+    The square root of the load keeps the figure off a plane, so that an entry interpolated between points would
+    differ from the run at its point.
+    """
     level = spec.levels[0][1] if spec.levels else 0
-    base = (10.0 if kind == "delay" else 6.0) + (1.0 if edge == "fall" else 0.0) + 0.2 * slew + 5.0 * load
+    base = (10.0 if kind == "delay" else 6.0) + (1.0 if edge == "fall" else 0.0) + 0.2 * slew + 5.0 * load + math.sqrt(load)
     return base + (4.0 if level == 0 else 0.04 * slew)
 
 
@@ -215,7 +220,7 @@ def test_own_indices_hold_the_worst_of_the_states(tmp_path, setups, fake, order)
     for (_, pin, _, when), tables in sorted(library.items(), key=str):
         index_1, index_2, values = tables["cell_rise"]
         print(f"{pin} when {when}: {len(index_1)} by {len(index_2)}")
-        if pin == "A" and when is None:
+        if pin == "A":
             assert (index_1, index_2) == (OWN_1, OWN_2)
         else:
             assert (index_1, index_2) == (INDEX_1, INDEX_2)
@@ -230,6 +235,46 @@ def test_own_indices_hold_the_worst_of_the_states(tmp_path, setups, fake, order)
     low = [value(specs[state], "delay", "rise", OWN_1[0], OWN_2[0]) for state in ("A/B0", "A/B1")]
     high = [value(specs[state], "delay", "rise", OWN_1[-1], OWN_2[0]) for state in ("A/B0", "A/B1")]
     assert low[0] > low[1] and high[1] > high[0]
+
+
+def test_state_tables_take_their_arc_indices_and_every_entry_is_a_run(tmp_path, setups, fake):
+    setup = setups[CELL]
+    write_models(tmp_path / "compact")
+    outcome = direct.characterize([setup], 3, tmp_path / "direct", indices=tmp_path / "compact", log=lambda text: None)
+    assert not outcome["absent"]
+    library = bench.read_liberty(tmp_path / "direct" / "lib" / "tt" / f"{CELL}.lib")
+    run_points = {key: set(points) for key, points in fake.jobs}
+
+    # Check the points that only the own indices hold were run for both states of A
+    extra = {(slew, load) for slew in OWN_1 for load in OWN_2} - {(slew, load) for slew in INDEX_1 for load in INDEX_2}
+    print(f"{len(extra)} points of A's own indices lie off the cell's indices")
+    for spec in setup.specs:
+        if spec.input == "A":
+            assert extra <= run_points[spec.key]
+
+    # Check each state's tables, on the indices of its arc, against the run at every entry
+    for spec in setup.specs:
+        when = logic.when_text(spec.levels)
+        expected_1, expected_2 = (OWN_1, OWN_2) if spec.input == "A" else (INDEX_1, INDEX_2)
+        for kind, edge, name in FIGURES:
+            index_1, index_2, values = library[CELL, spec.input, "Y", when][name]
+            assert (index_1, index_2) == (expected_1, expected_2)
+            for i, slew in enumerate(index_1):
+                for j, load in enumerate(index_2):
+                    assert (slew, load) in run_points[spec.key]
+                    assert values[i][j] == pytest.approx(value(spec, kind, edge, slew, load), rel=1e-5)
+        print(f"{spec.input} when {when}: {len(expected_1)} by {len(expected_2)}, every entry a run")
+
+    # Check an entry between the cell's points is the run there, not the bilinear value of its neighbours
+    spec = next(spec for spec in setup.specs if spec.input == "A")
+    index_1, index_2, values = library[CELL, "A", "Y", logic.when_text(spec.levels)]["cell_rise"]
+    i, j = index_1.index(40.0), index_2.index(5.76)
+    between = [value(spec, "delay", "rise", 40.0, load) for load in (1.44, 23.04)]
+    share = (5.76 - 1.44) / (23.04 - 1.44)
+    bilinear = between[0] + share * (between[1] - between[0])
+    print(f"A when {logic.when_text(spec.levels)} at (40 ps, 5.76 fF): {values[i][j]:.4f} ps, bilinear {bilinear:.4f} ps")
+    assert values[i][j] == pytest.approx(value(spec, "delay", "rise", 40.0, 5.76), rel=1e-5)
+    assert abs(values[i][j] - bilinear) > 0.1
 
 
 def test_cell_without_indices_is_absent_and_not_run(tmp_path, setups, fake):
@@ -252,3 +297,46 @@ def test_failed_pair_makes_its_cell_absent(tmp_path, setups, fake):
     assert [reason for _, reason in outcome["absent"]] == ["direct run failed: made-up failure"]
     assert len(outcome["runs"]) == len(setups[CELL].specs)
     assert not (tmp_path / "lib" / "tt" / f"{CELL}.lib").exists()
+
+
+# A real run on small indices
+
+def test_real_run_writes_each_state_on_its_arc_indices(tmp_path, setups):
+    setup = setups[CELL]
+    models = json.loads((CASES / "models" / "tt" / f"{CELL}.json").read_text())
+    cell = (models["index_1"], models["index_2"])
+    own = (models["own_indices"]["A"]["index_1"], models["own_indices"]["A"]["index_2"])
+    outcome = direct.characterize([setup], 2, tmp_path / "direct", indices=CASES, log=print, work=tmp_path / "work")
+    assert not outcome["absent"], outcome["absent"]
+    library = bench.read_liberty(tmp_path / "direct" / "lib" / "tt" / f"{CELL}.lib")
+    runs = json.loads((tmp_path / "direct" / "runs" / "tt" / f"{CELL}.json").read_text())
+
+    # Check every state table against the run at each of its entries
+    rows_of = {}
+    for spec in setup.specs:
+        when = logic.when_text(spec.levels)
+        index_1, index_2 = own if spec.input == "A" else cell
+        rows_of[spec.key] = {(round(row["slew"], 6), round(row["load"], 6)): row for row in runs[spec.key]}
+        assert len(rows_of[spec.key]) == len(index_1) * len(index_2)
+        for kind, edge, name in FIGURES:
+            found_1, found_2, values = library[CELL, spec.input, "Y", when][name]
+            assert (found_1, found_2) == (index_1, index_2)
+            for i, slew in enumerate(index_1):
+                for j, load in enumerate(index_2):
+                    assert values[i][j] == pytest.approx(rows_of[spec.key][round(slew, 6), round(load, 6)][kind][edge], rel=1e-5)
+        print(f"{spec.input} when {when}: {len(index_1)} by {len(index_2)}, every entry equal to its run")
+
+    # Check each unconditional table is the worst of its states on the same indices
+    for pin in ("A", "B"):
+        keys = [spec.key for spec in setup.specs if spec.input == pin]
+        index_1, index_2 = own if pin == "A" else cell
+        for kind, edge, name in FIGURES:
+            found_1, found_2, values = library[CELL, pin, "Y", None][name]
+            assert (found_1, found_2) == (index_1, index_2)
+            for i, slew in enumerate(index_1):
+                for j, load in enumerate(index_2):
+                    worst = max(rows_of[key][round(slew, 6), round(load, 6)][kind][edge] for key in keys)
+                    assert values[i][j] == pytest.approx(worst, rel=1e-5)
+    sizes = bench.size_text(bench.indices_of(library, CELL, "tt"))
+    print(f"table sizes: {sizes}")
+    assert sizes == "A 3 by 3; B 2 by 2"

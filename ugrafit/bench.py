@@ -349,34 +349,25 @@ def worst(rows, name):
 # Table sizes
 
 def indices_of(library, cell, corner):
-    """(cell indices, {arc: own unconditional indices}) of one cell's tables, each indices a (slews, loads) pair.
+    """{arc: (slews, loads)} of one cell's tables, every table of an arc, unconditional and conditional, on one pair.
 
-    The cell's indices are those of its conditional tables, or of every table where it has no conditional one. An
-    unconditional table on other indices has them as its own.
+    An arc is named by its related pin, or as RELATED->OUTPUT in a cell with more than one output.
     """
-    groups = {}
-    for (name, related, output, when), found in library.items():
-        if name != cell:
-            continue
-        pairs = {(tuple(index_1), tuple(index_2)) for index_1, index_2, _ in found.values()}
-        if len(pairs) != 1:
-            raise BenchError(f"the tables of {cell} at {corner} from {related} to {output} when {when} have {len(pairs)} "
-                             "pairs of indices, not one")
-        groups[related, output, when] = pairs.pop()
-    if not groups:
+    pairs = {}
+    for (name, related, output, _), found in library.items():
+        if name == cell:
+            group_pairs = {(tuple(index_1), tuple(index_2)) for index_1, index_2, _ in found.values()}
+            pairs.setdefault((related, output), set()).update(group_pairs)
+    if not pairs:
         raise BenchError(f"the library of {cell} at {corner} holds no timing group of {cell}")
-    conditional = {pair for (_, _, when), pair in groups.items() if when is not None}
-    shared = conditional or set(groups.values())
-    if len(shared) != 1:
-        which = "conditional tables" if conditional else "tables"
-        raise BenchError(f"the {which} of {cell} at {corner} have {len(shared)} pairs of indices, not one")
-    indices = shared.pop()
-    outputs = {output for _, output, _ in groups}
-    own = {}
-    for (related, output, when), pair in groups.items():
-        if when is None and pair != indices:
-            own[related if len(outputs) == 1 else f"{related}->{output}"] = pair
-    return indices, own
+    outputs = {output for _, output in pairs}
+    indices = {}
+    for (related, output), found in pairs.items():
+        if len(found) != 1:
+            raise BenchError(f"the tables of {cell} at {corner} from {related} to {output} have {len(found)} pairs of indices, "
+                             "not one")
+        indices[related if len(outputs) == 1 else f"{related}->{output}"] = found.pop()
+    return indices
 
 
 def table_sizes(runs, library_of, absent):
@@ -390,12 +381,15 @@ def table_sizes(runs, library_of, absent):
     return found
 
 
-def size_text(sizes):
-    (index_1, index_2), own = sizes
-    text = f"{len(index_1)} by {len(index_2)}"
-    for arc, (own_1, own_2) in sorted(own.items()):
-        text += f"; {arc} unconditional {len(own_1)} by {len(own_2)}"
-    return text
+def size_text(indices):
+    """One size where every arc of a cell has the same indices, otherwise each size after the arcs that have it."""
+    arcs_of = {}
+    for arc, pair in sorted(indices.items()):
+        arcs_of.setdefault(pair, []).append(arc)
+    if len(arcs_of) == 1:
+        (index_1, index_2), = arcs_of
+        return f"{len(index_1)} by {len(index_2)}"
+    return "; ".join(f"{', '.join(arcs)} {len(index_1)} by {len(index_2)}" for (index_1, index_2), arcs in arcs_of.items())
 
 
 def library_reader(folder):
@@ -460,8 +454,8 @@ def report_text(figures):
              "that map misses. The mapped pairs are those whose map held. Held-out points are then run to check the tables. "
              "Direct mode runs every point of the tables that it writes, either on the kit grid, with the "
              f"load index reaching down to {LIGHTEST_LOAD:g} fF and the slew index down to {FASTEST_SLEW:g} ps, or on the indices "
-             "that the compact method chose (`--indices`), where the unconditional tables of an arc can have longer indices "
-             "of their own.", "",
+             "that the compact method chose (`--indices`), where an arc with more than one side state can have longer indices "
+             "of its own, which its unconditional and its conditional (`when`) tables share.", "",
              "The wall time is that of the whole `ugrafit characterize` step, kit reading and Liberty writing included. Every "
              "method runs each arc and side-state pair as one job, so no more workers are busy than there are pairs to run. The "
              "errors are taken at the compact method's held-out points against its direct runs there (direct_ps of its "
@@ -484,8 +478,8 @@ def report_text(figures):
         lines.append(f"| {text} | {figures['ratios']['direct'][key]:.2f} | {figures['ratios']['direct-indices'][key]:.2f} |")
 
     lines += ["", "## Table sizes", "",
-              "Sizes are slews by loads. The first size is that of the cell's indices, which every conditional (`when`) table "
-              "uses. An arc named after it has unconditional tables on longer indices of its own.", "",
+              "Sizes are slews by loads. Every table of an arc, unconditional and conditional (`when`), has the same indices. "
+              "Where the arcs of a cell differ, each size follows the arcs whose tables have it.", "",
               "| cell | corner | " + " | ".join(METHODS.values()) + " |", "|---|---|" + "---|" * len(METHODS)]
     for cell, corner in sorted(set().union(*(found["sizes"] for found in methods.values()))):
         texts = [size_text(found["sizes"][cell, corner]) if (cell, corner) in found["sizes"] else "not written" for found in methods.values()]

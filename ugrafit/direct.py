@@ -81,8 +81,8 @@ def tables_of(rows, index_1, index_2):
 
 
 def cell_view(setup, rows_of, index_1, index_2, own):
-    """The Liberty view of a cell from the runs of its pairs: the side states on the cell's indices and the
-    unconditional table of each arc on its own indices where it has them."""
+    """The Liberty view of a cell from the runs of its pairs. Every table of an arc, side state or unconditional, is on
+    the arc's own indices where it has them and on the cell's elsewhere."""
     output, expression = logic.parse_function(setup.cell.function)
     inputs = []
     for pin in logic.inputs_of(expression):
@@ -97,10 +97,12 @@ def cell_view(setup, rows_of, index_1, index_2, own):
         worst = {name: np.max([state[name] for state in states], axis=0) for name in states[0]}
         extra = {"index_1": list(arc_1), "index_2": list(arc_2)} if arc.input in own else {}
         timing.append(liberty.TimingGroup(arc.input, arc.timing_sense, worst, **extra))
+
+        # Write each state on the indices of the unconditional tables, as the compact method does
         if len(specs) > 1:
-            for spec in specs:
-                timing.append(liberty.TimingGroup(arc.input, spec.sense, tables_of(rows_of[spec.key], index_1, index_2),
-                                                  logic.when_text(spec.levels), logic.sdf_cond_text(spec.levels)))
+            for spec, state in zip(specs, states):
+                timing.append(liberty.TimingGroup(arc.input, spec.sense, state, logic.when_text(spec.levels),
+                                                  logic.sdf_cond_text(spec.levels), **extra))
     pin = liberty.OutputPin(output, logic.liberty_function(expression), float(index_2[-1]), timing)
     return liberty.CellView(setup.cell.name, setup.area, inputs, [pin], list(index_1), list(index_2))
 
@@ -123,10 +125,10 @@ def characterize(setups, workers, out, indices=None, log=print, work=None):
             log(f"absent {setup.cell.name} {setup.corner.name}: {error}")
             continue
         index_1, index_2, own = plans[name]
-        sizes = "".join(f", {pin} unconditional {len(pair[0])} by {len(pair[1])}" for pin, pair in own.items())
+        sizes = "".join(f", arc {pin} {len(pair[0])} by {len(pair[1])}" for pin, pair in own.items())
         log(f"indices {setup.cell.name} {setup.corner.name}: {len(index_1)} slews, {len(index_2)} loads{sizes}")
 
-    # Run every pair at every point of its tables, largest pairs first
+    # Run every pair at every point of its arc's tables, largest pairs first
     jobs = []
     for setup in setups:
         if (setup.cell.name, setup.corner.name) not in plans:
