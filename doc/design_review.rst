@@ -5,7 +5,7 @@ The plan was reviewed before any design work, against the statement of work, by 
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
 second review of the plan added cases S1 to S3, the review of the design flow added D1 to D5, and later
-work that changed the plan added C1 to C17.
+work that changed the plan added C1 to C22.
 
 .. list-table::
    :header-rows: 1
@@ -254,10 +254,12 @@ work that changed the plan added C1 to C17.
        (R ss, to cout), although every stage takes its worst side state: a stage driven by a real gate
        runs slower than its table, which a straight ramp of the same 10 to 90% slew made.
      - medium
-     - None in this work. The conditional delays stay within the 10% bound (worst -5.50%). The property
-       stands on signoff/pending as ugrafit:unmet:unconditional-pessimism with its figure. With the
-       library of the one-transient method (.ci/run at 9da4336) it is 64 of 126 vectors, down to -4.71%.
-     - tests/test_paths.py keeps the worst R tt path as a listed miss (strict, so a pass would show).
+     - Found by the input edge study (C18), which moved every run to a gate's edge. With the library of the
+       one-transient method (.ci/run at 9da4336) it had been 64 of 126 vectors, down to -4.71%. The path
+       check now fails any vector whose unconditional delay lies below ngspice unless the pending row of
+       the property names its path. The figures after the change are in the user guide (Timed paths).
+     - tests/test_paths.py (a vector 0.001% below fails, a miss on a path that the row does not name
+       fails, every miss of the build is named, the worst R tt path as an ordinary test).
    * - C15
      - Each point took a coarse scout transient before its measured one, 2.15 transients a point and
        66.7 a pair with the held-out runs. A probe before this change (not committed) that guessed the
@@ -294,6 +296,52 @@ work that changed the plan added C1 to C17.
        step.
      - tests/test_staging.py (SIGTERM after the first progress line and after the first fit line, SIGINT,
        no process left in the run's group, a finished run and a run whose cell now misses).
+   * - C18
+     - Inside the adder a stage ran up to 5.33 ps (13.1%) slower than its table at OpenSTA's slew and load
+       (OAI21xp5_ASAP7_75t_R A2 to Y at ss). Run alone, the edge recorded in the netlist took +5.64 ps of
+       it and the driven pins in place of their summed capacitance 0.00 ps: a gate's edge passes 50% sooner
+       and reaches 90% later than a straight ramp of the same 10 to 90% time, and the slower tail also
+       lengthens the driving stage's own output slew.
+     - high
+     - Every run takes the median gate edge of the study (ugrafit/spice/decks/edge.csv) at the index
+       slew, the path deck drives the primary inputs with it, every Liberty file declares it as its
+       normalized_driver_waveform and signoff/asap7.toml as [models] waveform. The pin capacitance is no
+       longer taken over the whole edge (C19).
+     - reports/waveform_study.md; tests/test_waveform.py (a gap all edge and one all load, in both
+       orders); tests/test_edge.py; signoff's arcs check with the declared edge.
+   * - C19
+     - With the gate edge, the charge over the whole edge took in the Miller charge of its long tail, so
+       the written pin capacitance loaded a driver more than the pin did (NAND3xp33_ASAP7_75t_R pin A at
+       tt, +12.5% against the 10% of the second opinion), and the load part of the study turned
+       negative, down to -2.12 ps on one stage (INVx1_ASAP7_75t_SL at ss).
+     - high
+     - The charge is taken between the input's slew thresholds, over the swing between them.
+     - tests/test_engine.py (a made-up run with Miller charge past 90% gives the pin's own 1 fF);
+       tests/test_pin_capacitance.py on three pins.
+   * - C20
+     - An unconditional table interpolated below a `when` table of its arc between the points that only
+       the unconditional indices hold, by up to 2.29 ps (MAJIxp5_ASAP7_75t_R at ss), so a path timed
+       without case analysis could be faster than one timed with it.
+     - medium
+     - The `when` tables of an arc are written on the indices of its unconditional tables, in the compact
+       and the direct writers.
+     - tests/test_when_bound.py over every multi-state arc of the build, on and between the points of
+       both indices; tests/test_direct.py.
+   * - C21
+     - The written files carried no slew limit, so a net past the last slew point was timed by
+       extrapolation and report_check_types found no violation.
+     - medium
+     - max_transition on every input pin and default_max_transition in the header, both the last slew
+       index point.
+     - tests/test_liberty.py (80.01 ps against a limit of 80 ps is flagged, 79.99 ps is not).
+   * - C22
+     - The compared paths passed through no AOI22xp33, NAND2xp33 or NAND3xp33.
+     - medium
+     - The selection takes the longest path, then the longest that adds a kind the paths can still
+       cover, then the longest to each other output. NAND2xp33 cannot be covered, because its one
+       instance feeds OAI21xp5 B, whose side input A1 follows both of its inputs, and the report says so.
+     - tests/test_paths.py (the adder's selection covers every kind but NAND2xp33, the longer of two
+       paths through a new kind in both orders, the budget, a kind that no path reaches).
    * - D1
      - OpenSTA writes the last arc of a non_unate IOPATH, not the larger: 32.15 ps at tt on the sum bit
        where A rise to Y rise takes 33.63 ps.

@@ -111,7 +111,7 @@ def test_worker_runs_one_thread(spec, tmp_path):
 
 STALL_TIMES = [0.0, 2e-12, 1.6177875e-11, 5.98909307e-11, 7.40688057e-11]
 STALL_WAVE = arcrun.InputWave(tuple(STALL_TIMES), (0, 0, 0.7, 0.7, 0), 2e-12, 1.6177875e-11, 5.98909307e-11, 7.40688057e-11,
-                              1.17782e-10, 14.18)
+                              1.17782e-10, 14.18, 7.09)
 
 
 def run_stalling_point(folder):
@@ -193,3 +193,44 @@ def test_wrapped_print_is_read_to_its_last_line():
     values = engine.values("@vin[pwl]")
     print(f"{len(values)} values, the last two {values[-2:]}")
     assert len(values) == 10 and values[-2:] == [1.217104e-09, 0.0]
+
+
+def test_window_runs_from_the_edge_crossing_half_its_swing(spec):
+    # The output settles 100 ps after the input crosses half its swing; a 40 ps edge that crosses it 10 ps in
+    # leaves 70 ps after its end, and 1.3 times that plus 10 ps is the window
+    guess = arcrun.Guess(5.0, 100.0)
+    assert guess.window(40.0, 10.0) == pytest.approx(10.0 + 1.3 * 70.0)
+    assert guess.window(40.0) == pytest.approx(10.0 + 1.3 * 80.0)
+    wave = arcrun.ramp_times(spec, 40.0, 100.0)
+    shape = edge.load_edge()
+    print(f"edge of 40 ps: {wave.span:.3f} ps long, half its swing {wave.middle:.3f} ps in")
+    assert wave.middle / wave.span == pytest.approx(shape.time_at(0.5) / shape.times[-1])
+
+
+class WaveEngine:
+    """Vectors of a made-up run: a 1 fF input pin with 0.5 fF of Miller charge in the tail of each input edge."""
+
+    def __init__(self, spec, wave):
+        time = np.arange(0.0, wave.stop + 1e-13, 0.05e-12)
+        vin = np.interp(time, wave.times, wave.levels)
+        high = spec.vdd * 0.9
+        rising = (vin >= high) & (time < wave.fall_start)
+        falling = (vin <= spec.vdd - high) & (time > wave.fall_start)
+        tail = np.where(rising, 1.0, np.where(falling, -1.0, 0.0))
+        slope = np.gradient(vin, time)
+        charge_rate = 0.5e-15 * spec.vdd / (wave.span * 1e-12 * 0.3)
+        self.vectors = {"time": time, spec.input.lower(): vin, "vin#branch": -(1e-15 * slope + tail * charge_rate),
+                        spec.output.lower(): spec.vdd - np.interp(time - 5e-12, time, vin)}
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+def test_pin_capacitance_leaves_out_the_charge_past_the_slew_thresholds(spec):
+    wave = arcrun.ramp_times(spec, 20.0, 100.0)
+    runner = arcrun.ArcRunner.__new__(arcrun.ArcRunner)
+    runner.engine = WaveEngine(spec, wave)
+    result, _ = runner.measure(spec, 20.0, 1.0, wave)
+    print(f"pin capacitance {result.capacitance} fF of a 1 fF pin with Miller charge past its 90%")
+    assert result.capacitance["rise"] == pytest.approx(1.0, rel=0.01)
+    assert result.capacitance["fall"] == pytest.approx(1.0, rel=0.01)

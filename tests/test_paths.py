@@ -1,5 +1,6 @@
 # Timed paths: selection, sensitisation, OpenSTA arcs and the comparison with ngspice
 
+import csv
 import dataclasses
 import os
 import re
@@ -57,17 +58,61 @@ def test_error_just_within_and_just_past_the_bound(sign):
     assert "+10.01%" in problems[0] or "-10.01%" in problems[0]
 
 
-def test_pessimism_below_ngspice_is_a_listed_miss():
+def pessimism_rows(*cases):
+    return [{"flavour": "R", "corner": "tt", "path": 1, "start": start, "end": end, "vector": "b=0", "status": "compared",
+             "sta_unconditional_ps": f"{unconditional:.4f}", "ngspice_ps": "100.0000", "pessimism_pct": f"{unconditional - 100.0:.3f}"}
+            for start, end, unconditional in cases]
+
+
+def test_pessimism_misses_in_both_orders():
     _, pessimism, problems = paths.compare(100.0, 99.9, 100.0)
     print(f"unconditional 99.9 ps against ngspice 100 ps: {pessimism:+.2f}%, {problems}")
     assert pessimism == pytest.approx(-0.1)
-    assert problems == []
-    rows = [{"flavour": "R", "corner": "tt", "path": 1, "start": "a[0]", "end": "cout", "vector": "b=0", "status": "compared",
-             "sta_unconditional_ps": f"{unconditional:.4f}", "ngspice_ps": "100.0000", "pessimism_pct": f"{unconditional - 100.0:.3f}"}
-            for unconditional in (99.9, 100.0)]
+    rows = pessimism_rows(("a[0]", "cout", 99.9), ("a[0]", "cout", 100.0))
     for ordered in (rows, rows[::-1]):
         misses = paths.pessimism_misses(ordered)
         assert len(misses) == 1 and "unconditional 99.90 ps below ngspice 100.00 ps (-0.10%)" in misses[0]
+
+
+@pytest.mark.parametrize("unconditional, failing", [(100.0, False), (99.999, True)])
+def test_unconditional_delay_just_below_ngspice_fails(unconditional, failing):
+    problems, listed = paths.pessimism_problems(pessimism_rows(("cin", "allset", unconditional)), None)
+    print(f"unconditional {unconditional} ps against ngspice 100 ps: {problems}")
+    assert bool(problems) == failing and listed == []
+
+
+def test_miss_is_listed_only_where_the_pending_row_names_its_path():
+    rows = pessimism_rows(("cin", "allset", 99.0), ("a[0]", "cout", 99.5), ("b[1]", "gt", 101.0))
+    for ordered in (rows, rows[::-1]):
+        problems, listed = paths.pessimism_problems(ordered, "4 vectors on cin to allset, down to -1.44%")
+        print(f"listed {listed}, problems {problems}")
+        assert len(listed) == 1 and "cin->allset" in listed[0]
+        assert len(problems) == 1 and "a[0]->cout" in problems[0] and "does not name a[0] to cout" in problems[0]
+    problems, listed = paths.pessimism_problems(rows, None)
+    assert len(problems) == 2 and listed == []
+
+
+def test_garbled_pending_list_fails(tmp_path):
+    garbled = tmp_path / "pending"
+    garbled.write_bytes(b"ugrafit:unmet:unconditional-pessimism \xff below\n")
+    with pytest.raises(paths.PathError, match="not UTF-8"):
+        paths.pessimism_row(garbled)
+    with pytest.raises(paths.PathError, match="does not exist"):
+        paths.pessimism_row(tmp_path / "nowhere")
+    listed = tmp_path / "listed"
+    listed.write_text("ugrafit:unmet:unconditional-pessimism   1 vector on cin to allset, -0.2%\n")
+    assert paths.pessimism_row(listed) == "1 vector on cin to allset, -0.2%"
+
+
+def test_every_miss_of_the_build_is_named_on_the_pending_list():
+    report = needed(BUILD / "reports" / "paths.csv")
+    with report.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    problems, listed = paths.pessimism_problems(rows, paths.pessimism_row())
+    print(f"{len(listed)} listed misses, {len(problems)} unlisted")
+    for line in listed + problems:
+        print(f"  {line}")
+    assert problems == []
 
 
 @pytest.mark.parametrize("values, worst", [((-3.0, 5.0), 5.0), ((5.0, -3.0), 5.0), ((-7.0, 5.0), -7.0), ((5.0, -7.0), -7.0)])
@@ -720,10 +765,6 @@ def test_worst_path_within_the_bound(worst_run):
     assert abs(float(row["error_pct"])) <= paths.LIMIT_PCT
 
 
-# The unconditional delay lies below ngspice on most compared vectors (least -4.96% at R ss in the run of the
-# user guide), because a stage inside the netlist runs slower than its ramp-made table; the case stays in as a
-# listed miss, on signoff/pending as ugrafit:unmet:unconditional-pessimism, and strict, so that a pass shows.
-@pytest.mark.xfail(strict=True, reason="listed miss: unconditional delay below ngspice on the worst R tt path")
 def test_worst_path_pessimism_not_negative(worst_run):
     row, problems, _, _ = worst_run
     print(f"pessimism {row['pessimism_pct']}%, problems {problems}")

@@ -12,7 +12,9 @@ from ugrafit.setup import prepare
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("UGRAFIT_BUILD", ROOT / "build"))
-CELL, PIN, CORNER = "NAND3xp33_ASAP7_75t_R", "A", "tt"
+# The first case of the second opinion, the largest input, and the pin of the net with the most negative load part in
+# the input edge study on the library of the gate edge (INVx1_ASAP7_75t_SL at ss driving NOR2xp33 B, MAJIxp5 B and AOI22xp33 A2)
+PINS = [("NAND3xp33_ASAP7_75t_R", "A", "tt"), ("INVx8_ASAP7_75t_R", "A", "tt"), ("MAJIxp5_ASAP7_75t_SL", "B", "ss")]
 
 
 def liberty_capacitance(path, pin):
@@ -28,25 +30,27 @@ def liberty_capacitance(path, pin):
     return found["rise_capacitance"], found["fall_capacitance"]
 
 
-def delays_in_worker(loads, folder):
-    cell = catalogue.load_catalogue()[CELL]
-    corner = corners.load_corners(names=[CORNER])[CORNER]
+def delays_in_worker(name, pin, corner_name, loads, folder):
+    cell = catalogue.load_catalogue()[name]
+    corner = corners.load_corners(names=[corner_name])[corner_name]
     setup = prepare(cell, corner)
-    levels = [spec.levels for spec in setup.specs if spec.input == PIN][0]
+    levels = [spec.levels for spec in setup.specs if spec.input == pin][0]
     from ugrafit.spice.engine import Engine
     engine = Engine()
-    return [pincap.driver_delays(setup, PIN, levels, load, folder, engine) for load in loads]
+    return [pincap.driver_delays(setup, pin, levels, load, folder, engine) for load in loads]
 
 
-@pytest.fixture(scope="module")
-def measured(tmp_path_factory):
-    rise_cap, fall_cap = liberty_capacitance(BUILD / "lib" / CORNER / f"{CELL}.lib", PIN)
+@pytest.fixture(scope="module", params=PINS, ids=["/".join(case) for case in PINS])
+def measured(request, tmp_path_factory):
+    name, pin_name, corner = request.param
+    rise_cap, fall_cap = liberty_capacitance(BUILD / "lib" / corner / f"{name}.lib", pin_name)
     folder = tmp_path_factory.mktemp("pincap")
     loads = [1e-6, None, rise_cap, fall_cap, 2 * rise_cap, 2 * fall_cap]
     context = multiprocessing.get_context("fork")
     with context.Pool(1) as pool:
-        bare, pin, rise_load, fall_load, double_rise, double_fall = pool.apply(delays_in_worker, (loads, str(folder)))
-    print(f"\nLiberty {CELL} pin {PIN} at {CORNER}: rise {rise_cap} fF, fall {fall_cap} fF")
+        bare, pin, rise_load, fall_load, double_rise, double_fall = pool.apply(delays_in_worker,
+                                                                               (name, pin_name, corner, loads, str(folder)))
+    print(f"\nLiberty {name} pin {pin_name} at {corner}: rise {rise_cap} fF, fall {fall_cap} fF")
     for name, found in (("bare", bare), ("pin", pin), ("rise C", rise_load), ("fall C", fall_load)):
         print(f"driver delay with {name}: rise {found.rise:.3f} ps, fall {found.fall:.3f} ps")
     return {"caps": (rise_cap, fall_cap), "bare": bare, "pin": pin, "rise": rise_load, "fall": fall_load,

@@ -211,10 +211,10 @@ def nearest(values, target):
 def pin_capacitance(rows, what):
     """(rise, fall) pin capacitance in fF: the median over the pin's runs at the fit point nearest PIN_SLEW and PIN_LOAD.
 
-    The charge that the input ramp delivers takes in the Miller charge of the output edge only where the
-    output switches while the ramp still moves, so it grows with the input slew and falls with the load
-    (NAND3xp33 pin A at tt: 0.29 fF at 1 ps and 0.51 fF at 320 ps into 0.2 fF). The value is taken where
-    the design works: the input slew of its constraints and the load of a typical net.
+    The charge between the input's slew thresholds takes in the Miller charge of the output edge only where
+    the output switches while the input is between them, so it grows with the input slew and falls with the
+    load. The value is taken where the design works: the input slew of its constraints and the load of a
+    typical net.
     """
     if not rows:
         raise TableError(f"{what}: no run to take the pin capacitance from")
@@ -405,7 +405,7 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
                 continue
             groups = arc_groups(setup, mine)
             index_1, index_2, own, found = choose_cell_indices(setup.index_1, setup.index_2, groups)
-            sizes = "".join(f", {pin} unconditional {a} by {b}" for pin, (a, b) in found["own"].items())
+            sizes = "".join(f", arc {pin} {a} by {b}" for pin, (a, b) in found["own"].items())
             log(f"indices {setup.cell.name} {setup.corner.name}: {len(index_1)} slews, {len(index_2)} loads{sizes}, "
                 f"{found['creases']} on a crease, interpolation {found['worst_share']:.3f} B")
             if found["full"]:

@@ -100,10 +100,8 @@ def command_design(args):
         problems = [problem for result in results for problem in result["problems"]]
 
         # Time whole paths in ngspice, then list every file written
-        rows, more = paths.run(args.build, workers=args.jobs, log=log)
+        _, more = paths.run(args.build, workers=args.jobs, log=log)
         problems += more
-        for miss in paths.pessimism_misses(rows):
-            print(f"listed miss: {miss}", flush=True)
         design.write_manifest(args.build, results, table, sys.argv, args.seed)
         print(f"design flow: {len(results)} delay files, {sum(result['iopaths'] for result in results)} IOPATH entries checked, "
               f"{sum(len(result['raised']) for result in results)} raised, {len(problems)} problems", flush=True)

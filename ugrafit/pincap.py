@@ -7,7 +7,7 @@ from . import kit, measure
 from .spice.arcrun import DECKS
 from .spice.engine import Engine
 
-DRIVER = "INVx1_ASAP7_75t_R"
+DRIVER = "INVx1_ASAP7_75t"
 SLEW = 20.0
 WINDOW = 300.0
 
@@ -27,7 +27,9 @@ def ramp():
 
 def deck(setup, pin, levels, capacitance, folder):
     """Text of the deck with the cell's pin as the load, or with a capacitor when capacitance is given (fF)."""
-    driver = kit.extract_cell(kit.netlist_path(setup.cell), DRIVER)
+    # Drive the pin with the inverter of the cell's own flavour, the one netlist file holds
+    driver_name = f"{DRIVER}_{setup.cell.name.rsplit('_', 1)[1]}"
+    driver = kit.extract_cell(kit.netlist_path(setup.cell), driver_name)
     subckts = Path(folder) / "pincap_subckts.sp"
     subckts.write_text(driver.text + "\n" + setup.subckt.text)
     nets = {"VDD": "vdd", "VSS": "vss"}
@@ -51,7 +53,7 @@ def deck(setup, pin, levels, capacitance, folder):
     times, stop = ramp()
     levels_of = (setup.corner.vdd, setup.corner.vdd, 0, 0, setup.corner.vdd)
     text = (DECKS / "pincap.sp").read_text().format(
-        driver=DRIVER, load=load, corner=setup.corner.name, models=setup.corner.models, subckts=subckts,
+        driver=driver_name, load=load, corner=setup.corner.name, models=setup.corner.models, subckts=subckts,
         temperature=setup.corner.temperature, vdd=setup.corner.vdd, driver_ports=driver_ports,
         ramp=" ".join(f"{t * 1e-12:.6g} {v:g}" for t, v in zip(times, levels_of)), load_lines="\n".join(lines))
     return text, stop

@@ -419,16 +419,16 @@ def study(build, folder, report, csv_path, scope, workers, edge_file=None, log=p
         for flavour, corner in scope:
             records += stages_in_circuit(build, flavour, corner, folder, pool, log)
 
-        # Run every slower stage alone four ways
+        # Run every stage alone four ways
         slower = [record for record in records if record["circuit_delay"] > record["sta_delay"]]
-        log(f"waveform: {len(records)} stages, {len(slower)} slower in circuit than in OpenSTA; running each alone four ways")
+        log(f"waveform: {len(records)} stages, {len(slower)} slower in circuit than in OpenSTA; running each stage alone four ways")
         answers = {}
-        for count, answer in enumerate(pool.imap_unordered(run_stage, slower), 1):
+        for count, answer in enumerate(pool.imap_unordered(run_stage, records), 1):
             if "error" in answer:
                 raise StudyError(f"stage run {answer['name']} failed: {answer['error']}")
             answers[answer["name"]] = answer["delays"]
             if count % 50 == 0:
-                log(f"waveform: {count} of {len(slower)} stages run alone")
+                log(f"waveform: {count} of {len(records)} stages run alone")
     except BaseException:
         pool.terminate()
         pool.join()
@@ -446,12 +446,13 @@ def study(build, folder, report, csv_path, scope, workers, edge_file=None, log=p
             f"check's netlists, at commit {describe()}"])
         log(f"waveform: wrote the median of {len(edges)} edges to {edge_file}")
 
-    rows = []
-    for record in slower:
+    every = []
+    for record in records:
         gap, parts = split(record["sta_delay"], record["circuit_delay"], answers[record["name"]])
-        rows.append({**record, "gap": gap, "parts": parts, "runs": answers[record["name"]]})
-    write_csv(csv_path, rows)
-    write_report(report, records, rows, scope, workers, time.perf_counter() - started, (times, shares, len(edges)))
+        every.append({**record, "gap": gap, "parts": parts, "runs": answers[record["name"]]})
+    rows = [row for row in every if row["gap"] > 0]
+    write_csv(csv_path, every)
+    write_report(report, every, rows, scope, workers, time.perf_counter() - started, (times, shares, len(edges)))
     log(f"waveform: wrote {report} and {csv_path}")
     return records, rows
 
@@ -474,8 +475,8 @@ def write_report(path, records, rows, scope, workers, seconds, median):
              f"Run: `python3 -m ugrafit -j {workers} study waveform` on the code of commit {describe()}, on the library and path check "
              f"results of the build it read, in {seconds:.0f} s.", "",
              "Every stage of every vector that the path check compared is measured in the whole-netlist ngspice run (input 50% to "
-             "output 50%) and in OpenSTA under the vector's case analysis. Each stage that runs slower in the netlist is then run "
-             "alone four times, with its side inputs held at their levels:", "",
+             "output 50%) and in OpenSTA under the vector's case analysis. Each stage is then run alone four times, with its side "
+             "inputs held at their levels:", "",
              "| run | input | load |", "|---|---|---|",
              "| table | the library's input edge at OpenSTA's slew | a capacitor of OpenSTA's load |",
              "| slew | the library's input edge at the in-circuit 10 to 90% time | a capacitor of OpenSTA's load |",
@@ -496,6 +497,15 @@ def write_report(path, records, rows, scope, workers, seconds, median):
         lines.append(f"| {flavour} | {corner} | {total} | {len(mine)} | {max(row['gap'] for row in mine):.2f} | "
                      f"{statistics.fmean(row['gap'] for row in mine):.2f} | {means['model']:+.2f} | {means['edge']:+.2f} | "
                      f"{means['slew']:+.2f} | {means['shape']:+.2f} | {means['load']:+.2f} | {means['rest']:+.2f} |")
+    lines += ["", "Over every stage, slower or faster in circuit:", "",
+              "| flavour | corner | stages | mean gap (ps) | mean model (ps) | mean edge (ps) | mean load (ps) | mean rest (ps) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for flavour, corner in scope:
+        mine = [row for row in records if row["flavour"] == flavour and row["corner"] == corner]
+        if mine:
+            means = {part: statistics.fmean(row["parts"][part] for row in mine) for part in PARTS}
+            lines.append(f"| {flavour} | {corner} | {len(mine)} | {statistics.fmean(row['gap'] for row in mine):+.2f} | "
+                         f"{means['model']:+.2f} | {means['edge']:+.2f} | {means['load']:+.2f} | {means['rest']:+.2f} |")
     if rows:
         worst = max(rows, key=lambda row: row["gap"])
         share = sum(1 for row in rows if dominant(row["parts"]) == "load")

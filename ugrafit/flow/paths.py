@@ -16,7 +16,7 @@ import numpy as np
 from .. import catalogue as cell_catalogue
 from .. import edge as input_edge
 from .. import corners as corner_table
-from .. import kit, measure
+from .. import kit, measure, pending
 from ..errors import MeasureError, UgrafitError
 from ..logic import Not, Var, arcs, parse_function
 from ..spice import arcrun
@@ -36,6 +36,8 @@ EDGES = {"^": "rise", "v": "fall"}
 SYMBOLS = {"rise": "^", "fall": "v"}
 
 LIMIT_PCT = 10.0
+PENDING = ROOT / "signoff" / "pending"
+PESSIMISM_ROW = "ugrafit:unmet:unconditional-pessimism"
 PATHS = 5
 VECTORS = 4
 
@@ -959,15 +961,39 @@ def compare(conditional, unconditional, simulated, limit=LIMIT_PCT):
 
 
 def pessimism_misses(rows):
-    """The compared rows whose unconditional delay lies below ngspice, one line each.
+    """The compared rows whose unconditional delay lies below ngspice, one line each."""
+    return [miss_text(row) for row in rows if row.get("status") == "compared" and float(row["pessimism_pct"]) < 0]
 
-    They are listed misses of the plan, not failures of the path bound: a stage inside the netlist, driven by a
-    real gate, runs slower than its table at the same 10 to 90% slew, whose ramp the tables were made with.
-    """
-    return [f"{row['flavour']} {row['corner']} path {row['path']} {row['start']}->{row['end']} ({row['vector']}): unconditional "
+
+def miss_text(row):
+    return (f"{row['flavour']} {row['corner']} path {row['path']} {row['start']}->{row['end']} ({row['vector']}): unconditional "
             f"{float(row['sta_unconditional_ps']):.2f} ps below ngspice {float(row['ngspice_ps']):.2f} ps "
-            f"({float(row['pessimism_pct']):+.2f}%)"
-            for row in rows if row.get("status") == "compared" and float(row["pessimism_pct"]) < 0]
+            f"({float(row['pessimism_pct']):+.2f}%)")
+
+
+def pessimism_row(path=PENDING):
+    """The reason of the pending row of the pessimism property, or None when the list holds no such row."""
+    try:
+        rows = dict(pending.read_pending(path))
+    except ValueError as error:
+        raise PathError(str(error)) from None
+    return rows.get(PESSIMISM_ROW)
+
+
+def pessimism_problems(rows, reason):
+    """(problems, listed misses) of the requirement that the unconditional delay is at least ngspice's on every vector.
+
+    A miss is listed when the pending row of the property names its path as 'START to END'; any other fails.
+    """
+    problems, listed = [], []
+    for row in rows:
+        if row.get("status") != "compared" or float(row["pessimism_pct"]) >= 0:
+            continue
+        if reason is not None and f"{row['start']} to {row['end']}" in reason:
+            listed.append(miss_text(row))
+        else:
+            problems.append(f"{miss_text(row)}, and {PESSIMISM_ROW} on signoff/pending does not name {row['start']} to {row['end']}")
+    return problems, listed
 
 
 def worst_row(rows):
@@ -1405,7 +1431,7 @@ def sum_bit_row(rows):
     return max(found, key=lambda row: (float(row["sta_unconditional_ps"]) - float(row["sta_conditional_ps"]), -row["order"]))
 
 
-def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None, log=print):
+def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None, log=print, pending_list=PENDING):
     """The path check over the scope, each flavour and corner in OUT/FLAVOUR/CORNER, the summary in REPORTS: (rows, problems)."""
     build = Path(build)
     out = Path(out) if out is not None else build / "design"
@@ -1432,6 +1458,12 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
     pool.join()
     seconds = time.perf_counter() - started
     reports.mkdir(parents=True, exist_ok=True)
+    # Hold the unconditional delay at or above ngspice's
+    more, listed = pessimism_problems(rows, pessimism_row(pending_list))
+    problems += more
+    for miss in listed:
+        log(f"listed miss: {miss}")
+
     write_summary(reports, rows, problems, timings, seconds, workers, coverage)
     log(f"paths: {len(rows)} rows, {len(problems)} problems in {seconds:.1f} s; wrote {reports / 'paths.md'}")
     return rows, problems
@@ -1478,8 +1510,10 @@ def write_summary(reports, rows, problems, timings, seconds, workers, coverage):
               "each vector under case analysis of its steady inputs with `sta_cond_default_arcs_enabled` at 0, or at 1 where the "
               "column default arcs says so, and every multi-state stage must be timed through its one `when` group. The error must "
               f"stay within {LIMIT_PCT:g}%. The pessimism is the same figure for the delay of the path without case analysis. "
-              "Where it is negative the vector is a listed miss (ugrafit:unmet:unconditional-pessimism on signoff/pending), "
-              f"and {len(pessimism_misses(rows))} of the compared vectors are.", "", "![path errors](paths.png)", ""]
+              "It must not be negative. A vector where it is fails the check, unless the row "
+              f"{PESSIMISM_ROW} on signoff/pending names its path, which makes it a listed miss. "
+              f"{len(pessimism_misses(rows))} of the {sum(1 for row in rows if row['status'] == 'compared')} compared vectors "
+              "lie below ngspice.", "", "![path errors](paths.png)", ""]
     if sums:
         lines += ["The compared path to a sum bit through an XOR2xp5 with the largest gap between its unconditional and its "
                   "conditional delay is shown below for each flavour and corner.", "",

@@ -73,13 +73,14 @@ class PointResult:
 @dataclasses.dataclass(frozen=True)
 class Guess:
     """What a point is expected to need, in ps: the lesser output slew of its two edges, which the spacing rule binds
-    at the slew thresholds, and the time from the middle of an input edge to the output settled within its band."""
+    at the slew thresholds, and the time from an input edge's crossing of half its swing to the output settled within its band."""
     least_slew: float
     settle: float
 
-    def window(self, ramp):
-        """Time after the end of each input edge."""
-        return 10.0 + 1.3 * max(self.settle - 0.5 * ramp, 0.0)
+    def window(self, span, middle=None):
+        """Time after the end of each input edge of span ps, which crosses half its swing middle ps after its start."""
+        middle = 0.5 * span if middle is None else middle
+        return 10.0 + 1.3 * max(self.settle - (span - middle), 0.0)
 
     def step(self):
         """Largest time step, 80% of what the spacing rule allows for the expected figures."""
@@ -111,6 +112,7 @@ class InputWave:
     fall_end: float
     stop: float
     span: float  # ps, the longer of the two edges
+    middle: float  # ps from the start of an edge to its crossing of half the swing
 
 
 def ramp_times(spec, slew, window, shape=None):
@@ -124,8 +126,10 @@ def ramp_times(spec, slew, window, shape=None):
                         100 - spec.threshold("slew_lower_threshold_pct_fall"), spec.slew_derate)
     points = [(0.0, 0.0)] + rise + fall
     stop = fall[-1][0] + window
+    middle = shape.time_at(0.5) * shape.scale(slew, spec.threshold("slew_lower_threshold_pct_rise"),
+                                              spec.threshold("slew_upper_threshold_pct_rise"), spec.slew_derate)
     return InputWave(tuple(time * 1e-12 for time, _ in points), tuple(level for _, level in points), lead * 1e-12, rise[-1][0] * 1e-12,
-                     turn * 1e-12, fall[-1][0] * 1e-12, stop * 1e-12, max(rise[-1][0] - lead, fall[-1][0] - turn))
+                     turn * 1e-12, fall[-1][0] * 1e-12, stop * 1e-12, max(rise[-1][0] - lead, fall[-1][0] - turn), middle)
 
 
 def render(spec, subckt_path, slew, load):
@@ -193,11 +197,11 @@ class ArcRunner:
         step that a correct guess gives. Every transient is counted in the result.
         """
         self.load(spec, slew, load)
-        ramp = ramp_times(spec, slew, 0.0).span
+        shape = ramp_times(spec, slew, 0.0)
         if guess is None:
             window, maximum = 40.0 + 30.0 * (load + 1.0), None
         else:
-            window, maximum = guess.window(ramp), guess.step()
+            window, maximum = guess.window(shape.span, shape.middle), guess.step()
         runs, retries, refinements = 0, 0, 0
         while True:
             wave = ramp_times(spec, slew, window)
@@ -269,12 +273,20 @@ class ArcRunner:
             inside = (time >= start) & (time <= end)
             away = np.flatnonzero(inside & (np.abs(vout - rail) > SETTLED * spec.vdd))
             last = time[min(away[-1] + 1, len(time) - 1)] if len(away) else start
-            settle = max(settle, last * 1e12 - (start * 1e12 + 0.5 * wave.span))
+            settle = max(settle, last * 1e12 - (start * 1e12 + wave.middle))
             delay[edge] = value * 1e12
             transition[edge] = swing * 1e12
-            # charge over the input edge alone, so the Miller charge that flows after the input has settled is left out
+            # Take the charge between the input's slew thresholds over the swing between them. The Miller charge
+            # that flows in the tail of the edge, after the driving gate has passed them, loads neither its delay
+            # nor its slew, and counting it made the written pin capacitance too large inside a netlist.
+            low = spec.vdd * spec.threshold(f"slew_lower_threshold_pct_{input_edge}") / 100
+            high = spec.vdd * spec.threshold(f"slew_upper_threshold_pct_{input_edge}") / 100
+            sign = 1 if input_edge == "rise" else -1
+            first, last = (low, high) if input_edge == "rise" else (high, low)
             edge_end = wave.rise_end if input_edge == "rise" else wave.fall_end
-            capacitance[input_edge] = measure.pin_capacitance(time, current, spec.vdd, start, edge_end) * 1e15
+            begin = measure.crossing(time, vin, first, sign, start, edge_end, f"input {input_edge} at its first slew threshold")
+            finish = measure.crossing(time, vin, last, sign, start, edge_end, f"input {input_edge} at its last slew threshold")
+            capacitance[input_edge] = measure.pin_capacitance(time, current, high - low, begin, finish) * 1e15
         return PointResult(slew, load, delay, transition, capacitance, 0, settle, min(transition.values())), needed
 
 

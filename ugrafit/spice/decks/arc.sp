@@ -11,7 +11,7 @@ vground vss 0 0
 * side inputs held at their state
 {sides}
 
-* switching input, a ramp that rises and then falls
+* switching input, the library edge rising and then falling
 vin {input} 0 pwl({ramp})
 
 xdut {ports} {cell}

@@ -11,7 +11,7 @@ vground vss 0 0
 * steady inputs
 {steady}
 
-* toggled input, a ramp that rises and then falls
+* toggled input, the library edge rising and then falling
 vin {input} 0 pwl({ramp})
 
 * cells of the mapped netlist

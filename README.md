@@ -68,7 +68,9 @@ The cell catalogue (cells.toml) lists the six cell kinds of the first release (A
 
 ## Method
 
-Each arc is an input and an output, and its side states are the levels of the other inputs under which the output follows the input. One run of the arc deck (ugrafit/spice/decks/arc.sp) ramps the input up and then down, so it measures both output edges at one input slew and one load. The ramp's full swing takes S/0.8, so that its 10 to 90% time is the index slew S, because the written Liberty declares no driver waveform.
+Each arc is an input and an output, and its side states are the levels of the other inputs under which the output follows the input. One run of the arc deck (ugrafit/spice/decks/arc.sp) drives the input up and then down, so it measures both output edges at one input slew and one load.
+
+The input edge is the shape of a gate's output, not a straight ramp. Its shape is ugrafit/spice/decks/edge.csv, scaled so that its 10 to 90% time is the index slew S, and a falling edge is its mirror image. Every written Liberty file declares it as the library's normalized_driver_waveform, and signoff/asap7.toml declares it as [models] waveform, so that signoff drives its own runs with the same edge. The edge reaches half its swing 0.381 of its 10 to 90% time after it passes 10%, where a ramp takes 0.5, and its tail from 90% to the rail takes another 0.59 S. The input edge study below chose it.
 
 The delay is taken from the input's 50% crossing to the output's, and each must cross exactly once. The output slew ends at the one crossing of the threshold that the edge reaches last, and starts at the last crossing of the other threshold before it. A fast input couples into a lightly loaded output ahead of the edge: in a probe of the arc deck (not committed), XOR2xp5_ASAP7_75t_R's B to Y output rose to 78 mV and fell back to -49 mV before its edge at a 2 ps input into 0.25 fF at tt, so its 10% threshold was crossed three times.
 
@@ -80,7 +82,7 @@ where d0 is the intrinsic delay, R the drive resistance and k the slew sensitivi
 
     t(S, C) = ((t0 + R C)^q + (a S^b (C + c0)^(1 - b))^q)^(1/q)
 
-Both forms carry a thin-plate-spline correction through their fit residuals, in log slew and log load. The forms and the fit design were chosen by the form study (reports/form_study.md), which compares candidates against full-grid direct runs. The design takes 5 slews by 5 loads on the grid points of the cell's index. The loads are the set whose largest step in log load is the least, and the slews the set whose largest step in log(S + 10 ps) is the least, which gives 1, 20, 80, 160 and 320 ps. Below about 10 ps the delay hardly depends on the input slew, so the design keeps its slews where the input ramp outlasts the output edge.
+Both forms carry a thin-plate-spline correction through their fit residuals, in log slew and log load. The forms and the fit design were chosen by the form study (reports/form_study.md), which compares candidates against full-grid direct runs. The design takes 5 slews by 5 loads on the grid points of the cell's index. The loads are the set whose largest step in log load is the least, and the slews the set whose largest step in log(S + 10 ps) is the least, which gives 1, 20, 80, 160 and 320 ps. Below about 10 ps the delay hardly depends on the input slew, so the design keeps its slews where the input edge outlasts the output edge.
 
 Most pairs of arc and side state do not take the whole design, because they share a shape with a pair fitted before them. Every side state of an arc after its first maps the first state at the same corner, and every pair at ss and ff maps the same pair at tt (when tt is in the run). A mapped pair fits
 
@@ -92,15 +94,46 @@ Each point takes one transient. Its window after each input edge and its largest
 
 The tables keep every point of the kit grid, and both indices reach below it, to 0.2 fF and 1 ps, because no table may be used below its first point in a design. They were first set at 0.25 fF and 2 ps, where a trial characterisation of four cells (not kept) found NAND2xp33_ASAP7_75t_R's pin B at 0.245 fF at tt and INVx8_ASAP7_75t_SL driving 1.3 to 1.4 ps into the lightest load, so both moved lower. A run fails when the written library holds a pin capacitance, or an output slew into the first load point, below the first index point (build/reports/floors.csv).
 
-A point is inserted into an axis where bilinear interpolation misses the model by more than 0.2 B at a midpoint or cell centre, up to 25 points on an axis. Each side state's tables and every single-state arc share the cell's indices. The unconditional tables of an arc with more than one side state are the worst of the states, which bends where the slowest state changes (XOR2xp5 most of all). They start from the cell's indices and take their own points where they need more, placed on the crease, at the slew or load where the two states' surfaces cross on the grid line of the worst miss, rather than at the midpoint. Such a timing group carries its own index_1 and index_2, and every distinct pair of indices in a file gets its own lu_table_template, because ABC's Liberty reader stops on an assertion when a table's index is longer than its template's.
+A point is inserted into an axis where bilinear interpolation misses the model by more than 0.2 B at a midpoint or cell centre, up to 25 points on an axis. Every single-state arc takes the cell's indices, which are chosen on every side state's surfaces. The unconditional tables of an arc with more than one side state are the worst of the states, which bends where the slowest state changes (XOR2xp5 most of all). They start from the cell's indices and take their own points where they need more, placed on the crease, at the slew or load where the two states' surfaces cross on the grid line of the worst miss, rather than at the midpoint. The `when` tables of that arc are written on the same indices. On the cell's coarser indices a state's table interpolated above the unconditional one between the crease points, by up to 2.29 ps (MAJIxp5_ASAP7_75t_R at ss, B to Y rise transition at 320 ps and 9.07 fF, in the library of `make characterize` at 1567eb7). tests/test_when_bound.py holds every unconditional table at or above each `when` table of its arc, both interpolated on their own indices, on and between the points of both indices. Such timing groups carry their own index_1 and index_2, and every distinct pair of indices in a file gets its own lu_table_template, because ABC's Liberty reader stops on an assertion when a table's index is longer than its template's.
+
+Every input pin carries max_transition, and the header default_max_transition, both the last point of the slew index (320 ps). Without them OpenSTA would time a net whose slew passes the last index point by extrapolation and report no violation. tests/test_liberty.py times a net at 80.01 ps against a limit of 80 ps, which `report_check_types -max_slew -violators` flags, and one at 79.99 ps, which it does not.
 
 An arc with more than one side state (AOI22xp33, OAI21xp5's B, XOR2xp5 and MAJIxp5) gets one timing group per state, with `when` and `sdf_cond`, beside its unconditional group. Each entry of the unconditional table is the worst of the states (and, for XOR2xp5's non_unate arcs, of both input edges), taken for delay and for slew separately. The `sdf_cond` is written as `B == 1'b1 && A2 == 1'b0`, the form that Icarus 13 parses.
 
-The pin capacitance is the charge that the input source delivers while its ramp moves, over vdd, for rise and fall separately. That charge takes in the Miller charge of the output edge only where the output switches while the ramp still moves, so it grows with the input slew and falls with the load (NAND3xp33_ASAP7_75t_R pin A at tt takes 0.29 fF at 1 ps and 0.51 fF at 320 ps into 0.2 fF). The Liberty value is therefore taken where the design works: at the fit point nearest 20 ps (the input transition of the design's constraints) and 2 fF (a typical net), as the median over the pin's side states. tests/test_pin_capacitance.py holds the value to the delay change of an INVx1 driver when the pin is replaced by an equal capacitor, within 10%.
+The pin capacitance is the charge that the input source delivers while the input passes from one slew threshold to the other, over the part of the swing between them (80% of vdd), for rise and fall separately. That charge takes in the Miller charge of the output edge only where the output switches while the input is between its thresholds, so it grows with the input slew and falls with the load. The Liberty value is therefore taken where the design works: at the fit point nearest 20 ps (the input transition of the design's constraints) and 2 fF (a typical net), as the median over the pin's side states. The charge in the tail of the edge, after the driving gate has passed its 90%, loads neither the driver's delay nor its slew. Counted in, it made the written pin capacitance too large inside the adder (the input edge study below), and NAND3xp33_ASAP7_75t_R pin A at tt loaded an INVx1 driver 12.5% more as a capacitor than as the pin itself. tests/test_pin_capacitance.py holds the value to the delay change of an INVx1 driver of the same flavour when the pin is replaced by an equal capacitor, within 10%, on NAND3xp33_ASAP7_75t_R pin A at tt, INVx8_ASAP7_75t_R pin A at tt and MAJIxp5_ASAP7_75t_SL pin B at ss.
 
 signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. For the inverters that figure lies about 1.3 times above the written value (INVx1_ASAP7_75t_R at ss: 0.433 fF written against 0.573 fF, in the run of the results below), so the margin to signoff's factor is small for these cells.
 
 After the tables are fixed, six held-out points of each arc and side state (two cell centres, one in the last interval of each axis, one in the first interval of both axes and one drawn with the seed) are simulated directly, on the indices of the arc's unconditional tables. Both the model and the written table are compared with them. The bound B is 5% of the value or 2 ps, whichever is larger, and a cell whose worst error at a corner is over B is left out of the library at that corner.
+
+### Input edge
+
+The first library was made with a straight ramp, and inside the adder its stages ran slower than their tables. The input edge study (`python3 -m ugrafit study waveform`, reports/waveform_study.md) looks for the cause. It takes every stage of every vector that the path check compared, and measures the stage in the whole-netlist ngspice run and in OpenSTA under the vector's case analysis. Each stage that is slower in the netlist is then run alone four times, with its side inputs held at their levels (deck template ugrafit/spice/decks/stage.sp):
+
+| run | input | load |
+|---|---|---|
+| table | the library's input edge at OpenSTA's slew | a capacitor of OpenSTA's load |
+| slew | the library's input edge at the in-circuit 10 to 90% time | a capacitor of OpenSTA's load |
+| edge | the input edge recorded in the netlist | a capacitor of OpenSTA's load |
+| pins | the library's input edge at OpenSTA's slew | the driven cells of the netlist, each on its summed Liberty load |
+
+The gap (in-circuit less OpenSTA) splits into a model part (table run less OpenSTA), an edge part (edge run less table run, itself the slew part and the shape part), a load part (pins run less table run) and a rest. The study ran on the straight-ramp library (the run named in the report, on the build of `make characterize design` at 1567eb7). The edge part explained the gap, and the load part did not:
+
+| flavour | corner | stages slower in circuit | worst gap (ps) | mean gap (ps) | mean edge part (ps) | mean load part (ps) |
+|---|---|---|---|---|---|---|
+| R | tt | 36 of 50 | 2.98 | 1.06 | +1.34 | -0.17 |
+| R | ss | 37 of 50 | 5.33 | 2.22 | +2.59 | -0.15 |
+| R | ff | 22 of 50 | 1.49 | 0.50 | +0.62 | -0.13 |
+| L | tt | 43 of 50 | 1.75 | 0.46 | +0.47 | -0.10 |
+| L | ss | 44 of 50 | 2.81 | 0.89 | +0.95 | -0.16 |
+| L | ff | 30 of 50 | 1.01 | 0.32 | +0.21 | -0.06 |
+| SL | tt | 34 of 50 | 1.02 | 0.39 | +0.33 | -0.05 |
+| SL | ss | 37 of 50 | 1.41 | 0.58 | +0.59 | -0.07 |
+| SL | ff | 34 of 50 | 0.64 | 0.29 | +0.19 | +0.01 |
+
+The edge part was the larger in 297 of the 317 slower stages. The worst stage was OAI21xp5_ASAP7_75t_R A2 to Y falling at R ss, 5.33 ps (13.1%) above OpenSTA's 40.69 ps. Of that, the recorded edge took +5.64 ps, of which +3.42 ps came from its longer 10 to 90% time and +2.22 ps from its shape, and the driven pins took 0.00 ps. The longer 10 to 90% time is the driving stage's output slew, which its ramp-made table gave too short for the same reason. The written pin capacitance was, if anything, a little large (a mean load part of -0.05 to -0.17 ps).
+
+The library's input edge is therefore the median of the 324 edges that a gate drives in these runs, each normalised to its 10 to 90% time (`study waveform --edge ugrafit/spice/decks/edge.csv`). The pin capacitance was left as it was.
 
 ## Results
 
