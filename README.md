@@ -102,13 +102,11 @@ An arc with more than one side state (AOI22xp33, OAI21xp5's B, XOR2xp5 and MAJIx
 
 The pin capacitance is the charge that the input source delivers while the input passes from one slew threshold to the other, over the part of the swing between them (80% of vdd), for rise and fall separately. That charge takes in the Miller charge of the output edge only where the output switches while the input is between its thresholds, so it grows with the input slew and falls with the load. The Liberty value is therefore taken where the design works: at the fit point nearest 20 ps (the input transition of the design's constraints) and 2 fF (a typical net), as the median over the pin's side states. The charge in the tail of the edge, after the driving gate has passed its 90%, loads neither the driver's delay nor its slew. Counted in, it made the written pin capacitance too large inside the adder (the input edge study below), and NAND3xp33_ASAP7_75t_R pin A at tt loaded an INVx1 driver 12.5% more as a capacitor than as the pin itself. tests/test_pin_capacitance.py holds the value to the delay change of an INVx1 driver of the same flavour when the pin is replaced by an equal capacitor, within 10%, on NAND3xp33_ASAP7_75t_R pin A at tt, INVx8_ASAP7_75t_R pin A at tt and MAJIxp5_ASAP7_75t_SL pin B at ss.
 
-signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. For the inverters that figure lies about 1.3 times above the written value (INVx1_ASAP7_75t_R at ss: 0.433 fF written against 0.573 fF, in the run of the results below), so the margin to signoff's factor is small for these cells.
-
 After the tables are fixed, six held-out points of each arc and side state (two cell centres, one in the last interval of each axis, one in the first interval of both axes and one drawn with the seed) are simulated directly, on the indices of the arc's unconditional tables. Both the model and the written table are compared with them. The bound B is 5% of the value or 2 ps, whichever is larger, and a cell whose worst error at a corner is over B is left out of the library at that corner.
 
 ### Input edge
 
-The first library was made with a straight ramp, and inside the adder its stages ran slower than their tables. The input edge study (`python3 -m ugrafit study waveform`, reports/waveform_study.md) looks for the cause. It takes every stage of every vector that the path check compared, and measures the stage in the whole-netlist ngspice run and in OpenSTA under the vector's case analysis. Each stage that is slower in the netlist is then run alone four times, with its side inputs held at their levels (deck template ugrafit/spice/decks/stage.sp):
+The first library was made with a straight ramp, and inside the adder its stages ran slower than their tables. The input edge study (`python3 -m ugrafit study waveform`) looks for the cause. It takes every stage of every vector that the path check compared, and measures the stage in the whole-netlist ngspice run and in OpenSTA under the vector's case analysis. Each stage is then run alone four times, with its side inputs held at their levels (deck template ugrafit/spice/decks/stage.sp):
 
 | run | input | load |
 |---|---|---|
@@ -117,7 +115,7 @@ The first library was made with a straight ramp, and inside the adder its stages
 | edge | the input edge recorded in the netlist | a capacitor of OpenSTA's load |
 | pins | the library's input edge at OpenSTA's slew | the driven cells of the netlist, each on its summed Liberty load |
 
-The gap (in-circuit less OpenSTA) splits into a model part (table run less OpenSTA), an edge part (edge run less table run, itself the slew part and the shape part), a load part (pins run less table run) and a rest. The study ran on the straight-ramp library (the run named in the report, on the build of `make characterize design` at 1567eb7). The edge part explained the gap, and the load part did not:
+The gap (in-circuit less OpenSTA) splits into a model part (table run less OpenSTA), an edge part (edge run less table run, itself the slew part and the shape part), a load part (pins run less table run) and a rest. The study ran on the straight-ramp library (reports/waveform_study.md, on the build of `make characterize design` at 1567eb7, with the code of its run, which ran the slower stages alone). The edge part explained the gap, and the load part did not:
 
 | flavour | corner | stages slower in circuit | worst gap (ps) | mean gap (ps) | mean edge part (ps) | mean load part (ps) |
 |---|---|---|---|---|---|---|
@@ -133,27 +131,29 @@ The gap (in-circuit less OpenSTA) splits into a model part (table run less OpenS
 
 The edge part was the larger in 297 of the 317 slower stages. The worst stage was OAI21xp5_ASAP7_75t_R A2 to Y falling at R ss, 5.33 ps (13.1%) above OpenSTA's 40.69 ps. Of that, the recorded edge took +5.64 ps, of which +3.42 ps came from its longer 10 to 90% time and +2.22 ps from its shape, and the driven pins took 0.00 ps. The longer 10 to 90% time is the driving stage's output slew, which its ramp-made table gave too short for the same reason. The written pin capacitance was, if anything, a little large (a mean load part of -0.05 to -0.17 ps).
 
-The library's input edge is therefore the median of the 324 edges that a gate drives in these runs, each normalised to its 10 to 90% time (`study waveform --edge ugrafit/spice/decks/edge.csv`). The pin capacitance was left as it was.
+The library's input edge is therefore the median of the 324 edges that a gate drives in these runs, each normalised to its 10 to 90% time (`study waveform --edge ugrafit/spice/decks/edge.csv`). The same study on the library of the gate edge (not committed) left 109 of 470 stages slower in circuit, the worst by 0.98 ps, and over every stage the edge part came to -0.24 to 0.00 ps on average. Its load part, though, turned to -0.26 to -1.14 ps on average per flavour and corner, because the charge over the whole of the longer edge took in the Miller charge of its tail. The pin capacitance is therefore taken between the slew thresholds (above), which brought the worst path error from +9.03% to +5.84%.
 
 ## Results
 
-The library holds all 33 cells (eleven kinds in three flavours) at three corners. The figures below come from `make characterize design JOBS=4`, `make signoff` and `make report`, run on the code of commit 94f9074; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check passed all 3663 of its items on the written files, and its whole run ended in SIGNOFF PASS.
+The library holds all 33 cells (eleven kinds in three flavours) at three corners, made with the gate edge and the pin capacitance between the slew thresholds. The figures below come from `make characterize design JOBS=8`, `make signoff` and `make report`, run on the code of commit 15b58d2; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3663 of its items on the written files. Its whole run ended in SIGNOFF OPEN, every failure being one of the 54 cells and corners of the sequential cells not built yet.
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state (mean) | left out |
 |---|---|---|---|---|---|---|
-| R | tt | 11 of 11 | 0.33 / 0.39 | 2.7 | 20.3 / 6.0 | none |
-| R | ss | 11 of 11 | 0.36 / 0.38 | 3.5 | 11.6 / 6.0 | none |
-| R | ff | 11 of 11 | 0.56 / 0.54 | 2.1 | 10.4 / 6.0 | none |
-| L | tt | 11 of 11 | 0.34 / 0.35 | 2.1 | 20.3 / 6.0 | none |
-| L | ss | 11 of 11 | 0.44 / 0.47 | 2.7 | 10.4 / 6.0 | none |
-| L | ff | 11 of 11 | 0.49 / 0.48 | 1.7 | 10.0 / 6.0 | none |
-| SL | tt | 11 of 11 | 0.36 / 0.35 | 2.1 | 19.9 / 6.0 | none |
-| SL | ss | 11 of 11 | 0.52 / 0.51 | 2.6 | 10.4 / 6.0 | none |
-| SL | ff | 11 of 11 | 0.59 / 0.52 | 2.0 | 10.8 / 6.0 | none |
+| R | tt | 11 of 11 | 0.46 / 0.40 | 3.1 | 19.9 / 6.0 | none |
+| R | ss | 11 of 11 | 0.26 / 0.27 | 4.6 | 10.4 / 6.0 | none |
+| R | ff | 11 of 11 | 0.41 / 0.35 | 2.3 | 10.0 / 6.0 | none |
+| L | tt | 11 of 11 | 0.50 / 0.40 | 2.9 | 19.9 / 6.0 | none |
+| L | ss | 11 of 11 | 0.52 / 0.41 | 4.0 | 10.0 / 6.0 | none |
+| L | ff | 11 of 11 | 0.27 / 0.27 | 2.8 | 10.0 / 6.0 | none |
+| SL | tt | 11 of 11 | 0.23 / 0.23 | 3.4 | 19.9 / 6.0 | none |
+| SL | ss | 11 of 11 | 0.27 / 0.34 | 4.0 | 10.0 / 6.0 | none |
+| SL | ff | 11 of 11 | 0.58 / 0.55 | 3.2 | 10.4 / 6.0 | none |
 
-The worst held-out error of the run is 0.59 B (OAI21xp5_ASAP7_75t_SL at ff, A1 to Y fall transition at 60 ps and 3.6 fF), within the model's 0.6 B share. XOR2xp5 is written at all nine flavour-corners. Its unconditional tables carry their own indices, between 12 by 12 and 23 by 15 points (slews by loads), with 128 inserted points on a crease over the nine. The two buffers reach at most 0.37 B (BUFx2) and 0.26 B (BUFx3).
+The worst held-out error of the run is 0.58 B (AOI22xp33_ASAP7_75t_SL at ff, B1 to Y fall transition at 140 ps and 2.52 fF), within the model's 0.6 B share. With the straight ramp (the run at 94f9074) the kit median error was 1.7 to 3.5%, and it is 2.3 to 4.6% with the gate edge, because the kit's tables were made with another input edge. XOR2xp5 is written at all nine flavour-corners. The tables of each of its arcs, `when` and unconditional, carry the arc's own indices, between 12 by 14 and 18 by 17 points (slews by loads), with 128 inserted points on a crease over the nine.
 
-Of the 342 pairs of arc and side state, 256 were mapped from a prior pair with 10 fit points, and 86 took the whole design of 25: the 69 first states at tt and 17 mapped pairs whose check missed. That makes 13.8 fit points and 6 held-out points a pair on average, and 15.0 fit transients and 6.0 held-out transients, 21.0 a pair against 66.7 for the previous method (build/reports/runs.csv of the same run). The smallest pin capacitance is 0.229 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.165 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
+Of the 342 pairs of arc and side state, 265 were mapped from a prior pair with 10 fit points, and 77 took the whole design of 25: the 69 first states at tt and 8 mapped pairs whose check missed. That makes 13.4 fit points and 6 held-out points a pair on average, and 14.3 fit transients and 6.0 held-out transients, 1.045 transients a point (build/reports/runs.csv of the same run). The smallest pin capacitance is 0.233 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.199 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
+
+signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. The written value lies below it by up to 1.273 times (BUFx3_ASAP7_75t_R at ss: 0.459 fF written against 0.584 fF, signoff's report.json of the same run), so the margin to signoff's factor is small for the buffers and inverters.
 
 ## Budgets
 
@@ -217,45 +217,51 @@ Icarus 13 parses every COND IOPATH, warns "COND not supported" and applies none 
 
 ### Timed paths
 
-The path check (ugrafit/flow/paths.py) times whole paths of each netlist in ngspice, at transistor level: every instance is its cell's .sp subcircuit rewritten for the OSDI model, every primary input is held at its level except the one that toggles, with a straight ramp whose 10 to 90% time is the constraints' 20 ps, and every output carries the constraints' 2 fF (deck template ugrafit/spice/decks/path.sp). It takes the longest path first, then the longest to each other output, 5 paths at each flavour and corner, and for each path up to 4 input vectors that toggle its output through exactly its arcs and edges with every side input steady, preferring those that put the most stages in the side state of their unconditional table.
+The path check (ugrafit/flow/paths.py) times whole paths of each netlist in ngspice, at transistor level: every instance is its cell's .sp subcircuit rewritten for the OSDI model, every primary input is held at its level except the one that toggles, with the library's input edge at the constraints' 20 ps, and every output carries the constraints' 2 fF (deck template ugrafit/spice/decks/path.sp). It compares 5 paths at each flavour and corner, and for each path up to 4 input vectors that toggle its output through exactly its arcs and edges with every side input steady, preferring those that put the most stages in the side state of their unconditional table.
+
+The paths are chosen so that every cell kind of the netlist lies on at least one of them. The longest sensitised path comes first, then the longest that adds a kind not yet covered (passing over one that would leave fewer kinds coverable in the paths that remain), then the longest to each output not yet reached, then the next longest. A path taken only for its kinds whose side input moves in ngspice past the steadiness band is dropped and the choice is made again, at most twice. The report names every kind left out and why. NAND2xp33 is on no compared path at any flavour and corner, because its one instance feeds OAI21xp5 B, whose side input A1 follows both inputs of the NAND2xp33, so no vector keeps every side input steady. The check also fails unless OpenSTA's report holds exactly the netlist's paths.
 
 OpenSTA times each vector under case analysis of its steady inputs, with `sta_cond_default_arcs_enabled` at 0, and the check reads report_edges of every stage to require that the stage was timed through the one `when` group of its side state. That delay, from the input's 50% to the output's 50%, must lie within 10% of ngspice on every path. OpenSTA 3.1.0 with the variable at 0 also disables OAI21xp5's A1 and A2 arcs, which have no `when` group because they have one side state, and then finds no path through them. The vectors whose path passes there are timed with the variable at 1, under the same check of the arcs, and the report marks them. Beside each vector the report gives the unconditional delay, timed without case analysis.
 
-The figures below come from `python3 -m ugrafit -j 6 design` run on the code of commit c77289b, on the library of the results above (build/reports/paths.md, whose histogram is build/reports/paths.png). Every flavour and corner ran 5 paths, of which 4 were sensitised (the path to gt is not, because a side input of its last stage follows the toggled input), with 14 vectors compared, 90 whole-netlist transients in all of about 4 s each.
+The unconditional delay of every compared vector must be at least ngspice's, because a path timed without case analysis takes the worst state at every stage. A vector whose unconditional delay lies below ngspice fails the check, unless the row ugrafit:unmet:unconditional-pessimism on signoff/pending names its path (as "cin to allset"), which makes it a listed miss that the log and the report print. tests/test_paths.py fails when a miss of the build stands on a path that the row does not name.
 
-| flavour | corner | worst error (%) | least pessimism of the unconditional delay (%) |
-|---|---|---|---|
-| R | tt | -3.77 | -3.14 |
-| R | ss | -5.50 | -4.96 |
-| R | ff | -2.34 | -1.85 |
-| L | tt | -2.97 | -2.62 |
-| L | ss | -4.26 | -4.00 |
-| L | ff | -1.98 | -1.66 |
-| SL | tt | -2.58 | -2.34 |
-| SL | ss | -3.50 | -3.36 |
-| SL | ff | +2.49 | -2.15 |
+The figures below compare the library made with the straight ramp (before: `make characterize design JOBS=8` at 1567eb7, with the earlier path choice) and the library of the results above (after: `make characterize design JOBS=8` at 15b58d2, build/reports/paths.md, whose histogram is build/reports/paths.png). Each flavour and corner compared 14 vectors on 5 paths, 126 in all, from 90 whole-netlist transients.
 
-On the sum-bit paths through an XOR2xp5 the unconditional delay lies 10 to 15% above ngspice and the conditional one within 2.4% (R tt, b[0] falling to sum[2]: 81.25 ps conditional, 93.12 ps unconditional, 83.23 ps in ngspice). The unconditional delay is not pessimistic everywhere, though. On 74 of the 126 compared vectors it lies below ngspice, down to -4.96% (R ss, to cout), because a stage driven by a real gate inside the netlist runs slower than its table, which was made with a straight ramp of the same 10 to 90% slew. A probe during this work (not committed) found OAI21xp5 A2 to Y falling at R tt at 28.60 ps in the netlist, 25.64 ps in its table and 25.60 ps in a run of the cell alone at OpenSTA's slew and load. This stands on signoff/pending as ugrafit:unmet:unconditional-pessimism, and tests/test_paths.py keeps the worst R tt path as a listed miss.
+| flavour | corner | worst error before (%) | worst error after (%) | least pessimism before (%) | least pessimism after (%) | vectors below ngspice after |
+|---|---|---|---|---|---|---|
+| R | tt | -3.89 | +2.19 | -3.23 | +0.20 | 0 |
+| R | ss | -5.28 | +1.64 | -4.71 | -0.27 | 3 |
+| R | ff | -1.24 | +4.86 | -0.52 | -0.37 | 1 |
+| L | tt | -3.15 | +2.69 | -2.66 | -0.15 | 1 |
+| L | ss | -3.70 | +2.75 | -3.40 | +0.38 | 0 |
+| L | ff | +2.83 | +4.61 | -1.25 | -1.44 | 1 |
+| SL | tt | -2.50 | +3.37 | -1.92 | -0.40 | 1 |
+| SL | ss | -2.38 | +4.25 | -2.19 | +0.84 | 0 |
+| SL | ff | +3.72 | +5.84 | -1.45 | -0.98 | 1 |
+
+With the straight ramp the unconditional delay lay below ngspice on 64 of the 126 vectors (.ci/run at 9da4336, the same library code). With the gate edge it lies below on 8 of 126. Five of them are the one-stage path cin to allset through the NAND3xp33, whose single-state table at 20 ps and 2 fF lies 0.15 to 1.44% below ngspice, its own fit error and within B. The other three are b[0] to cout at R ss, 0.15 to 0.27% below. All eight stand on signoff/pending with their figures. The gate edge alone, with the pin capacitance still taken over the whole edge, left 5 vectors below but raised the worst error to +9.03% (R ff, a[1] to gt), because the first stage of that path ran faster in the netlist than in its table (INVx1, 10.62 ps against 11.80 ps), and the input edge study on that library (not committed) put the mean load part at -0.26 to -1.14 ps per flavour and corner. Taking the charge between the slew thresholds brought it to +4.86%.
+
+On the sum-bit paths through an XOR2xp5 the unconditional delay lies up to 4.5% above ngspice and the conditional one within 2.2% (R tt, a[1] falling to sum[3]: 103.64 ps conditional, 106.13 ps unconditional, 101.60 ps in ngspice).
 
 The manifest (reference document on three-corner delay files, section 5.3) records the command line and seed, the commit, the deck hash (the deck templates and the rewritten subcircuits of every written cell), the corner table as it was read, the versions of ngspice, OpenSTA, Yosys and Icarus, the size and sha256 of every file that the characterisation and the flow wrote, every delay file with its flavour, corner, netlist, netlist checksum and Liberty files, and every raised entry. `make test` reads it back with `python3 -m ugrafit.flow.manifest check build/manifest.json`, which fails on a missing or changed file.
 
 ### Flow results
 
-The three netlists are the same 30 cells: AOI22xp33 2, INVx1 5, MAJIxp5 4, NAND2xp33 1, NAND3xp33 1, NOR2xp33 6, OAI21xp5 2 and XOR2xp5 9. INVx8 and the buffers are written in every flavour, so ABC takes none of them. The figures below come from `python3 -m ugrafit -j 6 design` run on the code of commit c77289b, on the library of the results above (build/reports/design.md). Every check passed on all nine delay files, 1404 IOPATH entries in all.
+The three netlists are the same 30 cells: AOI22xp33 2, INVx1 5, MAJIxp5 4, NAND2xp33 1, NAND3xp33 1, NOR2xp33 6, OAI21xp5 2 and XOR2xp5 9. INVx8 and the buffers are written in every flavour, so ABC takes none of them. The figures below come from `make characterize design JOBS=8` run on the code of commit 15b58d2, on the library of the results above (build/reports/design.md). Every check passed on all nine delay files, 1404 IOPATH entries in all.
 
 | flavour | corner | IOPATH entries checked | raised | worst setup path (ps) | Icarus vectors | Icarus transitions compared | worst Icarus difference (ps) |
 |---|---|---|---|---|---|---|---|
-| R | tt | 156 | 8 | 119.03 to sum[3] | 36 | 81 | 0.0010 |
-| R | ss | 156 | 8 | 180.09 to sum[3] | 36 | 81 | 0.0014 |
-| R | ff | 156 | 8 | 85.68 to sum[3] | 36 | 81 | 0.0009 |
-| L | tt | 156 | 8 | 93.39 to sum[3] | 36 | 81 | 0.0012 |
-| L | ss | 156 | 8 | 134.47 to sum[3] | 36 | 81 | 0.0011 |
-| L | ff | 156 | 8 | 70.54 to sum[3] | 36 | 81 | 0.0014 |
-| SL | tt | 156 | 8 | 77.61 to sum[3] | 36 | 81 | 0.0012 |
-| SL | ss | 156 | 8 | 107.73 to sum[3] | 36 | 81 | 0.0012 |
-| SL | ff | 156 | 8 | 60.89 to sum[3] | 36 | 81 | 0.0013 |
+| R | tt | 156 | 8 | 124.12 to sum[3] | 36 | 81 | 0.0012 |
+| R | ss | 156 | 8 | 187.63 to sum[3] | 36 | 81 | 0.0012 |
+| R | ff | 156 | 8 | 89.83 to sum[3] | 36 | 81 | 0.0017 |
+| L | tt | 156 | 8 | 97.10 to sum[3] | 36 | 81 | 0.0011 |
+| L | ss | 156 | 8 | 140.84 to sum[3] | 36 | 81 | 0.0012 |
+| L | ff | 156 | 8 | 73.55 to sum[3] | 36 | 81 | 0.0012 |
+| SL | tt | 156 | 8 | 80.37 to sum[3] | 36 | 81 | 0.0010 |
+| SL | ss | 156 | 8 | 113.08 to sum[3] | 36 | 81 | 0.0011 |
+| SL | ff | 156 | 8 | 63.59 to sum[3] | 36 | 81 | 0.0011 |
 
-Each raised entry is an unconditional XOR2xp5 IOPATH whose rise value OpenSTA had written from the faster input edge.
+Each raised entry is an unconditional XOR2xp5 IOPATH whose rise value OpenSTA had written from the faster input edge. The worst setup paths are 3 to 5% longer than with the straight ramp (R tt 119.03 ps at c77289b), because the gate edge reaches 90% later.
 
 ## Planted faults
 
@@ -278,6 +284,7 @@ Each fault that the statement of work names is a `[[fault]]` entry in signoff/as
 | `python3 -m ugrafit.flow.manifest check build/manifest.json` | reads the manifest back against the files |
 | `python3 -m ugrafit study collect` and `study evaluate` | the form study |
 | `python3 -m ugrafit study share` | the shared-fit study, on the data of `study collect` |
+| `python3 -m ugrafit study waveform [--edge FILE]` | the input edge study on the build's path check, writing the median gate edge to FILE |
 | `make deck-difference` | runs signoff's arcs check on the direct library and writes reports/deck_difference.md |
 | `make report` | draws the histograms from build/reports/heldout.csv and signoff's reference tables (needs matplotlib) |
 | `make bench` | the compact method, direct mode on the kit grid and direct mode on the compact indices, on INVx8, NAND3xp33, AOI22xp33 and XOR2xp5 (R) at three corners in one run, into reports/bench.md |
