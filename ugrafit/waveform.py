@@ -201,12 +201,8 @@ def stage_deck(job, case):
 def run_stage(job):
     """The four runs of one stage alone in this worker: {case: delay ps}, or an answer with the error."""
     try:
-        worker = arcrun.runner()
+        worker, subckts = paths.prepared_worker(job)
         engine = worker.engine
-        engine.load_osdi(job["osdi"])
-        subckts = worker.folder / f"cells_{job['flavour']}.sp"
-        if not subckts.is_file() or subckts.read_text() != job["subckts"]:
-            subckts.write_text(job["subckts"])
         job = {**job, "subckts_path": subckts}
         delays = {}
         for case in CASES:
@@ -239,12 +235,8 @@ def stage_delay(moments, vin, vout, job):
 def run_netlist(job):
     """One whole-netlist run with the waveform of every net, or an answer with the error."""
     try:
-        worker = arcrun.runner()
+        worker, subckts = paths.prepared_worker(job)
         engine = worker.engine
-        engine.load_osdi(job["osdi"])
-        subckts = worker.folder / f"cells_{job['flavour']}.sp"
-        if not subckts.is_file() or subckts.read_text() != job["subckts"]:
-            subckts.write_text(job["subckts"])
         deck = paths.render_deck(job, subckts, job["window"])
         (worker.folder / "path.cir").write_text(deck)
         worker.loaded = None

@@ -909,15 +909,21 @@ def transient(engine, step, stop):
                 raise
 
 
+def prepared_worker(job):
+    """The ngspice worker of this process with the job's OSDI file loaded, and its subcircuits in the worker's folder."""
+    worker = arcrun.runner()
+    worker.engine.load_osdi(job["osdi"])
+    subckts = worker.folder / f"cells_{job['flavour']}.sp"
+    if not subckts.is_file() or subckts.read_text() != job["subckts"]:
+        subckts.write_text(job["subckts"])
+    return worker, subckts
+
+
 def run_job(job):
     """One whole-netlist run in this worker, with a longer window on a waveform that has not settled."""
     try:
-        worker = arcrun.runner()
+        worker, subckts = prepared_worker(job)
         engine = worker.engine
-        engine.load_osdi(job["osdi"])
-        subckts = worker.folder / f"cells_{job['flavour']}.sp"
-        if not subckts.is_file() or subckts.read_text() != job["subckts"]:
-            subckts.write_text(job["subckts"])
         window = job["window"]
         started, cpu = time.perf_counter(), engine.seconds
         for attempt in range(RETRIES + 1):
