@@ -135,7 +135,7 @@ The library's input edge is therefore the median of the 324 edges that a gate dr
 
 ## Results
 
-The library holds all 33 cells (eleven kinds in three flavours) at three corners, made with the gate edge and the pin capacitance between the slew thresholds. The figures below come from `make characterize design JOBS=8`, `make signoff` and `make report`, run on the code of commit 15b58d2; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3663 of its items on the written files. Its whole run ended in SIGNOFF OPEN, every failure being one of the 54 cells and corners of the sequential cells not built yet.
+The library holds all 33 cells (eleven kinds in three flavours) at three corners, made with the gate edge and the pin capacitance between the slew thresholds. The figures below come from `make characterize design JOBS=8`, `make signoff` and `make report`, run on the code of commit 15b58d2; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3663 of its items on the written files. Its whole run ended in SIGNOFF OPEN, every failure being one of the 54 cells and corners of the sequential cells not built yet. The deck difference of reports/deck_difference.md (0.191 B at worst) was measured with the straight ramp at 9c89bdc and has not been measured again with the gate edge.
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state (mean) | left out |
 |---|---|---|---|---|---|---|
@@ -159,13 +159,13 @@ signoff compares the pin capacitance with the whole charge over the swing, Mille
 
 | figure | budget | measured | run |
 |---|---|---|---|
-| fit runs per arc and side state | at most 12 | 13.8 on average (10 mapped, 25 on the own design), on signoff/pending | runs.csv of the run above |
+| fit runs per arc and side state | at most 12 | 13.4 on average (10 mapped, 25 on the own design), on signoff/pending | runs.csv of the run of the results above (15b58d2) |
 | held-out runs per arc and side state | 6 | 6 | the same |
-| transients per point | 1 | 1.06 with every rerun counted (1.086 fit, 1.000 held-out), on signoff/pending | the same |
-| transients per pair, fit and held-out | at most half of 47.1 | 21.0 | the same |
-| direct mode on the kit grid against the compact method, transients | at least 4 times | 4.63 times the compact fit transients, 3.30 times its fit and held-out transients together (the second on signoff/pending) | `make bench JOBS=2` on 2 pinned cores at commit 94f9074, reports/bench.md |
-| characterisation of the 342 pairs | 26 minutes on 2 cores | 534 s, 1.56 s a pair (1176 s and 3.44 s a pair before this method) | .ci/run on a clean clone of commit 9da4336, pinned to 2 cores |
-| CI (.ci/run) | at most 45 minutes on 2 cores | 971 s: characterise 534 s, design 185 s, tests 61 s, signoff 178 s, report 9 s | the same |
+| transients per point | 1 | 1.045 with every rerun counted (1.066 fit, 1.000 held-out), on signoff/pending | the same |
+| transients per pair, fit and held-out | at most half of 47.1 | 20.3 | the same |
+| direct mode on the kit grid against the compact method, transients | at least 4 times | 4.96 times the compact fit transients, 3.47 times its fit and held-out transients together (the second on signoff/pending) | `make bench JOBS=6` on 6 pinned cores at commit 32228b9, while .ci/run used the other two, reports/bench.md |
+| characterisation of the 342 pairs | 26 minutes on 2 cores | 1233 s, 3.61 s a pair, with `make bench` running on the other six cores (534 s with the straight ramp and no other load at 9da4336) | .ci/run on a clean clone of commit b92d59c, pinned to 2 cores, empty HOME |
+| CI (.ci/run) | at most 45 minutes on 2 cores | 2318 s: characterise 1233 s, design 471 s, tests 184 s, manifest 1 s, signoff 399 s, report 22 s | the same |
 
 ## Design flow
 
