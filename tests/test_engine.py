@@ -27,7 +27,7 @@ def run_in_fresh_process(spec, points, folder):
 
 
 def test_input_edges_take_slew_over_the_slew_thresholds(spec):
-    wave = arcrun.ramp_times(spec, 40.0, 100.0)
+    wave = arcrun.input_wave(spec, 40.0, 100.0)
     print("edge points (ps, V):", [(round(t * 1e12, 3), round(v, 4)) for t, v in zip(wave.times, wave.levels)])
     times = np.array(wave.times) * 1e12
     levels = np.array(wave.levels)
@@ -43,7 +43,7 @@ def test_input_edges_take_slew_over_the_slew_thresholds(spec):
 
 
 def test_straight_ramp_takes_a_quarter_more_than_its_slew(spec):
-    wave = arcrun.ramp_times(spec, 40.0, 100.0, shape=edge.RAMP)
+    wave = arcrun.input_wave(spec, 40.0, 100.0, shape=edge.RAMP)
     print("ramp points (ps):", [round(t * 1e12, 3) for t in wave.times])
     assert (wave.times[2] - wave.times[1]) * 1e12 == pytest.approx(40.0 / 0.8)
     assert (wave.times[4] - wave.times[3]) * 1e12 == pytest.approx(40.0 / 0.8)
@@ -201,7 +201,7 @@ def test_window_runs_from_the_edge_crossing_half_its_swing(spec):
     guess = arcrun.Guess(5.0, 100.0)
     assert guess.window(40.0, 10.0) == pytest.approx(10.0 + 1.3 * 70.0)
     assert guess.window(40.0) == pytest.approx(10.0 + 1.3 * 80.0)
-    wave = arcrun.ramp_times(spec, 40.0, 100.0)
+    wave = arcrun.input_wave(spec, 40.0, 100.0)
     shape = edge.load_edge()
     print(f"edge of 40 ps: {wave.span:.3f} ps long, half its swing {wave.middle:.3f} ps in")
     assert wave.middle / wave.span == pytest.approx(shape.time_at(0.5) / shape.times[-1])
@@ -227,7 +227,7 @@ class WaveEngine:
 
 
 def test_pin_capacitance_leaves_out_the_charge_past_the_slew_thresholds(spec):
-    wave = arcrun.ramp_times(spec, 20.0, 100.0)
+    wave = arcrun.input_wave(spec, 20.0, 100.0)
     runner = arcrun.ArcRunner.__new__(arcrun.ArcRunner)
     runner.engine = WaveEngine(spec, wave)
     result, _ = runner.measure(spec, 20.0, 1.0, wave)

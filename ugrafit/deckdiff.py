@@ -70,7 +70,7 @@ def convergence(row, corner_table="corners.toml", catalogue_path="cells.toml"):
     import re
 
     from . import catalogue, corners, measure, setup
-    from .spice.arcrun import ArcRunner, output_direction, ramp_times
+    from .spice.arcrun import ArcRunner, input_wave, output_direction
 
     corner, name = row[0], row[1]
     cell_name, _, kind, arc, edge = name.split("/")[:5]
@@ -86,8 +86,8 @@ def convergence(row, corner_table="corners.toml", catalogue_path="cells.toml"):
     runner.load(spec, slew, load)
     found = []
     for step in STEPS:
-        ramp = ramp_times(spec, slew, 1.0).span
-        wave = ramp_times(spec, slew, 3 * ramp + 40 * (load + 5.0))
+        span = input_wave(spec, slew, 1.0).span
+        wave = input_wave(spec, slew, 3 * span + 40 * (load + 5.0))
         runner.transient(spec, load, wave, step)
         time, vout = runner.engine.vector("time"), runner.engine.vector(spec.output.lower())
         input_edge = "rise" if output_direction(spec, "rise") == edge else "fall"

@@ -96,7 +96,7 @@ def recorded_edge(moments, volts, start, end):
     return [(float(at - start), float(level)) for at, level in zip(times, levels)]
 
 
-def ramp(first, last, slew, figures, edge):
+def library_edge(first, last, slew, figures, edge):
     """PWL of the library's input edge from first to last volts whose slew-threshold time is slew (ps)."""
     lower, upper = figures[f"slew_lower_threshold_pct_{edge}"], figures[f"slew_upper_threshold_pct_{edge}"]
     if last < first:
@@ -185,7 +185,7 @@ def pin_capacitances(library):
 def stage_deck(job, case):
     nets = {"VDD": "vdd", "VSS": "vss"}
     ports = " ".join(nets.get(port, job["pins"].get(port, f"open_{port.lower()}")) for port in job["ports"])
-    wave = job["edge"] if case == "edge" else ramp(job["first"], job["last"], job["circuit_slew"] if case == "slew" else job["sta_slew"],
+    wave = job["edge"] if case == "edge" else library_edge(job["first"], job["last"], job["circuit_slew"] if case == "slew" else job["sta_slew"],
                                                    job["figures"], job["input_edge"])
     if case == "pins":
         load = "\n".join(job["fanout"]) or "* no driven pin"

@@ -115,7 +115,7 @@ class InputWave:
     middle: float  # ps from the start of an edge to its crossing of half the swing
 
 
-def ramp_times(spec, slew, window, shape=None):
+def input_wave(spec, slew, window, shape=None):
     """The input of one run: a rise and a fall of the library's input edge at slew, each followed by window ps."""
     shape = shape or edge.load_edge()
     lead = 2.0
@@ -136,7 +136,7 @@ def render(spec, subckt_path, slew, load):
     sides = "\n".join(f"vside_{pin} {pin} 0 {level * spec.vdd:g}" for pin, level in spec.levels) or "* none"
     nets = {"VDD": "vdd", "VSS": "vss"}
     ports = " ".join(nets.get(port, port) for port in spec.ports)
-    wave = ramp_times(spec, slew, 100.0)
+    wave = input_wave(spec, slew, 100.0)
     ramp = " ".join(f"{time:.6g} {level:g}" for time, level in zip(wave.times, wave.levels))
     return deck_template().format(cell=spec.subckt_name, input=spec.input, output=spec.output, state=spec.state, corner=spec.corner,
                                   models=spec.models, subckt=subckt_path, temperature=spec.temperature, vdd=spec.vdd,
@@ -197,14 +197,14 @@ class ArcRunner:
         step that a correct guess gives. Every transient is counted in the result.
         """
         self.load(spec, slew, load)
-        shape = ramp_times(spec, slew, 0.0)
+        unwindowed = input_wave(spec, slew, 0.0)
         if guess is None:
             window, maximum = 40.0 + 30.0 * (load + 1.0), None
         else:
-            window, maximum = guess.window(shape.span, shape.middle), guess.step()
+            window, maximum = guess.window(unwindowed.span, unwindowed.middle), guess.step()
         runs, retries, refinements = 0, 0, 0
         while True:
-            wave = ramp_times(spec, slew, window)
+            wave = input_wave(spec, slew, window)
             step = maximum if maximum is not None else wave.stop * 1e12 / 400
             self.transient(spec, load, wave, step)
             runs += 1
