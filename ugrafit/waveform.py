@@ -185,8 +185,8 @@ def pin_capacitances(library):
 def stage_deck(job, case):
     nets = {"VDD": "vdd", "VSS": "vss"}
     ports = " ".join(nets.get(port, job["pins"].get(port, f"open_{port.lower()}")) for port in job["ports"])
-    wave = job["edge"] if case == "edge" else library_edge(job["first"], job["last"], job["circuit_slew"] if case == "slew" else job["sta_slew"],
-                                                   job["figures"], job["input_edge"])
+    slew = job["circuit_slew"] if case == "slew" else job["sta_slew"]
+    wave = job["edge"] if case == "edge" else library_edge(job["first"], job["last"], slew, job["figures"], job["input_edge"])
     if case == "pins":
         load = "\n".join(job["fanout"]) or "* no driven pin"
     else:
