@@ -131,7 +131,7 @@ The gap (in-circuit less OpenSTA) splits into a model part (table run less OpenS
 
 The edge part was the larger in 297 of the 317 slower stages. The worst stage was OAI21xp5_ASAP7_75t_R A2 to Y falling at R ss, 5.33 ps (13.1%) above OpenSTA's 40.69 ps. Of that, the recorded edge took +5.64 ps, of which +3.42 ps came from its longer 10 to 90% time and +2.22 ps from its shape, and the driven pins took 0.00 ps. The longer 10 to 90% time is the driving stage's output slew, which its ramp-made table gave too short for the same reason. The written pin capacitance was, if anything, a little large (a mean load part of -0.05 to -0.17 ps).
 
-The library's input edge is therefore the median of the 324 edges that a gate drives in these runs, each normalised to its 10 to 90% time (`study waveform --edge ugrafit/spice/decks/edge.csv`). The same study on the library of the gate edge (not committed) left 109 of 470 stages slower in circuit, the worst by 0.98 ps, and over every stage the edge part came to -0.24 to 0.00 ps on average. Its load part, though, turned to -0.26 to -1.14 ps on average per flavour and corner, because the charge over the whole of the longer edge took in the Miller charge of its tail. The pin capacitance is therefore taken between the slew thresholds (above), which brought the worst path error from +9.03% to +5.84%.
+The library's input edge is therefore the median of the 324 edges that a gate drives in these runs, each normalised to its 10 to 90% time (`study waveform --edge ugrafit/spice/decks/edge.csv`). The same study on the library of the gate edge (not committed) left 109 of 470 stages slower in circuit, the worst by 0.98 ps, and over every stage the edge part came to -0.24 to 0.00 ps on average. Its load part, though, turned to -0.26 to -1.14 ps on average per flavour and corner, because the charge over the whole of the longer edge took in the Miller charge of its tail. The pin capacitance is therefore taken between the slew thresholds (above), which brought the worst path error from +9.03% to +5.84%. On the library of the results below, the study at R tt alone (not committed) found 15 of 52 stages slower in circuit, the worst by 1.03 ps (3.7%, OAI21xp5 A2 to Y), and over every stage a mean load part of -0.36 ps, so the written pin capacitance still loads a little more than the pins do (see also ugrafit:unmet:pin-capacitance-driver on signoff/pending).
 
 ## Results
 
