@@ -70,7 +70,7 @@ The cell catalogue (cells.toml) lists the six cell kinds of the first release (A
 
 Each arc is an input and an output, and its side states are the levels of the other inputs under which the output follows the input. One run of the arc deck (ugrafit/spice/decks/arc.sp) drives the input up and then down, so it measures both output edges at one input slew and one load.
 
-The input edge is the shape of a gate's output, not a straight ramp. Its shape is ugrafit/spice/decks/edge.csv, scaled so that its 10 to 90% time is the index slew S, and a falling edge is its mirror image. Every written Liberty file declares it as the library's normalized_driver_waveform, and signoff/asap7.toml declares it as [models] waveform, so that signoff drives its own runs with the same edge. The edge reaches half its swing 0.381 of its 10 to 90% time after it passes 10%, where a ramp takes 0.5, and its tail from 90% to the rail takes another 0.59 S. The input edge study below chose it.
+The input edge is the shape of a gate's output, not a straight ramp. Its shape is ugrafit/spice/decks/edge.csv, scaled so that its 10 to 90% time is the index slew S, and a falling edge is its mirror image. Every written Liberty file declares it as the library's normalized_driver_waveform, and signoff/asap7.toml declares it as [models] waveform, so that signoff drives its own runs with the same edge. The edge reaches half its swing 0.381 of its 10 to 90% time after it passes 10%, where a ramp takes 0.5, and its tail from 90% to the rail takes another 0.59 S. The input edge study below chose it. The Liberty group takes its template from an lu_table_template whose variables are input_net_transition and normalized_voltage. OpenSTA 3.1.0 warned "table template driver_waveform_template not found" when the template was a normalized_driver_waveform_template group instead, and read the lu_table_template form with no warning, as did Yosys (a probe on INVx1_ASAP7_75t_R's written file, not committed; tests/test_liberty.py reads the form that is written).
 
 The delay is taken from the input's 50% crossing to the output's, and each must cross exactly once. The output slew ends at the one crossing of the threshold that the edge reaches last, and starts at the last crossing of the other threshold before it. A fast input couples into a lightly loaded output ahead of the edge: in a probe of the arc deck (not committed), XOR2xp5_ASAP7_75t_R's B to Y output rose to 78 mV and fell back to -49 mV before its edge at a 2 ps input into 0.25 fF at tt, so its 10% threshold was crossed three times.
 
