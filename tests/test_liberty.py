@@ -528,19 +528,15 @@ def expected_arcs(slew, load):
     return expected
 
 
-def sta_arcs_at(tmp_path, slew, load):
+def one_instance_session(tmp_path, inputs, slew, load, commands):
+    """(status, output) of OpenSTA on the one-instance design with the written library, slew on inputs and load on y."""
     path = written_library(tmp_path)
-    code, output = run_sta(
-        tmp_path,
-        [
-            f"read_liberty {path}",
-            f"read_verilog {NETLIST}",
-            f"link_design {TOP}",
-            f"set_input_transition {slew} [get_ports {{a b c}}]",
-            f"set_load {load} [get_ports y]",
-            "report_dcalc -from u1/A -to u1/Y -digits 6",
-        ],
-    )
+    return run_sta(tmp_path, [f"read_liberty {path}", f"read_verilog {NETLIST}", f"link_design {TOP}",
+                              f"set_input_transition {slew} [get_ports {{{inputs}}}]", f"set_load {load} [get_ports y]", *commands])
+
+
+def sta_arcs_at(tmp_path, slew, load):
+    code, output = one_instance_session(tmp_path, "a b c", slew, load, ["report_dcalc -from u1/A -to u1/Y -digits 6"])
     assert code == 0, output
     assert complaints(output) == [], output
     arcs = dcalc_arcs(output)
@@ -584,19 +580,8 @@ def test_opensta_reports_grid_value(tmp_path):
 
 def slew_violations(tmp_path, slew):
     """The max_slew violators that OpenSTA reports with slew on input a of the one-instance design."""
-    path = written_library(tmp_path)
-    code, output = run_sta(
-        tmp_path,
-        [
-            f"read_liberty {path}",
-            f"read_verilog {NETLIST}",
-            f"link_design {TOP}",
-            f"set_input_transition {slew} [get_ports a]",
-            f"set_load {INDEX_2[0]} [get_ports y]",
-            "report_check_types -max_slew -violators -digits 4",
-            "puts \"checked\"",
-        ],
-    )
+    code, output = one_instance_session(tmp_path, "a", slew, INDEX_2[0],
+                                        ["report_check_types -max_slew -violators -digits 4", "puts \"checked\""])
     assert code == 0 and complaints(output) == [], output
     assert output.rstrip().endswith("checked"), output
     print(f"input slew {slew} ps:\n{output}")
@@ -669,4 +654,14 @@ def test_driver_waveform_without_slews_fails(tmp_path):
         write_file(tmp_path / "x.lib", header, made_up_cell())
     header.driver_slews = (20.0, 5.0)
     with pytest.raises(ValueError, match="not strictly increasing"):
+        write_file(tmp_path / "x.lib", header, made_up_cell())
+
+
+def test_driver_waveform_with_unequal_edge_thresholds_fails(tmp_path):
+    from ugrafit import edge
+    header = made_up_header()
+    header.driver_waveform = edge.load_edge()
+    header.driver_slews = (1.0, 320.0)
+    header.thresholds = {**header.thresholds, "slew_upper_threshold_pct_fall": 80.0}
+    with pytest.raises(ValueError, match="rise and fall slew thresholds must agree"):
         write_file(tmp_path / "x.lib", header, made_up_cell())

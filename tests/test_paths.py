@@ -90,6 +90,9 @@ def test_miss_is_listed_only_where_the_pending_row_names_its_path():
         assert len(problems) == 1 and "a[0]->cout" in problems[0] and "does not name a[0] to cout" in problems[0]
     problems, listed = paths.pessimism_problems(rows, None)
     assert len(problems) == 2 and listed == []
+    # A name inside a longer one lists nothing
+    problems, listed = paths.pessimism_problems(pessimism_rows(("in", "allset", 99.0), ("cin", "all", 99.0)), "cin to allset")
+    assert len(problems) == 2 and listed == []
 
 
 def test_garbled_pending_list_fails(tmp_path):

@@ -191,6 +191,10 @@ def check_header(header):
             raise ValueError(f"library {header.name} {key} {value} is above 100")
     if header.driver_waveform is not None and not (hasattr(header.driver_waveform, "times") and hasattr(header.driver_waveform, "scale")):
         raise ValueError(f"library {header.name} driver waveform {header.driver_waveform!r} is not an edge")
+    if header.driver_waveform is not None and any(
+            header.thresholds[f"slew_{end}_threshold_pct_rise"] != header.thresholds[f"slew_{end}_threshold_pct_fall"]
+            for end in ("lower", "upper")):
+        raise ValueError(f"library {header.name}: one driver waveform serves both edges, so its rise and fall slew thresholds must agree")
 
 
 def check_group(group, cell, output, input_names, indices):
@@ -313,7 +317,10 @@ def write_header(lines, header, max_transition):
 
 
 def write_driver_waveform(lines, header, slews):
-    """The input edge of every run, as the library's default normalized_driver_waveform at each slew of the indices."""
+    """The input edge of every run, as the library's default normalized_driver_waveform at the header's driver slews.
+
+    The time axis follows the rise thresholds, which check_header holds equal to the fall ones.
+    """
     shape = header.driver_waveform
     lower, upper = header.thresholds["slew_lower_threshold_pct_rise"], header.thresholds["slew_upper_threshold_pct_rise"]
     rows = [[time * shape.scale(slew, lower, upper, header.slew_derate) for time in shape.times] for slew in slews]

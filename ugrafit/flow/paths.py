@@ -995,7 +995,8 @@ def pessimism_problems(rows, reason):
     for row in rows:
         if row.get("status") != "compared" or float(row["pessimism_pct"]) >= 0:
             continue
-        if reason is not None and f"{row['start']} to {row['end']}" in reason:
+        named = rf"(?<![\w\[\]]){re.escape(row['start'])} to {re.escape(row['end'])}(?![\w\[])"
+        if reason is not None and re.search(named, reason):
             listed.append(miss_text(row))
         else:
             problems.append(f"{miss_text(row)}, and {PESSIMISM_ROW} on signoff/pending does not name {row['start']} to {row['end']}")

@@ -100,7 +100,7 @@ Every input pin carries max_transition, and the header default_max_transition, b
 
 An arc with more than one side state (AOI22xp33, OAI21xp5's B, XOR2xp5 and MAJIxp5) gets one timing group per state, with `when` and `sdf_cond`, beside its unconditional group. Each entry of the unconditional table is the worst of the states (and, for XOR2xp5's non_unate arcs, of both input edges), taken for delay and for slew separately. The `sdf_cond` is written as `B == 1'b1 && A2 == 1'b0`, the form that Icarus 13 parses.
 
-The pin capacitance is the charge that the input source delivers while the input passes from one slew threshold to the other, over the part of the swing between them (80% of vdd), for rise and fall separately. That charge takes in the Miller charge of the output edge only where the output switches while the input is between its thresholds, so it grows with the input slew and falls with the load. The Liberty value is therefore taken where the design works: at the fit point nearest 20 ps (the input transition of the design's constraints) and 2 fF (a typical net), as the median over the pin's side states. The charge in the tail of the edge, after the driving gate has passed its 90%, loads neither the driver's delay nor its slew. Counted in, it made the written pin capacitance too large inside the adder (the input edge study below), and NAND3xp33_ASAP7_75t_R pin A at tt loaded an INVx1 driver 12.5% more as a capacitor than as the pin itself. tests/test_pin_capacitance.py holds the value to the delay change of an INVx1 driver of the same flavour when the pin is replaced by an equal capacitor, within 10%, on NAND3xp33_ASAP7_75t_R pin A at tt, INVx8_ASAP7_75t_R pin A at tt and MAJIxp5_ASAP7_75t_SL pin B at ss.
+The pin capacitance is the charge that the input source delivers while the input passes from one slew threshold to the other, over the part of the swing between them (80% of vdd), for rise and fall separately. That charge takes in the Miller charge of the output edge only where the output switches while the input is between its thresholds, so it grows with the input slew and falls with the load. The Liberty value is therefore taken where the design works: at the fit point nearest 20 ps (the input transition of the design's constraints) and 2 fF (a typical net), as the median over the pin's side states. The charge in the tail of the edge, after the driving gate has passed its 90%, loads neither the driver's delay nor its slew. Counted in, it made the written pin capacitance too large inside the adder (the input edge study below), and NAND3xp33_ASAP7_75t_R pin A at tt loaded an INVx1 driver 12.5% more as a capacitor than as the pin itself (tests/test_pin_capacitance.py on the build of `make characterize` made on f235d3e with its settling fix, which took the charge over the whole edge). tests/test_pin_capacitance.py holds the value to the delay change of an INVx1 driver of the same flavour when the pin is replaced by an equal capacitor, within 10%, on NAND3xp33_ASAP7_75t_R pin A at tt, INVx8_ASAP7_75t_R pin A at tt and MAJIxp5_ASAP7_75t_SL pin B at ss.
 
 After the tables are fixed, six held-out points of each arc and side state (two cell centres, one in the last interval of each axis, one in the first interval of both axes and one drawn with the seed) are simulated directly, on the indices of the arc's unconditional tables. Both the model and the written table are compared with them. The bound B is 5% of the value or 2 ps, whichever is larger, and a cell whose worst error at a corner is over B is left out of the library at that corner.
 
