@@ -1,10 +1,12 @@
 # Input edge and load study tests
 
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ugrafit import edge as input_edge
 from ugrafit import waveform
 from ugrafit.flow.paths import PathError
 from ugrafit.waveform import StudyError, compared_rows, dominant, pin_capacitances, recorded_edge, split, vector_levels
@@ -186,3 +188,70 @@ def test_garbled_edge_fails():
         waveform.median_edge([])
     with pytest.raises(StudyError, match="fewer than three points"):
         waveform.edge_times([(0.0, 0.0), (1e-12, 0.7)])
+
+
+# Recording behind the committed edge
+
+def record_of(points, number):
+    return {"flavour": "R", "corner": "tt", "vector": f"a[0]=1 b[0]={number % 2}", "instance": f"_{number}_",
+            "input_edge": "rise", "edge": points}
+
+
+def test_committed_edge_is_the_median_of_its_recording():
+    recording = waveform.recording_path(input_edge.EDGE_FILE)
+    table = waveform.read_recording(recording)
+    times, shares = waveform.median_of_times(table)
+    committed = input_edge.load_edge()
+    print(f"{len(table)} recorded edges; median at 50%: {times[shares.index(0.5)]:.5f}, committed {committed.time_at(0.5):.5f}")
+    assert list(committed.shares) == pytest.approx(shares, abs=1e-4)
+    assert list(committed.times) == pytest.approx(times, abs=1e-5)
+
+
+def test_committed_edge_names_its_command_commit_and_library():
+    comment = " ".join(line for line in input_edge.EDGE_FILE.read_text().splitlines() if line.startswith("#"))
+    recording = " ".join(line for line in waveform.recording_path(input_edge.EDGE_FILE).read_text().splitlines()
+                         if line.startswith("#"))
+    print(comment)
+    for text in (comment, recording):
+        assert "python3 -m ugrafit study waveform --edge" in text
+        assert re.search(r"on the code of commit [0-9a-f]{7,}", text) and "uncommitted" not in text
+        assert re.search(r"library and path check of the build made at commit [0-9a-f]{7,}|library of the build made at "
+                         r"commit [0-9a-f]{7,}", text)
+
+
+def test_recording_reads_back_as_written(tmp_path):
+    edges = [rc_edge(5e-12), rc_edge(8e-12), edge_of(lambda moments: np.clip((moments - 50e-12) / 50e-12, 0, 1) * 0.7)]
+    path = tmp_path / "edge_recording.csv"
+    waveform.write_recording(path, [record_of(points, number) for number, points in enumerate(edges)], ["made by a test"])
+    table = waveform.read_recording(path)
+    print(f"{len(table)} rows, first {table[0]}")
+    assert len(table) == 3
+    assert table[0] == pytest.approx(waveform.edge_times(edges[0]), abs=1e-5)
+    direct = waveform.median_edge(edges)
+    recorded = waveform.median_of_times(table)
+    assert recorded[0] == pytest.approx(direct[0], abs=1e-4) and recorded[1] == direct[1]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:1], "holds no edge"),
+    (lambda lines: [lines[0].replace("0.98", "0.99")] + lines[1:], "has no header"),
+    (lambda lines: lines[:1] + [lines[1] + ",1.2"], "fields, not"),
+    (lambda lines: lines[:1] + [lines[1].replace(lines[1].split(",")[7], "x")], "is not a number"),
+    (lambda lines: lines[:1] + [",".join(lines[1].split(",")[:5] + lines[1].split(",")[5:][::-1])], "do not rise"),
+    (lambda lines: lines[:1] + [",".join(lines[1].split(",")[:5] + [f"{float(cell) * 1.1:.5f}" for cell in lines[1].split(",")[5:]])],
+     "not normalised"),
+])
+def test_garbled_recording_fails(tmp_path, change, message):
+    path = tmp_path / "edge_recording.csv"
+    waveform.write_recording(path, [record_of(rc_edge(5e-12), 0)], ["made by a test"])
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(StudyError, match=message):
+        waveform.read_recording(path)
+
+
+def test_missing_recording_fails(tmp_path):
+    with pytest.raises(StudyError, match="does not exist"):
+        waveform.read_recording(tmp_path / "edge_recording.csv")
+    with pytest.raises(StudyError, match="no recorded edge"):
+        waveform.median_of_times([])

@@ -1,6 +1,7 @@
 # Input edge and load study
 
 import csv
+import json
 import math
 import re
 import statistics
@@ -138,14 +139,20 @@ def edge_times(points):
 
 
 def median_edge(edges):
-    """(times, shares) of the median of normalised edges, from share 0 at time 0 to share 1.
+    """(times, shares) of the median of recorded edges, from share 0 at time 0 to share 1."""
+    if not edges:
+        raise StudyError("no recorded edge to take the median of")
+    return median_of_times([edge_times(points) for points in edges])
+
+
+def median_of_times(table):
+    """(times, shares) of the median of normalised edges, each a row of its times at SHARES.
 
     The ends are extended along the slope of the two outermost levels, because a gate's edge only nears its rails.
     """
-    if not edges:
+    if len(table) == 0:
         raise StudyError("no recorded edge to take the median of")
-    table = np.array([edge_times(points) for points in edges])
-    middle = np.maximum.accumulate(np.median(table, axis=0))
+    middle = np.maximum.accumulate(np.median(np.asarray(table, float), axis=0))
     start = middle[0] - (middle[1] - middle[0]) * SHARES[0] / (SHARES[1] - SHARES[0])
     end = middle[-1] + (middle[-1] - middle[-2]) * (1 - SHARES[-1]) / (SHARES[-1] - SHARES[-2])
     times = [0.0] + [float(value - start) for value in middle] + [float(end - start)]
@@ -154,12 +161,72 @@ def median_edge(edges):
     return [time / ten_ninety for time in times], shares
 
 
+# Recording of the gate edges
+
+RECORDING_FIELDS = ("flavour", "corner", "vector", "instance", "net_edge")
+RECORDING_FILE = "edge_recording.csv"
+
+
+def recording_path(edge_file):
+    """The recording that an edge file is made from, beside it."""
+    return Path(edge_file).with_name(RECORDING_FILE)
+
+
+def write_recording(path, records, comment):
+    """Write every gate edge of the records, normalised, one row each at SHARES."""
+    lines = [f"# {line}" for line in comment]
+    lines.append(",".join(RECORDING_FIELDS + tuple(f"{share:g}" for share in SHARES)))
+    for record in records:
+        times = edge_times(record["edge"])
+        lines.append(",".join([record["flavour"], record["corner"], record["vector"].replace(" ", "/"), record["instance"],
+                               record["input_edge"]] + [f"{time:.5f}" for time in times]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_recording(path):
+    """The rows of times at SHARES of a recording file, failing on a missing file or any garbled row."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"edge recording {path} does not exist")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    header = tuple(RECORDING_FIELDS + tuple(f"{share:g}" for share in SHARES))
+    if not lines or tuple(cell.strip() for cell in lines[0].split(",")) != header:
+        raise StudyError(f"edge recording {path} has no header {','.join(header)}")
+    table = []
+    for number, line in enumerate(lines[1:], 2):
+        cells = line.split(",")
+        if len(cells) != len(header):
+            raise StudyError(f"edge recording {path} row {number}: {len(cells)} fields, not {len(header)}")
+        try:
+            times = [float(cell) for cell in cells[len(RECORDING_FIELDS):]]
+        except ValueError:
+            raise StudyError(f"edge recording {path} row {number}: a time is not a number") from None
+        if not all(math.isfinite(time) for time in times) or any(later < earlier for earlier, later in zip(times, times[1:])):
+            raise StudyError(f"edge recording {path} row {number}: times do not rise through the shares")
+        if abs(times[SHARES.index(0.1)]) > 1e-4 or abs(times[SHARES.index(0.9)] - 1) > 1e-4:
+            raise StudyError(f"edge recording {path} row {number}: not normalised to 0 at 10% and 1 at 90%")
+        table.append(times)
+    if not table:
+        raise StudyError(f"edge recording {path} holds no edge")
+    return table
+
+
 def edge_text():
     shape = input_edge.load_edge()
     if shape == input_edge.RAMP:
         return "a straight ramp"
     half = shape.time_at(0.5) - shape.time_at(0.1)
     return f"from 10% to 50% of the swing in {half:.3f} of its 10 to 90% time (a straight ramp takes 0.5)"
+
+
+def built_by(build):
+    """The command and commit that made a build, from its manifest."""
+    path = Path(build) / "manifest.json"
+    try:
+        manifest = json.loads(path.read_text())
+        return f"the build made at commit {manifest['commit']} (its design step ran `ugrafit {' '.join(manifest['command'][1:])}`)"
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise StudyError(f"{path} names no command and commit of the build: {error}") from None
 
 
 # Liberty pin capacitance
@@ -428,15 +495,23 @@ def study(build, folder, report, csv_path, scope, workers, edge_file=None, log=p
     pool.close()
     pool.join()
 
-    # Take the median edge of the gates' outputs
-    edges = [record["edge"] for record in records if record["from_gate"]]
-    times, shares = median_edge(edges)
+    # Record the gates' output edges and take their median from the recording
+    gates = [record for record in records if record["from_gate"]]
     if edge_file:
+        recording = recording_path(edge_file)
+        library = built_by(build)
+        write_recording(recording, gates, [
+            "Gate output edges recorded in the path check's netlists, each normalised to its 10 to 90% time from its 10% crossing",
+            f"Recorded by python3 -m ugrafit study waveform --edge {edge_file} on the code of commit {describe()}",
+            f"from the runs of the library and path check of {library}"])
+        times, shares = median_of_times(read_recording(recording))
         input_edge.write_edge(edge_file, times, shares, [
             "Input edge of every deck and of the Liberty's normalized_driver_waveform: time in units of the 10 to 90% time, share of the swing",
-            f"Generated by python3 -m ugrafit study waveform --edge, the median of {len(edges)} gate output edges recorded in the path",
-            f"check's netlists, at commit {describe()}"])
-        log(f"waveform: wrote the median of {len(edges)} edges to {edge_file}")
+            f"Generated by python3 -m ugrafit study waveform --edge {edge_file}, the median of the {len(gates)} gate output edges",
+            f"of {RECORDING_FILE} beside it, recorded on the code of commit {describe()} from the runs of the library of {library}"])
+        log(f"waveform: wrote {len(gates)} edges to {recording} and their median to {edge_file}")
+    else:
+        times, shares = median_edge([record["edge"] for record in gates])
 
     every = []
     for record in records:
@@ -444,7 +519,7 @@ def study(build, folder, report, csv_path, scope, workers, edge_file=None, log=p
         every.append({**record, "gap": gap, "parts": parts, "runs": answers[record["name"]]})
     rows = [row for row in every if row["gap"] > 0]
     write_csv(csv_path, every)
-    write_report(report, every, rows, scope, workers, time.perf_counter() - started, (times, shares, len(edges)))
+    write_report(report, every, rows, scope, workers, time.perf_counter() - started, (times, shares, len(gates)))
     log(f"waveform: wrote {report} and {csv_path}")
     return records, rows
 
