@@ -70,7 +70,7 @@ The cell catalogue (cells.toml) lists the six cell kinds of the first release (A
 
 Each arc is an input and an output, and its side states are the levels of the other inputs under which the output follows the input. One run of the arc deck (ugrafit/spice/decks/arc.sp) drives the input up and then down, so it measures both output edges at one input slew and one load.
 
-The input edge is the shape of a gate's output, not a straight ramp. Its shape is ugrafit/spice/decks/edge.csv, scaled so that its 10 to 90% time is the index slew S, and a falling edge is its mirror image. Every written Liberty file declares it as the library's normalized_driver_waveform, and signoff/asap7.toml declares it as [models] waveform, so that signoff drives its own runs with the same edge. The edge reaches half its swing 0.381 of its 10 to 90% time after it passes 10%, where a ramp takes 0.5, and its tail from 90% to the rail takes another 0.59 S. The input edge study below chose it. The Liberty group takes its template from an lu_table_template whose variables are input_net_transition and normalized_voltage. OpenSTA 3.1.0 warned "table template driver_waveform_template not found" when the template was a normalized_driver_waveform_template group instead, and read the lu_table_template form with no warning, as did Yosys (a probe on INVx1_ASAP7_75t_R's written file, not committed; tests/test_liberty.py reads the form that is written).
+The input edge is the shape of a gate's output, not a straight ramp. Its shape is ugrafit/spice/decks/edge.csv, scaled so that its 10 to 90% time is the index slew S, and a falling edge is its mirror image. Every written Liberty file declares it as the library's normalized_driver_waveform, and signoff/asap7.toml declares it as [models] waveform, so that signoff drives its own runs with the same edge. The edge reaches half its swing 0.388 of its 10 to 90% time after it passes 10%, where a ramp takes 0.5, and its tail from 90% to the rail takes another 0.61 S. The input edge study below chose it, and ugrafit/spice/decks/edge_recording.csv holds the recorded edges that it is the median of. The Liberty group takes its template from an lu_table_template whose variables are input_net_transition and normalized_voltage. OpenSTA 3.1.0 warned "table template driver_waveform_template not found" when the template was a normalized_driver_waveform_template group instead, and read the lu_table_template form with no warning, as did Yosys (a probe on INVx1_ASAP7_75t_R's written file, not committed; tests/test_liberty.py reads the form that is written).
 
 The delay is taken from the input's 50% crossing to the output's, and each must cross exactly once. The output slew ends at the one crossing of the threshold that the edge reaches last, and starts at the last crossing of the other threshold before it. A fast input couples into a lightly loaded output ahead of the edge: in a probe of the arc deck (not committed), XOR2xp5_ASAP7_75t_R's B to Y output rose to 78 mV and fell back to -49 mV before its edge at a 2 ps input into 0.25 fF at tt, so its 10% threshold was crossed three times.
 
@@ -131,7 +131,7 @@ The gap (in-circuit less OpenSTA) splits into a model part (table run less OpenS
 
 The edge part was the larger in 297 of the 317 slower stages. The worst stage was OAI21xp5_ASAP7_75t_R A2 to Y falling at R ss, 5.33 ps (13.1%) above OpenSTA's 40.69 ps. Of that, the recorded edge took +5.64 ps, of which +3.42 ps came from its longer 10 to 90% time and +2.22 ps from its shape, and the driven pins took 0.00 ps. The longer 10 to 90% time is the driving stage's output slew, which its ramp-made table gave too short for the same reason. The written pin capacitance was, if anything, a little large (a mean load part of -0.05 to -0.17 ps).
 
-The library's input edge is therefore the median of the 324 edges that a gate drives in these runs, each normalised to its 10 to 90% time (`study waveform --edge ugrafit/spice/decks/edge.csv`). The same study on the library of the gate edge (not committed) left 109 of 470 stages slower in circuit, the worst by 0.98 ps, and over every stage the edge part came to -0.24 to 0.00 ps on average. Its load part, though, turned to -0.26 to -1.14 ps on average per flavour and corner, because the charge over the whole of the longer edge took in the Miller charge of its tail. The pin capacitance is therefore taken between the slew thresholds (above), which brought the worst path error from +9.03% to +5.84%. On the library of the results below, the study at R tt alone (not committed) found 15 of 52 stages slower in circuit, the worst by 1.03 ps (3.7%, OAI21xp5 A2 to Y), and over every stage a mean load part of -0.36 ps, so the written pin capacitance still loads a little more than the pins do (see also ugrafit:unmet:pin-capacitance-driver on signoff/pending).
+The library's input edge is therefore the median of the edges that a gate drives in these runs, each normalised to its 10 to 90% time. The first edge, the median of 324 such edges recorded at 280c5ee, could not be made again, because the code of that commit could not run. The edge of edge.csv is the median of a fresh recording, made by `python3 -m ugrafit study waveform --edge ugrafit/spice/decks/edge.csv` on the code of commit 62fb2ed from the path check runs of the build of 0c351ac (`make characterize design`), which drove its inputs with the first edge. The study writes every recorded edge, normalised, to edge_recording.csv beside edge.csv (343 edges) and takes edge.csv as their median, and tests/test_waveform.py holds edge.csv to the median of the committed recording. No point of the fresh edge lies more than 0.014 of its 10 to 90% time from the first. The same study on the library of the gate edge (not committed) left 109 of 470 stages slower in circuit, the worst by 0.98 ps, and over every stage the edge part came to -0.24 to 0.00 ps on average. Its load part, though, turned to -0.26 to -1.14 ps on average per flavour and corner, because the charge over the whole of the longer edge took in the Miller charge of its tail. The pin capacitance is therefore taken between the slew thresholds (above), which brought the worst path error from +9.03% to +5.84%. On the library of the results below, the study at R tt alone (not committed) found 15 of 52 stages slower in circuit, the worst by 1.03 ps (3.7%, OAI21xp5 A2 to Y), and over every stage a mean load part of -0.36 ps, so the written pin capacitance still loads a little more than the pins do (see also ugrafit:unmet:pin-capacitance-driver on signoff/pending).
 
 ## Results
 
