@@ -114,6 +114,45 @@ def template_texts(path):
     return {name: block for block, name in blocks}
 
 
+def slew_limit_problems(path):
+    """Where the header default_max_transition, an input pin's max_transition and the last slew index points disagree."""
+    library = mapping._read_library(path)
+    defaults = [statement.value for statement in library.header if statement.keyword == "default_max_transition"]
+    if len(defaults) != 1:
+        return [f"{path} holds {len(defaults)} default_max_transition statements"]
+    default = float(defaults[0])
+    templates = {template.arguments[0]: template for template in library.templates}
+
+    # Compare every input pin and the end of every table's slew index with the default
+    problems, pins, tables = [], 0, 0
+    for cell in library.cells:
+        for pin in (statement for statement in cell.body if statement.keyword == "pin" and statement.is_group):
+            where = f"{cell.arguments[0]}/{pin.arguments[0]}"
+            if mapping._attribute(pin, "direction") == "input":
+                pins += 1
+                limit = mapping._attribute(pin, "max_transition")
+                if limit is None:
+                    problems.append(f"input pin {where} has no single max_transition")
+                elif float(limit) != default:
+                    problems.append(f"input pin {where} has max_transition {limit} against default {defaults[0]}")
+            for timing in (statement for statement in pin.body if statement.keyword == "timing" and statement.is_group):
+                for table in (statement for statement in timing.body if statement.is_group):
+                    tables += 1
+                    own = [statement for statement in table.body if statement.keyword == "index_1"]
+                    template = templates.get(table.arguments[0] if table.arguments else None)
+                    index = own or ([statement for statement in template.body if statement.keyword == "index_1"] if template else [])
+                    if len(index) != 1:
+                        problems.append(f"{table.keyword} of {where} has no single index_1")
+                        continue
+                    last = index[0].arguments[0].split(",")[-1].strip()
+                    if float(last) != default:
+                        problems.append(f"{table.keyword} of {where} ends its slew index at {last} against default {defaults[0]}")
+    if not pins or not tables:
+        problems.append(f"{path} holds {pins} input pins and {tables} tables")
+    print(f"{path.name}: default_max_transition {defaults[0]}, {pins} input pins, {tables} tables, {len(problems)} problems")
+    return problems
+
+
 # Written cells
 
 def touch(root, corner, *cells):
@@ -245,6 +284,72 @@ def test_merge_allows_other_names_and_comments(tmp_path):
     edited.write_text(text.replace("library (made_up_buf)", "library (another_name)").replace("made-up buffer", "other text"))
     merge_libraries([CASES / "inv.lib", edited], tmp_path / "merged.lib", "merged")
     assert "other text" not in (tmp_path / "merged.lib").read_text()
+
+
+SLEW_CASES = (CASES / "max_transition_50.lib", CASES / "max_transition_80.lib")
+
+
+def test_slew_cases_keep_their_limits_at_the_last_slew():
+    assert [slew_limit_problems(path) for path in SLEW_CASES] == [[], []]
+
+
+@pytest.mark.parametrize(
+    "old, new, problem",
+    [
+        ("      max_transition : 80;\n", "      max_transition : 80.01;\n", "input pin MADEUP_BUFx4/A has max_transition 80.01 against default 80"),
+        ("      max_transition : 80;\n", "      max_transition : 79.99;\n", "input pin MADEUP_BUFx4/A has max_transition 79.99 against default 80"),
+        ("      max_transition : 80;\n", "", "input pin MADEUP_BUFx4/A has no single max_transition"),
+        ('    index_1 ("5, 80");', '    index_1 ("5, 80.01");', "cell_rise of MADEUP_BUFx4/Y ends its slew index at 80.01 against default 80"),
+        ("  default_max_transition : 80;\n", "", "holds 0 default_max_transition statements"),
+    ],
+    ids=["pin above", "pin below", "pin without limit", "index past", "no default"],
+)
+def test_slew_limit_check_finds_a_disagreement(tmp_path, old, new, problem):
+    text = SLEW_CASES[1].read_text()
+    assert old in text
+    edited = tmp_path / "max_transition_edited.lib"
+    edited.write_text(text.replace(old, new, 1))
+    problems = slew_limit_problems(edited)
+    assert problems and problem in problems[0], problems
+
+
+@pytest.mark.parametrize("order", ["50 first", "80 first"])
+def test_merge_refuses_unequal_max_transition(tmp_path, order):
+    paths = list(SLEW_CASES) if order == "50 first" else list(reversed(SLEW_CASES))
+    first, other = (50, 80) if order == "50 first" else (80, 50)
+    message = (f"header of {paths[1]} differs from that of {paths[0]}: "
+               f"'default_max_transition : {other};' against 'default_max_transition : {first};'")
+    with pytest.raises(MappingError, match=re.escape(message)) as error:
+        merge_libraries(paths, tmp_path / "merged.lib", "merged")
+    print(f"{order}: {error.value}")
+    assert not (tmp_path / "merged.lib").exists()
+
+
+@pytest.mark.parametrize("value, merges", [("50", True), ("50.01", False), ("49.99", False)])
+def test_merge_needs_equal_max_transition(tmp_path, value, merges):
+    # Edit the header line alone, which leaves the cell's own pin limit at 80
+    text = SLEW_CASES[1].read_text()
+    edited = tmp_path / "max_transition_edited.lib"
+    edited.write_text(text.replace("  default_max_transition : 80;\n", f"  default_max_transition : {value};\n", 1))
+    assert edited.read_text() != text
+    for paths in ([SLEW_CASES[0], edited], [edited, SLEW_CASES[0]]):
+        if merges:
+            merge_libraries(paths, tmp_path / "merged.lib", "merged")
+            continue
+        with pytest.raises(MappingError, match=re.escape(f"'default_max_transition : {value};'")) as error:
+            merge_libraries(paths, tmp_path / "merged.lib", "merged")
+        print(f"default_max_transition {value} against 50: {error.value}")
+
+
+def test_merge_refuses_a_header_without_max_transition(tmp_path):
+    text = SLEW_CASES[0].read_text()
+    edited = tmp_path / "max_transition_absent.lib"
+    edited.write_text(text.replace("  default_max_transition : 50;\n", "", 1))
+    assert edited.read_text() != text
+    for paths in ([SLEW_CASES[0], edited], [edited, SLEW_CASES[0]]):
+        with pytest.raises(MappingError, match="header of .* differs") as error:
+            merge_libraries(paths, tmp_path / "merged.lib", "merged")
+        print(f"no default_max_transition: {error.value}")
 
 
 def test_merge_refuses_bad_arguments(tmp_path):
@@ -479,6 +584,16 @@ def test_merge_of_written_files(tmp_path):
     output = result.stdout + result.stderr
     print(f"Yosys read: status {result.returncode}, complaints {complaints(output)}")
     assert result.returncode == 0 and complaints(output) == [], output
+
+
+@pytest.mark.parametrize("flavour", ["R", "L", "SL"])
+def test_merged_written_files_keep_one_max_transition(tmp_path, flavour):
+    cells = flavour_cells(flavour)
+    for corner in corners():
+        files = needed([BUILD / "lib" / corner / f"{cell}.lib" for cell in cells])
+        path = tmp_path / f"ugrafit_{flavour}_{corner}.lib"
+        merge_libraries(files, path, f"ugrafit_{flavour}_{corner}")
+        assert slew_limit_problems(path) == []
 
 
 def test_written_files_of_two_corners_do_not_merge(tmp_path):
