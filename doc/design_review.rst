@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work, against the statement of work, by reading alone. Each
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
-second review of the plan added cases S1 to S3, the review of the design flow added D1 to D5, and later
-work that changed the plan added C1 to C22.
+second review of the plan added cases S1 to S3, the review of the design flow added D1 to D5, later
+work that changed the plan added C1 to C23, and the review of the in-circuit pessimism change added R1
+to R5.
 
 .. list-table::
    :header-rows: 1
@@ -257,9 +258,11 @@ work that changed the plan added C1 to C22.
      - Found by the input edge study (C18), which moved every run to a gate's edge. With the library of the
        one-transient method (.ci/run at 9da4336) it had been 64 of 126 vectors, down to -4.71%. The path
        check now fails any vector whose unconditional delay lies below ngspice unless the pending row of
-       the property names its path. The figures after the change are in the user guide (Timed paths).
-     - tests/test_paths.py (a vector 0.001% below fails, a miss on a path that the row does not name
-       fails, every miss of the build is named, the worst R tt path as an ordinary test).
+       the property lists its path at its flavour and corner with a figure that the vector does not go
+       below (R1). The figures after the change are in the user guide (Timed paths).
+     - tests/test_paths.py (a vector 0.001% below fails, a miss not listed at its path, flavour and corner
+       or past its listed figure fails, a miss that rounds to -0.000% fails, every miss of the build is
+       listed, the worst R tt path as an ordinary test).
    * - C15
      - Each point took a coarse scout transient before its measured one, 2.15 transients a point and
        66.7 a pair with the held-out runs. A probe before this change (not committed) that guessed the
@@ -382,3 +385,46 @@ work that changed the plan added C1 to C22.
      - medium
      - The mapping cells come in pairs: NAND2xp33 and NOR2xp33, BUFx2 and BUFx3, INVx1 beside INVx8.
      - tests/test_mapping.py (the adder maps with each mapping cell left out in turn).
+   * - R1
+     - A listed pessimism miss matched its path by name alone: fed b[0] to cout at -10% at R tt and at SL
+       ff, and cin to allset at -20% at R tt, with the committed row, the check returned no problem and
+       listed all three.
+     - high
+     - The row lists each miss as its path, flavour and corner with its least pessimism, and a miss passes
+       only where its place is listed and it does not go below the listed figure. The row is parsed
+       strictly before any run.
+     - tests/test_paths.py (the three made-up misses fail, a miss just past its figure fails and one just
+       within is listed, a corner not listed fails, a garbled row stops the check).
+   * - R2
+     - The pessimism was judged after rounding to three decimals, so 99.9996 ps against 100 ps read -0.000%
+       and passed.
+     - low
+     - The check judges the unrounded delays.
+     - tests/test_paths.py (that case fails when it is not listed).
+   * - R3
+     - The pin capacitance second opinion could not fail in two places: on INVx8_ASAP7_75t_R A and
+       MAJIxp5_ASAP7_75t_SL B the whole case was a strict xfail that asserted the rise first, so a doubled
+       fall capacitance counted as the expected failure, and the swapped-edge test ended in a statement
+       that always held.
+     - medium
+     - Each edge is its own case, and each listed edge is also held to the excess that the pending row
+       gives for it, so a doubled capacitance fails outright. No written pin has rise and fall values more
+       than 20% apart (15.7% at most, NAND3xp33_ASAP7_75t_R A at ff), so the swapped-edge test is a plain
+       skip with that reason.
+     - tests/test_pin_capacitance.py (the fall cases of both pins miss and are listed with their figures; a
+       planted doubled fall capacitance on NAND3xp33 A fails and is not counted as a listed miss).
+   * - R4
+     - The input edge could not be rebuilt: edge.csv named a commit with uncommitted changes whose study
+       could not run.
+     - medium
+     - ``study waveform --edge`` writes every recorded gate edge, normalised, to edge_recording.csv and takes
+       edge.csv as their median. Both were recorded afresh on the code of commit 62fb2ed, and their headers
+       name the command, that commit and the build whose runs were recorded.
+     - tests/test_waveform.py (edge.csv is the median of the committed recording; garbled recordings fail).
+   * - R5
+     - A cell kind on no compared path passed unlisted.
+     - medium
+     - An uncovered kind fails the path check unless the row ugrafit:unmet:path-coverage lists it at its
+       flavour and corner. NAND2xp33 is listed at all nine.
+     - tests/test_paths.py (listed, unlisted and listed at another corner; every uncovered kind of the build
+       is listed).

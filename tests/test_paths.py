@@ -1,4 +1,4 @@
-# Timed paths: selection, sensitisation, OpenSTA arcs and the comparison with ngspice
+# Timed paths: selection, OpenSTA arcs and the comparison with ngspice
 
 import csv
 import dataclasses
@@ -6,43 +6,24 @@ import os
 import re
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from test_build_outputs import bilinear, liberty_table, numbers, one, read_liberty
-from ugrafit import catalogue, corners, edge, setup
-from ugrafit.errors import MeasureError, UgrafitError
-from ugrafit.flow import paths
+from test_sensitise import CASES, CATALOGUE, tiny, tiny_path, tiny_vector
+from ugrafit import corners, setup
+from ugrafit.errors import UgrafitError
+from ugrafit.flow import paths, sensitise
+from ugrafit.flow.sensitise import PathError
 from ugrafit.spice import arcrun
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = Path(os.environ.get("UGRAFIT_BUILD", ROOT / "build"))
-CASES = ROOT / "tests" / "cases" / "paths"
-CATALOGUE = catalogue.load_catalogue(ROOT / "cells.toml")
-VDD = 0.7
-FIGURES = {**{f"{kind}_threshold_pct_{edge}": 50.0 for kind in ("input", "output") for edge in ("rise", "fall")},
-           **{f"slew_lower_threshold_pct_{edge}": 10.0 for edge in ("rise", "fall")},
-           **{f"slew_upper_threshold_pct_{edge}": 90.0 for edge in ("rise", "fall")}, "slew_derate_from_library": 1.0}
 
 
 def needed(path):
     if not path.exists():
         pytest.fail(f"{path} is missing; run 'make' (ugrafit characterize and ugrafit design) before these tests", pytrace=False)
     return path
-
-
-def tiny():
-    return paths.Design(CASES / "tiny.v", "tiny", CATALOGUE)
-
-
-def tiny_path():
-    found = paths.read_paths(CASES / "tiny_setup.rpt")
-    return next(timed for timed in found if timed.end == "y")
-
-
-def tiny_vector(levels=(("b", 1), ("c", 1))):
-    design, timed = tiny(), tiny_path()
-    return paths.Vector("a", tuple(levels), paths.sensitisation(design, timed, levels))
 
 
 # Comparison with made-up figures
@@ -58,66 +39,6 @@ def test_error_just_within_and_just_past_the_bound(sign):
     assert "+10.01%" in problems[0] or "-10.01%" in problems[0]
 
 
-def pessimism_rows(*cases):
-    return [{"flavour": "R", "corner": "tt", "path": 1, "start": start, "end": end, "vector": "b=0", "status": "compared",
-             "sta_unconditional_ps": f"{unconditional:.4f}", "ngspice_ps": "100.0000", "pessimism_pct": f"{unconditional - 100.0:.3f}"}
-            for start, end, unconditional in cases]
-
-
-def test_pessimism_misses_in_both_orders():
-    _, pessimism, problems = paths.compare(100.0, 99.9, 100.0)
-    print(f"unconditional 99.9 ps against ngspice 100 ps: {pessimism:+.2f}%, {problems}")
-    assert pessimism == pytest.approx(-0.1)
-    rows = pessimism_rows(("a[0]", "cout", 99.9), ("a[0]", "cout", 100.0))
-    for ordered in (rows, rows[::-1]):
-        misses = paths.pessimism_misses(ordered)
-        assert len(misses) == 1 and "unconditional 99.90 ps below ngspice 100.00 ps (-0.10%)" in misses[0]
-
-
-@pytest.mark.parametrize("unconditional, failing", [(100.0, False), (99.999, True)])
-def test_unconditional_delay_just_below_ngspice_fails(unconditional, failing):
-    problems, listed = paths.pessimism_problems(pessimism_rows(("cin", "allset", unconditional)), None)
-    print(f"unconditional {unconditional} ps against ngspice 100 ps: {problems}")
-    assert bool(problems) == failing and listed == []
-
-
-def test_miss_is_listed_only_where_the_pending_row_names_its_path():
-    rows = pessimism_rows(("cin", "allset", 99.0), ("a[0]", "cout", 99.5), ("b[1]", "gt", 101.0))
-    for ordered in (rows, rows[::-1]):
-        problems, listed = paths.pessimism_problems(ordered, "4 vectors on cin to allset, down to -1.44%")
-        print(f"listed {listed}, problems {problems}")
-        assert len(listed) == 1 and "cin->allset" in listed[0]
-        assert len(problems) == 1 and "a[0]->cout" in problems[0] and "does not name a[0] to cout" in problems[0]
-    problems, listed = paths.pessimism_problems(rows, None)
-    assert len(problems) == 2 and listed == []
-    # A name inside a longer one lists nothing
-    problems, listed = paths.pessimism_problems(pessimism_rows(("in", "allset", 99.0), ("cin", "all", 99.0)), "cin to allset")
-    assert len(problems) == 2 and listed == []
-
-
-def test_garbled_pending_list_fails(tmp_path):
-    garbled = tmp_path / "pending"
-    garbled.write_bytes(b"ugrafit:unmet:unconditional-pessimism \xff below\n")
-    with pytest.raises(paths.PathError, match="not UTF-8"):
-        paths.pessimism_row(garbled)
-    with pytest.raises(paths.PathError, match="does not exist"):
-        paths.pessimism_row(tmp_path / "nowhere")
-    listed = tmp_path / "listed"
-    listed.write_text("ugrafit:unmet:unconditional-pessimism   1 vector on cin to allset, -0.2%\n")
-    assert paths.pessimism_row(listed) == "1 vector on cin to allset, -0.2%"
-
-
-def test_every_miss_of_the_build_is_named_on_the_pending_list():
-    report = needed(BUILD / "reports" / "paths.csv")
-    with report.open(newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    problems, listed = paths.pessimism_problems(rows, paths.pessimism_row())
-    print(f"{len(listed)} listed misses, {len(problems)} unlisted")
-    for line in listed + problems:
-        print(f"  {line}")
-    assert problems == []
-
-
 @pytest.mark.parametrize("values, worst", [((-3.0, 5.0), 5.0), ((5.0, -3.0), 5.0), ((-7.0, 5.0), -7.0), ((5.0, -7.0), -7.0)])
 def test_worst_error_of_unequal_rows(values, worst):
     rows = [{"status": "compared", "error_pct": f"{value:.3f}"} for value in values]
@@ -130,7 +51,7 @@ def test_worst_error_of_unequal_rows(values, worst):
 @pytest.mark.parametrize("figures", [(float("nan"), 100.0, 100.0), (None, 100.0, 100.0), (100.0, "100", 100.0),
                                      (100.0, 100.0, 0.0), (100.0, 100.0, -5.0), (100.0, 100.0, float("inf"))])
 def test_garbled_figures_fail(figures):
-    with pytest.raises(paths.PathError):
+    with pytest.raises(PathError):
         paths.compare(*figures)
 
 
@@ -139,129 +60,228 @@ def test_garbled_figures_fail(figures):
                                     {"name": "run", "results": [{"delay": -3.0, "stages": []}]},
                                     {"name": "run", "results": [{"stages": []}]}, "garbled", {"results": []}])
 def test_missing_or_garbled_ngspice_result_fails(answer):
-    with pytest.raises(paths.PathError):
+    with pytest.raises(PathError):
         paths.spice_delay(answer, 0)
     assert paths.spice_delay({"name": "run", "results": [{"delay": 50.5, "stages": [10.0]}]}, 0) == (50.5, [10.0])
 
 
-# Waveform measurement by hand
+# Listed misses
 
-def ramp(time, middle, slew, rising):
-    """A linear edge whose 10 to 90% time is slew, crossing 50% at middle."""
-    fraction = np.clip((time - middle) / (slew / 0.8) + 0.5, 0.0, 1.0)
-    return VDD * (fraction if rising else 1 - fraction)
-
-
-def tiny_job():
-    job = {"name": "tiny", "vdd": VDD, "transition": 20.0, "edge": (edge.RAMP.times, edge.RAMP.shares), "figures": FIGURES,
-           "low": [("n_a", 0), ("n_n1", 1), ("n_n2", 0), ("n_y", 1)], "high": [("n_a", 1), ("n_n1", 0), ("n_n2", 1), ("n_y", 0)],
-           "sides": [("n_b", 1), ("n_c", 1)],
-           "requests": [{"edge": "rise", "points": [("n_a", "rise", "input"), ("n_n1", "fall", "output"), ("n_n1", "fall", "input"),
-                                                    ("n_n2", "rise", "output"), ("n_n2", "rise", "input"), ("n_y", "fall", "output"),
-                                                    ("n_y", "fall", "output")]}]}
-    return job
+def pessimism_rows(*cases):
+    """Compared rows against ngspice's 100 ps, each (start, end, unconditional ps) at R tt or (..., flavour, corner)."""
+    rows = []
+    for start, end, unconditional, *place in cases:
+        flavour, corner = place or ("R", "tt")
+        rows.append({"flavour": flavour, "corner": corner, "path": 1, "start": start, "end": end, "vector": "b=0", "status": "compared",
+                     "sta_unconditional_ps": f"{unconditional:.4f}", "ngspice_ps": "100.0000",
+                     "pessimism_pct": f"{unconditional - 100.0:.3f}"})
+    return rows
 
 
-def tiny_waves(window=100.0):
-    """Waveforms of the tiny path: stages of 10, 25 and 15.5 ps after the input's 50% crossing at 22.5 ps."""
-    time = np.arange(0.0, 2 * window + 60.0 + 0.05, 0.1)
-    turn = paths.LEAD + 25.0 + window
-    waves = {"time": time * 1e-12}
-    points, _ = paths.ramp_points(tiny_job(), window)
-    waves["n_a"] = np.interp(time * 1e-12, [moment for moment, _ in points], [level for _, level in points])
-    for name, at, rising in (("n_n1", 10.0, False), ("n_n2", 35.0, True), ("n_y", 50.5, False)):
-        up = ramp(time, paths.LEAD + 12.5 + at, 20.0, rising)
-        down = ramp(time, turn + 12.5 + at, 20.0, not rising)
-        waves[name] = np.minimum(up, down) if rising else np.maximum(up, down)
-    waves["n_b"] = np.full_like(time, VDD)
-    waves["n_c"] = np.full_like(time, VDD)
-    return waves
+def listing(text, key=paths.PESSIMISM_ROW):
+    return paths.read_listing(text, key)
 
 
-def test_measured_delays_equal_the_hand_calculation():
-    (result,) = paths.measure_run(tiny_job(), tiny_waves(), 100.0)
-    print(f"path {result['delay']:.6f} ps, stages {[round(value, 6) for value in result['stages']]}")
-    assert result["delay"] == pytest.approx(50.5, abs=1e-6)
-    assert result["stages"] == pytest.approx([10.0, 25.0, 15.5], abs=1e-6)
+def committed(key):
+    return paths.read_listings(ROOT / "signoff" / "pending")[key]
 
 
-def test_swapped_output_edge_fails():
-    job = tiny_job()
-    job["requests"][0]["points"][-1] = ("n_y", "rise", "output")
-    with pytest.raises(MeasureError):
-        paths.measure_run(job, tiny_waves(), 100.0)
+def test_pessimism_misses_in_both_orders():
+    _, pessimism, problems = paths.compare(100.0, 99.9, 100.0)
+    print(f"unconditional 99.9 ps against ngspice 100 ps: {pessimism:+.2f}%, {problems}")
+    assert pessimism == pytest.approx(-0.1)
+    rows = pessimism_rows(("a[0]", "cout", 99.9), ("a[0]", "cout", 100.0))
+    for ordered in (rows, rows[::-1]):
+        misses = paths.pessimism_misses(ordered)
+        assert len(misses) == 1 and "unconditional 99.9000 ps below ngspice 100.0000 ps (-0.1000%)" in misses[0]
 
 
-def test_output_that_never_switches_fails():
-    waves = tiny_waves()
-    waves["n_y"] = np.full_like(waves["n_y"], VDD)
-    with pytest.raises(MeasureError):
-        paths.measure_run(tiny_job(), waves, 100.0)
+@pytest.mark.parametrize("unconditional, failing", [(100.0, False), (99.999, True), (99.9996, True)])
+def test_unconditional_delay_just_below_ngspice_fails(unconditional, failing):
+    problems, listed = paths.pessimism_problems(pessimism_rows(("cin", "allset", unconditional)), {})
+    print(f"unconditional {unconditional} ps against ngspice 100 ps: {problems}")
+    assert bool(problems) == failing and listed == []
 
 
-@pytest.mark.parametrize("damage", ["missing", "short", "nan", "no time", "time backwards", "side moves", "ends early"])
-def test_missing_or_garbled_waveform_fails(damage):
-    waves = tiny_waves()
-    if damage == "missing":
-        del waves["n_y"]
-    elif damage == "short":
-        waves["n_y"] = waves["n_y"][:-10]
-    elif damage == "nan":
-        waves["n_y"][500] = np.nan
-    elif damage == "no time":
-        del waves["time"]
-    elif damage == "time backwards":
-        waves["time"][300] = waves["time"][299]
-    elif damage == "side moves":
-        waves["n_b"][700:720] = 0.5
-    else:
-        for name in list(waves):
-            waves[name] = waves[name][:-200]
-    with pytest.raises(paths.PathError):
-        paths.measure_run(tiny_job(), waves, 100.0)
+def test_miss_that_rounds_to_zero_is_judged_unrounded():
+    # 99.9996 ps against 100 ps is -0.0004%, which the row's text gives as -0.000
+    (row,) = pessimism_rows(("cin", "allset", 99.9996))
+    kept = {**row, "pessimism": -0.0004}
+    assert row["pessimism_pct"] == "-0.000" and paths.pessimism(row) == pytest.approx(-0.0004)
+    for made in (row, kept):
+        problems, listed = paths.pessimism_problems([made], {})
+        print(f"{'kept figure' if 'pessimism' in made else 'from the delays'}: {problems}")
+        assert len(problems) == 1 and "(-0.0004%)" in problems[0] and listed == []
+        problems, listed = paths.pessimism_problems([made], listing("cin to allset at R tt -0.01%: made up"))
+        assert problems == [] and len(listed) == 1
 
 
-# Sensitisation on a small netlist
-
-def test_one_vector_sensitises_the_tiny_path():
-    design, timed = tiny(), tiny_path()
-    found = paths.sensitising_vectors(design, timed)
-    print([(vector.text, vector.states) for vector in found])
-    assert [vector.text for vector in found] == ["b=1 c=1"]
-    assert found[0].states == ((), (("B", 1),), (("B", 1),))
-
-
-@pytest.mark.parametrize("levels, reason", [((("b", 0), ("c", 1)), "not rise"), ((("b", 1), ("c", 0)), "goes 1 to 1")])
-def test_vector_that_does_not_sensitise_fails(levels, reason):
-    with pytest.raises(paths.PathError, match=reason):
-        paths.sensitisation(tiny(), tiny_path(), levels)
+@pytest.mark.parametrize("damage", [{"ngspice_ps": ""}, {"sta_unconditional_ps": "nan"}, {"ngspice_ps": "0.0000"}, {"ngspice_ps": None}])
+def test_row_without_its_delays_fails(damage):
+    (row,) = pessimism_rows(("cin", "allset", 99.0))
+    row.update(damage)
+    if None in damage.values():
+        del row["ngspice_ps"]
+    with pytest.raises(PathError, match="cin->allset"):
+        paths.pessimism_problems([row], {})
 
 
-def test_side_input_that_follows_the_toggled_input_fails():
-    design = tiny()
-    timed = next(timed for timed in paths.read_paths(CASES / "tiny_setup.rpt") if timed.end == "z")
-    assert paths.sensitising_vectors(design, timed) == []
-    with pytest.raises(paths.PathError, match="follows the toggled input"):
-        paths.sensitisation(design, timed, (("b", 1), ("c", 1)))
+def test_miss_is_listed_only_where_the_pending_row_lists_its_path():
+    rows = pessimism_rows(("cin", "allset", 99.0), ("a[0]", "cout", 99.5), ("b[1]", "gt", 101.0))
+    for ordered in (rows, rows[::-1]):
+        problems, listed = paths.pessimism_problems(ordered, listing("cin to allset at R tt -1.44%: made up"))
+        print(f"listed {listed}, problems {problems}")
+        assert len(listed) == 1 and "cin->allset" in listed[0]
+        assert len(problems) == 1 and "a[0]->cout" in problems[0] and "does not list a[0] to cout at R tt" in problems[0]
+    problems, listed = paths.pessimism_problems(rows, {})
+    assert len(problems) == 2 and listed == []
+
+    # A name inside a longer one lists nothing
+    rows = pessimism_rows(("in", "allset", 99.0), ("cin", "all", 99.0))
+    problems, listed = paths.pessimism_problems(rows, listing("cin to allset at R tt -1.44%: made up"))
+    assert len(problems) == 2 and listed == []
+
+
+@pytest.mark.parametrize("miss", [("b[0]", "cout", 90.0, "R", "tt"), ("b[0]", "cout", 90.0, "SL", "ff"),
+                                  ("cin", "allset", 80.0, "R", "tt")])
+def test_made_up_miss_fails_with_the_committed_row(miss):
+    problems, listed = paths.pessimism_problems(pessimism_rows(miss), committed(paths.PESSIMISM_ROW))
+    print(f"{miss}: {problems}")
+    assert len(problems) == 1 and listed == []
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_vector_with_more_worst_states_comes_first(order):
-    states = [((), (("B", 0),), ()), ((), (("B", 1),), ())]
-    vectors = [paths.Vector("a", (("b", index),), state, worst) for index, (state, worst) in enumerate(zip(states, (0, 1)))][::order]
-    picked = paths.choose_vectors(vectors + [paths.Vector("a", (("b", 5),), states[1], 1)], 4)
-    print([(vector.text, vector.worst) for vector in picked])
-    assert [vector.worst for vector in picked] == [1, 0]
-    assert picked[0].text == "b=1"
+def test_miss_just_past_its_listed_figure_fails(order):
+    rows = pessimism_rows(("b[0]", "cout", 99.7199, "R", "ss"), ("b[0]", "cout", 99.7201, "R", "ss"))[::order]
+    problems, listed = paths.pessimism_problems(rows, listing("b[0] to cout at R ss -0.28%, L tt -0.5%: made up"))
+    print(f"problems {problems}, listed {listed}")
+    assert len(problems) == 1 and "(-0.2801%)" in problems[0] and "below the -0.28% that" in problems[0]
+    assert len(listed) == 1 and "(-0.2799%)" in listed[0]
 
 
-def test_unknown_cell_or_missing_netlist_fails(tmp_path):
-    text = (CASES / "tiny.v").read_text().replace("INVx1_ASAP7_75t_R", "INVx9_ASAP7_75t_R")
-    (tmp_path / "bad.v").write_text(text)
-    with pytest.raises(paths.PathError, match="not in the cell catalogue"):
-        paths.Design(tmp_path / "bad.v", "tiny", CATALOGUE)
-    with pytest.raises(paths.PathError, match="does not exist"):
-        paths.Design(tmp_path / "none.v", "tiny", CATALOGUE)
+@pytest.mark.parametrize("place", [("R", "ff"), ("L", "ss"), ("SL", "ss")])
+def test_miss_at_a_corner_not_listed_fails(place):
+    rows = pessimism_rows(("b[0]", "cout", 99.9, *place))
+    problems, listed = paths.pessimism_problems(rows, listing("b[0] to cout at R ss -0.28%, L tt -0.5%; cin to allset at SL tt -1%: made up"))
+    print(problems)
+    assert len(problems) == 1 and f"does not list b[0] to cout at {place[0]} {place[1]}" in problems[0] and listed == []
+
+
+@pytest.mark.parametrize("text", ["b[0] to cout at R ss -0.28: made up", "b[0] to cout at R ss 0.28%: made up",
+                                  "b[0] to cout at R ss -0.00%: made up", "b[0] to cout at X ss -0.28%: made up",
+                                  "b[0] to cout at R typ -0.28%: made up", "b[0] to cout R ss -0.28%: made up",
+                                  "b[0] to cout at R ss -0.28%", "b[0] to cout at R ss -0.28%:  ",
+                                  "b[0] to cout at R ss -0.28%,L tt -0.5%: made up", "b[0] to cout at R ss -0.28%, R ss -0.3%: made up",
+                                  "b[0] to cout at R ss -0.28%; : made up", "8 of 126 vectors below ngspice on cin to allset",
+                                  "b[0]->cout at R ss -0.28%: made up"])
+def test_garbled_pessimism_row_fails(text):
+    with pytest.raises(PathError, match=paths.PESSIMISM_ROW) as error:
+        listing(text)
+    print(f"{text!r}: {error.value}")
+
+
+def test_garbled_or_missing_pending_list_fails(tmp_path):
+    garbled = tmp_path / "pending"
+    garbled.write_bytes(b"ugrafit:unmet:unconditional-pessimism \xff below\n")
+    with pytest.raises(PathError, match="not UTF-8"):
+        paths.read_listings(garbled)
+    with pytest.raises(PathError, match="does not exist"):
+        paths.read_listings(tmp_path / "nowhere")
+    garbled.write_text("ugrafit:unmet:unconditional-pessimism   1 vector on cin to allset: -0.2%\n")
+    with pytest.raises(PathError, match="cannot read"):
+        paths.read_listings(garbled)
+    listed = tmp_path / "listed"
+    listed.write_text("ugrafit:unmet:unconditional-pessimism   cin to allset at R ff -0.2%, L tt -0.31%: made up\n"
+                      "ugrafit:unmet:path-coverage   NAND2xp33 at R tt: made up\n")
+    assert paths.read_listings(listed) == {paths.PESSIMISM_ROW: {("cin to allset", "R", "ff"): -0.2, ("cin to allset", "L", "tt"): -0.31},
+                                           paths.COVERAGE_ROW: {("NAND2xp33", "R", "tt"): None}}
+
+
+def test_garbled_row_stops_the_check_before_any_run(tmp_path):
+    garbled = tmp_path / "pending"
+    garbled.write_text("ugrafit:unmet:path-coverage   NAND2xp33 at R: made up\n")
+    with pytest.raises(PathError, match="path-coverage"):
+        paths.run(tmp_path / "build", scope=[("R", "tt", 1, 1)], workers=1, work=tmp_path / "work", log=print, pending_list=garbled)
+    assert not (tmp_path / "work").exists() and not (tmp_path / "build").exists()
+
+
+# Cell kinds on no compared path
+
+def made_up_coverage(*missing):
+    """{(flavour, corner): (covered kinds, {kind: reason})} with the given (flavour, corner, kind) left out."""
+    found = {}
+    for flavour, corner, kind in missing:
+        found.setdefault((flavour, corner), (["XOR2xp5"], {}))[1][kind] = "none of its 2 reported paths is sensitised"
+    return found
+
+
+def test_listed_uncovered_kind_passes_and_is_printed():
+    listings = {paths.PESSIMISM_ROW: {}, paths.COVERAGE_ROW: listing("NAND2xp33 at R tt, SL ff: made up", paths.COVERAGE_ROW)}
+    lines = []
+    problems, listed = paths.listed_problems([], made_up_coverage(("R", "tt", "NAND2xp33"), ("SL", "ff", "NAND2xp33")), listings,
+                                             lines.append)
+    print("\n".join(lines))
+    assert problems == [] and len(listed) == 2
+    assert lines == [f"listed miss: {place}: no compared path passes through NAND2xp33, because none of its 2 reported paths "
+                     "is sensitised" for place in ("R tt", "SL ff")]
+
+
+@pytest.mark.parametrize("text", [None, "NAND2xp33 at R ss, L tt: made up", "NAND3xp33 at R tt: made up"])
+def test_uncovered_kind_unlisted_or_listed_elsewhere_fails(text):
+    listings = {paths.PESSIMISM_ROW: {}, paths.COVERAGE_ROW: listing(text, paths.COVERAGE_ROW)}
+    lines = []
+    problems, listed = paths.listed_problems([], made_up_coverage(("R", "tt", "NAND2xp33")), listings, lines.append)
+    print(problems)
+    assert len(problems) == 1 and problems[0].startswith("R tt: no compared path passes through NAND2xp33")
+    assert "does not list NAND2xp33 at R tt" in problems[0] and listed == [] and lines == []
+
+
+def test_committed_coverage_row_lists_nand2_only():
+    every = [(flavour, corner, "NAND2xp33") for flavour in paths.FLAVOURS for corner in paths.CORNERS]
+    listings = {paths.PESSIMISM_ROW: {}, paths.COVERAGE_ROW: committed(paths.COVERAGE_ROW)}
+    problems, listed = paths.listed_problems([], made_up_coverage(*every), listings)
+    assert problems == [] and len(listed) == 9
+    problems, _ = paths.listed_problems([], made_up_coverage(("R", "tt", "INVx1")), listings)
+    assert len(problems) == 1 and "INVx1" in problems[0]
+
+
+@pytest.mark.parametrize("text", ["NAND2xp33 at R tt -0.1%: made up", "NAND2xp33 at R: made up", "NAND2xp33 R tt: made up",
+                                  "NAND2xp33 at R tt", "NAND2xp33 at R tt, R tt: made up", "NAND2xp33, NAND3xp33 at R tt: made up"])
+def test_garbled_coverage_row_fails(text):
+    with pytest.raises(PathError, match=paths.COVERAGE_ROW) as error:
+        listing(text, paths.COVERAGE_ROW)
+    print(f"{text!r}: {error.value}")
+
+
+# Misses of the build
+
+def build_rows():
+    report = needed(BUILD / "reports" / "paths.csv")
+    with report.open(newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def test_every_miss_of_the_build_is_named_on_the_pending_list():
+    problems, listed = paths.pessimism_problems(build_rows(), committed(paths.PESSIMISM_ROW))
+    print(f"{len(listed)} listed misses, {len(problems)} unlisted")
+    for line in listed + problems:
+        print(f"  {line}")
+    assert problems == []
+
+
+def test_every_uncovered_kind_of_the_build_is_on_the_pending_list():
+    rows = build_rows()
+    coverage = {}
+    for flavour, corner in dict.fromkeys((row["flavour"], row["corner"]) for row in rows):
+        design = sensitise.Design(needed(BUILD / "design" / flavour / f"{paths.TOP}.v"), paths.TOP, CATALOGUE)
+        covered = {paths.kind_of(cell) for row in rows if (row["flavour"], row["corner"], row["status"]) == (flavour, corner, "compared")
+                   for cell in row["cells"].split()}
+        coverage[flavour, corner] = (sorted(covered), {kind: "it is on no compared row of paths.csv"
+                                                       for kind in sorted({paths.kind_of(cell) for cell in design.cells} - covered)})
+    problems, listed = paths.coverage_problems(coverage, committed(paths.COVERAGE_ROW))
+    print("\n".join(listed + problems))
+    assert len(coverage) == 9 and problems == []
+
 
 
 # Path selection on made-up paths
@@ -413,7 +433,7 @@ def test_report_that_misses_or_garbles_a_path_fails(damage):
         changed = {"instance": "u9"} if damage == "other instance" else {"cell": "INVx2_ASAP7_75t_R"}
         stage = dataclasses.replace(first, **changed)
         found = [dataclasses.replace(found[0], stages=(stage,) + found[0].stages[1:])] + found[1:]
-    with pytest.raises(paths.PathError) as error:
+    with pytest.raises(PathError) as error:
         paths.check_report(design, found, "made up")
     print(f"{damage}: {error.value}")
     assert ("is not reported" if damage in ("short", "lacks a path") else "the netlist lacks") in str(error.value)
@@ -446,7 +466,7 @@ def test_garbled_report_fails(tmp_path, damage):
         text = text.replace("^ u2/Y (XOR2xp5_ASAP7_75t_R)", "^ u3/Y (XOR2xp5_ASAP7_75t_R)")
     if damage != "missing":
         target.write_text(text)
-    with pytest.raises(paths.PathError):
+    with pytest.raises(PathError):
         paths.read_paths(target)
 
 
@@ -473,7 +493,7 @@ def test_stage_timed_through_the_unconditional_group_fails():
 def test_stage_timed_through_another_state_or_delay_fails():
     design, timed = tiny(), tiny_path()
     groups = paths.read_groups((CASES / "edges_when.rpt").read_text(), "edges_when.rpt")
-    other = paths.Vector("a", (("b", 1), ("c", 1)), ((), (("B", 0),), (("B", 1),)))
+    other = sensitise.Vector("a", (("b", 1), ("c", 1)), ((), (("B", 0),), (("B", 1),)))
     assert "where the vector sets" in paths.when_problems(design, timed, other, timed, groups)[0]
     stages = (timed.stages[0], dataclasses.replace(timed.stages[1], delay=26.0), timed.stages[2])
     slower = dataclasses.replace(timed, stages=stages, delay=timed.delay + 1)
@@ -492,7 +512,7 @@ def test_single_state_stage_disabled_as_a_cond_default_arc():
 @pytest.mark.parametrize("line", ["  ^ -> v 23.0000", "  Condition: B+C", "B -> Y sequential", "  ^ -> v x:y"])
 def test_garbled_edge_report_fails(line):
     text = (CASES / "edges_when.rpt").read_text().replace("  ^ -> v 23.0000:23.0000", line)
-    with pytest.raises(paths.PathError):
+    with pytest.raises(PathError):
         paths.read_groups(text, "edited")
 
 
@@ -515,10 +535,11 @@ def made_up_rows():
 def test_summary_names_what_ran_and_what_did_not(tmp_path):
     rows = made_up_rows()
     coverage = {("R", "tt"): (["MAJIxp5", "OAI21xp5", "XOR2xp5"], {"INVx1": "none of its 2 reported paths is sensitised"})}
-    paths.write_summary(tmp_path, rows, ["R tt path 3: made up"], [("R", "tt", 5, 4, 12.0)], 12.0, 2, coverage)
+    paths.write_summary(tmp_path, rows, ["R tt path 3: made up"], [("R", "tt", 5, 4, 12.0)], 12.0, 2, coverage, ["R tt: listed"])
     text = (tmp_path / "paths.md").read_text()
     print(text)
     assert "| R | tt | 5 | 4 | 3 | 0 | 3 of 4 | +3.00 | -0.50 | 1 | 12 |" in text
+    assert "Problems:\n- R tt path 3: made up\n\nListed misses:\n- R tt: listed\n" in text
     assert "These flavours and corners were not run: R ss, R ff, L tt, L ss, L ff, SL tt, SL ss, SL ff." in text
     assert "| R | tt | MAJIxp5, OAI21xp5, XOR2xp5 | INVx1 (none of its 2 reported paths is sensitised) |" in text
     assert "| R | tt | a rise to sum[2] fall | b=1 | 103.0000 | 112.0000 | 100.0000 | 3.000 | 12.000 |" in text
@@ -527,69 +548,14 @@ def test_summary_names_what_ran_and_what_did_not(tmp_path):
 
 def test_histogram_without_a_compared_path_fails(tmp_path):
     rows = [{**row, "status": "failed"} for row in made_up_rows()]
-    with pytest.raises(paths.PathError):
+    with pytest.raises(PathError):
         paths.draw_histogram(tmp_path / "paths.png", rows)
-
-
-# Constraints and the deck
-
-def test_constraints_of_every_port():
-    transition, load = paths.read_constraints(CASES / "tiny.sdc", ["a", "b", "c"], ["y", "z"])
-    assert transition == {"a": 20.0, "b": 20.0, "c": 30.0}
-    assert load == {"y": 2.0, "z": 2.0}
-
-
-@pytest.mark.parametrize("edit", [("set_input_transition 20", "set_input_transition -rise 20"),
-                                  ("set_load 2 [all_outputs]", "set_load -pin_load 2 [all_outputs]"),
-                                  ("set_load 2 [all_outputs]", "set_load 2 [get_ports {y}]"),
-                                  ("set_load 2 [all_outputs]", "set_driving_cell -lib_cell INVx1_ASAP7_75t_R [all_inputs]"),
-                                  ("set_load 2 [all_outputs]", "set_load two [all_outputs]"),
-                                  ("set_load 2 [all_outputs]", "set_load 2 [all_outputs"),
-                                  ("[get_ports {c}]", "[get_ports {d}]"), (None, None)])
-def test_unreadable_constraint_fails(tmp_path, edit):
-    target = tmp_path / "tiny.sdc"
-    if edit[0] is not None:
-        target.write_text((CASES / "tiny.sdc").read_text().replace(*edit))
-    with pytest.raises(paths.PathError):
-        paths.read_constraints(target, ["a", "b", "c"], ["y", "z"])
-
-
-def test_deck_ramp_and_sources(tmp_path):
-    job = {"design": "adder4", "flavour": "R", "corner": "tt", "toggled": "a", "vector": "b=1 c=0", "models": "/models.pm", "temperature": 25.0,
-           "vdd": VDD, "steady": [("n_b", 1), ("n_c", 0)], "instances": ["xu1 vss vdd n_a n_n1 INVx1_ASAP7_75t_R"],
-           "loads": ["cload_n_y n_y 0 2f"], "transition": 20.0, "edge": (edge.RAMP.times, edge.RAMP.shares), "figures": FIGURES}
-    deck = paths.render_deck(job, tmp_path / "cells.sp", 100.0)
-    print(deck)
-    assert deck.splitlines()[0].startswith("* ugra-fit path deck: adder4 R at tt, a toggled")
-    assert "vsteady_n_b n_b 0 0.7" in deck and "vsteady_n_c n_c 0 0" in deck
-    assert "xu1 vss vdd n_a n_n1 INVx1_ASAP7_75t_R" in deck and "cload_n_y n_y 0 2f" in deck
-    values = [float(value) for value in re.search(r"vin n_a 0 pwl\((.*)\)", deck).group(1).split()]
-    times, levels = np.array(values[0::2]) * 1e12, np.array(values[1::2])
-    rising = np.interp([0.1 * VDD, 0.9 * VDD], levels[1:3], times[1:3])
-    falling = np.interp([0.1 * VDD, 0.9 * VDD], levels[3:5][::-1], times[3:5][::-1])
-    print(f"rise 10-90% {rising[1] - rising[0]:.4f} ps, fall 90-10% {falling[0] - falling[1]:.4f} ps")
-    assert rising[1] - rising[0] == pytest.approx(20.0)
-    assert falling[0] - falling[1] == pytest.approx(20.0)
-    assert times[3] - times[2] == pytest.approx(100.0)
-
-
-def test_deck_edge_is_the_library_edge():
-    shape = edge.load_edge()
-    job = {"vdd": VDD, "transition": 20.0, "edge": (shape.times, shape.shares), "figures": FIGURES}
-    points, (start, turn, stop) = paths.ramp_points(job, 100.0)
-    times, levels = np.array([moment for moment, _ in points]) * 1e12, np.array([level for _, level in points])
-    half = len(times) // 2 + 1
-    rise = np.interp([0.1 * VDD, 0.5 * VDD, 0.9 * VDD], levels[:half], times[:half])
-    print(f"library edge: 10% at {rise[0]:.3f} ps, 50% at {rise[1]:.3f} ps, 90% at {rise[2]:.3f} ps")
-    assert rise[2] - rise[0] == pytest.approx(20.0)
-    assert (rise[1] - rise[0]) / 20.0 == pytest.approx(shape.time_at(0.5) - shape.time_at(0.1))
-    assert start == paths.LEAD and times[-1] == pytest.approx(stop - 100.0)
 
 
 def test_unknown_corner_or_flavour_fails(tmp_path):
     with pytest.raises(UgrafitError, match="nokit"):
         paths.prepare(BUILD, "R", "nokit")
-    with pytest.raises(paths.PathError, match="does not exist"):
+    with pytest.raises(PathError, match="does not exist"):
         paths.prepare(tmp_path, "R", "tt")
 
 
@@ -631,9 +597,9 @@ def sum_bit_case(context, reported, groups):
             continue
         edge = (last.input_edge, last.output_edge)
         delays = {group["condition"] is None: group["edges"][edge][1] for group in paths.stage_groups(groups, last) if edge in group["edges"]}
-        found = paths.sensitising_vectors(context.design, timed, paths.worst_states(groups, timed))
+        found = sensitise.sensitising_vectors(context.design, timed, paths.worst_states(groups, timed))
         if found and delays[True] - delays[False] > 1.0:
-            return timed, paths.choose_vectors(found, 1)[0]
+            return timed, sensitise.choose_vectors(found, 1)[0]
     pytest.fail("no sum-bit path through an XOR2xp5 has a `when` group faster than its unconditional group")
 
 
@@ -680,7 +646,7 @@ def opened(context, timed, vector, stage):
     levels = dict(vector.levels)
     cone = sorted(port for port in levels
                   if any(context.design.values({**levels, port: None, vector.toggled: 0})[net] is None for net in nets))
-    return cone, paths.Vector(vector.toggled, tuple(item for item in vector.levels if item[0] not in cone), vector.states)
+    return cone, sensitise.Vector(vector.toggled, tuple(item for item in vector.levels if item[0] not in cone), vector.states)
 
 
 @pytest.mark.parametrize("stage, default", [(-1, True), (0, False), (0, True)])
@@ -698,14 +664,14 @@ def test_stage_with_its_side_state_open_fails(adder, stage, default):
 def test_adder_vector_that_does_not_sensitise_fails(adder):
     context, reported, _, _ = adder
     timed = reported[0]
-    good = paths.sensitising_vectors(context.design, timed)[0]
+    good = sensitise.sensitising_vectors(context.design, timed)[0]
     print(f"{timed.name} through {timed.through}: {good.text} sensitises it")
     first = timed.stages[0]
     side, level = good.states[0][0]
     net = context.design.instances[first.instance][1][side]
     flipped = tuple((port, 1 - value if port == net else value) for port, value in good.levels)
-    with pytest.raises(paths.PathError):
-        paths.sensitisation(context.design, timed, flipped)
+    with pytest.raises(PathError):
+        sensitise.sensitisation(context.design, timed, flipped)
 
 
 def test_path_total_is_the_sum_of_its_stages():

@@ -14,7 +14,7 @@ from . import edge as input_edge
 from . import measure
 from .commit import describe
 from .errors import MeasureError, UgrafitError
-from .flow import paths
+from .flow import pathruns, paths, sensitise
 from .spice import arcrun
 from .spice.engine import SpiceError
 
@@ -268,7 +268,7 @@ def stage_deck(job, case):
 def run_stage(job):
     """The four runs of one stage alone in this worker: {case: delay ps}, or an answer with the error."""
     try:
-        worker, subckts = paths.prepared_worker(job)
+        worker, subckts = pathruns.prepared_worker(job)
         engine = worker.engine
         job = {**job, "subckts_path": subckts}
         delays = {}
@@ -279,7 +279,7 @@ def run_stage(job):
             engine.load(deck)
             stop = wave[-1][0] * 1e12 + SETTLE + 3 * job["circuit_delay"]
             step = min(STEP, SPACING * min(job["sta_slew"], job["circuit_slew"], job["circuit_delay"]))
-            paths.transient(engine, step, stop)
+            pathruns.transient(engine, step, stop)
             delays[case] = stage_delay(engine.vector("time"), engine.vector("in"), engine.vector("out"), job)
         return {"name": job["name"], "delays": delays}
     except (UgrafitError, SpiceError, OSError) as error:
@@ -302,18 +302,18 @@ def stage_delay(moments, vin, vout, job):
 def run_netlist(job):
     """One whole-netlist run with the waveform of every net, or an answer with the error."""
     try:
-        worker, subckts = paths.prepared_worker(job)
+        worker, subckts = pathruns.prepared_worker(job)
         engine = worker.engine
-        deck = paths.render_deck(job, subckts, job["window"])
+        deck = pathruns.render_deck(job, subckts, job["window"])
         (worker.folder / "path.cir").write_text(deck)
         worker.loaded = None
         engine.load(deck)
-        _, (_, _, stop) = paths.ramp_points(job, job["window"])
-        paths.transient(engine, job["step"], stop)
+        _, (_, _, stop) = pathruns.ramp_points(job, job["window"])
+        pathruns.transient(engine, job["step"], stop)
         waves = {"time": np.asarray(engine.vector("time"))}
         for name in job["nodes"]:
             waves[name] = np.asarray(engine.vector(name))
-        paths.measure_run(job, waves, job["window"])
+        pathruns.measure_run(job, waves, job["window"])
         return {"name": job["name"], "waves": waves}
     except (UgrafitError, SpiceError, OSError, MeasureError) as error:
         return {"name": job["name"], "error": str(error)}
@@ -365,7 +365,7 @@ def stages_in_circuit(build, flavour, corner, folder, pool, log):
             raise StudyError(f"{label}: path {row['through']} of paths.csv is not among OpenSTA's paths")
         timed = by_through[key]
         levels = vector_levels(row["vector"], design.inputs)
-        vector = paths.Vector(timed.start, levels, paths.sensitisation(design, timed, levels))
+        vector = sensitise.Vector(timed.start, levels, sensitise.sensitisation(design, timed, levels))
         conditional, _ = paths.vector_session(context, timed, vector, sessions, f"vector{number}",
                                               cond_default=row["cond_default_arcs"] == "1")
         if conditional is None or len(conditional.stages) != len(timed.stages):
@@ -374,12 +374,12 @@ def stages_in_circuit(build, flavour, corner, folder, pool, log):
     log(f"waveform {label}: {len(selected)} compared vectors timed again in OpenSTA")
 
     # Simulate each toggled input and vector with every net kept
-    subckts, ports = paths.subcircuits(context)
+    subckts, ports = pathruns.subcircuits(context)
     longest = {}
     for timed in reported:
         longest[timed.start] = max(longest.get(timed.start, 0.0), timed.delay)
-    jobs = paths.plan_runs(context, [(timed, vector) for _, timed, vector, _ in selected], subckts,
-                           paths.instance_lines(context, ports), longest)
+    jobs = pathruns.plan_runs(context, [(timed, vector) for _, timed, vector, _ in selected], subckts,
+                              pathruns.instance_lines(context, ports), longest)
     answers = {}
     for answer in pool.imap_unordered(run_netlist, jobs):
         if "error" in answer:
@@ -394,7 +394,7 @@ def stages_in_circuit(build, flavour, corner, folder, pool, log):
     found = []
     for job in jobs:
         waves = answers[job["name"]]
-        _, (start, turn, stop) = paths.ramp_points(job, job["window"])
+        _, (start, turn, stop) = pathruns.ramp_points(job, job["window"])
         for owner in job["owners"]:
             row, timed, vector, conditional = selected[owner]
             # The run may end a rounding error before its stop time
@@ -408,7 +408,7 @@ def stages_in_circuit(build, flavour, corner, folder, pool, log):
 def stage_record(context, job, waves, span, before, row, stage, timed_stage, subckts, ports, pins_of):
     design, vdd = context.design, context.corner.vdd
     cell, pins = design.instances[stage.instance]
-    into, out = paths.node(pins[stage.input]), paths.node(pins[stage.output])
+    into, out = pathruns.node(pins[stage.input]), pathruns.node(pins[stage.output])
     moments = waves["time"]
     for name in (into, out):
         if name not in waves:
@@ -430,7 +430,7 @@ def stage_record(context, job, waves, span, before, row, stage, timed_stage, sub
         other_cell, other_pins = design.instances[other.name]
         if net not in [value for pin, value in other_pins.items() if pin != design.cells[other_cell].output]:
             continue
-        tag = paths.node(other.name)
+        tag = pathruns.node(other.name)
         connected = []
         for port in ports[other_cell]:
             if port in ("VDD", "VSS"):
@@ -447,7 +447,7 @@ def stage_record(context, job, waves, span, before, row, stage, timed_stage, sub
                    for pin, value in reader_pins.items() if value == driven and pin != design.cells[reader_cell].output)
         load += sum(context.load[port] for port in design.outputs if design.net(port) == driven)
         fanout += [f"x{tag} {' '.join(connected)} {other_cell}", f"c{tag}_out {tag}_out 0 {max(load, 1e-3):.6g}f"]
-    fanout += [f"cport_{paths.node(port)} out 0 {context.load[port]:g}f" for port in design.outputs if design.net(port) == net]
+    fanout += [f"cport_{pathruns.node(port)} out 0 {context.load[port]:g}f" for port in design.outputs if design.net(port) == net]
 
     sides = [f"vside_{pin.lower()} side_{pin.lower()} 0 {level * vdd:g}" for pin, level in
              ((pin, before[value]) for pin, value in pins.items() if pin not in (stage.input, stage.output))]

@@ -3,33 +3,26 @@
 import argparse
 import csv
 import dataclasses
-import itertools
 import math
 import re
 import sys
 import time
-import types
 from pathlib import Path
 
-import numpy as np
-
 from .. import catalogue as cell_catalogue
-from .. import edge as input_edge
 from .. import corners as corner_table
-from .. import kit, measure, pending
-from ..errors import MeasureError, UgrafitError
-from ..logic import Not, Var, arcs, parse_function
+from .. import pending
+from ..errors import UgrafitError
 from ..spice import arcrun
-from ..spice.engine import SpiceError
-from . import sta
-from .netlist import NetlistError, read_netlist
+from . import constraints as sdc
+from . import pathruns, sensitise, sta
+from .sensitise import PathError
 
 ROOT = Path(__file__).resolve().parents[2]
 TOP = "adder4"
 CONSTRAINTS = ROOT / "designs" / "adder4.sdc"
 CORNER_FILE = ROOT / "corners.toml"
 CATALOGUE = ROOT / "cells.toml"
-DECK = ROOT / "ugrafit" / "spice" / "decks" / "path.sp"
 FLAVOURS = ("R", "L", "SL")
 CORNERS = ("tt", "ss", "ff")
 EDGES = {"^": "rise", "v": "fall"}
@@ -38,6 +31,7 @@ SYMBOLS = {"rise": "^", "fall": "v"}
 LIMIT_PCT = 10.0
 PENDING = ROOT / "signoff" / "pending"
 PESSIMISM_ROW = "ugrafit:unmet:unconditional-pessimism"
+COVERAGE_ROW = "ugrafit:unmet:path-coverage"
 PATHS = 5
 VECTORS = 4
 
@@ -45,120 +39,22 @@ VECTORS = 4
 SCOPE = tuple((flavour, corner, PATHS, VECTORS) for flavour in FLAVOURS for corner in CORNERS)
 
 # Counts that bound the search
-FREE_INPUTS = 16
 REPORTED_PATHS = 20000
-RETRIES = 2
 RESELECTIONS = 2
-
-# Transient set-up (ps)
-LEAD = 10.0
-SPACING = 0.02
-WINDOW_SCALE = 1.3
-WINDOW_EXTRA = 60.0
-
-# Steps of 1 ps moved the worst R path at tt by 0.05 ps against steps of 0.4 ps, at half the run time
-STEP = 1.0
-
-# Settling and steadiness bands (fraction of vdd)
-SETTLED = 0.02
-STEADY = 0.10
 
 # Four decimals in the reports, so two rounded values agree within two half-units
 ROUNDING = 2 * sta.ROUNDING + 1e-9
 
 THRESHOLD_KEYS = tuple(f"{name}_{edge}" for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
                                                      "slew_upper_threshold_pct") for edge in ("rise", "fall"))
+
+# Listings of the pending rows: subject, whether each place carries a figure, and the form for messages
+LISTINGS = {PESSIMISM_ROW: (r"[A-Za-z_]\w*(?:\[\d+\])? to [A-Za-z_]\w*(?:\[\d+\])?", True,
+                            "START to END at FLAVOUR CORNER -FIGURE%, ...; ...: reason"),
+            COVERAGE_ROW: (r"[A-Za-z]\w*", False, "KIND at FLAVOUR CORNER, ...; ...: reason")}
+
 COLUMNS = ("flavour", "corner", "path", "start", "start_edge", "end", "end_edge", "through", "cells", "vector", "states", "status",
            "sta_conditional_ps", "sta_unconditional_ps", "ngspice_ps", "error_pct", "pessimism_pct", "cond_default_arcs")
-
-
-class PathError(UgrafitError):
-    pass
-
-
-# Constraints
-
-def sdc_commands(text, path):
-    """Commands of an SDC file as token lists, comments and line continuations removed."""
-    joined = re.sub(r"\\\n", " ", text)
-    commands = []
-    for number, line in enumerate(joined.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("#"):
-            continue
-        tokens = sdc_words(stripped)
-        if tokens is None or any(token.startswith("#") for token in tokens) or ";" in stripped:
-            raise PathError(f"{path} line {number}: cannot read {stripped!r}")
-        commands.append((number, tokens))
-    return commands
-
-
-def sdc_words(line):
-    """Words of one Tcl command, keeping bracketed and braced groups whole, or None when a group is not closed."""
-    words, current, closing = [], "", []
-    for character in line:
-        if character in "[{":
-            closing.append("]" if character == "[" else "}")
-        elif character in "]}":
-            if not closing or closing.pop() != character:
-                return None
-        if character.isspace() and not closing:
-            if current:
-                words.append(current)
-            current = ""
-        else:
-            current += character
-    if closing:
-        return None
-    return words + [current] if current else words
-
-
-def sdc_ports(token, inputs, outputs, path, number):
-    """The port bits that a target such as [all_inputs] or [get_ports {a[0]}] names."""
-    found = re.fullmatch(r"\[\s*(all_inputs|all_outputs|get_ports\s+(.+?))\s*\]", token)
-    if not found:
-        raise PathError(f"{path} line {number}: cannot read the target {token}")
-    if found.group(1) == "all_inputs":
-        return list(inputs)
-    if found.group(1) == "all_outputs":
-        return list(outputs)
-    ports = []
-    for name in found.group(2).strip("{}").split():
-        bits = [bit for bit in list(inputs) + list(outputs) if bit == name or re.fullmatch(re.escape(name) + r"\[\d+\]", bit)]
-        if not bits or any(symbol in name for symbol in "*?"):
-            raise PathError(f"{path} line {number}: port {name} is not a port of the design")
-        ports += bits
-    return ports
-
-
-def read_constraints(path, inputs, outputs):
-    """(input transition in ps, output load in fF) of every port, as {port: value}, from an SDC file."""
-    path = Path(path)
-    if not path.is_file():
-        raise PathError(f"constraint file {path} does not exist")
-    transition, load = {}, {}
-    for number, tokens in sdc_commands(path.read_text(), path):
-        command = tokens[0]
-        if command in ("create_clock", "set_input_delay", "set_output_delay"):
-            continue
-        if command not in ("set_input_transition", "set_load") or len(tokens) != 3:
-            raise PathError(f"{path} line {number}: cannot read {' '.join(tokens)!r}")
-        try:
-            value = float(tokens[1])
-        except ValueError:
-            raise PathError(f"{path} line {number}: {tokens[1]!r} is not a number") from None
-        if not math.isfinite(value) or value < 0 or (command == "set_input_transition" and value == 0):
-            raise PathError(f"{path} line {number}: {command} {tokens[1]} is out of range")
-        target = transition if command == "set_input_transition" else load
-        allowed = inputs if command == "set_input_transition" else outputs
-        for port in sdc_ports(tokens[2], inputs, outputs, path, number):
-            if port not in allowed:
-                raise PathError(f"{path} line {number}: {command} on {port}, which is not an {'input' if target is transition else 'output'}")
-            target[port] = value
-    missing = [port for port in inputs if port not in transition] + [port for port in outputs if port not in load]
-    if missing:
-        raise PathError(f"{path} sets no input transition or output load on {', '.join(missing)}")
-    return transition, load
 
 
 # Liberty headers
@@ -191,149 +87,6 @@ def library_figures(paths, vdd):
     if figures is None:
         raise PathError("no Liberty file given")
     return figures
-
-
-# Logic of the netlist
-
-def level_of(expr, values):
-    """Three-valued value of a cell function: 0, 1, or None where an unknown input decides it."""
-    if isinstance(expr, Var):
-        return values[expr.name]
-    if isinstance(expr, Not):
-        operand = level_of(expr.operand, values)
-        return None if operand is None else 1 - operand
-    results = [level_of(operand, values) for operand in expr.operands]
-    if expr.kind == "and":
-        return 0 if 0 in results else None if None in results else 1
-    if expr.kind == "or":
-        return 1 if 1 in results else None if None in results else 0
-    return None if None in results else sum(results) % 2
-
-
-@dataclasses.dataclass
-class Cell:
-    name: str
-    output: str
-    expr: object
-    inputs: tuple
-    states: dict  # input pin -> number of side states
-
-
-class Design:
-    """The mapped netlist as logic: cell functions evaluated over its nets."""
-
-    def __init__(self, netlist, top, catalogue):
-        try:
-            self.module = read_netlist(netlist, top)
-        except NetlistError as error:
-            raise PathError(str(error)) from None
-        self.path = Path(netlist)
-        self.inputs = [bit for port in self.module.ports if port.direction == "input" for bit in port.nets()]
-        self.outputs = [bit for port in self.module.ports if port.direction == "output" for bit in port.nets()]
-        if any(port.direction == "inout" for port in self.module.ports):
-            raise PathError(f"{netlist} has an inout port")
-        self.alias = {}
-        for assign in self.module.assigns:
-            if assign.source.startswith("1'b"):
-                raise PathError(f"{netlist} line {assign.line}: {assign.target} is tied to a constant")
-            self.alias[assign.target] = assign.source
-        self.cells, self.instances, drivers = {}, {}, {}
-        for instance in self.module.instances:
-            if instance.cell not in catalogue:
-                raise PathError(f"{netlist}: instance {instance.name} is a {instance.cell}, which is not in the cell catalogue")
-            if instance.cell not in self.cells:
-                function = catalogue[instance.cell].function
-                output, expr = parse_function(function)
-                cell_arcs = arcs(function)
-                self.cells[instance.cell] = Cell(instance.cell, output, expr, tuple(arc.input for arc in cell_arcs),
-                                                 {arc.input: len(arc.states) for arc in cell_arcs})
-            cell = self.cells[instance.cell]
-            pins = {pin: None if net is None else self.net(net) for pin, net in instance.pins.items()}
-            wanted = set(cell.inputs) | {cell.output}
-            if set(pins) != wanted or None in pins.values():
-                raise PathError(f"{netlist}: instance {instance.name} connects {sorted(pins)}, its cell has {sorted(wanted)}")
-            driven = pins[cell.output]
-            if driven in drivers or driven in self.inputs:
-                raise PathError(f"{netlist}: net {driven} has more than one driver")
-            drivers[driven] = instance.name
-            self.instances[instance.name] = (instance.cell, pins)
-
-        # Check every net is driven, then order the instances
-        read = {net for _, pins in self.instances.values() for net in pins.values()} | {self.net(port) for port in self.outputs}
-        undriven = sorted(read - set(drivers) - set(self.inputs))
-        if undriven:
-            raise PathError(f"{netlist}: net {', '.join(undriven)} has no driver")
-        self.order = self.sort()
-        self.known = {}
-
-    def net(self, name):
-        seen = set()
-        while name in self.alias:
-            if name in seen:
-                raise PathError(f"{self.path}: assigns form a loop through {name}")
-            seen.add(name)
-            name = self.alias[name]
-        return name
-
-    def sort(self):
-        """Instances in an order where every input net is known before its reader is evaluated."""
-        order, known, pending = [], set(self.inputs), list(self.instances)
-        while pending:
-            ready = [name for name in pending
-                     if all(self.instances[name][1][pin] in known for pin in self.cells[self.instances[name][0]].inputs)]
-            if not ready:
-                raise PathError(f"{self.path}: a combinational loop runs through {', '.join(sorted(pending)[:5])}")
-            for name in ready:
-                cell, pins = self.instances[name]
-                known.add(pins[self.cells[cell].output])
-                order.append(name)
-            pending = [name for name in pending if name not in ready]
-        return order
-
-    def values(self, levels):
-        """Level of every net (0, 1 or None) for {input: level}, where None is an unknown input, as a read-only mapping."""
-        missing = [port for port in self.inputs if port not in levels]
-        if missing:
-            raise PathError(f"no level given for input {', '.join(missing)}")
-
-        # Keep every evaluation, because the path search asks for the same input levels once per path
-        key = tuple(levels[port] for port in self.inputs)
-        if key in self.known:
-            return self.known[key]
-        nets = {port: levels[port] for port in self.inputs}
-        for name in self.order:
-            cell, pins = self.instances[name]
-            kind = self.cells[cell]
-            nets[pins[kind.output]] = level_of(kind.expr, {pin: nets[pins[pin]] for pin in kind.inputs})
-        for port in self.outputs:
-            nets[port] = nets[self.net(port)]
-        self.known[key] = types.MappingProxyType(nets)
-        return self.known[key]
-
-    def pin_paths(self):
-        """Every path of the netlist from an input port through one or more cells to an output port.
-
-        Each path is (start, ((instance, input pin), ...), end).
-        """
-        readers, ends = {}, {}
-        for name in self.order:
-            cell, pins = self.instances[name]
-            for pin in self.cells[cell].inputs:
-                readers.setdefault(pins[pin], []).append((name, pin))
-        for port in self.outputs:
-            ends.setdefault(self.net(port), []).append(port)
-        found, pending = set(), [(port, port, ()) for port in self.inputs]
-        while pending:
-            start, net, stages = pending.pop()
-            if stages:
-                found.update((start, stages, port) for port in ends.get(net, []))
-            for name, pin in readers.get(net, []):
-                cell, pins = self.instances[name]
-                pending.append((start, pins[self.cells[cell].output], stages + ((name, pin),)))
-        return found
-
-    def states_of(self, cell, pin):
-        return self.cells[cell].states[pin]
 
 
 # Paths of the timing report
@@ -660,80 +413,6 @@ def state_text(levels):
     return "*".join(pin if level else f"!{pin}" for pin, level in sorted(dict(levels).items())) or "-"
 
 
-# Sensitisation
-
-@dataclasses.dataclass(frozen=True)
-class Vector:
-    toggled: str
-    levels: tuple  # (input, level) of every steady input
-    states: tuple  # side levels of each stage, as ((pin, level), ...)
-    worst: int = 0
-
-    @property
-    def text(self):
-        return " ".join(f"{port}={level}" for port, level in self.levels)
-
-
-def sensitisation(design, path, levels):
-    """Side levels of every stage when the steady inputs take levels, or PathError saying why the path is not sensitised."""
-    levels = dict(levels)
-    if path.start in levels:
-        raise PathError(f"{path.name}: the toggled input {path.start} is given a steady level")
-    unknown = design.values({**levels, path.start: None})
-    before = design.values({**levels, path.start: 0 if path.start_edge == "rise" else 1})
-    after = design.values({**levels, path.start: 1 if path.start_edge == "rise" else 0})
-    states = []
-    for stage in path.stages:
-        cell, pins = design.instances.get(stage.instance, (None, None))
-        if cell != stage.cell:
-            raise PathError(f"{path.name}: {stage.instance} is not a {stage.cell} in {design.path}")
-        side = []
-        for pin in design.cells[cell].inputs:
-            if pin == stage.input:
-                continue
-            if unknown[pins[pin]] is None:
-                raise PathError(f"{path.name}: side input {stage.instance}/{pin} ({pins[pin]}) follows the toggled input")
-            side.append((pin, unknown[pins[pin]]))
-        for pin, edge in ((stage.input, stage.input_edge), (stage.output, stage.output_edge)):
-            net = pins[pin]
-            wanted = (0, 1) if edge == "rise" else (1, 0)
-            if (before[net], after[net]) != wanted:
-                raise PathError(f"{path.name}: {stage.instance}/{pin} goes {before[net]} to {after[net]}, not {edge}")
-        states.append(tuple(side))
-    end = design.net(path.end)
-    if (before[end], after[end]) != ((0, 1) if path.end_edge == "rise" else (1, 0)):
-        raise PathError(f"{path.name}: output {path.end} does not {path.end_edge}")
-    return tuple(states)
-
-
-def sensitising_vectors(design, path, worst=None):
-    """Every vector of the steady inputs that sensitises the path, with how many stages it puts in their worst state."""
-    free = [port for port in design.inputs if port != path.start]
-    if len(free) > FREE_INPUTS:
-        raise PathError(f"{design.path} has {len(free)} steady inputs, more than the {FREE_INPUTS} that are searched")
-    worst = worst or [None] * len(path.stages)
-    found = []
-    for bits in itertools.product((0, 1), repeat=len(free)):
-        levels = tuple(zip(free, bits))
-        try:
-            states = sensitisation(design, path, levels)
-        except PathError:
-            continue
-        matches = sum(1 for state, target in zip(states, worst) if target is not None and dict(state) == target)
-        found.append(Vector(path.start, levels, states, matches))
-    return found
-
-
-def choose_vectors(vectors, count, estimates=None):
-    """Up to count vectors with distinct side states, most worst-state stages first, then the largest estimated delay."""
-    estimates = estimates or {}
-    first = {}
-    for vector in vectors:
-        first.setdefault(vector.states, vector)
-    ranked = sorted(first.values(), key=lambda vector: (-vector.worst, -estimates.get(vector.states, 0.0), vector.levels))
-    return ranked[:count]
-
-
 def estimate(groups, path, states):
     """Sum of the conditional group delays that a set of side states selects, for ranking vectors."""
     total = 0.0
@@ -809,146 +488,6 @@ def run_session(script, log):
         raise PathError(str(error)) from None
 
 
-# ngspice runs
-
-def node(net):
-    return "n_" + re.sub(r"[^A-Za-z0-9_]", "_", net).lower()
-
-
-def deck_template():
-    if not DECK.is_file():
-        raise PathError(f"deck template {DECK} does not exist")
-    return DECK.read_text()
-
-
-def ramp_points(job, window):
-    """PWL (time s, level V) points of the toggled input, the library's input edge at the constraints' transition, and the
-    edge times (rise start, fall start, stop) in ps."""
-    shape = input_edge.Edge(*job["edge"])
-    figures, vdd = job["figures"], job["vdd"]
-    derate = figures["slew_derate_from_library"]
-    rise = shape.points(LEAD, job["transition"], 0.0, vdd, figures["slew_lower_threshold_pct_rise"],
-                        figures["slew_upper_threshold_pct_rise"], derate)
-    turn = rise[-1][0] + window
-    fall = shape.points(turn, job["transition"], vdd, 0.0, 100 - figures["slew_upper_threshold_pct_fall"],
-                        100 - figures["slew_lower_threshold_pct_fall"], derate)
-    stop = fall[-1][0] + window
-    points = [(0.0, 0.0)] + rise + fall
-    return [(moment * 1e-12, level) for moment, level in points], (LEAD, turn, stop)
-
-
-def render_deck(job, subckts, window):
-    points, _ = ramp_points(job, window)
-    steady = "\n".join(f"vsteady_{node_name} {node_name} 0 {level * job['vdd']:g}" for node_name, level in job["steady"]) or "* none"
-    return deck_template().format(
-        design=job["design"], flavour=job["flavour"], corner=job["corner"], toggled=job["toggled"], vector=job["vector"] or "-",
-        models=job["models"], subckts=subckts, temperature=job["temperature"], vdd=job["vdd"], steady=steady,
-        input=node(job["toggled"]), ramp=" ".join(f"{moment:.6g} {level:g}" for moment, level in points),
-        instances="\n".join(job["instances"]), loads="\n".join(job["loads"]))
-
-
-def measure_run(job, waves, window):
-    """Delays in ps of every request of a run, from the waveforms {node: values} with their time in waves['time']."""
-    try:
-        moments = np.asarray(waves["time"], dtype=float)
-    except KeyError:
-        raise PathError(f"{job['name']}: ngspice returned no time vector") from None
-    _, (start, turn, stop) = ramp_points(job, window)
-    vdd = job["vdd"]
-    figures = job["figures"]
-
-    def wave(name):
-        if name not in waves:
-            raise PathError(f"{job['name']}: ngspice returned no vector {name}")
-        values = np.asarray(waves[name], dtype=float)
-        if values.shape != moments.shape or not np.all(np.isfinite(values)):
-            raise PathError(f"{job['name']}: vector {name} is garbled ({values.shape[0] if values.ndim else 0} values, "
-                            f"{moments.shape[0]} time points)")
-        return values
-
-    # Check the time points, then every net at its logic level before each input edge and at the end
-    if moments.ndim != 1 or len(moments) < 2 or not np.all(np.isfinite(moments)) or np.any(np.diff(moments) <= 0):
-        raise PathError(f"{job['name']}: the time vector is garbled")
-    if moments[-1] < stop * 1e-12 * (1 - 1e-5):
-        raise PathError(f"{job['name']}: the run ends at {moments[-1] * 1e12:.4g} ps, before {stop:.4g} ps")
-    for at, expected in ((start, job["low"]), (turn, job["high"]), (stop, job["low"])):
-        for name, level in expected:
-            got = float(np.interp(at * 1e-12, moments, wave(name)))
-            if abs(got - level * vdd) > SETTLED * vdd:
-                raise MeasureError(f"{name} is at {got:.4g} V at {at:.4g} ps, not settled to {level * vdd:g} V")
-
-    # Check every side input stays steady
-    for name, level in job["sides"]:
-        swing = float(np.max(np.abs(wave(name) - level * vdd)))
-        if swing > STEADY * vdd:
-            raise PathError(f"{job['name']}: side input {name} moves {swing * 1e3:.0f} mV from its level")
-
-    results = []
-    for request in job["requests"]:
-        window_span = (start * 1e-12, turn * 1e-12) if request["edge"] == "rise" else (turn * 1e-12, stop * 1e-12)
-        crossings = []
-        for name, edge, kind in request["points"]:
-            level = vdd * figures[f"{kind}_threshold_pct_{edge}"] / 100
-            crossings.append(measure.crossing(moments, wave(name), level, 1 if edge == "rise" else -1, *window_span,
-                                              f"{name} {edge}"))
-        stages = [(crossings[index + 1] - crossings[index]) * 1e12 for index in range(0, len(crossings) - 2, 2)]
-        results.append({"delay": (crossings[-1] - crossings[0]) * 1e12, "stages": stages})
-    return results
-
-
-def transient(engine, step, stop):
-    """One transient, made again a little longer and then with a smaller step if ngspice stalls."""
-    # ngspice can stall on its last step when the stop time falls a rounding error past a multiple of the largest step
-    tries = ((stop, step), (stop * 1.003 + step * 0.37, step), (stop, 0.9 * step))
-    for number, (end, largest) in enumerate(tries):
-        try:
-            engine.tran(largest * 1e-12, end * 1e-12, largest * 1e-12)
-            return
-        except SpiceError as error:
-            if "Timestep too small" not in str(error) or number == len(tries) - 1:
-                raise
-
-
-def prepared_worker(job):
-    """The ngspice worker of this process with the job's OSDI file loaded, and its subcircuits in the worker's folder."""
-    worker = arcrun.runner()
-    worker.engine.load_osdi(job["osdi"])
-    subckts = worker.folder / f"cells_{job['flavour']}.sp"
-    if not subckts.is_file() or subckts.read_text() != job["subckts"]:
-        subckts.write_text(job["subckts"])
-    return worker, subckts
-
-
-def run_job(job):
-    """One whole-netlist run in this worker, with a longer window on a waveform that has not settled."""
-    try:
-        worker, subckts = prepared_worker(job)
-        engine = worker.engine
-        window = job["window"]
-        started, cpu = time.perf_counter(), engine.seconds
-        for attempt in range(RETRIES + 1):
-            deck = render_deck(job, subckts, window)
-            (worker.folder / "path.cir").write_text(deck)
-            worker.loaded = None
-            engine.load(deck)
-            _, (_, _, stop) = ramp_points(job, window)
-            transient(engine, job["step"], stop)
-            waves = {"time": engine.vector("time")}
-            for name in job["nodes"]:
-                waves[name] = engine.vector(name)
-            try:
-                results = measure_run(job, waves, window)
-            except MeasureError as error:
-                if attempt == RETRIES:
-                    raise PathError(f"{job['name']}: {error}") from None
-                window = 3 * window + 40
-                continue
-            return {"name": job["name"], "results": results, "window": window, "attempts": attempt + 1,
-                    "seconds": time.perf_counter() - started, "cpu": engine.seconds - cpu, "points": len(waves["time"])}
-    except (UgrafitError, SpiceError, OSError) as error:
-        return {"name": job["name"], "error": str(error)}
-
-
 # Comparison
 
 def compare(conditional, unconditional, simulated, limit=LIMIT_PCT):
@@ -966,41 +505,121 @@ def compare(conditional, unconditional, simulated, limit=LIMIT_PCT):
     return error, pessimism, problems
 
 
+def pessimism(row):
+    """Unrounded pessimism in % of a compared row: the figure kept beside its text, or else the one of its two delays."""
+    if "pessimism" in row:
+        return row["pessimism"]
+    try:
+        unconditional, simulated = float(row["sta_unconditional_ps"]), float(row["ngspice_ps"])
+    except (KeyError, ValueError):
+        raise PathError(f"row {row.get('path')} {row.get('start')}->{row.get('end')} holds no unconditional and ngspice delay") from None
+    if not math.isfinite(unconditional) or not math.isfinite(simulated) or simulated <= 0:
+        raise PathError(f"row {row.get('path')} {row.get('start')}->{row.get('end')}: delays {unconditional} and {simulated} ps")
+    return 100 * (unconditional - simulated) / simulated
+
+
 def pessimism_misses(rows):
     """The compared rows whose unconditional delay lies below ngspice, one line each."""
-    return [miss_text(row) for row in rows if row.get("status") == "compared" and float(row["pessimism_pct"]) < 0]
+    return [miss_text(row) for row in rows if row.get("status") == "compared" and pessimism(row) < 0]
 
 
 def miss_text(row):
     return (f"{row['flavour']} {row['corner']} path {row['path']} {row['start']}->{row['end']} ({row['vector']}): unconditional "
-            f"{float(row['sta_unconditional_ps']):.2f} ps below ngspice {float(row['ngspice_ps']):.2f} ps "
-            f"({float(row['pessimism_pct']):+.2f}%)")
+            f"{float(row['sta_unconditional_ps']):.4f} ps below ngspice {float(row['ngspice_ps']):.4f} ps ({pessimism(row):+.4f}%)")
 
 
-def pessimism_row(path=PENDING):
-    """The reason of the pending row of the pessimism property, or None when the list holds no such row."""
+def read_listing(reason, key):
+    """{(subject, flavour, corner): least figure in %, or None} of the listing that begins the reason of a pending row.
+
+    The listing is entries separated by '; '. Each entry is a subject, ' at ' and its places separated by ', ', and each
+    place is a flavour and a corner, followed on the pessimism row by the least pessimism allowed there:
+
+        cin to allset at R ff -0.53%, L tt -0.16%; b[0] to cout at R ss -0.28%: why the unconditional delay is low ...
+        NAND2xp33 at R tt, R ss, R ff: why no compared path passes through it ...
+
+    The subject is a path as 'START to END' on the pessimism row and a cell kind on the coverage row. A colon and a
+    space end the listing, and the reason that must follow is not read. A missing row (reason None) lists nothing.
+    """
+    subject, figured, form = LISTINGS[key]
+    listing = {}
+    if reason is None:
+        return listing
+    head, colon, why = reason.partition(": ")
+    if not colon or not why.strip():
+        raise PathError(f"{key} on signoff/pending gives no reason after its listing ({form})")
+    place = rf"({'|'.join(FLAVOURS)}) ({'|'.join(CORNERS)})" + (r" (-\d+(?:\.\d+)?)%" if figured else "")
+    for entry in head.split("; "):
+        found = re.fullmatch(rf"({subject}) at (.+)", entry)
+        if not found:
+            raise PathError(f"{key} on signoff/pending: cannot read {entry!r} ({form})")
+        for text in found.group(2).split(", "):
+            where = re.fullmatch(place, text)
+            if not where:
+                raise PathError(f"{key} on signoff/pending: cannot read {text!r} of {found.group(1)} ({form})")
+            item = (found.group(1), where.group(1), where.group(2))
+            if item in listing:
+                raise PathError(f"{key} on signoff/pending lists {item[0]} at {item[1]} {item[2]} twice")
+            figure = float(where.group(3)) if figured else None
+            if figured and not figure < 0:
+                raise PathError(f"{key} on signoff/pending: {found.group(1)} at {text} is not a pessimism below zero")
+            listing[item] = figure
+    return listing
+
+
+def read_listings(path=PENDING):
+    """{row key: listing} of the pessimism and coverage rows of the pending list."""
     try:
-        rows = dict(pending.read_pending(path))
+        reasons = dict(pending.read_pending(path))
     except ValueError as error:
         raise PathError(str(error)) from None
-    return rows.get(PESSIMISM_ROW)
+    return {key: read_listing(reasons.get(key), key) for key in LISTINGS}
 
 
-def pessimism_problems(rows, reason):
+def pessimism_problems(rows, listing):
     """(problems, listed misses) of the requirement that the unconditional delay is at least ngspice's on every vector.
 
-    A miss is listed when the pending row of the property names its path as 'START to END'; any other fails.
+    A miss is listed when the listing of the pessimism row holds its path at its flavour and corner with a figure
+    that its unrounded pessimism does not go below; any other miss fails.
     """
     problems, listed = [], []
     for row in rows:
-        if row.get("status") != "compared" or float(row["pessimism_pct"]) >= 0:
+        if row.get("status") != "compared" or pessimism(row) >= 0:
             continue
-        named = rf"(?<![\w\[\]]){re.escape(row['start'])} to {re.escape(row['end'])}(?![\w\[])"
-        if reason is not None and re.search(named, reason):
-            listed.append(miss_text(row))
+        path, place = f"{row['start']} to {row['end']}", f"{row['flavour']} {row['corner']}"
+        figure = listing.get((path, row["flavour"], row["corner"]))
+        if figure is None:
+            problems.append(f"{miss_text(row)}, and {PESSIMISM_ROW} on signoff/pending does not list {path} at {place}")
+        elif pessimism(row) < figure:
+            problems.append(f"{miss_text(row)}, below the {figure:g}% that {PESSIMISM_ROW} on signoff/pending lists for {path} at {place}")
         else:
-            problems.append(f"{miss_text(row)}, and {PESSIMISM_ROW} on signoff/pending does not name {row['start']} to {row['end']}")
+            listed.append(f"{miss_text(row)}, listed down to {figure:g}%")
     return problems, listed
+
+
+def coverage_problems(coverage, listing):
+    """(problems, listed misses) of the requirement that every cell kind of the netlist lies on a compared path.
+
+    coverage is {(flavour, corner): (covered kinds, {kind: reason})}. A kind on no compared path is listed when the
+    listing of the coverage row holds it at that flavour and corner; any other fails.
+    """
+    problems, listed = [], []
+    for (flavour, corner), (_, missing) in coverage.items():
+        for kind, reason in missing.items():
+            text = f"{flavour} {corner}: no compared path passes through {kind}, because {reason}"
+            if (kind, flavour, corner) in listing:
+                listed.append(text)
+            else:
+                problems.append(f"{text}, and {COVERAGE_ROW} on signoff/pending does not list {kind} at {flavour} {corner}")
+    return problems, listed
+
+
+def listed_problems(rows, coverage, listings, log=print):
+    """(problems, listed misses) of the pessimism and coverage requirements, logging every listed miss."""
+    problems, listed = pessimism_problems(rows, listings[PESSIMISM_ROW])
+    more, kinds = coverage_problems(coverage, listings[COVERAGE_ROW])
+    for miss in listed + kinds:
+        log(f"listed miss: {miss}")
+    return problems + more, listed + kinds
 
 
 def worst_row(rows):
@@ -1033,13 +652,14 @@ def spice_delay(result, index):
 class Context:
     flavour: str
     corner: object
-    design: Design
+    design: sensitise.Design
     netlist: Path
     libraries: list
     constraints: Path
     transition: dict
     load: dict
     figures: dict
+    catalogue: dict
 
 
 def prepare(build, flavour, corner, constraints=CONSTRAINTS, corner_file=CORNER_FILE, catalogue_file=CATALOGUE):
@@ -1049,92 +669,17 @@ def prepare(build, flavour, corner, constraints=CONSTRAINTS, corner_file=CORNER_
     netlist = build / "design" / flavour / f"{TOP}.v"
     if not netlist.is_file():
         raise PathError(f"netlist {netlist} does not exist")
-    design = Design(netlist, TOP, catalogue)
+    design = sensitise.Design(netlist, TOP, catalogue)
     libraries = [build / "lib" / corner / f"{cell}.lib" for cell in sorted(design.cells)]
     figures = library_figures(libraries, table[corner].vdd)
-    transition, load = read_constraints(constraints, design.inputs, design.outputs)
-    return Context(flavour, table[corner], design, netlist, libraries, Path(constraints), transition, load, figures)
-
-
-def subcircuits(context):
-    """Rewritten subcircuits of every cell of the netlist, and their ports."""
-    catalogue = cell_catalogue.load_catalogue(CATALOGUE)
-    texts, ports = [], {}
-    for cell in sorted(context.design.cells):
-        extracted = kit.extract_cell(kit.netlist_path(catalogue[cell]), cell)
-        texts.append(extracted.text)
-        ports[cell] = extracted.ports
-    return "\n".join(texts), ports
-
-
-def instance_lines(context, ports):
-    lines, nodes = [], {}
-    for instance in context.design.module.instances:
-        cell, pins = context.design.instances[instance.name]
-        connected = []
-        for port in ports[cell]:
-            if port in ("VDD", "VSS"):
-                connected.append(port.lower())
-            elif port in pins:
-                connected.append(node(pins[port]))
-            else:
-                raise PathError(f"{cell} has port {port}, which instance {instance.name} does not connect")
-        if set(pins) - set(ports[cell]):
-            raise PathError(f"instance {instance.name} connects {sorted(set(pins) - set(ports[cell]))}, which {cell} lacks")
-        lines.append(f"x{node(instance.name)} {' '.join(connected)} {cell}")
-    for net in {net for _, pins in context.design.instances.values() for net in pins.values()} | set(context.design.inputs):
-        other = nodes.setdefault(node(net), net)
-        if other != net:
-            raise PathError(f"nets {other} and {net} would share the ngspice node {node(net)}")
-    return lines
-
-
-def plan_runs(context, selected, subckts, instances, longest):
-    """ngspice jobs, one per toggled input and vector, each measuring every path that uses it.
-
-    The window after each input edge covers the longest path from the toggled input, because every net of the
-    netlist must have settled before the next edge.
-    """
-    jobs = {}
-    design = context.design
-    shape = input_edge.load_edge()
-    for number, (timed, vector) in enumerate(selected):
-        key = (vector.toggled, vector.levels)
-        if key not in jobs:
-            levels = dict(vector.levels)
-            low, high = design.values({**levels, vector.toggled: 0}), design.values({**levels, vector.toggled: 1})
-            nets = sorted({design.net(net) for net in low})
-            transition = context.transition[vector.toggled]
-            jobs[key] = {
-                "name": f"{context.flavour}/{context.corner.name} {vector.toggled} {vector.text}", "design": TOP,
-                "flavour": context.flavour, "corner": context.corner.name, "models": str(context.corner.models),
-                "osdi": str(context.corner.osdi), "temperature": context.corner.temperature, "vdd": context.corner.vdd,
-                "toggled": vector.toggled, "vector": vector.text, "steady": [(node(port), level) for port, level in vector.levels],
-                "subckts": subckts, "instances": instances,
-                "loads": [f"cload_{node(port)} {node(design.net(port))} 0 {context.load[port]:g}f" for port in design.outputs],
-                "transition": transition, "edge": (shape.times, shape.shares),
-                "figures": context.figures, "step": STEP, "window": math.ceil(WINDOW_SCALE * longest[vector.toggled] + WINDOW_EXTRA),
-                "low": [(node(net), low[net]) for net in nets], "high": [(node(net), high[net]) for net in nets],
-                "sides": [], "requests": [], "nodes": [node(net) for net in nets], "owners": []}
-        job = jobs[key]
-        points = []
-        for stage in timed.stages:
-            pins = design.instances[stage.instance][1]
-            points += [(node(pins[stage.input]), stage.input_edge, "input"), (node(pins[stage.output]), stage.output_edge, "output")]
-        points.append((node(design.net(timed.end)), timed.end_edge, "output"))
-        job["requests"].append({"edge": timed.start_edge, "points": points})
-        job["owners"].append(number)
-        sides = {(node(design.instances[stage.instance][1][pin]), level) for stage, state in zip(timed.stages, vector.states)
-                 for pin, level in state}
-        job["sides"] = sorted(set(job["sides"]) | sides)
-        job["step"] = min(job["step"], SPACING * timed.delay)
-    return list(jobs.values())
+    transition, load = sdc.read_constraints(constraints, design.inputs, design.outputs)
+    return Context(flavour, table[corner], design, netlist, libraries, Path(constraints), transition, load, figures, catalogue)
 
 
 def select_paths(context, reported, groups, paths, vectors, log, label, excluded=()):
     """(path, chosen vectors, vectors found, side states, reason) of the selected paths, the unsensitised paths passed
     over, and {kind: reason} of the netlist's kinds that no selected path passes through."""
-    found = {timed.key: sensitising_vectors(context.design, timed, worst_states(groups, timed)) for timed in reported}
+    found = {timed.key: sensitise.sensitising_vectors(context.design, timed, worst_states(groups, timed)) for timed in reported}
     kinds = {kind_of(cell) for cell in context.design.cells}
     picked, unsensitised, uncovered = cover_paths(reported, {key for key, vectors in found.items() if vectors}, paths, kinds,
                                                   excluded)
@@ -1145,7 +690,7 @@ def select_paths(context, reported, groups, paths, vectors, log, label, excluded
     chosen = []
     for timed, reason in picked:
         estimates = {vector.states: estimate(groups, timed, vector.states) for vector in found[timed.key]}
-        chosen_vectors = choose_vectors(found[timed.key], vectors, estimates)
+        chosen_vectors = sensitise.choose_vectors(found[timed.key], vectors, estimates)
         chosen.append((timed, chosen_vectors, len(found[timed.key]), len(estimates), reason))
         multi = sum(1 for stage in timed.stages if context.design.states_of(stage.cell, stage.input) > 1)
         log(f"paths {label}: path {len(chosen)} {timed.name} ({timed.delay:.2f} ps, {reason}) through {timed.through}: "
@@ -1202,7 +747,7 @@ def moving_sides(design, chosen, selected, jobs, answers):
             continue
         for owner in job["owners"]:
             timed, vector = selected[owner]
-            sides = {node(design.instances[stage.instance][1][pin]) for stage, state in zip(timed.stages, vector.states)
+            sides = {pathruns.node(design.instances[stage.instance][1][pin]) for stage, state in zip(timed.stages, vector.states)
                      for pin, _ in state}
             if timed.key in for_kinds and moved.group(1) in sides:
                 found.setdefault(timed.key, (timed, message))
@@ -1226,8 +771,8 @@ def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=N
     log(f"paths {label}: {len(reported)} distinct paths, every path of the netlist among them, the longest "
         f"{reported[0].delay:.2f} ps ({reported[0].name})")
 
-    subckts, ports = subcircuits(context)
-    instances = instance_lines(context, ports)
+    subckts, ports = pathruns.subcircuits(context)
+    instances = pathruns.instance_lines(context, ports)
     longest = {}
     for timed in reported:
         longest[timed.start] = max(longest.get(timed.start, 0.0), timed.delay)
@@ -1240,9 +785,9 @@ def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=N
     for attempt in range(RESELECTIONS + 1):
         chosen, unsensitised, uncovered = select_paths(context, reported, groups, paths, vectors, log, label, excluded)
         selected, timings = time_paths(context, chosen, sessions, log, label)
-        jobs = plan_runs(context, selected, subckts, instances, longest)
+        jobs = pathruns.plan_runs(context, selected, subckts, instances, longest)
         fresh = [job for job in jobs if job_key(job) not in answered]
-        made = simulate(fresh, workers, pool, work, log, label)
+        made = pathruns.simulate(fresh, workers, pool, work, log, label)
         answered.update({job_key(job): made[job["name"]] for job in fresh if job["name"] in made})
         answers = {job["name"]: answered[job_key(job)] for job in jobs if job_key(job) in answered}
         moved = moving_sides(context.design, chosen, selected, jobs, answers)
@@ -1278,7 +823,7 @@ def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=N
                 row["status"] = "failed"
                 continue
             error, pessimism, more = compare(conditional.delay, timed.delay, simulated)
-            row.update(status="compared", error_pct=f"{error:.3f}", pessimism_pct=f"{pessimism:.3f}")
+            row.update(status="compared", error_pct=f"{error:.3f}", pessimism_pct=f"{pessimism:.3f}", pessimism=pessimism)
             problems += [f"{named}: {problem}" for problem in more]
     for number, timed in enumerate(unsensitised):
         rows.append({**row_of(flavour, corner, "", timed, None, None), "status": "not sensitised", "order": len(selected) + number})
@@ -1318,31 +863,6 @@ def row_of(flavour, corner, number, timed, vector, conditional):
             "sta_unconditional_ps": f"{timed.delay:.4f}", "ngspice_ps": "", "error_pct": "", "pessimism_pct": "",
             "cond_default_arcs": "", "ngspice_stages_ps": "", "ngspice_s": "",
             "sta_stages_ps": " ".join(f"{stage.delay:.2f}" for stage in conditional.stages) if conditional else ""}
-
-
-def simulate(jobs, workers, pool, work, log, label):
-    """Answers of the worker processes by job name; a worker's failure comes back as an answer with an error."""
-    answers = {}
-    own = pool is None
-    if own:
-        work.mkdir(parents=True, exist_ok=True)
-        pool = arcrun.pool(workers, work)
-    try:
-        for number, answer in enumerate(pool.imap_unordered(run_job, jobs), 1):
-            answers[answer["name"]] = answer
-            state = (f"failed: {answer['error']}" if "error" in answer else
-                     f"{answer['seconds']:.1f} s ({answer['cpu']:.1f} s in tran), {answer['points']} time points, "
-                     f"{answer['attempts']} attempts")
-            log(f"paths {label}: run {number} of {len(jobs)} ({answer['name']}) {state}")
-    except BaseException:
-        if own:
-            pool.terminate()
-            pool.join()
-        raise
-    if own:
-        pool.close()
-        pool.join()
-    return answers
 
 
 # Reports
@@ -1445,6 +965,9 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
     reports = Path(reports) if reports is not None else build / "reports"
     work = Path(work) if work is not None else build / "work" / "paths"
     started = time.perf_counter()
+
+    # Read the listed misses first, so that a garbled row stops the check before any run
+    listings = read_listings(pending_list)
     rows, problems, timings, coverage = [], [], [], {}
     work.mkdir(parents=True, exist_ok=True)
     # End the workers at once on an error or a stop, rather than letting them run the queue out
@@ -1465,18 +988,16 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
     pool.join()
     seconds = time.perf_counter() - started
     reports.mkdir(parents=True, exist_ok=True)
-    # Hold the unconditional delay at or above ngspice's
-    more, listed = pessimism_problems(rows, pessimism_row(pending_list))
+    # Hold the unconditional delay at or above ngspice's, and every kind on a compared path
+    more, listed = listed_problems(rows, coverage, listings, log)
     problems += more
-    for miss in listed:
-        log(f"listed miss: {miss}")
 
-    write_summary(reports, rows, problems, timings, seconds, workers, coverage)
+    write_summary(reports, rows, problems, timings, seconds, workers, coverage, listed)
     log(f"paths: {len(rows)} rows, {len(problems)} problems in {seconds:.1f} s; wrote {reports / 'paths.md'}")
     return rows, problems
 
 
-def write_summary(reports, rows, problems, timings, seconds, workers, coverage):
+def write_summary(reports, rows, problems, timings, seconds, workers, coverage, listed=()):
     write_csv(reports / "paths.csv", rows)
     draw_histogram(reports / "paths.png", rows)
     runs = sorted({(row["flavour"], row["corner"], row["start"], row["vector"]): float(row["ngspice_s"])
@@ -1518,9 +1039,11 @@ def write_summary(reports, rows, problems, timings, seconds, workers, coverage):
               "column default arcs says so, and every multi-state stage must be timed through its one `when` group. The error must "
               f"stay within {LIMIT_PCT:g}%. The pessimism is the same figure for the delay of the path without case analysis. "
               "It must not be negative. A vector where it is fails the check, unless the row "
-              f"{PESSIMISM_ROW} on signoff/pending names its path, which makes it a listed miss. "
+              f"{PESSIMISM_ROW} on signoff/pending lists its path at its flavour and corner with a figure that the unrounded "
+              "pessimism does not go below, which makes it a listed miss. "
               f"{len(pessimism_misses(rows))} of the {sum(1 for row in rows if row['status'] == 'compared')} compared vectors "
-              "lie below ngspice.", "", "![path errors](paths.png)", ""]
+              "lie below ngspice. A cell kind of the netlist on no compared path fails the check too, unless the row "
+              f"{COVERAGE_ROW} lists it at its flavour and corner.", "", "![path errors](paths.png)", ""]
     if sums:
         lines += ["The compared path to a sum bit through an XOR2xp5 with the largest gap between its unconditional and its "
                   "conditional delay is shown below for each flavour and corner.", "",
@@ -1530,6 +1053,7 @@ def write_summary(reports, rows, problems, timings, seconds, workers, coverage):
               "listed in each flavour and corner's own report (design/FLAVOUR/CORNER/paths.md) and in paths.csv.", ""]
     lines += row_lines([row for row in rows if row["status"] != "not sensitised"], with_place=True)
     lines += ["", "Problems:" if problems else "No problems."] + [f"- {problem}" for problem in problems]
+    lines += ["", "Listed misses:" if listed else "No listed misses."] + [f"- {miss}" for miss in listed]
     (reports / "paths.md").write_text("\n".join(lines) + "\n")
 
 

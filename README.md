@@ -219,11 +219,11 @@ Icarus 13 parses every COND IOPATH, warns "COND not supported" and applies none 
 
 The path check (ugrafit/flow/paths.py) times whole paths of each netlist in ngspice, at transistor level: every instance is its cell's .sp subcircuit rewritten for the OSDI model, every primary input is held at its level except the one that toggles, with the library's input edge at the constraints' 20 ps, and every output carries the constraints' 2 fF (deck template ugrafit/spice/decks/path.sp). It compares 5 paths at each flavour and corner, and for each path up to 4 input vectors that toggle its output through exactly its arcs and edges with every side input steady, preferring those that put the most stages in the side state of their unconditional table.
 
-The paths are chosen so that every cell kind of the netlist lies on at least one of them. The longest sensitised path comes first, then the longest that adds a kind not yet covered (passing over one that would leave fewer kinds coverable in the paths that remain), then the longest to each output not yet reached, then the next longest. A path taken only for its kinds whose side input moves in ngspice past the steadiness band is dropped and the choice is made again, at most twice. The report names every kind left out and why. NAND2xp33 is on no compared path at any flavour and corner, because its one instance feeds OAI21xp5 B, whose side input A1 follows both inputs of the NAND2xp33, so no vector keeps every side input steady. The check also fails unless OpenSTA's report holds exactly the netlist's paths.
+The paths are chosen so that every cell kind of the netlist lies on at least one of them. The longest sensitised path comes first, then the longest that adds a kind not yet covered (passing over one that would leave fewer kinds coverable in the paths that remain), then the longest to each output not yet reached, then the next longest. A path taken only for its kinds whose side input moves in ngspice past the steadiness band is dropped and the choice is made again, at most twice. The report names every kind left out and why. A kind on no compared path fails the check, unless the row ugrafit:unmet:path-coverage on signoff/pending lists it at that flavour and corner. NAND2xp33 is listed there at all nine, because its one instance feeds OAI21xp5 B, whose side input A1 follows both inputs of the NAND2xp33, so no vector keeps every side input steady. The check also fails unless OpenSTA's report holds exactly the netlist's paths.
 
 OpenSTA times each vector under case analysis of its steady inputs, with `sta_cond_default_arcs_enabled` at 0, and the check reads report_edges of every stage to require that the stage was timed through the one `when` group of its side state. That delay, from the input's 50% to the output's 50%, must lie within 10% of ngspice on every path. OpenSTA 3.1.0 with the variable at 0 also disables OAI21xp5's A1 and A2 arcs, which have no `when` group because they have one side state, and then finds no path through them. The vectors whose path passes there are timed with the variable at 1, under the same check of the arcs, and the report marks them. Beside each vector the report gives the unconditional delay, timed without case analysis.
 
-The unconditional delay of every compared vector must be at least ngspice's, because a path timed without case analysis takes the worst state at every stage. A vector whose unconditional delay lies below ngspice fails the check, unless the row ugrafit:unmet:unconditional-pessimism on signoff/pending names its path (as "cin to allset"), which makes it a listed miss that the log and the report print. tests/test_paths.py fails when a miss of the build stands on a path that the row does not name.
+The unconditional delay of every compared vector must be at least ngspice's, because a path timed without case analysis takes the worst state at every stage. The check compares the unrounded delays. A vector whose unconditional delay lies below ngspice fails the check, unless the row ugrafit:unmet:unconditional-pessimism on signoff/pending lists its path at its flavour and corner with a least pessimism that the vector does not go below, which makes it a listed miss that the log and the report print. The reason of each of the two rows begins with its listing, whose entries are separated by semicolons. An entry is a path or a kind, the word "at" and its flavours and corners separated by commas, each with its figure in the pessimism row (as `cin to allset at R ff -0.37%, L ff -1.44%; b[0] to cout at R ss -0.27%`). A colon and the explanation follow. A row that does not read in this form stops the check before any run, and tests/test_paths.py fails when a miss or an uncovered kind of the build is not listed.
 
 The figures below compare the library made with the straight ramp (before: `make characterize design JOBS=8` at 1567eb7, with the earlier path choice) and the library of the results above (after: `make characterize design JOBS=8` at 15b58d2, build/reports/paths.md, whose histogram is build/reports/paths.png). Each flavour and corner compared 14 vectors on 5 paths, 126 in all, from 90 whole-netlist transients.
 

@@ -1,6 +1,6 @@
 # Path check test inputs
 
-Made-up test inputs for tests/test_paths.py. No number here comes from a run of OpenSTA or ngspice.
+Made-up test inputs for tests/test_paths.py, tests/test_sensitise.py and tests/test_constraints.py. No number here comes from a run of OpenSTA or ngspice.
 
 | file | contents |
 |---|---|
