@@ -26,6 +26,7 @@ TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 RUN_COLUMNS = ("cell", "corner", "key", "fit_points", "fit_transients", "heldout_points", "heldout_transients")
 COUNTED = RUN_COLUMNS[3:]
 MAPPED = "mapped_from"
+FALLS = "load_fall_transients"
 HELDOUT_TEXT = ("cell", "corner", "arc", "state", "figure")
 HELDOUT_NUMBERS = ("slew_ps", "load_ff", "direct_ps", "model_error_b", "table_error_b")
 TOKEN = re.compile(r'(?P<space>\s+)|(?P<comment>/\*.*?\*/)|(?P<continuation>\\\r?\n)|(?P<string>"[^"\n]*")'
@@ -81,6 +82,8 @@ def read_runs(path):
     rows = []
     for line, row in read_csv(path, RUN_COLUMNS, blank=(MAPPED,)):
         counted = {name: whole_number(path, line, row, name) for name in COUNTED}
+        # Count the direct runs of the load fall check where the run made any (direct mode makes none)
+        counted[FALLS] = whole_number(path, line, row, FALLS) if FALLS in row else 0
         rows.append({"cell": row["cell"], "corner": row["corner"], "key": row["key"], MAPPED: row[MAPPED].strip(), **counted})
     keys = [row["key"] for row in rows]
     repeated = sorted({key for key in keys if keys.count(key) > 1})
@@ -123,7 +126,8 @@ def count_runs(rows):
         found[f"{name}_least"] = min(values)
         found[f"{name}_most"] = max(values)
     found["points"] = found["fit_points"] + found["heldout_points"]
-    found["transients"] = found["fit_transients"] + found["heldout_transients"]
+    found[FALLS] = sum(row.get(FALLS, 0) for row in rows)
+    found["transients"] = found["fit_transients"] + found["heldout_transients"] + found[FALLS]
     found["per_point"] = ratio(found["transients"], found["points"], "transients per point")
     return found
 

@@ -31,10 +31,11 @@ class Domain:
     def knee_bounds(self):
         return self.slew_min / self.load_max, self.slew_max / self.load_min
 
-    def unit(self, slews, loads):
-        """Log slew and log load scaled to the unit square, for the residual correction."""
+    def unit(self, slews, loads, shift=0.0):
+        """Log slew and log(load + shift) scaled to the unit square, for the residual correction."""
         u = np.log(np.asarray(slews, float) / self.slew_min) / math.log(self.slew_max / self.slew_min)
-        v = np.log(np.asarray(loads, float) / self.load_min) / math.log(self.load_max / self.load_min)
+        low, high = self.load_min + shift, self.load_max + shift
+        v = np.log((np.asarray(loads, float) + shift) / low) / math.log(high / low)
         return u, v
 
 
@@ -80,6 +81,7 @@ class Form:
     parameters: tuple
     function: object
     slew_only: bool = False
+    shift: str = ""         # the parameter that shifts the load axis of the residual correction
 
     def bounds(self, domain, kind):
         low_n, high_n = domain.knee_bounds()
@@ -115,7 +117,7 @@ FORMS = {
     "trial": Form("trial", ("d0", "r", "k", "m", "c0", "n"), _trial),
     "quadrature": Form("quadrature", ("t0", "r", "k", "m", "n"), _quadrature),
     "log": Form("log", ("d0", "r", "k", "a", "c0", "n"), _log),
-    "power": Form("power", ("t0", "r", "a", "b", "c0", "q"), _power),
+    "power": Form("power", ("t0", "r", "a", "b", "c0", "q"), _power, shift="c0"),
     "ramp": Form("ramp", ("d0", "r", "k", "a", "c0", "n", "b"), _ramp),
     "stage": Form("stage", ("d0", "r", "k", "a", "t"), _stage),
 }
@@ -131,6 +133,7 @@ class Fit:
     corrected: bool
     cost: float
     fixed: tuple = ()       # parameters held at a bound
+    load_shift: float = 0.0  # fF added to the load on the correction's axis
 
     def physical(self, slews, loads):
         p = np.array([self.parameters[name] for name in FORMS[self.form].parameters])
@@ -140,14 +143,16 @@ class Fit:
         slews, loads = np.broadcast_arrays(np.asarray(slews, float), np.asarray(loads, float))
         values = self.physical(slews, loads)
         if self.corrected:
-            values = values + self._correction()(np.column_stack(self.domain.unit(slews.ravel(), loads.ravel()))).reshape(slews.shape)
+            found = self._correction()(np.column_stack(self.domain.unit(slews.ravel(), loads.ravel(), self.load_shift)))
+            values = values + found.reshape(slews.shape)
         return values
 
     def _correction(self):
         if not hasattr(self, "_rbf"):
             s, c, y = np.array(self.points, float).T
             residual = y - self.physical(s, c)
-            self._rbf = RBFInterpolator(np.column_stack(self.domain.unit(s, c)), residual, kernel="thin_plate_spline", degree=1)
+            self._rbf = RBFInterpolator(np.column_stack(self.domain.unit(s, c, self.load_shift)), residual, kernel="thin_plate_spline",
+                                        degree=1)
         return self._rbf
 
     def intrinsic(self):
@@ -158,12 +163,12 @@ class Fit:
     def to_json(self):
         return {"form": self.form, "kind": self.kind, "domain": dataclasses.asdict(self.domain), "parameters": self.parameters,
                 "points": [list(point) for point in self.points], "corrected": self.corrected, "cost": self.cost,
-                "fixed": list(self.fixed)}
+                "fixed": list(self.fixed), "load_shift": self.load_shift}
 
     @classmethod
     def from_json(cls, data):
         return cls(data["form"], data["kind"], Domain(**data["domain"]), data["parameters"], [tuple(p) for p in data["points"]],
-                   data["corrected"], data["cost"], tuple(data.get("fixed", ())))
+                   data["corrected"], data["cost"], tuple(data.get("fixed", ())), data.get("load_shift", 0.0))
 
 
 def _solve(form, kind, domain, slews, loads, values, corner_values, fixed):
@@ -230,7 +235,12 @@ def fit(form_name, kind, domain, slews, loads, values, corrected=True):
         raise FitError(f"{form_name} fit of {kind} failed from every start: {'; '.join(sorted(set(failures)))}")
     parameters = {name: float(x) for name, x in zip(form.parameters, best)}
     points = list(zip(slews.tolist(), loads.tolist(), values.tolist()))
-    return Fit(form_name, kind, domain, parameters, points, corrected, float(result.cost), tuple(sorted(fixed)))
+
+    # Spread the correction evenly in log(C + c0), the form's whole load, rather than in log C. In log C a residual that
+    # changes sign across the wide first load interval (0.2 to 5.76 fF on INVx8) turns most of the way within the first
+    # fF, where the slew at a slow input hardly rises, and the slew table fell there.
+    shift = parameters[form.shift] if form.shift else 0.0
+    return Fit(form_name, kind, domain, parameters, points, corrected, float(result.cost), tuple(sorted(fixed)), shift)
 
 
 # Fits that take their shape from a prior pair
@@ -240,6 +250,8 @@ def fit(form_name, kind, domain, slews, loads, values, corrected=True):
 MAPPED = ("a", "kappa", "tau", "r", "q")
 MAPPED_BOUNDS = {"a": (-500.0, 500.0), "kappa": (0.1, 10.0), "tau": (0.2, 5.0), "r": (-100.0, 100.0), "q": (-5.0, 5.0)}
 TAU_STARTS = (1.0, 0.67, 1.5)
+SCAN_SLEWS = 33
+SCAN_LOADS = 65
 
 
 @dataclasses.dataclass
@@ -252,6 +264,7 @@ class Mapped:
     corrected: bool
     cost: float
     form: str = "mapped"
+    load_shift: float = 0.0  # fF added to the load on the correction's axis, the prior's own
 
     def physical(self, slews, loads):
         p = self.parameters
@@ -270,19 +283,20 @@ class Mapped:
     def to_json(self):
         return {"form": "mapped", "kind": self.kind, "domain": dataclasses.asdict(self.domain), "prior": self.prior.to_json(),
                 "parameters": self.parameters, "points": [list(point) for point in self.points], "corrected": self.corrected,
-                "cost": self.cost}
+                "cost": self.cost, "load_shift": self.load_shift}
 
 
 def from_json(data):
     """A Fit or a Mapped fit from its record."""
     if data.get("form") == "mapped":
         return Mapped(data["kind"], Domain(**data["domain"]), from_json(data["prior"]), data["parameters"],
-                      [tuple(p) for p in data["points"]], data["corrected"], data["cost"])
+                      [tuple(p) for p in data["points"]], data["corrected"], data["cost"], load_shift=data.get("load_shift", 0.0))
     return Fit.from_json(data)
 
 
 def fit_mapped(prior, kind, domain, slews, loads, values, corrected=True):
-    """Weighted least-squares fit of the map of a prior surface; fails on a bound or at the evaluation limit."""
+    """Weighted least-squares fit of the map of a prior surface; fails on a bound, at the evaluation limit or where the
+    mapped surface falls along the load."""
     slews, loads, values = (np.asarray(x, float) for x in (slews, loads, values))
     if len(values) < len(MAPPED) or not np.all(np.isfinite(values)):
         raise FitError(f"a mapped fit needs {len(MAPPED)} finite points, got {len(values)}")
@@ -311,4 +325,24 @@ def fit_mapped(prior, kind, domain, slews, loads, values, corrected=True):
         raise FitError(f"mapped fit of {kind} failed from every start: {'; '.join(sorted(set(failures)))}")
     parameters = {name: float(x) for name, x in zip(MAPPED, best.x)}
     points = list(zip(slews.tolist(), loads.tolist(), values.tolist()))
-    return Mapped(kind, domain, prior, parameters, points, corrected, float(best.cost))
+    found = Mapped(kind, domain, prior, parameters, points, corrected, float(best.cost), load_shift=getattr(prior, "load_shift", 0.0))
+
+    # Refuse a map whose surface falls along the load, so that the pair goes on to its own design. One stretch of the prior's
+    # slew axis and one scale cannot follow a slew that stays flat at slow inputs into light loads while its drive changes,
+    # and the correction then dips between the map's three loads (OAI21xp5_ASAP7_75t_SL B to Y at ff).
+    fall, slew, load = load_fall(found, domain)
+    if fall > 0:
+        raise FitError(f"mapped fit of {kind} falls by {fall:.3g} ps along the load at {slew:.4g} ps, {load:.4g} fF")
+    return found
+
+
+def load_fall(surface, domain, slews=SCAN_SLEWS, loads=SCAN_LOADS):
+    """(largest fall between neighbouring loads, its slew, its lighter load) of a surface on a log grid over the domain."""
+    slew_axis = np.exp(np.linspace(math.log(domain.slew_min), math.log(domain.slew_max), slews))
+    load_axis = np.exp(np.linspace(math.log(domain.load_min), math.log(domain.load_max), loads))
+    grid = np.asarray(surface(*np.meshgrid(slew_axis, load_axis, indexing="ij")), float)
+    if grid.shape != (slews, loads) or not np.all(np.isfinite(grid)):
+        raise FitError(f"the surface gives no finite {slews} by {loads} grid to scan along the load")
+    drops = grid[:, :-1] - grid[:, 1:]
+    i, j = np.unravel_index(int(np.argmax(drops)), drops.shape)
+    return float(drops[i, j]), float(slew_axis[i]), float(load_axis[j])
