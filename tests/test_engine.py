@@ -153,7 +153,9 @@ def test_run_that_stalls_on_every_try_fails(tmp_path):
         runner.transient(spec, 1.0701, STALL_WAVE, 0.29779)
     print("tries (step, stop):", runner.engine.calls)
     assert len(runner.engine.calls) == 3
-    assert runner.engine.calls[2][0] == pytest.approx(0.9 * runner.engine.calls[0][0])
+    assert runner.engine.calls[1][0] == pytest.approx(0.9 * runner.engine.calls[0][0])
+    assert runner.engine.calls[1][1] > runner.engine.calls[0][1]
+    assert runner.engine.calls[2][0] == pytest.approx(0.8 * runner.engine.calls[0][0])
 
 
 def run_with_guesses(spec, point, factors):
@@ -184,6 +186,23 @@ def test_guess_off_by_two_is_run_again_to_the_same_value(spec, tmp_path):
             assert transition[edge] == pytest.approx(exact_slew[edge], rel=1e-3)
 
 
+def run_unguessed(spec, points):
+    worker = arcrun.runner()
+    return [(point, worker.run(spec, *point).runs) for point in points]
+
+
+def test_points_without_a_guess_run_once_at_the_domain_corners(spec, tmp_path):
+    # The window and step without a guess scale with the load, so the four corners of NAND3xp33 at tt, from 8 ps of
+    # slew at 1 ps and 0.2 fF to 890 ps of settling at 1 ps and 23.04 fF, each take one transient
+    points = [(1.0, 0.2), (1.0, 23.04), (320.0, 0.2), (320.0, 23.04)]
+    with multiprocessing.get_context("fork").Pool(1, initializer=arcrun._start, initargs=(str(tmp_path),)) as pool:
+        found = pool.apply(run_unguessed, (spec, points))
+    print("transients without a guess:", found)
+    assert [runs for _, runs in found] == [1, 1, 1, 1]
+    assert arcrun.Guess(0.7 * 1.2, 0.0).step() == pytest.approx(0.8 * 0.02 * 2.0)
+    assert arcrun.Guess(0.7 * 24.04, 0.0).step() == pytest.approx(0.8 * 0.02 * 0.7 * 24.04)
+
+
 def test_wrapped_print_is_read_to_its_last_line():
     from ugrafit.spice.engine import Engine
     engine = object.__new__(Engine)
@@ -197,10 +216,10 @@ def test_wrapped_print_is_read_to_its_last_line():
 
 def test_window_runs_from_the_edge_crossing_half_its_swing(spec):
     # The output settles 100 ps after the input crosses half its swing; a 40 ps edge that crosses it 10 ps in
-    # leaves 70 ps after its end, and 1.3 times that plus 10 ps is the window
+    # ends 30 ps later, so the window after its end is 1.3 times the settling time less those 30 ps, plus 10 ps
     guess = arcrun.Guess(5.0, 100.0)
-    assert guess.window(40.0, 10.0) == pytest.approx(10.0 + 1.3 * 70.0)
-    assert guess.window(40.0) == pytest.approx(10.0 + 1.3 * 80.0)
+    assert guess.window(40.0, 10.0) == pytest.approx(10.0 + 1.3 * 100.0 - 30.0)
+    assert guess.window(40.0) == pytest.approx(10.0 + 1.3 * 100.0 - 20.0)
     wave = arcrun.input_wave(spec, 40.0, 100.0)
     shape = edge.load_edge()
     print(f"edge of 40 ps: {wave.span:.3f} ps long, half its swing {wave.middle:.3f} ps in")

@@ -81,12 +81,70 @@ def test_prior_is_scaled_by_the_pairs_own_runs():
     assert guess.settle == pytest.approx(1.5 * 52.0)
 
 
-def test_own_runs_take_over_once_they_span_both_axes():
+def test_prior_keeps_its_shape_once_the_own_runs_span_both_axes():
+    # The own runs are the prior's shape at a tenth, so the ratio plane is flat at 0.1 and the guess is exact
     predictor = predict.Predictor(plane_rows(scale=10.0))
     for entry in plane_rows():
         predictor.add(entry)
     guess = predictor.guess(30.0, 2.0)
     assert (guess.least_slew, guess.settle) == pytest.approx((23.0, 52.0))
+
+
+def bent(slew, load, ratio=1.0):
+    # A figure that bends with load, as a gate's output slew does between its intrinsic part and its RC part
+    return row(slew, load, ratio * (3.0 + 0.05 * slew + 14.0 * load / (1.0 + 0.02 * load)),
+               ratio * (10.0 + 0.4 * slew + 35.0 * load / (1.0 + 0.02 * load)))
+
+
+def test_prior_shape_guesses_between_the_domain_corners():
+    # The pair runs 0.7 times its prior, as ff does against tt; after the four domain corners the point at 1 ps and
+    # 1.44 fF takes the prior's bend, where a plane through the corners alone is far off
+    grid = [(s, c) for s in (1.0, 20.0, 80.0, 160.0, 320.0) for c in (0.2, 0.72, 1.44, 5.76, 23.04)]
+    predictor = predict.Predictor([bent(s, c) for s, c in grid])
+    for s, c in ((1.0, 0.2), (1.0, 23.04), (320.0, 0.2), (320.0, 23.04)):
+        predictor.add(bent(s, c, 0.7))
+    truth = bent(1.0, 1.44, 0.7)
+    guess = predictor.guess(1.0, 1.44)
+    plane = predict.estimate(predictor.own, "least_slew", 1.0, 1.44)
+    print(f"least slew: guess {guess.least_slew:.3f}, own plane {plane:.3f}, truth {truth['least_slew']:.3f} ps")
+    assert guess.least_slew == pytest.approx(truth["least_slew"], rel=0.05)
+    assert guess.settle == pytest.approx(truth["settle"], rel=0.05)
+    assert abs(plane / truth["least_slew"] - 1) > 0.2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratio_before_the_own_runs_span_both_axes_comes_from_the_run_nearest_in_load(order):
+    # Two own runs at 1 ps: 1.5 times the prior at 0.2 fF and 6 times at 40 fF; a point at 320 ps and 30 fF takes 6
+    predictor = predict.Predictor(plane_rows())
+    for entry in [row(1.0, 0.2, 1.5 * 2.7, 1.5 * 12.2), row(1.0, 40.0, 6 * 122.5, 6 * 251.0)][::order]:
+        predictor.add(entry)
+    guess = predictor.guess(320.0, 30.0)
+    print(f"ratio taken: {guess.least_slew / (2 + 160 + 90):.3f}")
+    assert guess.least_slew == pytest.approx(6 * (2 + 160 + 90))
+    assert guess.settle == pytest.approx(6 * (10 + 320 + 180))
+
+
+def test_own_guess_takes_the_finer_step_and_the_longer_window():
+    # Light-load rows whose slew is linear in the input slew and whose settling is a power of it: the plane gives
+    # the lesser slew and the power law the longer settling, between 1 and 320 ps
+    rows = [row(s, c, 1.7 + 0.07 * s + 2 * c, 6.3 * s ** 0.39 + 20 * c) for s in (1.0, 320.0) for c in (0.2, 23.04)]
+    predictor = predict.Predictor()
+    for entry in rows:
+        predictor.add(entry)
+    guess = predictor.guess(20.0, 0.2)
+    found = {name: (predict.estimate(rows, name, 20.0, 0.2), predict.estimate(rows, name, 20.0, 0.2, power=True))
+             for name in ("least_slew", "settle")}
+    print(f"guess {guess}; plane and power law {found}")
+    assert guess.least_slew == min(found["least_slew"]) and guess.settle == max(found["settle"])
+    assert found["least_slew"][0] != found["least_slew"][1] and found["settle"][0] != found["settle"][1]
+
+
+def test_power_estimate_by_hand_and_on_a_non_positive_figure():
+    # 2 S^0.5 C^0.25 through four rows gives 2 * 10 * 2 = 40 at (100 ps, 16 fF)
+    rows = [row(s, c, 2 * s ** 0.5 * c ** 0.25, 1.0) for s in (1.0, 400.0) for c in (1.0, 81.0)]
+    assert predict.estimate(rows, "least_slew", 100.0, 16.0, power=True) == pytest.approx(40.0)
+    rows[0]["least_slew"] = 0.0
+    assert predict.estimate(rows, "least_slew", 100.0, 16.0, power=True) is None
 
 
 def test_prior_rows_without_the_figures_are_left_out():
@@ -96,8 +154,8 @@ def test_prior_rows_without_the_figures_are_left_out():
 
 def test_guess_window_and_step_by_hand():
     guess = arcrun.Guess(least_slew=25.0, settle=100.0)
-    # 10 + 1.3 * (100 - 40 / 2) = 114 ps after a 40 ps ramp, and 0.8 * 2% of 25 ps = 0.4 ps
-    assert guess.window(40.0) == pytest.approx(114.0)
+    # 10 + 1.3 * 100 - 40 / 2 = 120 ps after a 40 ps ramp, and 0.8 * 2% of 25 ps = 0.4 ps
+    assert guess.window(40.0) == pytest.approx(120.0)
     assert guess.step() == pytest.approx(0.4)
     # A ramp longer than twice the settling time leaves 10 ps, and a slew under 2 ps is held at 2 ps
     assert arcrun.Guess(1.0, 10.0).window(40.0) == pytest.approx(10.0)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ugrafit import characterize, model, study
+from ugrafit import characterize, model, sharing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "study"
@@ -42,7 +42,7 @@ def fitted(name):
     index_1, index_2 = data["index_1"], data["index_2"]
     domain = model.Domain(index_1[0], index_1[-1], index_2[0], index_2[-1])
     simulate = lookup(arc["points"])
-    fits, used, runs, interior = study.refine(characterize.CANDIDATE, domain, index_1, index_2, simulate)
+    fits, used, runs, interior = sharing.refine(characterize.CANDIDATE, domain, index_1, index_2, simulate)
     print(f"\n{key}: {characterize.CANDIDATE.name}, {runs} fit points")
     return Case(name, index_1, index_2, fits, simulate)
 
@@ -181,7 +181,7 @@ def test_surrogate_at_a_cell_centre(cases):
         slew, load = centre(case)
         used = {(p[0], p[1]) for p in case.fits["delay", "rise"].points}
         assert (slew, load) not in used
-        for figure in study.FIGURES:
+        for figure in sharing.FIGURES:
             direct, predicted, error = centre_error(case, figure)
             print(f"{case.name} {figure[0]} {figure[1]} at ({slew:g} ps, {load:g} fF): direct {direct:.3f} ps, "
                   f"surrogate {predicted:.3f} ps, {error:.3f} B")
@@ -190,7 +190,7 @@ def test_surrogate_at_a_cell_centre(cases):
 
 def test_centre_check_catches_a_factor_of_two_and_a_swapped_edge(cases):
     for case in cases.values():
-        for figure in study.FIGURES:
+        for figure in sharing.FIGURES:
             kind, edge = figure
             other = "fall" if edge == "rise" else "rise"
             for factor in (2.0, 0.5):
@@ -209,4 +209,4 @@ def test_a_point_missing_from_the_case_raises():
     points = [p for p in arc["points"] if not (p["slew"] == index_1[-1] and p["load"] == index_2[-1])]
     domain = model.Domain(index_1[0], index_1[-1], index_2[0], index_2[-1])
     with pytest.raises(KeyError):
-        study.refine(characterize.CANDIDATE, domain, index_1, index_2, lookup(points))
+        sharing.refine(characterize.CANDIDATE, domain, index_1, index_2, lookup(points))

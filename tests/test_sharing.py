@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ugrafit import characterize, model, study
+from ugrafit import characterize, model, sharing, study
 from ugrafit.errors import FitError
 
 CASES = Path(__file__).parent / "cases" / "study"
@@ -43,11 +43,11 @@ def mapped_truth(slews, loads, a=3.0, kappa=1.6, tau=1.4, r=0.5, q=0.02):
 
 def test_prior_of_each_pair():
     keys = ["X/tt/A/B0", "X/tt/A/B1", "X/ss/A/B0", "X/ss/A/B1", "X/tt/B/A0"]
-    both = study.Sharing("both", True, True, 3, 3, 1, characterize.CANDIDATE)
+    both = sharing.Sharing("both", True, True, 3, 3, 1, characterize.CANDIDATE)
     assert [both.prior_of(key, keys) for key in keys] == [None, "X/tt/A/B0", "X/tt/A/B0", "X/tt/A/B1", None]
-    states = study.Sharing("states", True, False, 3, 3, 1, characterize.CANDIDATE)
+    states = sharing.Sharing("states", True, False, 3, 3, 1, characterize.CANDIDATE)
     assert [states.prior_of(key, keys) for key in keys] == [None, "X/tt/A/B0", None, "X/ss/A/B0", None]
-    corners = study.Sharing("corners", False, True, 3, 3, 1, characterize.CANDIDATE)
+    corners = sharing.Sharing("corners", False, True, 3, 3, 1, characterize.CANDIDATE)
     assert [corners.prior_of(key, keys) for key in keys] == [None, None, "X/tt/A/B0", "X/tt/A/B1", None]
 
     # Without tt in the run, an ss pair takes the first state of its own corner
@@ -55,10 +55,49 @@ def test_prior_of_each_pair():
     assert [both.prior_of(key, alone) for key in alone] == [None, "X/ss/A/B0"]
 
 
+def test_prior_across_cells():
+    keys = ["INVx8_ASAP7_75t_R/tt/A/-", "INVx1_ASAP7_75t_R/tt/A/-", "INVx1_ASAP7_75t_L/tt/A/-", "INVx1_ASAP7_75t_L/ss/A/-",
+            "OAI21xp5_ASAP7_75t_L/tt/A1/A20B1", "NOR2xp33_ASAP7_75t_L/tt/A/B0", "NOR2xp33_ASAP7_75t_L/tt/B/A0",
+            "NAND3xp33_ASAP7_75t_R/tt/A/B1C1", "NAND3xp33_ASAP7_75t_R/tt/B/A1C1", "NAND3xp33_ASAP7_75t_R/tt/C/A1B1"]
+    mapped = sharing.Sharing("across", True, True, 3, 3, 1, characterize.CANDIDATE, sharing.FROM_R, sharing.KIN, False)
+    found = {key: mapped.prior_of(key, keys) for key in keys}
+    print("\n".join(f"{key} <- {prior}" for key, prior in found.items()))
+    assert found == {
+        "INVx8_ASAP7_75t_R/tt/A/-": None,
+        "INVx1_ASAP7_75t_R/tt/A/-": "INVx8_ASAP7_75t_R/tt/A/-",
+        "INVx1_ASAP7_75t_L/tt/A/-": "INVx1_ASAP7_75t_R/tt/A/-",
+        "INVx1_ASAP7_75t_L/ss/A/-": "INVx1_ASAP7_75t_L/tt/A/-",
+        "OAI21xp5_ASAP7_75t_L/tt/A1/A20B1": None,
+        # NOR2xp33 maps OAI21xp5 in its own flavour where its R flavour is not in the run
+        "NOR2xp33_ASAP7_75t_L/tt/A/B0": "OAI21xp5_ASAP7_75t_L/tt/A1/A20B1",
+        # OAI21xp5 A2 is not in the run, so NOR2xp33 B has no prior
+        "NOR2xp33_ASAP7_75t_L/tt/B/A0": None,
+        "NAND3xp33_ASAP7_75t_R/tt/A/B1C1": None,
+        "NAND3xp33_ASAP7_75t_R/tt/B/A1C1": None,
+        "NAND3xp33_ASAP7_75t_R/tt/C/A1B1": None,
+    }
+
+    # With pins, every arc after the first maps the cell's first arc
+    pins = sharing.Sharing("pins", True, True, 3, 3, 1, characterize.CANDIDATE, sharing.FROM_R, sharing.KIN, True)
+    assert [pins.prior_of(key, keys) for key in keys[-3:]] == [None, "NAND3xp33_ASAP7_75t_R/tt/A/B1C1", "NAND3xp33_ASAP7_75t_R/tt/A/B1C1"]
+    assert pins.prior_of("NOR2xp33_ASAP7_75t_L/tt/B/A0", keys) == "NOR2xp33_ASAP7_75t_L/tt/A/B0"
+
+    # Without the flavour map an L pair looks for its kin in its own flavour, which is not in the run here
+    kin_only = sharing.Sharing("kin", True, True, 3, 3, 1, characterize.CANDIDATE, (), sharing.KIN, False)
+    assert kin_only.prior_of("INVx1_ASAP7_75t_L/tt/A/-", keys) is None
+    plain = sharing.Sharing("plain", True, True, 3, 3, 1, characterize.CANDIDATE)
+    assert [plain.prior_of(key, keys) for key in keys[:3]] == [None, None, None]
+
+
+def test_kind_and_flavour():
+    assert sharing.kind_and_flavour("NAND3xp33_ASAP7_75t_SL") == ("NAND3xp33", "SL")
+    assert sharing.kind_and_flavour("INVx1_ASAP7_75t_R") == ("INVx1", "R")
+
+
 def test_pick_keeps_the_ends_and_spreads_by_position():
-    assert study.pick([1, 2, 3, 4, 5], 3) == [1, 3, 5]
-    assert study.pick([1, 2, 3, 4, 5], 2) == [1, 5]
-    assert study.pick([1, 2, 3], 5) == [1, 2, 3]
+    assert sharing.pick([1, 2, 3, 4, 5], 3) == [1, 3, 5]
+    assert sharing.pick([1, 2, 3, 4, 5], 2) == [1, 5]
+    assert sharing.pick([1, 2, 3], 5) == [1, 2, 3]
 
 
 def test_mapped_design_and_checks_lie_on_the_base_design():
@@ -131,7 +170,7 @@ def rows_of(surface, points, log):
 
 def prior_fits():
     return {(kind, edge): (lambda scale: (lambda slews, loads: scale * prior_surface(slews, loads)))(scale)
-            for (kind, edge), scale in zip(study.FIGURES, (1.0, 1.1, 1.5, 1.7))}
+            for (kind, edge), scale in zip(sharing.FIGURES, (1.0, 1.1, 1.5, 1.7))}
 
 
 def bumped(size):
@@ -148,7 +187,7 @@ def bumped(size):
 @pytest.mark.parametrize("size, mapped", [(0.0, True), (0.45, True), (0.55, False)])
 def test_a_map_that_misses_its_check_goes_on_to_the_own_design(size, mapped):
     asked = []
-    fits, used, runs, interior, was_mapped = study.refine_shared(characterize.SHARING, prior_fits(), DOMAIN, INDEX_1, INDEX_2,
+    fits, used, runs, interior, was_mapped = sharing.refine_shared(characterize.SHARING, prior_fits(), DOMAIN, INDEX_1, INDEX_2,
                                                                   lambda points: rows_of(bumped(size), points, asked))
     print(f"bump {size} B: {runs} runs, mapped {was_mapped}, interior {interior}")
     assert was_mapped == mapped
@@ -160,7 +199,7 @@ def test_a_map_that_misses_its_check_goes_on_to_the_own_design(size, mapped):
 
 def test_no_prior_takes_the_own_design():
     asked = []
-    *_, runs, _, was_mapped = study.refine_shared(characterize.SHARING, None, DOMAIN, INDEX_1, INDEX_2,
+    *_, runs, _, was_mapped = sharing.refine_shared(characterize.SHARING, None, DOMAIN, INDEX_1, INDEX_2,
                                                    lambda points: rows_of(mapped_truth, points, asked))
     assert (runs, was_mapped) == (25, False)
 

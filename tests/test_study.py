@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ugrafit import characterize, model, study
+from ugrafit import characterize, model, sharing, study
 
 CASES = Path(__file__).parent / "cases" / "study"
 
@@ -18,16 +18,16 @@ def test_chosen_candidate_meets_its_share_on_the_study_case(name):
     for key, runs, worst, interior, failure in rows:
         print(f"{key}: {runs} runs, worst {worst:.3f} B over the points the fit did not use")
         assert not failure
-        assert runs <= study.CAP
+        assert runs <= sharing.CAP
         assert worst <= study.ACCEPT
 
 
 def test_levels_take_the_ends_and_log_even_grid_points():
     index = [5, 10, 20, 40, 80, 160, 320]
-    assert study.levels(index, 3) == [5, 40, 320]
-    assert study.levels(index, 4) == [5, 20, 80, 320]
+    assert sharing.levels(index, 3) == [5, 40, 320]
+    assert sharing.levels(index, 4) == [5, 20, 80, 320]
     loads = [0.36, 5.76, 11.52, 23.04, 46.08, 92.16, 184.32, 368.64]
-    chosen = study.levels(loads, 4)
+    chosen = sharing.levels(loads, 4)
     print("INVx8 load levels:", chosen)
     assert chosen[0] == 0.36 and chosen[-1] == 368.64 and len(chosen) == 4
 
@@ -35,7 +35,7 @@ def test_levels_take_the_ends_and_log_even_grid_points():
 def test_check_points_are_interior():
     index_1 = [5, 10, 20, 40, 80, 160, 320]
     index_2 = [0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]
-    design = study.Design("3x3 + 2 checks", 3, 3, 2)
+    design = sharing.Design("3x3 + 2 checks", 3, 3, 2)
     for s, c in design.check_points(index_1, index_2):
         print("check point", s, c)
         assert index_1[0] < s < index_1[-1] and index_2[0] < c < index_2[-1]
@@ -44,7 +44,7 @@ def test_check_points_are_interior():
 
 def synthetic(index_1, index_2, bump):
     """A delay-like surface with narrow bumps at the design's interior checks, which the fit points cannot see."""
-    check_points = study.Design("3x3 + 2 checks", 3, 3, 2).check_points(index_1, index_2)
+    check_points = sharing.Design("3x3 + 2 checks", 3, 3, 2).check_points(index_1, index_2)
     centres = [(math.log(s / index_1[0]) / math.log(index_1[-1] / index_1[0]), math.log(c / index_2[0]) / math.log(index_2[-1] / index_2[0]))
                for s, c in check_points]
 
@@ -77,12 +77,12 @@ def test_refinement_judges_interior_points_only(bump, expect_miss):
     index_1 = [5, 10, 20, 40, 80, 160, 320]
     index_2 = [0.36, 0.72, 1.44, 2.88, 5.76, 11.52, 23.04]
     domain = model.Domain(5, 320, 0.36, 23.04)
-    candidate = study.Candidate("log", "power", True, study.Design("3x3 + 2 checks", 3, 3, 2))
+    candidate = sharing.Candidate("log", "power", True, sharing.Design("3x3 + 2 checks", 3, 3, 2))
     asked = []
-    fits, used, runs, interior = study.refine(candidate, domain, index_1, index_2, fake_simulate(index_1, index_2, bump, asked))
+    fits, used, runs, interior = sharing.refine(candidate, domain, index_1, index_2, fake_simulate(index_1, index_2, bump, asked))
     checks = asked[9:]
     print(f"bump {bump}: {runs} runs, checks at {checks}, interior error {interior}")
     corners = {(s, c) for s in (5, 320) for c in (0.36, 23.04)}
     assert not corners & set(checks)
-    assert runs <= study.CAP
-    assert study.missed(interior) == expect_miss
+    assert runs <= sharing.CAP
+    assert sharing.missed(interior) == expect_miss

@@ -8,14 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import edge, liberty, logic, model, predict, study, tables, verilog
+from . import edge, liberty, load_falls, logic, model, predict, sharing as shared_fits, tables, verilog
 from .setup import base_indices
 from .errors import FitError, TableError
 from .spice import arcrun
 from .spice.engine import SpiceError
 
-CANDIDATE = study.Candidate("log", "power", True, study.Design("5x5, shifted slews", 5, 5, 0, study.SHIFT))
-SHARING = study.Sharing("states and corners, 3x3 + 1 check", True, True, 3, 3, 1, CANDIDATE)
+CANDIDATE = shared_fits.CANDIDATE
+SHARING = shared_fits.SHARING
 HELDOUT = 6
 LIMIT_B = 1.0
 MOST = 25
@@ -63,12 +63,12 @@ def fit_arc(spec, sharing, index_1, index_2, prior=None):
     try:
         prior_fits = load_fits(prior) if prior else None
         simulate = Simulator(spec, prior["points"] if prior else ())
-        fits, used, count, interior, mapped = study.refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate)
+        fits, used, count, interior, mapped = shared_fits.refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate)
         record["fits"] = {f"{kind}_{edge}": fit.to_json() for (kind, edge), fit in fits.items()}
         record["points"] = used
         record["interior"] = interior
         record["mapped"] = mapped
-        if study.missed(interior) and not mapped:
+        if shared_fits.missed(interior) and not mapped:
             record["failure"] = f"interior error {interior:.2f} B after {count} fit runs"
     except (FitError, arcrun.RunError, SpiceError) as error:
         record["failure"] = str(error)
@@ -132,7 +132,7 @@ def heldout_points(index_1, index_2, seed, key):
 
 # Tables
 
-FIGURES = study.FIGURES
+FIGURES = shared_fits.FIGURES
 TABLE_NAMES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
                ("transition", "rise"): "rise_transition", ("transition", "fall"): "fall_transition"}
 
@@ -368,12 +368,15 @@ def fit_waves(pool, setups, sharing, log):
     records, waiting = {}, list(keys)
     while waiting:
         ready = [key for key in waiting if priors[key] is None or priors[key] in records]
+        if not ready:
+            raise FitError(f"no pair of {', '.join(waiting)} can start, since each waits for another")
         wave = []
         for key in ready:
             prior = records.get(priors[key])
             spec, index_1, index_2 = jobs[key]
             wave.append((spec, sharing, index_1, index_2, prior if prior and not prior["failure"] else None))
         for record in pool.imap(fit_one, wave):
+            record["planned"] = priors[record["key"]] or ""
             records[record["key"]] = record
             how = f"mapped from {record['prior']}" if record["mapped"] else "own design"
             log(f"fit {len(records)}/{len(keys)} {record['key']}: {len(record['points'])} points, {record['runs']} transients, {how}"
@@ -384,7 +387,7 @@ def fit_waves(pool, setups, sharing, log):
 
 def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=None):
     out = Path(out)
-    outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": [], "floors": {}}
+    outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": [], "floors": {}, "load_falls": []}
     views = []
     with arcrun.pool(workers, work or out / "work") as pool:
         specs = [spec for setup in setups for spec in setup.specs]
@@ -432,16 +435,29 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
             direct.append(entry)
             log(f"held-out {len(direct)}/{len(jobs)} {entry['key']}: {len(entry['rows'])} points, {entry['runs']} transients"
                 + (f", FAILED: {entry['failure']}" if entry["failure"] else ""))
+
+        # Make the tables and check them for falls along the load axis, each fall against direct runs at both its loads
+        made, cells = {}, []
+        for setup in setups:
+            name = (setup.cell.name, setup.corner.name)
+            if name in plans:
+                groups, index_1, index_2, own, _ = plans[name]
+                made[name] = cell_view(setup, groups, by_cell[name], index_1, index_2, own)
+                cells.append((setup, groups, made[name]))
+        falls, fall_runs = load_falls.check(cells, lambda jobs: pool.imap(direct_one, jobs), known, log)
     heldout = {entry["key"]: entry for entry in direct}
 
     # judge and write
     for setup in setups:
         name = (setup.cell.name, setup.corner.name)
         mine = by_cell[name]
+        outcome["load_falls"] += falls.get(name, ([], ""))[0]
         outcome["runs"] += [{"cell": setup.cell.name, "corner": setup.corner.name, "key": record["key"], "fit_points": len(record["points"]),
-                             "fit_transients": record["runs"], "mapped_from": record["prior"] if record["mapped"] else "",
+                             "fit_transients": record["runs"], "prior": record["planned"],
+                             "mapped_from": record["prior"] if record["mapped"] else "",
                              "heldout_points": len(heldout.get(record["key"], {}).get("rows", [])),
-                             "heldout_transients": heldout.get(record["key"], {}).get("runs", 0)} for record in mine]
+                             "heldout_transients": heldout.get(record["key"], {}).get("runs", 0),
+                             "load_fall_transients": fall_runs.get(record["key"], 0)} for record in mine]
         if name not in plans:
             continue
         groups, index_1, index_2, own, found = plans[name]
@@ -450,7 +466,7 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
             outcome["absent"].append((setup, f"held-out run failed: {failures[0]}"))
             continue
         comment = f"ugra-fit compact model; deck {arcrun.deck_hash()[:16]}"
-        view = cell_view(setup, groups, mine, index_1, index_2, own)
+        view = made[name]
         rows = compare(setup, groups, {spec.key: heldout[spec.key]["rows"] for group in groups for spec in group.specs}, index_1, index_2, view)
         outcome["heldout"] += rows
         error, worst = heldout_verdict(rows)
@@ -459,6 +475,9 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
         if error > LIMIT_B:
             outcome["absent"].append((setup, f"held-out error {error:.2f} B at {worst['arc']} {worst['figure']} "
                                              f"({worst['slew_ps']:g} ps, {worst['load_ff']:g} fF)"))
+            continue
+        if falls[name][1]:
+            outcome["absent"].append((setup, falls[name][1]))
             continue
         path = out / "lib" / setup.corner.name / f"{setup.cell.name}.lib"
         try:
@@ -479,6 +498,8 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
         outcome["models"] += [(setup, group) for group in groups]
         views.append((setup.corner.name, view))
         log(f"wrote {path}")
+
+    load_falls.write_report(out / "reports" / "load_falls.csv", outcome["load_falls"])
 
     # Write one Verilog model of each written cell, its delays from the tt tables where the cell has them
     chosen = {}

@@ -13,6 +13,9 @@ STUDY_CELLS = ["INVx8_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_
                "BUFx2_ASAP7_75t_L", "BUFx3_ASAP7_75t_SL"]
 # The shared-fit study's cells: single-state, multi-state and non-unate arcs
 SHARING_CELLS = ["INVx8_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "AOI22xp33_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R"]
+# Its cells of the maps across cells, at tt alone: other flavours of the first two, and the kin table's pairs
+KIN_CELLS = ["INVx8_ASAP7_75t_L", "INVx8_ASAP7_75t_SL", "NAND3xp33_ASAP7_75t_L", "NAND3xp33_ASAP7_75t_SL", "INVx1_ASAP7_75t_R",
+             "NAND2xp33_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "BUFx3_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R"]
 
 
 def selection(args):
@@ -34,6 +37,9 @@ def command_study(args):
     args.cells = args.cells or defaults[args.action]
     cells, table = selection(args)
     setups = [setup.prepare(cell, corner) for cell in cells for corner in table.values()]
+    if args.action == "share" and args.cells == SHARING_CELLS:
+        kin = catalogue.select_cells(catalogue.load_catalogue(args.catalogue), KIN_CELLS)
+        setups += [setup.prepare(cell, table["tt"]) for cell in kin if "tt" in table]
     if args.action == "collect":
         study.collect(setups, args.jobs, args.folder)
     elif args.action == "share":

@@ -28,12 +28,18 @@ def _distance(row, slew, load):
     return math.hypot(math.log(row["slew"] / slew), math.log(row["load"] / load))
 
 
-def estimate(rows, name, slew, load):
+def estimate(rows, name, slew, load, power=False):
     """A figure at (slew, load) from rows: a plane in slew and load through the nearest rows, scaled to pass through
-    the nearest one. None where the rows do not span both axes."""
+    the nearest one, or with power a plane in the logs of all three. None where the rows do not span both axes."""
     near = sorted(rows, key=lambda row: _distance(row, slew, load))[:NEAREST]
     if len({row["slew"] for row in near}) < 2 or len({row["load"] for row in near}) < 2:
         return None
+    if power:
+        if any(row[name] <= 0 for row in near):
+            return None
+        s, c, q = (np.log(np.array([row[key] for row in near], float)) for key in ("slew", "load", name))
+        coefficients, *_ = np.linalg.lstsq(np.column_stack([np.ones_like(s), s, c]), q, rcond=None)
+        return float(math.exp(coefficients[0] + coefficients[1] * math.log(slew) + coefficients[2] * math.log(load)))
     s = np.array([row["slew"] for row in near], float)
     c = np.array([row["load"] for row in near], float)
     q = np.array([row[name] for row in near], float)
@@ -49,7 +55,7 @@ def estimate(rows, name, slew, load):
 
 class Predictor:
     """Guesses for the points of one arc and side state, from its own runs and from the runs of a prior pair (the
-    same arc at another corner, or another side state)."""
+    same arc at another corner, another side state, another flavour or a kin cell's arc)."""
 
     def __init__(self, prior=()):
         self.prior = [row for row in prior if all(name in row for name in FIGURES)]
@@ -59,21 +65,41 @@ class Predictor:
         self.own.append(row)
 
     def guess(self, slew, load):
-        own = {name: estimate(self.own, name, slew, load) for name in FIGURES}
-        if all(value is not None for value in own.values()):
-            return Guess(own["least_slew"], own["settle"])
-        if not self.prior:
+        # Take the prior's shape where there is one, because a plane through a few corner runs misses the bend of the
+        # figures with load (NAND3xp33_ASAP7_75t_R at ff guessed 42.7 ps of output slew at 1 ps and 1.44 fF, and ran 16.2)
+        if self.prior:
+            prior = {name: estimate(self.prior, name, slew, load) for name in FIGURES}
+            if all(value is not None for value in prior.values()):
+                scale = {name: self.scale(name, slew, load) for name in FIGURES}
+                if all(value is not None for value in scale.values()):
+                    return Guess(prior["least_slew"] * scale["least_slew"], prior["settle"] * scale["settle"])
+                return Guess(prior["least_slew"] / SPREAD, prior["settle"] * SPREAD)
+        # Take the safer of a plane and a power law through the pair's own runs: the finer step and the longer window.
+        # Between the domain corners neither alone holds, since a light load's slew rises almost linearly with the
+        # input slew while its settling time rises as a power of it.
+        found = [(estimate(self.own, name, slew, load), estimate(self.own, name, slew, load, power=True)) for name in FIGURES]
+        if any(value is None for pair in found for value in pair):
             return None
-        prior = {name: estimate(self.prior, name, slew, load) for name in FIGURES}
-        if any(value is None for value in prior.values()):
-            return None
+        (plane_slew, power_slew), (plane_settle, power_settle) = found
+        return Guess(min(plane_slew, power_slew), max(plane_settle, power_settle))
 
-        # Scale the prior by what this pair's runs show so far, or make it safe for the spread of the corners
-        scale = {}
-        for name in FIGURES:
-            expected = [(row[name], estimate(self.prior, name, row["slew"], row["load"])) for row in self.own]
-            ratios = [found / value for found, value in expected if value]
-            scale[name] = float(np.median(ratios)) if ratios else None
-        if all(value is not None for value in scale.values()):
-            return Guess(prior["least_slew"] * scale["least_slew"], prior["settle"] * scale["settle"])
-        return Guess(prior["least_slew"] / SPREAD, prior["settle"] * SPREAD)
+    def scale(self, name, slew, load):
+        """This pair's figure over the prior's at (slew, load), or None where no own run gives a ratio.
+
+        The ratio of two pairs' figures follows the ratio of their drive resistances at heavy loads and of their
+        intrinsic delays at light ones, so it is taken from a plane in log slew and log load through the log ratios
+        of the own runs once they span both axes, and from the own run nearest in load before that.
+        """
+        found = []
+        for row in self.own:
+            expected = estimate(self.prior, name, row["slew"], row["load"])
+            if expected and row[name] > 0 and expected > 0:
+                found.append((math.log(row["slew"]), math.log(row["load"]), math.log(row[name] / expected)))
+        if not found:
+            return None
+        if len({x for x, _, _ in found}) >= 2 and len({y for _, y, _ in found}) >= 2:
+            x, y, z = (np.array(column, float) for column in zip(*found))
+            coefficients, *_ = np.linalg.lstsq(np.column_stack([np.ones_like(x), x, y]), z, rcond=None)
+            return float(np.exp(coefficients[0] + coefficients[1] * math.log(slew) + coefficients[2] * math.log(load)))
+        nearest = min(found, key=lambda entry: (abs(entry[1] - math.log(load)), abs(entry[0] - math.log(slew))))
+        return math.exp(nearest[2])

@@ -1,6 +1,5 @@
 # Form study on full-grid direct runs
 
-import dataclasses
 import itertools
 import json
 import math
@@ -8,12 +7,11 @@ import multiprocessing
 from pathlib import Path
 
 from . import model, staging
+from .sharing import CAP, CHAIN, FROM_R, KIN, SHIFT, Candidate, Design, Sharing, missed, refine, refine_shared, worst_error
 from .commit import describe
 from .setup import FASTEST_SLEW, LIGHTEST_LOAD
 from .errors import FitError
 from .spice import arcrun
-
-FIGURES = [(kind, edge) for kind in ("delay", "transition") for edge in ("rise", "fall")]
 
 
 def centres(index):
@@ -57,134 +55,21 @@ def collect(setups, workers, folder, chunk=25):
 
 # Fit designs
 
-def levels(index, count, shift=0.0):
-    """count grid points of an index, ends included, whose largest step in log(x + shift) is the least.
-
-    Ties go to the set with the least sum of squared steps, then to the lower points. The index floors sit
-    far below the kit grid (0.2 fF against INVx8's first 5.76 fF), so a rule that took the grid point
-    nearest each log-even position would crowd the points at the light end and leave a gap at the heavy one.
-    """
-    index = sorted(index)
-    if count >= len(index):
-        return list(index)
-    logs = [math.log(x + shift) for x in index]
-    best = None
-    for inner in itertools.combinations(range(1, len(index) - 1), count - 2):
-        chosen = (0,) + inner + (len(index) - 1,)
-        steps = [logs[b] - logs[a] for a, b in zip(chosen, chosen[1:])]
-        score = (round(max(steps), 9), round(sum(step * step for step in steps), 9), chosen)
-        if best is None or score < best:
-            best = score
-    return [index[at] for at in best[2]]
-
-
-def between(index, low, high):
-    """The grid point nearest the log centre of (low, high), strictly inside it, or None."""
-    inside = [x for x in index if low < x < high]
-    if not inside:
-        return None
-    centre = math.sqrt(low * high)
-    return min(inside, key=lambda x: (abs(math.log(x / centre)), x))
-
-
-@dataclasses.dataclass(frozen=True)
-class Design:
-    name: str
-    slews: int
-    loads: int
-    checks: int
-    slew_shift: float = 0.0  # ps; the slews are spread in log(S + slew_shift)
-
-    def points(self, index_1, index_2):
-        return [(s, c) for s in levels(index_1, self.slews, self.slew_shift) for c in levels(index_2, self.loads)]
-
-    def check_points(self, index_1, index_2):
-        """Interior points for refinement: the centres of the design's cells, inner diagonal first."""
-        slews, loads = levels(index_1, self.slews, self.slew_shift), levels(index_2, self.loads)
-        cells = [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
-        cells.sort(key=lambda ij: (ij[0] != ij[1], abs(ij[0] - ij[1]), -ij[0]))
-        found = []
-        for i, j in cells:
-            s, c = between(index_1, slews[i], slews[i + 1]), between(index_2, loads[j], loads[j + 1])
-            if s is not None and c is not None:
-                found.append((s, c))
-        return found
-
-
-# Fit procedure shared with characterisation
-
-HALF = 0.5
-CAP = 25
-
-
-@dataclasses.dataclass(frozen=True)
-class Candidate:
-    delay_form: str
-    transition_form: str
-    corrected: bool
-    design: Design
-
-    @property
-    def name(self):
-        extra = " + residual" if self.corrected else ""
-        return f"delay {self.delay_form}, slew {self.transition_form}{extra}, {self.design.name}"
-
-    def form(self, kind):
-        return self.delay_form if kind == "delay" else self.transition_form
-
-
-def fit_figures(candidate, domain, results):
-    """Fit the four models (delay and slew, rise and fall) of one arc and side state."""
-    slews = [r["slew"] for r in results]
-    loads = [r["load"] for r in results]
-    fits = {}
-    for kind, edge in FIGURES:
-        values = [r[kind][edge] for r in results]
-        fits[kind, edge] = model.fit(candidate.form(kind), kind, domain, slews, loads, values, candidate.corrected)
-    return fits
-
-
-def worst_error(fits, result):
-    """Worst error of the four models at one direct run, in units of the bound."""
-    return max(abs(float(fits[kind, edge](result["slew"], result["load"])) - result[kind][edge]) / float(model.allowed(result[kind][edge]))
-               for kind, edge in FIGURES)
-
-
-def missed(interior):
-    """Whether refinement ended with its last interior check above half the bound, at the cap or out of check points."""
-    return interior is not None and interior > HALF
-
-
-def refine(candidate, domain, index_1, index_2, simulate):
-    """Fit points of the design, then interior checks; returns (fits, results used, runs, interior error)."""
-    design = candidate.design
-    results = simulate(design.points(index_1, index_2))
-    fits = fit_figures(candidate, domain, results)
-    interior = None
-    checks = [point for point in design.check_points(index_1, index_2) if point not in design.points(index_1, index_2)]
-    for number, point in enumerate(checks):
-        if len(results) >= CAP:
-            break
-        if number >= design.checks and (interior is None or interior <= HALF):
-            break
-        (result,) = simulate([point])
-        interior = worst_error(fits, result)
-        results.append(result)
-        fits = fit_figures(candidate, domain, results)
-    return fits, results, len(results), interior
-
-
 # Candidates and their evaluation
 
-# The slew index reaches down to 1 ps, where delay hardly depends on the input slew, so the shifted designs
-# spread their slews in log(S + 10 ps) and keep more of them where the input ramp outlasts the output
-SHIFT = 10.0
 DESIGNS = (Design("4x4", 4, 4, 0), Design("4x4 + 2 checks", 4, 4, 2), Design("5x4", 5, 4, 0), Design("4x5", 4, 5, 0),
            Design("5x5", 5, 5, 0), Design("4x4, shifted slews", 4, 4, 0, SHIFT), Design("5x4, shifted slews", 5, 4, 0, SHIFT),
            Design("4x5, shifted slews", 4, 5, 0, SHIFT), Design("5x5, shifted slews", 5, 5, 0, SHIFT))
 CANDIDATES = tuple(Candidate(delay, transition, True, design) for design in DESIGNS
                    for delay, transition in (("log", "power"), ("trial", "power"), ("ramp", "power")))
 ACCEPT = 0.6
+
+# Maps across kinds that the shared-fit study tries beyond the kin table
+WIDER = (
+    ("NAND3xp33", "INVx8", (("A", "A"), ("B", "A"), ("C", "A"))),
+    ("AOI22xp33", "NAND3xp33", (("A1", "A"), ("A2", "B"), ("B1", "A"), ("B2", "B"))),
+    ("XOR2xp5", "AOI22xp33", (("A", "A1"), ("B", "B1"))),
+)
 
 
 def load_data(folder, setups):
@@ -283,93 +168,7 @@ def write_report(path, setups, summary, chosen):
     print(f"wrote {path}", flush=True)
 
 
-# Shared fits: pairs that take their shape from a prior pair
-
-def pick(values, count):
-    """count of the values, ends included, evenly by position."""
-    if count >= len(values):
-        return list(values)
-    return [values[round(at * (len(values) - 1) / (count - 1))] for at in range(count)]
-
-
-@dataclasses.dataclass(frozen=True)
-class Sharing:
-    """Which pairs take a prior, and the design of the mapped fit.
-
-    With states, every side state of an arc after its first maps the first state at the same corner; with corners,
-    every pair at ss and ff maps the same pair at tt. The mapped design takes slews by loads of the base design's
-    levels, so that a mapped fit that misses its interior checks goes on to the base design and keeps its runs.
-    """
-    name: str
-    states: bool
-    corners: bool
-    slews: int
-    loads: int
-    checks: int
-    base: Candidate
-
-    def points(self, index_1, index_2):
-        design = self.base.design
-        slews = pick(levels(index_1, design.slews, design.slew_shift), self.slews)
-        loads = pick(levels(index_2, design.loads), self.loads)
-        return [(s, c) for s in slews for c in loads]
-
-    def check_points(self, index_1, index_2):
-        """Base design points between the mapped design's levels, on the diagonal first."""
-        mapped = set(self.points(index_1, index_2))
-        design = self.base.design
-        slews, loads = levels(index_1, design.slews, design.slew_shift), levels(index_2, design.loads)
-        inner = [(i, j) for i in range(1, len(slews) - 1) for j in range(1, len(loads) - 1) if (slews[i], loads[j]) not in mapped]
-        inner.sort(key=lambda ij: (abs(ij[0] - ij[1]), ij))
-        return [(slews[i], loads[j]) for i, j in inner]
-
-    def prior_of(self, key, keys):
-        """The key of the pair that this pair maps, or None. Keys read CELL/CORNER/PIN/STATE."""
-        cell, corner, pin, state = key.split("/")
-        if self.corners and corner != "tt" and f"{cell}/tt/{pin}/{state}" in keys:
-            return f"{cell}/tt/{pin}/{state}"
-        if self.states:
-            first = next((other for other in keys if other.split("/")[:3] == [cell, corner, pin]), None)
-            return None if first == key else first
-        return None
-
-
-def fit_mapped_figures(prior_fits, domain, results, corrected=True):
-    slews = [r["slew"] for r in results]
-    loads = [r["load"] for r in results]
-    return {(kind, edge): model.fit_mapped(prior_fits[kind, edge], kind, domain, slews, loads, [r[kind][edge] for r in results], corrected)
-            for kind, edge in FIGURES}
-
-
-def refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate):
-    """A mapped fit where a prior is given and it passes its interior checks, else the base design's own fit.
-
-    Returns (fits, results used, runs, interior error, whether the fit is mapped).
-    """
-    if prior_fits is None:
-        return (*refine(sharing.base, domain, index_1, index_2, simulate), False)
-    results = simulate(sharing.points(index_1, index_2))
-    interior = None
-    try:
-        fits = fit_mapped_figures(prior_fits, domain, results)
-        for point in sharing.check_points(index_1, index_2)[:sharing.checks]:
-            (result,) = simulate([point])
-            interior = worst_error(fits, result)
-            results.append(result)
-            if interior > HALF:
-                break
-            fits = fit_mapped_figures(prior_fits, domain, results)
-        else:
-            return fits, results, len(results), interior, True
-    except FitError:
-        pass
-
-    # The map misses: run the rest of the base design and fit it on its own
-    known = {(r["slew"], r["load"]) for r in results}
-    results += simulate([point for point in sharing.base.design.points(index_1, index_2) if point not in known])
-    fits = fit_figures(sharing.base, domain, results)
-    return fits, results, len(results), None, False
-
+# Shared fits
 
 def judge_shared(sharing, datasets):
     """Per pair of every cell and corner given: (key, runs, worst error in B over the unseen points, interior, failure, mapped)."""
@@ -408,13 +207,20 @@ def judge_shared(sharing, datasets):
 
 
 def sharings(base):
-    """The shared-fit candidates of the second study, the base design's own fit first."""
+    """The shared-fit candidates, the base design's own fit first and the maps across cells last."""
     found = [Sharing("own design for every pair", False, False, 3, 3, 0, base)]
     for states, corners in ((False, True), (True, False), (True, True)):
         what = " and ".join(name for name, on in (("states", states), ("corners", corners)) if on)
         for slews, loads, checks in ((3, 3, 0), (3, 3, 1), (3, 3, 2), (2, 3, 0), (2, 3, 1), (3, 2, 0), (3, 2, 1)):
             found.append(Sharing(f"{what}, {slews}x{loads} + {checks} check{'s' if checks != 1 else ''}", states, corners, slews, loads,
                                  checks, base))
+    for flavours, kin, pins, checks in ((FROM_R, (), False, 1), (CHAIN, (), False, 1), (CHAIN, (), False, 2), (CHAIN, KIN, False, 1),
+                                        ((("L", "R"),), KIN, False, 1), (CHAIN, KIN, True, 1), (CHAIN, KIN + WIDER, False, 1)):
+        what = ", ".join(name for name, on in (("L and SL from R", flavours == FROM_R), ("L from R and SL from L", flavours == CHAIN),
+                                                ("L from R", flavours == (("L", "R"),)), ("kin", bool(kin)),
+                                                ("wider kin", len(kin) > len(KIN)), ("pins", pins)) if on)
+        found.append(Sharing(f"states, corners, {what}, 3x3 + {checks} check{'s' if checks != 1 else ''}", True, True, 3, 3, checks,
+                             base, flavours, kin, pins))
     return found
 
 
@@ -426,13 +232,11 @@ def evaluate_shared(setups, folder, report, workers=1, base=None):
     """Judge every shared-fit candidate on the full-grid data of the cells, all their corners together."""
     from .characterize import CANDIDATE
     base = base or CANDIDATE
+    # Judge every cell and corner together, so that a pair can map a pair of another cell
     datasets = load_data(folder, setups)
-    groups = {}
-    for data in datasets:
-        groups.setdefault(data["cell"], []).append(data)
     candidates = sharings(base)
     with multiprocessing.get_context("fork").Pool(workers, initializer=staging.worker_signals) as pool:
-        outcomes = pool.starmap(judge_sharing, [(candidate, list(groups.values())) for candidate in candidates])
+        outcomes = pool.starmap(judge_sharing, [(candidate, [datasets]) for candidate in candidates])
     summary = []
     for candidate, rows in zip(candidates, outcomes):
         runs = [row[1] for row in rows if row[1] is not None]
@@ -464,7 +268,12 @@ def write_shared_report(path, setups, summary, chosen, base):
         "residual through them. Its points are a subset of the base design's levels, and its interior checks are base design "
         "points between them. A check that misses by more than half the bound sends the pair on to the rest of the base "
         "design and its own fit, and the runs already made are kept. With states, every side state of an arc after its first "
-        "maps the first state at the same corner. With corners, every pair at ss and ff maps the same pair at tt.",
+        "maps the first state at the same corner. With corners, every pair at ss and ff maps the same pair at tt. The last "
+        "candidates also map across cells a pair that these maps leave without a prior: a pair of the L or SL flavour maps "
+        "the same pair of the flavour named (R, or L for SL in a chain); with kin, the first state of an arc maps the first state of its kin's "
+        "arc in the same flavour (" + "; ".join(f"{kind} from {other}" for kind, other, _ in KIN) + "); with wider kin, also "
+        + "; ".join(f"{kind} from {other}" for kind, other, _ in WIDER) + "; with pins, the first state of every arc of a cell "
+        "after its first maps the first state of the cell's first arc.",
         "",
         "Each candidate is judged against every direct run that it did not use, in units of the bound B (the larger of 5% and "
         f"2 ps), over delay and slew, rise and fall. A candidate is accepted at a worst error of {ACCEPT} B or less, and the "

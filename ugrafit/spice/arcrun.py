@@ -80,7 +80,7 @@ class Guess:
     def window(self, span, middle=None):
         """Time after the end of each input edge of span ps, which crosses half its swing middle ps after its start."""
         middle = 0.5 * span if middle is None else middle
-        return 10.0 + 1.3 * max(self.settle - (span - middle), 0.0)
+        return 10.0 + max(1.3 * self.settle - (span - middle), 0.0)
 
     def step(self):
         """Largest time step, 80% of what the spacing rule allows for the expected figures."""
@@ -175,10 +175,11 @@ class ArcRunner:
         self.check_readback(load, wave.times, wave.levels)
         stop = wave.stop
         # ngspice can stall on its last step when the stop time falls a rounding error past a multiple of
-        # the largest step, so a stalled run is made once more with the stop a little later. Some largest
-        # steps also stall it within the first 20 fs (BUFx2_ASAP7_75t_R at tt with 0.29779 ps), so the last
-        # try takes a step 10% smaller, which the spacing rule allows as well.
-        tries = ((stop, maximum), (stop * 1.003 + maximum * 0.37e-12, maximum), (stop, 0.9 * maximum))
+        # the largest step, and some largest steps stall it early in the run (BUFx2_ASAP7_75t_R at tt with
+        # 0.29779 ps within 20 fs, and with 0.032 ps after 29181 time points). A stalled run is made once more with
+        # the stop a little later and a step 10% smaller, which the spacing rule allows as well, and then with a
+        # step 20% smaller.
+        tries = ((stop, maximum), (stop * 1.003 + maximum * 0.37e-12, 0.9 * maximum), (stop, 0.8 * maximum))
         for number, (end, step) in enumerate(tries):
             try:
                 self.engine.tran(step * 1e-12, end, step * 1e-12)
@@ -198,14 +199,16 @@ class ArcRunner:
         """
         self.load(spec, slew, load)
         unwindowed = input_wave(spec, slew, 0.0)
+        # Take a window and a step that scale with the load where there is no guess. At tt the pairs without a prior
+        # settled within 52 ps per fF (load + 1 fF) after a 1 ps edge and drove at least 0.76 ps of slew per fF.
         if guess is None:
-            window, maximum = 40.0 + 30.0 * (load + 1.0), None
+            window, maximum = 60.0 * (load + 1.0), Guess(0.7 * (load + 1.0), 0.0).step()
         else:
             window, maximum = guess.window(unwindowed.span, unwindowed.middle), guess.step()
         runs, retries, refinements = 0, 0, 0
         while True:
             wave = input_wave(spec, slew, window)
-            step = maximum if maximum is not None else wave.stop * 1e12 / 400
+            step = maximum
             self.transient(spec, load, wave, step)
             runs += 1
             try:
