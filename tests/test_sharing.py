@@ -215,3 +215,11 @@ def test_chosen_sharing_meets_its_share_on_the_study_case():
         assert worst <= study.ACCEPT
     assert sum(mapped for *_, mapped in rows) >= 4
     assert sum(runs for _, runs, *_ in rows) / len(rows) < 25
+
+
+def test_study_names_the_commits_that_collected_its_data():
+    datasets = [{"cell": "X", "corner": "tt", "commit": "abc1234"}, {"cell": "X", "corner": "ss", "commit": "abc1234"},
+                {"cell": "Y", "corner": "tt", "commit": "def5678"}]
+    assert study.collected_at(datasets) == "abc1234, def5678"
+    with pytest.raises(FitError, match="Y at tt name no commit"):
+        study.collected_at(datasets[:2] + [{"cell": "Y", "corner": "tt"}])

@@ -48,7 +48,7 @@ def collect(setups, workers, folder, chunk=25):
     for setup in setups:
         keys = [spec.key for spec in setup.specs]
         name = folder / f"{setup.cell.name}_{setup.corner.name}.json"
-        name.write_text(json.dumps({"cell": setup.cell.name, "corner": setup.corner.name, "index_1": setup.index_1,
+        name.write_text(json.dumps({"cell": setup.cell.name, "corner": setup.corner.name, "commit": describe(), "index_1": setup.index_1,
                                     "index_2": setup.index_2, "arcs": {key: data[key] for key in keys}}, indent=1))
     return data
 
@@ -249,18 +249,31 @@ def evaluate_shared(setups, folder, report, workers=1, base=None):
               f"{entry['mapped']}/{entry['pairs']} mapped{f', {len(failed)} failed' if failed else ''}", flush=True)
     passing = [entry for entry in summary if entry["worst"] <= ACCEPT and not entry["failed"]]
     chosen = min(passing, key=lambda entry: (entry["mean"], entry["worst"])) if passing else None
-    write_shared_report(report, setups, summary, chosen, base)
+    write_shared_report(report, setups, summary, chosen, base, collected_at(datasets))
     return summary, chosen
 
 
-def write_shared_report(path, setups, summary, chosen, base):
-    cells = sorted({setup.cell.name for setup in setups})
-    corners = sorted({setup.corner.name for setup in setups}, key=["tt", "ss", "ff"].index)
+def collected_at(datasets):
+    """The commits whose code collected the data, as text; data without one cannot be traced and fail."""
+    missing = sorted(f"{data['cell']} at {data['corner']}" for data in datasets if not data.get("commit"))
+    if missing:
+        raise FitError(f"the study data of {', '.join(missing)} name no commit; run 'ugrafit study collect' again")
+    return ", ".join(sorted({data["commit"] for data in datasets}))
+
+
+def write_shared_report(path, setups, summary, chosen, base, collected):
+    by_cells = {}
+    for setup in setups:
+        by_cells.setdefault(setup.cell.name, []).append(setup.corner.name)
+    groups = {}
+    for cell, corners in by_cells.items():
+        groups.setdefault(", ".join(corners), []).append(cell)
+    where = "; ".join(f"{', '.join(sorted(cells))} at {corners}" for corners, cells in groups.items())
     lines = [
         "# Shared-fit study",
         "",
-        f"Made by `python3 -m ugrafit study collect` and `python3 -m ugrafit study share` at commit {describe()}, on "
-        f"{', '.join(cells)} at {', '.join(corners)}.",
+        f"Made by `python3 -m ugrafit study share` at commit {describe()}, on the runs of `python3 -m ugrafit study collect` at "
+        f"{collected}, on {where}.",
         "",
         f"The data are the full-grid direct runs of the form study: every grid point of each cell's index and every cell centre, "
         f"for every arc and side state. A pair fitted on its own takes the base design ({base.name}). A mapped pair takes the "
