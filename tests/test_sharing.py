@@ -223,3 +223,53 @@ def test_study_names_the_commits_that_collected_its_data():
     assert study.collected_at(datasets) == "abc1234, def5678"
     with pytest.raises(FitError, match="Y at tt name no commit"):
         study.collected_at(datasets[:2] + [{"cell": "Y", "corner": "tt"}])
+
+
+# Waves of characterisation
+
+class FakePool:
+    """Runs each wave in order and notes it."""
+
+    def __init__(self):
+        self.waves = []
+
+    def imap(self, function, jobs):
+        self.waves.append([job[0].key for job in jobs])
+        return [function(job) for job in jobs]
+
+
+def fake_fit(job):
+    spec, _, _, _, prior = job
+    return {"key": spec.key, "failure": "", "prior": prior["key"] if prior else "", "mapped": prior is not None, "points": [],
+            "runs": 0}
+
+
+def fake_setups(keys):
+    from types import SimpleNamespace
+    by_cell = {}
+    for key in keys:
+        cell, corner = key.split("/")[:2]
+        by_cell.setdefault((cell, corner), []).append(SimpleNamespace(key=key))
+    return [SimpleNamespace(specs=specs, index_1=[1.0, 320.0], index_2=[0.2, 23.04]) for specs in by_cell.values()]
+
+
+def test_waves_follow_the_prior_table(monkeypatch):
+    keys = ["INVx8_ASAP7_75t_R/tt/A/-", "INVx1_ASAP7_75t_R/tt/A/-", "INVx1_ASAP7_75t_L/tt/A/-", "INVx1_ASAP7_75t_L/ss/A/-"]
+    monkeypatch.setattr(characterize, "fit_one", fake_fit)
+    pool = FakePool()
+    across = sharing.Sharing("across", True, True, 3, 3, 1, characterize.CANDIDATE, sharing.FROM_R, sharing.KIN, False)
+    records = characterize.fit_waves(pool, fake_setups(keys), across, log=print)
+    print("waves:", pool.waves)
+    assert pool.waves == [[keys[0]], [keys[1]], [keys[2]], [keys[3]]]
+    assert [record["planned"] for record in records] == ["", keys[0], keys[1], keys[2]]
+
+
+def test_waves_that_cannot_start_fail(monkeypatch):
+    class Circular:
+        def prior_of(self, key, keys):
+            return keys[1] if key == keys[0] else keys[0]
+
+    keys = ["X_ASAP7_75t_R/tt/A/-", "X_ASAP7_75t_R/tt/B/-"]
+    monkeypatch.setattr(characterize, "fit_one", fake_fit)
+    with pytest.raises(FitError, match="can start"):
+        characterize.fit_waves(FakePool(), fake_setups(keys), Circular(), log=print)

@@ -39,6 +39,7 @@ The statement of work names InSpice as one way to drive libngspice. ugra-fit use
 | intrinsic delay, drive resistance and slew sensitivity | build/reports/models.csv |
 | runs per arc and side state | build/reports/runs.csv |
 | cells left out, with the reason | build/reports/absent.csv |
+| falls of a table along the load, with the direct runs at both loads | build/reports/load_falls.csv |
 | smallest pin capacitance and output slew against the index floors, per corner | build/reports/floors.csv |
 | summary of all of the above | build/reports/characterisation.md |
 | held-out error histograms, model and table, one per corner | build/reports/heldout_CORNER.png |
@@ -82,13 +83,13 @@ where d0 is the intrinsic delay, R the drive resistance and k the slew sensitivi
 
     t(S, C) = ((t0 + R C)^q + (a S^b (C + c0)^(1 - b))^q)^(1/q)
 
-Both forms carry a thin-plate-spline correction through their fit residuals, in log slew and log load. The forms and the fit design were chosen by the form study (reports/form_study.md), which compares candidates against full-grid direct runs. The design takes 5 slews by 5 loads on the grid points of the cell's index. The loads are the set whose largest step in log load is the least, and the slews the set whose largest step in log(S + 10 ps) is the least, which gives 1, 20, 80, 160 and 320 ps. Below about 10 ps the delay hardly depends on the input slew, so the design keeps its slews where the input edge outlasts the output edge.
+Both forms carry a thin-plate-spline correction through their fit residuals, in log slew and log load, where the load of the slew form is C + c0 with its own fitted c0. At a slow input into a light load the output slew hardly rises with the load, while the slew form rises there by about R C, so its residuals change sign across the first load interval of the design, which is wide where the kit grid starts far above the index floor (0.2 to 5.76 fF on INVx8). A correction in log C made most of that change within the first fF, and INVx8_ASAP7_75t_SL at ss held 62.44 ps at 320 ps into 0.2 fF and 61.03 ps into 0.895 fF, where ngspice gives 62.44 and 62.72 ps (the library of `make characterize` at 0c351ac). In log(C + c0) the same fit points give 62.44 and 63.12 ps. The forms and the fit design were chosen by the form study (reports/form_study.md), which compares candidates against full-grid direct runs. The design takes 5 slews by 5 loads on the grid points of the cell's index. The loads are the set whose largest step in log load is the least, and the slews the set whose largest step in log(S + 10 ps) is the least, which gives 1, 20, 80, 160 and 320 ps. Below about 10 ps the delay hardly depends on the input slew, so the design keeps its slews where the input edge outlasts the output edge.
 
 Most pairs of arc and side state do not take the whole design, because they share a shape with a pair fitted before them. Every side state of an arc after its first maps the first state at the same corner, and every pair at ss and ff maps the same pair at tt (when tt is in the run). A mapped pair fits
 
     f(S, C) = a + kappa p(S / tau, C) + r C + q S
 
-to each of its four figures, where p is the prior pair's fitted surface for the same figure, again with a thin-plate-spline correction through the residuals. It takes 3 slews by 3 loads of the design's own levels (the first, middle and last), and one more design point between them as a check. Where the map misses the check by more than half the bound, the pair runs the rest of the design and is fitted on its own, keeping the runs already made. The shared-fit study (reports/sharing_study.md) chose this on the full-grid runs of INVx8, NAND3xp33, AOI22xp33 and XOR2xp5 (R) at three corners: 13.8 fit points per pair against 25, with a worst error of 0.566 B at the points that no fit used. The d0, R and k of a mapped pair in models.csv are those of its mapped form (for delay, a + kappa d0', kappa R' + r and kappa k' / tau + q).
+to each of its four figures, where p is the prior pair's fitted surface for the same figure, again with a thin-plate-spline correction through the residuals. It takes 3 slews by 3 loads of the design's own levels (the first, middle and last), and one more design point between them as a check. Where the map misses the check by more than half the bound, the pair runs the rest of the design and is fitted on its own, keeping the runs already made. The shared-fit study (reports/sharing_study.md) chose this on the full-grid runs of INVx8, NAND3xp33, AOI22xp33 and XOR2xp5 (R) at three corners: 13.8 fit points per pair against 25, with a worst error of 0.566 B at the points that no fit used. The d0, R and k of a mapped pair in models.csv are those of its mapped form (for delay, a + kappa d0', kappa R' + r and kappa k' / tau + q). A map whose surface falls between neighbouring loads anywhere on a grid of 33 slews by 65 loads, spaced in log over the domain, is refused, and the pair runs the rest of the design. One stretch and one scale of the prior cannot follow a slew that stays flat at slow inputs into light loads: the map of OAI21xp5_ASAP7_75t_SL B to Y at ff fell by 0.18 ps between 0.2 and 0.36 fF at 320 ps, where ngspice rises by 0.16 ps.
 
 Each point takes one transient. Its window after each input edge and its largest time step are guessed from the points already run for the pair: a plane in slew and load through the six nearest, scaled to pass through the nearest. Until the pair's own points span both axes, the guess comes from the prior pair's runs, scaled by the pair's own runs so far, or widened by a factor of 2 both ways before the first. The four domain corners run first, so that the later points lie inside what is known. A run whose output has not settled or crossed within its window is made again with a longer window, and a run whose time points around a crossing lie further apart than 2% of the output slew (of the larger of delay and slew at the 50% crossing) is made again with the step that its measured slews ask for. Every run is counted. The first points of a pair without a prior have no guess, so they start with a generous window and a coarse step, and most of them are run again. Held-out points are guessed from the pair's fit runs.
 
@@ -100,9 +101,11 @@ Every input pin carries max_transition, and the header default_max_transition, b
 
 An arc with more than one side state (AOI22xp33, OAI21xp5's B, XOR2xp5 and MAJIxp5) gets one timing group per state, with `when` and `sdf_cond`, beside its unconditional group. Each entry of the unconditional table is the worst of the states (and, for XOR2xp5's non_unate arcs, of both input edges), taken for delay and for slew separately. The `sdf_cond` is written as `B == 1'b1 && A2 == 1'b0`, the form that Icarus 13 parses.
 
-The pin capacitance is the charge that the input source delivers while the input passes from one slew threshold to the other, over the part of the swing between them (80% of vdd), for rise and fall separately. That charge takes in the Miller charge of the output edge only where the output switches while the input is between its thresholds, so it grows with the input slew and falls with the load. The Liberty value is therefore taken where the design works: at the fit point nearest 20 ps (the input transition of the design's constraints) and 2 fF (a typical net), as the median over the pin's side states. The charge in the tail of the edge, after the driving gate has passed its 90%, loads neither the driver's delay nor its slew. Counted in, it made the written pin capacitance too large inside the adder (the input edge study below), and NAND3xp33_ASAP7_75t_R pin A at tt loaded an INVx1 driver 12.5% more as a capacitor than as the pin itself (tests/test_pin_capacitance.py on the build of `make characterize` made on f235d3e with its settling fix, which took the charge over the whole edge). tests/test_pin_capacitance.py holds the value to the delay change of an INVx1 driver of the same flavour when the pin is replaced by an equal capacitor, within 10%, on NAND3xp33_ASAP7_75t_R pin A at tt, INVx8_ASAP7_75t_R pin A at tt and MAJIxp5_ASAP7_75t_SL pin B at ss.
+The pin capacitance is the charge that the input source delivers while the input passes from one slew threshold to the other, over the part of the swing between them (80% of vdd), for rise and fall separately. That charge takes in the Miller charge of the output edge only where the output switches while the input is between its thresholds, so it grows with the input slew and falls with the load. The Liberty value is therefore taken where the design works: at the fit point nearest 20 ps (the input transition of the design's constraints) and 2 fF (a typical net), as the median over the pin's side states. The charge in the tail of the edge, after the driving gate has passed its 90%, loads neither the driver's delay nor its slew. Counted in, it made the written pin capacitance too large inside the adder (the input edge study below), and NAND3xp33_ASAP7_75t_R pin A at tt loaded an INVx1 driver 12.5% more as a capacitor than as the pin itself (tests/test_pin_capacitance.py on the build of `make characterize` made on f235d3e with its settling fix, which took the charge over the whole edge). tests/test_pin_capacitance.py holds the value to the delay change of an INVx1 driver of the same flavour when the pin is replaced by an equal capacitor, within 10%, on NAND3xp33_ASAP7_75t_R pin A at tt, INVx8_ASAP7_75t_R pin A at tt and MAJIxp5_ASAP7_75t_SL pin B at ss, each edge as a case of its own. Both edges of the last two pins miss, and they stand on signoff/pending with their figures, which the test also holds them to, so that a doubled capacitance on them still fails. No written pin has rise and fall values more than 20% apart (15.7% at most, NAND3xp33_ASAP7_75t_R pin A at ff, on the build of 0c351ac), so the test of a swapped edge is skipped with that reason.
 
 After the tables are fixed, six held-out points of each arc and side state (two cell centres, one in the last interval of each axis, one in the first interval of both axes and one drawn with the seed) are simulated directly, on the indices of the arc's unconditional tables. Both the model and the written table are compared with them. The bound B is 5% of the value or 2 ps, whichever is larger, and a cell whose worst error at a corner is over B is left out of the library at that corner.
+
+Every delay and slew table to be written, conditional or unconditional, is then searched for an entry, as written, above the next one along the load. Both loads of each such fall are simulated directly, on the worst of the states for an unconditional table. A fall is kept only where the direct runs fall too and both table values lie within B of them, and it is listed in build/reports/load_falls.csv. Any other fall leaves the cell out at that corner, as a held-out miss does. These runs are counted in runs.csv as load_fall_transients. An audit of the build of 0c351ac found 40 slew values in 16 timing groups (11 arcs) of SL cells that fell with load, all at 160 ps and above and the worst by 1.56 ps (INVx8_ASAP7_75t_SL at ff, fall transition at 320 ps between 0.2 and 0.895 fF), while ngspice rose there.
 
 ### Input edge
 
