@@ -138,7 +138,7 @@ The library's input edge is therefore the median of the edges that a gate drives
 
 ## Results
 
-The library holds all 33 cells (eleven kinds in three flavours) at three corners, made with the gate edge and the pin capacitance between the slew thresholds. The figures below come from `make characterize design JOBS=8`, `make signoff` and `make report`, run on the code of commit 15b58d2; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3663 of its items on the written files. Its whole run ended in SIGNOFF OPEN, every failure being one of the 54 cells and corners of the sequential cells not built yet. The deck difference of reports/deck_difference.md (0.191 B at worst) was measured with the straight ramp at 9c89bdc and has not been measured again with the gate edge.
+The library holds all 33 cells (eleven kinds in three flavours) at three corners, made with the gate edge and the pin capacitance between the slew thresholds. The figures below come from `make characterize design JOBS=8`, `make signoff` and `make report`, run on the code of commit 15b58d2; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3663 of its items on the written files. Its whole run ended in SIGNOFF OPEN, every failure being one of the 54 cells and corners of the sequential cells not built yet. The deck difference of reports/deck_difference.md is 0.149 B at worst with the gate edge (`make deck-difference` on INVx8_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at 89c306d), where it was 0.191 B with the straight ramp at 9c89bdc. Both are over the deck's 0.1 B share, and the worst item moves towards signoff's value as the largest time step of ugra-fit's deck grows, so the difference comes from the size of signoff's time steps. It stands on signoff/pending as ugrafit:unmet:deck-share.
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state (mean) | left out |
 |---|---|---|---|---|---|---|
