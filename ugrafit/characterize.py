@@ -63,7 +63,8 @@ def fit_arc(spec, sharing, index_1, index_2, prior=None):
     try:
         prior_fits = load_fits(prior) if prior else None
         simulate = Simulator(spec, prior["points"] if prior else ())
-        fits, used, count, interior, mapped = shared_fits.refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate)
+        across = shared_fits.across_cells(spec.key, prior["key"] if prior else None)
+        fits, used, count, interior, mapped = shared_fits.refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate, across)
         record["fits"] = {f"{kind}_{edge}": fit.to_json() for (kind, edge), fit in fits.items()}
         record["points"] = used
         record["interior"] = interior

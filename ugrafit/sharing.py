@@ -154,6 +154,7 @@ KIN = (
 # Flavours that map another flavour of the same cell: each the next slower one
 CHAIN = (("L", "R"), ("SL", "L"))
 FROM_R = (("L", "R"), ("SL", "R"))
+L_FROM_R = (("L", "R"),)
 
 
 def kind_and_flavour(cell):
@@ -183,16 +184,22 @@ class Sharing:
     flavours: tuple = ()
     kin: tuple = ()
     pins: bool = False
+    across: tuple = ()      # (slews, loads, checks) of a map from another cell, where it differs
 
-    def points(self, index_1, index_2):
+    def size(self, across=False):
+        """(slews, loads, checks) of the mapped design, across cells or within one."""
+        return self.across if across and self.across else (self.slews, self.loads, self.checks)
+
+    def points(self, index_1, index_2, across=False):
         design = self.base.design
-        slews = pick(levels(index_1, design.slews, design.slew_shift), self.slews)
-        loads = pick(levels(index_2, design.loads), self.loads)
+        count_1, count_2, _ = self.size(across)
+        slews = pick(levels(index_1, design.slews, design.slew_shift), count_1)
+        loads = pick(levels(index_2, design.loads), count_2)
         return [(s, c) for s in slews for c in loads]
 
-    def check_points(self, index_1, index_2):
+    def check_points(self, index_1, index_2, across=False):
         """Base design points between the mapped design's levels, on the diagonal first."""
-        mapped = set(self.points(index_1, index_2))
+        mapped = set(self.points(index_1, index_2, across))
         design = self.base.design
         slews, loads = levels(index_1, design.slews, design.slew_shift), levels(index_2, design.loads)
         inner = [(i, j) for i in range(1, len(slews) - 1) for j in range(1, len(loads) - 1) if (slews[i], loads[j]) not in mapped]
@@ -237,18 +244,23 @@ def fit_mapped_figures(prior_fits, domain, results, corrected=True):
             for kind, edge in FIGURES}
 
 
-def refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate):
+def across_cells(key, prior):
+    """Whether a pair's prior is a pair of another cell. Keys read CELL/CORNER/PIN/STATE."""
+    return prior is not None and key.split("/")[0] != prior.split("/")[0]
+
+
+def refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate, across=False):
     """A mapped fit where a prior is given and it passes its interior checks, else the base design's own fit.
 
     Returns (fits, results used, runs, interior error, whether the fit is mapped).
     """
     if prior_fits is None:
         return (*refine(sharing.base, domain, index_1, index_2, simulate), False)
-    results = simulate(sharing.points(index_1, index_2))
+    results = simulate(sharing.points(index_1, index_2, across))
     interior = None
     try:
         fits = fit_mapped_figures(prior_fits, domain, results)
-        for point in sharing.check_points(index_1, index_2)[:sharing.checks]:
+        for point in sharing.check_points(index_1, index_2, across)[:sharing.size(across)[2]]:
             (result,) = simulate([point])
             interior = worst_error(fits, result)
             results.append(result)

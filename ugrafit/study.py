@@ -7,7 +7,7 @@ import multiprocessing
 from pathlib import Path
 
 from . import model, staging
-from .sharing import CAP, CHAIN, FROM_R, KIN, SHIFT, Candidate, Design, Sharing, missed, refine, refine_shared, worst_error
+from .sharing import CAP, CHAIN, FROM_R, KIN, L_FROM_R, SHIFT, across_cells, Candidate, Design, Sharing, missed, refine, refine_shared, worst_error
 from .commit import describe
 from .setup import FASTEST_SLEW, LIGHTEST_LOAD
 from .errors import FitError
@@ -194,7 +194,8 @@ def judge_shared(sharing, datasets):
 
             prior = sharing.prior_of(key, keys)
             try:
-                fits, used, runs, interior, mapped = refine_shared(sharing, fitted.get(prior), domains[key], *indices[key], simulate)
+                fits, used, runs, interior, mapped = refine_shared(sharing, fitted.get(prior), domains[key], *indices[key], simulate,
+                                                                   across_cells(key, prior))
             except (FitError, KeyError) as error:
                 fitted[key] = None
                 rows.append((key, None, math.inf, None, str(error), False))
@@ -214,13 +215,20 @@ def sharings(base):
         for slews, loads, checks in ((3, 3, 0), (3, 3, 1), (3, 3, 2), (2, 3, 0), (2, 3, 1), (3, 2, 0), (3, 2, 1)):
             found.append(Sharing(f"{what}, {slews}x{loads} + {checks} check{'s' if checks != 1 else ''}", states, corners, slews, loads,
                                  checks, base))
-    for flavours, kin, pins, checks in ((FROM_R, (), False, 1), (CHAIN, (), False, 1), (CHAIN, (), False, 2), (CHAIN, KIN, False, 1),
-                                        ((("L", "R"),), KIN, False, 1), (CHAIN, KIN, True, 1), (CHAIN, KIN + WIDER, False, 1)):
+    # Maps across cells, with the design of a map within a cell first and that of a map across cells after it
+    for flavours, kin, pins, within, across in ((FROM_R, (), False, (3, 3, 1), ()), (CHAIN, (), False, (3, 3, 1), ()),
+                                                (CHAIN, (), False, (3, 3, 2), ()), (CHAIN, KIN, False, (3, 3, 1), ()),
+                                                (L_FROM_R, KIN, False, (3, 3, 1), ()), (CHAIN, KIN, True, (3, 3, 1), ()),
+                                                (L_FROM_R, KIN, False, (2, 3, 1), ()), (L_FROM_R, KIN, False, (2, 3, 1), (3, 3, 1)),
+                                                (L_FROM_R, KIN, False, (2, 3, 0), (3, 3, 1)), (CHAIN, KIN, False, (2, 3, 1), (3, 3, 1)),
+                                                (L_FROM_R, KIN + WIDER, False, (2, 3, 1), (3, 3, 1)), (L_FROM_R, KIN, True, (2, 3, 1), (3, 3, 1))):
         what = ", ".join(name for name, on in (("L and SL from R", flavours == FROM_R), ("L from R and SL from L", flavours == CHAIN),
-                                                ("L from R", flavours == (("L", "R"),)), ("kin", bool(kin)),
+                                                ("L from R", flavours == L_FROM_R), ("kin", bool(kin)),
                                                 ("wider kin", len(kin) > len(KIN)), ("pins", pins)) if on)
-        found.append(Sharing(f"states, corners, {what}, 3x3 + {checks} check{'s' if checks != 1 else ''}", True, True, 3, 3, checks,
-                             base, flavours, kin, pins))
+        design = f"{within[0]}x{within[1]} + {within[2]} check{'s' if within[2] != 1 else ''}"
+        if across:
+            design += f", across cells {across[0]}x{across[1]} + {across[2]} check{'s' if across[2] != 1 else ''}"
+        found.append(Sharing(f"states, corners, {what}, {design}", True, True, *within, base, flavours, kin, pins, across))
     return found
 
 
@@ -247,7 +255,9 @@ def evaluate_shared(setups, folder, report, workers=1, base=None):
         summary.append(entry)
         print(f"{candidate.name:40s} fit points {entry['mean']:.1f} per pair, worst {entry['worst']:.3f} B at {entry['where']}, "
               f"{entry['mapped']}/{entry['pairs']} mapped{f', {len(failed)} failed' if failed else ''}", flush=True)
-    passing = [entry for entry in summary if entry["worst"] <= ACCEPT and not entry["failed"]]
+    # Choose only among candidates whose every map has a check, because a map without one never falls back
+    passing = [entry for entry in summary if entry["worst"] <= ACCEPT and not entry["failed"]
+               and entry["candidate"].checks and (not entry["candidate"].across or entry["candidate"].across[2])]
     chosen = min(passing, key=lambda entry: (entry["mean"], entry["worst"])) if passing else None
     write_shared_report(report, setups, summary, chosen, base, collected_at(datasets))
     return summary, chosen
@@ -290,7 +300,9 @@ def write_shared_report(path, setups, summary, chosen, base, collected):
         "",
         "Each candidate is judged against every direct run that it did not use, in units of the bound B (the larger of 5% and "
         f"2 ps), over delay and slew, rise and fall. A candidate is accepted at a worst error of {ACCEPT} B or less, and the "
-        "accepted one with the fewest fit points per pair is chosen.",
+        "accepted one with the fewest fit points per pair is chosen among those whose every map takes a check, because a map "
+        "without a check never falls back to the own design. The mean fit points are those of these cells and corners, and "
+        "the cells at tt alone take no map from ss or ff.",
         "",
         "| candidate | fit points per pair (mean) | most | mapped pairs | worst error (B) | where |",
         "|---|---|---|---|---|---|",
