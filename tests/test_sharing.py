@@ -107,9 +107,17 @@ def test_mapped_design_and_checks_lie_on_the_base_design():
     checks = sharing.check_points(INDEX_1, INDEX_2)
     print("mapped design:", mapped)
     print("checks:", checks)
-    assert len(mapped) == 9 and set(mapped) <= base
+    assert len(mapped) == 6 and set(mapped) <= base
     assert {(1.0, 0.2), (1.0, 23.04), (320.0, 0.2), (320.0, 23.04)} <= set(mapped)
     assert checks and set(checks) <= base and not set(checks) & set(mapped)
+
+    # A map from another cell takes 3 slews by 3 loads and its own checks
+    across = sharing.points(INDEX_1, INDEX_2, across=True)
+    across_checks = sharing.check_points(INDEX_1, INDEX_2, across=True)
+    print("across cells:", across, across_checks)
+    assert len(across) == 9 and set(mapped) <= set(across) <= base
+    assert across_checks and not set(across_checks) & set(across)
+    assert sharing.size() == (2, 3, 2) and sharing.size(across=True) == (3, 3, 1)
 
 
 # Mapped fit
@@ -192,7 +200,8 @@ def test_a_map_that_misses_its_check_goes_on_to_the_own_design(size, mapped):
     print(f"bump {size} B: {runs} runs, mapped {was_mapped}, interior {interior}")
     assert was_mapped == mapped
     assert len(asked) == len(set(asked)) == runs
-    assert runs == (10 if mapped else 25)
+    slews, loads, checks = characterize.SHARING.size()
+    assert runs == (slews * loads + checks if mapped else 25)
     if not mapped:
         assert set(characterize.SHARING.base.design.points(INDEX_1, INDEX_2)) <= set(asked)
 
@@ -213,7 +222,8 @@ def test_chosen_sharing_meets_its_share_on_the_study_case():
         print(f"{key}: {runs} fit points, {'mapped' if mapped else 'own design'}, worst {worst:.3f} B over the points it did not use")
         assert not failure
         assert worst <= study.ACCEPT
-    assert sum(mapped for *_, mapped in rows) >= 4
+    # XOR2xp5 A at ff with B at 0 misses its second check on these older runs and takes its own design
+    assert sum(mapped for *_, mapped in rows) >= 3
     assert sum(runs for _, runs, *_ in rows) / len(rows) < 25
 
 

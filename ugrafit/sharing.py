@@ -281,4 +281,5 @@ def refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate, acros
 
 # Chosen by the form study and the shared-fit study
 CANDIDATE = Candidate("log", "power", True, Design("5x5, shifted slews", 5, 5, 0, SHIFT))
-SHARING = Sharing("states and corners, 3x3 + 1 check", True, True, 3, 3, 1, CANDIDATE)
+SHARING = Sharing("states, corners, L from R, kin, 2x3 + 2 checks, across cells 3x3 + 1 check", True, True, 2, 3, 2, CANDIDATE, L_FROM_R,
+                  KIN, False, (3, 3, 1))

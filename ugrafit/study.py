@@ -220,7 +220,7 @@ def sharings(base):
                                                 (CHAIN, (), False, (3, 3, 2), ()), (CHAIN, KIN, False, (3, 3, 1), ()),
                                                 (L_FROM_R, KIN, False, (3, 3, 1), ()), (CHAIN, KIN, True, (3, 3, 1), ()),
                                                 (L_FROM_R, KIN, False, (2, 3, 1), ()), (L_FROM_R, KIN, False, (2, 3, 1), (3, 3, 1)),
-                                                (L_FROM_R, KIN, False, (2, 3, 0), (3, 3, 1)), (CHAIN, KIN, False, (2, 3, 1), (3, 3, 1)),
+                                                (L_FROM_R, KIN, False, (2, 3, 2), (3, 3, 1)), (L_FROM_R, KIN, False, (2, 3, 0), (3, 3, 1)), (CHAIN, KIN, False, (2, 3, 1), (3, 3, 1)),
                                                 (L_FROM_R, KIN + WIDER, False, (2, 3, 1), (3, 3, 1)), (L_FROM_R, KIN, True, (2, 3, 1), (3, 3, 1))):
         what = ", ".join(name for name, on in (("L and SL from R", flavours == FROM_R), ("L from R and SL from L", flavours == CHAIN),
                                                 ("L from R", flavours == L_FROM_R), ("kin", bool(kin)),
