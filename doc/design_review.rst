@@ -5,7 +5,7 @@ The plan was reviewed before any design work, against the statement of work, by 
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
 second review of the plan added cases S1 to S3, the review of the design flow added D1 to D5, later
-work that changed the plan added C1 to C23, and the review of the in-circuit pessimism change added R1
+work that changed the plan added C1 to C24, and the review of the in-circuit pessimism change added R1
 to R5.
 
 .. list-table::
@@ -345,6 +345,28 @@ to R5.
        instance feeds OAI21xp5 B, whose side input A1 follows both of its inputs, and the report says so.
      - tests/test_paths.py (the adder's selection covers every kind but NAND2xp33, the longer of two
        paths through a new kind in both orders, the budget, a kind that no path reaches).
+   * - C23
+     - Slew tables fell with load where ngspice rose: 40 values in 16 timing groups of SL cells at slews of
+       160 ps and above (INVx8_ASAP7_75t_SL at ss held 61.03 ps at 320 ps and 0.895 fF, ngspice 62.72 ps,
+       -0.54 B), at no held-out point.
+     - medium
+     - The slew form's correction runs in log(C + c0), a mapped fit whose surface falls with load is
+       refused, and every written table is searched for a fall along the load. A fall stays only where
+       direct runs at both loads fall too and lie within B of the table, and any other leaves the cell out.
+     - tests/test_load_falls.py (INVx8_ASAP7_75t_SL at ss from its fit points, a fall confirmed, one
+       contradicted, one just past B, the last interval, garbled input); build/reports/load_falls.csv.
+   * - C24
+     - 77 of the 342 pairs ran the whole 5 by 5 design, and their first points had no guess, so the fit
+       runs (13.4 a pair), the transients a point (1.045, the build of 0c351ac) and the ratio of direct
+       mode to the compact method (3.47) stood over their budgets.
+     - medium
+     - L maps R, and a kind maps its kin, on 3 by 3 levels and one check; a map within a cell takes 2
+       by 3 levels and two checks. A pair with a prior keeps the prior's shape in its guesses, and a pair
+       without one starts from a window and step that scale with the load. SL does not map, because
+       INVx8_ASAP7_75t_SL missed by 1.36 B from R and from L.
+     - reports/sharing_study.md; tests/test_sharing.py (the prior table, the waves, a map that misses
+       its check); tests/test_predict.py; tests/test_engine.py (the four domain corners of NAND3xp33
+       without a guess, one transient each); reports/bench.md.
    * - D1
      - OpenSTA writes the last arc of a non_unate IOPATH, not the larger: 32.15 ps at tt on the sum bit
        where A rise to Y rise takes 33.63 ps.

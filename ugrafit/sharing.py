@@ -283,3 +283,5 @@ def refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate, acros
 CANDIDATE = Candidate("log", "power", True, Design("5x5, shifted slews", 5, 5, 0, SHIFT))
 SHARING = Sharing("states, corners, L from R, kin, 2x3 + 2 checks, across cells 3x3 + 1 check", True, True, 2, 3, 2, CANDIDATE, L_FROM_R,
                   KIN, False, (3, 3, 1))
+SHARING_REASON = ("a map within a cell that takes one check missed by 0.652 B on XOR2xp5_ASAP7_75t_R A at ff (B at 0) in the study case "
+                  "of earlier runs (tests/cases/study), and with two checks it falls back to its own design there")

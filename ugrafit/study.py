@@ -7,7 +7,7 @@ import multiprocessing
 from pathlib import Path
 
 from . import model, staging
-from .sharing import CAP, CHAIN, FROM_R, KIN, L_FROM_R, SHIFT, across_cells, Candidate, Design, Sharing, missed, refine, refine_shared, worst_error
+from .sharing import CANDIDATE, CAP, CHAIN, FROM_R, KIN, L_FROM_R, SHARING, SHARING_REASON, SHIFT, across_cells, Candidate, Design, Sharing, missed, refine, refine_shared, worst_error
 from .commit import describe
 from .setup import FASTEST_SLEW, LIGHTEST_LOAD
 from .errors import FitError
@@ -238,7 +238,6 @@ def judge_sharing(sharing, groups):
 
 def evaluate_shared(setups, folder, report, workers=1, base=None):
     """Judge every shared-fit candidate on the full-grid data of the cells, all their corners together."""
-    from .characterize import CANDIDATE
     base = base or CANDIDATE
     # Judge every cell and corner together, so that a pair can map a pair of another cell
     datasets = load_data(folder, setups)
@@ -316,12 +315,20 @@ def write_shared_report(path, setups, summary, chosen, base, collected):
         lines.append(f"The chosen candidate is **{chosen['candidate'].name}**: {chosen['mean']:.1f} fit points per pair on these cells "
                      f"against {summary[0]['mean']:.1f} for the own design, with a worst error of {chosen['worst']:.3f} B.")
         fewer = [entry for entry in summary if entry["mean"] < chosen["mean"] and not entry["failed"]]
-        if fewer:
-            best = min(fewer, key=lambda entry: entry["worst"])
-            lines += ["", f"No candidate of fewer fit points reached {ACCEPT} B. The best of them, {best['candidate'].name}, reached "
-                      f"{best['worst']:.3f} B at {best['where']}."]
+        unchecked = [entry for entry in fewer if entry["worst"] <= ACCEPT]
+        missed = [entry for entry in fewer if entry["worst"] > ACCEPT]
+        if unchecked:
+            lines += ["", "Of the candidates of fewer fit points, " + ", ".join(
+                f"{entry['candidate'].name} ({entry['worst']:.3f} B)" for entry in unchecked) + f" reached {ACCEPT} B with a map "
+                "that takes no check."]
+        if missed:
+            best = min(missed, key=lambda entry: entry["worst"])
+            lines += ["", f"Every other candidate of fewer fit points missed {ACCEPT} B. The best of them, {best['candidate'].name}, "
+                      f"reached {best['worst']:.3f} B at {best['where']}."]
     else:
         lines.append(f"No candidate reached {ACCEPT} B.")
+    if SHARING.name != (chosen["candidate"].name if chosen else None):
+        lines += ["", f"Characterisation uses **{SHARING.name}**, because {SHARING_REASON}."]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     print(f"wrote {path}", flush=True)
