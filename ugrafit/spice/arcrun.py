@@ -205,28 +205,12 @@ class ArcRunner:
             window, maximum = 60.0 * (load + 1.0), Guess(0.7 * (load + 1.0), 0.0).step()
         else:
             window, maximum = guess.window(unwindowed.span, unwindowed.middle), guess.step()
-        runs, retries, refinements = 0, 0, 0
-        while True:
+
+        def attempt(window, step):
             wave = input_wave(spec, slew, window)
-            step = maximum
             self.transient(spec, load, wave, step)
-            runs += 1
-            try:
-                result, needed = self.measure(spec, slew, load, wave)
-            except MeasureError as error:
-                if retries >= RETRIES:
-                    raise RunError(f"{spec.key} at {slew:g} ps, {load:g} fF: {error}") from error
-                retries += 1
-                window = 3 * window + 40.0
-                continue
-            if needed < step:
-                if refinements >= STEP_REFINEMENTS:
-                    raise RunError(f"{spec.key} at {slew:g} ps, {load:g} fF: time points still too far apart at a crossing")
-                refinements += 1
-                maximum = min(Guess(result.least_slew, result.settle).step(), 0.8 * needed)
-                continue
-            result.runs = runs
-            return result
+            return self.measure(spec, slew, load, wave)
+        return measured(f"{spec.key} at {slew:g} ps, {load:g} fF", window, maximum, attempt)
 
     def check_readback(self, load, times, levels):
         got = self.engine.value("@cload[capacitance]")
@@ -293,21 +277,49 @@ class ArcRunner:
         return PointResult(slew, load, delay, transition, capacitance, 0, settle, min(transition.values())), needed
 
 
+def measured(what, window, step, attempt):
+    """The result of attempt(window, step), run again with a longer window where the output has not settled or crossed
+    and with a finer step where its crossings are too coarse, each at most a set number of times; every run counted."""
+    runs, retries, refinements = 0, 0, 0
+    while True:
+        runs += 1
+        try:
+            result, needed = attempt(window, step)
+        except MeasureError as error:
+            if retries >= RETRIES:
+                raise RunError(f"{what}: {error}") from error
+            retries += 1
+            window = 3 * window + 40.0
+            continue
+        if needed < step:
+            if refinements >= STEP_REFINEMENTS:
+                raise RunError(f"{what}: time points still too far apart at a crossing")
+            refinements += 1
+            step = min(Guess(result.least_slew, result.settle).step(), 0.8 * needed)
+            continue
+        result.runs = runs
+        return result
+
+
 # Worker processes
 
 _runner = None
 
 
-def _start(root):
-    global _runner
+def worker_folder(root, prefix):
+    """The run folder and ngspice log of this worker process, which takes one thread and the pool's signals."""
     staging.worker_signals()
     os.environ["OMP_NUM_THREADS"] = "1"
     identity = multiprocessing.current_process()._identity
     number = identity[0] if identity else 0
-    folder = Path(root) / f"w{number}"
+    folder = Path(root) / f"{prefix}{number}"
     folder.mkdir(parents=True, exist_ok=True)
-    log = open(folder / "ngspice.log", "a", buffering=1)
-    _runner = ArcRunner(folder, log)
+    return folder, open(folder / "ngspice.log", "a", buffering=1)
+
+
+def _start(root):
+    global _runner
+    _runner = ArcRunner(*worker_folder(root, "w"))
 
 
 def runner():
@@ -316,10 +328,10 @@ def runner():
     return _runner
 
 
-def pool(workers, root="build/work"):
+def pool(workers, root="build/work", start=None):
     os.environ["OMP_NUM_THREADS"] = "1"
     context = multiprocessing.get_context("fork")
-    return context.Pool(workers, initializer=_start, initargs=(str(root),))
+    return context.Pool(workers, initializer=start or _start, initargs=(str(root),))
 
 
 def run_points(spec, points):
