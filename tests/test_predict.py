@@ -172,3 +172,37 @@ def test_prior_that_gives_zero_at_an_own_run_falls_back_to_the_spread():
     print("prior of zero settling:", guess)
     assert guess.least_slew == pytest.approx(23.0 / predict.SPREAD)
     assert guess.settle == 0.0
+
+
+# Choice between the prior's shape and the pair's own runs
+
+def test_short_guess_by_hand():
+    actual = row(30.0, 2.0, 25.0, 100.0)
+    # A step of 0.8 * 2% of 31.25 ps is 0.5 ps, the 2% of 25 ps that the run allows; a window of 1.3 * 76.93 ps
+    # is just over 100 ps
+    assert not predict.short(arcrun.Guess(31.25, 76.93), actual)
+    assert predict.short(arcrun.Guess(31.3, 76.93), actual)
+    assert predict.short(arcrun.Guess(31.25, 76.9), actual)
+
+
+def test_own_runs_take_over_where_the_prior_shape_misses():
+    # The prior's settling time falls with load where this pair's rises, so the ratio plane misses where the own
+    # plane does not; the own runs' guess takes over once it has served better
+    prior = [row(s, c, 2 + 0.5 * s + 3 * c, 400.0 - 6 * c) for s in (1.0, 40.0, 320.0) for c in (0.2, 4.0, 40.0)]
+    predictor = predict.Predictor(prior)
+    for entry in plane_rows():
+        predictor.add(entry)
+    print("misses:", predictor.misses)
+    assert predictor.misses["prior"] > predictor.misses["own"]
+    assert predictor.guess(30.0, 2.0) == predictor.from_own(30.0, 2.0)
+    assert predictor.guess(30.0, 2.0) != predictor.from_prior(30.0, 2.0)
+
+
+@pytest.mark.parametrize("prior_misses, own_misses, taken", [(0, 0, "prior"), (1, 0, "own"), (0, 1, "prior"), (2, 1, "own")])
+def test_choice_of_guess_in_both_orders(prior_misses, own_misses, taken):
+    predictor = predict.Predictor(plane_rows(scale=10.0))
+    for entry in plane_rows():
+        predictor.add(entry)
+    predictor.misses = {"prior": prior_misses, "own": own_misses}
+    wanted = predictor.from_prior(30.0, 2.0) if taken == "prior" else predictor.from_own(30.0, 2.0)
+    assert predictor.guess(30.0, 2.0) == wanted

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .spice.arcrun import Guess
+from .spice.arcrun import SPACING, Guess
 
 FIGURES = ("least_slew", "settle")
 NEAREST = 6
@@ -22,6 +22,12 @@ def order(points):
     first = [point for point in corners if point in points]
     rest = sorted(set(points) - set(first), key=lambda point: (point[1], point[0]))
     return first + rest
+
+
+def short(guess, row):
+    """Whether a guess would have served a run badly enough to make it twice: a step too coarse for its slew, or a
+    window too short for its settling, each against the margin that the guess itself takes."""
+    return guess.step() > SPACING * max(row["least_slew"], 2.0) or 1.3 * guess.settle < row["settle"]
 
 
 def _distance(row, slew, load):
@@ -60,23 +66,44 @@ class Predictor:
     def __init__(self, prior=()):
         self.prior = [row for row in prior if all(name in row for name in FIGURES)]
         self.own = []
+        self.misses = {"prior": 0, "own": 0}
 
     def add(self, row):
+        # Count, for each way of guessing, the runs that its guess would have made twice, where both could guess
+        guesses = {"prior": self.from_prior(row["slew"], row["load"]), "own": self.from_own(row["slew"], row["load"])}
+        if all(guess is not None for guess in guesses.values()):
+            for name, guess in guesses.items():
+                self.misses[name] += short(guess, row)
         self.own.append(row)
 
     def guess(self, slew, load):
         # Take the prior's shape where there is one, because a plane through a few corner runs misses the bend of the
-        # figures with load (NAND3xp33_ASAP7_75t_R at ff guessed 42.7 ps of output slew at 1 ps and 1.44 fF, and ran 16.2)
-        if self.prior:
-            prior = {name: estimate(self.prior, name, slew, load) for name in FIGURES}
-            if all(value is not None for value in prior.values()):
-                scale = {name: self.scale(name, slew, load) for name in FIGURES}
-                if all(value is not None for value in scale.values()):
-                    return Guess(prior["least_slew"] * scale["least_slew"], prior["settle"] * scale["settle"])
-                return Guess(prior["least_slew"] / SPREAD, prior["settle"] * SPREAD)
-        # Take the safer of a plane and a power law through the pair's own runs: the finer step and the longer window.
-        # Between the domain corners neither alone holds, since a light load's slew rises almost linearly with the
-        # input slew while its settling time rises as a power of it.
+        # figures with load (NAND3xp33_ASAP7_75t_R at ff guessed 42.7 ps of output slew at 1 ps and 1.44 fF, and ran
+        # 16.2). Once the pair's own runs would have served it with fewer runs made twice, take those instead: a pair
+        # whose map missed can have another shape than its prior (XOR2xp5's state of opposite sense).
+        prior, own = self.from_prior(slew, load), self.from_own(slew, load)
+        if prior is not None and (own is None or self.misses["prior"] <= self.misses["own"]):
+            return prior
+        return own
+
+    def from_prior(self, slew, load):
+        """The prior's figures at (slew, load) scaled by this pair's own runs, or widened before the first; None without a prior."""
+        if not self.prior:
+            return None
+        prior = {name: estimate(self.prior, name, slew, load) for name in FIGURES}
+        if any(value is None for value in prior.values()):
+            return None
+        scale = {name: self.scale(name, slew, load) for name in FIGURES}
+        if all(value is not None for value in scale.values()):
+            return Guess(prior["least_slew"] * scale["least_slew"], prior["settle"] * scale["settle"])
+        return Guess(prior["least_slew"] / SPREAD, prior["settle"] * SPREAD)
+
+    def from_own(self, slew, load):
+        """The safer of a plane and a power law through the pair's own runs: the finer step and the longer window.
+
+        Between the domain corners neither alone holds, since a light load's slew rises almost linearly with the
+        input slew while its settling time rises as a power of it. None until the own runs span both axes.
+        """
         found = [(estimate(self.own, name, slew, load), estimate(self.own, name, slew, load, power=True)) for name in FIGURES]
         if any(value is None for pair in found for value in pair):
             return None
