@@ -89,9 +89,9 @@ Most pairs of arc and side state do not take the whole design, because they shar
 
     f(S, C) = a + kappa p(S / tau, C) + r C + q S
 
-to each of its four figures, where p is the prior pair's fitted surface for the same figure, again with a thin-plate-spline correction through the residuals. A map within a cell takes 2 slews by 3 loads of the design's own levels (the first and last slew, and the first, middle and last load) and two more design points between them as checks. A map from another cell takes 3 slews by 3 loads and one check. Where the map misses a check by more than half the bound, the pair runs the rest of the design and is fitted on its own, keeping the runs already made. The shared-fit study (reports/sharing_study.md) chose this on the full-grid runs of INVx8, NAND3xp33, AOI22xp33 and XOR2xp5 (R) at three corners, with the L and SL flavours of INVx8 and NAND3xp33 and the kin table's cells at tt. The SL flavour does not map: from R, and from L, INVx8_ASAP7_75t_SL missed by 1.36 B at 240 ps and 2.98 fF, where its slew stays flat with load at slow inputs, and NAND3xp33_ASAP7_75t_SL C by 0.63 B from R and 0.69 B from L. A 2 by 3 map across cells missed as well (NAND2xp33_ASAP7_75t_R B from NAND3xp33 B by 1.89 B), and a 2 by 3 map within a cell with one check missed by 0.65 B on XOR2xp5_ASAP7_75t_R at ff in the committed study case, so the chosen design takes two checks. The d0, R and k of a mapped pair in models.csv are those of its mapped form (for delay, a + kappa d0', kappa R' + r and kappa k' / tau + q). A map whose surface falls between neighbouring loads anywhere on a grid of 33 slews by 65 loads, spaced in log over the domain, is refused, and the pair runs the rest of the design. One stretch and one scale of the prior cannot follow a slew that stays flat at slow inputs into light loads: the map of OAI21xp5_ASAP7_75t_SL B to Y at ff fell by 0.18 ps between 0.2 and 0.36 fF at 320 ps, where ngspice rises by 0.16 ps.
+to each of its four figures, where p is the prior pair's fitted surface for the same figure, again with a thin-plate-spline correction through the residuals. A map within a cell takes 2 slews by 3 loads of the design's own levels (the first and last slew, and the first, middle and last load) and two more design points between them as checks. A map from another cell takes 3 slews by 3 loads and one check. Where the map misses a check by more than half the bound, the pair runs the rest of the design and is fitted on its own, keeping the runs already made. The shared-fit study (reports/sharing_study.md, `study share` at 2d5c79a on the runs of `study collect` at 0c351ac) chose this on the full-grid runs of INVx8, NAND3xp33, AOI22xp33 and XOR2xp5 (R) at three corners, with the L and SL flavours of INVx8 and NAND3xp33 and the kin table's cells at tt: 12.9 fit points a pair on those cells against 25 for the own design and 15.6 for the maps within a cell on 3 by 3 levels, with a worst error of 0.522 B at the points that no fit used (NAND2xp33_ASAP7_75t_R A from NAND3xp33). Its rule would take one check on a map within a cell (12.2 points a pair, the same 0.522 B). The SL flavour does not map: from R, and from L, INVx8_ASAP7_75t_SL missed by 1.36 B at 240 ps and 2.98 fF, where its slew stays flat with load at slow inputs, and NAND3xp33_ASAP7_75t_SL C by 0.63 B from R and 0.69 B from L. A 2 by 3 map across cells missed as well (NAND2xp33_ASAP7_75t_R B from NAND3xp33 B by 1.89 B), and a 2 by 3 map within a cell with one check missed by 0.65 B on XOR2xp5_ASAP7_75t_R at ff in the committed study case, so the chosen design takes two checks. The d0, R and k of a mapped pair in models.csv are those of its mapped form (for delay, a + kappa d0', kappa R' + r and kappa k' / tau + q). A map whose surface falls between neighbouring loads anywhere on a grid of 33 slews by 65 loads, spaced in log over the domain, is refused, and the pair runs the rest of the design. One stretch and one scale of the prior cannot follow a slew that stays flat at slow inputs into light loads: the map of OAI21xp5_ASAP7_75t_SL B to Y at ff fell by 0.18 ps between 0.2 and 0.36 fF at 320 ps, where ngspice rises by 0.16 ps.
 
-Each point takes one transient. Its window after each input edge and its largest time step are guessed from the points already run. A pair with a prior takes the shape of the prior's runs (a plane in slew and load through the six nearest, scaled to pass through the nearest) and scales it by the ratio of its own runs to the prior's, a plane in log slew and log load through the log ratios once its own runs span both axes, and the ratio at the own run nearest in load before that. Before its first run the prior's guess is widened by a factor of 2 both ways. A pair without a prior takes, from its own runs, the finer step and the longer window of a plane and of a power law in slew and load, since between the domain corners a light load's slew rises almost linearly with the input slew while its settling time rises as a power of it. The window is 1.3 times the guessed settling time from the input's 50% crossing, and 10 ps more. The four domain corners run first, so that the later points lie inside what is known. A run whose output has not settled or crossed within its window is made again with a longer window, and a run whose time points around a crossing lie further apart than 2% of the output slew (of the larger of delay and slew at the 50% crossing) is made again with the step that its measured slews ask for. Every run is counted. The first points of a pair without a prior have no guess, so they start with a window of 60 ps and a step of 0.011 ps for each fF of load plus 1 fF (with the step no finer than the spacing rule needs for a 2 ps slew), because at tt the pairs without a prior settled within 52 ps per such fF after a 1 ps edge and drove at least 0.76 ps of slew per fF (the build of 0c351ac). Held-out points are guessed from the pair's fit runs.
+Each point takes one transient. Its window after each input edge and its largest time step are guessed from the points already run. A pair with a prior takes the shape of the prior's runs (a plane in slew and load through the six nearest, scaled to pass through the nearest) and scales it by the ratio of its own runs to the prior's, a plane in log slew and log load through the log ratios once its own runs span both axes, and the ratio at the own run nearest in load before that. Before its first run the prior's guess is widened by a factor of 2 both ways. Once the pair's own runs span both axes, each new run also shows whether the guess from the pair's own runs (below) would have served it, and the pair takes its own guess from then on if that would have made fewer runs twice than the prior's shape, as it does where a map missed because the pair's shape is not its prior's (XOR2xp5_ASAP7_75t_SL B with A at 1 at tt, whose map from A at 0 missed, took 7 transients more than its 25 points with the prior's shape alone in .ci/run at bd388bc, and 1 more with the choice in a probe that was not kept). A pair without a prior takes, from its own runs, the finer step and the longer window of a plane and of a power law in slew and load, since between the domain corners a light load's slew rises almost linearly with the input slew while its settling time rises as a power of it. The window is 1.3 times the guessed settling time from the input's 50% crossing, and 10 ps more. The four domain corners run first, so that the later points lie inside what is known. A run whose output has not settled or crossed within its window is made again with a longer window, and a run whose time points around a crossing lie further apart than 2% of the output slew (of the larger of delay and slew at the 50% crossing) is made again with the step that its measured slews ask for. Every run is counted. The first points of a pair without a prior have no guess, so they start with a window of 60 ps and a step of 0.011 ps for each fF of load plus 1 fF (with the step no finer than the spacing rule needs for a 2 ps slew), because at tt the pairs without a prior settled within 52 ps per such fF after a 1 ps edge and drove at least 0.76 ps of slew per fF (the build of 0c351ac). Held-out points are guessed from the pair's fit runs.
 
 The tables keep every point of the kit grid, and both indices reach below it, to 0.2 fF and 1 ps, because no table may be used below its first point in a design. They were first set at 0.25 fF and 2 ps, where a trial characterisation of four cells (not kept) found NAND2xp33_ASAP7_75t_R's pin B at 0.245 fF at tt and INVx8_ASAP7_75t_SL driving 1.3 to 1.4 ps into the lightest load, so both moved lower. A run fails when the written library holds a pin capacitance, or an output slew into the first load point, below the first index point (build/reports/floors.csv).
 
