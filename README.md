@@ -138,37 +138,38 @@ The library's input edge is therefore the median of the edges that a gate drives
 
 ## Results
 
-The library holds all 33 cells (eleven kinds in three flavours) at three corners, made with the gate edge and the pin capacitance between the slew thresholds. The figures below come from `make characterize design JOBS=8`, `make signoff` and `make report`, run on the code of commit 15b58d2; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3663 of its items on the written files. Its whole run ended in SIGNOFF OPEN, every failure being one of the 54 cells and corners of the sequential cells not built yet. The deck difference of reports/deck_difference.md is 0.149 B at worst with the gate edge (`make deck-difference` on INVx8_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at 89c306d), where it was 0.191 B with the straight ramp at 9c89bdc. Both are over the deck's 0.1 B share, and the worst item moves towards signoff's value as the largest time step of ugra-fit's deck grows, so the difference comes from the size of signoff's time steps. It stands on signoff/pending as ugrafit:unmet:deck-share.
+The library holds all 33 cells (eleven kinds in three flavours) at three corners. The figures below come from .ci/run on a clean clone of commit a206b52 (`make test`, with `make characterize design`, `make signoff` and `make report` in it, on 6 cores); reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3663 of its items on the written files. Its whole run ended in SIGNOFF OPEN, every failure being one of the 54 cells and corners of the sequential cells not built yet. The deck difference of reports/deck_difference.md is 0.149 B at worst with the gate edge (`make deck-difference` on INVx8_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at 89c306d), where it was 0.191 B with the straight ramp at 9c89bdc. Both are over the deck's 0.1 B share, and the worst item moves towards signoff's value as the largest time step of ugra-fit's deck grows, so the difference comes from the size of signoff's time steps. It stands on signoff/pending as ugrafit:unmet:deck-share.
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state (mean) | left out |
 |---|---|---|---|---|---|---|
-| R | tt | 11 of 11 | 0.46 / 0.40 | 3.1 | 19.9 / 6.0 | none |
-| R | ss | 11 of 11 | 0.26 / 0.27 | 4.6 | 10.4 / 6.0 | none |
-| R | ff | 11 of 11 | 0.41 / 0.35 | 2.3 | 10.0 / 6.0 | none |
-| L | tt | 11 of 11 | 0.50 / 0.40 | 2.9 | 19.9 / 6.0 | none |
-| L | ss | 11 of 11 | 0.52 / 0.41 | 4.0 | 10.0 / 6.0 | none |
-| L | ff | 11 of 11 | 0.27 / 0.27 | 2.8 | 10.0 / 6.0 | none |
-| SL | tt | 11 of 11 | 0.23 / 0.23 | 3.4 | 19.9 / 6.0 | none |
-| SL | ss | 11 of 11 | 0.27 / 0.34 | 4.0 | 10.0 / 6.0 | none |
-| SL | ff | 11 of 11 | 0.58 / 0.55 | 3.2 | 10.4 / 6.0 | none |
+| R | tt | 11 of 11 | 0.39 / 0.39 | 3.1 | 17.6 / 6.0 | none |
+| R | ss | 11 of 11 | 0.37 / 0.34 | 4.0 | 8.9 / 6.0 | none |
+| R | ff | 11 of 11 | 0.60 / 0.60 | 2.8 | 8.4 / 6.0 | none |
+| L | tt | 11 of 11 | 0.45 / 0.41 | 3.1 | 10.1 / 6.0 | none |
+| L | ss | 11 of 11 | 0.39 / 0.33 | 4.0 | 8.4 / 6.0 | none |
+| L | ff | 11 of 11 | 0.83 / 0.83 | 2.8 | 8.4 / 6.0 | none |
+| SL | tt | 11 of 11 | 0.39 / 0.38 | 3.1 | 17.6 / 6.0 | none |
+| SL | ss | 11 of 11 | 0.50 / 0.51 | 4.0 | 8.9 / 6.0 | none |
+| SL | ff | 11 of 11 | 0.40 / 0.41 | 2.8 | 15.6 / 6.0 | none |
 
-The worst held-out error of the run is 0.58 B (AOI22xp33_ASAP7_75t_SL at ff, B1 to Y fall transition at 140 ps and 2.52 fF), within the model's 0.6 B share. With the straight ramp (the run at 94f9074) the kit median error was 1.7 to 3.5%, and it is 2.3 to 4.6% with the gate edge, because the kit's tables were made with another input edge. XOR2xp5 is written at all nine flavour-corners. The tables of each of its arcs, `when` and unconditional, carry the arc's own indices, between 12 by 14 and 18 by 17 points (slews by loads), with 128 inserted points on a crease over the nine.
+The worst held-out error of the run is 0.83 B (MAJIxp5_ASAP7_75t_L at ff, B to Y fall delay with A at 1 and C at 0, at 50 ps and 10.08 fF), within B but over the model's 0.6 B share, and it stands on signoff/pending as ugrafit:budget:model-share. That pair maps its tt pair on 2 by 3 levels and passed both checks. In the run of `make characterize design` at 89c306d, with every map on 3 by 3 levels and one check, the worst was 0.53 B (MAJIxp5_ASAP7_75t_L at ss). The only falls of a table along the load are the two of INVx8_ASAP7_75t_SL at ff (fall transition at 280 and 320 ps between 0.2 and 2.98 fF, by 0.16 and 0.27 ps, where ngspice falls by 0.08 and 0.10 ps), both kept (build/reports/load_falls.csv).
 
-Of the 342 pairs of arc and side state, 265 were mapped from a prior pair with 10 fit points, and 77 took the whole design of 25: the 69 first states at tt and 8 mapped pairs whose check missed. That makes 13.4 fit points and 6 held-out points a pair on average, and 14.3 fit transients and 6.0 held-out transients, 1.045 transients a point (build/reports/runs.csv of the same run). The smallest pin capacitance is 0.233 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.199 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
+Of the 342 pairs of arc and side state, 274 were mapped from a prior pair and 68 took the whole design of 25: 34 with no prior (the first states at tt of the R and SL flavours, less the kin table's) and 34 whose map missed a check. That makes 11.56 fit points and 6 held-out points a pair on average, and 1.014 transients a point with every rerun counted (1.019 a fit point and 1.0015 a held-out point), on signoff/pending (build/reports/runs.csv of the same run). The smallest pin capacitance is 0.233 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.201 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
 
-signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. The written value lies below it by up to 1.273 times (BUFx3_ASAP7_75t_R at ss: 0.459 fF written against 0.584 fF, signoff's report.json of the same run), so the margin to signoff's factor is small for the buffers and inverters.
+signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. The written value lies below it by up to 1.273 times (BUFx3_ASAP7_75t_R at ss: 0.459 fF written against 0.584 fF, signoff's report.json of the run at 15b58d2, not read again for this library), so the margin to signoff's factor is small for the buffers and inverters.
 
 ## Budgets
 
 | figure | budget | measured | run |
 |---|---|---|---|
-| fit runs per arc and side state | at most 12 | 13.4 on average (10 mapped, 25 on the own design), on signoff/pending | runs.csv of the run of the results above (15b58d2) |
+| fit runs per arc and side state | at most 12 | 11.56 on average (8 on a map within a cell, 10 across cells, 25 on the own design) | runs.csv of .ci/run at a206b52 |
 | held-out runs per arc and side state | 6 | 6 | the same |
-| transients per point | 1 | 1.045 with every rerun counted (1.066 fit, 1.000 held-out), on signoff/pending | the same |
-| transients per pair, fit and held-out | at most half of 47.1 | 20.3 | the same |
-| direct mode on the kit grid against the compact method, transients | at least 4 times | 4.96 times the compact fit transients, 3.47 times its fit and held-out transients together (the second on signoff/pending) | `make bench JOBS=6` on 6 pinned cores at commit 32228b9, while .ci/run used the other two, reports/bench.md |
-| characterisation of the 342 pairs | 26 minutes on 2 cores | 1233 s, 3.61 s a pair, with `make bench` running on the other six cores (534 s with the straight ramp and no other load at 9da4336) | .ci/run on a clean clone of commit b92d59c, pinned to 2 cores, empty HOME |
-| CI (.ci/run) | at most 45 minutes on 2 cores | 2318 s: characterise 1233 s, design 471 s, tests 184 s, manifest 1 s, signoff 399 s, report 22 s | the same |
+| transients per point | 1 (1.01 asked of this step) | 1.014 with every rerun counted (1.019 fit, 1.0015 held-out), on signoff/pending | the same |
+| direct mode on the kit grid against the compact method, transients | at least 4 times | 5.56 times the compact fit transients, 3.66 times its fit and held-out transients together (the second on signoff/pending) | the first two runs of `make bench JOBS=2` on 2 pinned cores at bd388bc (build/bench/compact and build/bench/direct), with .ci/run on the other six; reports/bench.md is the run at 32228b9 |
+| characterisation of the 342 pairs | 26 minutes on 2 cores | 1022 s on 6 cores, with `make bench` and the shared-fit study on the other two | .ci/run on a clean clone of a206b52, pinned to 6 cores, empty HOME |
+| CI (.ci/run) | at most 45 minutes on 2 cores | 2026 s on 6 cores: characterise 1022 s, design 304 s, tests 315 s, manifest 0 s, signoff 360 s, report 18 s; not measured on 2 cores this time | the same |
+
+The transients of a run are about a quarter longer than at 0c351ac (8.5 against 6.8 million time points in the engine logs of the two builds), because a point without a guess starts with a fine step and a long window, and a pair's own guess takes the finer step and the longer window of its two estimates.
 
 ## Design flow
 
@@ -242,7 +243,7 @@ The figures below compare the library made with the straight ramp (before: `make
 | SL | ss | -2.38 | +4.25 | -2.19 | +0.84 | 0 |
 | SL | ff | +3.72 | +5.84 | -1.45 | -0.98 | 1 |
 
-With the straight ramp the unconditional delay lay below ngspice on 64 of the 126 vectors (.ci/run at 9da4336, the same library code). With the gate edge it lies below on 8 of 126. Five of them are the one-stage path cin to allset through the NAND3xp33, whose single-state table at 20 ps and 2 fF lies 0.15 to 1.44% below ngspice, its own fit error and within B. The other three are b[0] to cout at R ss, 0.15 to 0.27% below. All eight stand on signoff/pending with their figures. The gate edge alone, with the pin capacitance still taken over the whole edge, left 5 vectors below but raised the worst error to +9.03% (R ff, a[1] to gt), because the first stage of that path ran faster in the netlist than in its table (INVx1, 10.62 ps against 11.80 ps), and the input edge study on that library (not committed) put the mean load part at -0.26 to -1.14 ps per flavour and corner. Taking the charge between the slew thresholds brought it to +4.86%.
+With the straight ramp the unconditional delay lay below ngspice on 64 of the 126 vectors (.ci/run at 9da4336, the same library code). With the gate edge it lies below on 8 of 126. Five of them are the one-stage path cin to allset through the NAND3xp33, whose single-state table at 20 ps and 2 fF lies 0.15 to 1.44% below ngspice, its own fit error and within B. The other three are b[0] to cout at R ss, 0.15 to 0.27% below. Those eight stood on signoff/pending with their figures. With the recorded edge, the slew fix and the maps across cells (.ci/run at a206b52), the worst error is +5.58% (SL ff, a[1] to sum[3]) and the unconditional delay lies below ngspice on 17 of 126 vectors, down to -1.80% (L tt, b[0] to cout). Seven of them are at L tt, whose tables are now mapped from R, and all 17 stand on signoff/pending. The gate edge alone, with the pin capacitance still taken over the whole edge, left 5 vectors below but raised the worst error to +9.03% (R ff, a[1] to gt), because the first stage of that path ran faster in the netlist than in its table (INVx1, 10.62 ps against 11.80 ps), and the input edge study on that library (not committed) put the mean load part at -0.26 to -1.14 ps per flavour and corner. Taking the charge between the slew thresholds brought it to +4.86%.
 
 On the sum-bit paths through an XOR2xp5 the unconditional delay lies up to 4.5% above ngspice and the conditional one within 2.2% (R tt, a[1] falling to sum[3]: 103.64 ps conditional, 106.13 ps unconditional, 101.60 ps in ngspice).
 
@@ -250,19 +251,19 @@ The manifest (reference document on three-corner delay files, section 5.3) recor
 
 ### Flow results
 
-The three netlists are the same 30 cells: AOI22xp33 2, INVx1 5, MAJIxp5 4, NAND2xp33 1, NAND3xp33 1, NOR2xp33 6, OAI21xp5 2 and XOR2xp5 9. INVx8 and the buffers are written in every flavour, so ABC takes none of them. The figures below come from `make characterize design JOBS=8` run on the code of commit 15b58d2, on the library of the results above (build/reports/design.md). Every check passed on all nine delay files, 1404 IOPATH entries in all.
+The three netlists are the same 30 cells: AOI22xp33 2, INVx1 5, MAJIxp5 4, NAND2xp33 1, NAND3xp33 1, NOR2xp33 6, OAI21xp5 2 and XOR2xp5 9. INVx8 and the buffers are written in every flavour, so ABC takes none of them. The figures below come from .ci/run on a clean clone of commit a206b52, on the library of the results above (build/reports/design.md). Every check passed on all nine delay files, 1404 IOPATH entries in all.
 
 | flavour | corner | IOPATH entries checked | raised | worst setup path (ps) | Icarus vectors | Icarus transitions compared | worst Icarus difference (ps) |
 |---|---|---|---|---|---|---|---|
-| R | tt | 156 | 8 | 124.12 to sum[3] | 36 | 81 | 0.0012 |
-| R | ss | 156 | 8 | 187.63 to sum[3] | 36 | 81 | 0.0012 |
-| R | ff | 156 | 8 | 89.83 to sum[3] | 36 | 81 | 0.0017 |
-| L | tt | 156 | 8 | 97.10 to sum[3] | 36 | 81 | 0.0011 |
-| L | ss | 156 | 8 | 140.84 to sum[3] | 36 | 81 | 0.0012 |
-| L | ff | 156 | 8 | 73.55 to sum[3] | 36 | 81 | 0.0012 |
-| SL | tt | 156 | 8 | 80.37 to sum[3] | 36 | 81 | 0.0010 |
-| SL | ss | 156 | 8 | 113.08 to sum[3] | 36 | 81 | 0.0011 |
-| SL | ff | 156 | 8 | 63.59 to sum[3] | 36 | 81 | 0.0011 |
+| R | tt | 156 | 8 | 123.82 to sum[3] | 36 | 81 | 0.0010 |
+| R | ss | 156 | 8 | 186.70 to sum[3] | 36 | 81 | 0.0011 |
+| R | ff | 156 | 8 | 89.44 to sum[3] | 36 | 81 | 0.0014 |
+| L | tt | 156 | 8 | 94.68 to sum[3] | 36 | 81 | 0.0009 |
+| L | ss | 156 | 8 | 139.36 to sum[3] | 36 | 81 | 0.0013 |
+| L | ff | 156 | 8 | 73.04 to sum[3] | 36 | 81 | 0.0010 |
+| SL | tt | 156 | 8 | 80.21 to sum[3] | 36 | 81 | 0.0011 |
+| SL | ss | 156 | 8 | 114.76 to sum[3] | 36 | 81 | 0.0011 |
+| SL | ff | 156 | 8 | 64.19 to sum[3] | 36 | 81 | 0.0012 |
 
 Each raised entry is an unconditional XOR2xp5 IOPATH whose rise value OpenSTA had written from the faster input edge. The worst setup paths are 3 to 5% longer than with the straight ramp (R tt 119.03 ps at c77289b), because the gate edge reaches 90% later.
 
