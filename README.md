@@ -142,15 +142,15 @@ The library holds all 33 cells (eleven kinds in three flavours) at three corners
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state (mean) | left out |
 |---|---|---|---|---|---|---|
-| R | tt | 11 of 11 | 0.39 / 0.39 | 3.1 | 17.6 / 6.0 | none |
-| R | ss | 11 of 11 | 0.37 / 0.34 | 4.0 | 8.9 / 6.0 | none |
-| R | ff | 11 of 11 | 0.60 / 0.60 | 2.8 | 8.4 / 6.0 | none |
-| L | tt | 11 of 11 | 0.45 / 0.41 | 3.1 | 10.1 / 6.0 | none |
-| L | ss | 11 of 11 | 0.39 / 0.33 | 4.0 | 8.4 / 6.0 | none |
-| L | ff | 11 of 11 | 0.83 / 0.83 | 2.8 | 8.4 / 6.0 | none |
-| SL | tt | 11 of 11 | 0.39 / 0.38 | 3.1 | 17.6 / 6.0 | none |
-| SL | ss | 11 of 11 | 0.50 / 0.51 | 4.0 | 8.9 / 6.0 | none |
-| SL | ff | 11 of 11 | 0.40 / 0.41 | 2.8 | 15.6 / 6.0 | none |
+| R | tt | 11 of 11 | 0.39 / 0.39 | 3.2 | 17.6 / 6.0 | none |
+| R | ss | 11 of 11 | 0.37 / 0.34 | 4.4 | 8.9 / 6.0 | none |
+| R | ff | 11 of 11 | 0.60 / 0.60 | 2.7 | 8.4 / 6.0 | none |
+| L | tt | 11 of 11 | 0.45 / 0.41 | 3.0 | 10.1 / 6.0 | none |
+| L | ss | 11 of 11 | 0.39 / 0.33 | 3.7 | 8.4 / 6.0 | none |
+| L | ff | 11 of 11 | 0.83 / 0.83 | 2.7 | 8.4 / 6.0 | none |
+| SL | tt | 11 of 11 | 0.39 / 0.38 | 3.5 | 17.6 / 6.0 | none |
+| SL | ss | 11 of 11 | 0.50 / 0.51 | 3.9 | 8.9 / 6.0 | none |
+| SL | ff | 11 of 11 | 0.40 / 0.41 | 3.0 | 15.6 / 6.0 | none |
 
 The worst held-out error of the run is 0.83 B (MAJIxp5_ASAP7_75t_L at ff, B to Y fall delay with A at 1 and C at 0, at 50 ps and 10.08 fF), within B but over the model's 0.6 B share, and it stands on signoff/pending as ugrafit:budget:model-share. That pair maps its tt pair on 2 by 3 levels and passed both checks. In the run of `make characterize design` at 89c306d, with every map on 3 by 3 levels and one check, the worst was 0.53 B (MAJIxp5_ASAP7_75t_L at ss). The only falls of a table along the load are the two of INVx8_ASAP7_75t_SL at ff (fall transition at 280 and 320 ps between 0.2 and 2.98 fF, by 0.16 and 0.27 ps, where ngspice falls by 0.08 and 0.10 ps), both kept (build/reports/load_falls.csv).
 
