@@ -166,8 +166,8 @@ signoff compares the pin capacitance with the whole charge over the swing, Mille
 | held-out runs per arc and side state | 6 | 6 | the same |
 | transients per point | 1 (1.01 asked of this step) | 1.014 with every rerun counted (1.019 fit, 1.0015 held-out), on signoff/pending | the same |
 | direct mode on the kit grid against the compact method, transients | at least 4 times | 5.56 times the compact fit transients, 3.66 times its fit and held-out transients together (the second on signoff/pending) | the first two runs of `make bench JOBS=2` on 2 pinned cores at bd388bc (build/bench/compact and build/bench/direct), with .ci/run on the other six; reports/bench.md is the run at 32228b9 |
-| characterisation of the 342 pairs | 26 minutes on 2 cores | 1022 s on 6 cores, with `make bench` and the shared-fit study on the other two | .ci/run on a clean clone of a206b52, pinned to 6 cores, empty HOME |
-| CI (.ci/run) | at most 45 minutes on 2 cores | 2026 s on 6 cores: characterise 1022 s, design 304 s, tests 315 s, manifest 0 s, signoff 360 s, report 18 s; not measured on 2 cores this time | the same |
+| characterisation of the 342 pairs | 26 minutes on 2 cores | 1626 s (27.1 minutes), on signoff/pending | .ci/run on a clean clone of 50854aa, pinned to 2 cores, empty HOME, nothing else running |
+| CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 2751 s (45.9 minutes): characterise 1626 s, design 401 s, tests 224 s, manifest 1 s, signoff 472 s, report 19 s, on signoff/pending | the same |
 
 The transients of a run are about a quarter longer than at 0c351ac (8.5 against 6.8 million time points in the engine logs of the two builds), because a point without a guess starts with a fine step and a long window, and a pair's own guess takes the finer step and the longer window of its two estimates.
 
