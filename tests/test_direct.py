@@ -195,7 +195,7 @@ def test_kit_grid_runs_one_job_per_pair(tmp_path, setups, fake):
     assert all(len(job) == points for _, job in fake.jobs)
     assert [(row["fit_points"], row["fit_transients"], row["mapped_from"], row["heldout_points"]) for row in outcome["runs"]] == \
         [(points, points + 1, "", 0)] * len(setup.specs)
-    assert list(outcome["runs"][0]) == ["cell", "corner", "key", "fit_points", "fit_transients", "prior", "mapped_from", "heldout_points",
+    assert list(outcome["runs"][0]) == ["cell", "corner", "key", "fit_points", "fit_transients", "prior", "mapped_from", "guessed_from", "heldout_points",
                                         "heldout_transients"]
     library = bench.read_liberty(tmp_path / "lib" / "tt" / f"{CELL}.lib")
     assert {(tuple(a), tuple(b)) for group in library.values() for a, b, _ in group.values()} == \

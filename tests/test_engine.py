@@ -203,6 +203,38 @@ def test_points_without_a_guess_run_once_at_the_domain_corners(spec, tmp_path):
     assert arcrun.Guess(0.7 * 24.04, 0.0).step() == pytest.approx(0.8 * 0.02 * 0.7 * 24.04)
 
 
+def run_slew_bound(spec):
+    worker = arcrun.runner()
+    calls = []
+    transient = worker.transient
+
+    def noted(spec, load, wave, maximum):
+        calls.append((maximum, wave.stop * 1e12, wave.rise_end * 1e12, wave.fall_start * 1e12))
+        return transient(spec, load, wave, maximum)
+    worker.transient = noted
+    first = worker.run(spec, 1.0, 0.2)
+    bounded = worker.run(spec, 320.0, 0.2, arcrun.Guess(first.least_slew, None))
+    unguessed = worker.run(spec, 320.0, 0.2)
+    return first, bounded, unguessed, calls
+
+
+def test_slew_bound_takes_its_step_and_the_unguessed_window(spec, tmp_path):
+    # NAND3xp33 at tt: the point at 320 ps and 0.2 fF, guessed from the output slew at 1 ps alone, runs once with the
+    # step of that slew and the window of a point without a guess (60 ps per fF of load and 1 fF), and measures what
+    # the unguessed run measures
+    with multiprocessing.get_context("fork").Pool(1, initializer=arcrun._start, initargs=(str(tmp_path),)) as pool:
+        first, bounded, unguessed, calls = pool.apply(run_slew_bound, (spec,))
+    print(f"least slew at 1 ps {first.least_slew:.3f} ps, at 320 ps {bounded.least_slew:.3f} ps; (step, stop, rise end, fall start):",
+          calls)
+    assert bounded.runs == 1
+    assert calls[1][0] == pytest.approx(0.8 * 0.02 * first.least_slew)
+    assert calls[1][0] > calls[2][0]
+    assert calls[1][3] - calls[1][2] == pytest.approx(60.0 * 1.2, abs=1e-3)
+    for edge_name in ("rise", "fall"):
+        assert bounded.delay[edge_name] == pytest.approx(unguessed.delay[edge_name], rel=1e-3)
+        assert bounded.transition[edge_name] == pytest.approx(unguessed.transition[edge_name], rel=1e-3)
+
+
 def test_wrapped_print_is_read_to_its_last_line():
     from ugrafit.spice.engine import Engine
     engine = object.__new__(Engine)

@@ -206,3 +206,50 @@ def test_choice_of_guess_in_both_orders(prior_misses, own_misses, taken):
     predictor.misses = {"prior": prior_misses, "own": own_misses}
     wanted = predictor.from_prior(30.0, 2.0) if taken == "prior" else predictor.from_own(30.0, 2.0)
     assert predictor.guess(30.0, 2.0) == wanted
+
+
+# The safer ratio and the slew bound of an unguessed point
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratio_takes_the_safer_of_the_plane_and_the_nearest_runs_in_either_order(order):
+    # Three own runs at 1.5, 2 and 1.2 times the prior: the log plane reaches 1.6 at (320 ps, 40 fF), the run nearest in
+    # load gives 2 and the one nearest in slew 1.2; the least slew takes 1.2 and the settling 2
+    predictor = predict.Predictor(plane_rows())
+    runs = [(1.0, 0.2, 1.5), (1.0, 40.0, 2.0), (320.0, 0.2, 1.2)]
+    for slew, load, ratio in runs[::order]:
+        predictor.add(row(slew, load, ratio * (2 + 0.5 * slew + 3 * load), ratio * (10 + slew + 6 * load)))
+    ratios = predictor.ratios("least_slew", 320.0, 40.0)
+    print(f"ratios at (320, 40): {ratios}")
+    assert sorted(ratios) == pytest.approx([1.2, 2.0 * 1.2 / 1.5, 2.0])
+    guess = predictor.guess(320.0, 40.0)
+    assert guess.least_slew == pytest.approx(1.2 * (2 + 160 + 120))
+    assert guess.settle == pytest.approx(2.0 * (10 + 320 + 240))
+
+
+def test_ratio_without_an_own_run_is_empty():
+    assert predict.Predictor(plane_rows()).ratios("settle", 30.0, 2.0) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unguessed_point_takes_the_slew_of_the_greatest_own_run_below_it_at_its_load(order):
+    # Runs at (1 ps, 0.2 fF) and (20 ps, 0.2 fF) with 3 and 5 ps of output slew, and one at 40 fF: a point at 320 ps and
+    # 0.2 fF has no plane yet and takes 5 ps with no window; a point at 10 ps takes 3 ps
+    predictor = predict.Predictor()
+    for entry in [row(1.0, 0.2, 3.0, 12.0), row(20.0, 0.2, 5.0, 30.0), row(1.0, 40.0, 80.0, 300.0)][::order]:
+        predictor.own.append(entry)
+    guess = predictor.from_lower_slew(320.0, 0.2)
+    print("slew bound:", guess)
+    assert guess == arcrun.Guess(5.0, None)
+    assert predictor.from_lower_slew(10.0, 0.2) == arcrun.Guess(3.0, None)
+    # nothing below at its load, or only runs at another load
+    assert predictor.from_lower_slew(1.0, 0.2) is None
+    assert predictor.from_lower_slew(320.0, 23.04) is None
+
+
+def test_first_points_of_a_pair_without_a_prior():
+    predictor = predict.Predictor()
+    assert predictor.guess(1.0, 0.2) is None
+    predictor.add(row(1.0, 0.2, 3.0, 12.0))
+    assert predictor.guess(1.0, 23.04) is None
+    predictor.add(row(1.0, 23.04, 150.0, 400.0))
+    assert predictor.guess(320.0, 0.2) == arcrun.Guess(3.0, None)

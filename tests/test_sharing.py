@@ -89,6 +89,28 @@ def test_prior_across_cells():
     assert [plain.prior_of(key, keys) for key in keys[:3]] == [None, None, None]
 
 
+def test_guide_of_each_pair():
+    keys = ["INVx8_ASAP7_75t_R/tt/A/-", "INVx8_ASAP7_75t_SL/tt/A/-", "INVx8_ASAP7_75t_SL/ss/A/-", "INVx8_ASAP7_75t_L/tt/A/-",
+            "NAND3xp33_ASAP7_75t_SL/tt/A/B1C1", "XOR2xp5_ASAP7_75t_R/tt/A/B0", "XOR2xp5_ASAP7_75t_SL/tt/A/B1"]
+    found = {key: (sharing.SHARING.prior_of(key, keys), sharing.SHARING.guide_of(key, keys)) for key in keys}
+    print("\n".join(f"{key} <- {prior} (map), {guide} (guess)" for key, (prior, guide) in found.items()))
+    assert found == {
+        "INVx8_ASAP7_75t_R/tt/A/-": (None, None),
+        # SL guesses from R without mapping it
+        "INVx8_ASAP7_75t_SL/tt/A/-": (None, "INVx8_ASAP7_75t_R/tt/A/-"),
+        # a pair with a prior guesses from its prior
+        "INVx8_ASAP7_75t_SL/ss/A/-": ("INVx8_ASAP7_75t_SL/tt/A/-", "INVx8_ASAP7_75t_SL/tt/A/-"),
+        "INVx8_ASAP7_75t_L/tt/A/-": ("INVx8_ASAP7_75t_R/tt/A/-", "INVx8_ASAP7_75t_R/tt/A/-"),
+        # the R pair is not in the run
+        "NAND3xp33_ASAP7_75t_SL/tt/A/B1C1": (None, None),
+        # the same side state of R only, not the first state of the arc
+        "XOR2xp5_ASAP7_75t_R/tt/A/B0": (None, None),
+        "XOR2xp5_ASAP7_75t_SL/tt/A/B1": (None, None),
+    }
+    plain = sharing.Sharing("plain", True, True, 3, 3, 1, characterize.CANDIDATE)
+    assert plain.guide_of("INVx8_ASAP7_75t_SL/tt/A/-", keys) is None
+
+
 def test_kind_and_flavour():
     assert sharing.kind_and_flavour("NAND3xp33_ASAP7_75t_SL") == ("NAND3xp33", "SL")
     assert sharing.kind_and_flavour("INVx1_ASAP7_75t_R") == ("INVx1", "R")
@@ -249,9 +271,9 @@ class FakePool:
 
 
 def fake_fit(job):
-    spec, _, _, _, prior = job
+    spec, _, _, _, prior, guide = job
     return {"key": spec.key, "failure": "", "prior": prior["key"] if prior else "", "mapped": prior is not None, "points": [],
-            "runs": 0}
+            "runs": 0, "guide": guide["key"] if guide else ""}
 
 
 def fake_setups(keys):
@@ -274,10 +296,23 @@ def test_waves_follow_the_prior_table(monkeypatch):
     assert [record["planned"] for record in records] == ["", keys[0], keys[1], keys[2]]
 
 
+def test_waves_wait_for_the_guide_and_pass_its_record(monkeypatch):
+    keys = ["INVx8_ASAP7_75t_SL/tt/A/-", "INVx8_ASAP7_75t_R/tt/A/-"]
+    monkeypatch.setattr(characterize, "fit_one", fake_fit)
+    pool = FakePool()
+    records = characterize.fit_waves(pool, fake_setups(keys), sharing.SHARING, log=print)
+    print("waves:", pool.waves)
+    assert pool.waves == [[keys[1]], [keys[0]]]
+    assert [(record["planned"], record["prior"], record["guide"]) for record in records] == [("", "", keys[1]), ("", "", "")]
+
+
 def test_waves_that_cannot_start_fail(monkeypatch):
     class Circular:
         def prior_of(self, key, keys):
             return keys[1] if key == keys[0] else keys[0]
+
+        def guide_of(self, key, keys):
+            return self.prior_of(key, keys)
 
     keys = ["X_ASAP7_75t_R/tt/A/-", "X_ASAP7_75t_R/tt/B/-"]
     monkeypatch.setattr(characterize, "fit_one", fake_fit)

@@ -53,16 +53,19 @@ def simulate_here(spec, points, prior=(), known=()):
     return Simulator(spec, prior, known)(points)
 
 
-def fit_arc(spec, sharing, index_1, index_2, prior=None):
-    """Fit the models of one arc and side state, mapping the prior pair's record where one is given; returns a plain record."""
+def fit_arc(spec, sharing, index_1, index_2, prior=None, guide=None):
+    """Fit the models of one arc and side state, mapping the prior pair's record where one is given; returns a plain record.
+
+    The runs of the prior, else of the guide pair's record, guess the windows and time steps of this pair's runs."""
     worker = arcrun.runner()
     start = worker.engine.runs
     domain = model.Domain(index_1[0], index_1[-1], index_2[0], index_2[-1])
+    guide = prior or guide
     record = {"key": spec.key, "failure": "", "fits": {}, "points": [], "interior": None, "prior": prior["key"] if prior else "",
-              "mapped": False}
+              "mapped": False, "guide": guide["key"] if guide else ""}
     try:
         prior_fits = load_fits(prior) if prior else None
-        simulate = Simulator(spec, prior["points"] if prior else ())
+        simulate = Simulator(spec, guide["points"] if guide else ())
         across = shared_fits.across_cells(spec.key, prior["key"] if prior else None)
         fits, used, count, interior, mapped = shared_fits.refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate, across)
         record["fits"] = {f"{kind}_{edge}": fit.to_json() for (kind, edge), fit in fits.items()}
@@ -366,16 +369,18 @@ def fit_waves(pool, setups, sharing, log):
     jobs = {spec.key: (spec, setup.index_1, setup.index_2) for setup in setups for spec in setup.specs}
     keys = list(jobs)
     priors = {key: sharing.prior_of(key, keys) for key in keys}
+    guides = {key: sharing.guide_of(key, keys) for key in keys}
     records, waiting = {}, list(keys)
     while waiting:
-        ready = [key for key in waiting if priors[key] is None or priors[key] in records]
+        ready = [key for key in waiting if all(other is None or other in records for other in (priors[key], guides[key]))]
         if not ready:
             raise FitError(f"no pair of {', '.join(waiting)} can start, since each waits for another")
         wave = []
         for key in ready:
-            prior = records.get(priors[key])
+            prior, guide = records.get(priors[key]), records.get(guides[key])
             spec, index_1, index_2 = jobs[key]
-            wave.append((spec, sharing, index_1, index_2, prior if prior and not prior["failure"] else None))
+            wave.append((spec, sharing, index_1, index_2, prior if prior and not prior["failure"] else None,
+                         guide if guide and not guide["failure"] else None))
         for record in pool.imap(fit_one, wave):
             record["planned"] = priors[record["key"]] or ""
             records[record["key"]] = record
@@ -455,7 +460,7 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
         outcome["load_falls"] += falls.get(name, ([], ""))[0]
         outcome["runs"] += [{"cell": setup.cell.name, "corner": setup.corner.name, "key": record["key"], "fit_points": len(record["points"]),
                              "fit_transients": record["runs"], "prior": record["planned"],
-                             "mapped_from": record["prior"] if record["mapped"] else "",
+                             "mapped_from": record["prior"] if record["mapped"] else "", "guessed_from": record.get("guide", ""),
                              "heldout_points": len(heldout.get(record["key"], {}).get("rows", [])),
                              "heldout_transients": heldout.get(record["key"], {}).get("runs", 0),
                              "load_fall_transients": fall_runs.get(record["key"], 0)} for record in mine]

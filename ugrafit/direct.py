@@ -154,7 +154,7 @@ def characterize(setups, workers, out, indices=None, log=print, work=None):
             continue
         outcome["runs"] += [{"cell": setup.cell.name, "corner": setup.corner.name, "key": spec.key,
                              "fit_points": len(by_key[spec.key]["rows"]), "fit_transients": by_key[spec.key]["runs"],
-                             "prior": "", "mapped_from": "", "heldout_points": 0, "heldout_transients": 0}
+                             "prior": "", "mapped_from": "", "guessed_from": "", "heldout_points": 0, "heldout_transients": 0}
                             for spec in setup.specs]
         failures = [by_key[spec.key]["failure"] for spec in setup.specs if by_key[spec.key]["failure"]]
         if failures:

@@ -84,7 +84,18 @@ class Predictor:
         prior, own = self.from_prior(slew, load), self.from_own(slew, load)
         if prior is not None and (own is None or self.misses["prior"] <= self.misses["own"]):
             return prior
-        return own
+        return own if own is not None else self.from_lower_slew(slew, load)
+
+    def from_lower_slew(self, slew, load):
+        """A step without a window, for a point that has neither a prior nor own runs on both axes: the output slew of
+        a gate rises with its input slew, so the least slew of an own run at the same load and a lower slew bounds it.
+        None where there is no such run; the window is then the runner's own.
+
+        At tt the output slew at 0.2 fF rose from 1.7 to 24.3 ps on INVx8_ASAP7_75t_R and from 7.3 to 13.1 ps on
+        XOR2xp5_ASAP7_75t_R between 1 and 320 ps of input slew, in the full-grid runs of the shared-fit study.
+        """
+        below = [row["least_slew"] for row in self.own if row["load"] == load and row["slew"] < slew]
+        return Guess(max(below), None) if below else None
 
     def from_prior(self, slew, load):
         """The prior's figures at (slew, load) scaled by this pair's own runs, or widened before the first; None without a prior."""
@@ -93,9 +104,9 @@ class Predictor:
         prior = {name: estimate(self.prior, name, slew, load) for name in FIGURES}
         if any(value is None for value in prior.values()):
             return None
-        scale = {name: self.scale(name, slew, load) for name in FIGURES}
-        if all(value is not None for value in scale.values()):
-            return Guess(prior["least_slew"] * scale["least_slew"], prior["settle"] * scale["settle"])
+        least, settle = self.ratios("least_slew", slew, load), self.ratios("settle", slew, load)
+        if least and settle:
+            return Guess(prior["least_slew"] * min(least), prior["settle"] * max(settle))
         return Guess(prior["least_slew"] / SPREAD, prior["settle"] * SPREAD)
 
     def from_own(self, slew, load):
@@ -110,12 +121,17 @@ class Predictor:
         (plane_slew, power_slew), (plane_settle, power_settle) = found
         return Guess(min(plane_slew, power_slew), max(plane_settle, power_settle))
 
-    def scale(self, name, slew, load):
-        """This pair's figure over the prior's at (slew, load), or None where no own run gives a ratio.
+    def ratios(self, name, slew, load):
+        """This pair's figure over the prior's at (slew, load), as each way of taking it gives it; empty where no own
+        run gives a ratio.
 
         The ratio of two pairs' figures follows the ratio of their drive resistances at heavy loads and of their
-        intrinsic delays at light ones, so it is taken from a plane in log slew and log load through the log ratios
-        of the own runs once they span both axes, and from the own run nearest in load before that.
+        intrinsic delays at light ones, so it is taken from a plane in log slew and log load through the log ratios of
+        the own runs once they span both axes, and from the own runs nearest in load and nearest in slew. The guess
+        takes the safer of them, since the plane through three domain corners reaches the fourth by extrapolation: 21
+        pairs at ff, 18 of them of the SL flavour, ran 20 to 27% less output slew at 320 ps and the largest load than
+        that plane gave against tt, and these were 21 of the 67 runs made again for their step (ngspice logs of .ci/run
+        at 15e8d30).
         """
         found = []
         for row in self.own:
@@ -123,10 +139,12 @@ class Predictor:
             if expected and row[name] > 0 and expected > 0:
                 found.append((math.log(row["slew"]), math.log(row["load"]), math.log(row[name] / expected)))
         if not found:
-            return None
+            return []
+        ratios = []
         if len({x for x, _, _ in found}) >= 2 and len({y for _, y, _ in found}) >= 2:
             x, y, z = (np.array(column, float) for column in zip(*found))
             coefficients, *_ = np.linalg.lstsq(np.column_stack([np.ones_like(x), x, y]), z, rcond=None)
-            return float(np.exp(coefficients[0] + coefficients[1] * math.log(slew) + coefficients[2] * math.log(load)))
-        nearest = min(found, key=lambda entry: (abs(entry[1] - math.log(load)), abs(entry[0] - math.log(slew))))
-        return math.exp(nearest[2])
+            ratios.append(float(np.exp(coefficients[0] + coefficients[1] * math.log(slew) + coefficients[2] * math.log(load))))
+        at_load = min(found, key=lambda entry: (abs(entry[1] - math.log(load)), abs(entry[0] - math.log(slew))))
+        at_slew = min(found, key=lambda entry: (abs(entry[0] - math.log(slew)), abs(entry[1] - math.log(load))))
+        return ratios + [math.exp(at_load[2]), math.exp(at_slew[2])]

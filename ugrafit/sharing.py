@@ -185,6 +185,7 @@ class Sharing:
     kin: tuple = ()
     pins: bool = False
     across: tuple = ()      # (slews, loads, checks) of a map from another cell, where it differs
+    guides: tuple = ()      # (flavour, flavour) whose pairs left without a prior guess their runs from the other's pair
 
     def size(self, across=False):
         """(slews, loads, checks) of the mapped design, across cells or within one."""
@@ -229,6 +230,21 @@ class Sharing:
             first = next((other for other in keys if other.split("/")[:2] == [cell, corner]), None)
             if first is not None and first.split("/")[2] != pin:
                 return first
+        return None
+
+
+    def guide_of(self, key, keys):
+        """The key of the pair whose runs guess this pair's windows and time steps: its prior, else the same pair of the
+        flavour that guides gives for its own, which it does not map. None where neither exists."""
+        prior = self.prior_of(key, keys)
+        if prior is not None:
+            return prior
+        cell, rest = key.split("/", 1)
+        _, flavour = kind_and_flavour(cell)
+        if flavour in dict(self.guides):
+            same = f"{cell[:-len(flavour)]}{dict(self.guides)[flavour]}/{rest}"
+            if same in keys:
+                return same
         return None
 
 
@@ -281,7 +297,9 @@ def refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate, acros
 
 # Chosen by the form study and the shared-fit study
 CANDIDATE = Candidate("log", "power", True, Design("5x5, shifted slews", 5, 5, 0, SHIFT))
+# The SL flavour does not map R (INVx8_ASAP7_75t_SL at 1.36 B in the shared-fit study), but its output slew and
+# settling time follow R's shape closely enough to guess its runs from them
 SHARING = Sharing("states, corners, L from R, kin, 2x3 + 2 checks, across cells 3x3 + 1 check", True, True, 2, 3, 2, CANDIDATE, L_FROM_R,
-                  KIN, False, (3, 3, 1))
+                  KIN, False, (3, 3, 1), (("SL", "R"),))
 SHARING_REASON = ("a map within a cell that takes one check missed by 0.652 B on XOR2xp5_ASAP7_75t_R A at ff (B at 0) in the study case "
                   "of earlier runs (tests/cases/study), and with two checks it falls back to its own design there")

@@ -73,9 +73,10 @@ class PointResult:
 @dataclasses.dataclass(frozen=True)
 class Guess:
     """What a point is expected to need, in ps: the lesser output slew of its two edges, which the spacing rule binds
-    at the slew thresholds, and the time from an input edge's crossing of half its swing to the output settled within its band."""
+    at the slew thresholds, and the time from an input edge's crossing of half its swing to the output settled within its band.
+    A guess of the slew alone (settle None) leaves the window to the runner."""
     least_slew: float
-    settle: float
+    settle: float | None
 
     def window(self, span, middle=None):
         """Time after the end of each input edge of span ps, which crosses half its swing middle ps after its start."""
@@ -201,10 +202,11 @@ class ArcRunner:
         unwindowed = input_wave(spec, slew, 0.0)
         # Take a window and a step that scale with the load where there is no guess. At tt the pairs without a prior
         # settled within 52 ps per fF (load + 1 fF) after a 1 ps edge and drove at least 0.76 ps of slew per fF.
-        if guess is None:
-            window, maximum = 60.0 * (load + 1.0), Guess(0.7 * (load + 1.0), 0.0).step()
+        if guess is None or guess.settle is None:
+            window = 60.0 * (load + 1.0)
         else:
-            window, maximum = guess.window(unwindowed.span, unwindowed.middle), guess.step()
+            window = guess.window(unwindowed.span, unwindowed.middle)
+        maximum = (guess or Guess(0.7 * (load + 1.0), None)).step()
 
         def attempt(window, step):
             wave = input_wave(spec, slew, window)

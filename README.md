@@ -85,13 +85,13 @@ where d0 is the intrinsic delay, R the drive resistance and k the slew sensitivi
 
 Both forms carry a thin-plate-spline correction through their fit residuals, in log slew and log load, where the load of the slew form is C + c0 with its own fitted c0. At a slow input into a light load the output slew hardly rises with the load, while the slew form rises there by about R C, so its residuals change sign across the first load interval of the design, which is wide where the kit grid starts far above the index floor (0.2 to 5.76 fF on INVx8). A correction in log C made most of that change within the first fF, and INVx8_ASAP7_75t_SL at ss held 62.44 ps at 320 ps into 0.2 fF and 61.03 ps into 0.895 fF, where ngspice gives 62.44 and 62.72 ps (the library of `make characterize` at 0c351ac). In log(C + c0) the same fit points give 62.44 and 63.12 ps. The forms and the fit design were chosen by the form study (reports/form_study.md), which compares candidates against full-grid direct runs. The design takes 5 slews by 5 loads on the grid points of the cell's index. The loads are the set whose largest step in log load is the least, and the slews the set whose largest step in log(S + 10 ps) is the least, which gives 1, 20, 80, 160 and 320 ps. Below about 10 ps the delay hardly depends on the input slew, so the design keeps its slews where the input edge outlasts the output edge.
 
-Most pairs of arc and side state do not take the whole design, because they share a shape with a pair fitted before them. Every side state of an arc after its first maps the first state at the same corner, and every pair at ss and ff maps the same pair at tt (when tt is in the run). The first state of an arc at tt maps a pair of another cell where one of the same shape exists: the same pair of the R flavour for the L flavour, and else the first state of its kin's arc in its own flavour. The kin table (KIN in ugrafit/sharing.py) maps INVx1 from INVx8, BUFx3 from BUFx2, NAND2xp33 from NAND3xp33 (pin for pin) and NOR2xp33 from OAI21xp5 (A from A1 and B from A2, whose pull-up is the same two-transistor stack). The column prior of runs.csv names the pair that each pair maps under these rules, and mapped_from names it only where the map held. A mapped pair fits
+Most pairs of arc and side state do not take the whole design, because they share a shape with a pair fitted before them. Every side state of an arc after its first maps the first state at the same corner, and every pair at ss and ff maps the same pair at tt (when tt is in the run). The first state of an arc at tt maps a pair of another cell where one of the same shape exists: the same pair of the R flavour for the L flavour, and else the first state of its kin's arc in its own flavour. The kin table (KIN in ugrafit/sharing.py) maps INVx1 from INVx8, BUFx3 from BUFx2, NAND2xp33 from NAND3xp33 (pin for pin) and NOR2xp33 from OAI21xp5 (A from A1 and B from A2, whose pull-up is the same two-transistor stack). The column prior of runs.csv names the pair that each pair maps under these rules, and mapped_from names it only where the map held. A pair of the SL flavour that these rules leave without a prior does not map the R flavour (INVx8_ASAP7_75t_SL missed by 1.36 B in the shared-fit study), but it guesses its runs from the same pair of R, and the column guessed_from names the pair whose runs guess each pair's runs (its prior, where it has one). A mapped pair fits
 
     f(S, C) = a + kappa p(S / tau, C) + r C + q S
 
 to each of its four figures, where p is the prior pair's fitted surface for the same figure, again with a thin-plate-spline correction through the residuals. A map within a cell takes 2 slews by 3 loads of the design's own levels (the first and last slew, and the first, middle and last load) and two more design points between them as checks. A map from another cell takes 3 slews by 3 loads and one check. Where the map misses a check by more than half the bound, the pair runs the rest of the design and is fitted on its own, keeping the runs already made. The shared-fit study (reports/sharing_study.md, `study share` at 2d5c79a on the runs of `study collect` at 0c351ac) chose this on the full-grid runs of INVx8, NAND3xp33, AOI22xp33 and XOR2xp5 (R) at three corners, with the L and SL flavours of INVx8 and NAND3xp33 and the kin table's cells at tt: 12.9 fit points a pair on those cells against 25 for the own design and 15.6 for the maps within a cell on 3 by 3 levels, with a worst error of 0.522 B at the points that no fit used (NAND2xp33_ASAP7_75t_R A from NAND3xp33). Its rule would take one check on a map within a cell (12.2 points a pair, the same 0.522 B). The SL flavour does not map: from R, and from L, INVx8_ASAP7_75t_SL missed by 1.36 B at 240 ps and 2.98 fF, where its slew stays flat with load at slow inputs, and NAND3xp33_ASAP7_75t_SL C by 0.63 B from R and 0.69 B from L. A 2 by 3 map across cells missed as well (NAND2xp33_ASAP7_75t_R B from NAND3xp33 B by 1.89 B), and a 2 by 3 map within a cell with one check missed by 0.65 B on XOR2xp5_ASAP7_75t_R at ff in the committed study case, so the chosen design takes two checks. The d0, R and k of a mapped pair in models.csv are those of its mapped form (for delay, a + kappa d0', kappa R' + r and kappa k' / tau + q). A map whose surface falls between neighbouring loads anywhere on a grid of 33 slews by 65 loads, spaced in log over the domain, is refused, and the pair runs the rest of the design. One stretch and one scale of the prior cannot follow a slew that stays flat at slow inputs into light loads: the map of OAI21xp5_ASAP7_75t_SL B to Y at ff fell by 0.18 ps between 0.2 and 0.36 fF at 320 ps, where ngspice rises by 0.16 ps.
 
-Each point takes one transient. Its window after each input edge and its largest time step are guessed from the points already run. A pair with a prior takes the shape of the prior's runs (a plane in slew and load through the six nearest, scaled to pass through the nearest) and scales it by the ratio of its own runs to the prior's, a plane in log slew and log load through the log ratios once its own runs span both axes, and the ratio at the own run nearest in load before that. Before its first run the prior's guess is widened by a factor of 2 both ways. Once the pair's own runs span both axes, each new run also shows whether the guess from the pair's own runs (below) would have served it, and the pair takes its own guess from then on if that would have made fewer runs twice than the prior's shape, as it does where a map missed because the pair's shape is not its prior's (XOR2xp5_ASAP7_75t_SL B with A at 1 at tt, whose map from A at 0 missed, took 7 transients more than its 25 points with the prior's shape alone in .ci/run at bd388bc, and 1 more with the choice in a probe that was not kept). A pair without a prior takes, from its own runs, the finer step and the longer window of a plane and of a power law in slew and load, since between the domain corners a light load's slew rises almost linearly with the input slew while its settling time rises as a power of it. The window is 1.3 times the guessed settling time from the input's 50% crossing, and 10 ps more. The four domain corners run first, so that the later points lie inside what is known. A run whose output has not settled or crossed within its window is made again with a longer window, and a run whose time points around a crossing lie further apart than 2% of the output slew (of the larger of delay and slew at the 50% crossing) is made again with the step that its measured slews ask for. Every run is counted. The first points of a pair without a prior have no guess, so they start with a window of 60 ps and a step of 0.011 ps for each fF of load plus 1 fF (with the step no finer than the spacing rule needs for a 2 ps slew), because at tt the pairs without a prior settled within 52 ps per such fF after a 1 ps edge and drove at least 0.76 ps of slew per fF (the build of 0c351ac). Held-out points are guessed from the pair's fit runs.
+Each point takes one transient. Its window after each input edge and its largest time step are guessed from the points already run. A pair with a prior takes the shape of the prior's runs (a plane in slew and load through the six nearest, scaled to pass through the nearest) and scales it by the ratio of its own runs to the prior's. The ratio is taken three ways: from a plane in log slew and log load through the log ratios once its own runs span both axes, and from the own runs nearest in load and nearest in slew; the step takes the least of them and the window the greatest, because the plane through three domain corners reaches the fourth by extrapolation (21 pairs at ff, 18 of them SL, ran 20 to 27% less output slew at 320 ps and the largest load than that plane gave, and these were 21 of the 67 runs made again for their step in .ci/run at 15e8d30). Before its first run the prior's guess is widened by a factor of 2 both ways. Once the pair's own runs span both axes, each new run also shows whether the guess from the pair's own runs (below) would have served it, and the pair takes its own guess from then on if that would have made fewer runs twice than the prior's shape, as it does where a map missed because the pair's shape is not its prior's (XOR2xp5_ASAP7_75t_SL B with A at 1 at tt, whose map from A at 0 missed, took 7 transients more than its 25 points with the prior's shape alone in .ci/run at bd388bc, and 1 more with the choice in a probe that was not kept). A pair without a prior takes, from its own runs, the finer step and the longer window of a plane and of a power law in slew and load, since between the domain corners a light load's slew rises almost linearly with the input slew while its settling time rises as a power of it. The window is 1.3 times the guessed settling time from the input's 50% crossing, and 10 ps more. The four domain corners run first, so that the later points lie inside what is known. A run whose output has not settled or crossed within its window is made again with a longer window, and a run whose time points around a crossing lie further apart than 2% of the output slew (of the larger of delay and slew at the 50% crossing) is made again with the step that its measured slews ask for. Every run is counted. The first points of a pair without a prior or a guide have no guess, so they start with a window of 60 ps and a step of 0.011 ps for each fF of load plus 1 fF (with the step no finer than the spacing rule needs for a 2 ps slew), because at tt the pairs without a prior settled within 52 ps per such fF after a 1 ps edge and drove at least 0.76 ps of slew per fF (the build of 0c351ac). The third domain corner, at the largest slew and the first load, keeps that window but takes its step from the output slew of the own run at the same load and the least slew, since a gate's output slew rises with its input slew (at 0.2 fF, from 1.7 to 24.3 ps on INVx8_ASAP7_75t_R and from 7.3 to 13.1 ps on XOR2xp5_ASAP7_75t_R between 1 and 320 ps, in the full-grid runs of the shared-fit study); it took a step of 0.032 ps before, and its 43 runs (9 of them tries that stalled) made 1.66 of the 8.54 million time points of .ci/run at 15e8d30. Held-out points are guessed from the pair's fit runs.
 
 The tables keep every point of the kit grid, and both indices reach below it, to 0.2 fF and 1 ps, because no table may be used below its first point in a design. They were first set at 0.25 fF and 2 ps, where a trial characterisation of four cells (not kept) found NAND2xp33_ASAP7_75t_R's pin B at 0.245 fF at tt and INVx8_ASAP7_75t_SL driving 1.3 to 1.4 ps into the lightest load, so both moved lower. A run fails when the written library holds a pin capacitance, or an output slew into the first load point, below the first index point (build/reports/floors.csv).
 
