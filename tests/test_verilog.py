@@ -6,9 +6,9 @@ import subprocess
 
 import pytest
 
-from ugrafit import catalogue, logic
+from ugrafit import catalogue, liberty, logic
 from ugrafit.errors import ConfigError
-from ugrafit.verilog import model_text
+from ugrafit.verilog import flip_flop_text, model_text, write_model
 
 KINDS = {cell.kind: cell.function for cell in catalogue.load_catalogue().values()}
 
@@ -99,3 +99,139 @@ def test_every_written_cell_has_a_model():
     missing = [name for name in written if not (build / "verilog" / f"{name}.v").exists()]
     print(f"{len(written)} written cells, {len(written) - len(missing)} with a model")
     assert not missing
+
+
+# Flip-flop models
+
+def flip_flop_view(next_state="!D", clocked_on="CLK", timing_type="rising_edge", middle=None, variables=("IQN", "IQNN")):
+    """A made-up DFFHQNx1 view whose cell_rise and cell_fall differ at every point."""
+    rise = [[11.11111 + 7 * i + 3 * j for j in range(3)] for i in range(3)]
+    fall = [[17.77777 + 5 * i + 2 * j for j in range(3)] for i in range(3)]
+    if middle is not None:
+        rise[1][1], fall[1][1] = middle
+    slews = [[4.0 + i + j for j in range(3)] for i in range(3)]
+    tables = {"cell_rise": rise, "rise_transition": slews, "cell_fall": fall, "fall_transition": slews}
+    group = liberty.TimingGroup("CLK", "non_unate", tables, timing_type=timing_type)
+    inputs = [liberty.InputPin("CLK", 0.6, 0.6, clock=True), liberty.InputPin("D", 0.5, 0.5)]
+    outputs = [liberty.OutputPin("QN", "IQN", 46.08, [group])]
+    return liberty.CellView("DFFHQNx1_ASAP7_75t_R", 0.29, inputs, outputs, [5.0, 20.0, 80.0], [0.5, 2.0, 8.0],
+                            ff=liberty.FlipFlop(variables, next_state, clocked_on))
+
+
+def run_bench(tmp_path, text):
+    """QN of the model through three rising clock edges in Icarus, as (level at 500 ps, [(level, ps)])."""
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        pytest.fail("iverilog is not on PATH, and this test needs it")
+
+    # Change D while the clock is high, so that a model which follows D or the falling edge shows it
+    bench = """`timescale 1ps/1fs
+module bench;
+  reg CLK = 0, D = 1;
+  wire QN;
+  DFFHQNx1_ASAP7_75t_R dut (.CLK(CLK), .D(D), .QN(QN));
+  always @(QN) $display("QN %b %.4f", QN, $realtime);
+  initial begin
+    #500 $display("start %b", QN);
+    #500 CLK = 1; #250 D = 0; #250 CLK = 0;
+    #500 CLK = 1; #250 D = 1; #250 CLK = 0;
+    #500 CLK = 1; #250 D = 0; #250 CLK = 0;
+    #500 $finish;
+  end
+endmodule
+"""
+    (tmp_path / "model.v").write_text(text)
+    (tmp_path / "bench.v").write_text(bench)
+    compiled = subprocess.run([iverilog, "-g2012", "-gspecify", "-o", str(tmp_path / "sim"), str(tmp_path / "model.v"), str(tmp_path / "bench.v")],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0 and not compiled.stdout + compiled.stderr, compiled.stdout + compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    # Read every line, so that an unknown one fails
+    start, events = None, []
+    for line in run.stdout.splitlines():
+        words = line.split()
+        if words[0] == "start" and len(words) == 2:
+            start = words[1]
+        elif words[0] == "QN" and len(words) == 3:
+            events.append((words[1], float(words[2])))
+        elif "$finish called" not in line:
+            pytest.fail(f"unparsed simulator line {line!r}")
+    assert start is not None, run.stdout
+    return start, events
+
+
+def test_flip_flop_text_holds_the_edge_path(tmp_path):
+    path = write_model(tmp_path / "DFFHQNx1_ASAP7_75t_R.v", "DFFHQNx1_ASAP7_75t_R", "QN = IQN", flip_flop_view())
+    text = path.read_text()
+    print(text)
+    assert text.startswith("`timescale 1ps/1fs\n")
+    assert "module DFFHQNx1_ASAP7_75t_R (CLK, D, QN);" in text
+    assert "    (posedge CLK => (QN -: D)) = (21.1111, 24.7778);" in text
+    assert text.count("=>") == 1
+    for line in ("  reg IQN;", "  reg notifier;", "  always @(posedge CLK)", "    IQN <= ~D;", "  buf (QN, IQN);"):
+        assert line in text.splitlines(), line
+    assert "initial" not in text and "$setuphold" not in text
+
+
+# Output levels after the edges with D = 1, 0, 1, worked out by hand
+@pytest.mark.parametrize("next_state, function, polarity, levels", [
+    ("!D", "QN = IQN", "-:", "010"),
+    ("D", "QN = IQN", "+:", "101"),
+    ("!D", "QN = IQNN", "+:", "101"),
+    ("D", "QN = IQNN", "-:", "010"),
+])
+def test_flip_flop_follows_data_on_the_rising_edge(tmp_path, next_state, function, polarity, levels):
+    view = flip_flop_view(next_state=next_state)
+    text = flip_flop_text("DFFHQNx1_ASAP7_75t_R", function, view)
+    assert f"(posedge CLK => (QN {polarity} D))" in text
+    start, events = run_bench(tmp_path, text)
+    print(f"next_state {next_state}, {function}: QN {start} at 500 ps, then {events}")
+    assert start == "x"
+
+    # Compare each change with the middle table entry, written to 4 decimals, to 1 fs
+    written = {"1": 21.1111, "0": 24.7778}
+    assert abs(written["1"] - view.outputs[0].timing[0].tables["cell_rise"][1][1]) < 5e-5
+    assert abs(written["0"] - view.outputs[0].timing[0].tables["cell_fall"][1][1]) < 5e-5
+    assert [level for level, _ in events] == list(levels)
+    for edge, (level, time) in zip((1000.0, 2000.0, 3000.0), events):
+        assert abs(time - (edge + written[level])) <= 0.001, (level, time)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"clocked_on": "!CLK"}, "clocked_on '!CLK' is not a single pin"),
+    ({"clocked_on": "CLK * D"}, "clocked_on 'CLK \\* D' is not a single pin"),
+    ({"next_state": "D * CLK"}, "next_state 'D \\* CLK' reads 2 pins, not one"),
+    ({"next_state": "D'"}, "next_state \"D'\" does not parse"),
+    ({"timing_type": "combinational"}, "has no rising_edge timing group"),
+    ({"middle": (21.1111, float("nan"))}, "not two finite non-negative"),
+    ({"middle": (float("inf"), 24.7778)}, "not two finite non-negative"),
+    ({"middle": (-0.001, 24.7778)}, "not two finite non-negative"),
+    ({"middle": (21.1111, -0.001)}, "not two finite non-negative"),
+    ({"next_state": "D ^ D"}, "QN does not follow data pin D"),
+    ({"variables": ("IQN", "D")}, "repeat a pin name"),
+    ({"function": "QN = IQN & D"}, "reads D, not only the ff variables"),
+    ({"function": "Q = IQN"}, "outputs \\['QN'\\] are not Q"),
+    ({"edit": "scan input"}, "are not the clock CLK and the data pin D"),
+    ({"edit": "data arc"}, "needs exactly one timing group"),
+])
+def test_flip_flop_garbled_views_fail(tmp_path, changes, message):
+    changes = dict(changes)
+    function, edit = changes.pop("function", "QN = IQN"), changes.pop("edit", None)
+    view = flip_flop_view(**changes)
+    if edit == "scan input":
+        view.inputs.append(liberty.InputPin("SE", 0.5, 0.5))
+    if edit == "data arc":
+        view.outputs[0].timing.append(liberty.TimingGroup("D", "negative_unate", view.outputs[0].timing[0].tables))
+    with pytest.raises(ConfigError, match=message) as refused:
+        write_model(tmp_path / "model.v", "DFFHQNx1_ASAP7_75t_R", function, view)
+    print(f"{changes or edit or function}: {refused.value}")
+    assert not (tmp_path / "model.v").exists()
+
+
+def test_flip_flop_zero_delay_is_written():
+    text = flip_flop_text("DFFHQNx1_ASAP7_75t_R", "QN = IQN", flip_flop_view(middle=(0.0, 0.0)))
+    path = [line.strip() for line in text.splitlines() if "=>" in line]
+    print("zero middle delays written as", path)
+    assert path == ["(posedge CLK => (QN -: D)) = (0.0000, 0.0000);"]

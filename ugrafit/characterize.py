@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import edge, liberty, load_falls, logic, model, predict, sharing as shared_fits, tables, verilog
+from . import clocked, edge, liberty, load_falls, logic, model, predict, sharing as shared_fits, tables, verilog
 from .setup import base_indices
 from .errors import FitError, TableError
 from .spice import arcrun
@@ -229,7 +229,27 @@ def pin_capacitance(rows, what):
             float(np.median([row["capacitance"]["fall"] for row in chosen])))
 
 
+def clocked_view(setup, groups, records, index_1, index_2):
+    """The view of a flip-flop: its ff group, the clock and data pins and the clock-to-output arc."""
+    (group,) = groups
+    (spec,) = group.specs
+    rows = records[0]["points"]
+    inputs = []
+    for pin in (spec.clock, spec.data):
+        rise, fall = pin_capacitance([dict(row, capacitance=row["capacitance"][pin]) for row in rows], f"{setup.cell.name} pin {pin}")
+        inputs.append(liberty.InputPin(pin, round(rise, 6), round(fall, 6), clock=pin == spec.clock))
+    tables_of = {TABLE_NAMES[kind, edge]: table_of(group.fits[0][kind, edge], index_1, index_2) for kind, edge in FIGURES}
+    timing = [liberty.TimingGroup(spec.clock, group.arc.timing_sense, tables_of, timing_type=group.arc.timing_type)]
+    output, expression = logic.parse_function(setup.cell.function)
+    state = setup.cell.state
+    pin = liberty.OutputPin(output, logic.liberty_function(expression), float(index_2[-1]), timing)
+    ff = liberty.FlipFlop(tuple(state.variables), state.next_state, state.clocked_on)
+    return liberty.CellView(setup.cell.name, setup.area, inputs, [pin], list(index_1), list(index_2), ff)
+
+
 def cell_view(setup, groups, records, index_1, index_2, own=None):
+    if setup.cell.state is not None:
+        return clocked_view(setup, groups, records, index_1, index_2)
     by_key = {record["key"]: record for record in records}
     inputs = []
     for pin in logic.inputs_of(logic.parse_function(setup.cell.function)[1]):
@@ -395,7 +415,7 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
     out = Path(out)
     outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": [], "floors": {}, "load_falls": []}
     views = []
-    with arcrun.pool(workers, work or out / "work") as pool:
+    with arcrun.pool(workers, work or out / "work", clocked._start) as pool:
         specs = [spec for setup in setups for spec in setup.specs]
         log(f"fitting {len(specs)} arc and side-state pairs on {workers} workers")
         records = fit_waves(pool, setups, sharing, log)

@@ -44,9 +44,15 @@ class ClockedSpec:
     thresholds: tuple
     slew_derate: float
 
+    # The clock-to-output arc has no side state, and its timing_sense is non_unate as in the kit
+    input = property(lambda self: self.clock)
+    levels = ()
+    sense = "non_unate"
+    state = "-"
+
     @property
     def key(self):
-        return f"{self.cell}/{self.corner}/{self.clock}/{''.join(map(str, self.data_levels))}"
+        return f"{self.cell}/{self.corner}/{self.clock}/-"
 
     def threshold(self, name):
         return dict(self.thresholds)[name]
@@ -116,7 +122,7 @@ def output_levels(cell, data_levels):
     return tuple(levels)
 
 
-def prepare(cell, corner):
+def prepare(cell, corner, header=None, subckt=None):
     if cell.state is None:
         raise ConfigError(f"{cell.name} has no state function in the cell catalogue")
     clock = logic.parse_function(f"clocked_on = {cell.state.clocked_on}")[1]
@@ -131,14 +137,23 @@ def prepare(cell, corner):
         raise ConfigError(f"{cell.name}: {output} takes {levels} after data {DATA}, so it does not switch at every measured capture")
 
     # Read the kit
-    header = kit.read_header(kit.liberty_path(cell, corner), cell.name)
-    subckt = kit.extract_cell(kit.netlist_path(cell), cell.name)
+    header = header or kit.read_header(kit.liberty_path(cell, corner), cell.name)
+    subckt = subckt or kit.extract_cell(kit.netlist_path(cell), cell.name)
     expected = {"VDD", "VSS", clock.name, data[0], output}
     if sorted(subckt.ports) != sorted(expected):
         raise ConfigError(f"{cell.name}: subcircuit ports {' '.join(subckt.ports)} are not {' '.join(sorted(expected))}")
     thresholds = tuple((name, float(header.thresholds[name])) for name in kit.THRESHOLDS)
     return ClockedSpec(cell.name, corner.name, str(corner.models), str(corner.osdi), corner.vdd, corner.temperature, subckt.name,
                        subckt.text, tuple(subckt.ports), clock.name, data[0], output, DATA, levels, thresholds, float(header.slew_derate))
+
+
+@dataclasses.dataclass(frozen=True)
+class ClockArc:
+    """The clock-to-output arc of a flip-flop, as the fits and the tables take an arc."""
+    input: str
+    output: str
+    timing_sense: str = "non_unate"
+    timing_type: str = "rising_edge"
 
 
 # Deck
@@ -320,23 +335,13 @@ def measure_run(spec, slew, load, wave, vectors):
 # Runner
 
 
-class ClockedRunner:
-    """Runs the clocked points of one cell and corner in one libngspice instance."""
+class ClockedRunner(arcrun.ArcRunner):
+    """Runs clocked points, and the arc points of any other spec, in one libngspice instance."""
 
-    def __init__(self, folder, log=None):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.engine = arcrun.Engine(log=log)
-        self.loaded = None
-
-    def load(self, spec, slew, load):
-        if self.loaded == spec.key:
-            return
-        self.engine.load_osdi(spec.osdi)
-        subckt = self.folder / f"{spec.subckt_name}.sp"
-        subckt.write_text(spec.subckt_text)
-        self.engine.load(render(spec, subckt, slew, load))
-        self.loaded = spec.key
+    def deck(self, spec, subckt_path, slew, load):
+        if not isinstance(spec, ClockedSpec):
+            return super().deck(spec, subckt_path, slew, load)
+        return render(spec, subckt_path, slew, load)
 
     def sources(self, spec, wave):
         """(name, times, levels) of every source of the run."""
@@ -344,26 +349,18 @@ class ClockedRunner:
         return [(name, *pulse) for name, pulse in zip(names, wave.pulses)] + [("vdata", wave.data_times, wave.data_levels)]
 
     def transient(self, spec, load, wave, maximum):
+        if not isinstance(spec, ClockedSpec):
+            return super().transient(spec, load, wave, maximum)
         self.engine.command(f"alter @cload[capacitance] = {load * 1e-15:.9g}")
         for name, times, levels in self.sources(spec, wave):
             command = f"alter @{name}[pwl] = [ {pwl_text(times, levels)} ]"
             if len(command) > COMMAND_LIMIT:
                 raise RunError(f"{spec.key}: the PWL of {name} takes {len(command)} characters, more than ngspice reads in a command")
             self.engine.command(command)
-        self.check_readback(spec, load, wave)
+        self.check_sources(spec, load, wave)
+        self.tran_tries(spec, wave.stop, maximum)
 
-        # Retry a stalled run as the arc runs do: the stop a little later and the step 10% smaller, then the step 20% smaller
-        stop = wave.stop
-        tries = ((stop, maximum), (stop * 1.003 + maximum * 0.37e-12, 0.9 * maximum), (stop, 0.8 * maximum))
-        for number, (end, step) in enumerate(tries):
-            try:
-                self.engine.tran(step * 1e-12, end, step * 1e-12)
-                return
-            except arcrun.SpiceError as error:
-                if "Timestep too small" not in str(error) or number == len(tries) - 1:
-                    raise RunError(f"{spec.key}: {error}") from error
-
-    def check_readback(self, spec, load, wave):
+    def check_sources(self, spec, load, wave):
         got = self.engine.value("@cload[capacitance]")
         if not math.isclose(got, load * 1e-15, rel_tol=1e-6):
             raise RunError(f"load read back as {got:g} F, not {load:g} fF")
@@ -380,12 +377,15 @@ class ClockedRunner:
 
     def run(self, spec, slew, load, guess=None):
         """Measure both output edges at one clock slew and load, again where the window or the step falls short."""
+        if not isinstance(spec, ClockedSpec):
+            return super().run(spec, slew, load, guess)
         self.load(spec, slew, load)
         unwindowed = clocked_waves(spec, slew, 0.0)
-        if guess is None:
-            window, maximum = generous(load)
-        else:
-            window, maximum = guess.window(unwindowed.span, unwindowed.middle), guess.step()
+        window, maximum = generous(load)
+        if guess is not None:
+            maximum = guess.step()
+            if guess.settle is not None:
+                window = guess.window(unwindowed.span, unwindowed.middle)
 
         def attempt(window, step):
             wave = clocked_waves(spec, slew, window)
@@ -401,10 +401,11 @@ _runner = None
 
 def _start(root):
     global _runner
-    # Refuse a process that holds the arc runner, since libngspice keeps global state and one process takes one instance
+    # Refuse a process that holds the arc runner, since libngspice keeps global state and one process takes one
+    # instance; the clocked runner serves the arc runs of the process as well
     if arcrun._runner is not None:
         raise RunError("this process already holds the arc runner's libngspice")
-    _runner = ClockedRunner(*arcrun.worker_folder(root, "c"))
+    _runner = arcrun._runner = ClockedRunner(*arcrun.worker_folder(root, "c"))
 
 
 def runner():

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES = ("combinational", "rising_edge")
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 THRESHOLD_KEYS = (
     "input_threshold_pct_rise",
@@ -37,6 +38,7 @@ class TimingGroup:
     sdf_cond: str | None = None
     index_1: list | None = None  # own indices, where the group needs more points than its cell
     index_2: list | None = None
+    timing_type: str = "combinational"
 
 
 @dataclass
@@ -44,6 +46,15 @@ class InputPin:
     name: str
     rise_capacitance: float  # fF
     fall_capacitance: float  # fF
+    clock: bool = False
+
+
+@dataclass
+class FlipFlop:
+    """A cell's ff group: its two variables (the state, then its complement), next_state and clocked_on."""
+    variables: tuple
+    next_state: str
+    clocked_on: str
 
 
 @dataclass
@@ -62,6 +73,7 @@ class CellView:
     outputs: list[OutputPin]
     index_1: list[float]  # slew, ps
     index_2: list[float]  # load, fF
+    ff: FlipFlop | None = None
 
 
 @dataclass
@@ -203,6 +215,13 @@ def check_group(group, cell, output, input_names, indices):
         raise ValueError(f"{where}: related_pin is not an input of the cell")
     if group.timing_sense not in TIMING_SENSES:
         raise ValueError(f"{where}: timing_sense {group.timing_sense!r} is not one of {TIMING_SENSES}")
+    if group.timing_type not in TIMING_TYPES:
+        raise ValueError(f"{where}: timing_type {group.timing_type!r} is not one of {TIMING_TYPES}")
+    clocks = {pin.name for pin in cell.inputs if pin.clock}
+    if (group.timing_type == "rising_edge") != (group.related_pin in clocks):
+        raise ValueError(f"{where}: a {group.timing_type} arc from a {'clock' if group.related_pin in clocks else 'data'} pin")
+    if group.timing_type == "rising_edge" and group.when is not None:
+        raise ValueError(f"{where}: a rising_edge arc takes no when")
     if (group.when is None) != (group.sdf_cond is None):
         raise ValueError(f"{where}: when {group.when!r} and sdf_cond {group.sdf_cond!r} must come together")
     if group.when is not None:
@@ -245,6 +264,20 @@ def check_cell(cell):
     if repeated:
         raise ValueError(f"cell {cell.name} repeats pin names {repeated}")
     input_names = {pin.name for pin in cell.inputs}
+    state_names = set()
+    if cell.ff is not None:
+        variables = tuple(cell.ff.variables)
+        if len(variables) != 2 or variables[0] == variables[1]:
+            raise ValueError(f"cell {cell.name} ff variables {variables!r} are not two names")
+        for name in variables:
+            check_identifier(name, f"cell {cell.name} ff variable")
+        if set(variables) & set(names):
+            raise ValueError(f"cell {cell.name} ff variables {variables!r} repeat a pin name")
+        check_expression(cell.ff.next_state, LIBERTY_EXPRESSION, input_names, f"cell {cell.name} ff next_state")
+        check_expression(cell.ff.clocked_on, LIBERTY_EXPRESSION, input_names, f"cell {cell.name} ff clocked_on")
+        state_names = set(variables)
+    if any(pin.clock for pin in cell.inputs) and cell.ff is None:
+        raise ValueError(f"cell {cell.name} has a clock pin and no ff group")
 
     for pin in cell.inputs:
         check_number(pin.rise_capacitance, f"cell {cell.name} pin {pin.name} rise_capacitance", above=0)
@@ -253,7 +286,7 @@ def check_cell(cell):
     tables = []
     for output in cell.outputs:
         where = f"cell {cell.name} pin {output.name}"
-        check_expression(output.function, LIBERTY_EXPRESSION, input_names, f"{where} function")
+        check_expression(output.function, LIBERTY_EXPRESSION, input_names | state_names, f"{where} function")
         limit = check_number(output.max_capacitance, f"{where} max_capacitance", above=0)
         largest = min([index_2[-1]] + [float(group.index_2[-1]) for group in output.timing if group.index_2 is not None])
         if limit > largest:
@@ -386,6 +419,7 @@ def write_cell(lines, cell, tables, max_transition):
         lines += [
             f"    pin ({pin.name}) {{",
             "      direction : input;",
+            *(["      clock : true;"] if pin.clock else []),
             "      related_power_pin : VDD;",
             "      related_ground_pin : VSS;",
             f"      max_transition : {format_number(max_transition)};",
@@ -410,7 +444,7 @@ def write_cell(lines, cell, tables, max_transition):
                 "      timing () {",
                 f'        related_pin : "{group.related_pin}";',
                 f"        timing_sense : {group.timing_sense};",
-                "        timing_type : combinational;",
+                f"        timing_type : {group.timing_type};",
             ]
             if group.when is not None:
                 lines += [
@@ -421,6 +455,15 @@ def write_cell(lines, cell, tables, max_transition):
                 write_table(lines, name, group_tables[name], index_1, index_2)
             lines.append("      }")
         lines.append("    }")
+
+    # Write the state of a flip-flop
+    if cell.ff is not None:
+        lines += [
+            f"    ff ({', '.join(cell.ff.variables)}) {{",
+            f'      clocked_on : "{cell.ff.clocked_on}";',
+            f'      next_state : "{cell.ff.next_state}";',
+            "    }",
+        ]
     lines.append("  }")
 
 

@@ -2,7 +2,7 @@
 
 import dataclasses
 
-from . import kit, logic
+from . import clocked, kit, logic
 from .model import Domain
 from .spice.arcrun import ArcSpec
 
@@ -42,6 +42,12 @@ def prepare(cell, corner):
     header = kit.read_header(kit.liberty_path(cell, corner), cell.name)
     area = kit.cell_area(kit.lef_path(cell), cell.name)
     subckt = kit.extract_cell(kit.netlist_path(cell), cell.name)
+
+    # Take a flip-flop's clock-to-output arc, with the clock slew as the input slew
+    if cell.state is not None:
+        spec = clocked.prepare(cell, corner, header, subckt)
+        arcs = [clocked.ClockArc(spec.clock, spec.output)]
+        return CellSetup(cell, corner, header, area, subckt, arcs, [spec], *base_indices(header))
     arcs = logic.arcs(cell.function)
     thresholds = tuple((name, float(header.thresholds[name])) for name in THRESHOLDS)
     specs = []

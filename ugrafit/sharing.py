@@ -148,6 +148,7 @@ KIN = (
     ("BUFx3", "BUFx2", (("A", "A"),)),
     ("NAND2xp33", "NAND3xp33", (("A", "A"), ("B", "B"))),
     ("NOR2xp33", "OAI21xp5", (("A", "A1"), ("B", "A2"))),
+    ("DFFHQNx2", "DFFHQNx1", (("CLK", "CLK"),)),
 )
 
 

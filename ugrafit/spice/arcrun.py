@@ -166,15 +166,21 @@ class ArcRunner:
         self.engine.load_osdi(spec.osdi)
         subckt = self.folder / f"{spec.subckt_name}.sp"
         subckt.write_text(spec.subckt_text)
-        self.engine.load(render(spec, subckt, slew, load))
+        self.engine.load(self.deck(spec, subckt, slew, load))
         self.loaded = spec.key
+
+    def deck(self, spec, subckt_path, slew, load):
+        return render(spec, subckt_path, slew, load)
 
     def transient(self, spec, load, wave, maximum):
         pwl = " ".join(f"{time:.9g} {level:.9g}" for time, level in zip(wave.times, wave.levels))
         self.engine.command(f"alter @cload[capacitance] = {load * 1e-15:.9g}")
         self.engine.command(f"alter @vin[pwl] = [ {pwl} ]")
         self.check_readback(load, wave.times, wave.levels)
-        stop = wave.stop
+        self.tran_tries(spec, wave.stop, maximum)
+
+    def tran_tries(self, spec, stop, maximum):
+        """One transient to stop s with a largest step of maximum ps, tried again where it stalls."""
         # ngspice can stall on its last step when the stop time falls a rounding error past a multiple of
         # the largest step, and some largest steps stall it early in the run (BUFx2_ASAP7_75t_R at tt with
         # 0.29779 ps within 20 fs, and with 0.032 ps after 29181 time points). A stalled run is made once more with
