@@ -116,7 +116,9 @@ def test_data_settles_and_holds_around_every_clock_edge(spec, slew, window):
     assert len(wave.captures) == 3
 
     for number, capture in enumerate(wave.captures):
-        # Check that the data is steady from a margin before the clock edge to a margin after it
+        # Check that the data is steady from a margin before the clock edge to a margin after it; the first capture
+        # sets the state at the fastest slew
+        margin = clocked.setup_margin(slew if number else clocked.FIRST_SLEW) * 1e-12
         steady = np.linspace(capture.rise_start - margin, capture.rise_end + margin, 4001)
         levels = np.interp(steady, data_times, data_levels)
         print(f"  capture {number + 1}: clock {capture.rise_start * 1e12:.2f} to {capture.rise_end * 1e12:.2f} ps, "
@@ -128,8 +130,8 @@ def test_data_settles_and_holds_around_every_clock_edge(spec, slew, window):
         if number:
             assert capture.data_end == pytest.approx(capture.rise_start - margin, abs=1e-18)
             previous = wave.captures[number - 1]
-            assert capture.data_start == pytest.approx(previous.fall_end + margin, abs=1e-18)
-            assert capture.data_start >= previous.rise_end + margin
+            held = clocked.setup_margin(slew if number > 1 else clocked.FIRST_SLEW) * 1e-12
+            assert capture.data_start == pytest.approx(max(previous.rise_end + held, previous.fall_end + 50e-12), abs=1e-18)
         assert capture.fall_start == pytest.approx(capture.rise_end + window * 1e-12, abs=1e-18)
 
     # Check that the data changes only at the two edges it needs
@@ -141,14 +143,15 @@ def test_data_settles_and_holds_around_every_clock_edge(spec, slew, window):
 def test_every_edge_is_the_library_edge_at_the_slew(spec, slew):
     shape = edge.load_edge()
     wave = clocked.clocked_waves(spec, slew, 50.0)
-    for capture, (times, levels) in zip(wave.captures, wave.pulses):
+    for number, (capture, (times, levels)) in enumerate(zip(wave.captures, wave.pulses)):
         times, levels = np.array(times) * 1e12, np.array(levels)
-        rise = shape.points(capture.rise_start * 1e12, slew, 0.0, VDD, 10, 90)
-        fall = shape.points(capture.fall_start * 1e12, slew, VDD, 0.0, 10, 90)
+        edge_slew = slew if number else clocked.FIRST_SLEW
+        rise = shape.points(capture.rise_start * 1e12, edge_slew, 0.0, VDD, 10, 90)
+        fall = shape.points(capture.fall_start * 1e12, edge_slew, VDD, 0.0, 10, 90)
         assert np.allclose(times[1:], [time for time, _ in rise + fall]) and np.allclose(levels[1:], [level for _, level in rise + fall])
         up = slice(1, len(rise) + 1)
         ten_ninety = np.interp(0.9 * VDD, levels[up], times[up]) - np.interp(0.1 * VDD, levels[up], times[up])
-        assert ten_ninety == pytest.approx(slew)
+        assert ten_ninety == pytest.approx(edge_slew)
     for capture in wave.captures[1:]:
         inside = (np.array(wave.data_times) >= capture.data_start) & (np.array(wave.data_times) <= capture.data_end)
         times, levels = np.array(wave.data_times)[inside] * 1e12, np.array(wave.data_levels)[inside]
@@ -332,8 +335,10 @@ def test_window_still_short_after_two_retries_fails():
 def test_coarse_step_is_made_finer():
     runner = MadeUpRunner(20.0)
     result = runner.run(made_up_spec(), 20.0, 2.0, clocked.Guess(200.0, 10.0))
-    print(f"steps {runner.steps}, {result.runs} runs")
-    assert runner.steps == pytest.approx([3.2, 0.32]) and result.runs == 2
+    print(f"steps {runner.steps}, {result.runs} runs, least slew {result.least_slew} ps on the samples of the second run")
+    # The second step is 80% of 2% of the slew of the first run, which is read on 3.2 ps samples of a 25 ps ramp
+    # whose corners fall between samples, and so lies within 0.1% of the made-up 20 ps
+    assert runner.steps[0] == pytest.approx(3.2) and runner.steps[1] == pytest.approx(0.32, rel=1e-3) and result.runs == 2
 
 
 def test_step_still_coarse_after_two_refinements_fails():
@@ -389,7 +394,8 @@ def test_every_source_is_altered_and_read_back(slew, window):
     longest = max(len(text) for text in engine.commands)
     print(f"{slew} ps, window {window} ps: {len(engine.commands)} alters, the longest {longest} characters")
     assert [text.split(" = ")[0] for text in engine.commands] == ["alter @cload[capacitance]", "alter @vclock1[pwl]", "alter @vclock2[pwl]",
-                                                                  "alter @vclock3[pwl]", "alter @vdata[pwl]"]
+                                                                  "alter @vclock3[pwl]", "alter @vdata[pwl]", "alter @vdense1[pulse]",
+                                                                  "alter @vdense2[pulse]"]
     assert longest <= clocked.COMMAND_LIMIT and engine.runs == 1
 
 
@@ -475,3 +481,104 @@ def test_worker_refuses_a_second_engine(tmp_path, monkeypatch):
     monkeypatch.setattr(clocked.arcrun, "_runner", object())
     with pytest.raises(RunError, match="already holds"):
         clocked._start(str(tmp_path))
+
+
+# Breakpoints near the output edges
+
+def test_pulse_corners_by_hand():
+    # 0.4 ps asked: corners 1 ps apart, a period of 4 ps, 26 periods over 100 ps
+    values = clocked.pulse_values(100e-12, 200e-12, 0.4)
+    print("pulse:", values)
+    assert values == pytest.approx([0.0, 1.0, 100e-12, 1e-12, 1e-12, 1e-12, 4e-12, 26.0])
+    spans = clocked.dense_spans(clocked.clocked_waves(made_up_spec(), 20.0, 100.0))
+    wave = clocked.clocked_waves(made_up_spec(), 20.0, 100.0)
+    assert spans == [(capture.rise_start, capture.fall_start) for capture in wave.captures[1:]]
+
+
+class UniformRunner(clocked.ClockedRunner):
+    """Takes the asked step everywhere, with no breakpoints, as the runs did before them."""
+
+    def transient(self, spec, load, wave, maximum):
+        self.asked = maximum
+        return super().transient(spec, load, wave, maximum)
+
+    def tran_tries(self, spec, stop, maximum):
+        return super().tran_tries(spec, stop, self.asked)
+
+
+def run_both_ways(spec, slew, load):
+    from unittest import mock
+    worker = clocked.runner()
+    first = worker.run(spec, slew, load)
+    dense = worker.run(spec, slew, load, clocked.Guess(first.least_slew, first.settle))
+    dense_points = len(worker.engine.vector("time"))
+    uniform = UniformRunner.__new__(UniformRunner)
+    uniform.__dict__.update(worker.__dict__)
+    with mock.patch.object(clocked, "dense_spans", lambda wave, reach=None: [(0.0, 0.0), (0.0, 0.0)]):
+        plain = uniform.run(spec, slew, load)
+    return dense, dense_points, plain, len(worker.engine.vector("time"))
+
+
+def test_breakpoints_measure_what_a_uniform_step_measures(spec, tmp_path):
+    # DFFHQNx1 at tt, 320 ps of clock slew into 0.2 fF: the longest run of the grid and the finest output edge, guessed
+    # from a first run there, so that the breakpoints cover the guessed settling alone
+    with clocked.pool(1, tmp_path) as workers:
+        dense, dense_points, plain, plain_points = workers.apply(run_both_ways, (spec, 320.0, 0.2))
+    print(f"breakpoints: {dense_points} time points, delay {dense.delay}, slew {dense.transition}")
+    print(f"uniform step: {plain_points} time points, delay {plain.delay}, slew {plain.transition}")
+    assert dense.runs == plain.runs == 1
+    for name in ("rise", "fall"):
+        assert dense.delay[name] == pytest.approx(plain.delay[name], abs=0.02)
+        assert dense.transition[name] == pytest.approx(plain.transition[name], abs=0.02)
+        assert dense.capacitance["CLK"][name] == pytest.approx(plain.capacitance["CLK"][name], rel=0.01)
+        assert dense.capacitance["D"][name] == pytest.approx(plain.capacitance["D"][name], rel=0.01)
+    assert dense_points < plain_points / 4
+
+
+@pytest.mark.parametrize("slew, maximum, dense", [(320.0, 1.6, True), (320.0, 1.61, False), (20.0, 0.1, True), (1.0, 0.1, False)])
+def test_breakpoints_only_where_the_rest_of_the_run_steps_four_times_coarser(slew, maximum, dense):
+    # 2% of 320 ps is 6.4 ps, four times 1.6 ps; 2% of 20 ps is 0.4 ps, four times 0.1 ps
+    spec, engine = made_up_spec(), RecordingEngine()
+    engine.tran = lambda step, stop, largest: engine.steps.append(largest)
+    engine.steps = []
+    wave = clocked.clocked_waves(spec, slew, 100.0)
+    recording_runner(engine).transient(spec, 2.0, wave, maximum)
+    starts = [float(engine.given(f"@vdense{number}[pulse]").strip("[] ").split()[2]) for number in (1, 2)]
+    print(f"{slew} ps, step {maximum} ps: breakpoints from {starts}, largest step {engine.steps}")
+    if dense:
+        assert starts == pytest.approx([capture.rise_start for capture in wave.captures[1:]])
+        assert engine.steps == [pytest.approx(0.02 * slew * 1e-12)]
+    else:
+        assert all(start > wave.stop for start in starts)
+        assert engine.steps == [pytest.approx(maximum * 1e-12)]
+
+
+def test_breakpoints_cover_the_guessed_settling_from_the_clock_crossing():
+    # 320 ps of clock slew and a window of 200 ps: with a reach of 130 ps the breakpoints run from the clock's 10%
+    # crossing to 130 ps after its 50% crossing; a reach past the clock fall stops there; without one they cover the
+    # whole window
+    wave = clocked.clocked_waves(made_up_spec(), 320.0, 200.0)
+    shape = edge.load_edge()
+    assert wave.lower == pytest.approx(shape.time_at(0.1) * shape.scale(320.0, 10, 90)) and wave.lower < wave.middle
+    for capture, (start, end) in zip(wave.captures[1:], clocked.dense_spans(wave, 130.0)):
+        assert start == pytest.approx(capture.rise_start + wave.lower * 1e-12)
+        assert end == pytest.approx(capture.rise_start + (wave.middle + 130) * 1e-12)
+    for capture, (start, end) in zip(wave.captures[1:], clocked.dense_spans(wave, 5000.0)):
+        assert end == pytest.approx(capture.fall_start)
+    assert clocked.dense_spans(wave) == [(capture.rise_start, capture.fall_start) for capture in wave.captures[1:]]
+    print(f"clock 50% crossing {wave.middle:.2f} ps into the edge")
+    assert 0 < wave.middle < wave.span
+
+
+def test_run_made_again_for_its_step_covers_the_whole_window():
+    runner = MadeUpRunner(20.0)
+    reaches = []
+    transient = runner.transient
+
+    def noted(spec, load, wave, maximum):
+        reaches.append(runner.reach)
+        return transient(spec, load, wave, maximum)
+    runner.transient = noted
+    runner.run(made_up_spec(), 20.0, 2.0, clocked.Guess(200.0, 10.0))
+    print("reaches:", reaches)
+    assert reaches == [pytest.approx(13.0), None]

@@ -267,7 +267,7 @@ def xor_view():
     assert sorted(spec.key for spec in specs) == sorted(record["key"] for record in data["records"])
     point = {"slew": 20.0, "load": 1.44, "capacitance": {"rise": 0.5, "fall": 0.52}}
     records = [{**record, "points": [point]} for record in data["records"]]
-    setup = SimpleNamespace(cell=SimpleNamespace(name=data["cell"], function=function), area=0.13122, arcs=arcs, specs=specs)
+    setup = SimpleNamespace(cell=SimpleNamespace(name=data["cell"], function=function, state=None), area=0.13122, arcs=arcs, specs=specs)
     groups = characterize.arc_groups(setup, records)
     index_1, index_2, own, _ = characterize.choose_cell_indices(data["index_1"], data["index_2"], groups)
     return characterize.cell_view(setup, groups, records, index_1, index_2, own), own

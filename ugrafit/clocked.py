@@ -15,6 +15,8 @@ DECK = arcrun.DECKS / "clocked.sp"
 LEAD = 2.0
 SETUP_SLEWS = 10
 SETUP_PS = 50.0
+# Clock slew of the capture that sets the state, the first point of the slew index
+FIRST_SLEW = 1.0
 # ngspice drops what follows the 1024th character of a command, which the read-back would find later
 COMMAND_LIMIT = 1024
 # Data at the state-setting capture, then at the two measured captures
@@ -78,6 +80,8 @@ class ClockedWave:
     stop: float
     span: float  # ps, the longer clock edge
     middle: float  # ps from the start of a rising clock edge to its crossing of half the swing
+    slew: float = 0.0  # ps, the clock slew
+    lower: float = 0.0  # ps from the start of a rising clock edge to its lower slew threshold
 
     @property
     def clock_times(self):
@@ -166,31 +170,34 @@ def clocked_waves(spec, slew, window, shape=None):
     rise = (spec.threshold("slew_lower_threshold_pct_rise"), spec.threshold("slew_upper_threshold_pct_rise"), spec.slew_derate)
     fall = (100 - spec.threshold("slew_upper_threshold_pct_fall"), 100 - spec.threshold("slew_lower_threshold_pct_fall"), spec.slew_derate)
 
-    def rising(start):
-        return shape.points(start, slew, 0.0, spec.vdd, *rise)
+    def rising(start, edge_slew=slew):
+        return shape.points(start, edge_slew, 0.0, spec.vdd, *rise)
 
-    def falling(start):
-        return shape.points(start, slew, spec.vdd, 0.0, *fall)
+    def falling(start, edge_slew=slew):
+        return shape.points(start, edge_slew, spec.vdd, 0.0, *fall)
 
-    # Lay out each capture: data edge, setup, clock rise, window, clock fall, and hold. The data waits a
-    # margin after the clock fall as well, so that its charge is taken with the clock nodes inside the cell at rest.
+    # Lay out each capture: data edge, setup, clock rise, window, clock fall, and hold. The first capture only sets
+    # the state, so its clock takes the fastest edge of the index and the least margins. The data is held a margin
+    # after each rising clock edge, and waits 50 ps after the clock fall as well, so that its charge is taken with
+    # the clock nodes inside the cell at rest.
     pulses = []
     data = [(0.0, spec.data_levels[0] * spec.vdd)]
     captures = []
     level = spec.data_levels[0]
     time = LEAD
-    for target in spec.data_levels:
+    for number, target in enumerate(spec.data_levels):
         data_start = data_end = None
         if target != level:
             points = (rising if target else falling)(time)
             data += points
             data_start, data_end = points[0][0], points[-1][0]
             time, level = data_end, target
-        up = rising(time + margin)
-        down = falling(up[-1][0] + window)
+        edge_slew = slew if number else FIRST_SLEW
+        up = rising(time + setup_margin(edge_slew), edge_slew)
+        down = falling(up[-1][0] + window, edge_slew)
         pulses.append([(0.0, 0.0)] + up + down)
         captures.append((data_start, data_end, up[0][0], up[-1][0], down[0][0], down[-1][0]))
-        time = down[-1][0] + margin
+        time = max(up[-1][0] + setup_margin(edge_slew), down[-1][0] + SETUP_PS)
     stop = captures[-1][-1] + LEAD
     data.append((stop, level * spec.vdd))
 
@@ -199,7 +206,36 @@ def clocked_waves(spec, slew, window, shape=None):
     middle = shape.time_at(0.5) * shape.scale(slew, *rise)
     pulses = tuple((tuple(time * 1e-12 for time, _ in pulse), tuple(level for _, level in pulse)) for pulse in pulses)
     return ClockedWave(pulses, tuple(time * 1e-12 for time, _ in data), tuple(level for _, level in data), tuple(seconds),
-                       stop * 1e-12, span, middle)
+                       stop * 1e-12, span, middle, slew, shape.time_at(rise[0] / 100) * shape.scale(slew, *rise))
+
+
+def dense_spans(wave, reach=None):
+    """(start, end) in s of each measured capture's span from the clock rise to the clock fall, or, given the reach
+    in ps of the output's settling after the clock's 50% crossing, from the clock's lower slew threshold to the end
+    of that reach.
+
+    Before the clock reaches its lower slew threshold the cell's internal clock stages have not moved. Starting the
+    breakpoints at the 50% crossing instead moved the delay of DFFHQNx1_ASAP7_75t_R at tt, 320 ps and 0.2 fF, by
+    0.035 ps against a uniform step (tests/test_clocked.py), since the internal stages switch earlier.
+    """
+    if reach is None:
+        return [(capture.rise_start, capture.fall_start) for capture in wave.captures[1:]]
+    spans = []
+    for capture in wave.captures[1:]:
+        end = capture.rise_start + (wave.middle + reach) * 1e-12
+        spans.append((capture.rise_start + wave.lower * 1e-12, min(capture.fall_start, end)))
+    return spans
+
+
+def pulse_values(start, end, step):
+    """A pulse train from start to end s whose corners lie 2.5 steps (ps) apart.
+
+    ngspice cuts its time step at each breakpoint to a tenth of the gap to the next one and then doubles it,
+    so the time points between corners lie at most 0.4 gaps apart, the step asked for.
+    """
+    gap = step / 0.4 * 1e-12
+    count = int((end - start) / (4 * gap)) + 1
+    return [0.0, 1.0, start, gap, gap, gap, 4 * gap, float(count)]
 
 
 def pwl_text(times, levels, digits=9):
@@ -338,6 +374,8 @@ def measure_run(spec, slew, load, wave, vectors):
 class ClockedRunner(arcrun.ArcRunner):
     """Runs clocked points, and the arc points of any other spec, in one libngspice instance."""
 
+    reach = None  # ps of the guessed settling after the clock's 50% crossing, which the breakpoints cover
+
     def deck(self, spec, subckt_path, slew, load):
         if not isinstance(spec, ClockedSpec):
             return super().deck(spec, subckt_path, slew, load)
@@ -358,7 +396,19 @@ class ClockedRunner(arcrun.ArcRunner):
                 raise RunError(f"{spec.key}: the PWL of {name} takes {len(command)} characters, more than ngspice reads in a command")
             self.engine.command(command)
         self.check_sources(spec, load, wave)
-        self.tran_tries(spec, wave.stop, maximum)
+
+        # Hold the step near each measured output edge with breakpoints, and let the rest take up to 2% of the clock slew.
+        # Where that is not four times the step, the breakpoints cost more time points than they save, and the run
+        # takes the step throughout with the breakpoints past its end.
+        idle = SPACING * wave.slew
+        spans = dense_spans(wave, self.reach) if idle >= 4 * maximum else [(2 * wave.stop, 2 * wave.stop)] * (len(wave.captures) - 1)
+        for number, (start, end) in enumerate(spans, 1):
+            wanted = pulse_values(start, end, maximum)
+            self.engine.command(f"alter @vdense{number}[pulse] = [ {' '.join(f'{value:.9g}' for value in wanted)} ]")
+            got = self.engine.values(f"@vdense{number}[pulse]")
+            if len(got) != len(wanted) or not np.allclose(got, wanted, rtol=1e-6, atol=1e-18):
+                raise RunError(f"vdense{number} read back as {got}, not {wanted}")
+        self.tran_tries(spec, wave.stop, idle if idle >= 4 * maximum else maximum)
 
     def check_sources(self, spec, load, wave):
         got = self.engine.value("@cload[capacitance]")
@@ -387,8 +437,12 @@ class ClockedRunner(arcrun.ArcRunner):
             if guess.settle is not None:
                 window = guess.window(unwindowed.span, unwindowed.middle)
 
+        reach = 1.3 * guess.settle if guess is not None and guess.settle is not None else None
+
+        # Cover the guessed settling with breakpoints, and the whole window in a run made again for its step
         def attempt(window, step):
             wave = clocked_waves(spec, slew, window)
+            self.reach = reach if step == maximum else None
             self.transient(spec, load, wave, step)
             return measure_run(spec, slew, load, wave, self.vectors(spec))
         return arcrun.measured(f"{spec.key} at {slew:g} ps, {load:g} fF", window, maximum, attempt)
@@ -405,7 +459,7 @@ def _start(root):
     # instance; the clocked runner serves the arc runs of the process as well
     if arcrun._runner is not None:
         raise RunError("this process already holds the arc runner's libngspice")
-    _runner = arcrun._runner = ClockedRunner(*arcrun.worker_folder(root, "c"))
+    _runner = arcrun._runner = ClockedRunner(*arcrun.worker_folder(root, "w"))
 
 
 def runner():
