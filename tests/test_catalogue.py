@@ -9,7 +9,8 @@ from ugrafit.errors import ConfigError
 
 ROOT = Path(__file__).resolve().parents[1]
 CATALOGUE = ROOT / "cells.toml"
-KINDS = ["AOI22xp33", "OAI21xp5", "XOR2xp5", "MAJIxp5", "NAND3xp33", "INVx8", "NAND2xp33", "NOR2xp33", "INVx1", "BUFx2", "BUFx3"]
+KINDS = ["AOI22xp33", "OAI21xp5", "XOR2xp5", "MAJIxp5", "NAND3xp33", "INVx8", "NAND2xp33", "NOR2xp33", "INVx1", "BUFx2", "BUFx3", "DFFHQNx1",
+         "DFFHQNx2"]
 
 
 def variant(tmp_path, old, new):
@@ -25,7 +26,7 @@ def variant(tmp_path, old, new):
 
 def test_every_kind_in_every_flavour():
     catalogue = load_catalogue(CATALOGUE)
-    assert len(catalogue) == 33
+    assert len(catalogue) == 39
     assert list(catalogue)[:3] == ["AOI22xp33_ASAP7_75t_R", "AOI22xp33_ASAP7_75t_L", "AOI22xp33_ASAP7_75t_SL"]
     assert sorted({cell.kind for cell in catalogue.values()}) == sorted(KINDS)
     for name, cell in catalogue.items():

@@ -630,7 +630,7 @@ def test_adder_maps_with_written_cells(tmp_path, flavour):
 
 @pytest.mark.parametrize("left_out", MAPPING_KINDS)
 def test_adder_maps_without_one_mapping_cell(tmp_path, left_out):
-    kinds = sorted({cell.kind for cell in load_catalogue(ROOT / "cells.toml").values()})
+    kinds = sorted({cell.kind for cell in load_catalogue(ROOT / "cells.toml").values() if cell.state is None})
     cells = [f"{kind}_ASAP7_75t_R" for kind in kinds if kind != left_out]
     library = tmp_path / "ugrafit_R_tt.lib"
     merge_libraries(tt_files(cells), library, "ugrafit_R_tt")

@@ -111,7 +111,7 @@ def test_nokit_corner_is_a_problem():
     ("ugrafit:held-out:INVx8_ASAP7_75t_R  tool", ("accuracy gate",)),
     ("asap7:liberty:INVx8/*/present     not built yet", ("catalogue",)),
     ("asap7:liberty:DFFHQNx1_nokit/*/present   not built yet", ("catalogue", "signoff limits")),
-    ("asap7:liberty:DFFHQNx1_ASAP7_75t_R/tt/present   held-out error 1.2 B", ("not in the catalogue yet",)),
+    ("asap7:liberty:DFFLQNx1_ASAP7_75t_R/tt/present   held-out error 1.2 B", ("not in the catalogue yet",)),
     ("asap7:liberty:INVx8_ASAP7_75t_R/TT/present   not built yet", ("corner TT",)),
     ("misc:notes                        not built yet", ("not a form",)),
     ("ugrafit:build:sdf                 tool:", ("names no fault",)),
@@ -134,7 +134,7 @@ def test_bad_row(tmp_path, row, words):
 @pytest.mark.parametrize("row", [
     "asap7:liberty:INVx8_ASAP7_75t_SL/ff/present   fit failed at 320 ps",
     "asap7:liberty:AOI22xp33_ASAP7_75t_L/*/present   not built yet",
-    "asap7:liberty:DFFHQNx1_ASAP7_75t_R/*/present   not built yet",
+    "asap7:liberty:DFFLQNx1_ASAP7_75t_R/*/present   not built yet",
     "asap7:liberty:ICGx1_ASAP7_75t_SL/ss/present   not built yet",
     "ugrafit:build:spef                not built yet",
     "ugrafit:build:spef\tnot built yet: per-corner SPEF",
@@ -199,5 +199,5 @@ def test_limits_file_without_cells_raises(tmp_path):
 def test_cell_of_the_limits_file_not_in_a_made_up_one(tmp_path):
     limits = tmp_path / "asap7.limits.toml"
     limits.write_text('[library]\ncells = ["INVx8_ASAP7_75t_R"]\n')
-    problems = check_pending(written(tmp_path, "asap7:liberty:DFFHQNx1_ASAP7_75t_R/*/present   not built yet\n"), limits=limits)
-    assert len(problems) == 1 and "DFFHQNx1_ASAP7_75t_R is not a cell" in problems[0], problems
+    problems = check_pending(written(tmp_path, "asap7:liberty:DFFLQNx1_ASAP7_75t_R/*/present   not built yet\n"), limits=limits)
+    assert len(problems) == 1 and "DFFLQNx1_ASAP7_75t_R is not a cell" in problems[0], problems

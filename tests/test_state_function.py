@@ -41,8 +41,9 @@ def test_flip_flops_parse():
     assert catalogue["DFFHQNx2_ASAP7_75t_SL"].state == cell.state
 
 
-def test_combinational_cells_have_no_state():
-    assert all(cell.state is None for cell in load_catalogue(ROOT / "cells.toml").values())
+def test_only_the_flip_flops_have_a_state():
+    found = {name for name, cell in load_catalogue(ROOT / "cells.toml").items() if cell.state is not None}
+    assert found == {f"DFFHQNx{drive}_ASAP7_75t_{flavour}" for drive in (1, 2) for flavour in ("R", "L", "SL")}
 
 
 def test_state_function_agrees_with_the_kit():

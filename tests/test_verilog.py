@@ -10,7 +10,7 @@ from ugrafit import catalogue, liberty, logic
 from ugrafit.errors import ConfigError
 from ugrafit.verilog import flip_flop_text, model_text, write_model
 
-KINDS = {cell.kind: cell.function for cell in catalogue.load_catalogue().values()}
+KINDS = {cell.kind: cell.function for cell in catalogue.load_catalogue().values() if cell.state is None}
 
 
 def delays_for(function, base=10.0):

@@ -1,5 +1,5 @@
-# Flip-flops of the clocked method, written as cells.toml entries. They stay out of cells.toml until the
-# Liberty writer handles sequential cells. The ff group follows the kit's: the state is IQN and QN reads it.
+# The flip-flops of cells.toml alone, a small catalogue for the tests of the clocked method. The ff group follows
+# the kit's: the state is IQN and QN reads it.
 
 [flavours]
 R = "RVT"
