@@ -1,5 +1,8 @@
 # Compact model fits
 
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -82,3 +85,17 @@ def test_garbled_values_fail():
 @pytest.mark.parametrize("value, expected", [(40.0, 2.0), (40.2, 2.01), (100.0, 5.0), (-50.0, 2.5)])
 def test_bound_is_five_percent_or_two_ps(value, expected):
     assert float(model.allowed(value)) == pytest.approx(expected)
+
+
+def test_slew_that_hardly_follows_the_input_slew_fixes_each_bound_in_turn():
+    # The QN rise slew of DFFHQNx1_ASAP7_75t_SL at ff rises by 0.1 to 0.2 ps over 1 to 320 ps of clock slew: the
+    # power form puts b on its bound, and with b fixed c0 and q on theirs, so it fits once all three are fixed
+    case = json.loads((Path(__file__).parent / "cases" / "model" / "flip_flop_slew.json").read_text())
+    s = np.array([point["slew"] for point in case["points"]])
+    c = np.array([point["load"] for point in case["points"]])
+    y = np.array([point["rise_transition"] for point in case["points"]])
+    domain = model.Domain(s.min(), s.max(), c.min(), c.max())
+    found = model.fit("power", "transition", domain, s, c, y)
+    print("fixed", found.fixed, {name: round(value, 4) for name, value in found.parameters.items()})
+    assert found.fixed == ("b", "c0", "q")
+    assert np.max(np.abs(found(s, c) - y)) < 1e-6

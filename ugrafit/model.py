@@ -211,8 +211,10 @@ def fit(form_name, kind, domain, slews, loads, values, corrected=True):
     """Weighted least-squares fit of one form, residuals scaled by the bound at each point.
 
     A parameter that ends on its bound means that the data hold the form's limit there. That parameter is
-    then fixed at the bound and the others are fitted again, once; the fit fails if one of them ends on a
-    bound too, or at the evaluation limit.
+    then fixed at the bound and the others are fitted again, and so on while the best fit leaves another one
+    on a bound, at most once for each parameter; the fit fails where every fit ends at the evaluation limit,
+    or where no parameter is left to fix. A flip-flop's output slew hardly follows its clock slew, so the
+    slew term of the power form of DFFHQNx1_ASAP7_75t_SL at ff reached its bound of b, and then c0 and q theirs.
     """
     form = FORMS[form_name]
     slews, loads, values = (np.asarray(x, float) for x in (slews, loads, values))
@@ -227,9 +229,9 @@ def fit(form_name, kind, domain, slews, loads, values, corrected=True):
 
     fixed = {}
     (best, result), anything, failures = _solve(form, kind, domain, slews, loads, values, corner_values, fixed)
-    if best is None and anything is not None and anything[1]:
-        fixed = dict(anything[1])
-        (best, result), _, more = _solve(form, kind, domain, slews, loads, values, corner_values, fixed)
+    while best is None and anything is not None and anything[1]:
+        fixed.update(anything[1])
+        (best, result), anything, more = _solve(form, kind, domain, slews, loads, values, corner_values, fixed)
         failures += [f"{text} with {', '.join(sorted(fixed))} fixed" for text in more]
     if best is None:
         raise FitError(f"{form_name} fit of {kind} failed from every start: {'; '.join(sorted(set(failures)))}")

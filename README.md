@@ -19,7 +19,7 @@ You need these tools on the machine. They are not fetched by the project.
 Two commands do all the work on a fresh machine:
 
 ```
-make          # install the Python packages, characterise every cell and corner, run the design flow, write the reports
+make          # install the Python packages, characterise every combinational cell and corner, run the design flow, write the reports
 make test     # the same, then run the tests, check the manifest, run signoff on what was just built, draw the histograms
 ```
 
@@ -65,7 +65,7 @@ The corner table (corners.toml) is the only place where a corner is defined. It 
 | ss | 7nm_SS.pm | 0.63 | 100 |
 | ff | 7nm_FF.pm | 0.77 | 0 |
 
-The cell catalogue (cells.toml) lists the six cell kinds of the first release (AOI22xp33, OAI21xp5, XOR2xp5, MAJIxp5, NAND3xp33 and INVx8) and five mapping cells (NAND2xp33, NOR2xp33, INVx1, BUFx2 and BUFx3), with their functions and the kit Liberty family that holds their header. Yosys cannot map a design with the six kinds alone, because ABC needs a buffer and a two-input gate. The mapping cells come in pairs (two buffers, two two-input gates, and INVx1 beside INVx8), so that one of them left out at a corner does not stop its flavour's mapping. Each kind comes in the R, L and SL flavours, which makes 33 cells. The thresholds, units and index grid of each cell are read from the kit Liberty header of its family, flavour and corner, and a header that lacks one of them, or has another unit, stops the run.
+The cell catalogue (cells.toml) lists the six cell kinds of the first release (AOI22xp33, OAI21xp5, XOR2xp5, MAJIxp5, NAND3xp33 and INVx8) and five mapping cells (NAND2xp33, NOR2xp33, INVx1, BUFx2 and BUFx3), with their functions and the kit Liberty family that holds their header. Yosys cannot map a design with the six kinds alone, because ABC needs a buffer and a two-input gate. The mapping cells come in pairs (two buffers, two two-input gates, and INVx1 beside INVx8), so that one of them left out at a corner does not stop its flavour's mapping. Each kind comes in the R, L and SL flavours, which makes 33 cells. The catalogue also holds the flip-flops DFFHQNx1 and DFFHQNx2 of phase 2 in the three flavours, which `make flip-flops` characterises apart from the main job (Flip-flops, below). The thresholds, units and index grid of each cell are read from the kit Liberty header of its family, flavour and corner, and a header that lacks one of them, or has another unit, stops the run.
 
 ## Method
 
@@ -136,40 +136,67 @@ The edge part was the larger in 297 of the 317 slower stages. The worst stage wa
 
 The library's input edge is therefore the median of the edges that a gate drives in these runs, each normalised to its 10 to 90% time. The first edge, the median of 324 such edges recorded at 280c5ee, could not be made again, because the code of that commit could not run. The edge of edge.csv is the median of a fresh recording, made by `python3 -m ugrafit study waveform --edge ugrafit/spice/decks/edge.csv` on the code of commit 62fb2ed from the path check runs of the build of 0c351ac (`make characterize design`), which drove its inputs with the first edge. The study writes every recorded edge, normalised, to edge_recording.csv beside edge.csv (343 edges) and takes edge.csv as their median, and tests/test_waveform.py holds edge.csv to the median of the committed recording. No point of the fresh edge lies more than 0.014 of its 10 to 90% time from the first. The same study on the library of the gate edge (not committed) left 109 of 470 stages slower in circuit, the worst by 0.98 ps, and over every stage the edge part came to -0.24 to 0.00 ps on average. Its load part, though, turned to -0.26 to -1.14 ps on average per flavour and corner, because the charge over the whole of the longer edge took in the Miller charge of its tail. The pin capacitance is therefore taken between the slew thresholds (above), which brought the worst path error from +9.03% to +5.84%. On the library of the results below, the study at R tt alone (not committed) found 15 of 52 stages slower in circuit, the worst by 1.03 ps (3.7%, OAI21xp5 A2 to Y), and over every stage a mean load part of -0.36 ps, so the written pin capacitance still loads a little more than the pins do (see also ugrafit:unmet:pin-capacitance-driver on signoff/pending).
 
+### Flip-flops
+
+DFFHQNx1 and DFFHQNx2 stand in the catalogue with their ff group (next_state "!D", clocked_on "CLK", and QN reading the state IQN), and `make flip-flops` characterises their clock-to-output arc in the three flavours at three corners into build/flip-flops. They are not in CELLS, so CI, the design flow and signoff's run in CI leave them out, because their runs take longer than CI's budget allows (below).
+
+One run of the clocked deck (ugrafit/spice/decks/clocked.sp) makes three captures. The first sets the state, at the fastest clock edge of the index (1 ps) and with the least margins, and the next two capture a 1 and a 0 at the point's clock slew, so that QN falls and then rises. The data is settled 10 clock slews and 50 ps before each rising clock edge and held as long after it, and it also waits 50 ps after the clock fall, so that its charge is taken with the cell's clock stages at rest. The delay runs from the clock's 50% crossing to QN's. The four figures are fitted with the forms, designs, shared fits and held-out check of a combinational arc, with the clock slew as the input slew. DFFHQNx2 maps DFFHQNx1 of its flavour (the kin table), L maps R, SL guesses its runs from R, and ss and ff map tt. The capacitance of CLK and D is the charge between the slew thresholds of their edges in the measured captures, over the swing between them, at the fit point nearest 20 ps and 2 fF.
+
+The kit netlist of a flip-flop holds its parasitics, so a time point costs about a millisecond of CPU, and a run at 320 ps of clock slew lasts 13 ns, most of it spent waiting out the data margins. The deck therefore holds two pulse sources, connected to nothing, whose corners are breakpoints. ngspice cuts its time step at a breakpoint to a tenth of the gap to the next one and doubles it from there, so corners 2.5 steps apart hold the time points within the step that the output edge needs. They run from the clock's lower slew threshold to 1.3 times the guessed settling time after its 50% crossing, and the rest of the run takes steps of up to 2% of the clock slew. A run made again for its step takes them over the whole window, and a run whose clock slew gives less than four times its step takes that step throughout. On DFFHQNx1_ASAP7_75t_R at tt, 320 ps and 0.2 fF, this takes 7244 time points against 78311 with a uniform step, and the delay moves by 0.007 ps (tests/test_clocked.py).
+
+Each cell holds `ff (IQN, IQNN)`, CLK carries `clock : true`, and the CLK to QN group has timing_type rising_edge and timing_sense non_unate, as in the kit. The Verilog model is a behavioural flip-flop with a notifier and the edge path `(posedge CLK => (QN -: D)) = (rise, fall)`, whose delays are the middle entries of the cell_rise and cell_fall tables. Setup, hold and pulse width are not written yet, and signoff notes them as left out. tests/test_flip_flop.py maps a small registered netlist to DFFHQNx1 with `dfflibmap -liberty` from a merged library of made-up cells, and reads a written flip-flop in OpenSTA and Yosys with no warning.
+
 ## Results
 
-The library holds all 33 cells (eleven kinds in three flavours) at three corners. The figures below come from .ci/run on a clean clone of commit a206b52 (`make test`, with `make characterize design`, `make signoff` and `make report` in it, on 6 cores); reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3663 of its items on the written files. Its whole run ended in SIGNOFF OPEN, every failure being one of the 54 cells and corners of the sequential cells not built yet. The deck difference of reports/deck_difference.md is 0.149 B at worst with the gate edge (`make deck-difference` on INVx8_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at 89c306d), where it was 0.191 B with the straight ramp at 9c89bdc. Both are over the deck's 0.1 B share, and the worst item moves towards signoff's value as the largest time step of ugra-fit's deck grows, so the difference comes from the size of signoff's time steps. It stands on signoff/pending as ugrafit:unmet:deck-share.
+The library holds all 33 combinational cells (eleven kinds in three flavours) at three corners. The figures below come from .ci/run on a clean clone of commit caeb1f1 (`make test`, with `make characterize design`, `make signoff` and `make report` in it, on 2 pinned cores); reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3663 of its items on the written files. Its whole run ended in SIGNOFF OPEN, every failure being one of the 54 cells and corners of the sequential cells, which CI does not build. The deck difference of reports/deck_difference.md is 0.149 B at worst with the gate edge (`make deck-difference` on INVx8_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at 89c306d), where it was 0.191 B with the straight ramp at 9c89bdc. Both are over the deck's 0.1 B share, and the worst item moves towards signoff's value as the largest time step of ugra-fit's deck grows, so the difference comes from the size of signoff's time steps. It stands on signoff/pending as ugrafit:unmet:deck-share.
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state (mean) | left out |
 |---|---|---|---|---|---|---|
 | R | tt | 11 of 11 | 0.39 / 0.39 | 3.2 | 17.6 / 6.0 | none |
 | R | ss | 11 of 11 | 0.37 / 0.34 | 4.4 | 8.9 / 6.0 | none |
-| R | ff | 11 of 11 | 0.60 / 0.60 | 2.7 | 8.4 / 6.0 | none |
+| R | ff | 11 of 11 | 0.60 / 0.59 | 2.7 | 8.4 / 6.0 | none |
 | L | tt | 11 of 11 | 0.45 / 0.41 | 3.0 | 10.1 / 6.0 | none |
-| L | ss | 11 of 11 | 0.39 / 0.33 | 3.7 | 8.4 / 6.0 | none |
+| L | ss | 11 of 11 | 0.39 / 0.33 | 3.7 | 8.9 / 6.0 | none |
 | L | ff | 11 of 11 | 0.83 / 0.83 | 2.7 | 8.4 / 6.0 | none |
 | SL | tt | 11 of 11 | 0.39 / 0.38 | 3.5 | 17.6 / 6.0 | none |
-| SL | ss | 11 of 11 | 0.50 / 0.51 | 3.9 | 8.9 / 6.0 | none |
-| SL | ff | 11 of 11 | 0.40 / 0.41 | 3.0 | 15.6 / 6.0 | none |
+| SL | ss | 11 of 11 | 0.51 / 0.51 | 3.9 | 8.9 / 6.0 | none |
+| SL | ff | 11 of 11 | 0.41 / 0.42 | 3.0 | 15.6 / 6.0 | none |
 
 The worst held-out error of the run is 0.83 B (MAJIxp5_ASAP7_75t_L at ff, B to Y fall delay with A at 1 and C at 0, at 50 ps and 10.08 fF), within B but over the model's 0.6 B share, and it stands on signoff/pending as ugrafit:budget:model-share. That pair maps its tt pair on 2 by 3 levels and passed both checks. In the run of `make characterize design` at 89c306d, with every map on 3 by 3 levels and one check, the worst was 0.53 B (MAJIxp5_ASAP7_75t_L at ss). The only falls of a table along the load are the two of INVx8_ASAP7_75t_SL at ff (fall transition at 280 and 320 ps between 0.2 and 2.98 fF, by 0.16 and 0.27 ps, where ngspice falls by 0.08 and 0.10 ps), both kept (build/reports/load_falls.csv).
 
-Of the 342 pairs of arc and side state, 274 were mapped from a prior pair and 68 took the whole design of 25: 34 with no prior (the first states at tt of the R and SL flavours, less the kin table's) and 34 whose map missed a check. That makes 11.56 fit points and 6 held-out points a pair on average, and 1.014 transients a point with every rerun counted (1.019 a fit point and 1.0015 a held-out point), on signoff/pending (build/reports/runs.csv of the same run). The smallest pin capacitance is 0.233 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.201 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
+Of the 342 pairs of arc and side state, 273 were mapped from a prior pair and 69 took the whole design of 25: 34 with no prior to map (the first states at tt of the R and SL flavours, less the kin table's, of which the 17 of SL guess their runs from R) and 35 whose map missed a check. At 15e8d30 it was 68 (34 and 34); BUFx3_ASAP7_75t_L at ss now misses a check of its map, whose runs take other time steps than at 15e8d30. That makes 11.61 fit points and 6 held-out points a pair on average, and 1.0050 transients a point with every rerun counted (3994 fit transients for 3971 fit points, 2055 held-out transients for 2052 points and 4 of the load fall check), against 1.0137 at 15e8d30 (build/reports/runs.csv of .ci/run at 4a6e04c and at caeb1f1). The smallest pin capacitance is 0.233 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.201 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
 
 signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. The written value lies below it by up to 1.273 times (BUFx3_ASAP7_75t_R at ss: 0.459 fF written against 0.584 fF, signoff's report.json of the run at 15b58d2, not read again for this library), so the margin to signoff's factor is small for the buffers and inverters.
+
+The flip-flops come from `make flip-flops JOBS=2` on a clean clone of 995ce6c, and signoff's liberty, logic, arcs and reference checks ran on their files beside the combinational files of .ci/run at caeb1f1, in a copy of the project (not CI). The kit median error is that of the flip-flops' own clock-to-output tables in signoff's reference tables, and the fit points are the mean over the two cells.
+
+| flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit points per pair (mean) | left out |
+|---|---|---|---|---|---|---|
+| R | tt | 2 of 2 | 0.31 / 0.21 | 4.0 | 25.0 | none |
+| R | ss | 2 of 2 | 0.22 / 0.22 | 6.0 | 25.0 | none |
+| R | ff | 2 of 2 | 0.37 / 0.37 | 2.5 | 16.5 | none |
+| L | tt | 2 of 2 | 0.28 / 0.30 | 3.2 | 10.0 | none |
+| L | ss | 2 of 2 | 0.26 / 0.24 | 4.9 | 25.0 | none |
+| L | ff | 2 of 2 | 0.42 / 0.38 | 1.9 | 16.5 | none |
+| SL | tt | 2 of 2 | 0.21 / 0.18 | 2.4 | 25.0 | none |
+| SL | ss | 2 of 2 | 0.34 / 0.25 | 3.9 | 25.0 | none |
+| SL | ff | 1 of 2 | 0.17 / 0.14 | 1.8 | 12.5 | DFFHQNx1_ASAP7_75t_SL |
+
+signoff's logic check passed the Liberty function and the Verilog model of all 17 written cells and corners against the transistors (34 items), its arcs check passed all 170 items of theirs, and its liberty check read them with no warning and noted the setup and hold of D as left out. DFFHQNx1_ASAP7_75t_SL at ff is left out because its map from tt missed a check and its own fit of the output slew failed, the power form reaching its bound of b from every start and then c0 and q theirs. In a run of that cell alone at tt and ff, without the R pair to guess from (not kept), its map held and it was written, so the check sits close to its limit there. Of the 18 pairs, 14 took their own design: the first pairs of R and SL at tt, which have no prior to map, and every pair whose map missed a check, which were DFFHQNx2 from DFFHQNx1 in R and SL, every pair at ss and four of the six at ff.
 
 ## Budgets
 
 | figure | budget | measured | run |
 |---|---|---|---|
-| fit runs per arc and side state | at most 12 | 11.56 on average (8 on a map within a cell, 10 across cells, 25 on the own design) | runs.csv of .ci/run at a206b52 |
+| fit runs per arc and side state | at most 12 | 11.61 on average (8 on a map within a cell, 10 across cells, 25 on the own design) | runs.csv of .ci/run at caeb1f1 (the same at 4a6e04c) |
 | held-out runs per arc and side state | 6 | 6 | the same |
-| transients per point | 1 (1.01 asked of this step) | 1.014 with every rerun counted (1.019 fit, 1.0015 held-out), on signoff/pending | the same |
-| direct mode on the kit grid against the compact method, transients | at least 4 times | 5.56 times the compact fit transients, 3.66 times its fit and held-out transients together (the second on signoff/pending) | the first two runs of `make bench JOBS=2` on 2 pinned cores at bd388bc (build/bench/compact and build/bench/direct), with .ci/run on the other six; reports/bench.md is the run at 32228b9 |
-| characterisation of the 342 pairs | 26 minutes on 2 cores | 1626 s (27.1 minutes), on signoff/pending | .ci/run on a clean clone of 50854aa, pinned to 2 cores, empty HOME, nothing else running |
-| CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 2751 s (45.9 minutes): characterise 1626 s, design 401 s, tests 224 s, manifest 1 s, signoff 472 s, report 19 s, on signoff/pending | the same |
+| transients per point | 1 (1.01 asked of the shared fits across cells) | 1.0050 with every rerun counted (1.0058 fit, 1.0015 held-out), on signoff/pending against the budget of 1 | the same |
+| direct mode on the kit grid against the compact method, transients | at least 4 times | 5.56 times the compact fit transients, 3.66 times its fit and held-out transients together (the second on signoff/pending) | `make bench JOBS=2` on 2 pinned cores at 4a6e04c, reports/bench.md, with other runs on the other six cores |
+| characterisation of the 342 pairs | 26 minutes on 2 cores | 1093 s (18.2 minutes) | .ci/run on a clean clone of caeb1f1, pinned to 2 cores, empty HOME, with other characterisation and signoff runs on the other six cores |
+| CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 2216 s (36.9 minutes): characterise 1093 s, design 422 s, tests 315 s, manifest 0 s, signoff 366 s, report 13 s | the same |
+| DFFHQNx1 and DFFHQNx2 in three flavours at three corners, every table | 10 minutes on 2 cores | 993 s (16.6 minutes) for the clock to output alone, 496 transients, on signoff/pending | `make flip-flops JOBS=2` on a clean clone of 995ce6c, pinned to 2 cores |
 
-The transients of a run are about a quarter longer than at 0c351ac (8.5 against 6.8 million time points in the engine logs of the two builds), because a point without a guess starts with a fine step and a long window, and a pair's own guess takes the finer step and the longer window of its two estimates.
+The transients of .ci/run at 4a6e04c hold 6.96 million time points in the engine logs, against 8.54 million at 15e8d30. The third domain corner of a pair without a prior takes the step of its own run below it in slew, where it took 0.032 ps before, the SL pairs guess their runs from R, and fewer runs are made twice.
 
 ## Design flow
 
@@ -283,6 +310,7 @@ Each fault that the statement of work names is a `[[fault]]` entry in signoff/as
 | `python3 -m ugrafit characterize --cells CELL ... --corners tt ss ff` | the compact method |
 | `python3 -m ugrafit characterize --direct --cells CELL ...` | full-grid direct mode into build/direct, every table entry a run |
 | `python3 -m ugrafit characterize --direct --indices FOLDER --cells CELL ...` | direct mode on the indices of the compact build in FOLDER |
+| `make flip-flops` | DFFHQNx1 and DFFHQNx2 in three flavours at three corners, into build/flip-flops |
 | `python3 -m ugrafit design` | the design flow on the written library, with the manifest |
 | `python3 -m ugrafit readback --flavour R --corner tt` | the read-back check of one delay file alone |
 | `python3 -m ugrafit.flow.manifest check build/manifest.json` | reads the manifest back against the files |
