@@ -142,7 +142,7 @@ DFFHQNx1 and DFFHQNx2 stand in the catalogue with their ff group (next_state "!D
 
 One run of the clocked deck (ugrafit/spice/decks/clocked.sp) makes three captures. The first sets the state, at the fastest clock edge of the index (1 ps) and with the least margins, and the next two capture a 1 and a 0 at the point's clock slew, so that QN falls and then rises. The data is settled 10 clock slews and 50 ps before each rising clock edge and held as long after it, and it also waits 50 ps after the clock fall, so that its charge is taken with the cell's clock stages at rest. The delay runs from the clock's 50% crossing to QN's. The four figures are fitted with the forms, designs, shared fits and held-out check of a combinational arc, with the clock slew as the input slew. DFFHQNx2 maps DFFHQNx1 of its flavour (the kin table), L maps R, SL guesses its runs from R, and ss and ff map tt. The capacitance of CLK and D is the charge between the slew thresholds of their edges in the measured captures, over the swing between them, at the fit point nearest 20 ps and 2 fF.
 
-The kit netlist of a flip-flop holds its parasitics, so a time point costs about a millisecond of CPU, and a run at 320 ps of clock slew lasts 13 ns, most of it spent waiting out the data margins. The deck therefore holds two pulse sources, connected to nothing, whose corners are breakpoints. ngspice cuts its time step at a breakpoint to a tenth of the gap to the next one and doubles it from there, so corners 2.5 steps apart hold the time points within the step that the output edge needs. They run from the clock's lower slew threshold to 1.3 times the guessed settling time after its 50% crossing, and the rest of the run takes steps of up to 2% of the clock slew. A run made again for its step takes them over the whole window, and a run whose clock slew gives less than four times its step takes that step throughout. On DFFHQNx1_ASAP7_75t_R at tt, 320 ps and 0.2 fF, this takes 7244 time points against 78311 with a uniform step, and the delay moves by 0.007 ps (tests/test_clocked.py).
+The kit netlist of a flip-flop holds its parasitics, so a time point costs about a millisecond of CPU (2.01 million time points in 993 s on 2 cores, `make flip-flops JOBS=2` at 995ce6c), and a run at 320 ps of clock slew lasts 13 ns, most of it spent waiting out the data margins. The deck therefore holds two pulse sources, connected to nothing, whose corners are breakpoints. ngspice cuts its time step at a breakpoint to a tenth of the gap to the next one and doubles it from there, so corners 2.5 steps apart hold the time points within the step that the output edge needs. They run from the clock's lower slew threshold to 1.3 times the guessed settling time after its 50% crossing, and the rest of the run takes steps of up to 2% of the clock slew. A run made again for its step takes them over the whole window, and a run whose clock slew gives less than four times its step takes that step throughout. On DFFHQNx1_ASAP7_75t_R at tt, 320 ps and 0.2 fF, this takes 7244 time points against 78311 with a uniform step, and the delay moves by 0.007 ps (tests/test_clocked.py).
 
 Each cell holds `ff (IQN, IQNN)`, CLK carries `clock : true`, and the CLK to QN group has timing_type rising_edge and timing_sense non_unate, as in the kit. The Verilog model is a behavioural flip-flop with a notifier and the edge path `(posedge CLK => (QN -: D)) = (rise, fall)`, whose delays are the middle entries of the cell_rise and cell_fall tables. Setup, hold and pulse width are not written yet, and signoff notes them as left out. tests/test_flip_flop.py maps a small registered netlist to DFFHQNx1 with `dfflibmap -liberty` from a merged library of made-up cells, and reads a written flip-flop in OpenSTA and Yosys with no warning.
 
