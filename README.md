@@ -142,7 +142,7 @@ DFFHQNx1 and DFFHQNx2 stand in the catalogue with their ff group (next_state "!D
 
 One run of the clocked deck (ugrafit/spice/decks/clocked.sp) makes three captures. The first sets the state, at the fastest clock edge of the index (1 ps) and with the least margins, and the next two capture a 1 and a 0 at the point's clock slew, so that QN falls and then rises. The data is settled 10 clock slews and 50 ps before each rising clock edge and held as long after it, and it also waits 50 ps after the clock fall, so that its charge is taken with the cell's clock stages at rest. The delay runs from the clock's 50% crossing to QN's. The four figures are fitted with the forms, designs, shared fits and held-out check of a combinational arc, with the clock slew as the input slew. DFFHQNx2 maps DFFHQNx1 of its flavour (the kin table), L maps R, SL guesses its runs from R, and ss and ff map tt. The capacitance of CLK and D is the charge between the slew thresholds of their edges in the measured captures, over the swing between them, at the fit point nearest 20 ps and 2 fF.
 
-The kit netlist of a flip-flop holds its parasitics, so a time point costs about a millisecond of CPU (2.01 million time points in 993 s on 2 cores, `make flip-flops JOBS=2` at 995ce6c), and a run at 320 ps of clock slew lasts 13 ns, most of it spent waiting out the data margins. The deck therefore holds two pulse sources, connected to nothing, whose corners are breakpoints. ngspice cuts its time step at a breakpoint to a tenth of the gap to the next one and doubles it from there, so corners 2.5 steps apart hold the time points within the step that the output edge needs. They run from the clock's lower slew threshold to 1.3 times the guessed settling time after its 50% crossing, and the rest of the run takes steps of up to 2% of the clock slew. A run made again for its step takes them over the whole window, and a run whose clock slew gives less than four times its step takes that step throughout. On DFFHQNx1_ASAP7_75t_R at tt, 320 ps and 0.2 fF, this takes 7244 time points against 78311 with a uniform step, and the delay moves by 0.007 ps (tests/test_clocked.py).
+The kit netlist of a flip-flop holds its parasitics, so a time point costs about a millisecond of CPU (2.03 million time points in 939 s on 2 cores, `make flip-flops JOBS=2` at 5fa7993), and a run at 320 ps of clock slew lasts 13 ns, most of it spent waiting out the data margins. The deck therefore holds two pulse sources, connected to nothing, whose corners are breakpoints. ngspice cuts its time step at a breakpoint to a tenth of the gap to the next one and doubles it from there, so corners 2.5 steps apart hold the time points within the step that the output edge needs. They run from the clock's lower slew threshold to 1.3 times the guessed settling time after its 50% crossing, and the rest of the run takes steps of up to 2% of the clock slew. A run made again for its step takes them over the whole window, and a run whose clock slew gives less than four times its step takes that step throughout. On DFFHQNx1_ASAP7_75t_R at tt, 320 ps and 0.2 fF, this takes 7244 time points against 78311 with a uniform step, and the delay moves by 0.007 ps (tests/test_clocked.py).
 
 Each cell holds `ff (IQN, IQNN)`, CLK carries `clock : true`, and the CLK to QN group has timing_type rising_edge and timing_sense non_unate, as in the kit. The Verilog model is a behavioural flip-flop with a notifier and the edge path `(posedge CLK => (QN -: D)) = (rise, fall)`, whose delays are the middle entries of the cell_rise and cell_fall tables. Setup, hold and pulse width are not written yet, and signoff notes them as left out. tests/test_flip_flop.py maps a small registered netlist to DFFHQNx1 with `dfflibmap -liberty` from a merged library of made-up cells, and reads a written flip-flop in OpenSTA and Yosys with no warning.
 
@@ -168,7 +168,7 @@ Of the 342 pairs of arc and side state, 273 were mapped from a prior pair and 69
 
 signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. The written value lies below it by up to 1.273 times (BUFx3_ASAP7_75t_R at ss: 0.459 fF written against 0.584 fF, signoff's report.json of the run at 15b58d2, not read again for this library), so the margin to signoff's factor is small for the buffers and inverters.
 
-The flip-flops come from `make flip-flops JOBS=2` on a clean clone of 995ce6c, and signoff's liberty, logic, arcs and reference checks ran on their files beside the combinational files of .ci/run at caeb1f1, in a copy of the project (not CI). The kit median error is that of the flip-flops' own clock-to-output tables in signoff's reference tables, and the fit points are the mean over the two cells.
+The flip-flops come from `make flip-flops JOBS=2` on a clean clone of 5fa7993, and signoff's liberty, logic, arcs and reference checks ran on their files beside the combinational files of .ci/run at caeb1f1, in a copy of the project (not CI). The kit median error is that of the flip-flops' own clock-to-output tables in signoff's reference tables, and the fit points are the mean over the two cells.
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit points per pair (mean) | left out |
 |---|---|---|---|---|---|---|
@@ -180,9 +180,9 @@ The flip-flops come from `make flip-flops JOBS=2` on a clean clone of 995ce6c, a
 | L | ff | 2 of 2 | 0.42 / 0.38 | 1.9 | 16.5 | none |
 | SL | tt | 2 of 2 | 0.21 / 0.18 | 2.4 | 25.0 | none |
 | SL | ss | 2 of 2 | 0.34 / 0.25 | 3.9 | 25.0 | none |
-| SL | ff | 1 of 2 | 0.17 / 0.14 | 1.8 | 12.5 | DFFHQNx1_ASAP7_75t_SL |
+| SL | ff | 2 of 2 | 0.17 / 0.17 | 1.7 | 25.0 | none |
 
-signoff's logic check passed the Liberty function and the Verilog model of all 17 written cells and corners against the transistors (34 items), its arcs check passed all 170 items of theirs, and its liberty check read them with no warning and noted the setup and hold of D as left out. DFFHQNx1_ASAP7_75t_SL at ff is left out because its map from tt missed a check and its own fit of the output slew failed, the power form reaching its bound of b from every start and then c0 and q theirs. In a run of that cell alone at tt and ff, without the R pair to guess from (not kept), its map held and it was written, so the check sits close to its limit there. Of the 18 pairs, 14 took their own design: the first pairs of R and SL at tt, which have no prior to map, and every pair whose map missed a check, which were DFFHQNx2 from DFFHQNx1 in R and SL, every pair at ss and four of the six at ff.
+signoff's logic check passed the Liberty function and the Verilog model of all 18 cells and corners against the transistors (36 items), its arcs check passed all 180 items of theirs, and its liberty check read them with no warning and noted the setup and hold of D as left out. At 995ce6c DFFHQNx1_ASAP7_75t_SL at ff was left out, because its map from tt missed a check and the own fit of its output slew failed: the power form put b on its bound from every start, and with b fixed, c0 and q on theirs. A fit now fixes each parameter that its best fit leaves on a bound in turn, and that slew is fitted with all three fixed (tests/test_model.py, on its runs in tests/cases/model). In a run of that cell alone at tt and ff at caeb1f1, without the R pair to guess from (not kept), its map held, so that check sits close to its limit. Of the 18 pairs, 14 took their own design: the first pairs of R and SL at tt, which have no prior to map, and every pair whose map missed a check, which were DFFHQNx2 from DFFHQNx1 in R and SL, every pair at ss and four of the six at ff.
 
 ## Budgets
 
@@ -194,7 +194,7 @@ signoff's logic check passed the Liberty function and the Verilog model of all 1
 | direct mode on the kit grid against the compact method, transients | at least 4 times | 5.56 times the compact fit transients, 3.66 times its fit and held-out transients together (the second on signoff/pending) | `make bench JOBS=2` on 2 pinned cores at 4a6e04c, reports/bench.md, with other runs on the other six cores |
 | characterisation of the 342 pairs | 26 minutes on 2 cores | 1093 s (18.2 minutes) | .ci/run on a clean clone of caeb1f1, pinned to 2 cores, empty HOME, with other characterisation and signoff runs on the other six cores |
 | CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 2216 s (36.9 minutes): characterise 1093 s, design 422 s, tests 315 s, manifest 0 s, signoff 366 s, report 13 s | the same |
-| DFFHQNx1 and DFFHQNx2 in three flavours at three corners, every table | 10 minutes on 2 cores | 993 s (16.6 minutes) for the clock to output alone, 496 transients, on signoff/pending | `make flip-flops JOBS=2` on a clean clone of 995ce6c, pinned to 2 cores |
+| DFFHQNx1 and DFFHQNx2 in three flavours at three corners, every table | 10 minutes on 2 cores | 939 s (15.7 minutes) for the clock to output alone, 502 transients, on signoff/pending | `make flip-flops JOBS=2` on a clean clone of 5fa7993, pinned to 2 cores |
 
 The transients of .ci/run at 4a6e04c hold 6.96 million time points in the engine logs, against 8.54 million at 15e8d30. The third domain corner of a pair without a prior takes the step of its own run below it in slew, where it took 0.032 ps before, the SL pairs guess their runs from R, and fewer runs are made twice.
 
