@@ -44,6 +44,7 @@ The statement of work names InSpice as one way to drive libngspice. ugra-fit use
 | summary of all of the above | build/reports/characterisation.md |
 | held-out error histograms, model and table, one per corner | build/reports/heldout_CORNER.png |
 | error against the kit's tables, one per corner (`make report`, after signoff) | build/reports/reference_CORNER.png and histograms.md |
+| the flip-flops' Liberty, models, Verilog models and reports (`make flip-flops`) | build/flip-flops/lib, models, verilog and reports, laid out as above |
 
 ### Stopped and failed runs
 
