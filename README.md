@@ -195,6 +195,7 @@ signoff's logic check passed the Liberty function and the Verilog model of all 1
 | direct mode on the kit grid against the compact method, transients | at least 4 times | 5.56 times the compact fit transients, 3.66 times its fit and held-out transients together (the second on signoff/pending) | `make bench JOBS=2` on 2 pinned cores at 4a6e04c, reports/bench.md, with other runs on the other six cores |
 | characterisation of the 342 pairs | 26 minutes on 2 cores | 1093 s (18.2 minutes) | .ci/run on a clean clone of caeb1f1, pinned to 2 cores, empty HOME, with other characterisation and signoff runs on the other six cores |
 | CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 2216 s (36.9 minutes): characterise 1093 s, design 422 s, tests 315 s, manifest 0 s, signoff 366 s, report 13 s | the same |
+| CI (.ci/run), again | the same | 2506 s (41.8 minutes): characterise 1256 s, design 508 s, tests 360 s, manifest 1 s, signoff 353 s, report 20 s | .ci/run on a clean clone of 6a5b286, pinned to 2 cores, empty HOME, with another .ci/run on the other six cores for its first 24 minutes |
 | DFFHQNx1 and DFFHQNx2 in three flavours at three corners, every table | 10 minutes on 2 cores | 939 s (15.7 minutes) for the clock to output alone, 502 transients, on signoff/pending | `make flip-flops JOBS=2` on a clean clone of 5fa7993, pinned to 2 cores |
 
 The transients of .ci/run at 4a6e04c hold 6.96 million time points in the engine logs, against 8.54 million at 15e8d30. The third domain corner of a pair without a prior takes the step of its own run below it in slew, where it took 0.032 ps before, the SL pairs guess their runs from R, and fewer runs are made twice.
