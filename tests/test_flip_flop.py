@@ -1,7 +1,6 @@
 # Flip-flops: set-up, view, Liberty ff group and mapping
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,6 +10,8 @@ import pytest
 from ugrafit import catalogue, characterize, clocked, corners, liberty, setup
 from ugrafit.flow.mapping import merge_libraries
 
+from test_liberty import complaints, tool
+
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENTIAL = Path(__file__).parent / "cases" / "catalogue" / "sequential.toml"
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -19,17 +20,6 @@ INDEX_2 = [0.2, 2.88, 46.08]
 THRESHOLDS = {f"{name}_{edge}": value for name, value in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
                                                          ("slew_lower_threshold_pct", 10.0), ("slew_upper_threshold_pct", 90.0))
               for edge in ("rise", "fall")}
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH, and this test needs it")
-    return path
-
-
-def complaints(output):
-    return [line for line in output.splitlines() if re.match(r"\s*(warning|error)", line, re.I)]
 
 
 # Made-up flip-flop

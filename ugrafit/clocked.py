@@ -401,14 +401,15 @@ class ClockedRunner(arcrun.ArcRunner):
         # Where that is not four times the step, the breakpoints cost more time points than they save, and the run
         # takes the step throughout with the breakpoints past its end.
         idle = SPACING * wave.slew
-        spans = dense_spans(wave, self.reach) if idle >= 4 * maximum else [(2 * wave.stop, 2 * wave.stop)] * (len(wave.captures) - 1)
+        dense = idle >= 4 * maximum
+        spans = dense_spans(wave, self.reach) if dense else [(2 * wave.stop, 2 * wave.stop)] * (len(wave.captures) - 1)
         for number, (start, end) in enumerate(spans, 1):
             wanted = pulse_values(start, end, maximum)
             self.engine.command(f"alter @vdense{number}[pulse] = [ {' '.join(f'{value:.9g}' for value in wanted)} ]")
             got = self.engine.values(f"@vdense{number}[pulse]")
             if len(got) != len(wanted) or not np.allclose(got, wanted, rtol=1e-6, atol=1e-18):
                 raise RunError(f"vdense{number} read back as {got}, not {wanted}")
-        self.tran_tries(spec, wave.stop, idle if idle >= 4 * maximum else maximum)
+        self.tran_tries(spec, wave.stop, idle if dense else maximum)
 
     def check_sources(self, spec, load, wave):
         got = self.engine.value("@cload[capacitance]")

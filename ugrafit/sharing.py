@@ -233,7 +233,6 @@ class Sharing:
                 return first
         return None
 
-
     def guide_of(self, key, keys):
         """The key of the pair whose runs guess this pair's windows and time steps: its prior, else the same pair of the
         flavour that guides gives for its own, which it does not map. None where neither exists."""
