@@ -3,10 +3,8 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 SEED ?= 1
-CELLS ?= AOI22xp33 OAI21xp5 XOR2xp5 MAJIxp5 NAND3xp33 INVx8 NAND2xp33 NOR2xp33 INVx1 BUFx2 BUFx3
+CELLS ?= AOI22xp33 OAI21xp5 XOR2xp5 MAJIxp5 NAND3xp33 INVx8 NAND2xp33 NOR2xp33 INVx1 BUFx2 BUFx3 DFFHQNx1 DFFHQNx2
 CORNERS ?= tt ss ff
-# The flip-flops stay out of CELLS, because their clocked runs would take CI past its budget
-FLIP_FLOPS ?= DFFHQNx1 DFFHQNx2
 UGRAFIT = $(PYTHON) -m ugrafit -j $(JOBS) --seed $(SEED)
 PIP = $(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore
 STAGES = build/stage-times.txt
@@ -15,7 +13,7 @@ STAGES = build/stage-times.txt
 timed = @mkdir -p build; begin=$$(date +%s); $(2); status=$$?; \
 	printf '%-16s %5d s\n' $(1) $$(( $$(date +%s) - begin )) >> $(STAGES); exit $$status
 
-.PHONY: all setup setup-test characterize flip-flops design direct study test unit check-manifest signoff report bench deck-difference clean
+.PHONY: all setup setup-test characterize constraints design direct study test unit check-manifest signoff report bench deck-difference clean
 
 all: characterize design
 
@@ -28,8 +26,11 @@ setup-test:
 characterize: setup
 	$(call timed,characterise,$(UGRAFIT) characterize --cells $(CELLS) --corners $(CORNERS))
 
-flip-flops: setup
-	$(UGRAFIT) characterize --cells $(FLIP_FLOPS) --corners $(CORNERS) --out build/flip-flops
+# Setup, hold and pulse width of the flip-flops, with their clock to output, outside CI: their searches take longer
+# than CI's budget allows (README, Budgets)
+FLIP_FLOPS ?= DFFHQNx1 DFFHQNx2
+constraints: setup
+	$(UGRAFIT) characterize --constraints --cells $(FLIP_FLOPS) --corners $(CORNERS) --out build/constraints
 
 design: setup
 	$(call timed,design,$(UGRAFIT) design)

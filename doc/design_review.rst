@@ -5,8 +5,8 @@ The plan was reviewed before any design work, against the statement of work, by 
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
 second review of the plan added cases S1 to S3, the review of the design flow added D1 to D5, later
-work that changed the plan added C1 to C24, and the review of the in-circuit pessimism change added R1
-to R5.
+work that changed the plan added C1 to C24, the review of the in-circuit pessimism change added R1
+to R5, and the review of phase 2 added P1 to P5, of which P1 and P4 stand here with the constraints.
 
 .. list-table::
    :header-rows: 1
@@ -450,3 +450,23 @@ to R5.
        flavour and corner. NAND2xp33 is listed at all nine.
      - tests/test_paths.py (listed, unlisted and listed at another corner; every uncovered kind of the build
        is listed).
+   * - P1
+     - A bisection from a guess carried from another corner cannot bracket or meet its count: the kit's hold
+       at (320 ps, 320 ps) is 36.8 ps at tt and 64.4 ps at ss, so a guess from tt is half the answer, and a
+       bracket doubled twice never holds it.
+     - high
+     - A bracketed secant (Illinois) on the measured push-out (ugrafit/search.py): the bracket grows from
+       2 ps or 20% of the guess by four times, a failed capture counts as above the limit, and while the
+       failing end has no delay the secant through the two least passing offsets closes on it; at most 14
+       transients a point, the reference included. A point that does not converge fails its table. A
+       setup or hold guess is carried from its prior by the difference, a pulse width by the ratio.
+     - tests/test_search.py (a guess of half the answer converges within the cap; a cell that never
+       captures fails; a bracket that needs exactly the cap and one more; a negative hold; a cliff 43 ps
+       below the guess, which halves alone did not reach within the cap).
+   * - P4
+     - signoff's test that a constraint is disturbed 30% short of its value cannot pass at a constraint of
+       zero, where both trials are the same; the kit's tables pass through zero inside the grid.
+     - high
+     - ugrafit:build:constraints: the constraints are built (``make constraints``) and not yet in CI, and
+       signoff has not run on them in CI; the declaration in [models] waits for its result there.
+     - Not run in CI yet.

@@ -490,9 +490,20 @@ def test_pulse_corners_by_hand():
     values = clocked.pulse_values(100e-12, 200e-12, 0.4)
     print("pulse:", values)
     assert values == pytest.approx([0.0, 1.0, 100e-12, 1e-12, 1e-12, 1e-12, 4e-12, 26.0])
-    spans = clocked.dense_spans(clocked.clocked_waves(made_up_spec(), 20.0, 100.0))
     wave = clocked.clocked_waves(made_up_spec(), 20.0, 100.0)
-    assert spans == [(capture.rise_start, capture.fall_start) for capture in wave.captures[1:]]
+    spans = clocked.dense_spans(wave)
+    assert spans == [(capture.rise_start + 0.85 * wave.lower * 1e-12, capture.fall_start) for capture in wave.captures[1:]]
+
+
+def test_breakpoints_start_between_corners_of_the_clock_edge():
+    # A span that starts on a PWL corner of the clock puts two breakpoints a rounding error apart
+    for slew in (1.0, 20.0, 320.0):
+        wave = clocked.clocked_waves(made_up_spec(), slew, 100.0)
+        corners = [time for pulse_times, _ in wave.pulses for time in pulse_times]
+        for reach in (None, 50.0):
+            for start, _ in clocked.dense_spans(wave, reach):
+                nearest = min(abs(start - corner) for corner in corners)
+                assert nearest > 0.01 * wave.lower * 1e-12, (slew, reach, nearest)
 
 
 class UniformRunner(clocked.ClockedRunner):
@@ -519,11 +530,13 @@ def run_both_ways(spec, slew, load):
     return dense, dense_points, plain, len(worker.engine.vector("time"))
 
 
-def test_breakpoints_measure_what_a_uniform_step_measures(spec, tmp_path):
-    # DFFHQNx1 at tt, 320 ps of clock slew into 0.2 fF: the longest run of the grid and the finest output edge, guessed
-    # from a first run there, so that the breakpoints cover the guessed settling alone
+@pytest.mark.parametrize("slew, fewer", [(320.0, 4), (20.0, 2)])
+def test_breakpoints_measure_what_a_uniform_step_measures(spec, tmp_path, slew, fewer):
+    # DFFHQNx1 at tt into 0.2 fF, the finest output edge: at 320 ps of clock slew the longest run of the grid, at 20 ps
+    # a short one whose steps away from the breakpoints are 50 times its step near them; each guessed from a first run
+    # there, so that the breakpoints cover the guessed settling alone
     with clocked.pool(1, tmp_path) as workers:
-        dense, dense_points, plain, plain_points = workers.apply(run_both_ways, (spec, 320.0, 0.2))
+        dense, dense_points, plain, plain_points = workers.apply(run_both_ways, (spec, slew, 0.2))
     print(f"breakpoints: {dense_points} time points, delay {dense.delay}, slew {dense.transition}")
     print(f"uniform step: {plain_points} time points, delay {plain.delay}, slew {plain.transition}")
     assert dense.runs == plain.runs == 1
@@ -532,12 +545,12 @@ def test_breakpoints_measure_what_a_uniform_step_measures(spec, tmp_path):
         assert dense.transition[name] == pytest.approx(plain.transition[name], abs=0.02)
         assert dense.capacitance["CLK"][name] == pytest.approx(plain.capacitance["CLK"][name], rel=0.01)
         assert dense.capacitance["D"][name] == pytest.approx(plain.capacitance["D"][name], rel=0.01)
-    assert dense_points < plain_points / 4
+    assert dense_points < plain_points / fewer
 
 
-@pytest.mark.parametrize("slew, maximum, dense", [(320.0, 1.6, True), (320.0, 1.61, False), (20.0, 0.1, True), (1.0, 0.1, False)])
+@pytest.mark.parametrize("slew, maximum, dense", [(320.0, 5.0, True), (320.0, 5.01, False), (1.0, 0.1, True), (1.0, 5.01, False)])
 def test_breakpoints_only_where_the_rest_of_the_run_steps_four_times_coarser(slew, maximum, dense):
-    # 2% of 320 ps is 6.4 ps, four times 1.6 ps; 2% of 20 ps is 0.4 ps, four times 0.1 ps
+    # The rest of the run steps 20 ps, four times 5 ps
     spec, engine = made_up_spec(), RecordingEngine()
     engine.tran = lambda step, stop, largest: engine.steps.append(largest)
     engine.steps = []
@@ -546,8 +559,8 @@ def test_breakpoints_only_where_the_rest_of_the_run_steps_four_times_coarser(sle
     starts = [float(engine.given(f"@vdense{number}[pulse]").strip("[] ").split()[2]) for number in (1, 2)]
     print(f"{slew} ps, step {maximum} ps: breakpoints from {starts}, largest step {engine.steps}")
     if dense:
-        assert starts == pytest.approx([capture.rise_start for capture in wave.captures[1:]])
-        assert engine.steps == [pytest.approx(0.02 * slew * 1e-12)]
+        assert starts == pytest.approx([capture.rise_start + 0.85 * wave.lower * 1e-12 for capture in wave.captures[1:]])
+        assert engine.steps == [pytest.approx(20e-12)]
     else:
         assert all(start > wave.stop for start in starts)
         assert engine.steps == [pytest.approx(maximum * 1e-12)]
@@ -561,11 +574,11 @@ def test_breakpoints_cover_the_guessed_settling_from_the_clock_crossing():
     shape = edge.load_edge()
     assert wave.lower == pytest.approx(shape.time_at(0.1) * shape.scale(320.0, 10, 90)) and wave.lower < wave.middle
     for capture, (start, end) in zip(wave.captures[1:], clocked.dense_spans(wave, 130.0)):
-        assert start == pytest.approx(capture.rise_start + wave.lower * 1e-12)
+        assert start == pytest.approx(capture.rise_start + 0.85 * wave.lower * 1e-12)
         assert end == pytest.approx(capture.rise_start + (wave.middle + 130) * 1e-12)
     for capture, (start, end) in zip(wave.captures[1:], clocked.dense_spans(wave, 5000.0)):
         assert end == pytest.approx(capture.fall_start)
-    assert clocked.dense_spans(wave) == [(capture.rise_start, capture.fall_start) for capture in wave.captures[1:]]
+    assert clocked.dense_spans(wave) == [(capture.rise_start + 0.85 * wave.lower * 1e-12, capture.fall_start) for capture in wave.captures[1:]]
     print(f"clock 50% crossing {wave.middle:.2f} ps into the edge")
     assert 0 < wave.middle < wave.span
 
@@ -582,3 +595,31 @@ def test_run_made_again_for_its_step_covers_the_whole_window():
     runner.run(made_up_spec(), 20.0, 2.0, clocked.Guess(200.0, 10.0))
     print("reaches:", reaches)
     assert reaches == [pytest.approx(13.0), None]
+
+
+def test_stalled_run_is_made_again_with_the_pulses_moved():
+    # The first transient stalls; the second takes pulses whose start lies 0.37 of a gap later
+    spec, engine = made_up_spec(), RecordingEngine()
+    calls = []
+
+    def tran(step, stop, largest):
+        calls.append(engine.given("@vdense1[pulse]"))
+        if len(calls) <= 3:
+            raise clocked.arcrun.SpiceError("doAnalyses: TRAN:  Timestep too small; time = 4.00753e-10")
+    engine.tran = tran
+    wave = clocked.clocked_waves(spec, 20.0, 100.0)
+    recording_runner(engine).transient(spec, 2.0, wave, 0.2)
+    starts = [float(text.strip("[] ").split()[2]) for text in calls]
+    print("pulse starts of each try:", starts)
+    assert len(calls) == 4
+    assert starts[3] - starts[0] == pytest.approx(0.37 * 0.2 / 0.4 * 1e-12, rel=1e-6)
+
+
+def test_run_that_stalls_twice_over_fails():
+    spec, engine = made_up_spec(), RecordingEngine()
+
+    def tran(step, stop, largest):
+        raise clocked.arcrun.SpiceError("doAnalyses: TRAN:  Timestep too small; time = 4.00753e-10")
+    engine.tran = tran
+    with pytest.raises(RunError, match="Timestep too small"):
+        recording_runner(engine).transient(spec, 2.0, clocked.clocked_waves(spec, 20.0, 100.0), 0.2)

@@ -179,3 +179,76 @@ def test_clocked_view_takes_each_pins_charge_at_the_pin_point(prepared):
     assert np.asarray(timing.tables["cell_fall"]).shape == (len(INDEX_1), len(INDEX_2))
     assert np.all(np.asarray(timing.tables["cell_fall"]) == 62.0) and np.all(np.asarray(timing.tables["cell_rise"]) == 60.0)
     assert view.outputs[0].function == "IQN" and view.outputs[0].max_capacitance == INDEX_2[-1]
+
+
+# Constraint groups
+
+SLEWS = [5.0, 20.0, 80.0, 320.0]
+
+
+def constraint_table(offset, data_gain, clock_gain):
+    data = np.array(SLEWS)[:, None]
+    clock = np.array(SLEWS)[None, :]
+    return (offset + data_gain * data + clock_gain * clock).tolist()
+
+
+def with_constraints(view=None, **changes):
+    view = view or made_up_view()
+    setup_group = liberty.ConstraintGroup("CLK", "setup_rising", {"rise_constraint": constraint_table(10.0, 0.09, -0.04),
+                                                                   "fall_constraint": constraint_table(3.0, 0.11, -0.12)}, SLEWS, SLEWS)
+    hold_group = liberty.ConstraintGroup("CLK", "hold_rising", {"rise_constraint": constraint_table(-2.0, -0.05, 0.03),
+                                                                 "fall_constraint": constraint_table(11.0, -0.06, 0.12)}, SLEWS, SLEWS)
+    width = liberty.ConstraintGroup("CLK", "min_pulse_width", {"rise_constraint": [35.0, 36.0, 80.5, 321.0],
+                                                                "fall_constraint": [22.0, 25.6, 80.5, 321.0]}, SLEWS)
+    groups = {"D": [setup_group, hold_group], "CLK": [width]}
+    groups.update(changes)
+    for pin in view.inputs:
+        pin.constraints = groups[pin.name]
+    return view
+
+
+def test_constraint_groups_are_written_in_the_kits_variable_order():
+    text = liberty.write_library(header(), with_constraints())
+    print(text[:text.index("  cell (")])
+    assert re.search(r"lu_table_template \(constraint_template_4x4_\w+\) \{\s+variable_1 : constrained_pin_transition;\s+"
+                     r"variable_2 : related_pin_transition;", text)
+    assert re.search(r"lu_table_template \(mpw_constraint_template_4_\w+\) \{\s+variable_1 : constrained_pin_transition;\s+index_1", text)
+    data_pin = text[text.index("pin (D)"):text.index("pin (QN)")]
+    assert 'timing_type : setup_rising;' in data_pin and 'timing_type : hold_rising;' in data_pin
+    assert '"10.25, 9.65, 7.25, -2.35"' in data_pin  # setup rise at 5 ps of data slew, by hand: 10 + 0.45 - 0.04 * clock slew
+    clock_pin = text[text.index("pin (CLK)"):text.index("pin (D)")]
+    assert "timing_type : min_pulse_width;" in clock_pin and '"35, 36, 80.5, 321"' in clock_pin
+
+
+@pytest.mark.parametrize("pin, group, match", [
+    ("D", liberty.ConstraintGroup("D", "setup_rising", {"rise_constraint": constraint_table(1, 0, 0), "fall_constraint": constraint_table(1, 0, 0)},
+                                  SLEWS, SLEWS), "related_pin is not a clock pin"),
+    ("D", liberty.ConstraintGroup("CLK", "setup_falling", {"rise_constraint": constraint_table(1, 0, 0), "fall_constraint": constraint_table(1, 0, 0)},
+                                  SLEWS, SLEWS), "timing_type is not one of"),
+    ("D", liberty.ConstraintGroup("CLK", "setup_rising", {"rise_constraint": constraint_table(1, 0, 0)}, SLEWS, SLEWS), r"tables missing \['fall_constraint'\]"),
+    ("D", liberty.ConstraintGroup("CLK", "hold_rising", {"rise_constraint": [1, 2, 3, 4], "fall_constraint": [1, 2, 3, 4]}, SLEWS), "take two indices"),
+    ("D", liberty.ConstraintGroup("CLK", "min_pulse_width", {"rise_constraint": [1, 2, 3, 4], "fall_constraint": [1, 2, 3, 4]}, SLEWS),
+     "stands on its own clock pin"),
+    ("D", liberty.ConstraintGroup("CLK", "setup_rising", {"rise_constraint": constraint_table(1, 0, 0)[:3], "fall_constraint": constraint_table(1, 0, 0)},
+                                  SLEWS, SLEWS), r"shape \(3, 4\), not \(4, 4\)"),
+    ("D", liberty.ConstraintGroup("CLK", "setup_rising", {"rise_constraint": [[float("nan")] * 4] * 4, "fall_constraint": constraint_table(1, 0, 0)},
+                                  SLEWS, SLEWS), "not all finite"),
+])
+def test_garbled_constraint_groups_are_refused(pin, group, match):
+    with pytest.raises(ValueError, match=match):
+        liberty.write_library(header(), with_constraints(**{pin: [group]}))
+
+
+def test_written_constraints_read_in_opensta_and_yosys(tmp_path):
+    path = tmp_path / f"{CELL}.lib"
+    liberty.write_file(path, header(), with_constraints())
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell ugrafit_made_up_dff_tt/{CELL}\n")
+    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    print(output)
+    assert result.returncode == 0 and complaints(output) == [], output
+    assert re.search(r"CLK -> D\s+setup\s+\^ -> \^\s+\^ -> v", output) and re.search(r"CLK -> D\s+hold\s+\^ -> \^\s+\^ -> v", output), output
+    assert re.search(r"CLK -> CLK\s+width\s+\^ -> v\s+v -> \^", output), output
+    result = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    assert result.returncode == 0 and complaints(result.stdout + result.stderr) == [], result.stdout + result.stderr

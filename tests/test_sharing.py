@@ -134,12 +134,12 @@ def test_mapped_design_and_checks_lie_on_the_base_design():
     assert checks and set(checks) <= base and not set(checks) & set(mapped)
 
     # A map from another cell takes 3 slews by 3 loads and its own checks
-    across = sharing.points(INDEX_1, INDEX_2, across=True)
-    across_checks = sharing.check_points(INDEX_1, INDEX_2, across=True)
+    across = sharing.points(INDEX_1, INDEX_2, wide=True)
+    across_checks = sharing.check_points(INDEX_1, INDEX_2, wide=True)
     print("across cells:", across, across_checks)
     assert len(across) == 9 and set(mapped) <= set(across) <= base
     assert across_checks and not set(across_checks) & set(across)
-    assert sharing.size() == (2, 3, 2) and sharing.size(across=True) == (3, 3, 1)
+    assert sharing.size() == (2, 3, 2) and sharing.size(wide=True) == (3, 3, 1)
 
 
 # Mapped fit

@@ -235,3 +235,60 @@ def test_flip_flop_zero_delay_is_written():
     path = [line.strip() for line in text.splitlines() if "=>" in line]
     print("zero middle delays written as", path)
     assert path == ["(posedge CLK => (QN -: D)) = (0.0000, 0.0000);"]
+
+
+# Timing checks
+
+def with_constraints(view, setup=((9.0, 8.0, 7.0), (6.5, 5.5, 4.5), (1.0, 2.0, 3.0)), fall_setup_shift=-3.0, hold_shift=(-20.0, -7.0),
+                     widths=((35.0, 36.0, 80.5), (22.0, 25.6, 80.5))):
+    """Constraint groups on the made-up view: every table differs at its middle entry between rise and fall."""
+    setup_rise = [list(row) for row in setup]
+    setup_fall = [[value + fall_setup_shift for value in row] for row in setup]
+    hold_rise = [[value + hold_shift[0] for value in row] for row in setup]
+    hold_fall = [[value + hold_shift[1] for value in row] for row in setup]
+    slews = [5.0, 20.0, 80.0]
+    view.inputs[1].constraints = [
+        liberty.ConstraintGroup("CLK", "setup_rising", {"rise_constraint": setup_rise, "fall_constraint": setup_fall}, slews, slews),
+        liberty.ConstraintGroup("CLK", "hold_rising", {"rise_constraint": hold_rise, "fall_constraint": hold_fall}, slews, slews)]
+    view.inputs[0].constraints = [liberty.ConstraintGroup("CLK", "min_pulse_width", {"rise_constraint": list(widths[0]),
+                                                                                      "fall_constraint": list(widths[1])}, slews)]
+    return view
+
+
+@pytest.mark.parametrize("shift, hold_shift, setup_value, hold_value", [(-3.0, (-20.0, -7.0), 5.5, -1.5), (3.0, (-7.0, -20.0), 8.5, -1.5)])
+def test_timing_checks_take_the_greater_middle_entry(tmp_path, shift, hold_shift, setup_value, hold_value):
+    # Middle entries by hand: setup rise 5.5, fall 5.5 + shift; hold 5.5 - 20 and 5.5 - 7; the greater of each pair
+    view = with_constraints(flip_flop_view(), fall_setup_shift=shift, hold_shift=hold_shift)
+    text = flip_flop_text("DFFHQNx1_ASAP7_75t_R", "QN = IQN", view)
+    print(text)
+    assert f"    $setuphold(posedge CLK, D, {setup_value:.4f}, {hold_value:.4f}, notifier);" in text.splitlines()
+    assert "    $width(posedge CLK, 36.0000, 0, notifier);" in text.splitlines()
+    assert "    $width(negedge CLK, 25.6000, 0, notifier);" in text.splitlines()
+
+
+def test_timing_checks_compile_in_icarus_with_its_one_warning(tmp_path):
+    text = flip_flop_text("DFFHQNx1_ASAP7_75t_R", "QN = IQN", with_constraints(flip_flop_view()))
+    (tmp_path / "model.v").write_text(text)
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        pytest.fail("iverilog is not on PATH, and this test needs it")
+    compiled = subprocess.run([iverilog, "-g2012", "-gspecify", "-o", str(tmp_path / "sim"), str(tmp_path / "model.v")],
+                              capture_output=True, text=True)
+    output = compiled.stdout + compiled.stderr
+    print(output)
+    assert compiled.returncode == 0, output
+    lines = [line for line in output.splitlines() if line.strip()]
+    assert lines and all("Timing checks are not supported" in line for line in lines), output
+
+
+@pytest.mark.parametrize("edit, message", [
+    ("no hold", r"has constraints but not \['hold_rising'\]"),
+    ("zero width", "pulse widths 0 and 25.6 ps are not both positive"),
+])
+def test_garbled_timing_checks_fail(edit, message):
+    view = with_constraints(flip_flop_view(), widths=((35.0, 0.0, 80.5), (22.0, 25.6, 80.5)) if edit == "zero width" else
+                            ((35.0, 36.0, 80.5), (22.0, 25.6, 80.5)))
+    if edit == "no hold":
+        view.inputs[1].constraints = view.inputs[1].constraints[:1]
+    with pytest.raises(ConfigError, match=message):
+        flip_flop_text("DFFHQNx1_ASAP7_75t_R", "QN = IQN", view)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import clocked, edge, liberty, load_falls, logic, model, predict, sharing as shared_fits, tables, verilog
+from . import clocked, constraint, edge, liberty, load_falls, logic, model, predict, sharing as shared_fits, tables, verilog
 from .setup import base_indices
 from .errors import FitError, TableError
 from .spice import arcrun
@@ -66,8 +66,12 @@ def fit_arc(spec, sharing, index_1, index_2, prior=None, guide=None):
     try:
         prior_fits = load_fits(prior) if prior else None
         simulate = Simulator(spec, guide["points"] if guide else ())
-        across = shared_fits.across_cells(spec.key, prior["key"] if prior else None)
-        fits, used, count, interior, mapped = shared_fits.refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate, across)
+        # A clock-to-output arc maps its prior on the design of a map across cells. Replayed on the runs of DFFHQNx1 at
+        # three corners (R and SL, a probe not kept), the map of ss on tt missed its checks by up to 0.82 B on 2 slews by
+        # 3 loads, since the flip-flop's delay grows along the clock slew in a shape that changes with the corner, and
+        # came within 0.13 B at ss and 0.33 B at ff on 3 by 3
+        wide = shared_fits.across_cells(spec.key, prior["key"] if prior else None) or isinstance(spec, clocked.ClockedSpec)
+        fits, used, count, interior, mapped = shared_fits.refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate, wide)
         record["fits"] = {f"{kind}_{edge}": fit.to_json() for (kind, edge), fit in fits.items()}
         record["points"] = used
         record["interior"] = interior
@@ -382,6 +386,111 @@ def floor_problems(figures):
     return problems
 
 
+# Constraints of the flip-flops
+
+
+def constraint_jobs(cells):
+    """The constraint tables of each flip-flop with its view: (setup, kind, edge, TableJob without prior or guide)."""
+    jobs = []
+    for setup, groups, view in cells:
+        if setup.cell.state is None:
+            continue
+        (group,) = groups
+        (spec,) = group.specs
+        load = float(view.index_2[0])
+        (timing,) = view.outputs[0].timing
+        delays = tuple((float(slew), min(float(np.asarray(timing.tables["cell_rise"])[i][0]), float(np.asarray(timing.tables["cell_fall"])[i][0])))
+                       for i, slew in enumerate(view.index_1))
+        window = clocked.generous(load)[0]
+        for kind in constraint.KINDS:
+            for side in constraint.EDGES:
+                index_2 = None if kind == "width" else tuple(view.index_1)
+                jobs.append((setup, constraint.TableJob(spec, kind, side, tuple(view.index_1), index_2, load, delays, window)))
+    return jobs
+
+
+def constraint_source(key, keys, flavours=(("L", "R"), ("SL", "R"))):
+    """(prior, guide) of a constraint table. Keys read CELL/CORNER/TYPE/TABLE. A table maps the same table at tt of its
+    kin (the kin table: DFFHQNx2 maps DFFHQNx1) or of its own cell in its flavour; a table with no prior that way in L
+    or SL guesses its points from R."""
+    cell, corner, rest = key.split("/", 2)
+    kind, flavour = shared_fits.kind_and_flavour(cell)
+    kin = {mine: other for mine, other, _ in shared_fits.KIN}
+    first = f"{kin.get(kind, kind)}{cell[len(kind):]}/tt/{rest}"
+    if first != key and first in keys:
+        return first, None
+    if flavour in dict(flavours):
+        same = f"{cell[:-len(flavour)]}{dict(flavours)[flavour]}/{corner}/{rest}"
+        if same in keys:
+            return None, same
+    return None, None
+
+
+def constraint_waves(pool, jobs, log):
+    """Solve every table, each once the table that it maps or that guides it has been solved; records by key."""
+    keys = [job.key for _, job in jobs]
+    sources = {key: constraint_source(key, keys) for key in keys}
+    by_key = {job.key: job for _, job in jobs}
+    records, waiting = {}, list(keys)
+    while waiting:
+        ready = [key for key in waiting if all(other is None or other in records for other in sources[key])]
+        if not ready:
+            raise FitError(f"no constraint table of {', '.join(waiting)} can start, since each waits for another")
+        wave = []
+        for key in ready:
+            prior, guide = (records.get(other) if other else None for other in sources[key])
+            usable = [entry if entry and not entry["failure"] else None for entry in (prior, guide)]
+            wave.append(dataclasses.replace(by_key[key], prior=usable[0], guide=usable[1]))
+        for record in pool.imap(constraint.solve_table, wave):
+            records[record["key"]] = record
+            how = f"mapped from {record['prior']}" if record["mapped"] else "own design"
+            log(f"constraint {len(records)}/{len(keys)} {record['key']}: {len(record['points'])} points, {record['fit_transients']} transients, "
+                f"{how}, held out {len(record['heldout'])} points in {record['heldout_transients']} transients"
+                + (f", FAILED: {record['failure']}" if record["failure"] else ""))
+        waiting = [key for key in waiting if key not in records]
+    return records
+
+
+def constraint_rows(record, grid):
+    """Held-out rows of one table: its solved value against the written table's and the model's, in units of the bound."""
+    rows = []
+    table = constraint.table_of(record)
+    for point, value in record["heldout"]:
+        if record["kind"] == "width":
+            written = float(np.interp(point[0], record["index_1"], grid))
+        else:
+            written = tables.interpolate(record["index_1"], record["index_2"], grid, *point)
+        model_value = float(np.ravel(table(*point))[0])
+        rows.append({"cell": record["cell"], "corner": record["corner"], "table": record["key"].split("/", 2)[2],
+                     "data_slew_ps": point[0] if record["kind"] != "width" else "", "clock_slew_ps": point[-1], "solved_ps": value,
+                     "table_ps": written, "model_ps": model_value, "table_b": abs(written - value) / float(model.allowed(value)),
+                     "model_b": abs(model_value - value) / float(model.allowed(value))})
+    return rows
+
+
+def constraint_groups(records, clock, data):
+    """The written tables of one flip-flop: ConstraintGroups of its data pin and its clock pin, and each table's grid."""
+    grids, groups = {}, {data: [], clock: []}
+    for kind in constraint.KINDS:
+        tables_of = {}
+        for side in constraint.EDGES:
+            record = records[kind, side]
+            table = constraint.table_of(record)
+            if kind == "width":
+                grid = np.asarray(table(np.asarray(record["index_1"], float)), float)
+            else:
+                d, c = np.meshgrid(record["index_1"], record["index_2"], indexing="ij")
+                grid = np.asarray(table(d, c), float)
+            grid = np.round(grid, 4)
+            grids[kind, side] = grid
+            tables_of[constraint.TABLES[side]] = grid.tolist()
+        first = records[kind, constraint.EDGES[0]]
+        pin = clock if kind == "width" else data
+        groups[pin].append(liberty.ConstraintGroup(clock, constraint.TIMING_TYPES[kind], tables_of, list(first["index_1"]),
+                                                   None if first["index_2"] is None else list(first["index_2"])))
+    return groups, grids
+
+
 # Driver
 
 def fit_waves(pool, setups, sharing, log):
@@ -411,11 +520,12 @@ def fit_waves(pool, setups, sharing, log):
     return [records[key] for key in keys]
 
 
-def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=None):
+def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=None, constraints=False):
     out = Path(out)
-    outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": [], "floors": {}, "load_falls": []}
+    outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": [], "floors": {}, "load_falls": [], "constraint_runs": [],
+               "constraint_heldout": []}
     views = []
-    with arcrun.pool(workers, work or out / "work", clocked._start) as pool:
+    with arcrun.pool(workers, work or out / "work", constraint._start) as pool:
         specs = [spec for setup in setups for spec in setup.specs]
         log(f"fitting {len(specs)} arc and side-state pairs on {workers} workers")
         records = fit_waves(pool, setups, sharing, log)
@@ -471,6 +581,12 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
                 made[name] = cell_view(setup, groups, by_cell[name], index_1, index_2, own)
                 cells.append((setup, groups, made[name]))
         falls, fall_runs = load_falls.check(cells, lambda jobs: pool.imap(direct_one, jobs), known, log)
+
+        # Solve the constraint tables of the flip-flops
+        table_jobs = constraint_jobs(cells) if constraints else []
+        if table_jobs:
+            log(f"constraint tables: {len(table_jobs)}")
+        constraint_records = constraint_waves(pool, table_jobs, log) if table_jobs else {}
     heldout = {entry["key"]: entry for entry in direct}
 
     # judge and write
@@ -505,6 +621,32 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
         if falls[name][1]:
             outcome["absent"].append((setup, falls[name][1]))
             continue
+        if setup.cell.state is not None and constraints:
+            mine = {(record["kind"], record["edge"]): record for record in constraint_records.values()
+                    if (record["cell"], record["corner"]) == name}
+            outcome["constraint_runs"] += [{"cell": record["cell"], "corner": record["corner"], "key": record["key"], "fit_points": len(record["points"]),
+                                            "fit_transients": record["fit_transients"], "prior": record["prior"],
+                                            "mapped_from": record["prior"] if record["mapped"] else "", "guessed_from": record["guide"],
+                                            "heldout_points": len(record["heldout"]), "heldout_transients": record["heldout_transients"],
+                                            "load_fall_transients": 0, "check_b": record["check_b"], "largest_transients": record["largest_transients"],
+                                            "failure": record["failure"]}
+                                           for record in mine.values()]
+            failed = [record for record in mine.values() if record["failure"]]
+            if failed:
+                outcome["absent"].append((setup, f"constraint {failed[0]['key']} failed: {failed[0]['failure']}"))
+                continue
+            (spec,) = setup.specs
+            groups_of, grids = constraint_groups(mine, spec.clock, spec.data)
+            constraint_heldout = [row for key, record in mine.items() for row in constraint_rows(record, grids[key])]
+            outcome["constraint_heldout"] += constraint_heldout
+            worst_row = max(constraint_heldout, key=lambda row: row["table_b"])
+            log(f"constraints held out {setup.cell.name} {setup.corner.name}: worst {worst_row['table_b']:.3f} B ({worst_row['table']})")
+            if worst_row["table_b"] > LIMIT_B:
+                outcome["absent"].append((setup, f"held-out constraint error {worst_row['table_b']:.2f} B at {worst_row['table']} "
+                                                 f"({worst_row['data_slew_ps']} ps, {worst_row['clock_slew_ps']:g} ps)"))
+                continue
+            for pin in view.inputs:
+                pin.constraints = groups_of[pin.name]
         path = out / "lib" / setup.corner.name / f"{setup.cell.name}.lib"
         try:
             liberty.write_file(path, library_header(setup, comment), view)
@@ -517,6 +659,10 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
                   "arcs": [{"key": record["key"], "interior_b": record["interior"], "mapped_from": record["prior"] if record["mapped"] else "",
                             "fit_points": record["points"], "fits": record["fits"]}
                            for record in mine]}
+        if setup.cell.state is not None and constraints:
+            models["constraints"] = [{"key": record["key"], "check_b": record["check_b"], "mapped_from": record["prior"] if record["mapped"] else "",
+                                      "fit_points": record["points"], "heldout_points": record["heldout"]}
+                                     for record in constraint_records.values() if (record["cell"], record["corner"]) == name]
         model_path = out / "models" / setup.corner.name / f"{setup.cell.name}.json"
         model_path.parent.mkdir(parents=True, exist_ok=True)
         model_path.write_text(json.dumps(models, indent=1))

@@ -69,7 +69,7 @@ def command_characterize(args):
         from . import direct
         outcome = direct.characterize(setups, args.jobs, stage, indices=args.indices, log=log, work=work)
     else:
-        outcome = characterize.characterize(setups, args.jobs, stage, seed=args.seed, log=log, work=work)
+        outcome = characterize.characterize(setups, args.jobs, stage, seed=args.seed, log=log, work=work, constraints=args.constraints)
     report.write(outcome, stage, argv=sys.argv, seed=args.seed, direct=args.direct, indices=args.indices, final=args.out)
     if outcome["absent"]:
         for item, reason in outcome["absent"]:
@@ -151,6 +151,7 @@ def main(argv=None):
     characterize.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     characterize.add_argument("--out", help="output folder (default build, or build/direct with --direct)")
     characterize.add_argument("--direct", action="store_true", help="simulate every grid point and write the tables from those runs")
+    characterize.add_argument("--constraints", action="store_true", help="solve and write the setup, hold and pulse width of the flip-flops")
     characterize.add_argument("--indices", help="with --direct, take each cell's indices from the models of this compact build "
                                                 "in place of the kit grid")
     characterize.set_defaults(run=command_characterize)

@@ -17,10 +17,22 @@ SETUP_SLEWS = 10
 SETUP_PS = 50.0
 # Clock slew of the capture that sets the state, the first point of the slew index
 FIRST_SLEW = 1.0
+# Pulse sources of the deck whose corners are breakpoints, and where their spans start: this share of the way from the
+# start of a measured clock edge to its lower slew threshold, which the library edge holds between two of its corners
+DENSE_SOURCES = 2
+DENSE_START = 0.85
+# Shares of the pulses' gap by which a run that stalls on a breakpoint is made again
+BREAKPOINT_SHIFTS = (0.0, 0.37)
 # ngspice drops what follows the 1024th character of a command, which the read-back would find later
 COMMAND_LIMIT = 1024
 # Data at the state-setting capture, then at the two measured captures
 DATA = (0, 1, 0)
+# ps, the largest time step away from the breakpoints near the output edges. Each input edge is a PWL of corners that
+# ngspice takes as breakpoints, which hold the steps through it. On DFFHQNx1_ASAP7_75t_R at tt, at seven points from
+# 1 to 320 ps and 0.2 to 46.08 fF, 20 ps moved the delays by at most 0.046 ps, the slews by 0.062 ps and the pin
+# capacitances by 0.15% from runs at a quarter of the guessed step throughout, as 2% of the clock slew did, and took
+# 2383 time points against 3446 at 1 ps and 0.2 fF and 2615 against 6417 at 20 ps and 0.2 fF (a probe, not kept)
+IDLE_STEP = 20.0
 
 
 class NeverSwitched(RunError):
@@ -211,19 +223,21 @@ def clocked_waves(spec, slew, window, shape=None):
 
 def dense_spans(wave, reach=None):
     """(start, end) in s of each measured capture's span from the clock rise to the clock fall, or, given the reach
-    in ps of the output's settling after the clock's 50% crossing, from the clock's lower slew threshold to the end
-    of that reach.
+    in ps of the output's settling after the clock's 50% crossing, to the end of that reach. Each span starts
+    DENSE_START of the way from the start of the clock edge to its lower slew threshold.
 
     Before the clock reaches its lower slew threshold the cell's internal clock stages have not moved. Starting the
     breakpoints at the 50% crossing instead moved the delay of DFFHQNx1_ASAP7_75t_R at tt, 320 ps and 0.2 fF, by
-    0.035 ps against a uniform step (tests/test_clocked.py), since the internal stages switch earlier.
+    0.035 ps against a uniform step (tests/test_clocked.py), since the internal stages switch earlier. The library
+    edge has a corner at the start and at the lower threshold, and a breakpoint a rounding error from a PWL corner
+    stops ngspice with "Timestep too small" (a pulse-width trial of DFFHQNx1_ASAP7_75t_R at tt, 3e-18 s apart), so
+    the span starts between two corners.
     """
-    if reach is None:
-        return [(capture.rise_start, capture.fall_start) for capture in wave.captures[1:]]
     spans = []
     for capture in wave.captures[1:]:
-        end = capture.rise_start + (wave.middle + reach) * 1e-12
-        spans.append((capture.rise_start + wave.lower * 1e-12, min(capture.fall_start, end)))
+        start = capture.rise_start + DENSE_START * wave.lower * 1e-12
+        end = capture.fall_start if reach is None else min(capture.fall_start, capture.rise_start + (wave.middle + reach) * 1e-12)
+        spans.append((start, end))
     return spans
 
 
@@ -397,19 +411,32 @@ class ClockedRunner(arcrun.ArcRunner):
             self.engine.command(command)
         self.check_sources(spec, load, wave)
 
-        # Hold the step near each measured output edge with breakpoints, and let the rest take up to 2% of the clock slew.
-        # Where that is not four times the step, the breakpoints cost more time points than they save, and the run
-        # takes the step throughout with the breakpoints past its end.
-        idle = SPACING * wave.slew
+        # Hold the step near each measured output edge with breakpoints, and let the rest take up to IDLE_STEP. Where that
+        # is not four times the step, the breakpoints cost more time points than they save, and the run takes the step
+        # throughout with the breakpoints past its end.
+        idle = IDLE_STEP
         dense = idle >= 4 * maximum
-        spans = dense_spans(wave, self.reach) if dense else [(2 * wave.stop, 2 * wave.stop)] * (len(wave.captures) - 1)
-        for number, (start, end) in enumerate(spans, 1):
-            wanted = pulse_values(start, end, maximum)
-            self.engine.command(f"alter @vdense{number}[pulse] = [ {' '.join(f'{value:.9g}' for value in wanted)} ]")
-            got = self.engine.values(f"@vdense{number}[pulse]")
-            if len(got) != len(wanted) or not np.allclose(got, wanted, rtol=1e-6, atol=1e-18):
-                raise RunError(f"vdense{number} read back as {got}, not {wanted}")
-        self.tran_tries(spec, wave.stop, idle if dense else maximum)
+        spans = dense_spans(wave, self.reach) if dense else []
+        if len(spans) > DENSE_SOURCES:
+            raise RunError(f"{spec.key}: {len(spans)} measured captures, and the deck has {DENSE_SOURCES} breakpoint sources")
+        spans += [(2 * wave.stop, 2 * wave.stop)] * (DENSE_SOURCES - len(spans))
+
+        # A pulse corner a rounding error from a PWL corner of an input stops ngspice with "Timestep too small" whatever
+        # the step (a setup trial of DFFHQNx1_ASAP7_75t_R at tt, 6e-18 s apart), so such a run is made again with the
+        # pulses moved by a share of their gap
+        for shift in BREAKPOINT_SHIFTS:
+            for number, (start, end) in enumerate(spans, 1):
+                wanted = pulse_values(start + shift * maximum / 0.4 * 1e-12, end, maximum)
+                self.engine.command(f"alter @vdense{number}[pulse] = [ {' '.join(f'{value:.9g}' for value in wanted)} ]")
+                got = self.engine.values(f"@vdense{number}[pulse]")
+                if len(got) != len(wanted) or not np.allclose(got, wanted, rtol=1e-6, atol=1e-18):
+                    raise RunError(f"vdense{number} read back as {got}, not {wanted}")
+            try:
+                self.tran_tries(spec, wave.stop, idle if dense else maximum)
+                return
+            except RunError as error:
+                if "Timestep too small" not in str(error) or not dense or shift == BREAKPOINT_SHIFTS[-1]:
+                    raise
 
     def check_sources(self, spec, load, wave):
         got = self.engine.value("@cload[capacitance]")

@@ -3,7 +3,7 @@
 import hashlib
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +11,10 @@ import numpy as np
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 TIMING_TYPES = ("combinational", "rising_edge")
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+# Constraints on an input pin, against a rising clock edge: setup and hold of a data pin in two dimensions (the pin's
+# own slew, then the clock's), and the pulse width of a clock pin in one (its own slew)
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "min_pulse_width")
+CONSTRAINT_NAMES = ("rise_constraint", "fall_constraint")
 THRESHOLD_KEYS = (
     "input_threshold_pct_rise",
     "input_threshold_pct_fall",
@@ -42,11 +46,21 @@ class TimingGroup:
 
 
 @dataclass
+class ConstraintGroup:
+    related_pin: str
+    timing_type: str
+    tables: dict  # rise_constraint, fall_constraint -> [pin slew][clock slew] in ps, or [pin slew] for min_pulse_width
+    index_1: list  # ps, the constrained pin's slew
+    index_2: list | None = None  # ps, the related pin's slew; None for min_pulse_width
+
+
+@dataclass
 class InputPin:
     name: str
     rise_capacitance: float  # fF
     fall_capacitance: float  # fF
     clock: bool = False
+    constraints: list = field(default_factory=list)
 
 
 @dataclass
@@ -105,6 +119,15 @@ def template_name(index_1, index_2):
     """A template's name from its indices, so that equal indices share a name in any library."""
     digest = hashlib.sha256(f"{format_list(index_1)};{format_list(index_2)}".encode()).hexdigest()[:8]
     return f"delay_template_{len(index_1)}x{len(index_2)}_{digest}"
+
+
+def constraint_template_name(index_1, index_2=None):
+    """A constraint template's name from its indices, as template_name does for delays."""
+    if index_2 is None:
+        digest = hashlib.sha256(f"{format_list(index_1)}".encode()).hexdigest()[:8]
+        return f"mpw_constraint_template_{len(index_1)}_{digest}"
+    digest = hashlib.sha256(f"{format_list(index_1)};{format_list(index_2)}".encode()).hexdigest()[:8]
+    return f"constraint_template_{len(index_1)}x{len(index_2)}_{digest}"
 
 
 def operating_conditions_name(vdd, temperature):
@@ -247,6 +270,38 @@ def check_group(group, cell, output, input_names, indices):
     return indices, tables
 
 
+def check_constraint(group, cell, pin, clocks):
+    where = f"cell {cell.name} pin {pin.name} {group.timing_type} from {group.related_pin!r}"
+    if group.timing_type not in CONSTRAINT_TYPES:
+        raise ValueError(f"{where}: timing_type is not one of {CONSTRAINT_TYPES}")
+    if group.related_pin not in clocks:
+        raise ValueError(f"{where}: related_pin is not a clock pin of the cell")
+    if group.timing_type == "min_pulse_width":
+        if group.related_pin != pin.name:
+            raise ValueError(f"{where}: a pulse width stands on its own clock pin")
+        if group.index_2 is not None:
+            raise ValueError(f"{where}: a pulse width takes one index")
+    else:
+        if pin.clock:
+            raise ValueError(f"{where}: setup and hold stand on a data pin")
+        if group.index_2 is None:
+            raise ValueError(f"{where}: setup and hold take two indices")
+    indices = (check_index(group.index_1, f"{where} index_1"),) + ((check_index(group.index_2, f"{where} index_2"),) if group.index_2 is not None else ())
+    names = set(group.tables)
+    if names != set(CONSTRAINT_NAMES):
+        raise ValueError(f"{where}: tables missing {sorted(set(CONSTRAINT_NAMES) - names)}, unknown {sorted(names - set(CONSTRAINT_NAMES))}")
+    shape = tuple(index.size for index in indices)
+    tables = {}
+    for name in CONSTRAINT_NAMES:
+        table = as_array(group.tables[name], f"{where} {name}")
+        if table.shape != shape:
+            raise ValueError(f"{where} {name}: shape {table.shape}, not {shape}")
+        if not np.all(np.isfinite(table)):
+            raise ValueError(f"{where} {name}: values are not all finite numbers")
+        tables[name] = table
+    return indices, tables
+
+
 def check_cell(cell):
     check_identifier(cell.name, "cell name")
     check_number(cell.area, f"cell {cell.name} area", above=0)
@@ -279,9 +334,15 @@ def check_cell(cell):
     if any(pin.clock for pin in cell.inputs) and cell.ff is None:
         raise ValueError(f"cell {cell.name} has a clock pin and no ff group")
 
+    clocks = {pin.name for pin in cell.inputs if pin.clock}
     for pin in cell.inputs:
         check_number(pin.rise_capacitance, f"cell {cell.name} pin {pin.name} rise_capacitance", above=0)
         check_number(pin.fall_capacitance, f"cell {cell.name} pin {pin.name} fall_capacitance", above=0)
+        kinds = [group.timing_type for group in pin.constraints]
+        if len(set(kinds)) != len(kinds):
+            raise ValueError(f"cell {cell.name} pin {pin.name} repeats a constraint of {kinds}")
+        for group in pin.constraints:
+            check_constraint(group, cell, pin, clocks)
 
     tables = []
     for output in cell.outputs:
@@ -385,6 +446,32 @@ def write_template(lines, index_1, index_2):
     ]
 
 
+def write_constraint_template(lines, index_1, index_2=None):
+    lines += [f"  lu_table_template ({constraint_template_name(index_1, index_2)}) {{", "    variable_1 : constrained_pin_transition;"]
+    if index_2 is not None:
+        lines.append("    variable_2 : related_pin_transition;")
+    lines.append(f'    index_1 ("{format_list(index_1)}");')
+    if index_2 is not None:
+        lines.append(f'    index_2 ("{format_list(index_2)}");')
+    lines.append("  }")
+
+
+def write_constraint(lines, group):
+    lines += ["      timing () {", f'        related_pin : "{group.related_pin}";', f"        timing_type : {group.timing_type};"]
+    for name in CONSTRAINT_NAMES:
+        table = np.asarray(group.tables[name], float)
+        lines += [f"        {name} ({constraint_template_name(group.index_1, group.index_2)}) {{",
+                  f'          index_1 ("{format_list(group.index_1)}");']
+        if group.index_2 is not None:
+            lines.append(f'          index_2 ("{format_list(group.index_2)}");')
+        rows = [f'"{format_list(row)}"' for row in (table if table.ndim == 2 else [table])]
+        lines.append("          values ( \\")
+        for i, row in enumerate(rows):
+            lines.append(f"            {row}{', ' if i < len(rows) - 1 else ' '}\\")
+        lines += ["          );", "        }"]
+    lines.append("      }")
+
+
 def write_table(lines, name, table, index_1, index_2):
     rows = [f'"{format_list(row)}"' for row in table]
     lines += [
@@ -426,8 +513,10 @@ def write_cell(lines, cell, tables, max_transition):
             f"      capacitance : {format_number(mean)};",
             f"      rise_capacitance : {format_number(pin.rise_capacitance)};",
             f"      fall_capacitance : {format_number(pin.fall_capacitance)};",
-            "    }",
         ]
+        for group in pin.constraints:
+            write_constraint(lines, group)
+        lines.append("    }")
 
     # Write output pins and their arcs
     for output, output_tables in zip(cell.outputs, tables):
@@ -497,6 +586,13 @@ def write_library(header: LibraryHeader, cells) -> str:
                                               for slew in check_index(header.driver_slews, f"library {header.name} driver slews")])
     for index_1, index_2 in templates.values():
         write_template(lines, index_1, index_2)
+    constraint_templates = {}
+    for cell in cells:
+        for pin in cell.inputs:
+            for group in pin.constraints:
+                constraint_templates.setdefault(constraint_template_name(group.index_1, group.index_2), (group.index_1, group.index_2))
+    for index_1, index_2 in constraint_templates.values():
+        write_constraint_template(lines, index_1, index_2)
     for cell, tables, limit in zip(cells, checked, limits):
         write_cell(lines, cell, tables, limit)
     lines.append("}")

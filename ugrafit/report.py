@@ -56,7 +56,13 @@ def write(outcome, out, argv, seed, direct=False, indices=None, final=None):
     folder.mkdir(parents=True, exist_ok=True)
     write_csv(folder / "heldout.csv", outcome["heldout"])
     write_csv(folder / "models.csv", model_rows(outcome))
-    write_csv(folder / "runs.csv", outcome["runs"])
+    # The constraint tables' rows follow the arc pairs' in runs.csv, keyed CELL/CORNER/TYPE/TABLE; their check error,
+    # largest transients a point and failure stand in constraints.csv
+    columns = list(outcome["runs"][0]) if outcome["runs"] else []
+    write_csv(folder / "runs.csv", outcome["runs"] + [{name: row[name] for name in columns} for row in outcome.get("constraint_runs", [])])
+    if outcome.get("constraint_runs"):
+        write_csv(folder / "constraints.csv", outcome["constraint_runs"])
+        write_csv(folder / "constraint_heldout.csv", outcome["constraint_heldout"])
     write_csv(folder / "absent.csv", [{"cell": setup.cell.name, "corner": setup.corner.name, "reason": reason}
                                       for setup, reason in outcome["absent"]])
     floors = floor_rows(outcome)
@@ -92,6 +98,24 @@ def write(outcome, out, argv, seed, direct=False, indices=None, final=None):
     for row in outcome["runs"]:
         lines.append(f"| {row['cell']} | {row['corner']} | {row['key'].split('/', 2)[2]} | {row['fit_points']} | {row['fit_transients']} "
                      f"| {row.get('mapped_from') or ''} | {row['heldout_points']} | {row['heldout_transients']} |")
+    if outcome.get("constraint_runs"):
+        lines += ["", "## Constraints", "",
+                  "Each point is solved by the search on the push-out, one relaxed reference and at most 13 trials. A table maps its "
+                  "prior on 2 by 2 points and one check, else runs 3 by 3 and a check, and 5 by 5 where that check misses by more "
+                  "than half the bound. The held-out error is the written table's against a solved point, in units of B.", "",
+                  "| cell | corner | table | fit points | fit transients | check (B) | mapped from | held-out points | held-out transients | most transients a point | worst held-out (B) |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+        worst = {}
+        for row in outcome["constraint_heldout"]:
+            key = (row["cell"], row["corner"], row["table"])
+            worst[key] = max(worst.get(key, 0.0), row["table_b"])
+        for row in outcome["constraint_runs"]:
+            table = row["key"].split("/", 2)[2]
+            check = "" if row["check_b"] is None else f"{row['check_b']:.3f}"
+            found = worst.get((row["cell"], row["corner"], table))
+            lines.append(f"| {row['cell']} | {row['corner']} | {table} | {row['fit_points']} | {row['fit_transients']} | {check} | "
+                         f"{row['mapped_from']} | {row['heldout_points']} | {row['heldout_transients']} | {row['largest_transients']} | "
+                         f"{'' if found is None else f'{found:.3f}'} |")
     lines += ["", "## Delay models", "", "| cell | corner | arc | state | output edge | d0 (ps) | R (kOhm) | k |", "|---|---|---|---|---|---|---|---|"]
     for row in model_rows(outcome):
         lines.append(f"| {row['cell']} | {row['corner']} | {row['arc']} | {row['state']} | {row['output_edge']} | {row['d0_ps']} | {row['r_kohm']} | {row['k']} |")

@@ -185,23 +185,23 @@ class Sharing:
     flavours: tuple = ()
     kin: tuple = ()
     pins: bool = False
-    across: tuple = ()      # (slews, loads, checks) of a map from another cell, where it differs
+    across: tuple = ()      # (slews, loads, checks) of a wide map (from another cell, or of a clocked arc), where it differs
     guides: tuple = ()      # (flavour, flavour) whose pairs left without a prior guess their runs from the other's pair
 
-    def size(self, across=False):
-        """(slews, loads, checks) of the mapped design, across cells or within one."""
-        return self.across if across and self.across else (self.slews, self.loads, self.checks)
+    def size(self, wide=False):
+        """(slews, loads, checks) of the mapped design, wide or not."""
+        return self.across if wide and self.across else (self.slews, self.loads, self.checks)
 
-    def points(self, index_1, index_2, across=False):
+    def points(self, index_1, index_2, wide=False):
         design = self.base.design
-        count_1, count_2, _ = self.size(across)
+        count_1, count_2, _ = self.size(wide)
         slews = pick(levels(index_1, design.slews, design.slew_shift), count_1)
         loads = pick(levels(index_2, design.loads), count_2)
         return [(s, c) for s in slews for c in loads]
 
-    def check_points(self, index_1, index_2, across=False):
+    def check_points(self, index_1, index_2, wide=False):
         """Base design points between the mapped design's levels, on the diagonal first."""
-        mapped = set(self.points(index_1, index_2, across))
+        mapped = set(self.points(index_1, index_2, wide))
         design = self.base.design
         slews, loads = levels(index_1, design.slews, design.slew_shift), levels(index_2, design.loads)
         inner = [(i, j) for i in range(1, len(slews) - 1) for j in range(1, len(loads) - 1) if (slews[i], loads[j]) not in mapped]
@@ -265,18 +265,19 @@ def across_cells(key, prior):
     return prior is not None and key.split("/")[0] != prior.split("/")[0]
 
 
-def refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate, across=False):
-    """A mapped fit where a prior is given and it passes its interior checks, else the base design's own fit.
+def refine_shared(sharing, prior_fits, domain, index_1, index_2, simulate, wide=False):
+    """A mapped fit where a prior is given and it passes its interior checks, else the base design's own fit. A wide
+    map takes the design of a map across cells.
 
     Returns (fits, results used, runs, interior error, whether the fit is mapped).
     """
     if prior_fits is None:
         return (*refine(sharing.base, domain, index_1, index_2, simulate), False)
-    results = simulate(sharing.points(index_1, index_2, across))
+    results = simulate(sharing.points(index_1, index_2, wide))
     interior = None
     try:
         fits = fit_mapped_figures(prior_fits, domain, results)
-        for point in sharing.check_points(index_1, index_2, across)[:sharing.size(across)[2]]:
+        for point in sharing.check_points(index_1, index_2, wide)[:sharing.size(wide)[2]]:
             (result,) = simulate([point])
             interior = worst_error(fits, result)
             results.append(result)

@@ -12,6 +12,7 @@ from .errors import UgrafitError
 
 CORNERS = ("tt", "ss", "ff")
 FLAVOURS = ("R", "L", "SL")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "min_pulse_width")
 
 
 def flavour_of(cell):
@@ -28,7 +29,8 @@ def rows_of(path):
 def summarise(build):
     build = Path(build)
     heldout = rows_of(build / "reports" / "heldout.csv")
-    runs = rows_of(build / "reports" / "runs.csv")
+    # Arc pairs alone: the constraint tables' rows name a timing type where an arc names its input pin
+    runs = [row for row in rows_of(build / "reports" / "runs.csv") if row["key"].split("/")[2] not in CONSTRAINT_TYPES]
     absent = rows_of(build / "reports" / "absent.csv") if (build / "reports" / "absent.csv").stat().st_size else []
     table = []
     for flavour in FLAVOURS:

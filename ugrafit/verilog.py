@@ -173,8 +173,38 @@ def flip_flop_text(name, function, view):
     lines += ["", f"  always @(posedge {clock.name})", f"    {state} <= {expression_text(next_state)};", ""]
     lines += gates + ["", "  specify"]
     lines.append(f"    (posedge {clock.name} => ({output} {polarity} {data[0]})) = ({rise:.4f}, {fall:.4f});")
+    lines += timing_checks(name, view, clock.name, data[0])
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
+
+
+def middle_constraint(group, name):
+    """The entry of a constraint table at the middle point of its indices, in ps."""
+    table = np.asarray(group.tables[name], float)
+    return float(table[len(group.index_1) // 2, len(group.index_2) // 2] if table.ndim == 2 else table[len(group.index_1) // 2])
+
+
+def timing_checks(name, view, clock, data):
+    """$setuphold of the data pin and $width of the clock's high and low pulses, each at the middle of its tables: the
+    greater of the rise and fall constraints for setup and hold, the high pulse for posedge and the low for negedge."""
+    groups = {group.timing_type: group for pin in view.inputs for group in pin.constraints}
+    if not groups:
+        return []
+    missing = sorted({"setup_rising", "hold_rising", "min_pulse_width"} - set(groups))
+    if missing:
+        raise ConfigError(f"cell {name}: flip-flop view has constraints but not {missing}")
+    setup = max(middle_constraint(groups["setup_rising"], table) for table in ("rise_constraint", "fall_constraint"))
+    hold = max(middle_constraint(groups["hold_rising"], table) for table in ("rise_constraint", "fall_constraint"))
+    high = middle_constraint(groups["min_pulse_width"], "rise_constraint")
+    low = middle_constraint(groups["min_pulse_width"], "fall_constraint")
+    for what, value in (("$setuphold", setup), ("$setuphold", hold), ("$width", high), ("$width", low)):
+        if not math.isfinite(value):
+            raise ConfigError(f"cell {name}: {what} value {value} is not a number")
+    if high <= 0 or low <= 0:
+        raise ConfigError(f"cell {name}: pulse widths {high:g} and {low:g} ps are not both positive")
+    return [f"    $setuphold(posedge {clock}, {data}, {setup:.4f}, {hold:.4f}, notifier);",
+            f"    $width(posedge {clock}, {high:.4f}, 0, notifier);",
+            f"    $width(negedge {clock}, {low:.4f}, 0, notifier);"]
 
 
 def write_model(path, name, function, view):

@@ -44,7 +44,7 @@ The statement of work names InSpice as one way to drive libngspice. ugra-fit use
 | summary of all of the above | build/reports/characterisation.md |
 | held-out error histograms, model and table, one per corner | build/reports/heldout_CORNER.png |
 | error against the kit's tables, one per corner (`make report`, after signoff) | build/reports/reference_CORNER.png and histograms.md |
-| the flip-flops' Liberty, models, Verilog models and reports (`make flip-flops`) | build/flip-flops/lib, models, verilog and reports, laid out as above |
+| the flip-flops with their setup, hold and pulse width (`make constraints`) | build/constraints/lib, models, verilog and reports, laid out as above, with reports/constraints.csv (every constraint table's runs) and constraint_heldout.csv |
 
 ### Stopped and failed runs
 
@@ -66,7 +66,7 @@ The corner table (corners.toml) is the only place where a corner is defined. It 
 | ss | 7nm_SS.pm | 0.63 | 100 |
 | ff | 7nm_FF.pm | 0.77 | 0 |
 
-The cell catalogue (cells.toml) lists the six cell kinds of the first release (AOI22xp33, OAI21xp5, XOR2xp5, MAJIxp5, NAND3xp33 and INVx8) and five mapping cells (NAND2xp33, NOR2xp33, INVx1, BUFx2 and BUFx3), with their functions and the kit Liberty family that holds their header. Yosys cannot map a design with the six kinds alone, because ABC needs a buffer and a two-input gate. The mapping cells come in pairs (two buffers, two two-input gates, and INVx1 beside INVx8), so that one of them left out at a corner does not stop its flavour's mapping. Each kind comes in the R, L and SL flavours, which makes 33 cells. The catalogue also holds the flip-flops DFFHQNx1 and DFFHQNx2 of phase 2 in the three flavours, which `make flip-flops` characterises apart from the main job (Flip-flops, below). The thresholds, units and index grid of each cell are read from the kit Liberty header of its family, flavour and corner, and a header that lacks one of them, or has another unit, stops the run.
+The cell catalogue (cells.toml) lists the six cell kinds of the first release (AOI22xp33, OAI21xp5, XOR2xp5, MAJIxp5, NAND3xp33 and INVx8) and five mapping cells (NAND2xp33, NOR2xp33, INVx1, BUFx2 and BUFx3), with their functions and the kit Liberty family that holds their header. Yosys cannot map a design with the six kinds alone, because ABC needs a buffer and a two-input gate. The mapping cells come in pairs (two buffers, two two-input gates, and INVx1 beside INVx8), so that one of them left out at a corner does not stop its flavour's mapping. Each kind comes in the R, L and SL flavours, which makes 33 cells. The catalogue also holds the flip-flops DFFHQNx1 and DFFHQNx2 of phase 2 in the three flavours, whose clock to output the main job characterises with the other cells, and whose setup, hold and pulse width `make constraints` adds apart from it (Flip-flops, below). The thresholds, units and index grid of each cell are read from the kit Liberty header of its family, flavour and corner, and a header that lacks one of them, or has another unit, stops the run.
 
 ## Method
 
@@ -139,11 +139,11 @@ The library's input edge is therefore the median of the edges that a gate drives
 
 ### Flip-flops
 
-DFFHQNx1 and DFFHQNx2 stand in the catalogue with their ff group (next_state "!D", clocked_on "CLK", and QN reading the state IQN), and `make flip-flops` characterises their clock-to-output arc in the three flavours at three corners into build/flip-flops. They are not in CELLS, so CI, the design flow and signoff's run in CI leave them out, because their runs take longer than CI's budget allows (below).
+DFFHQNx1 and DFFHQNx2 stand in the catalogue with their ff group (next_state "!D", clocked_on "CLK", and QN reading the state IQN). They are in CELLS, so `make` characterises their clock-to-output arc in the three flavours at three corners with the other cells, the mapping libraries of the design flow hold them, and signoff's run in CI checks them. Their setup, hold and pulse width are not written by `make`, because their searches take longer than CI's budget allows (Setup, hold and pulse width, below).
 
-One run of the clocked deck (ugrafit/spice/decks/clocked.sp) makes three captures. The first sets the state, at the fastest clock edge of the index (1 ps) and with the least margins, and the next two capture a 1 and a 0 at the point's clock slew, so that QN falls and then rises. The data is settled 10 clock slews and 50 ps before each rising clock edge and held as long after it, and it also waits 50 ps after the clock fall, so that its charge is taken with the cell's clock stages at rest. The delay runs from the clock's 50% crossing to QN's. The four figures are fitted with the forms, designs, shared fits and held-out check of a combinational arc, with the clock slew as the input slew. DFFHQNx2 maps DFFHQNx1 of its flavour (the kin table), L maps R, SL guesses its runs from R, and ss and ff map tt. The capacitance of CLK and D is the charge between the slew thresholds of their edges in the measured captures, over the swing between them, at the fit point nearest 20 ps and 2 fF.
+One run of the clocked deck (ugrafit/spice/decks/clocked.sp) makes three captures. The first sets the state, at the fastest clock edge of the index (1 ps) and with the least margins, and the next two capture a 1 and a 0 at the point's clock slew, so that QN falls and then rises. The data is settled 10 clock slews and 50 ps before each rising clock edge and held as long after it, and it also waits 50 ps after the clock fall, so that its charge is taken with the cell's clock stages at rest. The delay runs from the clock's 50% crossing to QN's. The four figures are fitted with the forms, designs, shared fits and held-out check of a combinational arc, with the clock slew as the input slew. DFFHQNx2 maps DFFHQNx1 of its flavour (the kin table), L maps R, SL guesses its runs from R, and ss and ff map tt, each map on 3 by 3 levels and one check, the design of a map across cells. On 2 slews by 3 loads, the design of a combinational map within a cell, every map at ss missed its checks at 995ce6c, because the flip-flop's delay grows along the clock slew in a shape that changes with the corner; replayed offline on the runs of DFFHQNx1 at three corners (R and SL, not kept), the map of ss on tt missed by up to 0.82 B on 2 by 3 and came within 0.13 B on 3 by 3, and that of SL ff within 0.33 B. The capacitance of CLK and D is the charge between the slew thresholds of their edges in the measured captures, over the swing between them, at the fit point nearest 20 ps and 2 fF.
 
-The kit netlist of a flip-flop holds its parasitics, so a time point costs about a millisecond of CPU (2.03 million time points in 939 s on 2 cores, `make flip-flops JOBS=2` at 5fa7993), and a run at 320 ps of clock slew lasts 13 ns, most of it spent waiting out the data margins. The deck therefore holds two pulse sources, connected to nothing, whose corners are breakpoints. ngspice cuts its time step at a breakpoint to a tenth of the gap to the next one and doubles it from there, so corners 2.5 steps apart hold the time points within the step that the output edge needs. They run from the clock's lower slew threshold to 1.3 times the guessed settling time after its 50% crossing, and the rest of the run takes steps of up to 2% of the clock slew. A run made again for its step takes them over the whole window, and a run whose clock slew gives less than four times its step takes that step throughout. On DFFHQNx1_ASAP7_75t_R at tt, 320 ps and 0.2 fF, this takes 7244 time points against 78311 with a uniform step, and the delay moves by 0.007 ps (tests/test_clocked.py).
+The kit netlist of a flip-flop holds its parasitics, so a time point costs about a millisecond of CPU (one run of DFFHQNx1_ASAP7_75t_R at tt, 20 ps and 2.88 fF, took 2.2 s of CPU for 1832 time points on one core, with other runs on the other cores), and a run at 320 ps of clock slew lasts 13 ns, most of it spent waiting out the data margins. The deck therefore holds two pulse sources, connected to nothing, whose corners are breakpoints. ngspice cuts its time step at a breakpoint to a tenth of the gap to the next one and doubles it from there, so corners 2.5 steps apart hold the time points within the step that the output edge needs. They run from 0.85 of the way to the clock's lower slew threshold to 1.3 times the guessed settling time after its 50% crossing, and the rest of the run takes steps of up to 20 ps, the input edges being PWL sources whose corners are breakpoints as well. The library edge has corners at its start and at the lower threshold, and a breakpoint a rounding error from a PWL corner stops ngspice with "Timestep too small" whatever the step, so the span starts between them, and a run that stalls that way all the same is made once more with the pulses moved by 0.37 of their gap (a setup trial of DFFHQNx1_ASAP7_75t_R at tt stalled on a pulse corner 6e-18 s from a data corner). A run made again for its step takes the breakpoints over the whole window, and a run whose step is over a quarter of 20 ps takes that step throughout. On DFFHQNx1_ASAP7_75t_R at tt into 0.2 fF this takes 6183 time points at 320 ps against 78311 with a uniform step, and 2662 at 20 ps against 8421, each moving the delay by less than 0.007 ps (tests/test_clocked.py). The step of 20 ps away from the breakpoints, where 2% of the clock slew was taken at 5fa7993, moved no delay by more than 0.046 ps, slew by 0.062 ps or pin capacitance by 0.15% at seven points from 1 to 320 ps and 0.2 to 46.08 fF on that cell, against runs at a quarter of the guessed step throughout (a probe, not kept). With it and the maps on 3 by 3, the clock-to-output runs of the 18 pairs took 382 transients and 1.08 million time points in CI (.ci/run at a56e131), against 502 and 2.03 million at 5fa7993.
 
 Each cell holds `ff (IQN, IQNN)`, CLK carries `clock : true`, and the CLK to QN group has timing_type rising_edge and timing_sense non_unate, as in the kit. The Verilog model is a behavioural flip-flop with a notifier and the edge path `(posedge CLK => (QN -: D)) = (rise, fall)`, whose delays are the middle entries of the cell_rise and cell_fall tables. Setup, hold and pulse width are not written yet, and signoff notes them as left out. tests/test_flip_flop.py maps a small registered netlist to DFFHQNx1 with `dfflibmap -liberty` from a merged library of made-up cells, and reads a written flip-flop in OpenSTA and Yosys with no warning.
 
@@ -312,7 +312,7 @@ Each fault that the statement of work names is a `[[fault]]` entry in signoff/as
 | `python3 -m ugrafit characterize --cells CELL ... --corners tt ss ff` | the compact method |
 | `python3 -m ugrafit characterize --direct --cells CELL ...` | full-grid direct mode into build/direct, every table entry a run |
 | `python3 -m ugrafit characterize --direct --indices FOLDER --cells CELL ...` | direct mode on the indices of the compact build in FOLDER |
-| `make flip-flops` | DFFHQNx1 and DFFHQNx2 in three flavours at three corners, into build/flip-flops |
+| `make constraints` | DFFHQNx1 and DFFHQNx2 in three flavours at three corners with their setup, hold and pulse width, into build/constraints |
 | `python3 -m ugrafit design` | the design flow on the written library, with the manifest |
 | `python3 -m ugrafit readback --flavour R --corner tt` | the read-back check of one delay file alone |
 | `python3 -m ugrafit.flow.manifest check build/manifest.json` | reads the manifest back against the files |
