@@ -622,7 +622,7 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
             outcome["absent"].append((setup, falls[name][1]))
             continue
         if setup.cell.state is not None and constraints:
-            mine = {(record["kind"], record["edge"]): record for record in constraint_records.values()
+            tables_of_cell = {(record["kind"], record["edge"]): record for record in constraint_records.values()
                     if (record["cell"], record["corner"]) == name}
             outcome["constraint_runs"] += [{"cell": record["cell"], "corner": record["corner"], "key": record["key"], "fit_points": len(record["points"]),
                                             "fit_transients": record["fit_transients"], "prior": record["prior"],
@@ -630,14 +630,14 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
                                             "heldout_points": len(record["heldout"]), "heldout_transients": record["heldout_transients"],
                                             "load_fall_transients": 0, "check_b": record["check_b"], "largest_transients": record["largest_transients"],
                                             "failure": record["failure"]}
-                                           for record in mine.values()]
-            failed = [record for record in mine.values() if record["failure"]]
+                                           for record in tables_of_cell.values()]
+            failed = [record for record in tables_of_cell.values() if record["failure"]]
             if failed:
                 outcome["absent"].append((setup, f"constraint {failed[0]['key']} failed: {failed[0]['failure']}"))
                 continue
             (spec,) = setup.specs
-            groups_of, grids = constraint_groups(mine, spec.clock, spec.data)
-            constraint_heldout = [row for key, record in mine.items() for row in constraint_rows(record, grids[key])]
+            groups_of, grids = constraint_groups(tables_of_cell, spec.clock, spec.data)
+            constraint_heldout = [row for key, record in tables_of_cell.items() for row in constraint_rows(record, grids[key])]
             outcome["constraint_heldout"] += constraint_heldout
             worst_row = max(constraint_heldout, key=lambda row: row["table_b"])
             log(f"constraints held out {setup.cell.name} {setup.corner.name}: worst {worst_row['table_b']:.3f} B ({worst_row['table']})")
