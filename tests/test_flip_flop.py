@@ -94,19 +94,25 @@ def test_edge_arc_types_are_refused_where_they_do_not_belong():
                                                      ff=None, inputs=[liberty.InputPin("CLK", 0.41, 0.40), liberty.InputPin("D", 0.5, 0.5)]))
 
 
-def test_written_flip_flop_reads_in_opensta_and_yosys(tmp_path):
+def read_back(tmp_path, view):
+    """OpenSTA's report of the written cell, after OpenSTA and Yosys have read its file with no complaint."""
     path = tmp_path / f"{CELL}.lib"
-    liberty.write_file(path, header(), made_up_view())
+    liberty.write_file(path, header(), view)
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\nreport_lib_cell ugrafit_made_up_dff_tt/{CELL}\n")
     result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     output = result.stdout + result.stderr
     print(output)
     assert result.returncode == 0 and complaints(output) == [], output
-    assert re.search(r"CLK -> QN\s+Reg Clk to Q\s+\^ -> \^\s+\^ -> v", output), output
-    assert re.search(r"IQN internal\s+IQNN internal", output), output
     result = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
     assert result.returncode == 0 and complaints(result.stdout + result.stderr) == [], result.stdout + result.stderr
+    return output
+
+
+def test_written_flip_flop_reads_in_opensta_and_yosys(tmp_path):
+    output = read_back(tmp_path, made_up_view())
+    assert re.search(r"CLK -> QN\s+Reg Clk to Q\s+\^ -> \^\s+\^ -> v", output), output
+    assert re.search(r"IQN internal\s+IQNN internal", output), output
 
 
 def test_dfflibmap_maps_a_registered_netlist_to_the_flip_flop(tmp_path):
@@ -240,15 +246,6 @@ def test_garbled_constraint_groups_are_refused(pin, group, match):
 
 
 def test_written_constraints_read_in_opensta_and_yosys(tmp_path):
-    path = tmp_path / f"{CELL}.lib"
-    liberty.write_file(path, header(), with_constraints())
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell ugrafit_made_up_dff_tt/{CELL}\n")
-    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    print(output)
-    assert result.returncode == 0 and complaints(output) == [], output
+    output = read_back(tmp_path, with_constraints())
     assert re.search(r"CLK -> D\s+setup\s+\^ -> \^\s+\^ -> v", output) and re.search(r"CLK -> D\s+hold\s+\^ -> \^\s+\^ -> v", output), output
     assert re.search(r"CLK -> CLK\s+width\s+\^ -> v\s+v -> \^", output), output
-    result = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
-    assert result.returncode == 0 and complaints(result.stdout + result.stderr) == [], result.stdout + result.stderr
