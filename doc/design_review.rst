@@ -467,6 +467,7 @@ to R5, and the review of phase 2 added P1 to P5, of which P1 and P4 stand here w
      - signoff's test that a constraint is disturbed 30% short of its value cannot pass at a constraint of
        zero, where both trials are the same; the kit's tables pass through zero inside the grid.
      - high
-     - ugrafit:build:constraints: the constraints are built (``make constraints``) and not yet in CI, and
-       signoff has not run on them in CI; the declaration in [models] waits for its result there.
-     - Not run in CI yet.
+     - ugrafit:build:constraints: the constraints are built by ``make constraints``, outside CI, and signoff
+       has not yet run on its files, so no declaration in [models] is made and the project's own check at 1 ps
+       or 30% short of each held-out constraint is not built.
+     - Not run yet.

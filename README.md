@@ -143,62 +143,96 @@ DFFHQNx1 and DFFHQNx2 stand in the catalogue with their ff group (next_state "!D
 
 One run of the clocked deck (ugrafit/spice/decks/clocked.sp) makes three captures. The first sets the state, at the fastest clock edge of the index (1 ps) and with the least margins, and the next two capture a 1 and a 0 at the point's clock slew, so that QN falls and then rises. The data is settled 10 clock slews and 50 ps before each rising clock edge and held as long after it, and it also waits 50 ps after the clock fall, so that its charge is taken with the cell's clock stages at rest. The delay runs from the clock's 50% crossing to QN's. The four figures are fitted with the forms, designs, shared fits and held-out check of a combinational arc, with the clock slew as the input slew. DFFHQNx2 maps DFFHQNx1 of its flavour (the kin table), L maps R, SL guesses its runs from R, and ss and ff map tt, each map on 3 by 3 levels and one check, the design of a map across cells. On 2 slews by 3 loads, the design of a combinational map within a cell, every map at ss missed its checks at 995ce6c, because the flip-flop's delay grows along the clock slew in a shape that changes with the corner; replayed offline on the runs of DFFHQNx1 at three corners (R and SL, not kept), the map of ss on tt missed by up to 0.82 B on 2 by 3 and came within 0.13 B on 3 by 3, and that of SL ff within 0.33 B. The capacitance of CLK and D is the charge between the slew thresholds of their edges in the measured captures, over the swing between them, at the fit point nearest 20 ps and 2 fF.
 
-The kit netlist of a flip-flop holds its parasitics, so a time point costs about a millisecond of CPU (one run of DFFHQNx1_ASAP7_75t_R at tt, 20 ps and 2.88 fF, took 2.2 s of CPU for 1832 time points on one core, with other runs on the other cores), and a run at 320 ps of clock slew lasts 13 ns, most of it spent waiting out the data margins. The deck therefore holds two pulse sources, connected to nothing, whose corners are breakpoints. ngspice cuts its time step at a breakpoint to a tenth of the gap to the next one and doubles it from there, so corners 2.5 steps apart hold the time points within the step that the output edge needs. They run from 0.85 of the way to the clock's lower slew threshold to 1.3 times the guessed settling time after its 50% crossing, and the rest of the run takes steps of up to 20 ps, the input edges being PWL sources whose corners are breakpoints as well. The library edge has corners at its start and at the lower threshold, and a breakpoint a rounding error from a PWL corner stops ngspice with "Timestep too small" whatever the step, so the span starts between them, and a run that stalls that way all the same is made once more with the pulses moved by 0.37 of their gap (a setup trial of DFFHQNx1_ASAP7_75t_R at tt stalled on a pulse corner 6e-18 s from a data corner). A run made again for its step takes the breakpoints over the whole window, and a run whose step is over a quarter of 20 ps takes that step throughout. On DFFHQNx1_ASAP7_75t_R at tt into 0.2 fF this takes 6183 time points at 320 ps against 78311 with a uniform step, and 2662 at 20 ps against 8421, each moving the delay by less than 0.007 ps (tests/test_clocked.py). The step of 20 ps away from the breakpoints, where 2% of the clock slew was taken at 5fa7993, moved no delay by more than 0.046 ps, slew by 0.062 ps or pin capacitance by 0.15% at seven points from 1 to 320 ps and 0.2 to 46.08 fF on that cell, against runs at a quarter of the guessed step throughout (a probe, not kept). With it and the maps on 3 by 3, the clock-to-output runs of the 18 pairs took 382 transients and 1.08 million time points in CI (.ci/run at a56e131), against 502 and 2.03 million at 5fa7993.
+The kit netlist of a flip-flop holds its parasitics, so a time point costs about a millisecond of CPU (one run of DFFHQNx1_ASAP7_75t_R at tt, 20 ps and 2.88 fF, took 2.2 s of CPU for 1832 time points on one core, with other runs on the other cores), and a run at 320 ps of clock slew lasts 13 ns, most of it spent waiting out the data margins. The deck therefore holds two pulse sources, connected to nothing, whose corners are breakpoints. ngspice cuts its time step at a breakpoint to a tenth of the gap to the next one and doubles it from there, so corners 2.5 steps apart hold the time points within the step that the output edge needs. They run from 0.85 of the way to the clock's lower slew threshold to 1.3 times the guessed settling time after its 50% crossing, and the rest of the run takes steps of up to 20 ps, the input edges being PWL sources whose corners are breakpoints as well. The library edge has corners at its start and at the lower threshold, and a breakpoint a rounding error from a PWL corner stops ngspice with "Timestep too small" whatever the step, so the span starts between them, and a run that stalls that way all the same is made once more with the pulses moved by 0.37 of their gap (a setup trial of DFFHQNx1_ASAP7_75t_R at tt stalled on a pulse corner 6e-18 s from a data corner). A run made again for its step takes the breakpoints over the whole window, and a run whose step is over a quarter of 20 ps takes that step throughout. On DFFHQNx1_ASAP7_75t_R at tt into 0.2 fF this takes 6183 time points at 320 ps against 78311 with a uniform step, and 2662 at 20 ps against 8421, each moving the delay by less than 0.007 ps (tests/test_clocked.py). The step of 20 ps away from the breakpoints, where 2% of the clock slew was taken at 5fa7993, moved no delay by more than 0.046 ps, slew by 0.062 ps or pin capacitance by 0.15% at seven points from 1 to 320 ps and 0.2 to 46.08 fF on that cell, against runs at a quarter of the guessed step throughout (a probe, not kept). With it and the maps on 3 by 3, the clock-to-output runs of the 18 pairs took 382 transients and 1.09 million time points in CI (the engine logs of .ci/run at bef1363), against 502 and 2.03 million at 5fa7993.
 
-Each cell holds `ff (IQN, IQNN)`, CLK carries `clock : true`, and the CLK to QN group has timing_type rising_edge and timing_sense non_unate, as in the kit. The Verilog model is a behavioural flip-flop with a notifier and the edge path `(posedge CLK => (QN -: D)) = (rise, fall)`, whose delays are the middle entries of the cell_rise and cell_fall tables. Setup, hold and pulse width are not written yet, and signoff notes them as left out. tests/test_flip_flop.py maps a small registered netlist to DFFHQNx1 with `dfflibmap -liberty` from a merged library of made-up cells, and reads a written flip-flop in OpenSTA and Yosys with no warning.
+Each cell holds `ff (IQN, IQNN)`, CLK carries `clock : true`, and the CLK to QN group has timing_type rising_edge and timing_sense non_unate, as in the kit. The Verilog model is a behavioural flip-flop with a notifier and the edge path `(posedge CLK => (QN -: D)) = (rise, fall)`, whose delays are the middle entries of the cell_rise and cell_fall tables. `make` writes no setup, hold or pulse width, and signoff notes them as left out; the files of `make constraints` hold them (below). tests/test_flip_flop.py maps a small registered netlist to DFFHQNx1 with `dfflibmap -liberty` from a merged library of made-up cells, and reads a written flip-flop in OpenSTA and Yosys with no warning.
+
+### Setup, hold and pulse width
+
+`make constraints` characterises DFFHQNx1 and DFFHQNx2 as `make` does and then solves their constraints, into build/constraints. It is not part of CI (Budgets). The definitions, as ugrafit/constraint.py applies them:
+
+| constraint | Liberty group | definition |
+|---|---|---|
+| setup time | setup_rising on D, from CLK: rise_constraint for D rising, fall_constraint for D falling | the least data-to-clock offset (50% to 50%) at which the flip-flop captures the new value with its clock-to-output delay at most 10% above its delay at the same slews with the constraint ten times relaxed |
+| hold time | hold_rising on D, from CLK: the same two tables | the least clock-to-data offset at which it keeps the old value under the same push-out limit; it may be negative |
+| pulse width | min_pulse_width on CLK: rise_constraint for a high pulse, fall_constraint for a low one | the least width of a clock pulse, 50% to 50%, after which the capture holds that limit, for a 1 and a 0 captured in the same run |
+
+Ten times relaxed means the data settled, or the pulse widened, by ten times the point's guess, or by the margin of the clock-to-output runs (10 slews of the slower edge and 50 ps) where that is longer; that reference run comes first at every point. Each trial is one transient of the clocked deck: a first capture at 1 ps sets the state, and the judged capture follows, into the first load of the clock-to-output index (0.2 fF) with a window of 130 ps and 60 ps a fF after each clock edge. A capture counts as taken when QN stands within 10% of the swing of its new level at the clock's fall (the end of the window after a pulse), having stood within 10% of the old level before the capture's first edge; QN of DFFHQNx1_ASAP7_75t_SL at tt rests 3.7 mV from the rail, outside the settling band of the arc runs. The delay runs from the clock's 50% crossing to QN's last crossing of its 50% level. A trial takes time steps within 2% of the written clock-to-output delay at its clock slew, where the arc runs hold 2% of the output slew, since the search judges the delay alone, with breakpoints from the clock edge to twice that delay past its 50% crossing; on DFFHQNx1_ASAP7_75t_R at tt at 20 ps and 20 ps, steps of 1 ps moved the solved setup by 0.007 ps and the hold by 0.06 ps from steps of 0.19 ps over the whole window (a probe, not kept).
+
+The search (ugrafit/search.py) is a bracketed secant on the push-out, with a failed capture counting as a delay above the limit. The bracket grows outward from the guess by four times its width, from 2 ps or 20% of the guess, until it holds a pass and a fail, and then shrinks by the Illinois method while both ends have a delay. While the failing end captured nothing, it takes the secant through the two least passing offsets where that lands in the passing half of the bracket, and the middle where it does not. It stops at a bracket of 0.1 ps or 0.5% of the offset, whichever is wider, and a point takes at most 14 transients with its reference; a point that does not converge fails its table, and so its cell at that corner. The written value is the least passing offset. The first guess of a point is its prior's value carried by what the table's first point showed against the prior: by the ratio for a pulse width, and by the difference for setup and hold, which pass through zero inside the grid. A table without a prior (DFFHQNx1 at tt) guesses from the line in square-root slew through its two nearest solved points in line with the point; in L and SL the first points guess from the same table of R.
+
+Each setup and hold table is c(Sd, Sc) = a + b Sd + g Sc with a thin-plate-spline correction in square-root slews through its points (ugrafit/constraint_model.py), on 3 by 3 levels spread in log(S + 40 ps) and one check point, and on 5 by 5 levels in log(S + 10 ps), which hold the 3 by 3, where the check misses by more than half the bound. On the setup and hold of DFFHQNx1_ASAP7_75t_R at tt with D rising, each solved on all 64 points of a 1 to 320 ps index (a probe, not kept), that plane with a correction in log slews missed points that no fit used by up to 2.6 B on 3 by 3, and in square-root slews it came within 0.41 B (hold) and 0.67 B (setup) on these 3 by 3 levels and within 0.08 and 0.25 B on these 5 by 5. DFFHQNx2 and the ss and ff corners map the same table of DFFHQNx1 at tt of their flavour, c = a + k prior + b Sd + g Sc, on its 2 by 2 corners and the check point of the own design, and run the own design where the check misses. The pulse width is a line in the clock slew with a correction in log slew through three points, checked at one more, and solved at every index point where the check misses. The tables are written on the clock-to-output slew index, the constrained pin's slew first (constrained_pin_transition, then related_pin_transition, as in the kit's templates). Three held-out points a table (the centre of the middle cell and one in the last interval of each axis) and one a pulse-width table (in its last interval) are solved by the same search and must lie within B of the written table, read as STA reads it, or the cell is left out at that corner with its figure. Every trial is counted in reports/constraints.csv and in runs.csv, whose constraint rows are keyed CELL/CORNER/TYPE/TABLE. The Verilog models gain `$setuphold` at the greater of the middle entries of the rise and fall tables and `$width` on both clock edges at the middle of the pulse-width tables.
+
+The run of `python3 -m ugrafit -j 8 --seed 1 characterize --constraints --cells DFFHQNx1 DFFHQNx2 --corners tt ss ff --out build/constraints` (what `make constraints` runs, with 8 workers) on a copy of commit f6e8534, on 8 cores with no other run of size beside it, took 2808 s for the clock to output and 108 constraint tables: 10634 constraint transients for 1294 solved points, 8.22 a point on average and 14 at most, the reference included (build/constraints/reports/constraints.csv). 2 tables failed. The held-out error is the written table's against a solved point, in units of B. The median difference from the kit is over the kit's own tables of the written cells at the grid points that both indices hold (5 to 320 ps), of |written - kit| in ps, the worst of the kit's two `when` groups for a pulse width; it is a figure, not a gate, and the kit's tables are not read by the method.
+
+| flavour | corner | cells written | worst held-out setup (B) | worst held-out hold (B) | worst held-out pulse width (B) | transients a point, mean / most | median difference from the kit (ps) | left out |
+|---|---|---|---|---|---|---|---|---|
+| R | tt | 2 of 2 | 0.38 | 0.19 | 0.37 | 8.15 / 14 | 1.79 | none |
+| R | ss | 2 of 2 | 0.59 | 0.55 | 0.12 | 8.21 / 14 | 2.22 | none |
+| R | ff | 2 of 2 | 0.47 | 0.51 | 0.11 | 8.57 / 14 | 2.25 | none |
+| L | tt | 2 of 2 | 0.34 | 0.56 | 0.06 | 8.22 / 14 | 1.91 | none |
+| L | ss | 2 of 2 | 0.42 | 0.89 | 0.19 | 8.24 / 14 | 2.04 | none |
+| L | ff | 1 of 2 | 2.76 | 0.35 | 0.18 | 8.01 / 14 | 2.25 | DFFHQNx2_ASAP7_75t_L |
+| SL | tt | 0 of 2 | 1.57 | 0.35 | 0.10 | 9.02 / 14 | - | DFFHQNx1_ASAP7_75t_SL, DFFHQNx2_ASAP7_75t_SL |
+| SL | ss | 1 of 2 | 1.02 | 0.62 | 0.21 | 8.08 / 13 | 2.49 | DFFHQNx1_ASAP7_75t_SL |
+| SL | ff | 2 of 2 | 0.60 | 0.34 | 0.29 | 7.73 / 13 | 2.12 | none |
+
+Left out, with their figures: DFFHQNx1_ASAP7_75t_SL at tt: constraint DFFHQNx1_ASAP7_75t_SL/tt/setup_rising/rise_constraint failed: DFFHQNx1_ASAP7_75t_SL/tt/CLK/- setup_rising rise_constraint at 1 ps, 320 ps: no bracket within tolerance after 13 runs (offsets -16.4, -13.12, 0, 52.48, 26.24, 13.12, 6.56, 3.28, 4.92, 4.1, 3.735, 3.917, 4.032 ps); DFFHQNx2_ASAP7_75t_SL at tt: held-out constraint error 1.57 B at setup_rising/fall_constraint (28.28 ps, 277.1 ps); DFFHQNx1_ASAP7_75t_SL at ss: held-out constraint error 1.02 B at setup_rising/fall_constraint (14.14 ps, 277.1 ps); DFFHQNx2_ASAP7_75t_L at ff: held-out constraint error 2.76 B at setup_rising/fall_constraint (48.99 ps, 277.1 ps). In DFFHQNx1_ASAP7_75t_SL at tt, the setup with D rising at 1 ps and 320 ps and the hold with D rising at 80 ps and 320 ps did not converge within 13 trials: their first guesses, carried from R by the difference at the table's first point, lay about 20 and 11 ps from the answers, the brackets grew to 52 and 32 ps with a failing end that captured nothing, and halves from there did not close them to 0.1 ps within the cap. The cell is left out at tt, and the tables that would map it (DFFHQNx2 at tt and both cells at ss and ff in SL) ran their own designs. signoff has not run on these files yet (ugrafit:build:constraints on signoff/pending).
 
 ## Results
 
-The library holds all 33 combinational cells (eleven kinds in three flavours) at three corners. The figures below come from .ci/run on a clean clone of commit caeb1f1 (`make test`, with `make characterize design`, `make signoff` and `make report` in it, on 2 pinned cores); reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3663 of its items on the written files. Its whole run ended in SIGNOFF OPEN, every failure being one of the 54 cells and corners of the sequential cells, which CI does not build. The deck difference of reports/deck_difference.md is 0.149 B at worst with the gate edge (`make deck-difference` on INVx8_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at 89c306d), where it was 0.191 B with the straight ramp at 9c89bdc. Both are over the deck's 0.1 B share, and the worst item moves towards signoff's value as the largest time step of ugra-fit's deck grows, so the difference comes from the size of signoff's time steps. It stands on signoff/pending as ugrafit:unmet:deck-share.
+The library holds all 33 combinational cells (eleven kinds in three flavours) and the 6 flip-flops (DFFHQNx1 and DFFHQNx2 in three flavours, clock to output) at three corners. The figures below come from .ci/run on a clean clone of commit bef1363 (`make test`, with `make characterize design`, `make signoff` and `make report` in it, on 2 pinned cores); reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3843 of its items on the written files, and its logic check all 234. Its whole run ended in SIGNOFF OPEN, every failure being one of the 36 cells and corners of the sequential cells not built yet. The deck difference of reports/deck_difference.md is 0.149 B at worst with the gate edge (`make deck-difference` on INVx8_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at 89c306d), where it was 0.191 B with the straight ramp at 9c89bdc. Both are over the deck's 0.1 B share, and the worst item moves towards signoff's value as the largest time step of ugra-fit's deck grows, so the difference comes from the size of signoff's time steps. It stands on signoff/pending as ugrafit:unmet:deck-share.
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state (mean) | left out |
 |---|---|---|---|---|---|---|
-| R | tt | 11 of 11 | 0.39 / 0.39 | 3.2 | 17.6 / 6.0 | none |
-| R | ss | 11 of 11 | 0.37 / 0.34 | 4.4 | 8.9 / 6.0 | none |
-| R | ff | 11 of 11 | 0.60 / 0.59 | 2.7 | 8.4 / 6.0 | none |
-| L | tt | 11 of 11 | 0.45 / 0.41 | 3.0 | 10.1 / 6.0 | none |
-| L | ss | 11 of 11 | 0.39 / 0.33 | 3.7 | 8.9 / 6.0 | none |
-| L | ff | 11 of 11 | 0.83 / 0.83 | 2.7 | 8.4 / 6.0 | none |
-| SL | tt | 11 of 11 | 0.39 / 0.38 | 3.5 | 17.6 / 6.0 | none |
-| SL | ss | 11 of 11 | 0.51 / 0.51 | 3.9 | 8.9 / 6.0 | none |
-| SL | ff | 11 of 11 | 0.41 / 0.42 | 3.0 | 15.6 / 6.0 | none |
+| R | tt | 13 of 13 | 0.39 / 0.39 | 3.2 | 18.0 / 6.0 | none |
+| R | ss | 13 of 13 | 0.37 / 0.34 | 4.4 | 8.9 / 6.0 | none |
+| R | ff | 13 of 13 | 0.60 / 0.59 | 2.7 | 8.5 / 6.0 | none |
+| L | tt | 13 of 13 | 0.45 / 0.41 | 3.0 | 10.1 / 6.0 | none |
+| L | ss | 13 of 13 | 0.39 / 0.33 | 3.7 | 8.9 / 6.0 | none |
+| L | ff | 13 of 13 | 0.83 / 0.83 | 2.7 | 8.5 / 6.0 | none |
+| SL | tt | 13 of 13 | 0.39 / 0.38 | 3.4 | 18.0 / 6.0 | none |
+| SL | ss | 13 of 13 | 0.51 / 0.51 | 3.9 | 9.3 / 6.0 | none |
+| SL | ff | 13 of 13 | 0.41 / 0.42 | 3.0 | 15.7 / 6.0 | none |
 
 The worst held-out error of the run is 0.83 B (MAJIxp5_ASAP7_75t_L at ff, B to Y fall delay with A at 1 and C at 0, at 50 ps and 10.08 fF), within B but over the model's 0.6 B share, and it stands on signoff/pending as ugrafit:budget:model-share. That pair maps its tt pair on 2 by 3 levels and passed both checks. In the run of `make characterize design` at 89c306d, with every map on 3 by 3 levels and one check, the worst was 0.53 B (MAJIxp5_ASAP7_75t_L at ss). The only falls of a table along the load are the two of INVx8_ASAP7_75t_SL at ff (fall transition at 280 and 320 ps between 0.2 and 2.98 fF, by 0.16 and 0.27 ps, where ngspice falls by 0.08 and 0.10 ps), both kept (build/reports/load_falls.csv).
 
-Of the 342 pairs of arc and side state, 273 were mapped from a prior pair and 69 took the whole design of 25: 34 with no prior to map (the first states at tt of the R and SL flavours, less the kin table's, of which the 17 of SL guess their runs from R) and 35 whose map missed a check. At 15e8d30 it was 68 (34 and 34); BUFx3_ASAP7_75t_L at ss now misses a check of its map, whose runs take other time steps than at 15e8d30. That makes 11.61 fit points and 6 held-out points a pair on average, and 1.0050 transients a point with every rerun counted (3994 fit transients for 3971 fit points, 2055 held-out transients for 2052 points and 4 of the load fall check), against 1.0137 at 15e8d30 (build/reports/runs.csv of .ci/run at 4a6e04c and at caeb1f1). The smallest pin capacitance is 0.233 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.201 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
+Of the 342 combinational pairs of arc and side state, 273 were mapped from a prior pair and 69 took the whole design of 25, as at caeb1f1: 34 with no prior to map (the first states at tt of the R and SL flavours, less the kin table's, of which the 17 of SL guess their runs from R) and 35 whose map missed a check. With the 18 pairs of the flip-flops, of which 6 took their own design, that makes 11.78 fit points and 6 held-out points a pair on average over the 360, and 1.0055 transients a point with every rerun counted (4269 fit transients for 4241 fit points, 2163 held-out transients for 2160 points and 4 of the load fall check; build/reports/runs.csv of .ci/run at bef1363). The smallest pin capacitance is 0.233 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.201 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
 
 signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. The written value lies below it by up to 1.273 times (BUFx3_ASAP7_75t_R at ss: 0.459 fF written against 0.584 fF, signoff's report.json of the run at 15b58d2, not read again for this library), so the margin to signoff's factor is small for the buffers and inverters.
 
-The flip-flops come from `make flip-flops JOBS=2` on a clean clone of 5fa7993, and signoff's liberty, logic, arcs and reference checks ran on their files beside the combinational files of .ci/run at caeb1f1, in a copy of the project (not CI). The kit median error is that of the flip-flops' own clock-to-output tables in signoff's reference tables, and the fit points are the mean over the two cells.
+The flip-flops' own figures from the same run follow: the kit median error is that of their clock-to-output tables in signoff's reference tables, and the fit points are the mean over the two cells.
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit points per pair (mean) | left out |
 |---|---|---|---|---|---|---|
-| R | tt | 2 of 2 | 0.31 / 0.21 | 4.0 | 25.0 | none |
-| R | ss | 2 of 2 | 0.22 / 0.22 | 6.0 | 25.0 | none |
-| R | ff | 2 of 2 | 0.37 / 0.37 | 2.5 | 16.5 | none |
+| R | tt | 2 of 2 | 0.30 / 0.21 | 4.0 | 25.0 | none |
+| R | ss | 2 of 2 | 0.27 / 0.24 | 6.0 | 10.0 | none |
+| R | ff | 2 of 2 | 0.35 / 0.36 | 2.5 | 10.0 | none |
 | L | tt | 2 of 2 | 0.28 / 0.30 | 3.2 | 10.0 | none |
-| L | ss | 2 of 2 | 0.26 / 0.24 | 4.9 | 25.0 | none |
-| L | ff | 2 of 2 | 0.42 / 0.38 | 1.9 | 16.5 | none |
+| L | ss | 2 of 2 | 0.36 / 0.31 | 4.9 | 10.0 | none |
+| L | ff | 2 of 2 | 0.43 / 0.42 | 1.9 | 10.0 | none |
 | SL | tt | 2 of 2 | 0.21 / 0.18 | 2.4 | 25.0 | none |
-| SL | ss | 2 of 2 | 0.34 / 0.25 | 3.9 | 25.0 | none |
-| SL | ff | 2 of 2 | 0.17 / 0.17 | 1.7 | 25.0 | none |
+| SL | ss | 2 of 2 | 0.26 / 0.24 | 3.8 | 17.5 | none |
+| SL | ff | 2 of 2 | 0.28 / 0.29 | 1.8 | 17.5 | none |
 
-signoff's logic check passed the Liberty function and the Verilog model of all 18 cells and corners against the transistors (36 items), its arcs check passed all 180 items of theirs, and its liberty check read them with no warning and noted the setup and hold of D as left out. At 995ce6c DFFHQNx1_ASAP7_75t_SL at ff was left out, because its map from tt missed a check and the own fit of its output slew failed: the power form put b on its bound from every start, and with b fixed, c0 and q on theirs. A fit now fixes each parameter that its best fit leaves on a bound in turn, and that slew is fitted with all three fixed (tests/test_model.py, on its runs in tests/cases/model). In a run of that cell alone at tt and ff at caeb1f1, without the R pair to guess from (not kept), its map held, so that check sits close to its limit. Of the 18 pairs, 14 took their own design: the first pairs of R and SL at tt, which have no prior to map, and every pair whose map missed a check, which were DFFHQNx2 from DFFHQNx1 in R and SL, every pair at ss and four of the six at ff.
+signoff's logic check passed the Liberty function and the Verilog model of all 18 flip-flop cells and corners against the transistors, its arcs check passed their items, and its liberty check read them with no warning and noted the setup and hold of D as left out. The 18 pairs took 275 fit transients for 270 fit points and 108 held-out transients for 108 points (15.0 fit points a pair). Six took their own design: the first pairs of R and SL at tt, which have no prior to map, and the pairs whose map missed a check, which were DFFHQNx2 from DFFHQNx1 in R and SL at tt and DFFHQNx2_ASAP7_75t_SL at ss and ff; at 5fa7993, with maps on 2 by 3, it was 14. At 995ce6c DFFHQNx1_ASAP7_75t_SL at ff was left out, because its map from tt missed a check and the own fit of its output slew failed: the power form put b on its bound from every start, and with b fixed, c0 and q on theirs. A fit now fixes each parameter that its best fit leaves on a bound in turn (tests/test_model.py, on its runs in tests/cases/model).
 
 ## Budgets
 
 | figure | budget | measured | run |
 |---|---|---|---|
-| fit runs per arc and side state | at most 12 | 11.61 on average (8 on a map within a cell, 10 across cells, 25 on the own design) | runs.csv of .ci/run at caeb1f1 (the same at 4a6e04c) |
+| fit runs per arc and side state | at most 12 | 11.78 on average over the 360 pairs with the flip-flops (8 on a map within a cell, 10 across cells or on a map of a flip-flop, 25 on the own design) | runs.csv of .ci/run at bef1363 |
 | held-out runs per arc and side state | 6 | 6 | the same |
-| transients per point | 1 (1.01 asked of the shared fits across cells) | 1.0050 with every rerun counted (1.0058 fit, 1.0015 held-out), on signoff/pending against the budget of 1 | the same |
+| transients per point | 1 (1.01 asked of the shared fits across cells) | 1.0055 with every rerun counted (1.0066 fit, 1.0014 held-out), on signoff/pending against the budget of 1 | the same |
 | direct mode on the kit grid against the compact method, transients | at least 4 times | 5.56 times the compact fit transients, 3.66 times its fit and held-out transients together (the second on signoff/pending) | `make bench JOBS=2` on 2 pinned cores at 4a6e04c, reports/bench.md, with other runs on the other six cores |
-| characterisation of the 342 pairs | 26 minutes on 2 cores | 1093 s (18.2 minutes) | .ci/run on a clean clone of caeb1f1, pinned to 2 cores, empty HOME, with other characterisation and signoff runs on the other six cores |
-| CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 2216 s (36.9 minutes): characterise 1093 s, design 422 s, tests 315 s, manifest 0 s, signoff 366 s, report 13 s | the same |
-| CI (.ci/run), again | the same | 2506 s (41.8 minutes): characterise 1256 s, design 508 s, tests 360 s, manifest 1 s, signoff 353 s, report 20 s | .ci/run on a clean clone of 6a5b286, pinned to 2 cores, empty HOME, with another .ci/run on the other six cores for its first 24 minutes |
-| DFFHQNx1 and DFFHQNx2 in three flavours at three corners, every table | 10 minutes on 2 cores | 939 s (15.7 minutes) for the clock to output alone, 502 transients, on signoff/pending | `make flip-flops JOBS=2` on a clean clone of 5fa7993, pinned to 2 cores |
+| characterisation of the 342 combinational pairs and the 18 of the flip-flops | 26 minutes on 2 cores for the 342 | 1781 s (29.7 minutes) for all 360 | .ci/run on a clean clone of bef1363, pinned to 2 cores, empty HOME, with a characterisation of the flip-flops' constraints on the other six cores |
+| CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 3208 s (53.5 minutes): characterise 1781 s, design 427 s, tests 372 s, manifest 1 s, signoff 601 s, report 21 s; on signoff/pending | the same |
+| CI (.ci/run), before the flip-flops were in CELLS | the same | 2216 s (36.9 minutes): characterise 1093 s, design 422 s, tests 315 s, manifest 0 s, signoff 366 s, report 13 s | .ci/run on a clean clone of caeb1f1, pinned to 2 cores, with other characterisation and signoff runs on the other six cores |
+| one clocked transient | | 2.2 s of CPU for 1832 time points (DFFHQNx1_ASAP7_75t_R at tt, 20 ps and 2.88 fF, guessed from a first run there) | a probe on one pinned core with other runs on the other cores, not kept |
+| DFFHQNx1 and DFFHQNx2 in three flavours at three corners, every table | 10 minutes on 2 cores | 2808 s on 8 cores for the clock to output and the constraints, 10634 constraint transients; on signoff/pending | the run of `make constraints`' command at f6e8534 with 8 workers (Setup, hold and pulse width) |
+| constraint point | at most 14 transients, and on average the figure set once a clocked transient is timed | 8.22 on average and 14 at most, the reference included; the average is the budget now set, from this run | the same |
 
-The transients of .ci/run at 4a6e04c hold 6.96 million time points in the engine logs, against 8.54 million at 15e8d30. The third domain corner of a pair without a prior takes the step of its own run below it in slew, where it took 0.032 ps before, the SL pairs guess their runs from R, and fewer runs are made twice.
+The transients of .ci/run at 4a6e04c hold 6.96 million time points in the engine logs, against 8.54 million at 15e8d30. The third domain corner of a pair without a prior takes the step of its own run below it in slew, where it took 0.032 ps before, the SL pairs guess their runs from R, and fewer runs are made twice. The flip-flops' clock-to-output runs add 1.09 million time points at bef1363.
 
 ## Design flow
 
