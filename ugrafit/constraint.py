@@ -156,17 +156,15 @@ def trial_wave(spec, setting, offset, window, shape=None):
                                  [(0.0, vdd), (clock_down[0][0] - 1.0, vdd)] + clock_down, higher=False)
                 end = max(clock_down[-1][0], clock[-1][0])
                 pulse = [(time, volts) for time, volts in pulse if time <= end] + [(end + 1.0, 0.0)]
-                fall_start = clock_down[0][0]
             else:
                 # A low pulse, as a source that pulls the high clock down: minus the greater of its fall and its rise
                 low = _pwl_min([(0.0, vdd)] + clock_down + [(clock_down[-1][0] + 1.0, 0.0)],
                                [(0.0, 0.0), (clock[0][0] - 1.0, 0.0)] + clock, higher=True)
                 end = max(clock_down[-1][0], clock[-1][0])
                 pulse = [(time, volts - vdd) for time, volts in low if time <= end] + [(end + 1.0, 0.0)]
-                fall_start = np.inf
             # ngspice prints a source's levels to six digits for the read-back, so the clipped levels are rounded to 10 uV
             pulse = [(0.0, 0.0)] + [(time, round(volts, 5)) for time, volts in pulse if time > 0.0]
-            following = end + window
+            following = fall_start = end + window
         else:
             down = falling(max(clock[-1][0] + window, data[-1][0] + SETUP_PS), clock_slew)
             pulse = [(0.0, 0.0)] + clock + down
@@ -174,12 +172,11 @@ def trial_wave(spec, setting, offset, window, shape=None):
             end = down[-1][0]
             following = end
         pulses.append(pulse)
-        # A judged capture's breakpoints run from its clock rise to its clock fall, or over the whole window after a pulse
-        captures.append(Capture(points[0][0], points[-1][0], clock[0][0], clock[-1][0], following if setting.kind == "width" else fall_start,
-                                following))
+        # A judged capture's breakpoints and its mark run to its clock fall, or to the end of the window after a pulse
+        captures.append(Capture(points[0][0], points[-1][0], clock[0][0], clock[-1][0], fall_start, following))
         measured.append((len(captures) - 1, out[target]))
         befores.append(min(points[0][0], clock[0][0], clock_down[0][0] if setting.kind == "width" and setting.edge == "fall" else np.inf))
-        marks.append(fall_start if np.isfinite(fall_start) and setting.kind != "width" else following)
+        marks.append(fall_start)
         time = following + SETUP_PS
 
     stop = time + LEAD
