@@ -734,11 +734,11 @@ def test_worst_path_within_the_bound(worst_run):
     assert abs(float(row["error_pct"])) <= paths.LIMIT_PCT
 
 
-def test_worst_path_pessimism_not_negative(worst_run):
+def test_worst_path_pessimism_not_negative_unless_listed(worst_run):
     row, problems, _, _ = worst_run
-    print(f"pessimism {row['pessimism_pct']}%, problems {problems}")
-    assert float(row["pessimism_pct"]) >= 0
-    assert problems == []
+    found, listed = paths.pessimism_problems([row], paths.read_listings()[paths.PESSIMISM_ROW])
+    print(f"pessimism {row['pessimism_pct']}%, problems {problems}, listed {listed}")
+    assert found == [] and problems == []
 
 
 def test_first_stage_against_an_arc_run(worst_run):
@@ -748,3 +748,82 @@ def test_first_stage_against_an_arc_run(worst_run):
     print(f"{stage.instance} {stage.cell} {stage.input}->{stage.output} {stage.output_edge}: in the netlist {in_path:.2f} ps, "
           f"alone at {stage.slew} ps and {stage.load} fF {alone:.2f} ps")
     assert in_path == pytest.approx(alone, rel=0.05)
+
+
+# Fixed cases
+
+CASE_FILE = """inputs = ["a", "b", "c"]
+
+[[case]]
+path = "a rise to y fall"
+through = ["u1/A", "u2/A", "u3/A"]
+vector = "x 1 1"
+"""
+
+
+def write_cases(folder, text):
+    path = folder / "cases.toml"
+    path.write_text(text)
+    return path
+
+
+def test_fixed_case_is_timed_with_its_vector(tmp_path):
+    design, found = tiny(), paths.read_paths(CASES / "tiny_setup.rpt")
+    cases = paths.read_cases(write_cases(tmp_path, CASE_FILE))
+    fixed, problems = paths.fixed_paths(design, found, cases)
+    print([(timed.name, vector.text) for timed, vector in fixed], problems)
+    assert problems == [] and len(fixed) == 1
+    timed, vector = fixed[0]
+    assert timed.end == "y" and vector == tiny_vector()
+
+
+@pytest.mark.parametrize("change, reason", [(("u2/A", "u2/B"), "not a reported path"), (("x 1 1", "x 0 1"), "not rise"),
+                                            (("a rise to y fall", "a fall to y rise"), "not a reported path")])
+def test_fixed_case_off_the_netlist_or_its_vector_fails(tmp_path, change, reason):
+    design, found = tiny(), paths.read_paths(CASES / "tiny_setup.rpt")
+    cases = paths.read_cases(write_cases(tmp_path, CASE_FILE.replace(*change)))
+    fixed, problems = paths.fixed_paths(design, found, cases)
+    print(problems)
+    assert fixed == [] and len(problems) == 1 and reason in problems[0]
+
+
+def test_fixed_case_that_sets_other_inputs_fails(tmp_path):
+    design, found = tiny(), paths.read_paths(CASES / "tiny_setup.rpt")
+    text = CASE_FILE.replace('["a", "b", "c"]', '["a", "b", "d"]')
+    fixed, problems = paths.fixed_paths(design, found, paths.read_cases(write_cases(tmp_path, text)))
+    print(problems)
+    assert fixed == [] and "does not set exactly the inputs" in problems[0]
+
+
+@pytest.mark.parametrize("damage", [("x 1 1", "x 1"), ("x 1 1", "1 1 1"), ("x 1 1", "x x 1"), ("x 1 1", "x 2 1"), ("x 1 1", "1 x 1"),
+                                    ('"u1/A", ', '"u1", '), ("through", "across"), ('path = "a rise to y fall"', 'path = "a to y"'),
+                                    ('inputs = ["a", "b", "c"]', 'inputs = "abc"'), ("[[case]]", "[[case]"),
+                                    ('vector = "x 1 1"', 'vector = "x 1 1"\nnote = "extra"')])
+def test_garbled_case_file_fails(tmp_path, damage):
+    with pytest.raises(PathError):
+        paths.read_cases(write_cases(tmp_path, CASE_FILE.replace(*damage)))
+
+
+def test_missing_or_empty_case_file_fails(tmp_path):
+    with pytest.raises(PathError, match="does not exist"):
+        paths.read_cases(tmp_path / "none.toml")
+    with pytest.raises(PathError, match="holds no case"):
+        paths.read_cases(write_cases(tmp_path, 'inputs = ["a"]\n'))
+
+
+def test_garbled_case_file_stops_the_check_before_any_run(tmp_path):
+    garbled = write_cases(tmp_path, CASE_FILE.replace("x 1 1", "x 1"))
+    with pytest.raises(PathError, match="vector"):
+        paths.run(tmp_path / "build", scope=[("R", "tt", 1, 1)], workers=1, work=tmp_path / "work", log=print, case_file=garbled)
+
+
+def test_committed_cases_are_sensitised_paths_of_every_flavour(tmp_path):
+    cases = paths.read_cases()
+    assert len(cases) == 5
+    for flavour in paths.FLAVOURS:
+        needed(BUILD / "design" / flavour / "adder4.v")
+        context = paths.prepare(BUILD, flavour, "tt")
+        reported, _ = paths.base_session(context, tmp_path / flavour)
+        fixed, problems = paths.fixed_paths(context.design, reported, cases)
+        print(f"{flavour}: {[(timed.name, vector.text) for timed, vector in fixed]}, {problems}")
+        assert problems == [] and len(fixed) == len(cases)

@@ -7,6 +7,7 @@ import math
 import re
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from .. import catalogue as cell_catalogue
@@ -21,6 +22,7 @@ from .sensitise import PathError
 ROOT = Path(__file__).resolve().parents[2]
 TOP = "adder4"
 CONSTRAINTS = ROOT / "designs" / "adder4.sdc"
+CASES = ROOT / "designs" / "adder4_cases.toml"
 CORNER_FILE = ROOT / "corners.toml"
 CATALOGUE = ROOT / "cells.toml"
 FLAVOURS = ("R", "L", "SL")
@@ -296,6 +298,86 @@ def cover_paths(reported, sensitised, count, kinds, excluded=()):
         else:
             uncovered[kind] = f"none of its sensitised paths fits in the budget of {count}"
     return picked, passed, uncovered
+
+
+# Fixed cases
+
+@dataclasses.dataclass(frozen=True)
+class FixedCase:
+    start: str
+    start_edge: str
+    end: str
+    end_edge: str
+    through: tuple  # (instance, input pin) of each stage
+    levels: tuple   # (input, level) of every steady input, in the order of the case file
+
+    @property
+    def name(self):
+        return f"{self.start} {self.start_edge} to {self.end} {self.end_edge} through {' '.join(f'{a}/{b}' for a, b in self.through)}"
+
+
+def read_cases(path=CASES):
+    """The fixed cases of a case file: a list `inputs`, and [[case]] tables with path, through and vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathError(f"case file {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise PathError(f"{path}: {error}") from None
+    unknown = set(data) - {"inputs", "case"}
+    if unknown:
+        raise PathError(f"{path}: unknown key {sorted(unknown)[0]}")
+    inputs = data.get("inputs")
+    if not isinstance(inputs, list) or not inputs or not all(isinstance(name, str) for name in inputs) or len(set(inputs)) != len(inputs):
+        raise PathError(f"{path}: inputs must be a list of distinct input names")
+    cases = []
+    for number, entry in enumerate(data.get("case", []), 1):
+        where = f"{path} case {number}"
+        if not isinstance(entry, dict) or set(entry) != {"path", "through", "vector"}:
+            raise PathError(f"{where}: a case has exactly the keys path, through and vector")
+        found = re.fullmatch(r"(\S+) (rise|fall) to (\S+) (rise|fall)", str(entry["path"]))
+        if not found:
+            raise PathError(f"{where}: path {entry['path']!r} is not 'START rise|fall to END rise|fall'")
+        through = entry["through"]
+        if not isinstance(through, list) or not through or not all(isinstance(pin, str) and re.fullmatch(r"[^/\s]+/\w+", pin)
+                                                                    for pin in through):
+            raise PathError(f"{where}: through must list INSTANCE/PIN of each stage")
+        digits = re.sub(r"\s", "", str(entry["vector"]))
+        if len(digits) != len(inputs) or set(digits) - set("01x") or digits.count("x") != 1:
+            raise PathError(f"{where}: vector {entry['vector']!r} needs a 0 or 1 for each of the {len(inputs)} inputs and x for the toggled one")
+        start = found.group(1)
+        if start not in inputs or digits[inputs.index(start)] != "x":
+            raise PathError(f"{where}: the toggled input {start} must be the one input marked x")
+        levels = tuple((name, int(digit)) for name, digit in zip(inputs, digits) if digit != "x")
+        cases.append(FixedCase(start, found.group(2), found.group(3), found.group(4),
+                               tuple(tuple(pin.split("/")) for pin in through), levels))
+    if not cases:
+        raise PathError(f"{path} holds no case")
+    return cases
+
+
+def fixed_paths(design, reported, cases):
+    """(path, vector) of each fixed case, and a problem for each case that is not a sensitised path of the netlist."""
+    found, problems = [], []
+    for case in cases:
+        matches = [timed for timed in reported if (timed.start, timed.start_edge, timed.end, timed.end_edge) == (case.start, case.start_edge, case.end, case.end_edge)
+                   and tuple((stage.instance, stage.input) for stage in timed.stages) == case.through]
+        if not matches:
+            problems.append(f"fixed case {case.name}: not a reported path of {design.path}")
+            continue
+        timed = matches[0]
+        if {name for name, _ in case.levels} | {case.start} != set(design.inputs):
+            problems.append(f"fixed case {case.name}: its vector does not set exactly the inputs of {design.path}")
+            continue
+        levels = tuple(sorted(case.levels, key=lambda item: design.inputs.index(item[0])))
+        try:
+            states = sensitise.sensitisation(design, timed, levels)
+        except PathError as error:
+            problems.append(f"fixed case {case.name}: {error}")
+            continue
+        found.append((timed, sensitise.Vector(case.start, levels, states)))
+    return found, problems
 
 
 # Edge reports, with the arcs that case analysis disables
@@ -754,8 +836,8 @@ def moving_sides(design, chosen, selected, jobs, answers):
     return list(found.values())
 
 
-def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=None, pool=None, work=None, log=print):
-    """Time the selected paths of one flavour and corner in OpenSTA per sensitising vector and in ngspice.
+def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=None, pool=None, work=None, log=print, cases=()):
+    """Time the selected paths and the fixed cases of one flavour and corner in OpenSTA per sensitising vector and in ngspice.
 
     Returns (rows, problems, coverage), where coverage is (the kinds on compared paths, {kind: reason} of the others).
     """
@@ -781,9 +863,14 @@ def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=N
     # Select the paths, time each vector in OpenSTA and simulate each toggled input and vector once. A path taken for
     # its kinds can be sensitised in logic and still have a side input that glitches past the steadiness band in
     # ngspice (a[1] rise to gt at SL ff), so such a path is dropped and the paths are selected again.
+    fixed, case_problems = fixed_paths(context.design, reported, cases)
+    for timed, vector in fixed:
+        log(f"paths {label}: fixed case {timed.name} through {timed.through} with {vector.text}")
     excluded, answered = {}, {}
     for attempt in range(RESELECTIONS + 1):
         chosen, unsensitised, uncovered = select_paths(context, reported, groups, paths, vectors, log, label, excluded)
+        picked = len(chosen)
+        chosen += [(timed, [vector], 1, 1, "fixed case") for timed, vector in fixed]
         selected, timings = time_paths(context, chosen, sessions, log, label)
         jobs = pathruns.plan_runs(context, selected, subckts, instances, longest)
         fresh = [job for job in jobs if job_key(job) not in answered]
@@ -796,9 +883,9 @@ def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=N
         for timed, message in moved:
             log(f"paths {label}: {timed.name} through {timed.through} is dropped, since {message}; selecting again")
             excluded[timed.key] = (timed, message)
-    problems = []
-    if len(chosen) < paths:
-        problems.append(f"{label}: {len(chosen)} sensitised paths among the {len(reported)} reported, fewer than {paths}")
+    problems = [f"{label}: {problem}" for problem in case_problems]
+    if picked < paths:
+        problems.append(f"{label}: {picked} sensitised paths among the {len(reported)} reported, fewer than {paths}")
 
     # Compare
     rows = []
@@ -958,7 +1045,7 @@ def sum_bit_row(rows):
     return max(found, key=lambda row: (float(row["sta_unconditional_ps"]) - float(row["sta_conditional_ps"]), -row["order"]))
 
 
-def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None, log=print, pending_list=PENDING):
+def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None, log=print, pending_list=PENDING, case_file=CASES):
     """The path check over the scope, each flavour and corner in OUT/FLAVOUR/CORNER, the summary in REPORTS: (rows, problems)."""
     build = Path(build)
     out = Path(out) if out is not None else build / "design"
@@ -968,6 +1055,7 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
 
     # Read the listed misses first, so that a garbled row stops the check before any run
     listings = read_listings(pending_list)
+    cases = read_cases(case_file)
     rows, problems, timings, coverage = [], [], [], {}
     work.mkdir(parents=True, exist_ok=True)
     # End the workers at once on an error or a stop, rather than letting them run the queue out
@@ -976,7 +1064,7 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
         for flavour, corner, paths, vectors in scope:
             begun = time.perf_counter()
             found, more, coverage[flavour, corner] = check(build, flavour, corner, paths, vectors, workers, out / flavour / corner,
-                                                           pool=pool, log=log)
+                                                           pool=pool, log=log, cases=cases)
             timings.append((flavour, corner, paths, vectors, time.perf_counter() - begun))
             rows += found
             problems += more
