@@ -227,6 +227,7 @@ def test_heldout_error_recomputed_from_the_written_table():
 def test_run_counts_match_the_engine_logs():
     rows = read_csv(REPORTS / "runs.csv")
     reported = sum(int(row["fit_transients"]) + int(row["heldout_transients"]) + int(row["load_fall_transients"]) for row in rows)
+    reported += sum(int(row["transients"]) for row in read_csv(REPORTS / "pin_capacitance.csv"))
     logs = sorted((BUILD / "work").glob("w*/ngspice.log"))
     if not logs:
         pytest.fail(f"{BUILD / 'work'} holds no w*/ngspice.log", pytrace=False)

@@ -163,19 +163,12 @@ def test_flip_flop_set_up_has_its_clock_arc(prepared):
     assert prepared.index_1[0] == 1.0 and prepared.index_2[0] == 0.2
 
 
-def row(slew, load, clock, data, shift=0.0):
-    return {"slew": slew, "load": load, "delay": {"rise": 60.0 + shift, "fall": 62.0 + shift}, "transition": {"rise": 30.0, "fall": 28.0},
-            "capacitance": {"CLK": {"rise": clock[0], "fall": clock[1]}, "D": {"rise": data[0], "fall": data[1]}}}
-
-
-def test_clocked_view_takes_each_pins_charge_at_the_pin_point(prepared):
-    # The pin point is the fit point nearest 20 ps and 2 fF: (20, 2.88) here; the other rows must not be taken
-    rows = [row(20.0, 2.88, (0.41, 0.40), (0.55, 0.52)), row(1.0, 2.88, (0.9, 0.9), (0.9, 0.9)), row(20.0, 46.08, (0.8, 0.8), (0.8, 0.8))]
+def test_clocked_view_takes_each_pins_matched_capacitance(prepared):
     fits = {(kind, edge): (lambda s, c, value=value: np.full(np.broadcast(s, c).shape, value))
             for (kind, edge), value in (((("delay", "rise")), 60.0), (("delay", "fall"), 62.0), (("transition", "rise"), 30.0),
                                         (("transition", "fall"), 28.0))}
     group = characterize.ArcGroup(prepared.arcs[0], prepared.specs, [fits])
-    view = characterize.clocked_view(prepared, [group], [{"key": prepared.specs[0].key, "points": rows}], INDEX_1, INDEX_2)
+    view = characterize.clocked_view(prepared, [group], INDEX_1, INDEX_2, {"CLK": (0.41, 0.40), "D": (0.55, 0.52)})
     print(view.inputs, view.ff)
     assert [(pin.name, pin.rise_capacitance, pin.fall_capacitance, pin.clock) for pin in view.inputs] == \
         [("CLK", 0.41, 0.40, True), ("D", 0.55, 0.52, False)]

@@ -1,8 +1,8 @@
-# Pin capacitance taken at the design's slew and load
+# Pin capacitance of direct mode, taken at the design's slew and load
 
 import pytest
 
-from ugrafit.characterize import PIN_LOAD, PIN_SLEW, pin_capacitance
+from ugrafit.direct import PIN_LOAD, PIN_SLEW, pin_capacitance
 from ugrafit.errors import TableError
 
 

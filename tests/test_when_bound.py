@@ -257,7 +257,7 @@ def test_empty_lib_folder_fails(tmp_path):
 # Characteriser
 
 def xor_view():
-    """The XOR2xp5 view of the fits in tests/cases/xor, with made-up pin charges."""
+    """The XOR2xp5 view of the fits in tests/cases/xor, with made-up pin capacitances."""
     data = json.loads(XOR_CASE.read_text())
     function = "Y = A ^ B"
     arcs = logic.arcs(function)
@@ -265,12 +265,11 @@ def xor_view():
                              input=arc.input, output=arc.output, levels=state.levels, sense=state.sense)
              for arc in arcs for state in arc.states]
     assert sorted(spec.key for spec in specs) == sorted(record["key"] for record in data["records"])
-    point = {"slew": 20.0, "load": 1.44, "capacitance": {"rise": 0.5, "fall": 0.52}}
-    records = [{**record, "points": [point]} for record in data["records"]]
+    records = data["records"]
     setup = SimpleNamespace(cell=SimpleNamespace(name=data["cell"], function=function, state=None), area=0.13122, arcs=arcs, specs=specs)
     groups = characterize.arc_groups(setup, records)
     index_1, index_2, own, _ = characterize.choose_cell_indices(data["index_1"], data["index_2"], groups)
-    return characterize.cell_view(setup, groups, records, index_1, index_2, own), own
+    return characterize.cell_view(setup, groups, index_1, index_2, {"A": (0.5, 0.52), "B": (0.5, 0.52)}, own), own
 
 
 def test_characteriser_writes_states_on_the_unconditional_indices(tmp_path):

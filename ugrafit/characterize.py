@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import clocked, constraint, edge, liberty, load_falls, logic, model, predict, sharing as shared_fits, tables, verilog
+from . import clocked, constraint, edge, liberty, load_falls, logic, model, pincap, predict, sharing as shared_fits, tables, verilog
 from .setup import base_indices
 from .errors import FitError, TableError
 from .spice import arcrun
@@ -19,8 +19,6 @@ SHARING = shared_fits.SHARING
 HELDOUT = 6
 LIMIT_B = 1.0
 MOST = 25
-PIN_SLEW = 20.0
-PIN_LOAD = 2.0
 SHARES = {"model": 0.6, "interpolation": 0.2, "deck": 0.1, "margin": 0.1}
 
 
@@ -216,31 +214,13 @@ def nearest(values, target):
     return min(values, key=lambda value: (abs(math.log(value / target)), value))
 
 
-def pin_capacitance(rows, what):
-    """(rise, fall) pin capacitance in fF: the median over the pin's runs at the fit point nearest PIN_SLEW and PIN_LOAD.
-
-    The charge between the input's slew thresholds takes in the Miller charge of the output edge only where
-    the output switches while the input is between them, so it grows with the input slew and falls with the
-    load. The value is taken where the design works: the input slew of its constraints and the load of a
-    typical net.
-    """
-    if not rows:
-        raise TableError(f"{what}: no run to take the pin capacitance from")
-    slew = nearest({row["slew"] for row in rows}, PIN_SLEW)
-    load = nearest({row["load"] for row in rows if row["slew"] == slew}, PIN_LOAD)
-    chosen = [row for row in rows if row["slew"] == slew and row["load"] == load]
-    return (float(np.median([row["capacitance"]["rise"] for row in chosen])),
-            float(np.median([row["capacitance"]["fall"] for row in chosen])))
-
-
-def clocked_view(setup, groups, records, index_1, index_2):
+def clocked_view(setup, groups, index_1, index_2, capacitance):
     """The view of a flip-flop: its ff group, the clock and data pins and the clock-to-output arc."""
     (group,) = groups
     (spec,) = group.specs
-    rows = records[0]["points"]
     inputs = []
     for pin in (spec.clock, spec.data):
-        rise, fall = pin_capacitance([dict(row, capacitance=row["capacitance"][pin]) for row in rows], f"{setup.cell.name} pin {pin}")
+        rise, fall = capacitance[pin]
         inputs.append(liberty.InputPin(pin, round(rise, 6), round(fall, 6), clock=pin == spec.clock))
     tables_of = {TABLE_NAMES[kind, edge]: table_of(group.fits[0][kind, edge], index_1, index_2) for kind, edge in FIGURES}
     timing = [liberty.TimingGroup(spec.clock, group.arc.timing_sense, tables_of, timing_type=group.arc.timing_type)]
@@ -251,14 +231,13 @@ def clocked_view(setup, groups, records, index_1, index_2):
     return liberty.CellView(setup.cell.name, setup.area, inputs, [pin], list(index_1), list(index_2), ff)
 
 
-def cell_view(setup, groups, records, index_1, index_2, own=None):
+def cell_view(setup, groups, index_1, index_2, capacitance, own=None):
+    """The view of a cell, its pins taking the (rise, fall) capacitance in fF of capacitance[pin]."""
     if setup.cell.state is not None:
-        return clocked_view(setup, groups, records, index_1, index_2)
-    by_key = {record["key"]: record for record in records}
+        return clocked_view(setup, groups, index_1, index_2, capacitance)
     inputs = []
     for pin in logic.inputs_of(logic.parse_function(setup.cell.function)[1]):
-        rows = [row for spec in setup.specs if spec.input == pin for row in by_key[spec.key]["points"]]
-        rise, fall = pin_capacitance(rows, f"{setup.cell.name} pin {pin}")
+        rise, fall = capacitance[pin]
         inputs.append(liberty.InputPin(pin, round(rise, 6), round(fall, 6)))
     output, expression = logic.parse_function(setup.cell.function)
     timing = []
@@ -523,7 +502,7 @@ def fit_waves(pool, setups, sharing, log):
 def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=None, constraints=False):
     out = Path(out)
     outcome = {"written": [], "absent": [], "runs": [], "heldout": [], "models": [], "floors": {}, "load_falls": [], "constraint_runs": [],
-               "constraint_heldout": []}
+               "constraint_heldout": [], "pin_runs": []}
     views = []
     with arcrun.pool(workers, work or out / "work", constraint._start) as pool:
         specs = [spec for setup in setups for spec in setup.specs]
@@ -572,14 +551,27 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
             log(f"held-out {len(direct)}/{len(jobs)} {entry['key']}: {len(entry['rows'])} points, {entry['runs']} transients"
                 + (f", FAILED: {entry['failure']}" if entry["failure"] else ""))
 
+        # Match each pin's load on a driving inverter with a capacitor
+        planned = [setup for setup in setups if (setup.cell.name, setup.corner.name) in plans]
+        pin_records = pincap.run_all(planned, pool.imap_unordered, log) if planned else {}
+
         # Make the tables and check them for falls along the load axis, each fall against direct runs at both its loads
         made, cells = {}, []
-        for setup in setups:
+        for setup in planned:
             name = (setup.cell.name, setup.corner.name)
-            if name in plans:
-                groups, index_1, index_2, own, _ = plans[name]
-                made[name] = cell_view(setup, groups, by_cell[name], index_1, index_2, own)
-                cells.append((setup, groups, made[name]))
+            outcome["pin_runs"] += pincap.curve_rows(setup, pin_records)
+            try:
+                capacitance, rows = pincap.capacitances(setup, pin_records)
+            except TableError as error:
+                outcome["absent"].append((setup, f"pin capacitance: {error}"))
+                del plans[name]
+                continue
+            outcome["pin_runs"] += rows
+            groups, index_1, index_2, own, _ = plans[name]
+            made[name] = cell_view(setup, groups, index_1, index_2, capacitance, own)
+            cells.append((setup, groups, made[name]))
+        outcome["pin_runs"] = list({(row["cell"], row["corner"], row["pin"], row["state"], row["capacitor_ff"]): row
+                                    for row in outcome["pin_runs"]}.values())
         falls, fall_runs = load_falls.check(cells, lambda jobs: pool.imap(direct_one, jobs), known, log)
 
         # Solve the constraint tables of the flip-flops

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty, logic
-from .characterize import FIGURES, TABLE_NAMES, direct_one, library_header, pin_capacitance
-from .errors import UgrafitError
+from .characterize import FIGURES, TABLE_NAMES, direct_one, library_header
+from .errors import TableError, UgrafitError
 from .spice import arcrun
 
 
@@ -66,6 +66,27 @@ def grid_points(*indices):
         for slew, load in itertools.product(index_1, index_2):
             found.setdefault((round(slew, 6), round(load, 6)), (slew, load))
     return sorted(found.values(), key=lambda point: (point[1], point[0]))
+
+
+# Pin capacitance of direct mode: the charge of the run nearest the design's input transition and a typical net
+PIN_SLEW = 20.0
+PIN_LOAD = 2.0
+
+
+def nearest(values, target):
+    return min(values, key=lambda value: (abs(math.log(value / target)), value))
+
+
+def pin_capacitance(rows, what):
+    """(rise, fall) pin capacitance in fF: the median over the pin's runs at the grid point nearest PIN_SLEW and PIN_LOAD
+    of the charge between the input's slew thresholds over the swing between them."""
+    if not rows:
+        raise TableError(f"{what}: no run to take the pin capacitance from")
+    slew = nearest({row["slew"] for row in rows}, PIN_SLEW)
+    load = nearest({row["load"] for row in rows if row["slew"] == slew}, PIN_LOAD)
+    chosen = [row for row in rows if row["slew"] == slew and row["load"] == load]
+    return (float(np.median([row["capacitance"]["rise"] for row in chosen])),
+            float(np.median([row["capacitance"]["fall"] for row in chosen])))
 
 
 def tables_of(rows, index_1, index_2):

@@ -63,6 +63,8 @@ def write(outcome, out, argv, seed, direct=False, indices=None, final=None):
     if outcome.get("constraint_runs"):
         write_csv(folder / "constraints.csv", outcome["constraint_runs"])
         write_csv(folder / "constraint_heldout.csv", outcome["constraint_heldout"])
+    if not direct:
+        write_csv(folder / "pin_capacitance.csv", outcome.get("pin_runs", []))
     write_csv(folder / "absent.csv", [{"cell": setup.cell.name, "corner": setup.corner.name, "reason": reason}
                                       for setup, reason in outcome["absent"]])
     floors = floor_rows(outcome)
@@ -87,6 +89,16 @@ def write(outcome, out, argv, seed, direct=False, indices=None, final=None):
                   "| corner | figure | least | cell | where | first index point | below |", "|---|---|---|---|---|---|---|"]
         lines += [f"| {row['corner']} | {row['figure'].replace('_', ' ')} | {row['least']:g} {row['unit']} | {row['cell']} | {row['where']} "
                   f"| {row['first_index_point']:g} {row['unit']} | {row['below']} |" for row in floors]
+    if not direct:
+        pins = [row for row in outcome.get("pin_runs", []) if row["pin"] != "-"]
+        curves = [row for row in outcome.get("pin_runs", []) if row["pin"] == "-"]
+        lines += ["", "## Pin capacitance", "",
+                  "Each pin's capacitance is the capacitor that delays a driving INVx1 of the cell's flavour as much as the pin does, "
+                  "with the library edge at 20 ps on the driver's input and 2 fF on the cell's output, for each side state and each "
+                  "edge, and the written value is the median over the pin's side states. The capacitor comes from the driver's delay "
+                  "into a curve of capacitors at the same corner.", "",
+                  f"{len(pins)} pin runs and {len(curves)} curve runs took {sum(int(row['transients']) for row in pins + curves)} "
+                  "transients (pin_capacitance.csv)."]
     if outcome.get("floor_error"):
         lines += ["", f"Index floors not checked: {outcome['floor_error']}."]
     lines += ["", "## Runs", "",

@@ -271,9 +271,8 @@ class ArcRunner:
             settle = max(settle, last * 1e12 - (start * 1e12 + wave.middle))
             delay[edge] = value * 1e12
             transition[edge] = swing * 1e12
-            # Take the charge between the input's slew thresholds over the swing between them. The Miller charge
-            # that flows in the tail of the edge, after the driving gate has passed them, loads neither its delay
-            # nor its slew, and counting it made the written pin capacitance too large inside a netlist.
+            # Record the charge between the input's slew thresholds over the swing between them, the pin capacitance
+            # of direct mode; the compact library matches each pin on a driver's delay instead (ugrafit/pincap.py)
             low = spec.vdd * spec.threshold(f"slew_lower_threshold_pct_{input_edge}") / 100
             high = spec.vdd * spec.threshold(f"slew_upper_threshold_pct_{input_edge}") / 100
             sign = 1 if input_edge == "rise" else -1

@@ -8,10 +8,10 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* driver input, a ramp that falls and then rises
-vin a 0 pwl({ramp})
-xdriver {driver_ports} {driver}
-
 * load on the driver output
 {load_lines}
+
+* driver, its input the library edge at {slew} ps falling and then rising, {cycles} times
+vin drive 0 pwl({ramp})
+xdriver {ports} {driver}
 .end
