@@ -40,6 +40,7 @@ The statement of work names InSpice as one way to drive libngspice. ugra-fit use
 | runs per arc and side state | build/reports/runs.csv |
 | cells left out, with the reason | build/reports/absent.csv |
 | falls of a table along the load, with the direct runs at both loads | build/reports/load_falls.csv |
+| pin capacitance runs, each pin and side state with its driver delays and matched capacitance, and the driver's curve | build/reports/pin_capacitance.csv |
 | smallest pin capacitance and output slew against the index floors, per corner | build/reports/floors.csv |
 | summary of all of the above | build/reports/characterisation.md |
 | held-out error histograms, model and table, one per corner | build/reports/heldout_CORNER.png |
@@ -102,7 +103,11 @@ Every input pin carries max_transition, and the header default_max_transition, b
 
 An arc with more than one side state (AOI22xp33, OAI21xp5's B, XOR2xp5 and MAJIxp5) gets one timing group per state, with `when` and `sdf_cond`, beside its unconditional group. Each entry of the unconditional table is the worst of the states (and, for XOR2xp5's non_unate arcs, of both input edges), taken for delay and for slew separately. The `sdf_cond` is written as `B == 1'b1 && A2 == 1'b0`, the form that Icarus 13 parses.
 
-The pin capacitance is the charge that the input source delivers while the input passes from one slew threshold to the other, over the part of the swing between them (80% of vdd), for rise and fall separately. That charge takes in the Miller charge of the output edge only where the output switches while the input is between its thresholds, so it grows with the input slew and falls with the load. The Liberty value is therefore taken where the design works: at the fit point nearest 20 ps (the input transition of the design's constraints) and 2 fF (a typical net), as the median over the pin's side states. The charge in the tail of the edge, after the driving gate has passed its 90%, loads neither the driver's delay nor its slew. Counted in, it made the written pin capacitance too large inside the adder (the input edge study below), and NAND3xp33_ASAP7_75t_R pin A at tt loaded an INVx1 driver 12.5% more as a capacitor than as the pin itself (tests/test_pin_capacitance.py on the build of `make characterize` made on f235d3e with its settling fix, which took the charge over the whole edge). tests/test_pin_capacitance.py holds the value to the delay change of an INVx1 driver of the same flavour when the pin is replaced by an equal capacitor, within 10%, on NAND3xp33_ASAP7_75t_R pin A at tt, INVx8_ASAP7_75t_R pin A at tt and MAJIxp5_ASAP7_75t_SL pin B at ss, each edge as a case of its own. Both edges of the last two pins miss, and they stand on signoff/pending with their figures, which the test also holds them to, so that a doubled capacitance on them still fails. No written pin has rise and fall values more than 20% apart (15.7% at most, NAND3xp33_ASAP7_75t_R pin A at ff, on the build of 0c351ac), so the test of a swapped edge is skipped with that reason.
+The pin capacitance is the capacitor that loads a driver as the pin does. An INVx1 of the cell's flavour drives the pin, its input the library edge at 20 ps (the input transition of the design's constraints), with 2 fF on the cell's output and its other inputs held at one side state of the pin's arcs (deck template ugrafit/spice/decks/pincap.sp). The same inverter also drives each of 24 capacitors from 0.05 to 8.47 fF, 1.25 apart in log, at the same corner. The rise capacitance is the capacitor whose rising driver delay (input 50% to output 50%) equals the pin's, found by linear interpolation on that curve, and the fall capacitance likewise. Each is the median over the pin's side states. A flip-flop's D pin is driven with CLK at 0 and at 1, and its CLK pin with D at 0 and at 1, each after one driver cycle that sets the state to the held data. A run that fails, or a delay outside the curve, leaves the cell out at that corner. build/reports/pin_capacitance.csv lists every run with its delays and matched values. In `make characterize design JOBS=8` at a2cfdf0, 630 runs (216 of them into capacitors) took 645 transients.
+
+The charge that an ideal source delivers while the input passes between its slew thresholds, which the library held before, counts the Miller charge of the cell's output edge whether it reaches the driver before the driver's 50% crossing or after it. It was also taken at the fit point nearest 20 ps and 2 fF, which for a mapped pair can lie at another slew or load and cover only some of the side states. XOR2xp5_ASAP7_75t_SL pin B at ss, for example, held 0.974 fF on the rise where the matched value is 0.730 fF, and the fixed cases of the path check (Timed paths, below) ran up to 13.8% slow in OpenSTA on that library (SL ss, b[2] falling to sum[3], the path check with its fixed cases on the build of `make characterize design` at b81bc56). The written value is no longer the whole charge over the swing that signoff compares within a factor of 1.35, so signoff/asap7.toml declares capacitance in [models] differs, with its reason.
+
+tests/test_pin_capacitance.py is the second opinion. It drives NAND3xp33_ASAP7_75t_R pin A and INVx8_ASAP7_75t_R pin A at tt, and MAJIxp5_ASAP7_75t_SL pin B and XOR2xp5_ASAP7_75t_SL pin B at ss, with an INVxp33 of the same flavour, the drive of the library's logic cells, whose slower edge overlaps more of the cell's switching. A capacitor of the written value must change that driver's delay as the pin does (the median over its side states) within 10%, each edge a case of its own. A capacitor of twice the value must fail, and so must the swapped values of NOR2xp33_ASAP7_75t_R pin A at ff, whose rise and fall capacitances lie 18% apart, the most of any pin. Direct mode writes the charge between the slew thresholds at its grid point nearest 20 ps and 2 fF, because its files serve the bench and the deck difference, which read the delay and slew tables alone.
 
 After the tables are fixed, six held-out points of each arc and side state (two cell centres, one in the last interval of each axis, one in the first interval of both axes and one drawn with the seed) are simulated directly, on the indices of the arc's unconditional tables. Both the model and the written table are compared with them. The bound B is 5% of the value or 2 ps, whichever is larger, and a cell whose worst error at a corner is over B is left out of the library at that corner.
 
@@ -133,15 +138,15 @@ The gap (in-circuit less OpenSTA) splits into a model part (table run less OpenS
 | SL | ss | 37 of 50 | 1.41 | 0.58 | +0.59 | -0.07 |
 | SL | ff | 34 of 50 | 0.64 | 0.29 | +0.19 | +0.01 |
 
-The edge part was the larger in 297 of the 317 slower stages. The worst stage was OAI21xp5_ASAP7_75t_R A2 to Y falling at R ss, 5.33 ps (13.1%) above OpenSTA's 40.69 ps. Of that, the recorded edge took +5.64 ps, of which +3.42 ps came from its longer 10 to 90% time and +2.22 ps from its shape, and the driven pins took 0.00 ps. The longer 10 to 90% time is the driving stage's output slew, which its ramp-made table gave too short for the same reason. The written pin capacitance was, if anything, a little large (a mean load part of -0.05 to -0.17 ps).
+The edge part was the larger in 297 of the 317 slower stages. The worst stage was OAI21xp5_ASAP7_75t_R A2 to Y falling at R ss, 5.33 ps (13.1%) above OpenSTA's 40.69 ps. Of that, the recorded edge took +5.64 ps, of which +3.42 ps came from its longer 10 to 90% time and +2.22 ps from its shape, and the driven pins took 0.00 ps. The longer 10 to 90% time is the driving stage's output slew, which its ramp-made table gave too short for the same reason. The driven pins took less than the edge, a mean load part of -0.05 to -0.17 ps, so on that library the written pin capacitance loaded each driver a little more than its pins did.
 
-The library's input edge is therefore the median of the edges that a gate drives in these runs, each normalised to its 10 to 90% time. The first edge, the median of 324 such edges recorded at 280c5ee, could not be made again, because the code of that commit could not run. The edge of edge.csv is the median of a fresh recording, made by `python3 -m ugrafit study waveform --edge ugrafit/spice/decks/edge.csv` on the code of commit 62fb2ed from the path check runs of the build of 0c351ac (`make characterize design`), which drove its inputs with the first edge. The study writes every recorded edge, normalised, to edge_recording.csv beside edge.csv (343 edges) and takes edge.csv as their median, and tests/test_waveform.py holds edge.csv to the median of the committed recording. No point of the fresh edge lies more than 0.014 of its 10 to 90% time from the first. The same study on the library of the gate edge (not committed) left 109 of 470 stages slower in circuit, the worst by 0.98 ps, and over every stage the edge part came to -0.24 to 0.00 ps on average. Its load part, though, turned to -0.26 to -1.14 ps on average per flavour and corner, because the charge over the whole of the longer edge took in the Miller charge of its tail. The pin capacitance is therefore taken between the slew thresholds (above), which brought the worst path error from +9.03% to +5.84%. On the library of the results below, the study at R tt alone (not committed) found 15 of 52 stages slower in circuit, the worst by 1.03 ps (3.7%, OAI21xp5 A2 to Y), and over every stage a mean load part of -0.36 ps, so the written pin capacitance still loads a little more than the pins do (see also ugrafit:unmet:pin-capacitance-driver on signoff/pending).
+The library's input edge is therefore the median of the edges that a gate drives in these runs, each normalised to its 10 to 90% time. The first edge, the median of 324 such edges recorded at 280c5ee, could not be made again, because the code of that commit could not run. The edge of edge.csv is the median of a fresh recording, made by `python3 -m ugrafit study waveform --edge ugrafit/spice/decks/edge.csv` on the code of commit 62fb2ed from the path check runs of the build of 0c351ac (`make characterize design`), which drove its inputs with the first edge. The study writes every recorded edge, normalised, to edge_recording.csv beside edge.csv (343 edges) and takes edge.csv as their median, and tests/test_waveform.py holds edge.csv to the median of the committed recording. No point of the fresh edge lies more than 0.014 of its 10 to 90% time from the first. The same study on the library of the gate edge (not committed) left 109 of 470 stages slower in circuit, the worst by 0.98 ps, and over every stage the edge part came to -0.24 to 0.00 ps on average. Its load part, though, turned to -0.26 to -1.14 ps on average per flavour and corner, because the charge over the whole of the longer edge took in the Miller charge of its tail. Taking the charge between the slew thresholds instead brought the worst path error from +9.03% to +5.84%. That charge still counts the Miller charge that reaches the driver after its 50% crossing, and a mapped pair took it at a fit point away from 20 ps and 2 fF, so the pin capacitance is now matched on a driver's delay (Method). On the library of a2cfdf0 the study at every flavour and corner (`study waveform` on the build of `make characterize design JOBS=8` at a2cfdf0, not committed) puts the mean load part at +0.27 to +0.47 ps. The pins now load the gates of the adder a little more than their written capacitance does, most on the carry nets, where a MAJIxp5 drives MAJIxp5 C and XOR2xp5 B (up to +1.58 ps on _38_ at L ss).
 
 ### Flip-flops
 
 DFFHQNx1 and DFFHQNx2 stand in the catalogue with their ff group (next_state "!D", clocked_on "CLK", and QN reading the state IQN). They are in CELLS, so `make` characterises their clock-to-output arc in the three flavours at three corners with the other cells, the mapping libraries of the design flow hold them, and signoff's run in CI checks them. Their setup, hold and pulse width are not written by `make`, because their searches take longer than CI's budget allows (Setup, hold and pulse width, below).
 
-One run of the clocked deck (ugrafit/spice/decks/clocked.sp) makes three captures. The first sets the state, at the fastest clock edge of the index (1 ps) and with the least margins, and the next two capture a 1 and a 0 at the point's clock slew, so that QN falls and then rises. The data is settled 10 clock slews and 50 ps before each rising clock edge and held as long after it, and it also waits 50 ps after the clock fall, so that its charge is taken with the cell's clock stages at rest. The delay runs from the clock's 50% crossing to QN's. The four figures are fitted with the forms, designs, shared fits and held-out check of a combinational arc, with the clock slew as the input slew. DFFHQNx2 maps DFFHQNx1 of its flavour (the kin table), L maps R, SL guesses its runs from R, and ss and ff map tt, each map on 3 by 3 levels and one check, the design of a map across cells. On 2 slews by 3 loads, the design of a combinational map within a cell, every map at ss missed its checks at 995ce6c, because the flip-flop's delay grows along the clock slew in a shape that changes with the corner; replayed offline on the runs of DFFHQNx1 at three corners (R and SL, not kept), the map of ss on tt missed by up to 0.82 B on 2 by 3 and came within 0.13 B on 3 by 3, and that of SL ff within 0.33 B. The capacitance of CLK and D is the charge between the slew thresholds of their edges in the measured captures, over the swing between them, at the fit point nearest 20 ps and 2 fF.
+One run of the clocked deck (ugrafit/spice/decks/clocked.sp) makes three captures. The first sets the state, at the fastest clock edge of the index (1 ps) and with the least margins, and the next two capture a 1 and a 0 at the point's clock slew, so that QN falls and then rises. The data is settled 10 clock slews and 50 ps before each rising clock edge and held as long after it, and it also waits 50 ps after the clock fall, so that its charge is taken with the cell's clock stages at rest. The delay runs from the clock's 50% crossing to QN's. The four figures are fitted with the forms, designs, shared fits and held-out check of a combinational arc, with the clock slew as the input slew. DFFHQNx2 maps DFFHQNx1 of its flavour (the kin table), L maps R, SL guesses its runs from R, and ss and ff map tt, each map on 3 by 3 levels and one check, the design of a map across cells. On 2 slews by 3 loads, the design of a combinational map within a cell, every map at ss missed its checks at 995ce6c, because the flip-flop's delay grows along the clock slew in a shape that changes with the corner; replayed offline on the runs of DFFHQNx1 at three corners (R and SL, not kept), the map of ss on tt missed by up to 0.82 B on 2 by 3 and came within 0.13 B on 3 by 3, and that of SL ff within 0.33 B. The capacitance of CLK and D is matched on a driving INVx1 as for the other cells (Method).
 
 The kit netlist of a flip-flop holds its parasitics, so a time point costs about a millisecond of CPU (one run of DFFHQNx1_ASAP7_75t_R at tt, 20 ps and 2.88 fF, took 2.2 s of CPU for 1832 time points on one core, with other runs on the other cores), and a run at 320 ps of clock slew lasts 13 ns, most of it spent waiting out the data margins. The deck therefore holds two pulse sources, connected to nothing, whose corners are breakpoints. ngspice cuts its time step at a breakpoint to a tenth of the gap to the next one and doubles it from there, so corners 2.5 steps apart hold the time points within the step that the output edge needs. They run from 0.85 of the way to the clock's lower slew threshold to 1.3 times the guessed settling time after its 50% crossing, and the rest of the run takes steps of up to 20 ps, the input edges being PWL sources whose corners are breakpoints as well. The library edge has corners at its start and at the lower threshold, and a breakpoint a rounding error from a PWL corner stops ngspice with "Timestep too small" whatever the step, so the span starts between them, and a run that stalls that way all the same is made once more with the pulses moved by 0.37 of their gap (a setup trial of DFFHQNx1_ASAP7_75t_R at tt stalled on a pulse corner 6e-18 s from a data corner). A run made again for its step takes the breakpoints over the whole window, and a run whose step is over a quarter of 20 ps takes that step throughout. On DFFHQNx1_ASAP7_75t_R at tt into 0.2 fF this takes 6183 time points at 320 ps against 78311 with a uniform step, and 2662 at 20 ps against 8421, each moving the delay by less than 0.007 ps (tests/test_clocked.py). The step of 20 ps away from the breakpoints, where 2% of the clock slew was taken at 5fa7993, moved no delay by more than 0.046 ps, slew by 0.062 ps or pin capacitance by 0.15% at seven points from 1 to 320 ps and 0.2 to 46.08 fF on that cell, against runs at a quarter of the guessed step throughout (a probe, not kept). With it and the maps on 3 by 3, the clock-to-output runs of the 18 pairs took 382 transients and 1.09 million time points in CI (the engine logs of .ci/run at bef1363), against 502 and 2.03 million at 5fa7993.
 
@@ -197,9 +202,9 @@ The library holds all 33 combinational cells (eleven kinds in three flavours) an
 
 The worst held-out error of the run is 0.83 B (MAJIxp5_ASAP7_75t_L at ff, B to Y fall delay with A at 1 and C at 0, at 50 ps and 10.08 fF), within B but over the model's 0.6 B share, and it stands on signoff/pending as ugrafit:budget:model-share. That pair maps its tt pair on 2 by 3 levels and passed both checks. In the run of `make characterize design` at 89c306d, with every map on 3 by 3 levels and one check, the worst was 0.53 B (MAJIxp5_ASAP7_75t_L at ss). The only falls of a table along the load are the two of INVx8_ASAP7_75t_SL at ff (fall transition at 280 and 320 ps between 0.2 and 2.98 fF, by 0.16 and 0.27 ps, where ngspice falls by 0.08 and 0.10 ps), both kept (build/reports/load_falls.csv).
 
-Of the 342 combinational pairs of arc and side state, 273 were mapped from a prior pair and 69 took the whole design of 25, as at caeb1f1: 34 with no prior to map (the first states at tt of the R and SL flavours, less the kin table's, of which the 17 of SL guess their runs from R) and 35 whose map missed a check. With the 18 pairs of the flip-flops, of which 6 took their own design, that makes 11.78 fit points and 6 held-out points a pair on average over the 360, and 1.0055 transients a point with every rerun counted (4269 fit transients for 4241 fit points, 2163 held-out transients for 2160 points and 4 of the load fall check; build/reports/runs.csv of .ci/run at bef1363). The smallest pin capacitance is 0.233 fF (NOR2xp33_ASAP7_75t_R pin B at ss) and the smallest output slew into 0.2 fF is 1.201 ps (INVx8_ASAP7_75t_SL at ff), both above the index floors (build/reports/floors.csv).
+Of the 342 combinational pairs of arc and side state, 273 were mapped from a prior pair and 69 took the whole design of 25, as at caeb1f1: 34 with no prior to map (the first states at tt of the R and SL flavours, less the kin table's, of which the 17 of SL guess their runs from R) and 35 whose map missed a check. With the 18 pairs of the flip-flops, of which 6 took their own design, that makes 11.78 fit points and 6 held-out points a pair on average over the 360, and 1.0055 transients a point with every rerun counted (4269 fit transients for 4241 fit points, 2163 held-out transients for 2160 points and 4 of the load fall check; build/reports/runs.csv of .ci/run at bef1363). The smallest output slew into 0.2 fF is 1.201 ps (INVx8_ASAP7_75t_SL at ff), above the index floor (build/reports/floors.csv).
 
-signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. The written value lies below it by up to 1.273 times (BUFx3_ASAP7_75t_R at ss: 0.459 fF written against 0.584 fF, signoff's report.json of the run at 15b58d2, not read again for this library), so the margin to signoff's factor is small for the buffers and inverters.
+signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. The matched value (Method) leaves that factor on 39 of 243 pins and corners, the farthest by 1.46 (DFFHQNx2_ASAP7_75t_R CLK at ss, 0.304 fF written against 0.442 fF), while every other item of the arcs check passed (signoff's arcs check on the build of `make characterize design JOBS=8` at a2cfdf0, with capacitance not declared). signoff/asap7.toml therefore declares capacitance in [models] differs, and signoff notes the comparison as left out. The smallest pin capacitance of that build is 0.222 fF (NOR2xp33_ASAP7_75t_R pin B at ss).
 
 The flip-flops' own figures from the same run follow: the kit median error is that of their clock-to-output tables in signoff's reference tables, and the fit points are the mean over the two cells.
 
@@ -292,43 +297,45 @@ OpenSTA times each vector under case analysis of its steady inputs, with `sta_co
 
 The unconditional delay of every compared vector must be at least ngspice's, because a path timed without case analysis takes the worst state at every stage. The check compares the unrounded delays. A vector whose unconditional delay lies below ngspice fails the check, unless the row ugrafit:unmet:unconditional-pessimism on signoff/pending lists its path at its flavour and corner with a least pessimism that the vector does not go below, which makes it a listed miss that the log and the report print. The reason of each of the two rows begins with its listing, whose entries are separated by semicolons. An entry is a path or a kind, the word "at" and its flavours and corners separated by commas, each with its figure in the pessimism row (as `cin to allset at R ff -0.37%, L ff -1.44%; b[0] to cout at R ss -0.27%`). A colon and the explanation follow. A row that does not read in this form stops the check before any run, and tests/test_paths.py fails when a miss or an uncovered kind of the build is not listed.
 
-The figures below compare the library made with the straight ramp (before: `make characterize design JOBS=8` at 1567eb7, with the earlier path choice) and the library of the results above (after: `make characterize design JOBS=8` at 15b58d2, build/reports/paths.md, whose histogram is build/reports/paths.png). Each flavour and corner compared 14 vectors on 5 paths, 126 in all, from 90 whole-netlist transients.
+Beside the selected paths, the check times the fixed cases of designs/adder4_cases.toml at every flavour and corner. They are short paths through a net whose driving stage is most of the path delay, where a pin capacitance that is not the load of its pin shows most: b[2] and a[2] falling to sum[3] through _40_ (MAJIxp5) and _42_ (XOR2xp5), b[1] and a[1] falling to sum[3] through _39_, _40_ and _42_, and a[1] falling to sum[1] through NOR2xp33 B and XOR2xp5 A. Each case names its path by its instances and pins and gives its vector, in which x marks the toggled input. A case that is not a sensitised path of the netlist fails the check, and a case file that does not read stops it before any run. The cases are held to the same 10% and their unconditional delay to the same rule.
 
-| flavour | corner | worst error before (%) | worst error after (%) | least pessimism before (%) | least pessimism after (%) | vectors below ngspice after |
+The figures below come from the path check of `make characterize design JOBS=8` at a2cfdf0 (build/reports/paths.md, whose histogram is build/reports/paths.png), beside the selected paths of the library of b81bc56 (before), whose pin capacitance was the charge between the slew thresholds. Each flavour and corner compared 14 vectors on 5 selected paths and the 5 fixed cases, 171 vectors in all, from 135 whole-netlist transients.
+
+| flavour | corner | worst error, selected paths, before (%) | worst error, selected paths (%) | worst error, fixed cases (%) | least pessimism (%) | vectors below ngspice |
 |---|---|---|---|---|---|---|
-| R | tt | -3.89 | +2.19 | -3.23 | +0.20 | 0 |
-| R | ss | -5.28 | +1.64 | -4.71 | -0.27 | 3 |
-| R | ff | -1.24 | +4.86 | -0.52 | -0.37 | 1 |
-| L | tt | -3.15 | +2.69 | -2.66 | -0.15 | 1 |
-| L | ss | -3.70 | +2.75 | -3.40 | +0.38 | 0 |
-| L | ff | +2.83 | +4.61 | -1.25 | -1.44 | 1 |
-| SL | tt | -2.50 | +3.37 | -1.92 | -0.40 | 1 |
-| SL | ss | -2.38 | +4.25 | -2.19 | +0.84 | 0 |
-| SL | ff | +3.72 | +5.84 | -1.45 | -0.98 | 1 |
+| R | tt | +1.92 | -5.64 | +4.65 | -4.47 | 10 of 19 |
+| R | ss | -2.13 | -6.27 | +3.68 | -5.73 | 12 of 19 |
+| R | ff | +3.85 | -5.85 | +4.98 | -4.82 | 10 of 19 |
+| L | tt | +3.81 | -7.27 | +3.53 | -6.03 | 13 of 19 |
+| L | ss | +1.98 | -6.91 | +3.35 | -6.41 | 13 of 19 |
+| L | ff | +3.76 | -7.96 | +3.84 | -6.55 | 13 of 19 |
+| SL | tt | +3.20 | -6.40 | +3.58 | -5.70 | 11 of 19 |
+| SL | ss | +5.00 | -5.83 | +4.29 | -5.31 | 10 of 19 |
+| SL | ff | +5.58 | -6.56 | +3.77 | -5.97 | 11 of 19 |
 
-With the straight ramp the unconditional delay lay below ngspice on 64 of the 126 vectors (.ci/run at 9da4336, the same library code). With the gate edge it lies below on 8 of 126. Five of them are the one-stage path cin to allset through the NAND3xp33, whose single-state table at 20 ps and 2 fF lies 0.15 to 1.44% below ngspice, its own fit error and within B. The other three are b[0] to cout at R ss, 0.15 to 0.27% below. Those eight stood on signoff/pending with their figures. With the recorded edge, the slew fix and the maps across cells (.ci/run at a206b52), the worst error is +5.58% (SL ff, a[1] to sum[3]) and the unconditional delay lies below ngspice on 17 of 126 vectors, down to -1.80% (L tt, b[0] to cout). Seven of them are at L tt, whose tables are now mapped from R, and all 17 stand on signoff/pending. The gate edge alone, with the pin capacitance still taken over the whole edge, left 5 vectors below but raised the worst error to +9.03% (R ff, a[1] to gt), because the first stage of that path ran faster in the netlist than in its table (INVx1, 10.62 ps against 11.80 ps), and the input edge study on that library (not committed) put the mean load part at -0.26 to -1.14 ps per flavour and corner. Taking the charge between the slew thresholds brought it to +4.86%.
+On the library of b81bc56 the fixed cases ran up to 13.82% slow (SL ss, b[2] falling to sum[3], 49.45 ps in OpenSTA against 43.45 ps), because the charge overstated the load of XOR2xp5 B and OAI21xp5 A2 on the net of _40_. With the matched pin capacitance they lie within -0.13 to +4.98% of ngspice. The selected paths now lie within -7.96 to +0.64%, and OpenSTA times the carry chain (b[0] to cout and to sum[3]) 4 to 8% faster than ngspice, because on the carry nets a MAJIxp5 drives MAJIxp5 C and XOR2xp5 B, whose switching loads that gate more than it loads the INVx1 on which their capacitance is matched (Input edge, above). The unconditional delay, which the charge held above ngspice on all but 17 of 126 vectors, now lies below it on 103 of the 171, all of them on selected paths, down to -6.55% (L ff, b[0] to cout). They stand on signoff/pending as ugrafit:unmet:unconditional-pessimism with their figures. The fixed cases' unconditional delay lies 4.2% or more above ngspice.
 
-On the sum-bit paths through an XOR2xp5 the unconditional delay lies up to 4.5% above ngspice and the conditional one within 2.2% (R tt, a[1] falling to sum[3]: 103.64 ps conditional, 106.13 ps unconditional, 101.60 ps in ngspice).
+On a[1] falling to sum[3] at R tt, with b[3], b[2], b[0] and cin at 1 and the other steady inputs at 0, the unconditional delay lies 0.4% above ngspice and the conditional one 2.2% below (99.43 ps conditional, 102.03 ps unconditional, 101.66 ps in ngspice). The unconditional delay takes every stage's slowest side state, so on a sum-bit path whose XOR2xp5 stages are in their faster state it lies far above ngspice, both in a timing without case analysis and in Icarus. On the fixed case a[1] falling to sum[1] it lies 7.4 to 9.9% above ngspice at the nine flavours and corners.
 
 The manifest (reference document on three-corner delay files, section 5.3) records the command line and seed, the commit, the deck hash (the deck templates and the rewritten subcircuits of every written cell), the corner table as it was read, the versions of ngspice, OpenSTA, Yosys and Icarus, the size and sha256 of every file that the characterisation and the flow wrote, every delay file with its flavour, corner, netlist, netlist checksum and Liberty files, and every raised entry. `make test` reads it back with `python3 -m ugrafit.flow.manifest check build/manifest.json`, which fails on a missing or changed file.
 
 ### Flow results
 
-The three netlists are the same 30 cells: AOI22xp33 2, INVx1 5, MAJIxp5 4, NAND2xp33 1, NAND3xp33 1, NOR2xp33 6, OAI21xp5 2 and XOR2xp5 9. INVx8 and the buffers are written in every flavour, so ABC takes none of them. The figures below come from .ci/run on a clean clone of commit a206b52, on the library of the results above (build/reports/design.md). Every check passed on all nine delay files, 1404 IOPATH entries in all.
+The three netlists are the same 30 cells: AOI22xp33 2, INVx1 5, MAJIxp5 4, NAND2xp33 1, NAND3xp33 1, NOR2xp33 6, OAI21xp5 2 and XOR2xp5 9. INVx8 and the buffers are written in every flavour, so ABC takes none of them. The figures below come from `make characterize design JOBS=8` at a2cfdf0 (build/reports/design.md). Every check passed on all nine delay files, 1404 IOPATH entries in all.
 
 | flavour | corner | IOPATH entries checked | raised | worst setup path (ps) | Icarus vectors | Icarus transitions compared | worst Icarus difference (ps) |
 |---|---|---|---|---|---|---|---|
-| R | tt | 156 | 8 | 123.82 to sum[3] | 36 | 81 | 0.0010 |
-| R | ss | 156 | 8 | 186.70 to sum[3] | 36 | 81 | 0.0011 |
-| R | ff | 156 | 8 | 89.44 to sum[3] | 36 | 81 | 0.0014 |
-| L | tt | 156 | 8 | 94.68 to sum[3] | 36 | 81 | 0.0009 |
-| L | ss | 156 | 8 | 139.36 to sum[3] | 36 | 81 | 0.0013 |
-| L | ff | 156 | 8 | 73.04 to sum[3] | 36 | 81 | 0.0010 |
-| SL | tt | 156 | 8 | 80.21 to sum[3] | 36 | 81 | 0.0011 |
-| SL | ss | 156 | 8 | 114.76 to sum[3] | 36 | 81 | 0.0011 |
-| SL | ff | 156 | 8 | 64.19 to sum[3] | 36 | 81 | 0.0012 |
+| R | tt | 156 | 8 | 118.17 to sum[3] | 36 | 81 | 0.0011 |
+| R | ss | 156 | 8 | 178.67 to sum[3] | 36 | 81 | 0.0014 |
+| R | ff | 156 | 8 | 83.89 to sum[3] | 36 | 81 | 0.0011 |
+| L | tt | 156 | 8 | 91.15 to sum[3] | 36 | 81 | 0.0014 |
+| L | ss | 156 | 8 | 132.00 to sum[3] | 36 | 81 | 0.0015 |
+| L | ff | 156 | 8 | 68.28 to sum[3] | 36 | 81 | 0.0013 |
+| SL | tt | 156 | 8 | 75.88 to sum[3] | 36 | 79 | 0.0011 |
+| SL | ss | 156 | 8 | 106.21 to sum[3] | 36 | 79 | 0.0009 |
+| SL | ff | 156 | 8 | 59.31 to sum[3] | 36 | 81 | 0.0014 |
 
-Each raised entry is an unconditional XOR2xp5 IOPATH whose rise value OpenSTA had written from the faster input edge. The worst setup paths are 3 to 5% longer than with the straight ramp (R tt 119.03 ps at c77289b), because the gate edge reaches 90% later.
+Each raised entry is an unconditional XOR2xp5 IOPATH whose rise value OpenSTA had written from the faster input edge. The worst setup paths are 4 to 8% shorter than those of .ci/run at a206b52 (R tt 123.82 ps there), whose pin capacitance was the charge between the slew thresholds.
 
 ## Planted faults
 
