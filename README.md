@@ -186,7 +186,7 @@ Left out, with their figures: DFFHQNx1_ASAP7_75t_SL at tt: constraint DFFHQNx1_A
 
 ## Results
 
-The library holds all 33 combinational cells (eleven kinds in three flavours) and the 6 flip-flops (DFFHQNx1 and DFFHQNx2 in three flavours, clock to output) at three corners. The figures below come from .ci/run on a clean clone of commit bef1363 (`make test`, with `make characterize design`, `make signoff` and `make report` in it, on 2 pinned cores); reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3843 of its items on the written files, and its logic check all 234. Its whole run ended in SIGNOFF OPEN, every failure being one of the 36 cells and corners of the sequential cells not built yet. The deck difference of reports/deck_difference.md is 0.149 B at worst with the gate edge (`make deck-difference` on INVx8_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at 89c306d), where it was 0.191 B with the straight ramp at 9c89bdc. Both are over the deck's 0.1 B share, and the worst item moves towards signoff's value as the largest time step of ugra-fit's deck grows, so the difference comes from the size of signoff's time steps. It stands on signoff/pending as ugrafit:unmet:deck-share.
+The library holds all 33 combinational cells (eleven kinds in three flavours) and the 6 flip-flops (DFFHQNx1 and DFFHQNx2 in three flavours, clock to output) at three corners. The figures below come from .ci/run on a clean clone of commit 5ca8b8b (`make test`, with `make characterize design`, `make signoff` and `make report` in it, on 2 pinned cores), the same as at bef1363; reports/summary.md is the same table as `python3 -m ugrafit.summary` writes it. The held-out error is the worst over every arc, side state, edge and held-out point of the flavour at that corner, in units of B. The kit median error is signoff's comparison of the written tables with the kit's own, whose bound is 25% for plain netlists. signoff's arcs check, driving its runs with the declared edge, passed all 3600 of its items on the written files, the pin capacitance not compared since it is declared to differ, and its logic check all 234. Its whole run ended in SIGNOFF OPEN, every failure being one of the 36 cells and corners of the sequential cells not built yet. The deck difference of reports/deck_difference.md is 0.149 B at worst with the gate edge (`make deck-difference` on INVx8_ASAP7_75t_R and NAND3xp33_ASAP7_75t_R at 89c306d), where it was 0.191 B with the straight ramp at 9c89bdc. Both are over the deck's 0.1 B share, and the worst item moves towards signoff's value as the largest time step of ugra-fit's deck grows, so the difference comes from the size of signoff's time steps. It stands on signoff/pending as ugrafit:unmet:deck-share.
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state (mean) | left out |
 |---|---|---|---|---|---|---|
@@ -230,8 +230,8 @@ signoff's logic check passed the Liberty function and the Verilog model of all 1
 | held-out runs per arc and side state | 6 | 6 | the same |
 | transients per point | 1 (1.01 asked of the shared fits across cells) | 1.0055 with every rerun counted (1.0066 fit, 1.0014 held-out), on signoff/pending against the budget of 1 | the same |
 | direct mode on the kit grid against the compact method, transients | at least 4 times | 5.56 times the compact fit transients, 3.66 times its fit and held-out transients together (the second on signoff/pending) | `make bench JOBS=2` on 2 pinned cores at 4a6e04c, reports/bench.md, with other runs on the other six cores |
-| characterisation of the 342 combinational pairs and the 18 of the flip-flops | 26 minutes on 2 cores for the 342 | 1781 s (29.7 minutes) for all 360 | .ci/run on a clean clone of bef1363, pinned to 2 cores, empty HOME, with a characterisation of the flip-flops' constraints on the other six cores |
-| CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 3208 s (53.5 minutes): characterise 1781 s, design 427 s, tests 372 s, manifest 1 s, signoff 601 s, report 21 s; on signoff/pending | the same |
+| characterisation of the 342 combinational pairs and the 18 of the flip-flops | 26 minutes on 2 cores for the 342 | 1855 s (30.9 minutes) for all 360, the 630 pin capacitance runs included | .ci/run on a clean clone of 5ca8b8b, pinned to 2 cores, empty HOME |
+| CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 3375 s (56.3 minutes): characterise 1855 s, design 584 s, tests 393 s, manifest 1 s, signoff 511 s, report 24 s; on signoff/pending | the same |
 | CI (.ci/run), before the flip-flops were in CELLS | the same | 2216 s (36.9 minutes): characterise 1093 s, design 422 s, tests 315 s, manifest 0 s, signoff 366 s, report 13 s | .ci/run on a clean clone of caeb1f1, pinned to 2 cores, with other characterisation and signoff runs on the other six cores |
 | one clocked transient | | 2.2 s of CPU for 1832 time points (DFFHQNx1_ASAP7_75t_R at tt, 20 ps and 2.88 fF, guessed from a first run there) | a probe on one pinned core with other runs on the other cores, not kept |
 | DFFHQNx1 and DFFHQNx2 in three flavours at three corners, every table | 10 minutes on 2 cores | 2808 s on 8 cores for the clock to output and the constraints, 10634 constraint transients; on signoff/pending | the run of `make constraints`' command at f6e8534 with 8 workers (Setup, hold and pulse width) |
