@@ -103,7 +103,7 @@ Every input pin carries max_transition, and the header default_max_transition, b
 
 An arc with more than one side state (AOI22xp33, OAI21xp5's B, XOR2xp5 and MAJIxp5) gets one timing group per state, with `when` and `sdf_cond`, beside its unconditional group. Each entry of the unconditional table is the worst of the states (and, for XOR2xp5's non_unate arcs, of both input edges), taken for delay and for slew separately. The `sdf_cond` is written as `B == 1'b1 && A2 == 1'b0`, the form that Icarus 13 parses.
 
-The pin capacitance is the capacitor that loads a driver as the pin does. An INVx1 of the cell's flavour drives the pin, its input the library edge at 20 ps (the input transition of the design's constraints), with 2 fF on the cell's output and its other inputs held at one side state of the pin's arcs (deck template ugrafit/spice/decks/pincap.sp). The same inverter also drives each of 24 capacitors from 0.05 to 8.47 fF, 1.25 apart in log, at the same corner. The rise capacitance is the capacitor whose rising driver delay (input 50% to output 50%) equals the pin's, found by linear interpolation on that curve, and the fall capacitance likewise. Each is the median over the pin's side states. A flip-flop's D pin is driven with CLK at 0 and at 1, and its CLK pin with D at 0 and at 1, each after one driver cycle that sets the state to the held data. A run that fails, or a delay outside the curve, leaves the cell out at that corner. build/reports/pin_capacitance.csv lists every run with its delays and matched values. In `make characterize design JOBS=8` at a2cfdf0, 630 runs (216 of them into capacitors) took 645 transients.
+The pin capacitance is the capacitor that loads a driver as the pin does. An INVx1 of the cell's flavour drives the pin, its input the library edge at 20 ps (the input transition of the design's constraints), with 2 fF on the cell's output and its other inputs held at one side state of the pin's arcs (deck template ugrafit/spice/decks/pincap.sp). The same inverter also drives each of 24 capacitors from 0.05 to 8.47 fF, 1.25 apart in log, at the same corner. The rise capacitance is the capacitor whose rising driver delay (input 50% to output 50%) equals the pin's, found by linear interpolation on that curve, and the fall capacitance likewise. Each is the median over the pin's side states. A flip-flop's D pin is driven with CLK at 0 and at 1, and its CLK pin with D at 0 and at 1, each after one driver cycle that sets the state to the held data. A run that fails, or a delay outside the curve, leaves the cell out at that corner. build/reports/pin_capacitance.csv lists every run with its delays and matched values. The deck places the cell ahead of the driver, because with the driver first ngspice 45 with KLU stopped at its first step ("Timestep too small" on the driver's drain node) on INVx1 driving INVx1_ASAP7_75t_R and NOR2xp33_ASAP7_75t_L pin B at tt, whatever the time step, node names or integration method (a probe of the deck, not kept). In `make characterize design JOBS=8` at a2cfdf0, 630 runs (216 of them into capacitors) took 645 transients.
 
 The charge that an ideal source delivers while the input passes between its slew thresholds, which the library held before, counts the Miller charge of the cell's output edge whether it reaches the driver before the driver's 50% crossing or after it. It was also taken at the fit point nearest 20 ps and 2 fF, which for a mapped pair can lie at another slew or load and cover only some of the side states. XOR2xp5_ASAP7_75t_SL pin B at ss, for example, held 0.974 fF on the rise where the matched value is 0.730 fF, and the fixed cases of the path check (Timed paths, below) ran up to 13.8% slow in OpenSTA on that library (SL ss, b[2] falling to sum[3], the path check with its fixed cases on the build of `make characterize design` at b81bc56). The written value is no longer the whole charge over the swing that signoff compares within a factor of 1.35, so signoff/asap7.toml declares capacitance in [models] differs, with its reason.
 
@@ -231,7 +231,7 @@ signoff's logic check passed the Liberty function and the Verilog model of all 1
 | transients per point | 1 (1.01 asked of the shared fits across cells) | 1.0055 with every rerun counted (1.0066 fit, 1.0014 held-out), on signoff/pending against the budget of 1 | the same |
 | direct mode on the kit grid against the compact method, transients | at least 4 times | 5.56 times the compact fit transients, 3.66 times its fit and held-out transients together (the second on signoff/pending) | `make bench JOBS=2` on 2 pinned cores at 4a6e04c, reports/bench.md, with other runs on the other six cores |
 | characterisation of the 342 combinational pairs and the 18 of the flip-flops | 26 minutes on 2 cores for the 342 | 1855 s (30.9 minutes) for all 360, the 630 pin capacitance runs included | .ci/run on a clean clone of 5ca8b8b, pinned to 2 cores, empty HOME |
-| CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 3375 s (56.3 minutes): characterise 1855 s, design 584 s, tests 393 s, manifest 1 s, signoff 511 s, report 24 s; on signoff/pending | the same |
+| CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 3375 s (56.3 minutes): characterise 1855 s, design 584 s, tests 393 s, manifest 1 s, signoff 511 s, report 24 s; 3696 s (61.6 minutes) in a second run of the same code, its characterise stage 2308 s; on signoff/pending | the same, and .ci/run on a clean clone of 5829ac5 |
 | CI (.ci/run), before the flip-flops were in CELLS | the same | 2216 s (36.9 minutes): characterise 1093 s, design 422 s, tests 315 s, manifest 0 s, signoff 366 s, report 13 s | .ci/run on a clean clone of caeb1f1, pinned to 2 cores, with other characterisation and signoff runs on the other six cores |
 | one clocked transient | | 2.2 s of CPU for 1832 time points (DFFHQNx1_ASAP7_75t_R at tt, 20 ps and 2.88 fF, guessed from a first run there) | a probe on one pinned core with other runs on the other cores, not kept |
 | DFFHQNx1 and DFFHQNx2 in three flavours at three corners, every table | 10 minutes on 2 cores | 2808 s on 8 cores for the clock to output and the constraints, 10634 constraint transients; on signoff/pending | the run of `make constraints`' command at f6e8534 with 8 workers (Setup, hold and pulse width) |
