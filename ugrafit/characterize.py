@@ -210,10 +210,6 @@ def arc_indices(group, index_1, index_2, own):
     return own.get(group.arc.input, (index_1, index_2))
 
 
-def nearest(values, target):
-    return min(values, key=lambda value: (abs(math.log(value / target)), value))
-
-
 def clocked_view(setup, groups, index_1, index_2, capacitance):
     """The view of a flip-flop: its ff group, the clock and data pins and the clock-to-output arc."""
     (group,) = groups
