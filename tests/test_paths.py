@@ -351,7 +351,7 @@ def test_kind_that_no_sensitised_path_reaches_is_named(tmp_path):
 
     # Name both kinds in the summary
     coverage = {("R", "tt"): (["OAI21xp5", "XOR2xp5"], uncovered)}
-    paths.write_summary(tmp_path, made_up_rows(), [], [("R", "tt", 5, 4, 12.0)], 12.0, 2, coverage)
+    paths.write_summary(tmp_path, made_up_rows(), [], [("adder4", "R", "tt", 5, 4, 12.0)], 12.0, 2, coverage)
     text = (tmp_path / "paths.md").read_text()
     assert "| R | tt | OAI21xp5, XOR2xp5 | AOI22xp33 (no reported path passes through it); " \
            "NAND2xp33 (none of its 1 reported paths is sensitised) |" in text
@@ -524,7 +524,7 @@ def made_up_rows():
              ("cout", "OAI21xp5_ASAP7_75t_R", -1.0, -0.5))
     for order, (end, cells, error, pessimism) in enumerate(cases):
         conditional = 100.0 * (1 + error / 100)
-        rows.append({"flavour": "R", "corner": "tt", "path": order + 1, "start": "a", "start_edge": "rise", "end": end, "end_edge": "fall",
+        rows.append({"design": "adder4", "flavour": "R", "corner": "tt", "path": order + 1, "start": "a", "start_edge": "rise", "end": end, "end_edge": "fall",
                      "through": "u1/A^Yv", "cells": cells, "vector": "b=1", "states": "u1:B", "status": "compared",
                      "sta_conditional_ps": f"{conditional:.4f}", "sta_unconditional_ps": f"{100.0 * (1 + pessimism / 100):.4f}",
                      "ngspice_ps": "100.0000", "error_pct": f"{error:.3f}", "pessimism_pct": f"{pessimism:.3f}", "cond_default_arcs": 0,
@@ -535,15 +535,28 @@ def made_up_rows():
 def test_summary_names_what_ran_and_what_did_not(tmp_path):
     rows = made_up_rows()
     coverage = {("R", "tt"): (["MAJIxp5", "OAI21xp5", "XOR2xp5"], {"INVx1": "none of its 2 reported paths is sensitised"})}
-    paths.write_summary(tmp_path, rows, ["R tt path 3: made up"], [("R", "tt", 5, 4, 12.0)], 12.0, 2, coverage, ["R tt: listed"])
+    paths.write_summary(tmp_path, rows, ["R tt path 3: made up"], [("adder4", "R", "tt", 5, 4, 12.0)], 12.0, 2, coverage, ["R tt: listed"])
     text = (tmp_path / "paths.md").read_text()
     print(text)
-    assert "| R | tt | 5 | 4 | 3 | 0 | 3 of 4 | +3.00 | -0.50 | 1 | 12 |" in text
+    assert "| adder4 | R | tt | 5 | 4 | 3 | 0 | 3 of 4 | +3.00 | -0.50 | 1 | 12 |" in text
     assert "Problems:\n- R tt path 3: made up\n\nListed misses:\n- R tt: listed\n" in text
     assert "These flavours and corners were not run: R ss, R ff, L tt, L ss, L ff, SL tt, SL ss, SL ff." in text
     assert "| R | tt | MAJIxp5, OAI21xp5, XOR2xp5 | INVx1 (none of its 2 reported paths is sensitised) |" in text
     assert "| R | tt | a rise to sum[2] fall | b=1 | 103.0000 | 112.0000 | 100.0000 | 3.000 | 12.000 |" in text
     assert (tmp_path / "paths.png").stat().st_size > 0 and len((tmp_path / "paths.csv").read_text().splitlines()) == 4
+
+
+def test_summary_keeps_each_design_apart(tmp_path):
+    rows = made_up_rows()
+    chain = {**rows[0], "design": "inv8_chains", "end": "nor_out", "error_pct": "-12.000", "pessimism_pct": "-12.000", "order": 3}
+    coverage = {("R", "tt"): (["MAJIxp5", "OAI21xp5", "XOR2xp5"], {})}
+    timings = [("adder4", "R", "tt", 5, 4, 12.0), ("inv8_chains", "R", "tt", 0, 4, 2.0)]
+    problems = ["R tt path 3: made up", "R tt inv8_chains path 1: made up", "R tt inv8_chains: made up"]
+    paths.write_summary(tmp_path, rows + [chain], problems, timings, 14.0, 2, coverage)
+    text = (tmp_path / "paths.md").read_text()
+    print(text)
+    assert "| adder4 | R | tt | 5 | 4 | 3 | 0 | 3 of 3 | +3.00 | -0.50 | 1 | 12 |" in text
+    assert "| inv8_chains | R | tt | 0 | 4 | 1 | 0 | - | -12.00 | -12.00 | 2 | 2 |" in text
 
 
 def test_histogram_without_a_compared_path_fails(tmp_path):
@@ -814,16 +827,45 @@ def test_missing_or_empty_case_file_fails(tmp_path):
 def test_garbled_case_file_stops_the_check_before_any_run(tmp_path):
     garbled = write_cases(tmp_path, CASE_FILE.replace("x 1 1", "x 1"))
     with pytest.raises(PathError, match="vector"):
-        paths.run(tmp_path / "build", scope=[("R", "tt", 1, 1)], workers=1, work=tmp_path / "work", log=print, case_file=garbled)
+        paths.run(tmp_path / "build", scope=[("R", "tt", 1, 1)], workers=1, work=tmp_path / "work", log=print,
+                  benches=[paths.ADDER4, dataclasses.replace(paths.CHAINS, cases=garbled)])
 
 
-def test_committed_cases_are_sensitised_paths_of_every_flavour(tmp_path):
-    cases = paths.read_cases()
-    assert len(cases) == 5
+@pytest.mark.parametrize("bench, count", [(paths.ADDER4, 5), (paths.CHAINS, 4)])
+def test_committed_cases_are_sensitised_paths_of_every_flavour(tmp_path, bench, count):
+    cases = paths.read_cases(bench.cases)
+    assert len(cases) == count
     for flavour in paths.FLAVOURS:
-        needed(BUILD / "design" / flavour / "adder4.v")
-        context = paths.prepare(BUILD, flavour, "tt")
+        if bench.source is None:
+            needed(BUILD / "design" / flavour / "adder4.v")
+        context = paths.prepare(BUILD, flavour, "tt", bench)
         reported, _ = paths.base_session(context, tmp_path / flavour)
         fixed, problems = paths.fixed_paths(context.design, reported, cases)
         print(f"{flavour}: {[(timed.name, vector.text) for timed, vector in fixed]}, {problems}")
         assert problems == [] and len(fixed) == len(cases)
+
+
+def test_chain_netlist_is_written_with_each_flavour(tmp_path):
+    source = paths.CHAINS.source.read_text()
+    for flavour in paths.FLAVOURS:
+        text = paths.flavour_netlist(paths.CHAINS.source, flavour, tmp_path / f"{flavour}.v").read_text()
+        cells = re.findall(r"^\s*(\w+) \w+ \(\.", text, re.M)
+        print(flavour, cells)
+        assert len(cells) == 8 and all(cell.endswith(f"_ASAP7_75t_{flavour}") for cell in cells)
+        assert text.count("\n") == source.count("\n")
+
+
+def test_chain_netlist_of_another_flavour_or_missing_fails(tmp_path):
+    other = tmp_path / "other.v"
+    other.write_text(paths.CHAINS.source.read_text().replace("INVx8_ASAP7_75t_R nor_load", "INVx8_ASAP7_75t_L nor_load"))
+    with pytest.raises(PathError, match="flavour R"):
+        paths.flavour_netlist(other, "SL", tmp_path / "SL.v")
+    with pytest.raises(PathError, match="does not exist"):
+        paths.flavour_netlist(tmp_path / "none.v", "SL", tmp_path / "SL.v")
+
+
+def test_miss_of_another_design_names_it():
+    row = {**made_up_rows()[2], "design": "inv8_chains", "start": "nor_in", "end": "nor_out"}
+    problems, _ = paths.pessimism_problems([row, made_up_rows()[2]], {})
+    print(problems)
+    assert problems[0].startswith("R tt inv8_chains path 3 nor_in->nor_out") and problems[1].startswith("R tt path 3 a->cout")

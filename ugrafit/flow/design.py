@@ -200,7 +200,8 @@ def write_manifest(build, results, table, command, seed):
     reports = ("heldout.csv", "models.csv", "runs.csv", "absent.csv", "floors.csv", "characterisation.md", "written.json",
                "design.md", "raised.csv", "paths.csv", "paths.md", "paths.png")
     files = sorted([path for pattern in ("lib/*/*.lib", "models/*/*.json", "verilog/*.v", "design/lib/*.lib", "design/*/*.v",
-                                         "design/*/*/*.sdf", "design/*/*/*.sha256", "design/*/*/*.rpt", "design/*/*/icarus_delays.csv", "design/*/*/paths.csv")
+                                         "design/*/*/*.sdf", "design/*/*/*.sha256", "design/*/*/*.rpt", "design/*/*/icarus_delays.csv", "design/*/*/paths.csv",
+                                         "design/*/*/*/paths.csv")
                    for path in build.glob(pattern)]
                    + [build / "reports" / name for name in reports])
     entries = [{"flavour": result["flavour"], "corner": result["corner"], "sdf": result["sdf"], "netlist": result["netlist"],

@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parents[2]
 TOP = "adder4"
 CONSTRAINTS = ROOT / "designs" / "adder4.sdc"
 CASES = ROOT / "designs" / "adder4_cases.toml"
+WRITTEN_FLAVOUR = "R"
 CORNER_FILE = ROOT / "corners.toml"
 CATALOGUE = ROOT / "cells.toml"
 FLAVOURS = ("R", "L", "SL")
@@ -55,8 +56,41 @@ LISTINGS = {PESSIMISM_ROW: (r"[A-Za-z_]\w*(?:\[\d+\])? to [A-Za-z_]\w*(?:\[\d+\]
                             "START to END at FLAVOUR CORNER -FIGURE%, ...; ...: reason"),
             COVERAGE_ROW: (r"[A-Za-z]\w*", False, "KIND at FLAVOUR CORNER, ...; ...: reason")}
 
-COLUMNS = ("flavour", "corner", "path", "start", "start_edge", "end", "end_edge", "through", "cells", "vector", "states", "status",
+COLUMNS = ("design", "flavour", "corner", "path", "start", "start_edge", "end", "end_edge", "through", "cells", "vector", "states", "status",
            "sta_conditional_ps", "sta_unconditional_ps", "ngspice_ps", "error_pct", "pessimism_pct", "cond_default_arcs")
+
+
+# Timed designs
+
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    top: str
+    constraints: Path
+    cases: Path
+    source: Path | None = None  # a netlist of R cells, written with each flavour's cells; None for the mapped netlist
+    select: bool = True         # select the longest sensitised paths beside the fixed cases
+
+
+ADDER4 = Bench(TOP, CONSTRAINTS, CASES)
+CHAINS = Bench("inv8_chains", ROOT / "designs" / "inv8_chains.sdc", ROOT / "designs" / "inv8_chains_cases.toml",
+               ROOT / "designs" / "inv8_chains.v", select=False)
+BENCHES = (ADDER4, CHAINS)
+
+
+def flavour_netlist(source, flavour, target):
+    """Write a netlist of R cells with the cells of another flavour."""
+    source = Path(source)
+    if not source.is_file():
+        raise PathError(f"netlist {source} does not exist")
+    text = source.read_text()
+    suffix = f"_ASAP7_75t_{WRITTEN_FLAVOUR}"
+    cells = re.findall(r"^\s*(\w+)\s+\w+\s*\(\.", text, re.M)
+    if not cells or any(not cell.endswith(suffix) for cell in cells):
+        raise PathError(f"{source}: every instance must be a cell of flavour {WRITTEN_FLAVOUR} (*{suffix})")
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(re.sub(rf"{suffix}\b", f"_ASAP7_75t_{flavour}", text))
+    return target
 
 
 # Liberty headers
@@ -511,10 +545,11 @@ def tcl_name(name):
     return "{" + name + "}"
 
 
-def read_design_tcl(libraries, netlist, constraints, cond_default):
+def read_design_tcl(context, cond_default):
     lines = [f"set sta_cond_default_arcs_enabled {1 if cond_default else 0}"]
-    lines += [f"read_liberty {tcl_name(str(library))}" for library in libraries]
-    lines += [f"read_verilog {tcl_name(str(netlist))}", f"link_design {TOP}", f"read_sdc {tcl_name(str(constraints))}"]
+    lines += [f"read_liberty {tcl_name(str(library))}" for library in context.libraries]
+    lines += [f"read_verilog {tcl_name(str(context.netlist))}", f"link_design {context.top}",
+              f"read_sdc {tcl_name(str(context.constraints))}"]
     return lines
 
 
@@ -532,7 +567,7 @@ def base_session(context, folder):
     report, edges = folder / "paths.rpt", folder / "edges.rpt"
     arcs_wanted = [(f"{name}/{pin}", f"{name}/{context.design.cells[cell].output}")
                    for name, (cell, _) in sorted(context.design.instances.items()) for pin in context.design.cells[cell].inputs]
-    lines = read_design_tcl(context.libraries, context.netlist, context.constraints, True)
+    lines = read_design_tcl(context, True)
     lines += [f"report_checks -path_delay max -group_path_count {REPORTED_PATHS} -endpoint_path_count {REPORTED_PATHS} "
               f"-fields {{slew cap input_pins}} -digits 4 > {tcl_name(str(report))}"]
     lines += edges_tcl(arcs_wanted, edges)
@@ -546,7 +581,7 @@ def vector_session(context, path, vector, folder, name, cond_default=False):
     """The path timed under case analysis of one vector: (the path OpenSTA reports, the edges of its stages)."""
     folder.mkdir(parents=True, exist_ok=True)
     report, edges = folder / f"{name}.rpt", folder / f"{name}_edges.rpt"
-    lines = read_design_tcl(context.libraries, context.netlist, context.constraints, cond_default)
+    lines = read_design_tcl(context, cond_default)
     lines += [f"set_case_analysis {level} [get_ports {tcl_name(port)}]" for port, level in vector.levels]
     through = [f"-{path.start_edge}_from [get_ports {tcl_name(path.start)}]"]
     for stage in path.stages:
@@ -606,7 +641,8 @@ def pessimism_misses(rows):
 
 
 def miss_text(row):
-    return (f"{row['flavour']} {row['corner']} path {row['path']} {row['start']}->{row['end']} ({row['vector']}): unconditional "
+    place = f"{row['flavour']} {row['corner']}" + ("" if row.get("design", TOP) == TOP else f" {row['design']}")
+    return (f"{place} path {row['path']} {row['start']}->{row['end']} ({row['vector']}): unconditional "
             f"{float(row['sta_unconditional_ps']):.4f} ps below ngspice {float(row['ngspice_ps']):.4f} ps ({pessimism(row):+.4f}%)")
 
 
@@ -736,6 +772,7 @@ class Context:
     corner: object
     design: sensitise.Design
     netlist: Path
+    top: str
     libraries: list
     constraints: Path
     transition: dict
@@ -744,18 +781,21 @@ class Context:
     catalogue: dict
 
 
-def prepare(build, flavour, corner, constraints=CONSTRAINTS, corner_file=CORNER_FILE, catalogue_file=CATALOGUE):
+def prepare(build, flavour, corner, bench=ADDER4, corner_file=CORNER_FILE, catalogue_file=CATALOGUE):
     build = Path(build)
     table = corner_table.load_corners(corner_file, names=[corner])
     catalogue = cell_catalogue.load_catalogue(catalogue_file)
-    netlist = build / "design" / flavour / f"{TOP}.v"
+    netlist = build / "design" / flavour / f"{bench.top}.v"
+    if bench.source is not None:
+        flavour_netlist(bench.source, flavour, netlist)
     if not netlist.is_file():
         raise PathError(f"netlist {netlist} does not exist")
-    design = sensitise.Design(netlist, TOP, catalogue)
+    design = sensitise.Design(netlist, bench.top, catalogue)
     libraries = [build / "lib" / corner / f"{cell}.lib" for cell in sorted(design.cells)]
     figures = library_figures(libraries, table[corner].vdd)
-    transition, load = sdc.read_constraints(constraints, design.inputs, design.outputs)
-    return Context(flavour, table[corner], design, netlist, libraries, Path(constraints), transition, load, figures, catalogue)
+    transition, load = sdc.read_constraints(bench.constraints, design.inputs, design.outputs)
+    return Context(flavour, table[corner], design, netlist, bench.top, libraries, Path(bench.constraints), transition, load, figures,
+                   catalogue)
 
 
 def select_paths(context, reported, groups, paths, vectors, log, label, excluded=()):
@@ -836,16 +876,28 @@ def moving_sides(design, chosen, selected, jobs, answers):
     return list(found.values())
 
 
-def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=None, pool=None, work=None, log=print, cases=()):
-    """Time the selected paths and the fixed cases of one flavour and corner in OpenSTA per sensitising vector and in ngspice.
+def label_of(bench, flavour, corner):
+    return f"{flavour} {corner}" if bench.top == TOP else f"{flavour} {corner} {bench.top}"
+
+
+def out_of(base, bench, flavour, corner):
+    folder = Path(base) / flavour / corner
+    return folder if bench.top == TOP else folder / bench.top
+
+
+def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=None, pool=None, work=None, log=print, cases=(),
+          bench=ADDER4):
+    """Time the selected paths and the fixed cases of one design, flavour and corner in OpenSTA per sensitising vector and
+    in ngspice. A bench that selects no paths times its fixed cases alone.
 
     Returns (rows, problems, coverage), where coverage is (the kinds on compared paths, {kind: reason} of the others).
     """
-    out = Path(out if out is not None else Path(build) / "design" / flavour / corner)
+    out = Path(out if out is not None else out_of(Path(build) / "design", bench, flavour, corner))
     out.mkdir(parents=True, exist_ok=True)
-    label = f"{flavour} {corner}"
+    label = label_of(bench, flavour, corner)
+    paths = paths if bench.select else 0
     started = time.perf_counter()
-    context = prepare(build, flavour, corner)
+    context = prepare(build, flavour, corner, bench)
     sessions = out / "paths"
     log(f"paths {label}: reading every path of {context.netlist} in OpenSTA")
     reported, groups = base_session(context, sessions)
@@ -893,7 +945,8 @@ def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=N
         for index, owner in enumerate(job["owners"]):
             timed, vector = selected[owner]
             path_number, conditional, found, setting = timings[owner]
-            row = {**row_of(flavour, corner, path_number, timed, vector, conditional), "cond_default_arcs": setting, "order": owner}
+            row = {**row_of(bench.top, flavour, corner, path_number, timed, vector, conditional), "cond_default_arcs": setting,
+                   "order": owner}
             rows.append(row)
             named = f"{label} path {path_number} {timed.name} ({vector.text})"
             problems += [f"{named}: {problem}" for problem in found]
@@ -913,9 +966,10 @@ def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=N
             row.update(status="compared", error_pct=f"{error:.3f}", pessimism_pct=f"{pessimism:.3f}", pessimism=pessimism)
             problems += [f"{named}: {problem}" for problem in more]
     for number, timed in enumerate(unsensitised):
-        rows.append({**row_of(flavour, corner, "", timed, None, None), "status": "not sensitised", "order": len(selected) + number})
+        rows.append({**row_of(bench.top, flavour, corner, "", timed, None, None), "status": "not sensitised",
+                     "order": len(selected) + number})
     for number, (timed, _) in enumerate(excluded.values()):
-        rows.append({**row_of(flavour, corner, "", timed, None, None), "status": "side input moves",
+        rows.append({**row_of(bench.top, flavour, corner, "", timed, None, None), "status": "side input moves",
                      "order": len(selected) + len(unsensitised) + number})
     rows.sort(key=lambda row: row["order"])
 
@@ -940,10 +994,10 @@ def coverage_text(coverage):
     return text + "".join(f"; {kind} on none, since {reason}" for kind, reason in missing.items())
 
 
-def row_of(flavour, corner, number, timed, vector, conditional):
+def row_of(top, flavour, corner, number, timed, vector, conditional):
     arcs_used = " ".join(f"{stage.instance}:{state_text(state)}" for stage, state in zip(timed.stages, vector.states)
                          if state) if vector else ""
-    return {"flavour": flavour, "corner": corner, "path": number, "start": timed.start, "start_edge": timed.start_edge,
+    return {"design": top, "flavour": flavour, "corner": corner, "path": number, "start": timed.start, "start_edge": timed.start_edge,
             "end": timed.end, "end_edge": timed.end_edge, "through": timed.through, "cells": " ".join(stage.cell for stage in timed.stages),
             "vector": vector.text if vector else "none",
             "states": arcs_used, "status": "", "sta_conditional_ps": f"{conditional.delay:.4f}" if conditional else "",
@@ -966,12 +1020,12 @@ def write_csv(path, rows):
 
 def row_lines(rows, with_place=False):
     place = "| flavour | corner " if with_place else ""
-    lines = [place + "| path | through | vector | when states | default arcs | OpenSTA conditional (ps) | unconditional (ps) | "
+    lines = [place + "| design | path | through | vector | when states | default arcs | OpenSTA conditional (ps) | unconditional (ps) | "
              "ngspice (ps) | error (%) | pessimism (%) | status |",
-             "|---" * (11 + 2 * with_place) + "|"]
+             "|---" * (12 + 2 * with_place) + "|"]
     for row in rows:
         lines.append((f"| {row['flavour']} | {row['corner']} " if with_place else "")
-                     + f"| {row['path']} {row['start']} {row['start_edge']} to {row['end']} {row['end_edge']} | {row['through']} | "
+                     + f"| {row['design']} | {row['path']} {row['start']} {row['start_edge']} to {row['end']} {row['end_edge']} | {row['through']} | "
                      f"{row['vector']} | {row['states'] or '-'} | {row['cond_default_arcs']} | {row['sta_conditional_ps'] or '-'} | "
                      f"{row['sta_unconditional_ps']} | {row['ngspice_ps'] or '-'} | {row['error_pct'] or '-'} | "
                      f"{row['pessimism_pct'] or '-'} | {row['status']} |")
@@ -1045,8 +1099,9 @@ def sum_bit_row(rows):
     return max(found, key=lambda row: (float(row["sta_unconditional_ps"]) - float(row["sta_conditional_ps"]), -row["order"]))
 
 
-def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None, log=print, pending_list=PENDING, case_file=CASES):
-    """The path check over the scope, each flavour and corner in OUT/FLAVOUR/CORNER, the summary in REPORTS: (rows, problems)."""
+def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None, log=print, pending_list=PENDING, benches=BENCHES):
+    """The path check of each bench over the scope, adder4 in OUT/FLAVOUR/CORNER and another bench in
+    OUT/FLAVOUR/CORNER/TOP, the summary in REPORTS: (rows, problems)."""
     build = Path(build)
     out = Path(out) if out is not None else build / "design"
     reports = Path(reports) if reports is not None else build / "reports"
@@ -1055,19 +1110,24 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
 
     # Read the listed misses first, so that a garbled row stops the check before any run
     listings = read_listings(pending_list)
-    cases = read_cases(case_file)
-    rows, problems, timings, coverage = [], [], [], {}
+    cases = {bench.top: read_cases(bench.cases) for bench in benches}
+    rows, problems, timings, coverage, others = [], [], [], {}, {}
     work.mkdir(parents=True, exist_ok=True)
     # End the workers at once on an error or a stop, rather than letting them run the queue out
     pool = arcrun.pool(workers, work)
     try:
         for flavour, corner, paths, vectors in scope:
-            begun = time.perf_counter()
-            found, more, coverage[flavour, corner] = check(build, flavour, corner, paths, vectors, workers, out / flavour / corner,
-                                                           pool=pool, log=log, cases=cases)
-            timings.append((flavour, corner, paths, vectors, time.perf_counter() - begun))
-            rows += found
-            problems += more
+            for bench in benches:
+                begun = time.perf_counter()
+                found, more, covered = check(build, flavour, corner, paths, vectors, workers, out_of(out, bench, flavour, corner),
+                                             pool=pool, log=log, cases=cases[bench.top], bench=bench)
+                timings.append((bench.top, flavour, corner, paths if bench.select else 0, vectors, time.perf_counter() - begun))
+                rows += found
+                problems += more
+                if bench.top == TOP:
+                    coverage[flavour, corner] = covered
+                else:
+                    others[bench.top, flavour, corner] = covered
     except BaseException:
         pool.terminate()
         pool.join()
@@ -1079,6 +1139,8 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
     # Hold the unconditional delay at or above ngspice's, and every kind on a compared path
     more, listed = listed_problems(rows, coverage, listings, log)
     problems += more
+    for (top, flavour, corner), (_, missing) in others.items():
+        problems += [f"{flavour} {corner} {top}: no compared case passes through {kind}" for kind in missing]
 
     write_summary(reports, rows, problems, timings, seconds, workers, coverage, listed)
     log(f"paths: {len(rows)} rows, {len(problems)} problems in {seconds:.1f} s; wrote {reports / 'paths.md'}")
@@ -1088,38 +1150,41 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
 def write_summary(reports, rows, problems, timings, seconds, workers, coverage, listed=()):
     write_csv(reports / "paths.csv", rows)
     draw_histogram(reports / "paths.png", rows)
-    runs = sorted({(row["flavour"], row["corner"], row["start"], row["vector"]): float(row["ngspice_s"])
+    runs = sorted({(row["design"], row["flavour"], row["corner"], row["start"], row["vector"]): float(row["ngspice_s"])
                    for row in rows if row["ngspice_s"]}.values())
     lines = ["# Timed paths", ""]
     if runs:
         lines += [f"The check ran {len(runs)} whole-netlist transients in {seconds:.0f} s with {workers} workers. One transient took "
                   f"{runs[len(runs) // 2]:.1f} s (median, {runs[0]:.1f} to {runs[-1]:.1f} s).", ""]
-    lines += ["| flavour | corner | paths asked | vectors per path at most | vectors compared | not sensitised | kinds covered | "
-              "worst error (%) | least pessimism (%) | problems | time (s) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["| design | flavour | corner | paths asked | vectors per path at most | vectors compared | not sensitised | kinds covered | "
+              "worst error (%) | least pessimism (%) | problems | time (s) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     sums = []
-    for flavour, corner, paths, vectors, taken in timings:
-        mine = [row for row in rows if row["flavour"] == flavour and row["corner"] == corner]
+    for top, flavour, corner, paths, vectors, taken in timings:
+        mine = [row for row in rows if (row["design"], row["flavour"], row["corner"]) == (top, flavour, corner)]
         compared = [row for row in mine if row["status"] == "compared"]
         worst = worst_row(mine)
         least = min((float(row["pessimism_pct"]) for row in compared), default=None)
-        count = sum(1 for problem in problems if problem.startswith(f"{flavour} {corner}"))
+        label = f"{flavour} {corner}" if top == TOP else f"{flavour} {corner} {top}"
+        count = sum(1 for problem in problems if problem.startswith((f"{label}:", f"{label} path ")))
         unsensitised = sum(1 for row in mine if row["status"] == "not sensitised")
         worst_text = f"{float(worst['error_pct']):+.2f}" if worst else "-"
         least_text = f"{least:+.2f}" if least is not None else "-"
-        covered, missing = coverage[flavour, corner]
-        lines.append(f"| {flavour} | {corner} | {paths} | {vectors} | {len(compared)} | {unsensitised} | "
-                     f"{len(covered)} of {len(covered) + len(missing)} | {worst_text} | {least_text} | {count} | {taken:.0f} |")
+        covered, missing = coverage[flavour, corner] if top == TOP else (None, None)
+        kinds = f"{len(covered)} of {len(covered) + len(missing)}" if top == TOP else "-"
+        lines.append(f"| {top} | {flavour} | {corner} | {paths} | {vectors} | {len(compared)} | {unsensitised} | {kinds} | "
+                     f"{worst_text} | {least_text} | {count} | {taken:.0f} |")
+        if top != TOP:
+            continue
         found = sum_bit_row(mine)
         if found:
             sums.append(f"| {flavour} | {corner} | {found['start']} {found['start_edge']} to {found['end']} {found['end_edge']} | "
                         f"{found['vector']} | {found['sta_conditional_ps']} | {found['sta_unconditional_ps']} | {found['ngspice_ps']} | "
                         f"{found['error_pct']} | {found['pessimism_pct']} |")
-    ran = {(flavour, corner) for flavour, corner, *_ in timings}
+    ran = {(flavour, corner) for _, flavour, corner, *_ in timings}
     skipped = [f"{flavour} {corner}" for flavour in FLAVOURS for corner in CORNERS if (flavour, corner) not in ran]
     lines += ["", f"These flavours and corners were not run: {', '.join(skipped)}." if skipped else "Every flavour and corner was run.", ""]
-    lines += ["| flavour | corner | kinds on compared paths | kinds on no compared path |", "|---|---|---|---|"]
-    for flavour, corner, *_ in timings:
-        covered, missing = coverage[flavour, corner]
+    lines += [f"| flavour | corner | kinds on compared paths of {TOP} | kinds on no compared path |", "|---|---|---|---|"]
+    for (flavour, corner), (covered, missing) in coverage.items():
         lines.append(f"| {flavour} | {corner} | {', '.join(covered) or 'none'} | "
                      f"{'; '.join(f'{kind} ({reason})' for kind, reason in missing.items()) or 'none'} |")
     lines += ["", f"The error is (OpenSTA - ngspice) / ngspice of the path delay from the input's 50% to the output's 50%. OpenSTA times "
@@ -1130,8 +1195,8 @@ def write_summary(reports, rows, problems, timings, seconds, workers, coverage, 
               f"{PESSIMISM_ROW} on signoff/pending lists its path at its flavour and corner with a figure that the unrounded "
               "pessimism does not go below, which makes it a listed miss. "
               f"{len(pessimism_misses(rows))} of the {sum(1 for row in rows if row['status'] == 'compared')} compared vectors "
-              "lie below ngspice. A cell kind of the netlist on no compared path fails the check too, unless the row "
-              f"{COVERAGE_ROW} lists it at its flavour and corner.", "", "![path errors](paths.png)", ""]
+              f"lie below ngspice. A cell kind of {TOP} on no compared path fails the check too, unless the row "
+              f"{COVERAGE_ROW} lists it at its flavour and corner. A design other than {TOP} is timed in its fixed cases alone.", "", "![path errors](paths.png)", ""]
     if sums:
         lines += ["The compared path to a sum bit through an XOR2xp5 with the largest gap between its unconditional and its "
                   "conditional delay is shown below for each flavour and corner.", "",
