@@ -547,7 +547,7 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
             log(f"held-out {len(direct)}/{len(jobs)} {entry['key']}: {len(entry['rows'])} points, {entry['runs']} transients"
                 + (f", FAILED: {entry['failure']}" if entry["failure"] else ""))
 
-        # Match each pin's load on a driving inverter with a capacitor
+        # Match each pin's load on the drivers with a capacitor
         planned = [setup for setup in setups if (setup.cell.name, setup.corner.name) in plans]
         pin_records = pincap.run_all(planned, pool.imap_unordered, log) if planned else {}
 
@@ -557,7 +557,7 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
             name = (setup.cell.name, setup.corner.name)
             outcome["pin_runs"] += pincap.curve_rows(setup, pin_records)
             try:
-                capacitance, rows = pincap.capacitances(setup, pin_records)
+                capacitance, rows = pincap.capacitances(setup, pin_records, pincap.cell_delays(plans[name][0]))
             except TableError as error:
                 outcome["absent"].append((setup, f"pin capacitance: {error}"))
                 del plans[name]
@@ -566,7 +566,7 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
             groups, index_1, index_2, own, _ = plans[name]
             made[name] = cell_view(setup, groups, index_1, index_2, capacitance, own)
             cells.append((setup, groups, made[name]))
-        outcome["pin_runs"] = list({(row["cell"], row["corner"], row["pin"], row["state"], row["capacitor_ff"]): row
+        outcome["pin_runs"] = list({(row["cell"], row["corner"], row["pin"], row["state"], row["driver"], row["capacitor_ff"]): row
                                     for row in outcome["pin_runs"]}.values())
         falls, fall_runs = load_falls.check(cells, lambda jobs: pool.imap(direct_one, jobs), known, log)
 

@@ -163,9 +163,11 @@ class Engine:
     def tran(self, step, stop, maximum):
         self.command("destroy all")
         started = time.process_time()
-        output = self.command(f"tran {step:.6g} {stop:.6g} 0 {maximum:.6g}")
         self.runs += 1
-        self.seconds += time.process_time() - started
+        try:
+            output = self.command(f"tran {step:.6g} {stop:.6g} 0 {maximum:.6g}")
+        finally:
+            self.seconds += time.process_time() - started
         if any(re.search(r"timestep too small|simulation\(s\) aborted|doAnalyses", line) for line in output):
             raise SpiceError("transient aborted: " + " | ".join(output[-3:]))
         return output

@@ -14,4 +14,6 @@ vground vss 0 0
 * driver, its input the library edge at {slew} ps falling and then rising, {cycles} times
 vin drive 0 pwl({ramp})
 xdriver {ports} {driver}
+{start}
+.optran 1 1 1 1p 1n 0
 .end
