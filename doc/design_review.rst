@@ -5,7 +5,7 @@ The plan was reviewed before any design work, against the statement of work, by 
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
 second review of the plan added cases S1 to S3, the review of the design flow added D1 to D5, later
-work that changed the plan added C1 to C25, the review of the in-circuit pessimism change added R1
+work that changed the plan added C1 to C26, the review of the in-circuit pessimism change added R1
 to R5, and the review of phase 2 added P1 to P5, of which P1 and P4 stand here with the constraints.
 
 .. list-table::
@@ -371,6 +371,11 @@ to R5, and the review of phase 2 added P1 to P5, of which P1 and P4 stand here w
      - Fixed adder4 paths ran 13.8% slow in OpenSTA (SL ss): charge-based pin capacitance overstated XOR2xp5 B and OAI21xp5 A2.
      - high
      - Capacitance matched on an INVx1 driver's delay; fixed path cases.
+     - tests/test_pincap.py, test_pin_capacitance.py, test_paths.py.
+   * - C26
+     - Weak gates into INVx8 ran 15.4% fast (R ss): INVx1-matched capacitance misses a weak driver's Miller charge.
+     - high
+     - Matched on INVx1 and NOR2xp33, driver and driver-with-cell delay; INVx8 chain cases.
      - tests/test_pincap.py, test_pin_capacitance.py, test_paths.py.
    * - D1
      - OpenSTA writes the last arc of a non_unate IOPATH, not the larger: 32.15 ps at tt on the sum bit

@@ -869,3 +869,11 @@ def test_miss_of_another_design_names_it():
     problems, _ = paths.pessimism_problems([row, made_up_rows()[2]], {})
     print(problems)
     assert problems[0].startswith("R tt inv8_chains path 3 nor_in->nor_out") and problems[1].startswith("R tt path 3 a->cout")
+
+
+def test_kind_of_the_chains_on_no_compared_case_fails():
+    coverage = {("inv8_chains", "R", "tt"): (["INVx1", "INVx8", "NAND3xp33"], {"NOR2xp33": "no vector of its selected paths was compared"}),
+                ("inv8_chains", "L", "tt"): (["INVx1", "INVx8", "NAND3xp33", "NOR2xp33"], {})}
+    problems = paths.case_coverage_problems(coverage)
+    print(problems)
+    assert problems == ["R tt inv8_chains: no compared case passes through NOR2xp33, because no vector of its selected paths was compared"]

@@ -740,6 +740,15 @@ def listed_problems(rows, coverage, listings, log=print):
     return problems + more, listed + kinds
 
 
+def case_coverage_problems(coverage):
+    """A problem for each cell kind of a design timed in its fixed cases alone that no compared case passes through.
+
+    coverage is {(top, flavour, corner): (covered kinds, {kind: reason})}; no listing excuses these.
+    """
+    return [f"{flavour} {corner} {top}: no compared case passes through {kind}, because {reason}"
+            for (top, flavour, corner), (_, missing) in coverage.items() for kind, reason in missing.items()]
+
+
 def worst_row(rows):
     """The compared row with the largest error magnitude, or None."""
     compared = [row for row in rows if row.get("status") == "compared"]
@@ -1139,8 +1148,7 @@ def run(build="build", out=None, reports=None, scope=SCOPE, workers=2, work=None
     # Hold the unconditional delay at or above ngspice's, and every kind on a compared path
     more, listed = listed_problems(rows, coverage, listings, log)
     problems += more
-    for (top, flavour, corner), (_, missing) in others.items():
-        problems += [f"{flavour} {corner} {top}: no compared case passes through {kind}" for kind in missing]
+    problems += case_coverage_problems(others)
 
     write_summary(reports, rows, problems, timings, seconds, workers, coverage, listed)
     log(f"paths: {len(rows)} rows, {len(problems)} problems in {seconds:.1f} s; wrote {reports / 'paths.md'}")

@@ -40,7 +40,7 @@ The statement of work names InSpice as one way to drive libngspice. ugra-fit use
 | runs per arc and side state | build/reports/runs.csv |
 | cells left out, with the reason | build/reports/absent.csv |
 | falls of a table along the load, with the direct runs at both loads | build/reports/load_falls.csv |
-| pin capacitance runs, each pin and side state with its driver delays and matched capacitance, and the driver's curve | build/reports/pin_capacitance.csv |
+| pin capacitance runs, each pin, side state and driver with its delays, slews and matched capacitors, and each driver's curve | build/reports/pin_capacitance.csv |
 | smallest pin capacitance and output slew against the index floors, per corner | build/reports/floors.csv |
 | summary of all of the above | build/reports/characterisation.md |
 | held-out error histograms, model and table, one per corner | build/reports/heldout_CORNER.png |
@@ -103,11 +103,13 @@ Every input pin carries max_transition, and the header default_max_transition, b
 
 An arc with more than one side state (AOI22xp33, OAI21xp5's B, XOR2xp5 and MAJIxp5) gets one timing group per state, with `when` and `sdf_cond`, beside its unconditional group. Each entry of the unconditional table is the worst of the states (and, for XOR2xp5's non_unate arcs, of both input edges), taken for delay and for slew separately. The `sdf_cond` is written as `B == 1'b1 && A2 == 1'b0`, the form that Icarus 13 parses.
 
-The pin capacitance is the capacitor that loads a driver as the pin does. An INVx1 of the cell's flavour drives the pin, its input the library edge at 20 ps (the input transition of the design's constraints), with 2 fF on the cell's output and its other inputs held at one side state of the pin's arcs (deck template ugrafit/spice/decks/pincap.sp). The same inverter also drives each of 24 capacitors from 0.05 to 8.47 fF, 1.25 apart in log, at the same corner. The rise capacitance is the capacitor whose rising driver delay (input 50% to output 50%) equals the pin's, found by linear interpolation on that curve, and the fall capacitance likewise. Each is the median over the pin's side states. A flip-flop's D pin is driven with CLK at 0 and at 1, and its CLK pin with D at 0 and at 1, each after one driver cycle that sets the state to the held data. A run that fails, or a delay outside the curve, leaves the cell out at that corner. build/reports/pin_capacitance.csv lists every run with its delays and matched values. The deck places the cell ahead of the driver, because with the driver first ngspice 45 with KLU stopped at its first step ("Timestep too small" on the driver's drain node) on INVx1 driving INVx1_ASAP7_75t_R and NOR2xp33_ASAP7_75t_L pin B at tt, whatever the time step, node names or integration method (a probe of the deck, not kept). In `make characterize design JOBS=8` at a2cfdf0, 630 runs (216 of them into capacitors) took 645 transients.
+The pin capacitance is the capacitor that loads the library's own drivers as the pin does, a strong driver and the weakest. INVx1 and NOR2xp33 (A driven, B at 0) of the cell's flavour each drive the pin, their input the library edge at 20 ps (the input transition of the design's constraints), with 2 fF on the cell's output and its other inputs held at one side state of the pin's arcs (deck template ugrafit/spice/decks/pincap.sp). NOR2xp33 is the weakest driver of the written cells: at 20 ps and R tt its tables gain 10.2 ps/fF on the falling edge, the most of any cell, and 11.97 ps/fF on the rising edge, against 12.19 ps/fF for NAND2xp33. Each driver also drives 24 capacitors from 0.05 to 8.47 fF, 1.25 apart in log, at the same corner, which give its delay (input 50% to output 50%) and its output slew as curves of the load.
 
-The charge that an ideal source delivers while the input passes between its slew thresholds, which the library held before, counts the Miller charge of the cell's output edge whether it reaches the driver before the driver's 50% crossing or after it. It was also taken at the fit point nearest 20 ps and 2 fF, which for a mapped pair can lie at another slew or load and cover only some of the side states. XOR2xp5_ASAP7_75t_SL pin B at ss, for example, held 0.974 fF on the rise where the matched value is 0.730 fF, and the fixed cases of the path check (Timed paths, below) ran up to 13.8% slow in OpenSTA on that library (SL ss, b[2] falling to sum[3], the path check with its fixed cases on the build of `make characterize design` at b81bc56). The written value is no longer the whole charge over the swing that signoff compares within a factor of 1.35, so signoff/asap7.toml declares capacitance in [models] differs, with its reason.
+On each driver, side state and edge, two capacitors are read off that driver's curves by linear interpolation. The first delays the driver as much as the pin does. The second times the driver and the cell together as ngspice does: the driver's delay into it, plus the cell's own delay model at the driver's output slew into it and 2 fF, equals the delay from the driver's input to the cell's output with the pin as the load. The larger of the two is taken. A weak driver is still moving when a large receiver switches, so the receiver's Miller charge reaches it in the second half of its edge, lengthens and bends that edge, and slows the receiver beyond its table. The second capacitor carries all of this into the load, and the first holds a small pin, whose second capacitor lies within the error of the cell's own model, at the load that the driver's delay sees. The median over the pin's side states is taken on each driver, and the larger of the two drivers' medians is written, on each edge. A flip-flop's output does not switch in these runs, so its pins take the first capacitor alone: D is driven with CLK at 0 and at 1, and CLK with D at 0 and at 1, each after one driver cycle that sets the state to the held data. A run that fails, or a figure outside its curve, leaves the cell out at that corner. build/reports/pin_capacitance.csv lists every run with its delays, slews, pair delays and both capacitors. On INVx8_ASAP7_75t_L pin A at ff, for example, INVx1 gives 4.29 and 4.07 fF (rise and fall) on its delay and 4.50 and 4.37 fF with the cell, and NOR2xp33 gives 4.83 and 4.78 fF with the cell, which are written. In `make characterize design JOBS=6` with the code of 9c6672a, 1260 runs (432 of them into capacitors) took 1523 transients.
 
-tests/test_pin_capacitance.py is the second opinion. It drives NAND3xp33_ASAP7_75t_R pin A and INVx8_ASAP7_75t_R pin A at tt, and MAJIxp5_ASAP7_75t_SL pin B and XOR2xp5_ASAP7_75t_SL pin B at ss, with an INVxp33 of the same flavour, the drive of the library's logic cells, whose slower edge overlaps more of the cell's switching. A capacitor of the written value must change that driver's delay as the pin does (the median over its side states) within 10%, each edge a case of its own. A capacitor of twice the value must fail, and so must the swapped values of NOR2xp33_ASAP7_75t_R pin A at ff, whose rise and fall capacitances lie 18% apart, the most of any pin. Direct mode writes the charge between the slew thresholds at its grid point nearest 20 ps and 2 fF, because its files serve the bench and the deck difference, which read the delay and slew tables alone.
+The deck places the cell ahead of the driver, because with the driver first ngspice 45 with KLU stopped at its first step ("Timestep too small" on the driver's drain node) on INVx1 driving INVx1_ASAP7_75t_R and NOR2xp33_ASAP7_75t_L pin B at tt, whatever the time step, node names or integration method (a probe of the deck, not kept). The operating point of NOR2xp33 driving BUFx2_ASAP7_75t_R at tt and ff fails every gmin and source step, and the transient that ngspice then runs for it by default (10 us in steps of 100 ns) did not end in 17 minutes. The deck cuts that transient to 1 ns (`.optran 1 1 1 1p 1n 0`), and a run whose operating point fails is made again with the driver's output starting at 0 V (`.ic v(driven)=0`). The initial condition is not the first try, because with it KLU stops at the first time point of NOR2xp33 driving NOR2xp33_ASAP7_75t_R pin B at tt. tests/test_pincap.py runs both cases, and the column start of pin_capacitance.csv names the start of every run. Direct mode writes the charge between the slew thresholds at its grid point nearest 20 ps and 2 fF, because its files serve the bench and the deck difference, which read the delay and slew tables alone.
+
+tests/test_pin_capacitance.py is the second opinion. It drives NAND3xp33_ASAP7_75t_R pin A and INVx8_ASAP7_75t_R pin A at tt, and MAJIxp5_ASAP7_75t_SL pin B and XOR2xp5_ASAP7_75t_SL pin B at ss, with an INVxp33 of the same flavour, a driver that the match does not use, and times the pair of that driver and the cell in ngspice. From the library it takes INVxp33's delay into a capacitor of the written value and the cell's own table of each side state at the slew that INVxp33 gives into it. The delay that the capacitor adds to that pair, over the pair with no load on the driver, must come within 10% of the delay that the pin adds (the median over its side states), each edge a case of its own. A capacitor of twice the value must fail, and so must the swapped values of NOR2xp33_ASAP7_75t_L pin B at ff, whose rise and fall capacitances lie 20% apart, the most of any pin. On the build of `make characterize design JOBS=6` with the code of 9c6672a the written values came within -1.2 to +4.5%, twice them at +81.6 to +87.4%, and the swapped edges at -11.6% and +28.4%.
 
 After the tables are fixed, six held-out points of each arc and side state (two cell centres, one in the last interval of each axis, one in the first interval of both axes and one drawn with the seed) are simulated directly, on the indices of the arc's unconditional tables. Both the model and the written table are compared with them. The bound B is 5% of the value or 2 ps, whichever is larger, and a cell whose worst error at a corner is over B is left out of the library at that corner.
 
@@ -146,7 +148,7 @@ The library's input edge is therefore the median of the edges that a gate drives
 
 DFFHQNx1 and DFFHQNx2 stand in the catalogue with their ff group (next_state "!D", clocked_on "CLK", and QN reading the state IQN). They are in CELLS, so `make` characterises their clock-to-output arc in the three flavours at three corners with the other cells, the mapping libraries of the design flow hold them, and signoff's run in CI checks them. Their setup, hold and pulse width are not written by `make`, because their searches take longer than CI's budget allows (Setup, hold and pulse width, below).
 
-One run of the clocked deck (ugrafit/spice/decks/clocked.sp) makes three captures. The first sets the state, at the fastest clock edge of the index (1 ps) and with the least margins, and the next two capture a 1 and a 0 at the point's clock slew, so that QN falls and then rises. The data is settled 10 clock slews and 50 ps before each rising clock edge and held as long after it, and it also waits 50 ps after the clock fall, so that its charge is taken with the cell's clock stages at rest. The delay runs from the clock's 50% crossing to QN's. The four figures are fitted with the forms, designs, shared fits and held-out check of a combinational arc, with the clock slew as the input slew. DFFHQNx2 maps DFFHQNx1 of its flavour (the kin table), L maps R, SL guesses its runs from R, and ss and ff map tt, each map on 3 by 3 levels and one check, the design of a map across cells. On 2 slews by 3 loads, the design of a combinational map within a cell, every map at ss missed its checks at 995ce6c, because the flip-flop's delay grows along the clock slew in a shape that changes with the corner; replayed offline on the runs of DFFHQNx1 at three corners (R and SL, not kept), the map of ss on tt missed by up to 0.82 B on 2 by 3 and came within 0.13 B on 3 by 3, and that of SL ff within 0.33 B. The capacitance of CLK and D is matched on a driving INVx1 as for the other cells (Method).
+One run of the clocked deck (ugrafit/spice/decks/clocked.sp) makes three captures. The first sets the state, at the fastest clock edge of the index (1 ps) and with the least margins, and the next two capture a 1 and a 0 at the point's clock slew, so that QN falls and then rises. The data is settled 10 clock slews and 50 ps before each rising clock edge and held as long after it, and it also waits 50 ps after the clock fall, so that its charge is taken with the cell's clock stages at rest. The delay runs from the clock's 50% crossing to QN's. The four figures are fitted with the forms, designs, shared fits and held-out check of a combinational arc, with the clock slew as the input slew. DFFHQNx2 maps DFFHQNx1 of its flavour (the kin table), L maps R, SL guesses its runs from R, and ss and ff map tt, each map on 3 by 3 levels and one check, the design of a map across cells. On 2 slews by 3 loads, the design of a combinational map within a cell, every map at ss missed its checks at 995ce6c, because the flip-flop's delay grows along the clock slew in a shape that changes with the corner; replayed offline on the runs of DFFHQNx1 at three corners (R and SL, not kept), the map of ss on tt missed by up to 0.82 B on 2 by 3 and came within 0.13 B on 3 by 3, and that of SL ff within 0.33 B. The capacitance of CLK and D is matched on the drivers' delay (Method).
 
 The kit netlist of a flip-flop holds its parasitics, so a time point costs about a millisecond of CPU (one run of DFFHQNx1_ASAP7_75t_R at tt, 20 ps and 2.88 fF, took 2.2 s of CPU for 1832 time points on one core, with other runs on the other cores), and a run at 320 ps of clock slew lasts 13 ns, most of it spent waiting out the data margins. The deck therefore holds two pulse sources, connected to nothing, whose corners are breakpoints. ngspice cuts its time step at a breakpoint to a tenth of the gap to the next one and doubles it from there, so corners 2.5 steps apart hold the time points within the step that the output edge needs. They run from 0.85 of the way to the clock's lower slew threshold to 1.3 times the guessed settling time after its 50% crossing, and the rest of the run takes steps of up to 20 ps, the input edges being PWL sources whose corners are breakpoints as well. The library edge has corners at its start and at the lower threshold, and a breakpoint a rounding error from a PWL corner stops ngspice with "Timestep too small" whatever the step, so the span starts between them, and a run that stalls that way all the same is made once more with the pulses moved by 0.37 of their gap (a setup trial of DFFHQNx1_ASAP7_75t_R at tt stalled on a pulse corner 6e-18 s from a data corner). A run made again for its step takes the breakpoints over the whole window, and a run whose step is over a quarter of 20 ps takes that step throughout. On DFFHQNx1_ASAP7_75t_R at tt into 0.2 fF this takes 6183 time points at 320 ps against 78311 with a uniform step, and 2662 at 20 ps against 8421, each moving the delay by less than 0.007 ps (tests/test_clocked.py). The step of 20 ps away from the breakpoints, where 2% of the clock slew was taken at 5fa7993, moved no delay by more than 0.046 ps, slew by 0.062 ps or pin capacitance by 0.15% at seven points from 1 to 320 ps and 0.2 to 46.08 fF on that cell, against runs at a quarter of the guessed step throughout (a probe, not kept). With it and the maps on 3 by 3, the clock-to-output runs of the 18 pairs took 382 transients and 1.09 million time points in CI (the engine logs of .ci/run at bef1363), against 502 and 2.03 million at 5fa7993.
 
@@ -204,7 +206,7 @@ The worst held-out error of the run is 0.83 B (MAJIxp5_ASAP7_75t_L at ff, B to Y
 
 Of the 342 combinational pairs of arc and side state, 273 were mapped from a prior pair and 69 took the whole design of 25, as at caeb1f1: 34 with no prior to map (the first states at tt of the R and SL flavours, less the kin table's, of which the 17 of SL guess their runs from R) and 35 whose map missed a check. With the 18 pairs of the flip-flops, of which 6 took their own design, that makes 11.78 fit points and 6 held-out points a pair on average over the 360, and 1.0055 transients a point with every rerun counted (4269 fit transients for 4241 fit points, 2163 held-out transients for 2160 points and 4 of the load fall check; build/reports/runs.csv of .ci/run at bef1363). The smallest output slew into 0.2 fF is 1.201 ps (INVx8_ASAP7_75t_SL at ff), above the index floor (build/reports/floors.csv).
 
-signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. The matched value (Method) leaves that factor on 39 of 243 pins and corners, the farthest by 1.46 (DFFHQNx2_ASAP7_75t_R CLK at ss, 0.304 fF written against 0.442 fF), while every other item of the arcs check passed (signoff's arcs check on the build of `make characterize design JOBS=8` at a2cfdf0, with capacitance not declared). signoff/asap7.toml therefore declares capacitance in [models] differs, and signoff notes the comparison as left out. The smallest pin capacitance of that build is 0.222 fF (NOR2xp33_ASAP7_75t_R pin B at ss).
+signoff compares the pin capacitance with the whole charge over the swing, Miller charge included, within a factor of 1.35. The matched value (Method) leaves that factor on 26 of 243 pins and corners, the farthest by 1.44 (DFFHQNx2_ASAP7_75t_R CLK at ss, 0.3067 fF written against 0.4424 fF), all of them a flip-flop CLK or the input of INVx1 or a buffer, while every other item of the arcs check passed, 3600 of 3600 (signoff's arcs check on the build of `make characterize design JOBS=6` with the code of 9c6672a, with capacitance not declared). signoff/asap7.toml therefore declares capacitance in [models] differs, and signoff notes the comparison as left out. The smallest pin capacitance of that build is 0.2247 fF (NOR2xp33_ASAP7_75t_R pin B at ss).
 
 The flip-flops' own figures from the same run follow: the kit median error is that of their clock-to-output tables in signoff's reference tables, and the fit points are the mean over the two cells.
 
@@ -299,23 +301,25 @@ The unconditional delay of every compared vector must be at least ngspice's, bec
 
 Beside the selected paths, the check times the fixed cases of designs/adder4_cases.toml at every flavour and corner. They are short paths through a net whose driving stage is most of the path delay, where a pin capacitance that is not the load of its pin shows most: b[2] and a[2] falling to sum[3] through _40_ (MAJIxp5) and _42_ (XOR2xp5), b[1] and a[1] falling to sum[3] through _39_, _40_ and _42_, and a[1] falling to sum[1] through NOR2xp33 B and XOR2xp5 A. Each case names its path by its instances and pins and gives its vector, in which x marks the toggled input. A case that is not a sensitised path of the netlist fails the check, and a case file that does not read stops it before any run. The cases are held to the same 10% and their unconditional delay to the same rule.
 
-The figures below come from the path check of `make characterize design JOBS=8` at a2cfdf0 (build/reports/paths.md, whose histogram is build/reports/paths.png), beside the selected paths of the library of b81bc56 (before), whose pin capacitance was the charge between the slew thresholds. Each flavour and corner compared 14 vectors on 5 selected paths and the 5 fixed cases, 171 vectors in all, from 135 whole-netlist transients.
+The check also times two chains of the written cells, each a whole path from an input to an output: INVx1, NOR2xp33 A with B at 0, INVx8 and INVx1, and INVx1, NAND3xp33 C with A and B at 1, INVx8 and INVx1 (designs/inv8_chains.v), both input edges of each at every flavour and corner (designs/inv8_chains_cases.toml). In each, a weak gate drives INVx8 A, the largest input pin of the library (3.54 to 5.36 fF), where a pin capacitance that does not load a weak driver as the pin does shows most. The netlist is written with the R cells, and the check writes it with each flavour's cells. The held pins are inputs that the case's vector holds, which OpenSTA sets by case analysis and ngspice holds with a source. The chains select no paths of their own, and their cases are held to the same 10% and their unconditional delay to the same rule.
 
-| flavour | corner | worst error, selected paths, before (%) | worst error, selected paths (%) | worst error, fixed cases (%) | least pessimism (%) | vectors below ngspice |
-|---|---|---|---|---|---|---|
-| R | tt | +1.92 | -5.64 | +4.65 | -4.47 | 10 of 19 |
-| R | ss | -2.13 | -6.27 | +3.68 | -5.73 | 12 of 19 |
-| R | ff | +3.85 | -5.85 | +4.98 | -4.82 | 10 of 19 |
-| L | tt | +3.81 | -7.27 | +3.53 | -6.03 | 13 of 19 |
-| L | ss | +1.98 | -6.91 | +3.35 | -6.41 | 13 of 19 |
-| L | ff | +3.76 | -7.96 | +3.84 | -6.55 | 13 of 19 |
-| SL | tt | +3.20 | -6.40 | +3.58 | -5.70 | 11 of 19 |
-| SL | ss | +5.00 | -5.83 | +4.29 | -5.31 | 10 of 19 |
-| SL | ff | +5.58 | -6.56 | +3.77 | -5.97 | 11 of 19 |
+The figures below come from the path check of `make characterize design JOBS=6` with the code of 9c6672a (build/reports/paths.md, whose histogram is build/reports/paths.png). Each flavour and corner compared 14 vectors on 5 selected paths and the 5 fixed cases of adder4, 171 vectors in all, and the 4 cases of the chains, 36 in all, from 153 whole-netlist transients.
 
-On the library of b81bc56 the fixed cases ran up to 13.82% slow (SL ss, b[2] falling to sum[3], 49.45 ps in OpenSTA against 43.45 ps), because the charge overstated the load of XOR2xp5 B and OAI21xp5 A2 on the net of _40_. With the matched pin capacitance they lie within -0.13 to +4.98% of ngspice. The selected paths now lie within -7.96 to +0.64%, and OpenSTA times the carry chain (b[0] to cout and to sum[3]) 4 to 8% faster than ngspice, because on the carry nets a MAJIxp5 drives MAJIxp5 C and XOR2xp5 B, whose switching loads that gate more than it loads the INVx1 on which their capacitance is matched (Input edge, above). The unconditional delay, which the charge held above ngspice on all but 17 of 126 vectors, now lies below it on 103 of the 171, all of them on selected paths, down to -6.55% (L ff, b[0] to cout). They stand on signoff/pending as ugrafit:unmet:unconditional-pessimism with their figures. The fixed cases' unconditional delay lies 4.2% or more above ngspice.
+| flavour | corner | worst error, selected paths (%) | worst error, fixed cases (%) | worst error, chains (%) | least pessimism, adder4 (%) | adder4 vectors below ngspice | least pessimism, chains (%) | chain vectors below ngspice |
+|---|---|---|---|---|---|---|---|---|
+| R | tt | -2.80 | +6.86 | -5.48 | -1.65 | 6 of 19 | -5.48 | 4 of 4 |
+| R | ss | -2.44 | +6.68 | -5.38 | -1.90 | 7 of 19 | -5.38 | 4 of 4 |
+| R | ff | -3.31 | +6.69 | -5.00 | -2.35 | 7 of 19 | -5.00 | 4 of 4 |
+| L | tt | -4.05 | +6.02 | -5.08 | -2.85 | 9 of 19 | -5.08 | 4 of 4 |
+| L | ss | -3.15 | +6.26 | -4.74 | -2.69 | 8 of 19 | -4.74 | 4 of 4 |
+| L | ff | -4.82 | +6.37 | -4.56 | -3.49 | 9 of 19 | -4.56 | 4 of 4 |
+| SL | tt | -4.10 | +5.51 | -2.12 | -3.47 | 10 of 19 | -2.12 | 3 of 4 |
+| SL | ss | -3.16 | +6.68 | -2.85 | -2.70 | 7 of 19 | -2.85 | 4 of 4 |
+| SL | ff | -4.46 | +5.72 | +2.37 | -3.99 | 9 of 19 | -1.53 | 2 of 4 |
 
-On a[1] falling to sum[3] at R tt, with b[3], b[2], b[0] and cin at 1 and the other steady inputs at 0, the unconditional delay lies 0.4% above ngspice and the conditional one 2.2% below (99.43 ps conditional, 102.03 ps unconditional, 101.66 ps in ngspice). The unconditional delay takes every stage's slowest side state, so on a sum-bit path whose XOR2xp5 stages are in their faster state it lies far above ngspice, both in a timing without case analysis and in Icarus. On the fixed case a[1] falling to sum[1] it lies 7.4 to 9.9% above ngspice at the nine flavours and corners.
+The selected paths lie within -4.82 to +0.72% of ngspice, the fixed cases within +2.46 to +6.86% and the chains within -5.48 to +2.37%. OpenSTA times the carry chain (b[0] to cout and to sum[3]) up to 4.8% faster than ngspice, because on the carry nets a MAJIxp5 drives MAJIxp5 C and XOR2xp5 B, whose switching loads that gate more than it loads the INVx1 and NOR2xp33 on which their capacitance is matched (Input edge, above). The unconditional delay lies below ngspice on 72 of adder4's 171 vectors, all of them on selected paths, down to -3.99% (SL ff, b[0] to cout), and on 33 of the chains' 36, down to -5.48% (R tt, the NOR2xp33 chain with its input rising). Each arc of a chain has one side state, so its unconditional delay is its conditional one. These misses stand on signoff/pending as ugrafit:unmet:unconditional-pessimism with their figures. The fixed cases' unconditional delay lies 7.4% or more above ngspice.
+
+On a[1] falling to sum[3] at R tt, with b[3], b[2], b[0] and cin at 1 and the other steady inputs at 0, the unconditional delay lies 2.4% above ngspice and the conditional one 0.3% below (101.39 ps conditional, 104.07 ps unconditional, 101.66 ps in ngspice). The unconditional delay takes every stage's slowest side state, so on a sum-bit path whose XOR2xp5 stages are in their faster state it lies far above ngspice, both in a timing without case analysis and in Icarus. On the fixed case a[1] falling to sum[1] it lies 9.9 to 11.7% above ngspice at the nine flavours and corners.
 
 The manifest (reference document on three-corner delay files, section 5.3) records the command line and seed, the commit, the deck hash (the deck templates and the rewritten subcircuits of every written cell), the corner table as it was read, the versions of ngspice, OpenSTA, Yosys and Icarus, the size and sha256 of every file that the characterisation and the flow wrote, every delay file with its flavour, corner, netlist, netlist checksum and Liberty files, and every raised entry. `make test` reads it back with `python3 -m ugrafit.flow.manifest check build/manifest.json`, which fails on a missing or changed file.
 
