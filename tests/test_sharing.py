@@ -318,3 +318,12 @@ def test_waves_that_cannot_start_fail(monkeypatch):
     monkeypatch.setattr(characterize, "fit_one", fake_fit)
     with pytest.raises(FitError, match="can start"):
         characterize.fit_waves(FakePool(), fake_setups(keys), Circular(), log=print)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_clocked_pairs_and_whole_designs_start_first_in_either_order(order):
+    jobs = [("gate", "map"), ("flip-flop", "map"), ("gate", "own"), ("flip-flop", "own"), ("gate", "map 2")][::order]
+    found = characterize.longest_first(jobs, lambda job: job[0] == "flip-flop", lambda job: job[1] == "own")
+    print(found)
+    assert found[:3] == [("flip-flop", "own"), ("flip-flop", "map"), ("gate", "own")]
+    assert set(found[3:]) == {("gate", "map"), ("gate", "map 2")} and found[3:] == [job for job in jobs if job[1].startswith("map") and job[0] == "gate"]

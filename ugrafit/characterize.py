@@ -468,6 +468,14 @@ def constraint_groups(records, clock, data):
 
 # Driver
 
+def longest_first(jobs, clocked, own):
+    """Jobs in the order the pool should start them: clocked before combinational, and a whole design before a map.
+
+    A clocked transient costs many of a gate's, so a flip-flop's pair started last in a wave would leave the other
+    workers idle until it ends. The order changes no result, since every pair runs on its own."""
+    return sorted(jobs, key=lambda job: (not clocked(job), not own(job)))
+
+
 def fit_waves(pool, setups, sharing, log):
     """Fit every pair, each pair once the pair that it maps has been fitted; records in the order of the specs."""
     jobs = {spec.key: (spec, setup.index_1, setup.index_2) for setup in setups for spec in setup.specs}
@@ -485,6 +493,7 @@ def fit_waves(pool, setups, sharing, log):
             spec, index_1, index_2 = jobs[key]
             wave.append((spec, sharing, index_1, index_2, prior if prior and not prior["failure"] else None,
                          guide if guide and not guide["failure"] else None))
+        wave = longest_first(wave, lambda job: isinstance(job[0], clocked.ClockedSpec), lambda job: job[4] is None)
         for record in pool.imap(fit_one, wave):
             record["planned"] = priors[record["key"]] or ""
             records[record["key"]] = record
@@ -540,6 +549,7 @@ def characterize(setups, workers, out, seed=1, sharing=SHARING, log=print, work=
                 # Draw on the arc's unconditional indices, which hold every point of the cell's own
                 points = heldout_points(*arc_indices(group, index_1, index_2, own), seed, f"{setup.cell.name}/{setup.corner.name}/{group.arc.input}")
                 jobs += [(spec, points, known[spec.key]) for spec in group.specs]
+        jobs = longest_first(jobs, lambda job: isinstance(job[0], clocked.ClockedSpec), lambda job: False)
         log(f"held-out runs: {len(jobs)} arc and side-state pairs, {HELDOUT} points each")
         direct = []
         for entry in pool.imap(direct_one, jobs):
