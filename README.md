@@ -142,7 +142,7 @@ The gap (in-circuit less OpenSTA) splits into a model part (table run less OpenS
 
 The edge part was the larger in 297 of the 317 slower stages. The worst stage was OAI21xp5_ASAP7_75t_R A2 to Y falling at R ss, 5.33 ps (13.1%) above OpenSTA's 40.69 ps. Of that, the recorded edge took +5.64 ps, of which +3.42 ps came from its longer 10 to 90% time and +2.22 ps from its shape, and the driven pins took 0.00 ps. The longer 10 to 90% time is the driving stage's output slew, which its ramp-made table gave too short for the same reason. The driven pins took less than the edge, a mean load part of -0.05 to -0.17 ps, so on that library the written pin capacitance loaded each driver a little more than its pins did.
 
-The library's input edge is therefore the median of the edges that a gate drives in these runs, each normalised to its 10 to 90% time. The first edge, the median of 324 such edges recorded at 280c5ee, could not be made again, because the code of that commit could not run. The edge of edge.csv is the median of a fresh recording, made by `python3 -m ugrafit study waveform --edge ugrafit/spice/decks/edge.csv` on the code of commit 62fb2ed from the path check runs of the build of 0c351ac (`make characterize design`), which drove its inputs with the first edge. The study writes every recorded edge, normalised, to edge_recording.csv beside edge.csv (343 edges) and takes edge.csv as their median, and tests/test_waveform.py holds edge.csv to the median of the committed recording. No point of the fresh edge lies more than 0.014 of its 10 to 90% time from the first. The same study on the library of the gate edge (not committed) left 109 of 470 stages slower in circuit, the worst by 0.98 ps, and over every stage the edge part came to -0.24 to 0.00 ps on average. Its load part, though, turned to -0.26 to -1.14 ps on average per flavour and corner, because the charge over the whole of the longer edge took in the Miller charge of its tail. Taking the charge between the slew thresholds instead brought the worst path error from +9.03% to +5.84%. That charge still counts the Miller charge that reaches the driver after its 50% crossing, and a mapped pair took it at a fit point away from 20 ps and 2 fF, so the pin capacitance is now matched on a driver's delay (Method). On the library of a2cfdf0 the study at every flavour and corner (`study waveform` on the build of `make characterize design JOBS=8` at a2cfdf0, not committed) puts the mean load part at +0.27 to +0.47 ps. The pins now load the gates of the adder a little more than their written capacitance does, most on the carry nets, where a MAJIxp5 drives MAJIxp5 C and XOR2xp5 B (up to +1.58 ps on _38_ at L ss).
+The library's input edge is therefore the median of the edges that a gate drives in these runs, each normalised to its 10 to 90% time. The first edge, the median of 324 such edges recorded at 280c5ee, could not be made again, because the code of that commit could not run. The edge of edge.csv is the median of a fresh recording, made by `python3 -m ugrafit study waveform --edge ugrafit/spice/decks/edge.csv` on the code of commit 62fb2ed from the path check runs of the build of 0c351ac (`make characterize design`), which drove its inputs with the first edge. The study writes every recorded edge, normalised, to edge_recording.csv beside edge.csv (343 edges) and takes edge.csv as their median, and tests/test_waveform.py holds edge.csv to the median of the committed recording. No point of the fresh edge lies more than 0.014 of its 10 to 90% time from the first. The same study on the library of the gate edge (not committed) left 109 of 470 stages slower in circuit, the worst by 0.98 ps, and over every stage the edge part came to -0.24 to 0.00 ps on average. Its load part, though, turned to -0.26 to -1.14 ps on average per flavour and corner, because the charge over the whole of the longer edge took in the Miller charge of its tail. Taking the charge between the slew thresholds instead brought the worst path error from +9.03% to +5.84%. That charge still counts the Miller charge that reaches the driver after its 50% crossing, and a mapped pair took it at a fit point away from 20 ps and 2 fF, so the pin capacitance is now matched on the delays of its drivers (Method). On the library of 9c6672a the study at every flavour and corner (`study waveform` on the build of `make characterize design JOBS=6` with that code, not committed) puts the mean load part over every stage at -0.40 to +0.07 ps per flavour and corner. The pins of the carry nets, where a MAJIxp5 drives MAJIxp5 C and XOR2xp5 B, still load their gate a little more than the written capacitance does (+0.15 and +0.20 ps on average at _38_ and _39_, +0.55 ps at most), and those of _40_, which drives XOR2xp5 B and OAI21xp5 A2, load it less (-0.33 ps on average, -3.01 ps at most, at R ss).
 
 ### Flip-flops
 
