@@ -249,6 +249,8 @@ The transients of .ci/run at 4a6e04c hold 6.96 million time points in the engine
 |---|---|
 | the small design, a 4-bit adder with carry in, a greater-than output and allset = !(a[3] & b[3] & cin) | designs/adder4.v |
 | its constraints: a virtual clock, input and output delays, a 20 ps input transition and 2 fF on every output | designs/adder4.sdc |
+| the fixed cases of the path check on adder4 | designs/adder4_cases.toml |
+| two INVx8 chains of R cells, their constraints (as adder4's) and their fixed cases | designs/inv8_chains.v, designs/inv8_chains.sdc, designs/inv8_chains_cases.toml |
 | the Yosys mapping script | flow/map.tcl |
 | the OpenSTA timing and read-back scripts | flow/sta.tcl, flow/readback.tcl |
 
@@ -262,6 +264,7 @@ The transients of .ci/run at 4a6e04c hold 6.96 million time points in the engine
 | the compared Icarus transitions | build/design/FLAVOUR/CORNER/icarus_delays.csv |
 | raised IOPATH entries, and the flow summary | build/reports/raised.csv, build/reports/design.md |
 | timed paths against ngspice, with their histogram | build/reports/paths.md, paths.csv, paths.png, and build/design/FLAVOUR/CORNER/paths.csv |
+| the INVx8 chains written with each flavour's cells, and their timed cases | build/design/FLAVOUR/inv8_chains.v, build/design/FLAVOUR/CORNER/inv8_chains/paths.csv |
 | manifest | build/manifest.json |
 
 Each flavour is mapped with the tt mapping library of its cells that are written at all three corners, so that no corner's netlist holds a cell that another corner lacks. The mapping library is written outside build/lib, so that signoff never reads a cell twice. The step fails when Yosys or ABC stops, when the netlist holds a cell outside the library, a constant driver, an undriven or doubly driven net, or when Yosys warns. Such a failure fails CI, because an absent cell may shrink the set of cells but never removes a flavour from the flow.
