@@ -5,7 +5,7 @@ The plan was reviewed before any design work, against the statement of work, by 
 finding below gives the failing case, its severity, the fix and the test or run that covers it. A finding
 whose part is not built yet names the step, which stands on signoff/pending until it is built. The
 second review of the plan added cases S1 to S3, the review of the design flow added D1 to D5, later
-work that changed the plan added C1 to C26, the review of the in-circuit pessimism change added R1
+work that changed the plan added C1 to C27, the review of the in-circuit pessimism change added R1
 to R5, and the review of phase 2 added P1 to P5, of which P1 and P4 stand here with the constraints.
 
 .. list-table::
@@ -377,6 +377,11 @@ to R5, and the review of phase 2 added P1 to P5, of which P1 and P4 stand here w
      - high
      - Matched on INVx1 and NOR2xp33, driver and driver-with-cell delay; INVx8 chain cases.
      - tests/test_pincap.py, test_pin_capacitance.py, test_paths.py.
+   * - C27
+     - .ci/run took 56 and 62 minutes on 2 cores (5ca8b8b, 5829ac5).
+     - medium
+     - Clocked and whole-design jobs start first. Runs of 8a93ffe took 28 minutes; that host ran the older code 2.3 to 2.6 times faster.
+     - README, Budgets.
    * - D1
      - OpenSTA writes the last arc of a non_unate IOPATH, not the larger: 32.15 ps at tt on the sum bit
        where A rise to Y rise takes 33.63 ps.

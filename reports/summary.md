@@ -1,6 +1,6 @@
 # Summary
 
-Made by `python3 -m ugrafit.summary` at commit 5ca8b8b, from build/reports and signoff's reference tables.
+Made by `python3 -m ugrafit.summary` at commit 8a93ffe, from build/reports and signoff's reference tables.
 
 | flavour | corner | cells written | worst held-out error, model / table (B) | kit median error (%) | fit / held-out points per arc and side state (mean) | left out |
 |---|---|---|---|---|---|---|
