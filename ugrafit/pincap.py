@@ -375,7 +375,8 @@ def capacitances(setup, records, delays=None):
                      "transients": record["runs"]})
     written = {}
     for pin, by_driver in found.items():
-        medians = [(statistics.median(rise for rise, _ in pairs), statistics.median(fall for _, fall in pairs)) for pairs in by_driver.values()]
+        medians = [(statistics.median(rise for rise, _ in entries), statistics.median(fall for _, fall in entries))
+                   for entries in by_driver.values()]
         written[pin] = (max(rise for rise, _ in medians), max(fall for _, fall in medians))
     return written, rows
 

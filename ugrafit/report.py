@@ -93,10 +93,12 @@ def write(outcome, out, argv, seed, direct=False, indices=None, final=None):
         pins = [row for row in outcome.get("pin_runs", []) if row["pin"] != "-"]
         curves = [row for row in outcome.get("pin_runs", []) if row["pin"] == "-"]
         lines += ["", "## Pin capacitance", "",
-                  "Each pin's capacitance is the capacitor that delays a driving INVx1 of the cell's flavour as much as the pin does, "
-                  "with the library edge at 20 ps on the driver's input and 2 fF on the cell's output, for each side state and each "
-                  "edge, and the written value is the median over the pin's side states. The capacitor comes from the driver's delay "
-                  "into a curve of capacitors at the same corner.", "",
+                  "Each pin is driven by an INVx1 and a NOR2xp33 (B at 0) of the cell's flavour, with the library edge at 20 ps on "
+                  "the driver's input and 2 fF on the cell's output. On each driver, side state and edge the pin takes the larger of "
+                  "the capacitor that delays the driver as much as the pin does and the capacitor with which the driver's delay and "
+                  "the cell's own delay model at the driver's slew add up to the delay from the driver's input to the cell's output, "
+                  "both read off the driver's curve of capacitors at the same corner. A flip-flop's pins take the first alone. The "
+                  "written value is the median over the side states on each driver, the larger of the two drivers.", "",
                   f"{len(pins)} pin runs and {len(curves)} curve runs took {sum(int(row['transients']) for row in pins + curves)} "
                   "transients (pin_capacitance.csv)."]
     if outcome.get("floor_error"):
