@@ -232,14 +232,14 @@ signoff's logic check passed the Liberty function and the Verilog model of all 1
 | held-out runs per arc and side state | 6 | 6 | the same |
 | transients per point | 1 (1.01 asked of the shared fits across cells) | 1.0055 with every rerun counted (1.0066 fit, 1.0014 held-out), on signoff/pending against the budget of 1 | the same |
 | direct mode on the kit grid against the compact method, transients | at least 4 times | 5.56 times the compact fit transients, 3.66 times its fit and held-out transients together (the second on signoff/pending) | `make bench JOBS=2` on 2 pinned cores at 4a6e04c, reports/bench.md, with other runs on the other six cores |
-| characterisation of the 342 combinational pairs and the 18 of the flip-flops | 26 minutes on 2 cores for the 342 | 923 s and 933 s (15.6 minutes at most) for all 360, the 1260 pin capacitance runs on two drivers included | .ci/run on two clean clones of 8a93ffe, each pinned to 2 cores of its own, both at the same time, empty HOME |
-| CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 1662 s (27.7 minutes) and 1681 s (28.0 minutes): characterise 923 and 933 s, design 271 and 282 s, tests 205 and 209 s (1714 passed), manifest 0 s, signoff 247 and 245 s, report 10 and 9 s | the same |
+| characterisation of the 342 combinational pairs and the 18 of the flip-flops | 26 minutes on 2 cores for the 342 | 923 s, 933 s and 1152 s (19.2 minutes at most) for all 360, the 1260 pin capacitance runs on two drivers included | .ci/run on two clean clones of 8a93ffe, each pinned to 2 cores of its own, both at the same time, and on one of 6215d9d alone on the machine, empty HOME |
+| CI (.ci/run) | at most 45 minutes on 2 cores, against a limit of 60 | 1662 s (27.7 minutes) and 1681 s (28.0 minutes): characterise 923 and 933 s, design 271 and 282 s, tests 205 and 209 s (1714 passed), manifest 0 s, signoff 247 and 245 s, report 10 and 9 s; 1867 s (31.1 minutes) for the code of 6215d9d, the same but for a report's text: characterise 1152 s, design 268 s, tests 190 s, signoff 242 s, report 12 s | the same |
 | CI (.ci/run), before the flip-flops were in CELLS | the same | 2216 s (36.9 minutes): characterise 1093 s, design 422 s, tests 315 s, manifest 0 s, signoff 366 s, report 13 s | .ci/run on a clean clone of caeb1f1, pinned to 2 cores, with other characterisation and signoff runs on the other six cores |
 | one clocked transient | | 2.2 s of CPU for 1832 time points (DFFHQNx1_ASAP7_75t_R at tt, 20 ps and 2.88 fF, guessed from a first run there) | a probe on one pinned core with other runs on the other cores, not kept |
 | DFFHQNx1 and DFFHQNx2 in three flavours at three corners, every table | 10 minutes on 2 cores | 2808 s on 8 cores for the clock to output and the constraints, 10634 constraint transients; on signoff/pending | the run of `make constraints`' command at f6e8534 with 8 workers (Setup, hold and pulse width) |
 | constraint point | at most 14 transients, and on average the figure set once a clocked transient is timed | 8.22 on average and 14 at most, the reference included; the average is the budget now set, from this run | the same |
 
-The CI time follows the host. The code of 622b572, which took 3375 s and 3696 s in .ci/run on clean clones of 5ca8b8b and 5829ac5 (the same code) on the day before, took 1443 s on the day of the runs above (characterise 851 s, design 206 s, tests 168 s, signoff 207 s, report 7 s; a clean clone pinned to 2 cores, with other runs on the other cores), so that host ran the same work 2.3 to 2.6 times faster. Over 622b572 the code of 8a93ffe adds about 220 s there: 1265 more pin capacitance transients (the second driver, and the pair's output that keeps some runs longer), the 36 runs of the INVx8 chains, and the second driver in the pin runs of signoff's fault rebuild. It also starts the clocked pairs and whole designs of each wave of fits first, which changes no written file (the libraries of the two runs above and of a build with 6 workers and the earlier order are the same byte for byte). At the speed of the earlier day's host the runs above would take about 65 to 72 minutes.
+The CI time follows the host. The code of 622b572, which took 3375 s and 3696 s in .ci/run on clean clones of 5ca8b8b and 5829ac5 (the same code) on the day before, took 1443 s on the day of the runs above (characterise 851 s, design 206 s, tests 168 s, signoff 207 s, report 7 s; a clean clone pinned to 2 cores, with other runs on the other cores), so that host ran the same work 2.3 to 2.6 times faster. Over 622b572 the code of 8a93ffe adds about 220 s there: 1265 more pin capacitance transients (the second driver, and the pair's output that keeps some runs longer), the 36 runs of the INVx8 chains, and the second driver in the pin runs of signoff's fault rebuild. It also starts the clocked pairs and whole designs of each wave of fits first, which changes no written file (the libraries of the two runs above and of a build with 6 workers and the earlier order are the same byte for byte). At the speed of the earlier day's host the runs above would take about 65 to 80 minutes.
 
 The transients of .ci/run at 4a6e04c hold 6.96 million time points in the engine logs, against 8.54 million at 15e8d30. The third domain corner of a pair without a prior takes the step of its own run below it in slew, where it took 0.032 ps before, the SL pairs guess their runs from R, and fewer runs are made twice. The flip-flops' clock-to-output runs add 1.09 million time points at bef1363.
 
