@@ -208,6 +208,14 @@ def test_flip_flop_pins_match_the_driver_delay():
     assert {row["pair_rise_ff"] for row in rows} == {""}
 
 
+def test_delay_model_of_another_sense_fails():
+    setup = setup_of("NAND2xp33_ASAP7_75t_R")
+    records = records_of(setup, same_on_both({("A", "B1"): (0.3, 0.3), ("B", "A1"): (0.3, 0.3)}))
+    models = {key: ("positive_unate", fits) for key, (_, fits) in models_of(setup).items()}
+    with pytest.raises(TableError, match="the delay model is positive_unate"):
+        pincap.capacitances(setup, records, models)
+
+
 def test_paired_run_without_the_cell_model_fails():
     setup = setup_of("NAND2xp33_ASAP7_75t_R")
     records = records_of(setup, same_on_both({("A", "B1"): (0.3, 0.3), ("B", "A1"): (0.3, 0.3)}))
@@ -280,8 +288,17 @@ def test_paired_run_without_a_switching_cell_output_fails():
     time, drive, out, starts, stop, cell_out = synthetic(run, {"rise": 7.0, "fall": 5.5})
     with pytest.raises(MeasureError, match="no waveform"):
         pincap.measure_run(run, time, drive, out, starts, stop)
-    with pytest.raises(MeasureError, match="not from one rail to the other"):
+    with pytest.raises(MeasureError, match="from one rail to the other"):
         pincap.measure_run(run, time, drive, out, starts, stop, np.full_like(time, run.vdd))
+
+
+def test_paired_run_whose_output_switches_against_its_sense_fails():
+    # NAND2xp33 inverts, so a cell output that follows the pin is not its arc
+    run = pincap.pin_runs(setup_of("NAND2xp33_ASAP7_75t_R"))[0]
+    assert run.sense == "negative_unate"
+    time, drive, out, starts, stop, cell_out = synthetic(run, {"rise": 7.0, "fall": 5.5})
+    with pytest.raises(MeasureError, match="not a whole fall"):
+        pincap.measure_run(run, time, drive, out, starts, stop, run.vdd - cell_out)
 
 
 def test_coarse_run_asks_for_a_finer_step():

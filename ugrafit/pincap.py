@@ -55,6 +55,7 @@ class PinRun:
     capacitor: float | None  # fF
     cycles: int
     paired: bool             # whether the cell's output switches with the pin, so that the pair is timed
+    sense: str = ""          # timing sense of the pin's arc in this side state, on a paired run
 
     def threshold(self, name):
         return dict(self.thresholds)[name]
@@ -112,13 +113,14 @@ def pin_runs(setup):
     output = logic.parse_function(setup.cell.function)[0]
     cell = (setup.subckt.name, tuple(setup.subckt.ports), setup.subckt.text)
     clocked = setup.cell.state is not None
+    senses = {(spec.input, tuple(spec.levels)): spec.sense for spec in setup.specs} if not clocked else {}
     runs = []
     for driver in drivers_of(setup):
         for pin, states in held_states(setup).items():
             for levels in states:
                 key = f"{setup.cell.name}/{setup.corner.name}/{pin}/{state_name(levels)}/{driver[0].name}"
                 runs.append(base_run(setup, key, driver, cell=cell, pin=pin, levels=levels, output=output, capacitor=None,
-                                     cycles=CYCLES[clocked], paired=not clocked))
+                                     cycles=CYCLES[clocked], paired=not clocked, sense=senses.get((pin, tuple(levels)), "")))
     return runs
 
 
@@ -226,14 +228,20 @@ def measure_run(run, time, drive, out, starts, stop, cell_out=None):
     return DriverDelays(**found), needed
 
 
+def output_edge(sense, name):
+    """The cell's output edge for the pin's edge name, by the timing sense of its arc."""
+    return name if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[name]
+
+
 def pair_delay(run, time, drive, cell_out, name, start, end):
-    """Delay in s from the driver's input to the cell's output on one edge of the pin, the output fully switched."""
+    """Delay in s from the driver's input to the cell's output on one edge of the pin, the output fully switched the
+    way the arc's timing sense gives."""
     vdd = run.vdd
+    edge_out = output_edge(run.sense, name)
     before, after = float(np.interp(start, time, cell_out)), float(np.interp(end, time, cell_out))
-    if abs(after - before) < (1 - 2 * SETTLED) * vdd:
+    if (after - before) * (1 if edge_out == "rise" else -1) < (1 - 2 * SETTLED) * vdd:
         raise MeasureError(f"cell output {run.output} goes from {before:.4g} V to {after:.4g} V with the pin's {name}, "
-                           "not from one rail to the other")
-    edge_out = "rise" if after > before else "fall"
+                           f"not a whole {edge_out} from one rail to the other")
     in_pct = run.threshold(f"input_threshold_pct_{'fall' if name == 'rise' else 'rise'}")
     out_pct = run.threshold(f"output_threshold_pct_{edge_out}")
     return measure.delay(time, drive, cell_out, vdd, in_pct, out_pct, -1 if name == "rise" else 1, 1 if edge_out == "rise" else -1,
@@ -358,9 +366,11 @@ def capacitances(setup, records, delays=None):
                 if delays is None or (run.pin, run.levels) not in delays:
                     raise TableError(f"{run.key}: no delay model of {run.pin} in this side state")
                 sense, fits = delays[run.pin, run.levels]
-                out_edge = edge_name if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[edge_name]
+                if sense != run.sense:
+                    raise TableError(f"{run.key}: the delay model is {sense}, the run was timed as {run.sense or 'no arc'}")
                 pairs[edge_name] = pair_matched(curve, measured[f"pair_{edge_name}"], edge_name,
-                                                lambda slew, model=fits["delay", out_edge]: model(slew, LOAD), run.key)
+                                                lambda slew, model=fits["delay", output_edge(sense, edge_name)]: model(slew, LOAD),
+                                                run.key)
         larger = {edge_name: max(values[edge_name], pairs.get(edge_name, values[edge_name])) for edge_name in values}
         found.setdefault(run.pin, {}).setdefault(run.driver[0], []).append((larger["rise"], larger["fall"]))
         rows.append({"cell": setup.cell.name, "corner": setup.corner.name, "pin": run.pin, "state": state_name(run.levels),

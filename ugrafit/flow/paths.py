@@ -641,8 +641,8 @@ def pessimism_misses(rows):
 
 
 def miss_text(row):
-    place = f"{row['flavour']} {row['corner']}" + ("" if row.get("design", TOP) == TOP else f" {row['design']}")
-    return (f"{place} path {row['path']} {row['start']}->{row['end']} ({row['vector']}): unconditional "
+    return (f"{place_of(row.get('design', TOP), row['flavour'], row['corner'])} path {row['path']} {row['start']}->{row['end']} "
+            f"({row['vector']}): unconditional "
             f"{float(row['sta_unconditional_ps']):.4f} ps below ngspice {float(row['ngspice_ps']):.4f} ps ({pessimism(row):+.4f}%)")
 
 
@@ -745,7 +745,7 @@ def case_coverage_problems(coverage):
 
     coverage is {(top, flavour, corner): (covered kinds, {kind: reason})}; no listing excuses these.
     """
-    return [f"{flavour} {corner} {top}: no compared case passes through {kind}, because {reason}"
+    return [f"{place_of(top, flavour, corner)}: no compared case passes through {kind}, because {reason}"
             for (top, flavour, corner), (_, missing) in coverage.items() for kind, reason in missing.items()]
 
 
@@ -885,8 +885,9 @@ def moving_sides(design, chosen, selected, jobs, answers):
     return list(found.values())
 
 
-def label_of(bench, flavour, corner):
-    return f"{flavour} {corner}" if bench.top == TOP else f"{flavour} {corner} {bench.top}"
+def place_of(top, flavour, corner):
+    """The label of a design's flavour and corner in problems and logs; adder4's names no design."""
+    return f"{flavour} {corner}" if top == TOP else f"{flavour} {corner} {top}"
 
 
 def out_of(base, bench, flavour, corner):
@@ -903,7 +904,7 @@ def check(build, flavour, corner, paths=PATHS, vectors=VECTORS, workers=2, out=N
     """
     out = Path(out if out is not None else out_of(Path(build) / "design", bench, flavour, corner))
     out.mkdir(parents=True, exist_ok=True)
-    label = label_of(bench, flavour, corner)
+    label = place_of(bench.top, flavour, corner)
     paths = paths if bench.select else 0
     started = time.perf_counter()
     context = prepare(build, flavour, corner, bench)
@@ -1172,7 +1173,7 @@ def write_summary(reports, rows, problems, timings, seconds, workers, coverage, 
         compared = [row for row in mine if row["status"] == "compared"]
         worst = worst_row(mine)
         least = min((float(row["pessimism_pct"]) for row in compared), default=None)
-        label = f"{flavour} {corner}" if top == TOP else f"{flavour} {corner} {top}"
+        label = place_of(top, flavour, corner)
         count = sum(1 for problem in problems if problem.startswith((f"{label}:", f"{label} path ")))
         unsensitised = sum(1 for row in mine if row["status"] == "not sensitised")
         worst_text = f"{float(worst['error_pct']):+.2f}" if worst else "-"
