@@ -103,7 +103,7 @@ Every input pin carries max_transition, and the header default_max_transition, b
 
 An arc with more than one side state (AOI22xp33, OAI21xp5's B, XOR2xp5 and MAJIxp5) gets one timing group per state, with `when` and `sdf_cond`, beside its unconditional group. Each entry of the unconditional table is the worst of the states (and, for XOR2xp5's non_unate arcs, of both input edges), taken for delay and for slew separately. The `sdf_cond` is written as `B == 1'b1 && A2 == 1'b0`, the form that Icarus 13 parses.
 
-The pin capacitance is the capacitor that loads the library's own drivers as the pin does, a strong driver and the weakest. INVx1 and NOR2xp33 (A driven, B at 0) of the cell's flavour each drive the pin, their input the library edge at 20 ps (the input transition of the design's constraints), with 2 fF on the cell's output and its other inputs held at one side state of the pin's arcs (deck template ugrafit/spice/decks/pincap.sp). NOR2xp33 is the weakest driver of the written cells: at 20 ps and R tt its tables gain 10.2 ps/fF on the falling edge, the most of any cell, and 11.97 ps/fF on the rising edge, against 12.19 ps/fF for NAND2xp33. Each driver also drives 24 capacitors from 0.05 to 8.47 fF, 1.25 apart in log, at the same corner, which give its delay (input 50% to output 50%) and its output slew as curves of the load.
+The pin capacitance is the capacitor that loads the library's own drivers as the pin does, a strong driver and the weakest. INVx1 and NOR2xp33 (A driven, B at 0) of the cell's flavour each drive the pin, their input the library edge at 20 ps (the input transition of the design's constraints), with 2 fF on the cell's output and its other inputs held at one side state of the pin's arcs (deck template ugrafit/spice/decks/pincap.sp). NOR2xp33 is the weakest driver of the written cells: at 20 ps and R tt its tables gain 10.2 ps/fF on the falling edge, the most of any cell, and 11.97 ps/fF on the rising edge, against 12.19 ps/fF for NAND2xp33 (the written tables of `make characterize JOBS=8` with the code of 622b572, between 2 and 6 fF). Each driver also drives 24 capacitors from 0.05 to 8.47 fF, 1.25 apart in log, at the same corner, which give its delay (input 50% to output 50%) and its output slew as curves of the load.
 
 On each driver, side state and edge, two capacitors are read off that driver's curves by linear interpolation. The first delays the driver as much as the pin does. The second times the driver and the cell together as ngspice does: the driver's delay into it, plus the cell's own delay model at the driver's output slew into it and 2 fF, equals the delay from the driver's input to the cell's output with the pin as the load. The larger of the two is taken. A weak driver is still moving when a large receiver switches, so the receiver's Miller charge reaches it in the second half of its edge, lengthens and bends that edge, and slows the receiver beyond its table. The second capacitor carries all of this into the load, and the first holds a small pin, whose second capacitor lies within the error of the cell's own model, at the load that the driver's delay sees. The median over the pin's side states is taken on each driver, and the larger of the two drivers' medians is written, on each edge. A flip-flop's output does not switch in these runs, so its pins take the first capacitor alone: D is driven with CLK at 0 and at 1, and CLK with D at 0 and at 1, each after one driver cycle that sets the state to the held data. A run that fails, or a figure outside its curve, leaves the cell out at that corner. build/reports/pin_capacitance.csv lists every run with its delays, slews, pair delays and both capacitors. On INVx8_ASAP7_75t_L pin A at ff, for example, INVx1 gives 4.29 and 4.07 fF (rise and fall) on its delay and 4.50 and 4.37 fF with the cell, and NOR2xp33 gives 4.83 and 4.78 fF with the cell, which are written. In `make characterize design JOBS=6` with the code of 9c6672a, 1260 runs (432 of them into capacitors) took 1523 transients.
 
